@@ -1,0 +1,1 @@
+"""knit-regs: memory-oriented standard cells for a short SKY130 row."""

@@ -1,0 +1,65 @@
+"""Where the kit and the EDA tools are; clear errors when they are missing."""
+from __future__ import annotations
+
+import os
+import shutil
+from pathlib import Path
+
+
+class ToolError(RuntimeError):
+    """A tool or kit file that the flow needs is missing."""
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root or not (Path(root) / "sky130A").is_dir():
+        raise ToolError("PDK_ROOT is not set or has no sky130A (Magic would exit silently without it)")
+    return Path(root)
+
+
+def sky130a() -> Path:
+    return pdk_root() / "sky130A"
+
+
+def magicrc() -> Path:
+    return sky130a() / "libs.tech/magic/sky130A.magicrc"
+
+
+def magic_tech() -> Path:
+    return sky130a() / "libs.tech/magic/sky130A.tech"
+
+
+def klayout_drc_deck() -> Path:
+    return sky130a() / "libs.tech/klayout/drc/sky130A_mr.drc"
+
+
+def netgen_setup() -> Path:
+    return sky130a() / "libs.tech/netgen/sky130A_setup.tcl"
+
+
+def xschemrc() -> Path:
+    return sky130a() / "libs.tech/xschem/xschemrc"
+
+
+def spice_lib() -> Path:
+    """The combined (continuous) model library: loads several times faster."""
+    return sky130a() / "libs.tech/combined/sky130.lib.spice"
+
+
+def tech_lef() -> Path:
+    """The kit's sky130 technology LEF (layers, vias) that OpenROAD reads first."""
+    cands = [sky130a() / "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"]
+    flow = os.environ.get("FLOW_HOME")
+    if flow:
+        cands.append(Path(flow) / "platforms/sky130hd/lef/sky130_fd_sc_hd.tlef")
+    for c in cands:
+        if c.is_file():
+            return c
+    raise ToolError("no sky130 technology LEF found (looked in the kit's sky130_fd_sc_hd/techlef)")
+
+
+def tool(name: str) -> str:
+    path = shutil.which(name)
+    if not path:
+        raise ToolError(f"the tool '{name}' is not on PATH")
+    return path

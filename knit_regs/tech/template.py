@@ -1,0 +1,97 @@
+"""The knit row template: every coordinate a cell of the row may rely on (nm).
+
+The cell frame runs from y=0 (VGND rail centre) to y=HEIGHT (VPWR rail centre),
+x from 0 to a whole number of SITE_W.  Rows alternate R0/MX and share rails.
+Each value is derived from the rules in ``rules.py``; the comment says which.
+docs/template.md explains the choices and the gap to the paper's bound.
+"""
+from __future__ import annotations
+
+from . import rules as R
+from .derivation import TRACK_PITCH
+
+# --- frame -------------------------------------------------------------------
+TRACKS = 6                      # rule_complete() bound 1.845 um -> 6 x 0.34 um
+HEIGHT = TRACKS * TRACK_PITCH   # 2040: shorter than sky130_fd_sc_hd's 2720 (8 tracks)
+SITE_W = 460                    # met2 (vertical) pitch of the kit tech LEF, as unithd
+SITE_NAME = "knit_site"
+PREFIX = "knit_"                # the project's cell-name prefix
+
+# --- rails: met1 power rails over a li1 rail, joined by mcons on the site grid --
+RAIL_M1_HALF = 240              # 0.48 um met1 rail, half inside each row
+RAIL_LI_HALF = R.LI_1.value // 2  # 0.17 um li1 rail (li.1)
+RAIL_MCON_PITCH = SITE_W        # one mcon per site, at the site centre
+RAIL_MCON_X0 = SITE_W // 2
+
+# --- vertical stack (R0 orientation) -------------------------------------------
+# The gate end-cap (poly.8) plus half the poly spacing (poly.2) to the mirrored
+# row fixes how close to a rail a diffusion may come.
+DIFF_RAIL_MARGIN = R.POLY_8.value + R.POLY_2.value // 2   # 235
+N_W_MAX = 420                   # widest n finger; the rest of the budget goes to p
+N_DIFF_TOP = DIFF_RAIL_MARGIN + N_W_MAX        # 655: n-diffusion grows down from here
+GATE_LICON_BOT = N_DIFF_TOP + R.LICON_14.value  # 845: poly licon.14 from n-diff
+GATE_LICON_TOP = GATE_LICON_BOT + R.LICON_1.value  # 1015
+GATE_Y = (GATE_LICON_BOT + GATE_LICON_TOP) // 2    # 930: the row of gate contacts
+P_DIFF_BOT = GATE_LICON_TOP + R.LICON_9_PSD.value  # 1250: licon.9+psdm.5a from the poly licon
+P_W_MAX = HEIGHT - DIFF_RAIL_MARGIN - P_DIFF_BOT  # 555
+NWELL_Y = 1030                  # >= N_DIFF_TOP+diff/tap.9 (995), <= P_DIFF_BOT-diff/tap.8 (1070)
+NWELL_OVER_TOP = 190            # nwell reaches past the VPWR rail into the mirrored row
+IMPLANT_Y = GATE_LICON_TOP + 110  # 1125: nsdm below, psdm above (licon.9 keeps psdm off the poly licon)
+assert IMPLANT_Y <= P_DIFF_BOT - R.PSD_5A.value
+assert N_DIFF_TOP + R.DIFFTAP_9.value <= NWELL_Y <= P_DIFF_BOT - R.DIFFTAP_8.value
+assert N_W_MAX + P_W_MAX >= R.DIFFTAP_2_STDCELL.value + R.PFET_HVT_WMIN.value
+
+# --- contacts on diffusion: one licon per column at a fixed height --------------
+N_LICON = (385, 555)            # inside the narrowest n finger (0.36) with licon.5a
+P_LICON = (P_DIFF_BOT + R.LICON_5A.value, P_DIFF_BOT + R.LICON_5A.value + R.LICON_1.value)
+N_LI = (N_LICON[0] - R.LI_5.value, N_LICON[1] + R.LI_5.value)   # li.5 along the column
+P_LI = (P_LICON[0] - R.LI_5.value, P_LICON[1] + R.LI_5.value)
+GATE_LI_HALF = 170              # li pad 0.34 x 0.17 over the poly licon (li.5 along the row, li.6 area)
+GATE_POLY_HALF = R.LICON_1.value // 2 + R.LICON_8A.value   # 165
+GATE_POLY_Y = (GATE_LICON_BOT - R.LICON_8.value, GATE_LICON_TOP + R.LICON_8.value)
+assert N_LI[1] + R.LI_3.value <= GATE_LICON_BOT
+assert GATE_LICON_TOP + R.LI_3.value <= P_LI[0]
+assert RAIL_LI_HALF + R.LI_3.value <= N_LI[0]
+
+# --- horizontal positions ---------------------------------------------------------
+DIFF_EDGE_MARGIN = (R.DIFFTAP_3.value + 1) // 2 + 5   # 140: half diff spacing to a neighbour cell
+CONTACT_TO_GATE = 230           # licon centre to gate centre: 85 + licon.11 + 75, rounded to half a site
+GATE_TO_GATE = R.POLY_2.value + R.POLY_1A.value       # 360: series gates sharing diffusion
+PAD_TO_PAD = 2 * GATE_LI_HALF + max(R.LI_3.value, R.POLY_2.value - 2 * (GATE_LI_HALF - GATE_POLY_HALF))
+DIFF_END = R.LICON_1.value // 2 + R.LICON_5C.value    # 145: diffusion past an end contact
+GATE_END = R.POLY_1A.value // 2 + R.POLY_7.value      # diffusion past an uncontacted end gate
+
+# --- in-cell met1 rows (centre y), straps join n and p contacts ------------------
+M1_HALF = R.CT_1.value // 2 + R.M1_4.value            # 115
+M1_ROWS = {"n": (N_LICON[0] + N_LICON[1]) // 2, "g": GATE_Y, "p": (P_LICON[0] + P_LICON[1]) // 2}
+
+# --- router tracks (for LEF/OpenROAD), as the kit's hd tracks ----------------------
+TRACKS_LI1 = {"x": (230, 460), "y": (170, 340)}
+TRACKS_MET1 = {"x": (170, 340), "y": (170, 340)}
+
+# --- taps: LU.2/LU.3 allow 15 um from any diffusion to its tap ---------------------
+TAP_MAX_PITCH = 2 * R.LU_2.value - 2 * SITE_W   # 29.08 um between taps at most
+TAP_PITCH = 14000               # what a block should use (as hd), well inside the bound
+
+
+def width_in_sites(x_extent: int) -> int:
+    return -(-x_extent // SITE_W)
+
+
+def describe() -> list[tuple[str, str, str]]:
+    """(name, value, reason) rows for docs and `knit-regs template`."""
+    um = R.um
+    return [
+        ("height", f"{um(HEIGHT):.2f} um = {TRACKS} tracks", "rule-complete bound 1.845 um rounded up to 0.34 um tracks"),
+        ("site", f"{SITE_NAME} {um(SITE_W):.2f} x {um(HEIGHT):.2f} um", "met2 pitch, as unithd"),
+        ("rails", f"met1 {um(2*RAIL_M1_HALF):.2f} um over li1 {um(2*RAIL_LI_HALF):.2f} um, mcon every site",
+         "shared by mirrored rows; li1 rail lets source stripes join without met1"),
+        ("n diffusion", f"top at {um(N_DIFF_TOP):.3f}, widest finger {um(N_W_MAX):.2f} um", "poly.8 + poly.2/2 from the rail"),
+        ("gate contacts", f"one row, licon centre y={um(GATE_Y):.3f}", "licon.14 above n-diff"),
+        ("p diffusion", f"bottom at {um(P_DIFF_BOT):.3f}, widest finger {um(P_W_MAX):.3f} um", "licon.9 + psdm.5a above the poly licon"),
+        ("nwell", f"from y={um(NWELL_Y):.3f} to {um(HEIGHT + NWELL_OVER_TOP):.2f}", "diff/tap.9 below, diff/tap.8 above"),
+        ("nsdm / psdm", f"split at y={um(IMPLANT_Y):.3f}, full cell width", "nsd.5a/psd.5a, licon.9"),
+        ("areaid.standardc", "the cell's FIXED_BBOX", "Magic derives it from the abutment box"),
+        ("li1 pins", "gate pads 0.34 x 0.17 in the contact row; diffusion stripes on the columns", "li.5, li.6"),
+        ("tap policy", f"knit TAP cells every {um(TAP_PITCH):.0f} um (bound {um(TAP_MAX_PITCH):.2f} um)", "LU.2, LU.3 (15 um)"),
+    ]

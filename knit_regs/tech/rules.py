@@ -31,6 +31,8 @@ def _r(name: str, value: int, meaning: str, source: str = "magic") -> Rule:
 DIFFTAP_2_STDCELL = _r("diff/tap.2", 360, "transistor width inside areaid.standardc")
 PFET_HVT_WMIN = _r("pfet_01v8_hvt wmin", 420, "pfet_01v8_hvt minimum width (device generator)",
                    "magic-device")
+NFET_WMIN = _r("nfet_01v8 wmin", 420, "nfet_01v8 minimum width the models cover (device generator)",
+               "magic-device")
 POLY_1A = _r("poly.1a", 150, "poly width = minimum gate length")
 
 # --- diffusion, wells, implants -----------------------------------------

@@ -56,10 +56,12 @@ assert RAIL_LI_HALF + R.LI_3.value <= N_LI[0]
 # --- horizontal positions ---------------------------------------------------------
 DIFF_EDGE_MARGIN = (R.DIFFTAP_3.value + 1) // 2 + 5   # 140: half diff spacing to a neighbour cell
 CONTACT_TO_GATE = 230           # licon centre to gate centre: 85 + licon.11 + 75, rounded to half a site
-GATE_TO_GATE = R.POLY_2.value + R.POLY_1A.value       # 360: series gates sharing diffusion
-PAD_TO_PAD = 2 * GATE_LI_HALF + max(R.LI_3.value, R.POLY_2.value - 2 * (GATE_LI_HALF - GATE_POLY_HALF))
+CROSS_TO_GATE = GATE_LI_HALF + R.LI_3.value + R.LI_1.value // 2   # 425: an li1 stripe passes a gate pad
+DIFF_SPACE = R.DIFFTAP_3.value                          # 270: between diffusion runs (a break)
+# one row of gate contacts: neighbouring gates both carry pads, so their pitch
+# is set by the pads (poly.2 between 0.33 poly pads, li.3 between 0.34 li pads)
+PAD_TO_PAD = max(2 * GATE_LI_HALF + R.LI_3.value, 2 * GATE_POLY_HALF + R.POLY_2.value)  # 540
 DIFF_END = R.LICON_1.value // 2 + R.LICON_5C.value    # 145: diffusion past an end contact
-GATE_END = R.POLY_1A.value // 2 + R.POLY_7.value      # diffusion past an uncontacted end gate
 
 # --- in-cell met1 rows (centre y), straps join n and p contacts ------------------
 M1_HALF = R.CT_1.value // 2 + R.M1_4.value            # 115

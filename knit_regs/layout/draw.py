@@ -1,0 +1,148 @@
+"""Layout: turn a placement and its routing into Magic layers, labels and
+properties on the row template.  Pure geometry; magic.py writes it out.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from ..placement.placer import SUPPLY, Placement
+from ..routing.router import Rect, Routing
+from ..schematic.netlist import Circuit
+from ..tech import rules as R
+from ..tech import template as T
+
+H = T.HEIGHT
+HALF_LICON = R.LICON_1.value // 2
+
+
+@dataclass
+class Label:
+    text: str
+    layer: str
+    rect: Rect
+    port: int
+    cls: str      # input/output/inout
+    use: str      # signal/power/ground
+
+
+@dataclass
+class Layout:
+    name: str
+    width: int
+    rects: list[Rect] = field(default_factory=list)
+    labels: list[Label] = field(default_factory=list)
+    hints: dict[str, list[tuple[int, int, int, int]]] = field(default_factory=dict)
+    lef_class: str = "CORE"
+
+    def add(self, layer: str, x0: int, y0: int, x1: int, y1: int, net: str = "") -> Rect:
+        r = Rect(layer, x0, y0, x1, y1, net)
+        self.rects.append(r)
+        return r
+
+
+# --------------------------------------------------------------------------- frame
+def frame(name: str, width: int, implants: bool = True, taps: bool = False) -> Layout:
+    """Rails, wells, implant and areaid hints common to every cell of the row."""
+    lay = Layout(name, width)
+    for net, y in (("VGND", 0), ("VPWR", H)):
+        lay.add("li", 0, y - T.RAIL_LI_HALF, width, y + T.RAIL_LI_HALF, net)
+        lay.add("m1", 0, y - T.RAIL_M1_HALF, width, y + T.RAIL_M1_HALF, net)
+        for x in range(T.RAIL_MCON_X0, width, T.RAIL_MCON_PITCH):
+            lay.add("mcon", x - HALF_LICON, y - HALF_LICON, x + HALF_LICON, y + HALF_LICON, net)
+    lay.add("nwell", 0, T.NWELL_Y, width, H + T.NWELL_OVER_TOP, "VPB")
+    lay.add("pwell", 0, 0, width, T.NWELL_Y - R.DIFFTAP_9.value // 2, "VNB")
+    lay.hints["STDCELL"] = [(0, 0, width, H)]
+    if implants:
+        low, high = ("PSDM", "NSDM") if taps else ("NSDM", "PSDM")
+        lay.hints[low] = [(0, 0, width, T.IMPLANT_Y)]
+        lay.hints[high] = [(0, T.IMPLANT_Y, width, H)]
+        if not taps:
+            lay.hints["HVTP"] = [(0, T.NWELL_Y, width, H)]
+    return lay
+
+
+def power_labels(lay: Layout, ports: list[str]) -> None:
+    shapes = {"VGND": ("m1", Rect("m1", 0, -T.RAIL_M1_HALF, lay.width, T.RAIL_M1_HALF)),
+              "VPWR": ("m1", Rect("m1", 0, H - T.RAIL_M1_HALF, lay.width, H + T.RAIL_M1_HALF)),
+              "VPB": ("nwell", Rect("nwell", 0, T.NWELL_Y, lay.width, H + T.NWELL_OVER_TOP)),
+              "VNB": ("pwell", Rect("pwell", 0, 0, lay.width, T.NWELL_Y - R.DIFFTAP_9.value // 2))}
+    use = {"VGND": "ground", "VPWR": "power", "VPB": "power", "VNB": "ground"}
+    for p in ports:
+        if p in shapes:
+            layer, r = shapes[p]
+            lay.labels.append(Label(p, layer, r, ports.index(p) + 1, "inout", use[p]))
+
+
+# --------------------------------------------------------------------------- logic cells
+def draw(circ: Circuit, pl: Placement, rt: Routing) -> Layout:
+    lay = frame(circ.name, pl.width)
+    _diffusion(lay, pl)
+    _gates(lay, pl)
+    pins = _contacts(lay, pl, rt)
+    for r in rt.m1 + rt.mcon:
+        lay.rects.append(r)
+    _port_labels(lay, circ, pins)
+    power_labels(lay, circ.ports)
+    return lay
+
+
+def _diffusion(lay: Layout, pl: Placement) -> None:
+    for kind, x0, x1, w in pl.diffs:
+        y0, y1 = _diff_y(kind, w)
+        lay.add("ndiff" if kind == "n" else "pdiff", x0, y0, x1, y1)
+
+
+def _diff_y(kind: str, w: int) -> tuple[int, int]:
+    return (T.N_DIFF_TOP - w, T.N_DIFF_TOP) if kind == "n" else (T.P_DIFF_BOT, T.P_DIFF_BOT + w)
+
+
+def _gates(lay: Layout, pl: Placement) -> None:
+    hg = R.POLY_1A.value // 2
+    for s, g in zip(pl.slots, pl.gates):
+        ny = _diff_y("n", s.n.w) if s.n else None
+        py = _diff_y("p", s.p.w) if s.p else None
+        y0 = ny[0] - R.POLY_8.value if ny else T.GATE_POLY_Y[0]
+        y1 = py[1] + R.POLY_8.value if py else T.GATE_POLY_Y[1]
+        net = s.gate_nets[0]
+        lay.add("poly", g - hg, y0, g + hg, y1, net)
+        lay.add("poly", g - T.GATE_POLY_HALF, T.GATE_POLY_Y[0], g + T.GATE_POLY_HALF, T.GATE_POLY_Y[1], net)
+        lay.add("pc", g - HALF_LICON, T.GATE_LICON_BOT, g + HALF_LICON, T.GATE_LICON_TOP, net)
+        lay.add("li", g - T.GATE_LI_HALF, T.GATE_LICON_BOT, g + T.GATE_LI_HALF, T.GATE_LICON_TOP, net)
+        if ny:
+            lay.add("scnfet", g - hg, ny[0], g + hg, ny[1])
+        if py:
+            lay.add("scpfethvt", g - hg, py[0], g + hg, py[1])
+
+
+def _contacts(lay: Layout, pl: Placement, rt: Routing) -> dict[str, list[Rect]]:
+    """Diffusion contacts and their li1 stripes; returns li1 shapes per net (pins)."""
+    li: dict[str, list[Rect]] = {}
+    for r in lay.rects:
+        if r.layer == "li" and r.net and r.net not in SUPPLY.values():
+            li.setdefault(r.net, []).append(r)
+    for c in pl.contacts:
+        licon = T.N_LICON if c.kind == "n" else T.P_LICON
+        lay.add("ndc" if c.kind == "n" else "pdc", c.x - HALF_LICON, licon[0], c.x + HALF_LICON, licon[1], c.net)
+        if c.net == SUPPLY[c.kind]:
+            y0, y1 = (0, T.N_LI[1]) if c.kind == "n" else (T.P_LI[0], H)
+        elif c.x in rt.crossing:
+            if c.kind == "p":
+                continue            # drawn once, with the n contact
+            y0, y1 = T.N_LI[0], T.P_LI[1]
+        else:
+            y0, y1 = T.N_LI if c.kind == "n" else T.P_LI
+        r = lay.add("li", c.x - R.LI_1.value // 2, y0, c.x + R.LI_1.value // 2, y1, c.net)
+        if c.net not in SUPPLY.values():
+            li.setdefault(c.net, []).append(r)
+    return li
+
+
+def _port_labels(lay: Layout, circ: Circuit, pins: dict[str, list[Rect]]) -> None:
+    cls = {"I": "input", "O": "output", "B": "inout"}
+    for p in circ.signal_ports:
+        shapes = pins.get(p)
+        if not shapes:
+            raise ValueError(f"{circ.source}: port {p} reaches no li1 shape in the layout")
+        big = max(shapes, key=lambda r: ((r.x1 - r.x0) * (r.y1 - r.y0), -r.x0))
+        lay.labels.append(Label(p, "li", big, circ.ports.index(p) + 1,
+                                cls.get(circ.directions.get(p, "B"), "inout"), "signal"))

@@ -41,7 +41,7 @@ class Layout:
 
 
 # --------------------------------------------------------------------------- frame
-def frame(name: str, width: int, implants: bool = True, taps: bool = False) -> Layout:
+def frame(name: str, width: int, implants: bool = True) -> Layout:
     """Rails, wells, implant and areaid hints common to every cell of the row."""
     lay = Layout(name, width)
     for net, y in (("VGND", 0), ("VPWR", H)):
@@ -49,15 +49,13 @@ def frame(name: str, width: int, implants: bool = True, taps: bool = False) -> L
         lay.add("m1", 0, y - T.RAIL_M1_HALF, width, y + T.RAIL_M1_HALF, net)
         for x in range(T.RAIL_MCON_X0, width, T.RAIL_MCON_PITCH):
             lay.add("mcon", x - HALF_LICON, y - HALF_LICON, x + HALF_LICON, y + HALF_LICON, net)
-    lay.add("nwell", 0, T.NWELL_Y, width, H + T.NWELL_OVER_TOP, "VPB")
+    lay.add("nwell", -T.NWELL_OVER_SIDE, T.NWELL_Y, width + T.NWELL_OVER_SIDE, H + T.NWELL_OVER_TOP, "VPB")
     lay.add("pwell", 0, 0, width, T.NWELL_Y - R.DIFFTAP_9.value // 2, "VNB")
     lay.hints["STDCELL"] = [(0, 0, width, H)]
     if implants:
-        low, high = ("PSDM", "NSDM") if taps else ("NSDM", "PSDM")
-        lay.hints[low] = [(0, 0, width, T.IMPLANT_Y)]
-        lay.hints[high] = [(0, T.IMPLANT_Y, width, H)]
-        if not taps:
-            lay.hints["HVTP"] = [(0, T.NWELL_Y, width, H)]
+        lay.hints["NSDM"] = [(0, 0, width, T.IMPLANT_Y)]
+        lay.hints["PSDM"] = [(0, T.IMPLANT_Y, width, H)]
+        lay.hints["HVTP"] = [(0, T.NWELL_Y, width, H)]
     return lay
 
 

@@ -96,9 +96,10 @@ def assign_x(cell: str, seq: list[Slot], circ: Circuit, fs: list[Finger]) -> Pla
     for i, s in enumerate(seq):
         if i:
             prev = seq[i - 1]
-            shared = all(a is None and b is None or (a and b and a.right == b.left)
-                         for a, b in ((prev.n, s.n), (prev.p, s.p)))
-            if shared:
+            # a break only where one diffusion type has fingers on both sides
+            # with different nets; a type that just ends or starts costs nothing
+            broken = any(a and b and a.right != b.left for a, b in ((prev.n, s.n), (prev.p, s.p)))
+            if not broken:
                 x += T.PAD_TO_PAD
             else:
                 breaks += 1

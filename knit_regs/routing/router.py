@@ -128,8 +128,9 @@ def route(pl: Placement) -> Routing:
     by_net, crossing = terminals(pl)
     todo = {n: t for n, t in by_net.items() if _needs_metal(n, t)}
     nets = sorted(todo, key=lambda n: (max(t.x for t in todo[n]) - min(t.x for t in todo[n]), n))
+    rails = [Rect("m1", 0, y - T.RAIL_M1_HALF, pl.width, y + T.RAIL_M1_HALF, net) for net, y in RAIL_Y.items()]
     for rows in itertools.product(ROWS, repeat=len(nets)):
-        m1: list[Rect] = []
+        m1: list[Rect] = list(rails)
         vias: list[Rect] = []
         ok = True
         for net, row in zip(nets, rows):
@@ -140,7 +141,7 @@ def route(pl: Placement) -> Routing:
             m1 += s
             vias += v
         if ok:
-            return Routing(crossing, m1, vias, dict(zip(nets, rows)))
+            return Routing(crossing, m1[len(rails):], vias, dict(zip(nets, rows)))
     raise RoutingError(f"{pl.cell}: no met1 row assignment joins nets {', '.join(nets)} without a short")
 
 

@@ -18,7 +18,7 @@ SITE_NAME = "knit_site"
 PREFIX = "knit_"                # the project's cell-name prefix
 
 # --- rails: met1 power rails over a li1 rail, joined by mcons on the site grid --
-RAIL_M1_HALF = 240              # 0.48 um met1 rail, half inside each row
+RAIL_M1_HALF = 185              # 0.37 um met1 rail: met1.2 to the in-cell met1 row of the n contacts
 RAIL_LI_HALF = R.LI_1.value // 2  # 0.17 um li1 rail (li.1)
 RAIL_MCON_PITCH = SITE_W        # one mcon per site, at the site centre
 RAIL_MCON_X0 = SITE_W // 2
@@ -36,6 +36,7 @@ P_DIFF_BOT = GATE_LICON_TOP + R.LICON_9_PSD.value  # 1250: licon.9+psdm.5a from 
 P_W_MAX = HEIGHT - DIFF_RAIL_MARGIN - P_DIFF_BOT  # 555
 NWELL_Y = 1030                  # >= N_DIFF_TOP+diff/tap.9 (995), <= P_DIFF_BOT-diff/tap.8 (1070)
 NWELL_OVER_TOP = 190            # nwell reaches past the VPWR rail into the mirrored row
+NWELL_OVER_SIDE = 190           # and past the cell sides, so diff/tap.8 holds at a row end
 IMPLANT_Y = GATE_LICON_TOP + 110  # 1125: nsdm below, psdm above (licon.9 keeps psdm off the poly licon)
 assert IMPLANT_Y <= P_DIFF_BOT - R.PSD_5A.value
 assert N_DIFF_TOP + R.DIFFTAP_9.value <= NWELL_Y <= P_DIFF_BOT - R.DIFFTAP_8.value

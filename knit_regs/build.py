@@ -1,0 +1,202 @@
+"""`knit-regs build`: schematic -> netlist -> placement -> routing -> layout ->
+checks (Magic DRC, KLayout DRC, netgen LVS) for every cell and drive, in parallel.
+
+Each cell is built in its own folder under build/cells/.  A cell that fails any
+step keeps its logs for diagnosis but never its .mag or GDS.
+"""
+from __future__ import annotations
+
+import json
+import os
+import shutil
+import sys
+import time
+import traceback
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+from .checks import context, lvs
+from .layout import cells as special
+from .layout import magic
+from .layout.draw import draw
+from .placement.placer import place
+from .routing.router import route
+from .schematic import xschem
+from .schematic.netlist import drives, parse
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"
+BUILD = ROOT / "build"
+
+
+@dataclass(frozen=True)
+class Spec:
+    sch: Path
+    drive: str
+    params: tuple[tuple[str, float], ...]
+    kind: str
+
+    @property
+    def name(self) -> str:
+        return f"knit_{self.sch.stem}_{self.drive.lstrip('Xx')}"
+
+
+@dataclass
+class CellResult:
+    name: str
+    ok: bool = False
+    width: int = 0
+    height: int = 0
+    devices: int = 0
+    breaks: int = 0
+    magic_drc_alone: int = -1           # a lone cell has no taps: LU.2/LU.3/nwell.4 expected
+    magic_drc: int = -1                 # placed between two tap cells: must be 0
+    magic_why: list = field(default_factory=list)
+    klayout_drc: int = -1
+    klayout_rules: dict = field(default_factory=dict)
+    lvs: str = ""
+    lvs_match: bool = False
+    error: str = ""
+    seconds: dict = field(default_factory=dict)
+
+    def line(self) -> str:
+        if self.error:
+            return f"{self.name:22s} FAIL  {self.error}"
+        return (f"{self.name:22s} {'ok  ' if self.ok else 'FAIL'}  {self.width / 1000:.2f} um  "
+                f"magic DRC {self.magic_drc}  klayout DRC {self.klayout_drc}  LVS {self.lvs}")
+
+
+def specs(names: list[str] | None = None, cells_dir: Path = CELLS) -> list[Spec]:
+    out = []
+    for sch in sorted(cells_dir.glob("*.sch")):
+        text = sch.read_text()
+        for drive, params in drives(text, sch).items():
+            out.append(Spec(sch, drive, tuple(sorted(params.items())), xschem.kind(text)))
+    if names:
+        known = {s.name for s in out}
+        bad = [n for n in names if n not in known]
+        if bad:
+            raise SystemExit(f"unknown cell(s): {', '.join(bad)}; known: {', '.join(sorted(known))}")
+        out = [s for s in out if s.name in names]
+    return out
+
+
+def cell_dir(name: str, build: Path = BUILD) -> Path:
+    return build / "cells" / name
+
+
+def build_cell(spec: Spec, build: Path = BUILD) -> CellResult:
+    """Stage 1: generate, save, extract, LVS.  DRC comes in context (stage 2)."""
+    res = CellResult(spec.name)
+    work = cell_dir(spec.name, build)
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+    t = time.perf_counter()
+    try:
+        _build(spec, work, res)
+    except Exception as e:  # the cell fails, the build goes on
+        res.error = f"{type(e).__name__}: {e}"
+        (work / "error.txt").write_text(traceback.format_exc())
+    res.seconds["total"] = round(time.perf_counter() - t, 2)
+    return res
+
+
+def check_cell(res: CellResult, widths: dict[str, int], build: Path = BUILD, klayout: bool = True) -> CellResult:
+    """Stage 2: DRC of the cell placed between two tap cells; then the verdict."""
+    work = cell_dir(res.name, build)
+    t = time.perf_counter()
+    if not res.error and res.lvs_match:
+        try:
+            cr = context.check(f"ctx_{res.name}", context.between_taps(res.name, widths), widths,
+                               [cell_dir(context.TAP, build), work], work / "ctx", klayout)
+            res.magic_drc, res.magic_why = cr.magic_drc, cr.magic_why
+            res.klayout_drc, res.klayout_rules = cr.klayout_drc, cr.klayout_rules
+        except Exception as e:
+            res.error = f"{type(e).__name__}: {e}"
+            (work / "error.txt").write_text(traceback.format_exc())
+    res.seconds["in_place"] = round(time.perf_counter() - t, 2)
+    return finish(res, work, klayout)
+
+
+def finish(res: CellResult, work: Path, klayout: bool = True) -> CellResult:
+    res.ok = (not res.error and res.magic_drc == 0 and res.lvs_match
+              and (res.klayout_drc == 0 or not klayout))
+    if not res.ok:             # never leave a layout that failed a check
+        for p in list(work.glob("*.mag")) + list(work.glob("*.gds")):
+            p.unlink()
+    (work / "result.json").write_text(json.dumps(asdict(res), indent=1, sort_keys=True))
+    return res
+
+
+def _build(spec: Spec, work: Path, res: CellResult) -> None:
+    n = spec.name
+    t0 = time.perf_counter()
+    text = xschem.lvs_netlist(spec.sch, work)
+    ref = xschem.instantiate(text, dict(spec.params), n)
+    (work / f"{n}_ref.spice").write_text(ref)
+    circ = parse(ref, dict(spec.params), spec.sch,
+                 required_ports=special.REQUIRED_PORTS.get(spec.kind, special.REQUIRED_PORTS["logic"]))
+    res.devices = len(circ.devices)
+    if spec.kind == "logic":
+        pl = place(circ)
+        lay = draw(circ, pl, route(pl))
+        res.breaks = pl.breaks
+    else:
+        lay = special.draw_special(spec.kind, circ, int(spec.drive.lstrip("Xx")))
+    res.width, res.height = lay.width, magic._height()
+    t1 = time.perf_counter()
+    script = magic.paint_script(lay) + [f"save {n}.mag"]
+    script += magic.check_script(n, f"{n}_lvs.spice", f"{n}_pex.spice", f"{n}.gds")
+    mr = magic.run(script, work, "build")
+    if not (work / f"{n}.mag").is_file() or not (work / f"{n}.gds").is_file():
+        raise RuntimeError(f"Magic wrote no .mag/GDS (see build.log): {mr.log[-300:]}")
+    res.magic_drc_alone = mr.drc_count
+    t2 = time.perf_counter()
+    lv = lvs.run(n, work / f"{n}_lvs.spice", work / f"{n}_ref.spice", work / "lvs.txt")
+    res.lvs, res.lvs_match = lv.detail, lv.match
+    t3 = time.perf_counter()
+    res.seconds.update(generate=round(t1 - t0, 2), magic=round(t2 - t1, 2), lvs=round(t3 - t2, 2))
+
+
+def build_all(names=None, jobs: int = os.cpu_count() or 2, build: Path = BUILD, klayout: bool = True,
+              array: bool | None = None, out=sys.stdout) -> tuple[list[CellResult], context.ContextResult | None]:
+    todo = specs(names)
+    tap = next((s for s in specs() if s.name == context.TAP), None)
+    print(f"building {len(todo)} cells on {jobs} cores", file=out, flush=True)
+    # the tap cell frames every other cell in its DRC, so it is built first
+    tap_res = build_cell(tap, build) if tap else None
+    widths = {context.TAP: tap_res.width} if tap_res else {}
+    results: dict[str, CellResult] = {}
+    with ProcessPoolExecutor(max_workers=jobs) as ex:
+        stage1 = [ex.submit(build_cell, s, build) for s in todo if s.name != context.TAP]
+        built = [tap_res] + [f.result() for f in stage1] if tap_res else [f.result() for f in stage1]
+        widths.update({r.name: r.width for r in built if not r.error})
+        stage2 = [ex.submit(check_cell, r, widths, build, klayout) for r in built
+                  if r.name in {s.name for s in todo}]
+        for i, f in enumerate(as_completed(stage2), 1):
+            r = f.result()
+            results[r.name] = r
+            print(f"[{i:2d}/{len(todo)}] {r.line()}", file=out, flush=True)
+    arr = None
+    if array if array is not None else not names:
+        good = sorted(r.name for r in results.values() if r.ok)
+        print(f"abutment array of {len(good)} cells ...", file=out, flush=True)
+        arr = context.check("knit_array", context.abutment_array(good, widths), widths,
+                            [cell_dir(c, build) for c in good], build / "array", klayout)
+        print(f"abutment array: magic DRC {arr.magic_drc}  klayout DRC {arr.klayout_drc}"
+              f"  {arr.magic_why or ''} {arr.klayout_rules or ''}", file=out, flush=True)
+    return sorted(results.values(), key=lambda r: r.name), arr
+
+
+def add_arguments(p) -> None:
+    p.add_argument("cells", nargs="*", help="cell names (default: all)")
+    p.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 2)
+    p.add_argument("--no-klayout", action="store_true", help="skip the KLayout deck (faster iteration)")
+
+
+def run(args) -> int:
+    res, arr = build_all(args.cells or None, args.jobs, klayout=not args.no_klayout)
+    bad = [r for r in res if not r.ok]
+    print(f"{len(res) - len(bad)}/{len(res)} cells clean", flush=True)
+    return 1 if bad or (arr and not arr.ok) else 0

@@ -1,0 +1,105 @@
+"""DRC of cells in context: each cell between two tap cells, and the whole set
+as an abutment array (every cell beside every other and beside itself, rows
+alternating R0/MX and sharing rails).  The context cells are written as Magic
+.mag files with `use` lines; Magic flattens them and runs full DRC, and the
+kit's KLayout deck checks their GDS.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..layout import magic
+from ..tech import template as T
+from . import drc_klayout
+
+TAP = "knit_tap_1"
+U = magic.UNIT
+
+
+@dataclass
+class Placed:
+    cell: str
+    x: int
+    row: int          # row r sits at y = r*H; odd rows are mirrored (MX)
+
+
+@dataclass
+class ContextResult:
+    name: str
+    magic_drc: int
+    magic_why: list = field(default_factory=list)
+    klayout_drc: int = -1
+    klayout_rules: dict = field(default_factory=dict)
+
+    @property
+    def ok(self) -> bool:
+        return self.magic_drc == 0 and self.klayout_drc == 0
+
+
+def mag_text(placed: list[Placed], widths: dict[str, int]) -> str:
+    lines = ["magic", "tech sky130A", "magscale 1 2", "timestamp 0"]
+    for i, p in enumerate(placed):
+        w = widths[p.cell]
+        if p.row % 2:      # MX: y -> (row+1)*H - y
+            tr = f"1 0 {p.x // U} 0 -1 {(p.row + 1) * T.HEIGHT // U}"
+        else:
+            tr = f"1 0 {p.x // U} 0 1 {p.row * T.HEIGHT // U}"
+        lines += [f"use {p.cell} {p.cell}_{i}", "timestamp 0", f"transform {tr}",
+                  f"box 0 0 {w // U} {T.HEIGHT // U}"]
+    lines.append("<< end >>")
+    return "\n".join(lines) + "\n"
+
+
+def between_taps(cell: str, widths: dict[str, int]) -> list[Placed]:
+    tw = widths[TAP]
+    return [Placed(TAP, 0, 0), Placed(cell, tw, 0), Placed(TAP, tw + widths[cell], 0)]
+
+
+def abutment_array(cells: list[str], widths: dict[str, int], per_row: int = 40) -> list[Placed]:
+    """Every ordered pair (a, b), a == b included, appears side by side once.
+
+    The order is an Euler circuit of the complete digraph with loops, so the
+    sequence has n*n + 1 cells; it is cut into rows that start and end with a
+    tap (as a real row would), alternating R0/MX.
+    """
+    seq = _all_pairs(cells)
+    placed: list[Placed] = []
+    for r, start in enumerate(range(0, len(seq), per_row - 1)):
+        chunk = seq[start:start + per_row]      # overlap one cell so no pair is lost at a cut
+        x = 0
+        for c in [TAP] + chunk + [TAP]:
+            placed.append(Placed(c, x, r))
+            x += widths[c]
+    return placed
+
+
+def _all_pairs(cells: list[str]) -> list[str]:
+    """Euler circuit over edges (a, b) for all a, b (Hierholzer, deterministic)."""
+    succ = {c: list(reversed(cells)) for c in cells}
+    stack, out = [cells[0]], []
+    while stack:
+        v = stack[-1]
+        if succ[v]:
+            stack.append(succ[v].pop())
+        else:
+            out.append(stack.pop())
+    return out[::-1]
+
+
+def check(name: str, placed: list[Placed], widths: dict[str, int], cell_dirs: list[Path], work: Path,
+          klayout: bool = True) -> ContextResult:
+    work.mkdir(parents=True, exist_ok=True)
+    (work / f"{name}.mag").write_text(mag_text(placed, widths))
+    flat = f"{name}_flat"
+    script = [f"addpath {d.resolve()}" for d in cell_dirs] + [
+        f"load {name} -silent",
+        # each cell's GDS as written alone, placed: no interaction shapes in the parent
+        "cif *hier write disable", "cif *array write disable", f"gds write {name}.gds",
+        f"flatten {flat}", f"load {flat} -silent", magic.DRC_PROC, "knit_drc"]
+    mr = magic.run(script, work, name, timeout=1800)
+    res = ContextResult(name, mr.drc_count, mr.drc_why)
+    if klayout:
+        kd = drc_klayout.run(work / f"{name}.gds", name, work / f"{name}.lyrdb", threads=2)
+        res.klayout_drc, res.klayout_rules = kd.total, kd.by_rule
+    return res

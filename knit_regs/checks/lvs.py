@@ -1,0 +1,57 @@
+"""LVS: netgen compares Magic's extraction with the schematic's netlist.
+
+netgen's exit code is 0 whatever the result, so the verdict is read from its
+report: pass means "Circuits match uniquely" and no property errors.
+"""
+from __future__ import annotations
+
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..tech import kit
+
+
+@dataclass
+class LvsResult:
+    cell: str
+    match: bool
+    detail: str
+    report: Path
+
+
+def _subckt(path: Path) -> tuple[list[str], int]:
+    """Pins and device count of the one .subckt in a netlist."""
+    pins, devices = [], 0
+    for ln in path.read_text().splitlines():
+        t = ln.split()
+        if t and t[0].lower() == ".subckt":
+            pins = t[2:]
+        elif t and t[0][0] in "XMxm":
+            devices += 1
+    return pins, devices
+
+
+def run(cell: str, layout_spice: Path, schematic_spice: Path, out: Path) -> LvsResult:
+    out.unlink(missing_ok=True)
+    ref_pins, ref_devs = _subckt(schematic_spice)
+    if ref_devs == 0:
+        # netgen will not compare circuits without devices (taps, fillers): the
+        # layout must then have no devices either and the same pins
+        lay_pins, lay_devs = _subckt(layout_spice)
+        ok = lay_devs == 0 and sorted(lay_pins) == sorted(ref_pins)
+        detail = (f"no devices; pins {' '.join(sorted(ref_pins))} " + ("match" if ok else
+                  f"differ: layout {' '.join(sorted(lay_pins))}, {lay_devs} devices"))
+        out.write_text(detail + "\n")
+        return LvsResult(cell, ok, detail, out)
+    cmd = [kit.tool("netgen"), "-batch", "lvs", f"{layout_spice} {cell}", f"{schematic_spice} {cell}",
+           str(kit.netgen_setup()), str(out)]
+    p = subprocess.run(cmd, capture_output=True, text=True, timeout=120, cwd=out.parent)
+    if not out.is_file():
+        return LvsResult(cell, False, f"netgen wrote no report: {(p.stdout + p.stderr)[-300:]}", out)
+    text = out.read_text()
+    unique = "Circuits match uniquely." in text
+    props = "Property errors were found." in text
+    final = next((ln for ln in reversed(text.splitlines()) if ln.startswith("Final result")), "no final result")
+    detail = final + (" (property errors)" if props else "")
+    return LvsResult(cell, unique and not props, detail, out)

@@ -56,19 +56,34 @@ def between_taps(cell: str, widths: dict[str, int]) -> list[Placed]:
     return [Placed(TAP, 0, 0), Placed(cell, tw, 0), Placed(TAP, tw + widths[cell], 0)]
 
 
-def abutment_array(cells: list[str], widths: dict[str, int], per_row: int = 40) -> list[Placed]:
+def abutment_array(cells: list[str], widths: dict[str, int], row_len: int = 60000) -> list[Placed]:
     """Every ordered pair (a, b), a == b included, appears side by side once.
 
-    The order is an Euler circuit of the complete digraph with loops, so the
-    sequence has n*n + 1 cells; it is cut into rows that start and end with a
-    tap (as a real row would), alternating R0/MX.
+    The order is an Euler circuit of the complete digraph with loops (n*n + 1
+    cells).  Rows start and end with a tap, take a tap at least every
+    TAP_PITCH (LU.2/LU.3), and alternate R0/MX.  Where a tap or a row end cuts
+    a pair, the cell before the cut is repeated after it, so no pair is lost.
     """
-    seq = _all_pairs(cells)
-    placed: list[Placed] = []
-    for r, start in enumerate(range(0, len(seq), per_row - 1)):
-        chunk = seq[start:start + per_row]      # overlap one cell so no pair is lost at a cut
+    rows: list[list[str]] = [[TAP]]
+    run = 0                                      # distance since the last tap
+    prev = None
+    for c in _all_pairs(cells):
+        w = widths[c]
+        if prev is not None and run + w > T.TAP_PITCH - widths[TAP]:
+            row_w = sum(widths[x] for x in rows[-1])
+            rows[-1].append(TAP)
+            if row_w > row_len:
+                rows.append([TAP])
+            rows[-1].append(prev)
+            run = widths[prev]
+        rows[-1].append(c)
+        run += w
+        prev = c
+    rows[-1].append(TAP)
+    placed = []
+    for r, row in enumerate(rows):
         x = 0
-        for c in [TAP] + chunk + [TAP]:
+        for c in row:
             placed.append(Placed(c, x, r))
             x += widths[c]
     return placed

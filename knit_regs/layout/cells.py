@@ -13,7 +13,8 @@ HALF = R.LICON_1.value // 2
 # band, nsdm above.  Beside a logic cell (nsdm below IMPLANT_Y, psdm above) the
 # same layers then overlap by nsdm.1 or keep psdm.1 apart, never meet at a corner.
 TAP_PSDM_TOP = T.IMPLANT_Y - R.NSDM_1.value                       # 745
-_P_TAP = (R.PSD_5A.value, TAP_PSDM_TOP - R.PSD_5A.value)          # p-tap diffusion, y
+# the mirrored row's nsdm reaches IMPLANT_OVER_RAIL into this row: keep the tap out of it
+_P_TAP = (T.IMPLANT_OVER_RAIL, TAP_PSDM_TOP - R.PSD_5A.value)     # p-tap diffusion, y
 _P_MID = (_P_TAP[0] + _P_TAP[1]) // 2 // 5 * 5
 P_TAP_LICON = (_P_MID - R.LICON_1.value // 2, _P_MID + R.LICON_1.value // 2)
 _TAP_ENC = 125          # n-tap diffusion beyond its licon along the column (licon.7, nsd.10b)
@@ -43,8 +44,8 @@ def draw_special(kind: str, circ: Circuit, sites: int) -> Layout:
 def _tap(name: str, width: int) -> Layout:
     """One p-tap (to VGND) and one n-tap (to VPWR) per site, at the site centre."""
     lay = frame(name, width, implants=False)
-    lay.hints["PSDM"] = [(0, 0, width, TAP_PSDM_TOP)]
-    lay.hints["NSDM"] = [(0, TAP_PSDM_TOP, width, T.HEIGHT)]
+    lay.hints["PSDM"] = [(0, -T.IMPLANT_OVER_RAIL, width, TAP_PSDM_TOP)]
+    lay.hints["NSDM"] = [(0, TAP_PSDM_TOP, width, T.HEIGHT + T.IMPLANT_OVER_RAIL)]
     for x in range(T.SITE_W // 2, width, T.SITE_W):
         for diff, cont, (c0, c1), (d0, d1), net in (
                 ("psd", "psc", P_TAP_LICON, _P_TAP, "VGND"),

@@ -6,7 +6,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from ..placement.placer import SUPPLY, Placement
-from ..routing.router import Rect, Routing
+from ..routing.router import Rect, Routing, gate_groups
 from ..schematic.netlist import Circuit
 from ..tech import rules as R
 from ..tech import template as T
@@ -53,9 +53,10 @@ def frame(name: str, width: int, implants: bool = True) -> Layout:
     lay.add("pwell", 0, 0, width, T.NWELL_Y - R.DIFFTAP_9.value // 2, "VNB")
     lay.hints["STDCELL"] = [(0, 0, width, H)]
     if implants:
-        lay.hints["NSDM"] = [(0, 0, width, T.IMPLANT_Y)]
-        lay.hints["PSDM"] = [(0, T.IMPLANT_Y, width, H)]
-        lay.hints["HVTP"] = [(0, T.NWELL_Y, width, H)]
+        o = T.IMPLANT_OVER_RAIL
+        lay.hints["NSDM"] = [(0, -o, width, T.IMPLANT_Y)]
+        lay.hints["PSDM"] = [(0, T.IMPLANT_Y, width, H + o)]
+        lay.hints["HVTP"] = [(0, T.NWELL_Y, width, H + o)]
     return lay
 
 
@@ -110,6 +111,10 @@ def _gates(lay: Layout, pl: Placement) -> None:
             lay.add("scnfet", g - hg, ny[0], g + hg, ny[1])
         if py:
             lay.add("scpfethvt", g - hg, py[0], g + hg, py[1])
+    for net, xs in gate_groups(pl):          # neighbouring gates of one net share a bar
+        if len(xs) > 1:
+            lay.add("poly", xs[0], T.GATE_POLY_Y[0], xs[-1], T.GATE_POLY_Y[1], net)
+            lay.add("li", xs[0], T.GATE_LICON_BOT, xs[-1], T.GATE_LICON_TOP, net)
 
 
 def _contacts(lay: Layout, pl: Placement, rt: Routing) -> dict[str, list[Rect]]:

@@ -43,11 +43,15 @@ class Rect:
         return dx * dx + dy * dy >= s * s
 
 
-@dataclass
+@dataclass(frozen=True)
 class Terminal:
     net: str
     row: str      # "n", "p", "g", or "x" (an li1 stripe crossing all rows)
     x: int
+    xs: tuple[int, ...] = ()   # other places the mcon may take (along a gate pad)
+
+    def options(self) -> list["Terminal"]:
+        return [self] + [Terminal(self.net, self.row, x) for x in self.xs if x != self.x]
 
 
 @dataclass
@@ -74,10 +78,22 @@ def terminals(pl: Placement) -> tuple[dict[str, list[Terminal]], set[int]]:
             by_net[net].append(Terminal(net, "x", x))
         else:
             by_net[net].extend(Terminal(net, k, x) for k in sorted(kinds))
-    for s, gx in zip(pl.slots, pl.gates):
-        for net in s.gate_nets:
-            by_net[net].append(Terminal(net, "g", gx))
+    reach = T.GATE_LI_HALF - R.CT_1.value // 2           # an mcon may sit anywhere on the pad
+    for net, xs in gate_groups(pl):                      # one group is joined in poly/li1
+        by_net[net].append(Terminal(net, "g", xs[0], (xs[0], xs[0] - reach, xs[-1] + reach)))
     return dict(by_net), crossing
+
+
+def gate_groups(pl: Placement) -> list[tuple[str, list[int]]]:
+    """Runs of neighbouring gates on one net: drawn as one poly/li1 bar in the contact row."""
+    groups: list[tuple[str, list[int]]] = []
+    for s, gx in zip(pl.slots, pl.gates):
+        net = s.gate_nets[0]
+        if groups and groups[-1][0] == net:
+            groups[-1][1].append(gx)
+        else:
+            groups.append((net, [gx]))
+    return groups
 
 
 def _clear_of_pads(pl: Placement, x: int) -> bool:
@@ -92,7 +108,9 @@ def _mcon(x: int, y: int, net: str) -> Rect:
 def _net_shapes(net: str, terms: list[Terminal], row: str) -> tuple[list[Rect], list[Rect]]:
     """met1 and mcon shapes that join ``terms`` on a trunk at ``row``."""
     ty = T.M1_ROWS[row]
-    a, e = T.M1_HALF, T.M1_HALF + R.M1_5.value - R.M1_4.value   # side, end enclosure
+    # branches: met1.4 at the sides, met1.5 along; trunks: met1.5 across, met1.4 at the ends
+    a, e = T.M1_HALF, T.M1_HALF + R.M1_5.value - R.M1_4.value
+    ta = e
     m1, vias = [], []
     if net in RAIL_Y:                                  # a gate tied to a rail
         for t in terms:
@@ -102,9 +120,9 @@ def _net_shapes(net: str, terms: list[Terminal], row: str) -> tuple[list[Rect], 
         return m1, vias
     xs = [t.x for t in terms]
     x0, x1 = min(xs), max(xs)
-    if x1 - x0 + 2 * e < R.M1_6.value // (2 * a):      # met1.6 minimum area
-        x1 = x0 + R.M1_6.value // (2 * a) - 2 * e + 5
-    m1.append(Rect("m1", x0 - e, ty - a, x1 + e, ty + a, net))
+    if x1 - x0 + 2 * a < R.M1_6.value // (2 * ta):    # met1.6 minimum area
+        x1 = x0 + R.M1_6.value // (2 * ta) - 2 * a + 5
+    m1.append(Rect("m1", x0 - a, ty - ta, x1 + a, ty + ta, net))
     for t in terms:
         if t.row in (row, "x"):
             vias.append(_mcon(t.x, ty, net))
@@ -125,24 +143,32 @@ def _vias_clash(vias: list[Rect], others: list[Rect]) -> bool:
 
 
 def route(pl: Placement) -> Routing:
+    """Depth-first search over (trunk row, mcon places) per net; first fit wins."""
     by_net, crossing = terminals(pl)
     todo = {n: t for n, t in by_net.items() if _needs_metal(n, t)}
     nets = sorted(todo, key=lambda n: (max(t.x for t in todo[n]) - min(t.x for t in todo[n]), n))
     rails = [Rect("m1", 0, y - T.RAIL_M1_HALF, pl.width, y + T.RAIL_M1_HALF, net) for net, y in RAIL_Y.items()]
-    for rows in itertools.product(ROWS, repeat=len(nets)):
-        m1: list[Rect] = list(rails)
-        vias: list[Rect] = []
-        ok = True
-        for net, row in zip(nets, rows):
-            s, v = _net_shapes(net, todo[net], row)
-            if _clash(s, m1) or _vias_clash(v, vias):
-                ok = False
-                break
-            m1 += s
-            vias += v
-        if ok:
-            return Routing(crossing, m1[len(rails):], vias, dict(zip(nets, rows)))
-    raise RoutingError(f"{pl.cell}: no met1 row assignment joins nets {', '.join(nets)} without a short")
+    choices = {n: [(row, terms) for terms in itertools.product(*(t.options() for t in todo[n]))
+                   for row in ROWS] for n in nets}
+    found = _search(nets, choices, list(rails), [], {})
+    if found is None:
+        raise RoutingError(f"{pl.cell}: no met1 row assignment joins nets {', '.join(nets)} without a short")
+    m1, vias, rows = found
+    return Routing(crossing, m1[len(rails):], vias, rows)
+
+
+def _search(nets, choices, m1, vias, rows):
+    if not nets:
+        return m1, vias, rows
+    net = nets[0]
+    for row, terms in choices[net]:
+        s, v = _net_shapes(net, list(terms), row)
+        if _clash(s, m1) or _vias_clash(v, vias):
+            continue
+        found = _search(nets[1:], choices, m1 + s, vias + v, {**rows, net: row})
+        if found:
+            return found
+    return None
 
 
 def _needs_metal(net: str, terms: list[Terminal]) -> bool:

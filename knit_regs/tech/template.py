@@ -38,6 +38,9 @@ NWELL_Y = 1030                  # >= N_DIFF_TOP+diff/tap.9 (995), <= P_DIFF_BOT-
 NWELL_OVER_TOP = 190            # nwell reaches past the VPWR rail into the mirrored row
 NWELL_OVER_SIDE = 190           # and past the cell sides, so diff/tap.8 holds at a row end
 IMPLANT_Y = GATE_LICON_TOP + 110  # 1125: nsdm below, psdm above (licon.9 keeps psdm off the poly licon)
+# implant bands run half their spacing past the rails, so the bands of mirrored
+# rows overlap and never meet a neighbour's band only at a corner
+IMPLANT_OVER_RAIL = R.NSDM_1.value // 2        # 190
 assert IMPLANT_Y <= P_DIFF_BOT - R.PSD_5A.value
 assert N_DIFF_TOP + R.DIFFTAP_9.value <= NWELL_Y <= P_DIFF_BOT - R.DIFFTAP_8.value
 assert N_W_MAX + P_W_MAX >= R.DIFFTAP_2_STDCELL.value + R.PFET_HVT_WMIN.value
@@ -47,7 +50,7 @@ N_LICON = (385, 555)            # inside the narrowest n finger (0.36) with lico
 P_LICON = (P_DIFF_BOT + R.LICON_5A.value, P_DIFF_BOT + R.LICON_5A.value + R.LICON_1.value)
 N_LI = (N_LICON[0] - R.LI_5.value, N_LICON[1] + R.LI_5.value)   # li.5 along the column
 P_LI = (P_LICON[0] - R.LI_5.value, P_LICON[1] + R.LI_5.value)
-GATE_LI_HALF = 170              # li pad 0.34 x 0.17 over the poly licon (li.5 along the row, li.6 area)
+GATE_LI_HALF = 185              # li pad 0.37 x 0.17: li.5 along the row, li.6 area; an mcon on it clears a strap one column away
 GATE_POLY_HALF = R.LICON_1.value // 2 + R.LICON_8A.value   # 165
 GATE_POLY_Y = (GATE_LICON_BOT - R.LICON_8.value, GATE_LICON_TOP + R.LICON_8.value)
 assert N_LI[1] + R.LI_3.value <= GATE_LICON_BOT

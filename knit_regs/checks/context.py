@@ -6,6 +6,7 @@ kit's KLayout deck checks their GDS.
 """
 from __future__ import annotations
 
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -31,6 +32,7 @@ class ContextResult:
     magic_why: list = field(default_factory=list)
     klayout_drc: int = -1
     klayout_rules: dict = field(default_factory=dict)
+    seconds: float = 0.0
 
     @property
     def ok(self) -> bool:
@@ -104,6 +106,7 @@ def _all_pairs(cells: list[str]) -> list[str]:
 
 def check(name: str, placed: list[Placed], widths: dict[str, int], cell_dirs: list[Path], work: Path,
           klayout: bool = True) -> ContextResult:
+    t = time.perf_counter()
     work.mkdir(parents=True, exist_ok=True)
     (work / f"{name}.mag").write_text(mag_text(placed, widths))
     flat = f"{name}_flat"
@@ -117,4 +120,5 @@ def check(name: str, placed: list[Placed], widths: dict[str, int], cell_dirs: li
     if klayout:
         kd = drc_klayout.run(work / f"{name}.gds", name, work / f"{name}.lyrdb", threads=2)
         res.klayout_drc, res.klayout_rules = kd.total, kd.by_rule
+    res.seconds = round(time.perf_counter() - t, 2)
     return res

@@ -60,7 +60,7 @@ assert RAIL_LI_HALF + R.LI_3.value <= N_LI[0]
 # --- horizontal positions ---------------------------------------------------------
 DIFF_EDGE_MARGIN = (R.DIFFTAP_3.value + 1) // 2 + 5   # 140: half diff spacing to a neighbour cell
 CONTACT_TO_GATE = 230           # licon centre to gate centre: 85 + licon.11 + 75, rounded to half a site
-CROSS_TO_GATE = GATE_LI_HALF + R.LI_3.value + R.LI_1.value // 2   # 425: an li1 stripe passes a gate pad
+CROSS_TO_GATE = GATE_LI_HALF + R.LI_3.value + R.LI_1.value // 2   # 440: an li1 stripe passes a gate pad
 DIFF_SPACE = R.DIFFTAP_3.value                          # 270: between diffusion runs (a break)
 # one row of gate contacts: neighbouring gates both carry pads, so their pitch
 # is set by the pads (poly.2 between 0.33 poly pads, li.3 between 0.34 li pads)
@@ -98,6 +98,6 @@ def describe() -> list[tuple[str, str, str]]:
         ("nwell", f"from y={um(NWELL_Y):.3f} to {um(HEIGHT + NWELL_OVER_TOP):.2f}", "diff/tap.9 below, diff/tap.8 above"),
         ("nsdm / psdm", f"split at y={um(IMPLANT_Y):.3f}, full cell width", "nsd.5a/psd.5a, licon.9"),
         ("areaid.standardc", "the cell's FIXED_BBOX", "Magic derives it from the abutment box"),
-        ("li1 pins", "gate pads 0.34 x 0.17 in the contact row; diffusion stripes on the columns", "li.5, li.6"),
+        ("li1 pins", f"gate pads {um(2*GATE_LI_HALF):.2f} x 0.17 in the contact row; diffusion stripes on the columns", "li.5, li.6"),
         ("tap policy", f"knit TAP cells every {um(TAP_PITCH):.0f} um (bound {um(TAP_MAX_PITCH):.2f} um)", "LU.2, LU.3 (15 um)"),
     ]

@@ -1,0 +1,187 @@
+"""Placement and routing of hand-built circuits (fast tier: no Magic, netgen or KLayout)."""
+from collections import defaultdict
+
+import pytest
+
+from knit_regs.placement.placer import SUPPLY, fingers, place
+from knit_regs.routing import router
+from knit_regs.routing.router import RAIL_Y, Rect, RoutingError, route
+from knit_regs.schematic import netlist
+from knit_regs.schematic.netlist import Circuit, Device
+from knit_regs.tech import rules as R
+from knit_regs.tech import template as T
+
+PWR = ["VPWR", "VGND", "VPB", "VNB"]
+
+
+def N(name, d, g, s, w=420):
+    return Device(name, "n", d, g, s, "VNB", w, 150)
+
+
+def P(name, d, g, s, w=550):
+    return Device(name, "p", d, g, s, "VPB", w, 150)
+
+
+def circuit(name, signals, devices):
+    return Circuit(name, signals + PWR, {}, devices)
+
+
+CIRCUITS = {
+    "inv": circuit("inv", ["A", "Y"], [N("MN1", "Y", "A", "VGND"), P("MP1", "Y", "A", "VPWR")]),
+    "inv_x4": circuit("inv_x4", ["A", "Y"], [N("MN1", "Y", "A", "VGND", 1680), P("MP1", "Y", "A", "VPWR", 2200)]),
+    "buf": circuit("buf", ["A", "X"], [
+        N("MN1", "n1", "A", "VGND"), P("MP1", "n1", "A", "VPWR"),
+        N("MN2", "X", "n1", "VGND", 840), P("MP2", "X", "n1", "VPWR", 1100)]),
+    "nand2": circuit("nand2", ["A", "B", "Y"], [
+        N("MNA", "Y", "A", "x"), N("MNB", "x", "B", "VGND"),
+        P("MPA", "Y", "A", "VPWR"), P("MPB", "Y", "B", "VPWR")]),
+    "mux2_tg": circuit("mux2_tg", ["A0", "A1", "S", "Y"], [
+        N("MNI", "SB", "S", "VGND"), P("MPI", "SB", "S", "VPWR"),           # select inverter
+        N("MN0", "Y", "SB", "A0"), P("MP0", "Y", "S", "A0"),               # TG0 passes A0 when S=0
+        N("MN1", "Y", "S", "A1"), P("MP1", "Y", "SB", "A1")]),             # TG1 passes A1 when S=1
+    "tinv": circuit("tinv", ["A", "EN", "ENB", "Y"], [                      # 4-transistor stack
+        N("MN1", "n1", "A", "VGND"), N("MN2", "Y", "EN", "n1"),
+        P("MP1", "p1", "A", "VPWR"), P("MP2", "Y", "ENB", "p1")]),
+    "tinv_en_inv": circuit("tinv_en_inv", ["A", "EN", "Y"], [              # stack + its own EN inverter
+        N("MNI", "ENB", "EN", "VGND"), P("MPI", "ENB", "EN", "VPWR"),
+        N("MN1", "n1", "A", "VGND"), N("MN2", "Y", "EN", "n1"),
+        P("MP1", "p1", "A", "VPWR"), P("MP2", "Y", "ENB", "p1")]),
+    "latch_core": circuit("latch_core", ["Q", "QB"], [
+        N("MN1", "Q", "QB", "VGND"), P("MP1", "Q", "QB", "VPWR"),
+        N("MN2", "QB", "Q", "VGND"), P("MP2", "QB", "Q", "VPWR")]),
+}
+
+# what the router cannot do yet (RoutingError); strict so that a fix shows up
+XFAIL = {
+    "mux2_tg": "router: no met1 row assignment for the TG mux (nets Y, A0, A1, SB)",
+    "tinv_en_inv": "router: no met1 row assignment for the tri-state inverter with its EN inverter",
+}
+
+
+def cases():
+    return [pytest.param(k, marks=pytest.mark.xfail(raises=RoutingError, strict=True, reason=XFAIL[k]))
+            if k in XFAIL else k for k in CIRCUITS]
+
+
+# ---------------------------------------------------------------------------
+# placement only
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("name", list(CIRCUITS))
+def test_gates_strictly_increase_at_pad_pitch(name):
+    pl = place(CIRCUITS[name])
+    assert len(pl.gates) == len(pl.slots)
+    for a, b in zip(pl.gates, pl.gates[1:]):
+        assert b - a >= T.PAD_TO_PAD, f"gates at {a} and {b}"
+    assert pl.width % T.SITE_W == 0
+    assert all(0 < x < pl.width for x in pl.gates)
+
+
+@pytest.mark.parametrize("name", list(CIRCUITS))
+def test_every_device_placed_once_with_fingers_in_budget(name):
+    c = CIRCUITS[name]
+    pl = place(c)
+    fs = [f for s in pl.slots for f in (s.n, s.p) if f]
+    by_dev = defaultdict(list)
+    for f in fs:
+        wmax = T.N_W_MAX if f.kind == "n" else T.P_W_MAX
+        assert f.w <= wmax, f"{f.dev} finger {f.w} nm > {wmax}"
+        by_dev[f.dev.rsplit(".", 1)[0]].append(f)
+    assert set(by_dev) == {d.name for d in c.devices}
+    for d in c.devices:
+        got = by_dev[d.name]
+        assert sum(f.w for f in got) == d.w, f"{d.name}: fingers {[f.w for f in got]} != W={d.w}"
+        assert all(f.kind == d.kind and f.gate == d.g and {f.left, f.right} == {d.s, d.d} for f in got)
+
+
+def test_wide_nfet_folds_into_four_fingers():
+    c = CIRCUITS["inv_x4"]
+    fs = [f for f in fingers(c) if f.kind == "n"]
+    assert [f.w for f in fs] == [420] * 4
+    ps = [f for f in fingers(c) if f.kind == "p"]
+    assert [f.w for f in ps] == [550] * 4
+
+
+@pytest.mark.parametrize("kind,w", [("n", 450), ("n", 850), ("n", 1000), ("n", 1100), ("n", 1260),
+                                    ("p", 600), ("p", 1000), ("p", 1300), ("p", 1650)])
+def test_folded_fingers_are_legal_and_sum_to_width(kind, w, tmp_path):
+    """A width the schematic check accepts must fold into legal fingers of the same total
+    (at least diff/tap.2 each, at most the row's finger width); one that cannot must be refused."""
+    model = "sky130_fd_pr__nfet_01v8" if kind == "n" else "sky130_fd_pr__pfet_01v8_hvt"
+    bulk, rail = ("VNB", "VGND") if kind == "n" else ("VPB", "VPWR")
+    text = (f".subckt odd A Y VPWR VGND VPB VNB\n"
+            f"XM1 Y A {rail} {bulk} {model} L=0.15 W={w / 1000} nf=1 m=1\n.ends\n")
+    try:
+        c = netlist.parse(text, {}, tmp_path / "odd.sch")
+    except netlist.SchematicError:
+        return                                   # refused with a message: fine
+    fs = fingers(c)
+    wmax = T.N_W_MAX if kind == "n" else T.P_W_MAX
+    assert all(f.w <= wmax for f in fs)
+    assert all(f.w >= R.DIFFTAP_2_STDCELL.value for f in fs), \
+        f"W={w} accepted but folded into fingers {[f.w for f in fs]} below diff/tap.2"
+    assert sum(f.w for f in fs) == w, f"W={w}: fingers {[f.w for f in fs]}"
+
+
+def test_nand2_has_no_break():
+    assert place(CIRCUITS["nand2"]).breaks == 0
+
+
+# ---------------------------------------------------------------------------
+# routing
+# ---------------------------------------------------------------------------
+def physical_terminals(pl):
+    """net -> set of (kind/row, x): diffusion contacts and gate groups."""
+    out = defaultdict(set)
+    for c in pl.contacts:
+        out[c.net].add((c.kind, c.x))
+    for net, xs in router.gate_groups(pl):
+        out[net].add(("g", xs[0]))
+    return out
+
+
+@pytest.mark.parametrize("name", cases())
+def test_route(name):
+    pl = place(CIRCUITS[name])
+    rt = route(pl)
+    m1 = list(rt.m1)
+    assert all(r.layer == "m1" and r.net for r in m1)
+    # every non-supply net with more than one terminal is joined: on met1 or by an li1 crossing
+    terms, crossing = router.terminals(pl)
+    assert crossing == rt.crossing
+    for net, phys in physical_terminals(pl).items():
+        if net in SUPPLY.values() or len(phys) < 2:
+            continue
+        has_m1 = any(r.net == net for r in m1)
+        crossed = len(terms[net]) == 1 and terms[net][0].row == "x" and terms[net][0].x in rt.crossing
+        assert has_m1 or crossed, f"{name}: net {net} with terminals {sorted(phys)} is not routed"
+    # each terminal of a met1-routed net has an mcon of its net at its row, at one of its places
+    for net, ts in terms.items():
+        if not any(r.net == net for r in m1):
+            continue
+        for t in ts:
+            xs = {o.x for o in t.options()}
+            ys = set(T.M1_ROWS.values()) if t.row == "x" else {T.M1_ROWS[t.row]}
+            assert any(v.net == net and (v.x0 + v.x1) // 2 in xs and (v.y0 + v.y1) // 2 in ys
+                       for v in rt.mcon), f"{name}: no mcon on {t}"
+    # met1.2 between nets, rails included
+    rails = [Rect("m1", 0, y - T.RAIL_M1_HALF, pl.width, y + T.RAIL_M1_HALF, net) for net, y in RAIL_Y.items()]
+    shapes = m1 + rails
+    for i, a in enumerate(shapes):
+        for b in shapes[i + 1:]:
+            if a.net != b.net:
+                assert a.spaced(b, R.M1_2.value), f"{name}: met1 {a} and {b} closer than met1.2"
+    # mcon.2 between mcons
+    for i, a in enumerate(rt.mcon):
+        for b in rt.mcon[i + 1:]:
+            assert a.spaced(b, R.CT_2.value), f"{name}: mcon {a} and {b} closer than mcon.2"
+    # met1 stays inside the cell
+    for r in m1:
+        assert 0 <= r.x0 and r.x1 <= pl.width, f"{name}: {r} outside the cell (width {pl.width})"
+
+
+def test_rect_spaced():
+    a = Rect("m1", 0, 0, 100, 100, "a")
+    assert a.spaced(Rect("m1", 240, 0, 300, 100, "b"), 140)
+    assert not a.spaced(Rect("m1", 230, 0, 300, 100, "b"), 140)
+    assert not a.spaced(Rect("m1", 198, 198, 300, 300, "b"), 140)   # diagonal: 98*sqrt2 < 140
+    assert a.spaced(Rect("m1", 200, 200, 300, 300, "b"), 140)       # 100*sqrt2 >= 140

@@ -1,0 +1,273 @@
+# knit row template (SKY130A, 2.04 um, 6 tracks)
+
+This document fixes the row template of the knit cells: the cell height, the
+site, and every coordinate a cell may rely on (rails, diffusion bands, the gate
+contact row, wells, implants, taps, pin tracks).  All numbers below are the
+output of
+
+    knit-regs template          # text tables
+    knit-regs template --json   # the same, machine-readable
+
+which evaluate `knit_regs/tech/derivation.py` (the height bounds) and
+`knit_regs/tech/template.py` (the template constants), both built on the rule
+values in `knit_regs/tech/rules.py` (checked against the kit's own rule files by
+`tests/test_rules.py`).  Lengths are in um; in-cell y is measured from the VGND
+rail centre (y = 0) to the VPWR rail centre (y = 2.04), in R0 orientation.
+
+The minimum-height method is the one of the reference paper
+(`docs/references/000_821663b5eb7a1284.txt`, Sec. II.A and II.C, eqs. 1-5),
+applied to sky130A rules; the sections below only give the numbers it yields
+here and where this library has to depart from it.
+
+## 1. Height derivation
+
+Output of `knit-regs template` (derivation part), unedited:
+
+```
+term                                    rule                                                          value (um)  sum (um)
+--------------------------------------  ------------------------------------------------------------  ----------  --------
+2 EN_p (psdm over p-diff)               psd.5a                                                        0.250
+2 EN_n (nsdm over n-diff)               nsd.5a                                                        0.250
+W_n (nfet_01v8 in areaid.standardc)     diff/tap.2                                                    0.360
+W_p (pfet_01v8_hvt minimum)             pfet_01v8_hvt wmin                                            0.420
+H_min,FEOL                                                                                                        1.280
+4 S (li1 spacing)                       li.3                                                          0.680
+3 CE (li1 pad over licon)               licon.1 + 2x0 (li.5 along the row)                            0.510
+W (li1 rail, minimum width)             li.1                                                          0.170
+H_min,BEOL li1                                                                                                    1.360
+4 S (met1 spacing)                      met1.2                                                        0.560
+3 CE (met1 pad over mcon)               mcon.1 + 2 met1.4                                             0.690
+W (met1 rail, minimum width)            met1.1                                                        0.140
+H_min,BEOL met1                                                                                                   1.390
+2 x half poly spacing across the rails  poly.2 / 2                                                    0.210
+2 x gate end-cap                        poly.8                                                        0.260
+W_n                                     diff/tap.2                                                    0.360
+W_p                                     pfet_01v8_hvt wmin                                            0.420
+diffusion gap                           max(licon.14+licon.1+licon.9/psdm.5a, diff/tap.9+diff/tap.8)  0.595
+H_min,drawn                                                                                                       1.845
+
+binding BEOL layer: H_min,BEOL met1
+paper: n = 5 tracks -> 1.70 um, width budget Wn+Wp <= 1.20 um
+drawn: n = 6 tracks -> 2.04 um
+```
+
+The same bounds, term by term:
+
+**H_min,FEOL** = 1.280 um
+
+| term | rule | value (um) |
+|---|---|---:|
+| 2 EN_p (psdm over p-diff) | psd.5a | 0.250 |
+| 2 EN_n (nsdm over n-diff) | nsd.5a | 0.250 |
+| W_n (nfet_01v8 in areaid.standardc) | diff/tap.2 | 0.360 |
+| W_p (pfet_01v8_hvt minimum) | pfet_01v8_hvt wmin | 0.420 |
+| **sum** | | **1.280** |
+
+**H_min,BEOL li1** = 1.360 um
+
+| term | rule | value (um) |
+|---|---|---:|
+| 4 S (li1 spacing) | li.3 | 0.680 |
+| 3 CE (li1 pad over licon) | licon.1 + 2x0 (li.5 along the row) | 0.510 |
+| W (li1 rail, minimum width) | li.1 | 0.170 |
+| **sum** | | **1.360** |
+
+**H_min,BEOL met1** = 1.390 um
+
+| term | rule | value (um) |
+|---|---|---:|
+| 4 S (met1 spacing) | met1.2 | 0.560 |
+| 3 CE (met1 pad over mcon) | mcon.1 + 2 met1.4 | 0.690 |
+| W (met1 rail, minimum width) | met1.1 | 0.140 |
+| **sum** | | **1.390** |
+
+**H_min,drawn** = 1.845 um
+
+| term | rule | value (um) |
+|---|---|---:|
+| 2 x half poly spacing across the rails | poly.2 / 2 | 0.210 |
+| 2 x gate end-cap | poly.8 | 0.260 |
+| W_n | diff/tap.2 | 0.360 |
+| W_p | pfet_01v8_hvt wmin | 0.420 |
+| diffusion gap | max(licon.14+licon.1+licon.9/psdm.5a, diff/tap.9+diff/tap.8) | 0.595 |
+| **sum** | | **1.845** |
+
+### Which BEOL layer binds
+
+Both candidate first routing layers give the same 4 S + 3 CE + W structure; the
+difference is the contact pad (CE).  A met1 pad over an mcon is mcon.1 + 2 x
+met1.4 = 0.17 + 2 x 0.03 = **0.23 um** (met1.5 put along the row), while an li1
+pad over a licon is just licon.1 = **0.17 um** (li.5 asks for 0.08 um on one pair
+of opposite sides only, which is put along the row).  Three pads make that
+0.18 um difference, which outweighs li1's larger spacing (li.3 0.17 vs met1.2
+0.14 um) and rail width, so **met1 binds: H_min,BEOL = 1.390 um** against
+1.360 um for li1.
+
+### The paper's bound
+
+FEOL 1.280 um and BEOL (met1) 1.390 um give n = ceil(1.390 / 0.34) = **5 tracks,
+1.70 um**, with a transistor-width budget (eq. 5) of W_n + W_p <= **1.20 um**
+(1.70 - 2 x 0.125 - 2 x 0.125).  The minimum widths W_n + W_p = 0.36 + 0.42 =
+0.78 um fit that budget, so by the paper's formula a 5-track row would work.
+
+### Why 5 tracks cannot be drawn: the rule-complete bound
+
+The paper's FEOL term counts only the implant enclosures of the two diffusions.
+A drawn row also needs:
+
+- **gate end-caps and the mirrored row.**  The poly of every gate runs poly.8
+  (0.13 um) past its diffusion, and rows are mirrored about the shared rails, so
+  the end-caps of this row and of its neighbour must keep poly.2 (0.21 um)
+  apart: 0.13 + 0.105 = 0.235 um between each diffusion and its rail centre,
+  twice per cell.
+- **the n-diff to p-diff gap.**  Between the diffusions the nwell edge must lie
+  diff/tap.9 (0.34 um) above the n-diffusion and diff/tap.8 (0.18 um) below the
+  p-diffusion: 0.52 um.  With a row of poly contacts between the diffusions (the
+  gates' contact row of this template) the gap is licon.14 + licon.1 +
+  licon.9/psdm.5a = 0.19 + 0.17 + 0.235 = 0.595 um, the larger of the two.
+
+Even **without** a poly contact between the diffusions, at minimum widths:
+
+    2 x (0.13 + 0.105) + 0.36 + 0.42 + 0.52 = 0.47 + 0.78 + 0.52 = 1.77 um > 1.70 um
+
+so a 5-track (1.70 um) row cannot be drawn DRC-clean with any layout style.  With
+the contact row the bound is **H_min,drawn = 1.845 um** (table above), which
+rounds up to **6 tracks = 2.04 um**.  The gap between the paper's bound and the
+row used here is therefore 2.04 - 1.70 = 0.34 um, exactly one track, caused by
+poly.8 + poly.2 (0.47 um in all) and by diff/tap.9 + diff/tap.8 or licon.14 +
+licon.1 + licon.9/psdm.5a (0.52 / 0.595 um) that the formula leaves out.  For
+comparison, sky130_fd_sc_hd uses 2.72 um (8 tracks).
+
+## 2. The template
+
+`template.describe()`, as printed by `knit-regs template`:
+
+| name | value | reason |
+|---|---|---|
+| height | 2.04 um = 6 tracks | rule-complete bound 1.845 um rounded up to 0.34 um tracks |
+| site | knit_site 0.46 x 2.04 um | met2 pitch, as unithd |
+| rails | met1 0.37 um over li1 0.17 um, mcon every site | shared by mirrored rows; li1 rail lets source stripes join without met1 |
+| n diffusion | top at 0.655, widest finger 0.42 um | poly.8 + poly.2/2 from the rail |
+| gate contacts | one row, licon centre y=0.930 | licon.14 above n-diff |
+| p diffusion | bottom at 1.250, widest finger 0.555 um | licon.9 + psdm.5a above the poly licon |
+| nwell | from y=1.030 to 2.23 | diff/tap.9 below, diff/tap.8 above |
+| nsdm / psdm | split at y=1.125, full cell width | nsd.5a/psd.5a, licon.9 |
+| areaid.standardc | the cell's FIXED_BBOX | Magic derives it from the abutment box |
+| li1 pins | gate pads 0.37 x 0.17 in the contact row; diffusion stripes on the columns | li.5, li.6 |
+| tap policy | knit TAP cells every 14 um (bound 29.08 um) | LU.2, LU.3 (15 um) |
+
+In detail (constants of `knit_regs/tech/template.py`, values in um):
+
+**Frame and site.**  HEIGHT = TRACKS x 0.34 = 6 x 0.34 = 2.04.  Site
+`knit_site` 0.46 x 2.04 (SITE_W = 0.46, the met2 pitch of the kit tech LEF, the
+same as unithd); `lib/knit_site.lef` declares it `CLASS CORE`, `SYMMETRY Y`.
+Cells are a whole number of sites wide; rows alternate R0 / MX and share rails.
+
+**Rails.**  met1 0.37 wide (RAIL_M1_HALF 0.185; 0.37 so that met1.2 holds to the
+in-cell met1 row of the n contacts) over an li1 rail 0.17 wide (li.1), centred
+on y = 0 and y = 2.04, with one mcon per site at the site centre (RAIL_MCON_X0 =
+0.23, pitch 0.46).  The li1 rail lets source stripes reach the supply without
+met1.
+
+**n diffusion.**  DIFF_RAIL_MARGIN = poly.8 + poly.2/2 = 0.13 + 0.105 = 0.235
+from the VGND rail centre; n fingers grow down from N_DIFF_TOP = 0.655, at most
+N_W_MAX = 0.42 wide.
+
+**Gate-contact row.**  One row of poly contacts for all gates, licon from
+GATE_LICON_BOT = 0.845 (licon.14, 0.19 above the n-diffusion) to GATE_LICON_TOP
+= 1.015, centre GATE_Y = 0.930.  Poly pad y 0.795 .. 1.065 (licon.8), half width
+GATE_POLY_HALF = 0.165 (licon.1/2 + licon.8a); li1 pad half width GATE_LI_HALF =
+0.185, i.e. a 0.37 x 0.17 um li1 pad.  Neighbouring gates with pads sit at least PAD_TO_PAD = 0.54 apart
+(max(2 x 0.185 + li.3, 2 x 0.165 + poly.2)).
+
+**p diffusion.**  P_DIFF_BOT = GATE_LICON_TOP + licon.9/psdm.5a = 1.015 + 0.235 =
+1.250; p fingers at most P_W_MAX = 2.04 - 0.235 - 1.250 = 0.555 wide.  Together
+N_W_MAX + P_W_MAX = 0.975 >= the minimum 0.36 + 0.42.
+
+**nwell.**  From NWELL_Y = 1.030 (>= 0.655 + diff/tap.9 = 0.995 and <= 1.250 -
+diff/tap.8 = 1.070) to 2.04 + 0.19 = 2.23 (NWELL_OVER_TOP), and 0.19 past the
+cell sides (NWELL_OVER_SIDE) so diff/tap.8 holds at a row end.  In a mirrored
+pair the nwells of the two rows merge across the shared VPWR rail.
+
+**Implants.**  nsdm below, psdm above the split IMPLANT_Y = GATE_LICON_TOP + 0.11
+= 1.125 (= P_DIFF_BOT - psd.5a, so psd.5a holds and licon.9 keeps psdm off the
+poly licon), over the full cell width.  Both bands run IMPLANT_OVER_RAIL = 0.19
+(nsdm.1 / 2) past the rails, so the bands of mirrored rows overlap and never meet
+a neighbour's band only at a corner.
+
+**Diffusion contacts.**  One licon per column at a fixed height: n at y 0.385 ..
+0.555 (inside the narrowest finger with licon.5a), p at 1.290 .. 1.460
+(P_DIFF_BOT + licon.5a); their li1 extends li.5 (0.08) along the column (n li1
+0.305 .. 0.635, p li1 1.210 .. 1.540), keeping li.3 to the gate pads and the li1
+rail.  Horizontally: DIFF_EDGE_MARGIN 0.14 (half of diff/tap.3 to a neighbour
+cell), licon centre to gate centre CONTACT_TO_GATE 0.23, DIFF_SPACE 0.27
+(diff/tap.3) at a diffusion break, DIFF_END 0.145 past an end contact, an li1
+stripe passing a gate pad at CROSS_TO_GATE 0.44.
+
+**In-cell met1 rows.**  Straps joining n and p contacts run at y 0.470 (n),
+0.930 (gate), 1.375 (p); met1 half width M1_HALF = 0.115 (mcon.1/2 + met1.4).
+
+**Tap cell implant layout.**  The tap cell (`knit_regs/layout/cells.py`) places
+one p-tap (to VGND) and one n-tap (to VPWR) per site at the site centre.  psdm
+runs from y = -0.19 to TAP_PSDM_TOP = IMPLANT_Y - nsdm.1 = 0.745, nsdm from 0.745
+to 2.04 + 0.19; beside a logic cell the same layers then overlap or keep
+nsdm.1/psdm.1 apart, never meet at a corner.  p-tap diffusion y 0.190 .. 0.620
+(kept out of the mirrored row's nsdm, psd.5a below 0.745, diff/tap.11 below the
+nwell), licon 0.320 .. 0.490; n-tap licon 1.375 .. 1.545 with the diffusion 0.125
+beyond it along the column (licon.7, nsd.10b area), i.e. 1.250 .. 1.670, inside
+the nwell by diff/tap.10.
+
+**Pin tracks.**  li1: x offset 0.23 pitch 0.46, y offset 0.17 pitch 0.34; met1:
+x and y offset 0.17 pitch 0.34 (as the kit's hd tracks); met2..met5 on the kit's
+grids (`lib/knit_tracks.tcl`, from `knit-regs techfiles`).  li1 pins are the gate
+pads in the contact row and the diffusion stripes on the columns.
+
+**Tap policy.**  LU.2 / LU.3 allow 15 um from any diffusion to its tap, so taps
+may be at most TAP_MAX_PITCH = 2 x 15 - 2 x 0.46 = 29.08 um apart; blocks use
+TAP_PITCH = 14 um, as hd does.
+
+## 3. Minimum transistor widths
+
+The derivation uses W_n = 0.36 um (diff/tap.2 inside areaid.standardc) and W_p =
+0.42 um (pfet_01v8_hvt minimum), because those are the geometric limits.  The
+cells themselves use **W_n >= 0.42 um**: the `sky130_fd_pr__nfet_01v8` model
+bins stop at W = 0.42 um at L = 0.15 um, and a 0.36 um nfet_01v8 does not
+simulate (the 0.36 um nfets in sky130_fd_sc_hd are the separate
+`special_nfet_01v8` model); see `docs/reports/inwe.md`.  The pfet minimum is
+0.42 um (`pfet_01v8_hvt`).
+
+## 4. Pictures
+
+`knit_inv_2` (`build/cells/knit_inv_2/knit_inv_2.gds`), kit layer colours: the
+rails at top and bottom, n diffusion below and p diffusion above the single row
+of gate contacts, nwell from y = 1.03 up past the VPWR rail.
+
+![knit_inv_2](template_inv2.png)
+
+A window (x 27.5 .. 41.5 um, y -0.4 .. 8.56 um) of the abutment test
+`build/array/knit_array.gds` (top `knit_array`, from `knit-regs build -j 8`):
+mirrored rows sharing rails, cells abutting on the site grid, tap cells among
+them.
+
+![knit_array window](template_array.png)
+
+Both were rendered with `knit_regs.views.render.render_png` (KLayout batch,
+`$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp`, all hierarchy levels):
+
+```python
+render_png(Path("build/cells/knit_inv_2/knit_inv_2.gds"), "knit_inv_2", Path("docs/template_inv2.png"), 600)
+render_png(Path("build/array/knit_array.gds"), "knit_array", Path("docs/template_array.png"), 1000,
+           box=(27.5, -0.4, 41.5, 8.56))
+```
+
+## 5. Deviations
+
+- **Height**: 2.04 um (6 tracks) instead of the paper's 1.70 um (5 tracks), for
+  the rules listed in section 1.
+- **DECAP comes in 4 and 6 sites** (`knit_decap_4`, `knit_decap_6`), not 1 or 2:
+  a decap needs an n-gate tied to VPWR and a p-gate tied to VGND, i.e. two gate
+  contacts, which must sit PAD_TO_PAD = 0.54 um apart in the single contact row;
+  with their diffusions and contacts that does not fit in 1 or 2 sites
+  (0.46 / 0.92 um).
+- **The tap cell's X1, X2, X4 are widths in sites** (`knit_tap_1` 0.46 um, and 2
+  and 4 sites), not drive strengths: one p-tap and one n-tap per site.

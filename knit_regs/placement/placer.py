@@ -3,7 +3,6 @@ slots by the Euler search, and give every gate and diffusion contact its x.
 """
 from __future__ import annotations
 
-import math
 from collections import defaultdict
 from dataclasses import dataclass, field
 
@@ -38,12 +37,10 @@ class Placement:
 def fingers(circ: Circuit) -> list[Finger]:
     out = []
     for d in circ.devices:
-        wmax = T.N_W_MAX if d.kind == "n" else T.P_W_MAX
-        nf = math.ceil(d.w / wmax)
-        w = d.w // nf
-        if w * nf != d.w or w % 5:
-            w = 5 * round(d.w / nf / 5)
-        for k in range(nf):
+        widths = T.finger_widths(d.w, d.kind)
+        if widths is None:
+            raise ValueError(f"{circ.source}: device {d.name} W={d.w / 1000} um cannot be folded")
+        for k, w in enumerate(widths):
             f = Finger(f"{d.name}.{k}", d.kind, d.s, d.g, d.d, w)
             out.append(f if k % 2 == 0 else f.flipped())
     return out

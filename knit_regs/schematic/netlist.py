@@ -125,9 +125,9 @@ def _check_budget(c: Circuit) -> None:
         if dev.w < wmin:
             raise SchematicError(f"{c.source}: device {dev.name} W={dev.w/1000} um is below the "
                                  f"minimum {wmin/1000} um")
-        if dev.w > 8 * wmax:
-            raise SchematicError(f"{c.source}: device {dev.name} W={dev.w/1000} um needs more than "
-                                 f"8 fingers of {wmax/1000} um (width budget of the row)")
+        if T.finger_widths(dev.w, dev.kind) is None:
+            raise SchematicError(f"{c.source}: device {dev.name} W={dev.w/1000} um does not fold into "
+                                 f"fingers of {wmin/1000} to {wmax/1000} um (width budget of the row)")
 
 
 _DRIVES = re.compile(r'knit_drives\s*=\s*"([^"]*)"')

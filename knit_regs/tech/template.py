@@ -101,3 +101,17 @@ def describe() -> list[tuple[str, str, str]]:
         ("li1 pins", f"gate pads {um(2*GATE_LI_HALF):.2f} x 0.17 in the contact row; diffusion stripes on the columns", "li.5, li.6"),
         ("tap policy", f"knit TAP cells every {um(TAP_PITCH):.0f} um (bound {um(TAP_MAX_PITCH):.2f} um)", "LU.2, LU.3 (15 um)"),
     ]
+
+
+def finger_widths(w: int, kind: str) -> list[int] | None:
+    """Fold a device of width w (nm) into the fewest fingers that fit the
+    diffusion band, each at least the device minimum, on the 5 nm grid, summing
+    exactly to w.  None if no such folding exists (e.g. an nfet of 0.5 um)."""
+    wmax = N_W_MAX if kind == "n" else P_W_MAX
+    wmin = R.NFET_WMIN.value if kind == "n" else R.PFET_HVT_WMIN.value
+    if w % 5:
+        return None
+    nf = -(-w // wmax)
+    base, extra = divmod(w // 5, nf)
+    fingers = [5 * (base + (i < extra)) for i in range(nf)]
+    return fingers if min(fingers) >= wmin else None

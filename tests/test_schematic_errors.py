@@ -1,0 +1,75 @@
+"""Bad schematics fail before any layout is written (fast tier: xschem only).
+
+build_cell() runs Magic only after the schematic parses, so every case here
+stops in xschem/netlist; the error must name the .sch file and the culprit.
+"""
+from pathlib import Path
+
+import pytest
+
+from knit_regs.build import Spec, build_cell, cell_dir, specs
+from knit_regs.schematic import xschem
+from knit_regs.schematic.netlist import SchematicError, drives
+
+CASES = Path(__file__).parent / "cases"
+ONE_DRIVE = (("wn", 0.42), ("wp", 0.55))
+
+
+def spec_of(stem: str) -> Spec:
+    sch = CASES / f"{stem}.sch"
+    text = sch.read_text()
+    try:
+        params = tuple(sorted(drives(text, sch)["X1"].items()))
+    except SchematicError:
+        params = ()                       # no knit_drives: build with no parameters at all
+    return Spec(sch, "X1", params, xschem.kind(text))
+
+
+@pytest.mark.parametrize("stem,culprit", [
+    ("bad_nvt", "MN1"),           # sky130_fd_pr__nfet_03v3_nvt: not a core device of the row
+    ("bad_res", "R1"),            # a poly resistor
+    ("bad_no_vgnd", "VGND"),      # the VGND port is missing
+    ("bad_narrow", "MN1"),        # W=0.3 below the 0.42 um minimum
+    ("bad_long", "MP1"),          # L=0.5, the row's gates are 0.15
+    ("bad_no_drives", "MP1"),     # no knit_drives: W=wp (first device) cannot be evaluated
+])
+def test_bad_schematic_fails_without_layout(stem, culprit, tmp_path):
+    spec = spec_of(stem)
+    res = build_cell(spec, tmp_path)
+    assert res.error, f"{stem}: build_cell reported no error"
+    assert "SchematicError" in res.error, res.error
+    assert spec.sch.name in res.error, res.error
+    assert culprit in res.error, res.error
+    work = cell_dir(spec.name, tmp_path)
+    left = list(work.glob("*.mag")) + list(work.glob("*.gds"))
+    assert not left, f"{stem}: layout left behind: {left}"
+    assert not res.ok
+
+
+@pytest.mark.parametrize("stem,words", [
+    ("bad_nvt", ["nfet_03v3_nvt"]),
+    ("bad_res", ["res_generic_po"]),
+    ("bad_narrow", ["0.3", "minimum"]),
+    ("bad_long", ["L=0.5"]),
+])
+def test_error_says_what_is_wrong(stem, words, tmp_path):
+    res = build_cell(spec_of(stem), tmp_path)
+    for w in words:
+        assert w in res.error, res.error
+
+
+def test_no_knit_drives_is_named_by_specs(tmp_path):
+    sch = tmp_path / "bad_no_drives.sch"
+    sch.write_text((CASES / "bad_no_drives.sch").read_text())
+    with pytest.raises(SchematicError) as e:
+        specs(cells_dir=tmp_path)
+    assert "bad_no_drives.sch" in str(e.value) and "knit_drives" in str(e.value)
+
+
+def test_good_cases_are_listed_by_specs(tmp_path):
+    """The bad cases that have a drive table give one spec each (drive X1)."""
+    for stem in ("bad_nvt", "bad_narrow"):
+        (tmp_path / f"{stem}.sch").write_text((CASES / f"{stem}.sch").read_text())
+    got = specs(cells_dir=tmp_path)
+    assert [s.name for s in got] == ["knit_bad_narrow_1", "knit_bad_nvt_1"]
+    assert all(s.kind == "logic" and dict(s.params) == dict(ONE_DRIVE) for s in got)

@@ -76,7 +76,7 @@ def power_labels(lay: Layout, ports: list[str]) -> None:
 def draw(circ: Circuit, pl: Placement, rt: Routing) -> Layout:
     lay = frame(circ.name, pl.width)
     _diffusion(lay, pl)
-    _gates(lay, pl)
+    _gates(lay, pl, rt, circ.signal_ports)
     pins = _contacts(lay, pl, rt)
     for r in rt.m1 + rt.mcon:
         lay.rects.append(r)
@@ -95,7 +95,7 @@ def _diff_y(kind: str, w: int) -> tuple[int, int]:
     return (T.N_DIFF_TOP - w, T.N_DIFF_TOP) if kind == "n" else (T.P_DIFF_BOT, T.P_DIFF_BOT + w)
 
 
-def _gates(lay: Layout, pl: Placement) -> None:
+def _gates(lay: Layout, pl: Placement, rt: Routing, ports: list[str]) -> None:
     hg = R.POLY_1A.value // 2
     for s, g in zip(pl.slots, pl.gates):
         ny = _diff_y("n", s.n.w) if s.n else None
@@ -106,7 +106,6 @@ def _gates(lay: Layout, pl: Placement) -> None:
         lay.add("poly", g - hg, y0, g + hg, y1, net)
         lay.add("poly", g - T.GATE_POLY_HALF, T.GATE_POLY_Y[0], g + T.GATE_POLY_HALF, T.GATE_POLY_Y[1], net)
         lay.add("pc", g - HALF_LICON, T.GATE_LICON_BOT, g + HALF_LICON, T.GATE_LICON_TOP, net)
-        lay.add("li", g - T.GATE_LI_HALF, T.GATE_LICON_BOT, g + T.GATE_LI_HALF, T.GATE_LICON_TOP, net)
         if ny:
             lay.add("scnfet", g - hg, ny[0], g + hg, ny[1])
         if py:
@@ -114,7 +113,47 @@ def _gates(lay: Layout, pl: Placement) -> None:
     for net, xs in gate_groups(pl):          # neighbouring gates of one net share a bar
         if len(xs) > 1:
             lay.add("poly", xs[0], T.GATE_POLY_Y[0], xs[-1], T.GATE_POLY_Y[1], net)
-            lay.add("li", xs[0], T.GATE_LICON_BOT, xs[-1], T.GATE_LICON_TOP, net)
+    for r in gate_pads(pl, rt, ports):
+        lay.rects.append(r)
+
+
+def gate_pads(pl: Placement, rt: Routing, ports: list[str]) -> list[Rect]:
+    """li1 of the gate-contact row.  Pads of input ports grow into free room
+    (li.3 from other pads, crossing stripes and the cell edge), and send tabs
+    into the n and p rows between the contact stripes, so that a router finds
+    more than one track on which to land."""
+    pads = [[net, xs[0] - T.GATE_LI_HALF, xs[-1] + T.GATE_LI_HALF] for net, xs in gate_groups(pl)]
+    half, s = R.LI_1.value // 2, R.LI_3.value
+    fixed = [(x - half, x + half) for x in sorted(rt.crossing)]
+    for p in pads:
+        if p[0] not in ports:
+            continue
+        others = fixed + [(q[1], q[2]) for q in pads if q is not p]
+        left = max([b + s for a, b in others if b <= p[1]] + [s // 2])
+        right = min([a - s for a, b in others if a >= p[2]] + [pl.width - s // 2])
+        p[1], p[2] = min(p[1], left), max(p[2], right)
+    out = [Rect("li", a, T.GATE_LI[0], b, T.GATE_LI[1], net) for net, a, b in pads]
+    stripes = [(c.x - half, c.x + half) for c in pl.contacts]
+    for net, a, b in pads:
+        if net not in ports:
+            continue
+        for lo, hi in _free(a, b, stripes, s):
+            out.append(Rect("li", lo, T.PIN_TAB_Y[0], hi, T.GATE_LI[0], net))
+            out.append(Rect("li", lo, T.GATE_LI[1], hi, T.PIN_TAB_Y[1], net))
+    return out
+
+
+def _free(a: int, b: int, blocked: list[tuple[int, int]], space: int) -> list[tuple[int, int]]:
+    """Sub-intervals of [a, b] at least li.1 wide and `space` away from every blocked interval."""
+    cuts = sorted((lo - space, hi + space) for lo, hi in blocked)
+    out, x = [], a
+    for lo, hi in cuts:
+        if lo > x and min(lo, b) - x >= R.LI_1.value:
+            out.append((x, min(lo, b)))
+        x = max(x, hi)
+    if b - x >= R.LI_1.value:
+        out.append((x, b))
+    return out
 
 
 def _contacts(lay: Layout, pl: Placement, rt: Routing) -> dict[str, list[Rect]]:

@@ -19,7 +19,7 @@ from ..placement.placer import SUPPLY, Placement
 from ..tech import rules as R
 from ..tech import template as T
 
-ROWS = ("g", "n", "p")
+ROWS = ("n", "p", "g")     # trunks keep off the gate-contact row, where the input pins are
 RAIL_Y = {"VGND": 0, "VPWR": T.HEIGHT}
 
 

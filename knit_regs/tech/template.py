@@ -46,15 +46,21 @@ assert N_DIFF_TOP + R.DIFFTAP_9.value <= NWELL_Y <= P_DIFF_BOT - R.DIFFTAP_8.val
 assert N_W_MAX + P_W_MAX >= R.DIFFTAP_2_STDCELL.value + R.PFET_HVT_WMIN.value
 
 # --- contacts on diffusion: one licon per column at a fixed height --------------
-N_LICON = (385, 555)            # inside the narrowest n finger (0.36) with licon.5a
-P_LICON = (P_DIFF_BOT + R.LICON_5A.value, P_DIFF_BOT + R.LICON_5A.value + R.LICON_1.value)
+# contacts sit as far from the gate-contact row as the narrowest finger (0.42)
+# allows, so the gate pads can reach down over the 0.85 um met1 track (li.3) and
+# the p stripes up over the 1.53 um track: the pins meet the router's grid
+N_LICON = (N_DIFF_TOP - R.NFET_WMIN.value + 110, N_DIFF_TOP - R.NFET_WMIN.value + 110 + R.LICON_1.value)  # 345..515
+P_LICON = (1365, 1365 + R.LICON_1.value)                  # inside a 0.42 p finger with licon.5a
 N_LI = (N_LICON[0] - R.LI_5.value, N_LICON[1] + R.LI_5.value)   # li.5 along the column
 P_LI = (P_LICON[0] - R.LI_5.value, P_LICON[1] + R.LI_5.value)
 GATE_LI_HALF = 185              # li pad 0.37 x 0.17: li.5 along the row, li.6 area; an mcon on it clears a strap one column away
 GATE_POLY_HALF = R.LICON_1.value // 2 + R.LICON_8A.value   # 165
 GATE_POLY_Y = (GATE_LICON_BOT - R.LICON_8.value, GATE_LICON_TOP + R.LICON_8.value)
-assert N_LI[1] + R.LI_3.value <= GATE_LICON_BOT
-assert GATE_LICON_TOP + R.LI_3.value <= P_LI[0]
+GATE_LI = (N_LI[1] + R.LI_3.value, GATE_LICON_TOP)        # gate pad li1, y: reaches the 0.85 track
+PIN_TAB_Y = (510 - R.CT_1.value // 2, 1530 + R.CT_1.value // 2)  # input-pin tabs reach the 0.51 and 1.53 tracks
+assert P_LICON[1] + R.LICON_5A.value <= P_DIFF_BOT + R.PFET_HVT_WMIN.value
+assert N_LICON[0] - R.LICON_5A.value >= N_DIFF_TOP - R.NFET_WMIN.value
+assert GATE_LI[1] + R.LI_3.value <= P_LI[0] and GATE_LI[0] <= 850 - R.CT_1.value // 2
 assert RAIL_LI_HALF + R.LI_3.value <= N_LI[0]
 
 # --- horizontal positions ---------------------------------------------------------
@@ -69,7 +75,8 @@ DIFF_END = R.LICON_1.value // 2 + R.LICON_5C.value    # 145: diffusion past an e
 
 # --- in-cell met1 rows (centre y), straps join n and p contacts ------------------
 M1_HALF = R.CT_1.value // 2 + R.M1_4.value            # 115
-M1_ROWS = {"n": (N_LICON[0] + N_LICON[1]) // 2, "g": GATE_Y, "p": (P_LICON[0] + P_LICON[1]) // 2}
+M1_ROWS = {"n": RAIL_M1_HALF + R.M1_2.value + R.CT_1.value // 2 + R.M1_5.value,   # 470: met1.2 above the rail
+           "g": GATE_Y, "p": (P_LICON[0] + P_LICON[1]) // 2}
 
 # --- router tracks (for LEF/OpenROAD), as the kit's hd tracks ----------------------
 TRACKS_LI1 = {"x": (230, 460), "y": (170, 340)}

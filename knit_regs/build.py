@@ -24,6 +24,7 @@ from .placement.placer import place
 from .routing.router import route
 from .schematic import xschem
 from .schematic.netlist import drives, parse
+from .views import function
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
@@ -142,9 +143,12 @@ def _build(spec: Spec, work: Path, res: CellResult) -> None:
         pl = place(circ)
         lay = draw(circ, pl, route(pl))
         res.breaks = pl.breaks
+        if not circ.signal_ports:        # a decap: placed like a filler
+            lay.lef_class = "CORE SPACER"
     else:
         lay = special.draw_special(spec.kind, circ, int(spec.drive.lstrip("Xx")))
     res.width, res.height = lay.width, magic._height()
+    (work / "cell.json").write_text(json.dumps(cell_info(spec, circ, lay), indent=1, sort_keys=True))
     t1 = time.perf_counter()
     script = magic.paint_script(lay) + [f"save {n}.mag"]
     script += magic.check_script(n, f"{n}_lvs.spice", f"{n}_pex.spice", f"{n}.gds")
@@ -157,6 +161,23 @@ def _build(spec: Spec, work: Path, res: CellResult) -> None:
     res.lvs, res.lvs_match = lv.detail, lv.match
     t3 = time.perf_counter()
     res.seconds.update(generate=round(t1 - t0, 2), magic=round(t2 - t1, 2), lvs=round(t3 - t2, 2))
+
+
+def cell_info(spec: Spec, circ, lay) -> dict:
+    """What the views need to know of a cell, from its schematic and layout."""
+    fn = function.evaluate(circ)
+    return {
+        "name": spec.name, "kind": spec.kind, "drive": spec.drive, "lef_class": lay.lef_class,
+        "width_um": lay.width / 1000, "height_um": lay.height / 1000,
+        "area_um2": round(lay.width * lay.height / 1e6, 4),
+        "ports": [{"name": p, "direction": {"I": "input", "O": "output"}.get(circ.directions.get(p), "inout")}
+                  for p in circ.ports],
+        "inputs": fn.inputs, "outputs": fn.outputs,
+        "function": {o: fn.expr(o) for o in fn.outputs},
+        "arcs": [{"from": i, "to": o, "unate": fn.unate(i, o), "when": fn.sensitizing(i, o)}
+                 for o in fn.outputs for i in fn.inputs if fn.sensitizing(i, o)],
+        "truth_table": [[list(k), [v[o] for o in fn.outputs]] for k, v in sorted(fn.table.items())],
+    }
 
 
 def build_all(names=None, jobs: int = os.cpu_count() or 2, build: Path = BUILD, klayout: bool = True,

@@ -33,6 +33,7 @@ class Layout:
     labels: list[Label] = field(default_factory=list)
     hints: dict[str, list[tuple[int, int, int, int]]] = field(default_factory=dict)
     lef_class: str = "CORE"
+    height: int = T.HEIGHT
 
     def add(self, layer: str, x0: int, y0: int, x1: int, y1: int, net: str = "") -> Rect:
         r = Rect(layer, x0, y0, x1, y1, net)

@@ -76,8 +76,7 @@ proc knit_drc {} {
 
 def check_script(name: str, lvs_spice: str, pex_spice: str, gds: str) -> list[str]:
     return [DRC_PROC, "knit_drc",
-            "extract do local", "extract no all", "extract do capacitance", "extract do coupling",
-            "extract all",
+            "select top cell", "extract do local", "extract all",
             "ext2spice lvs", f"ext2spice -o {lvs_spice}",
             "ext2spice lvs", "ext2spice cthresh 0", f"ext2spice -o {pex_spice}",
             f"gds write {gds}"]

@@ -24,7 +24,7 @@ from .placement.placer import place
 from .routing.router import route
 from .schematic import xschem
 from .schematic.netlist import drives, parse
-from .views import function
+from .views import function, lef
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
@@ -149,6 +149,7 @@ def _build(spec: Spec, work: Path, res: CellResult) -> None:
         lay = special.draw_special(spec.kind, circ, int(spec.drive.lstrip("Xx")))
     res.width, res.height = lay.width, magic._height()
     (work / "cell.json").write_text(json.dumps(cell_info(spec, circ, lay), indent=1, sort_keys=True))
+    (work / f"{n}.lef").write_text(lef.macro(lay, circ))
     t1 = time.perf_counter()
     script = magic.paint_script(lay) + [f"save {n}.mag"]
     script += magic.check_script(n, f"{n}_lvs.spice", f"{n}_pex.spice", f"{n}.gds")

@@ -26,6 +26,7 @@ _LAZY = {
     "build": ("knit_regs.build", "generate cells: schematic -> layout -> checks"),
     "techfiles": ("knit_regs.views.site", "write the SITE LEF and the tracks file"),
     "inwe": ("knit_regs.characterize.inwe", "inverse-narrow-width sweep in ngspice"),
+    "views": ("knit_regs.views.cli", "LEF, Verilog, SPICE and CDL of the built cells"),
     "bench": ("knit_regs.bench", "time build, DRC and LVS per cell"),
 }
 

@@ -58,6 +58,7 @@ class CellResult:
     klayout_rules: dict = field(default_factory=dict)
     lvs: str = ""
     lvs_match: bool = False
+    untied_wells: list = field(default_factory=list)   # wells not tied to their rail by the taps
     error: str = ""
     seconds: dict = field(default_factory=dict)
 
@@ -112,6 +113,7 @@ def check_cell(res: CellResult, widths: dict[str, int], build: Path = BUILD, kla
             cr = context.check(f"ctx_{res.name}", context.between_taps(res.name, widths), widths,
                                [cell_dir(context.TAP, build), work], work / "ctx", klayout)
             res.magic_drc, res.magic_why = cr.magic_drc, cr.magic_why
+            res.untied_wells = cr.untied_wells
             res.klayout_drc, res.klayout_rules = cr.klayout_drc, cr.klayout_rules
         except Exception as e:
             res.error = f"{type(e).__name__}: {e}"
@@ -121,7 +123,7 @@ def check_cell(res: CellResult, widths: dict[str, int], build: Path = BUILD, kla
 
 
 def finish(res: CellResult, work: Path, klayout: bool = True) -> CellResult:
-    res.ok = (not res.error and res.magic_drc == 0 and res.lvs_match
+    res.ok = (not res.error and res.magic_drc == 0 and res.lvs_match and not res.untied_wells
               and (res.klayout_drc == 0 or not klayout))
     if not res.ok:             # never leave a layout that failed a check
         for p in list(work.glob("*.mag")) + list(work.glob("*.gds")):

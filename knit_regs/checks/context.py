@@ -33,10 +33,11 @@ class ContextResult:
     klayout_drc: int = -1
     klayout_rules: dict = field(default_factory=dict)
     seconds: float = 0.0
+    untied_wells: list = field(default_factory=lambda: ["not extracted"])
 
     @property
     def ok(self) -> bool:
-        return self.magic_drc == 0 and self.klayout_drc == 0
+        return self.magic_drc == 0 and self.klayout_drc == 0 and not self.untied_wells
 
 
 def mag_text(placed: list[Placed], widths: dict[str, int]) -> str:
@@ -114,11 +115,41 @@ def check(name: str, placed: list[Placed], widths: dict[str, int], cell_dirs: li
         f"load {name} -silent",
         # each cell's GDS as written alone, placed: no interaction shapes in the parent
         "cif *hier write disable", "cif *array write disable", f"gds write {name}.gds",
+        "select top cell", "extract do local", "extract all", "ext2spice lvs", f"ext2spice -o {name}_hier.spice",
         f"flatten {flat}", f"load {flat} -silent", magic.DRC_PROC, "knit_drc"]
     mr = magic.run(script, work, name, timeout=1800)
     res = ContextResult(name, mr.drc_count, mr.drc_why)
+    res.untied_wells = untied_wells(work / f"{name}_hier.spice")
     if klayout:
         kd = drc_klayout.run(work / f"{name}.gds", name, work / f"{name}.lyrdb", threads=2)
         res.klayout_drc, res.klayout_rules = kd.total, kd.by_rule
     res.seconds = round(time.perf_counter() - t, 2)
     return res
+
+
+def untied_wells(spice: Path) -> list[str]:
+    """Instances whose VPB is not on VPWR's net or VNB not on VGND's: in a row
+    the tap cells must tie every well to its rail (tap continuity).  An
+    extraction in which no instance with wells was found is reported too, so
+    the check cannot pass by finding nothing."""
+    if not spice.is_file():
+        return ["no extraction"]
+    lines: list[str] = []
+    for ln in spice.read_text().splitlines():
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:]
+        else:
+            lines.append(ln)
+    ports = {t[1]: t[2:] for t in (ln.split() for ln in lines) if t and t[0].lower() == ".subckt"}
+    bad, checked = [], 0
+    for t in (ln.split() for ln in lines):
+        if not t or t[0][0] not in "Xx" or t[-1] not in ports:
+            continue
+        node = dict(zip(ports[t[-1]], t[1:-1]))
+        for well, rail in (("VPB", "VPWR"), ("VNB", "VGND")):
+            if well in node and rail in node:
+                checked += 1
+                if node[well] != node[rail]:
+                    bad.append(f"{t[0]}: {well} on {node[well]}, {rail} on {node[rail]}")
+    needs = any("VPB" in p or "VNB" in p for p in ports.values())
+    return bad if checked or not needs else ["no instance with wells found in the extraction"]

@@ -1,0 +1,65 @@
+"""Verilog model against ngspice on the extraction with parasitics, at tt and ss.
+
+Logic cells: every sampled output agrees.  Cells without logic (stated tests):
+a decap shows at least 1 fF between the rails, and no cell leaks more than
+1 nA from VPWR at DC."""
+from __future__ import annotations
+
+import json
+import os
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from knit_regs import build
+from knit_regs.checks import vectors as V
+from knit_regs.views import cli as views
+
+CELLS = sorted(s.name for s in build.specs())
+
+
+@pytest.fixture(scope="module")
+def results(library, tmp_path_factory):
+    work = tmp_path_factory.mktemp("vectors")
+    dirs = views.built_cells()
+    lib = views.LIB / f"knit_regs__{views.TYPICAL}.lib"
+    vlib = work / "knit_regs.v"
+    vlib.write_text(views.verilog_library(dirs, lib.read_text() if lib.is_file() else ""))
+
+    def one(args):
+        cell, corner = args
+        d = build.cell_dir(cell)
+        info = json.loads((d / "cell.json").read_text())
+        pex = d / f"{cell}_pex.spice"
+        if info["inputs"] or info["outputs"]:
+            return V.check_logic(info, pex, vlib, corner, work / cell)
+        return V.check_supply_only(info, pex, corner, work / cell)
+
+    jobs = [(c, k) for c in CELLS for k in V.CORNERS]
+    with ThreadPoolExecutor(os.cpu_count() or 2) as ex:
+        return {(r.cell, r.corner): r for r in ex.map(one, jobs)}
+
+
+@pytest.mark.parametrize("corner", list(V.CORNERS))
+@pytest.mark.parametrize("cell", CELLS)
+def test_cell_vectors(results, cell, corner):
+    r = results[(cell, corner)]
+    assert r.vectors > 0
+    assert not r.mismatches, r.mismatches
+    if r.values:
+        assert abs(r.values["leak_nA"]) < 1.0, r.values     # numerical noise may be of either sign
+        if cell.startswith("knit_decap"):
+            assert r.values["cap_fF"] > 1.0, r.values
+
+
+def test_vectors_catch_a_wrong_model(library, tmp_path):
+    """The comparison can fail: a model that says buf where the layout is an inverter."""
+    d = build.cell_dir("knit_inv_1")
+    info = json.loads((d / "cell.json").read_text())
+    wrong = dict(info, function={"Y": "A"})
+    from knit_regs.views import verilog
+    vlib = tmp_path / "wrong.v"
+    vlib.write_text(verilog.library([verilog.module(wrong, {})]))
+    r = V.check_logic(info, d / "knit_inv_1_pex.spice", vlib, "tt", tmp_path / "w")
+    assert r.mismatches

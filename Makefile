@@ -4,10 +4,13 @@ JOBS    ?= $(shell nproc)
 SEEDS   ?= ../shared/seeds
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup test references techfiles bench clean
+.PHONY: all setup test references techfiles bench block clean
 
+# build + check every cell, characterize three corners, write the views
 all:
 	$(PY) -m knit_regs.cli build -j $(JOBS)
+	$(PY) -m knit_regs.cli characterize -j $(JOBS)
+	$(PY) -m knit_regs.cli views
 
 setup:
 	$(PY) -m pip install -e '.[test]'
@@ -25,6 +28,9 @@ techfiles:
 
 bench:
 	$(PY) -m knit_regs.cli bench -j $(JOBS)
+
+block:
+	$(PY) -m knit_regs.cli block
 
 clean:
 	rm -rf build

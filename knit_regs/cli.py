@@ -26,7 +26,10 @@ _LAZY = {
     "build": ("knit_regs.build", "generate cells: schematic -> layout -> checks"),
     "techfiles": ("knit_regs.views.site", "write the SITE LEF and the tracks file"),
     "inwe": ("knit_regs.characterize.inwe", "inverse-narrow-width sweep in ngspice"),
+    "characterize": ("knit_regs.characterize.cli",
+                     "Liberty per corner (NLDM delay/slew, power, leakage) from ngspice on the extraction"),
     "views": ("knit_regs.views.cli", "LEF, Verilog, SPICE and CDL of the built cells"),
+    "block": ("knit_regs.blocks.cli", "place and route a block of knit cells with OpenROAD, then DRC and LVS it"),
     "bench": ("knit_regs.bench", "time build, DRC and LVS per cell"),
 }
 

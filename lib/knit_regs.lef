@@ -106,7 +106,7 @@ MACRO knit_buf_2
         RECT 1.450 1.285 1.620 1.615 ;
       LAYER met1 ;
         RECT 1.420 0.325 1.650 1.595 ;
-        RECT 1.420 0.325 1.711 0.615 ;
+        RECT 1.420 0.325 1.710 0.615 ;
     END
   END X
   PIN VPWR
@@ -593,7 +593,7 @@ MACRO knit_inv_2
         RECT 0.700 1.285 0.870 1.615 ;
       LAYER met1 ;
         RECT 0.670 0.325 0.900 1.595 ;
-        RECT 0.670 0.325 0.961 0.615 ;
+        RECT 0.670 0.325 0.960 0.615 ;
     END
   END Y
   PIN VPWR

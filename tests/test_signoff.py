@@ -40,3 +40,9 @@ def test_array_holds_every_cell(library):
     text = (build.BUILD / "array" / "knit_array.mag").read_text()
     used = {ln.split()[1] for ln in text.splitlines() if ln.startswith("use ")}
     assert used == set(RELEASE)
+
+
+def test_committed_lef_equals_regenerated(library):
+    """lib/knit_regs.lef is exactly what the generator writes from today's layouts."""
+    from knit_regs.views import cli as views
+    assert (views.LIB / "knit_regs.lef").read_text() == views.lef_library(views.built_cells())

@@ -33,8 +33,8 @@ def results(library, tmp_path_factory):
         info = json.loads((d / "cell.json").read_text())
         pex = d / f"{cell}_pex.spice"
         if info["inputs"] or info["outputs"]:
-            return V.check_logic(info, pex, vlib, corner, work / cell)
-        return V.check_supply_only(info, pex, corner, work / cell)
+            return V.check_logic(info, pex, vlib, corner, work / cell / corner)
+        return V.check_supply_only(info, pex, corner, work / cell / corner)
 
     jobs = [(c, k) for c in CELLS for k in V.CORNERS]
     with ThreadPoolExecutor(os.cpu_count() or 2) as ex:

@@ -6,6 +6,9 @@ set ::knit(core_area)   {4.60 4.08 35.42 36.72}
 # tapcell: distance between taps in one row (checkerboard between rows); LU.2/LU.3 is 15 um
 set ::knit(tap_distance) 7
 set ::knit(tap_cell)    knit_tap_1
+# row ends: the wider taps, which also tap both wells
+set ::knit(endcap_left)  knit_tap_2
+set ::knit(endcap_right) knit_tap_4
 # fillers, largest first (decap before plain fill)
 set ::knit(fill_cells)  {knit_decap_6 knit_decap_4 knit_fill_4 knit_fill_2 knit_fill_1}
 # met4 power straps

@@ -1,6 +1,8 @@
 // knit_demo: a small structural block that instantiates every logic cell of the
 // knit_regs set (inv/buf at drives 1, 2, 4; tie at drives 1, 2, 4 with both HI and LO
-// in use). Taps, fillers and decaps are added by the flow (tapcell, filler_placement).
+// in use). Taps (row ends: knit_tap_2/knit_tap_4, inside: knit_tap_1), decaps and fillers
+// are added by the flow. knit_fill_4 has the width of knit_decap_4, which the filler
+// placement prefers, so one knit_fill_4 is instantiated here to have every cell in the block.
 module knit_demo (a, y, hi, lo);
   input  [3:0] a;
   output [3:0] y;
@@ -71,4 +73,5 @@ module knit_demo (a, y, hi, lo);
   knit_inv_4 u_thi2a (.A(t2_hi), .Y(t2_hib));
   knit_inv_4 u_thi2b (.A(t2_hib), .Y(hi[2]));
   knit_buf_4 u_tlo2 (.A(t2_lo), .X(lo[2]));
+  knit_fill_4 u_fill4 ();
 endmodule

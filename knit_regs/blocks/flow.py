@@ -33,7 +33,6 @@ class FlowResult:
     drt_violations: int
     instances: int
     seconds: float
-    lef_offgrid: list[str] = field(default_factory=list)   # "cell/pin: RECT ..." snapped in the copy
     log: Path | None = None
 
     @property
@@ -61,14 +60,6 @@ def offgrid_lines(lef_text: str) -> list[str]:
     return out
 
 
-def snap_lef(lef_text: str) -> str:
-    """Round RECT coordinates to the 5 nm grid, as Magic did when it painted the cell."""
-    def fix(m: re.Match) -> str:
-        vals = [round(float(v) * 1000 / GRID) * GRID / 1000 for v in m.group(1).split()]
-        return "RECT " + " ".join(f"{v:.3f}" for v in vals) + " ;"
-    return re.sub(r"RECT ([-\d. ]+?) ;", fix, lef_text)
-
-
 def design_dir(design: str) -> Path:
     return BLOCKS / design
 
@@ -81,11 +72,9 @@ def run(design: str, work: Path, liberty: Path = LIBERTY, cell_lef: Path = LIB /
     work.mkdir(parents=True, exist_ok=True)
     if not liberty.is_file():
         raise kit.ToolError(f"no Liberty at {liberty}")
-    lef_text = cell_lef.read_text()
-    off = offgrid_lines(lef_text)
-    if off:      # DRT-0320 stops the router on an off-grid pin shape: route on a snapped copy
-        cell_lef = work / "knit_regs_snapped.lef"
-        cell_lef.write_text(snap_lef(lef_text))
+    off = offgrid_lines(cell_lef.read_text())
+    if off:      # the router refuses these (DRT-0320); they are a generator bug, not to be patched here
+        raise ValueError(f"{cell_lef.name}: shapes off the 5 nm grid: {'; '.join(off[:5])}")
     tcl = work / "run.tcl"
     v = {"tech_lef": kit.tech_lef(), "site_lef": LIB / "knit_site.lef", "cell_lef": cell_lef,
          "liberty": liberty, "tracks": LIB / "knit_tracks.tcl", "verilog": src / f"{design}.v",
@@ -103,4 +92,4 @@ def run(design: str, work: Path, liberty: Path = LIBERTY, cell_lef: Path = LIB /
         raise RuntimeError(f"OpenROAD flow failed (rc={p.returncode}): {' | '.join(errs[-5:]) or text[-400:]}")
     summ = dict(ln.split(None, 1) for ln in (work / "flow_summary.txt").read_text().splitlines())
     return FlowResult(design, work, int(m.group(1)), int(summ["INSTANCES"]),
-                      round(time.perf_counter() - t, 2), off, log)
+                      round(time.perf_counter() - t, 2), log)

@@ -18,8 +18,9 @@ read_sdc $::knit(sdc)
 initialize_floorplan -site knit_site -die_area $::knit(die_area) -core_area $::knit(core_area)
 source $::knit(tracks)
 
-# well taps: our tap cell, also at both row ends (endcaps)
-tapcell -distance $::knit(tap_distance) -tapcell_master $::knit(tap_cell) -endcap_master $::knit(tap_cell)
+# well taps: tap cells at both row ends (endcaps), then a checkerboard of taps inside
+place_endcaps -left_edge $::knit(endcap_left) -right_edge $::knit(endcap_right)
+place_tapcells -master $::knit(tap_cell) -distance $::knit(tap_distance)
 
 # power: global connections, met1 follow-pins on the cell rails (0.37 um), met4 straps
 add_global_connection -net VPWR -inst_pattern {.*} -pin_pattern {^VPWR$} -power

@@ -66,7 +66,10 @@ def merge(design: str, def_file: Path, work: Path, dirs: list[Path]) -> Path:
 def extract_and_drc(design: str, gds: Path, work: Path) -> magic.MagicResult:
     """Read the merged GDS back: LVS netlist <design>_lvs.spice, then full DRC, flattened."""
     lines = ["drc off", "gds readonly true", f"gds read {gds.resolve()}", f"load {design} -silent",
-             "select top cell", "extract do local", "extract all", "ext2spice lvs",
+             "select top cell", "extract do local",
+             # connectivity only: the parasitic capacitance passes take most of the time
+             "extract no capacitance", "extract no coupling", "extract no resistance", "extract no adjustment",
+             "extract all", "ext2spice lvs",
              f"ext2spice -o {design}_lvs.spice",
              f"flatten {design}_flat", f"load {design}_flat -silent", magic.DRC_PROC, "knit_drc"]
     return magic.run(lines, work, "extract_drc", timeout=1200)
@@ -91,12 +94,12 @@ def lvs(design: str, layout_spice: Path, verilog: Path, cells_spice: Path, work:
                        capture_output=True, text=True, timeout=600)
     (work / "netgen.log").write_text(p.stdout + p.stderr)
     if not out.is_file():
-        return False, "netgen wrote no report", ""
+        return False, "netgen wrote no report", p.stdout
     text = out.read_text()
-    final = text[text.rfind("Final result:"):].split("\n")[0:2] if "Final result:" in text else ["no final result"]
-    detail = " ".join(s.strip() for s in final if s.strip())
+    finals = [ln.strip() for ln in text.splitlines() if ln.startswith("Final result")]
+    detail = finals[-1] if finals else "no final result"
     ok = "Final result: Circuits match uniquely." in text and "Property errors were found." not in text
-    return ok, detail, text
+    return ok, detail, text + p.stdout
 
 
 def _top_counts(text: str) -> tuple[tuple[int, int], tuple[int, int]]:

@@ -41,8 +41,8 @@ Conventions (stated here and in docs/reports/characterization.md)
 * Pin capacitance = |charge drawn from the input source over one input edge| / VDD,
   rise and fall each measured at the second slew point and the smallest load;
   ``capacitance`` is their average.
-* Every number is written with 4 significant digits (``fmt``), so a rerun gives
-  the same bytes.
+* Every measured number is written with 4 significant digits (``fmt``), so a rerun
+  gives the same bytes; the cell area (geometry, exact in cell.json) is written as is.
 """
 from __future__ import annotations
 
@@ -226,11 +226,14 @@ def deck_text(cell: dict, setup: dict, corner: Corner, lib: Path) -> tuple[str, 
         for k, v in kv.items():
             L.append(f"alterparam {k} = {v}")
 
-    # leakage: every input state
+    # leakage: every input state, with gmin (default 1e-12 S across every junction, i.e.
+    # ~1e-12 A at 1.8 V, as large as the leakage itself) lowered to 1e-18 S for the op points.
+    # `reset` restores the deck's options, so the option comes after it (and the transients
+    # below, after their own reset, run with the default gmin).
     for vals in itertools.product((0, 1), repeat=len(inputs)):
         params(**{f"v{e}_{p}": _g(v * vdd) for p, v in zip(inputs, vals) for e in (0, 1)})
         tag = "".join(map(str, vals)) or "-"
-        L += ["reset", "op", "let ileak = -999", "let ileak = i(Vdd)",
+        L += ["reset", "option gmin=1e-18", "op", "let ileak = -999", "let ileak = i(Vdd)",
               f"echo RESULT leak {tag} $&ileak", "destroy all"]
 
     points = []
@@ -416,7 +419,8 @@ def _values(rows, ind: str) -> list[str]:
 
 
 def _table(kind: str, tmpl: str, t: dict, ind: str) -> list[str]:
-    L = [f'{ind}{kind} ("{tmpl}") {{',
+    # unquoted template name (valid Liberty; views/verilog.py's reader expects it)
+    L = [f'{ind}{kind} ({tmpl}) {{',
          f'{ind}    index_1("{", ".join(fmt(x) for x in t["index_1"])}");',
          f'{ind}    index_2("{", ".join(fmt(x) for x in t["index_2"])}");']
     L += _values(t[kind], ind + "    ")
@@ -478,7 +482,7 @@ def write_library(cells_data: list[dict], corner) -> str:
             tmpls.setdefault(_tmpl_name(t["index_2"]), t)
     for name, t in sorted(tmpls.items()):
         for kw, pre in (("lu_table_template", ""), ("power_lut_template", "power_")):
-            L += [f'    {kw} ("{pre}{name}") {{',
+            L += [f'    {kw} ({pre}{name}) {{',
                   '        variable_1 : input_net_transition;' if not pre else
                   '        variable_1 : input_transition_time;',
                   '        variable_2 : total_output_net_capacitance;',
@@ -494,7 +498,8 @@ def write_library(cells_data: list[dict], corner) -> str:
 def _cell(c: dict) -> list[str]:
     port_names = [p["name"] for p in c["ports"]]
     ind = "        "
-    L = [f'    cell ("{c["name"]}") {{', f'{ind}area : {fmt(c["area"])};']
+    # the area is geometry (exact in cell.json), so it is not rounded to 4 digits
+    L = [f'    cell ("{c["name"]}") {{', f'{ind}area : {_g(c["area"])};']
     leaks = c["leakage"]
     L.append(f'{ind}cell_leakage_power : {fmt(sum(l["nw"] for l in leaks) / len(leaks))};')
     for l in leaks:

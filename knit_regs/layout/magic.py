@@ -38,6 +38,9 @@ def paint_script(lay: Layout) -> list[str]:
         for r in lay.rects:
             if r.layer == layer:
                 out.append(f"{_box(r.x0, r.y0, r.x1, r.y1)}; paint {layer}")
+    off = [r for r in lay.rects if any(v % UNIT for v in (r.x0, r.y0, r.x1, r.y1))]
+    if off:      # Magic would snap them silently and the LEF would disagree with the GDS
+        raise ValueError(f"{lay.name}: shapes off the {UNIT} nm grid: {off[:3]}")
     unknown = {r.layer for r in lay.rects} - set(_ORDER)
     if unknown:
         raise ValueError(f"{lay.name}: unknown layers {sorted(unknown)}")

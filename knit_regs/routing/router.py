@@ -120,8 +120,9 @@ def _net_shapes(net: str, terms: list[Terminal], row: str) -> tuple[list[Rect], 
         return m1, vias
     xs = [t.x for t in terms]
     x0, x1 = min(xs), max(xs)
-    if x1 - x0 + 2 * a < R.M1_6.value // (2 * ta):    # met1.6 minimum area
-        x1 = x0 + R.M1_6.value // (2 * ta) - 2 * a + 5
+    need = -(-R.M1_6.value // (2 * ta))               # met1.6 minimum area, as a trunk length
+    if x1 - x0 + 2 * a < need:
+        x1 = x0 + -(-(need - 2 * a) // 5) * 5           # stay on the 5 nm grid
     m1.append(Rect("m1", x0 - a, ty - ta, x1 + a, ty + ta, net))
     for t in terms:
         if t.row in (row, "x"):

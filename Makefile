@@ -16,7 +16,7 @@ setup:
 	$(PY) -m pip install -e '.[test]'
 
 test:
-	$(PY) -m pytest -x -q
+	$(PY) -m pytest -q
 
 # Reference documents are copied, never retyped.
 references:

@@ -13,3 +13,41 @@ def library():
     """Every cell built and checked (Magic DRC and KLayout in place, LVS), plus the abutment array."""
     results, array = build.build_all(jobs=os.cpu_count() or 2, array=True)
     return {r.name: r for r in results}, array
+
+
+# ---------------------------------------------------------------- summary table
+# stage of the project's check that each test module belongs to, in flow order
+STAGES = {
+    "test_rules": "rules vs kit", "test_inwe": "INWE sweep", "test_openroad_site": "site + tracks",
+    "test_template": "template", "test_euler": "placement", "test_placer_router": "placement/routing",
+    "test_schematic_errors": "schematic errors", "test_pins": "pin access", "test_signoff": "build, DRC, LVS",
+    "test_xor": "XOR vs kit", "test_vectors": "Verilog vs SPICE", "test_liberty": "Liberty, OpenSTA",
+    "test_block": "block P&R + signoff", "test_datasheet": "datasheets", "test_damage": "damaged copies",
+}
+_rows: dict[str, dict] = {}
+
+
+def pytest_runtest_logreport(report):
+    import re
+    mod = report.nodeid.split("::")[0].rsplit("/", 1)[-1].removesuffix(".py")
+    row = _rows.setdefault(STAGES.get(mod, mod), {"cells": set(), "pass": 0, "fail": 0, "seconds": 0.0})
+    row["seconds"] += report.duration
+    row["cells"] |= set(re.findall(r"knit_[a-z]+_\d+", report.nodeid))
+    if report.when == "call" or report.failed:
+        key = "fail" if report.failed else "pass" if report.passed or hasattr(report, "wasxfail") else None
+        if key:
+            row[key] += 1
+
+
+def pytest_terminal_summary(terminalreporter):
+    from knit_regs import build
+    lines = ["| stage | cells | passed | failed | seconds |", "|---|---:|---:|---:|---:|"]
+    for stage, r in _rows.items():
+        lines.append(f"| {stage} | {len(r['cells']) or '-'} | {r['pass']} | {r['fail']} | {r['seconds']:.1f} |")
+    lines.append(f"| **total** | | {sum(r['pass'] for r in _rows.values())} | "
+                 f"{sum(r['fail'] for r in _rows.values())} | {sum(r['seconds'] for r in _rows.values()):.1f} |")
+    text = "\n".join(lines)
+    terminalreporter.write_sep("=", "knit-regs check summary (seconds include fixtures such as the library build)")
+    terminalreporter.write_line(text)
+    build.BUILD.mkdir(exist_ok=True)
+    (build.BUILD / "test_summary.md").write_text(text + "\n")

@@ -27,7 +27,7 @@ def run(args) -> int:
     work = (args.work or build.BUILD / "blocks" / args.design).resolve()
     fr = flow.run(args.design, work / "route", liberty=args.liberty)
     summary = {"design": args.design, "work": str(work), "drt_violations": fr.drt_violations,
-               "instances": fr.instances, "route_seconds": fr.seconds, "lef_offgrid": fr.lef_offgrid}
+               "instances": fr.instances, "route_seconds": fr.seconds}
     ok = fr.drt_violations == 0
     if not args.route_only:
         so = signoff.run(args.design, fr.def_file, fr.verilog, work / "signoff", klayout=not args.no_klayout)
@@ -40,8 +40,6 @@ def run(args) -> int:
     if args.json:
         print(json.dumps(summary, indent=2))
     else:
-        for ln in fr.lef_offgrid:
-            print(f"warning: off-grid LEF shape snapped for routing: {ln}")
         print(f"{args.design}: {fr.instances} instances, DRT violations {fr.drt_violations} ({fr.seconds} s)")
         if not args.route_only:
             kl = "skipped" if args.no_klayout else summary["klayout_drc"]

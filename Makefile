@@ -11,6 +11,7 @@ all:
 	$(PY) -m knit_regs.cli build -j $(JOBS)
 	$(PY) -m knit_regs.cli characterize -j $(JOBS)
 	$(PY) -m knit_regs.cli views
+	$(PY) -m knit_regs.cli datasheets
 
 setup:
 	$(PY) -m pip install -e '.[test]'

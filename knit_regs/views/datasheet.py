@@ -172,20 +172,37 @@ def _function_text(info: dict) -> str:
     return ",  ".join(f"{o} = {e}" for o, e in sorted(f.items()))
 
 
-def _table(ax, cells, col_labels, row_labels=None, fontsize=7.5, col_widths=None, title=None):
-    ax.axis("off")
+ROW_H = 0.0165   # figure fraction per table row
+
+
+def _table(fig, y_top: float, rows: list[list[str]], col_labels: list[str], x=0.06, w=0.88,
+           first_w: float | None = None, fontsize=7.5, title=None) -> float:
+    """Draw a table whose top edge is at `y_top` (figure fraction); return its bottom edge."""
     if title:
-        ax.set_title(title, fontsize=9, loc="left", fontweight="bold", pad=3)
-    t = ax.table(cellText=cells, colLabels=col_labels, rowLabels=row_labels, loc="upper center",
-                 cellLoc="center", colWidths=col_widths)
+        fig.text(x, y_top, title, fontsize=10, fontweight="bold", va="top")
+        y_top -= 0.022
+    n = len(rows) + 1
+    h = n * ROW_H
+    ax = fig.add_axes([x, y_top - h, w, h])
+    ax.axis("off")
+    ncol = len(col_labels)
+    if first_w is not None and ncol > 1:
+        rest = (1 - first_w) / (ncol - 1)
+        widths = [first_w] + [rest] * (ncol - 1)
+    else:
+        widths = [1 / ncol] * ncol
+    t = ax.table(cellText=rows, colLabels=col_labels, cellLoc="center", colWidths=widths,
+                 bbox=[0, 0, 1, 1])
     t.auto_set_font_size(False)
     t.set_fontsize(fontsize)
-    t.scale(1, 1.25)
     for (r, c), cell in t.get_celld().items():
         cell.set_linewidth(0.4)
-        if r == 0 or c == -1:
+        if r == 0:
             cell.set_facecolor("#e8eef6")
-    return t
+        if c == 0 and first_w is not None:
+            cell.set_text_props(ha="left")
+            cell.PAD = 0.03
+    return y_top - h
 
 
 def _page(info: dict, cells: dict, png_layout: Path, pdf: Path, png: Path) -> None:
@@ -195,8 +212,8 @@ def _page(info: dict, cells: dict, png_layout: Path, pdf: Path, png: Path) -> No
     fig = plt.figure(figsize=A4)
     fig.text(0.06, 0.962, name, fontsize=20, fontweight="bold", va="center")
     fig.text(0.94, 0.962, f"drive {info.get('drive', '?')}", fontsize=13, ha="right", va="center")
-    fig.text(0.06, 0.938, "knit_regs: SKY130 standard cells on a 2.04 um row  |  corners: "
-             + ", ".join(cells), fontsize=8, color="#555555", va="center")
+    fig.text(0.06, 0.938, "knit_regs: SKY130 standard cells on a 2.04 um row  |  timing at "
+             + ", ".join(c for c in (tt, ss) if c), fontsize=8, color="#555555", va="center")
     fig.add_artist(plt.Line2D([0.06, 0.94], [0.928, 0.928], color="#333333", lw=0.8))
 
     # left: function, area, pins
@@ -209,35 +226,35 @@ def _page(info: dict, cells: dict, png_layout: Path, pdf: Path, png: Path) -> No
     for p in info["ports"]:
         lp = tcell["pins"].get(p["name"], {})
         cap = lp.get("capacitance")
-        kind = "power" if p["name"] in POWER_PINS else "signal"
+        kind = "supply" if p["name"] in POWER_PINS else "signal"
         pin_rows.append([p["name"], p["direction"], kind, "-" if cap is None else f"{cap * 1000:.4g}"])
-    ax = fig.add_axes([0.06, 0.60, 0.44, 0.21])
-    _table(ax, pin_rows, ["pin", "direction", "type", f"C ({_short(tt or '?')}) fF"], fontsize=8.5,
-           title="Pins")
+    _table(fig, 0.81, pin_rows, ["pin", "direction", "type", f"C {_short(tt or '?')} (fF)"], w=0.42,
+           fontsize=8.5, title="Pins")
 
     # right: layout picture
     img = plt.imread(str(png_layout))
-    axi = fig.add_axes([0.55, 0.60, 0.39, 0.31])
+    axi = fig.add_axes([0.54, 0.655, 0.40, 0.26])
     axi.imshow(img, interpolation="antialiased")
     axi.set_xticks([]), axi.set_yticks([])
     for s in axi.spines.values():
         s.set_linewidth(0.4)
-    axi.set_xlabel(f"layout (KLayout), {info['width_um']:g} x {info['height_um']:g} um cell", fontsize=8)
+    axi.set_xlabel(f"layout (KLayout render of {name}.gds),\ncell {info['width_um']:g} x {info['height_um']:g} um",
+                   fontsize=8)
 
     dt = delay_table(cells, name)
     corners, leak = leakage_rows(cells, name)
-    leak_labels = ["state"] + [f"{_short(c)} (nW)" for c in corners]
+    leak_labels = ["input state"] + [f"{_short(c)} (nW)" for c in corners]
+    y = 0.605
     if dt is None:
         kind = _kind(info)
-        fig.text(0.06, 0.55, "What it is for", fontsize=10, fontweight="bold")
-        fig.text(0.06, 0.535, _wrap(PURPOSE.get(kind, "No timing arcs."), 100), fontsize=9.5, va="top")
-        fig.text(0.06, 0.46, "No timing arcs: no delay, slew or switching-energy tables.", fontsize=9,
-                 color="#555555")
-        ax = fig.add_axes([0.06, 0.25, 0.6, 0.17])
-        _table(ax, leak, leak_labels, fontsize=8.5, title="Leakage", col_widths=[0.5, 0.25, 0.25])
+        fig.text(0.06, y, "What it is for", fontsize=10, fontweight="bold", va="top")
+        fig.text(0.06, y - 0.025, _wrap(PURPOSE.get(kind, "No timing arcs."), 95), fontsize=10, va="top")
+        fig.text(0.06, y - 0.10, "No timing arcs: no delay or switching-energy tables.", fontsize=9,
+                 color="#555555", va="top")
+        _table(fig, y - 0.14, leak, leak_labels, w=0.6, first_w=0.5, fontsize=8.5, title="Leakage")
     else:
-        _timing_part(fig, dt, energy_table(cells, name), leak, leak_labels)
-    fig.text(0.5, 0.015, f"{name}  -  generated by knit-regs datasheets from build/cells and lib/*.lib",
+        _timing_part(fig, y, dt, energy_table(cells, name), leak, leak_labels)
+    fig.text(0.5, 0.012, f"{name}  -  generated by knit-regs datasheets from build/cells and lib/*.lib",
              fontsize=7, color="#777777", ha="center")
     pdf.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(pdf)
@@ -250,17 +267,15 @@ def _wrap(s: str, n: int) -> str:
     return "\n".join(textwrap.wrap(s, n))
 
 
-def _timing_part(fig, dt: ArcTable, et: ArcTable | None, leak, leak_labels) -> None:
-    loads_ff = [f"{c * 1000:.4g}" for c in dt.loads]
-    fig.text(0.06, 0.565, f"Delay (ns) vs load, input slew {dt.slew:g} ns "
-             f"(Liberty index_1[{dt.slew_index}], closest to {TARGET_SLEW:g} ns)",
-             fontsize=10, fontweight="bold")
-    ax = fig.add_axes([0.06, 0.435, 0.88, 0.12])
-    _table(ax, [r.text for r in dt.rows], [f"{c} fF" for c in loads_ff], [r.label for r in dt.rows],
-           fontsize=8)
+def _timing_part(fig, y: float, dt: ArcTable, et: ArcTable | None, leak, leak_labels) -> None:
+    loads = [f"{c * 1000:.4g} fF" for c in dt.loads]
+    y = _table(fig, y, [[r.label] + r.text for r in dt.rows], ["ns"] + loads, first_w=0.24, fontsize=8,
+               title=f"Delay (ns) vs load at input slew {dt.slew:g} ns "
+                     f"(Liberty index_1[{dt.slew_index}], closest to {TARGET_SLEW:g} ns)")
 
     # plot
-    ax = fig.add_axes([0.11, 0.245, 0.83, 0.165])
+    ph = 0.13
+    ax = fig.add_axes([0.11, y - 0.02 - ph, 0.83, ph])
     styles = {"cell_rise": "-", "cell_fall": "--"}
     colors = {"tt": "#1f77b4", "ss": "#d62728"}
     x = np.array(dt.loads) * 1000
@@ -268,32 +283,29 @@ def _timing_part(fig, dt: ArcTable, et: ArcTable | None, leak, leak_labels) -> N
         ax.plot(x, r.values, styles.get(r.kind, "-"), marker="o", ms=3, lw=1.2,
                 color=colors.get(_short(r.corner), "k"), label=r.label)
     ax.set_xscale("log")
-    ax.set_xlabel("load (fF, log)", fontsize=8)
+    ax.xaxis.set_major_formatter(matplotlib.ticker.FuncFormatter(lambda v, _: f"{v:g}"))
+    ax.set_xlabel("load (fF, log scale)", fontsize=8, labelpad=1)
     ax.set_ylabel("delay (ns)", fontsize=8)
     ax.tick_params(labelsize=7)
     ax.grid(True, which="both", lw=0.3, alpha=0.6)
     ax.legend(fontsize=7, ncol=2, frameon=False)
+    y = y - 0.02 - ph - 0.045
 
-    # energy + leakage
     if et is not None:
-        rows = [r.text for r in et.rows]
-        labels = [r.label for r in et.rows]
-        # per cycle (rise + fall), per corner and arc
+        rows = []
         by = {}
         for r in et.rows:
+            rows.append([r.label] + r.text)
             by.setdefault((r.arc, r.corner), []).append(r.values)
-        for (arc, corner), vs in by.items():
-            if len(vs) == 2:
-                rows.append([_fmt(a + b) for a, b in zip(*vs)])
-                labels.append(f"{arc}  {_short(corner)}  rise+fall")
-        fig.text(0.06, 0.195, f"Internal switching energy (pJ per output transition) at {et.slew:g} ns slew",
-                 fontsize=10, fontweight="bold")
-        ax = fig.add_axes([0.06, 0.105, 0.88, 0.085])
-        _table(ax, rows, [f"{c * 1000:.4g} fF" for c in et.loads], labels, fontsize=7.5)
-    ax = fig.add_axes([0.06, 0.03, 0.55, 0.055])
-    _table(ax, leak, leak_labels, fontsize=7.5, col_widths=[0.5, 0.25, 0.25])
-    fig.text(0.65, 0.075, "Leakage per input state (nW).\nInternal energy excludes the\n"
-             "load's switching energy; the\nrise+fall sum is per cycle.", fontsize=7, va="top", color="#444444")
+            if len(by[(r.arc, r.corner)]) == 2:
+                a, b = by[(r.arc, r.corner)]
+                rows.append([f"{r.arc}  {_short(r.corner)}  rise+fall"] + [_fmt(u + v) for u, v in zip(a, b)])
+        y = _table(fig, y, rows, ["pJ"] + [f"{c * 1000:.4g} fF" for c in et.loads], first_w=0.24,
+                   fontsize=7.5, title=f"Internal energy (pJ per output transition) at input slew {et.slew:g} ns")
+        fig.text(0.06, y - 0.004, "Liberty rise_power/fall_power as characterised: each edge carries +/- 1/2 C V\u00b2 of the load, "
+                 "so rise+fall is the cell's own energy per cycle.", fontsize=7, color="#444444", va="top")
+        y -= 0.03
+    _table(fig, y, leak, leak_labels, w=0.6, first_w=0.5, fontsize=7.5, title="Leakage per input state")
 
 
 # ---- entry points ----
@@ -316,10 +328,17 @@ def datasheet(cell_dir: Path, libs: dict[str, str], out_dir: Path, _parsed: dict
     return pdf
 
 
+def _index_slew(cells: dict) -> float:
+    for c in cells.values():
+        for _f, _t, t, _p in _arcs(c):
+            return t["cell_rise"].index_1[_slew_point(t["cell_rise"].index_1)]
+    return float("nan")
+
+
 def index_md(cell_dirs: list[Path], cells: dict[str, dict]) -> str:
     tt, _ = _corner_keys(cells)
     lines = ["# knit_regs datasheets", "",
-             f"Delay: {tt} Liberty, input slew = index_1 value closest to {TARGET_SLEW:g} ns, "
+             f"Delay: {tt} Liberty, input slew {_index_slew(cells[tt]):g} ns (the index_1 value closest to {TARGET_SLEW:g} ns), "
              f"load {INDEX_LOAD * 1000:g} fF (linear in load between table points). Area from cell.json.", "",
              "| cell | drive | area (um2) | W x H (um) | arc | tt rise (ns) | tt fall (ns) | datasheet |",
              "|---|---|---|---|---|---|---|---|"]

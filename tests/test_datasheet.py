@@ -12,7 +12,8 @@ from pathlib import Path
 import pytest
 
 from knit_regs import build
-from knit_regs.views import datasheet, libread, verilog
+from knit_regs.views import datasheet, libread
+from test_liberty import lib_table
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
@@ -45,10 +46,9 @@ def test_delay_table_prints_liberty_values(libs):
     assert {(r.corner, r.kind) for r in dt.rows} == {(c, k) for c in CORNERS for k in ("cell_rise", "cell_fall")}
     for r in dt.rows:
         assert r.arc == "A->Y"
-        # independent reader: the regex one that writes the Verilog specify delays
-        ref = [verilog.delays_from_liberty(libs[r.corner], "knit_inv_1", dt.slew_index, j)[("A", "Y")]
-               for j in range(len(dt.loads))]
-        want = [rise if r.kind == "cell_rise" else fall for rise, fall in ref]
+        # independent reader: the regex one of the Liberty tests
+        _, _, vals = lib_table(libs[r.corner], "knit_inv_1", "Y", "A", r.kind)
+        want = vals[dt.slew_index]
         assert r.values == want
         assert [float(t) for t in r.text] == want          # printed digits are the Liberty's
 

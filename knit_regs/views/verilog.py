@@ -2,7 +2,7 @@
 pins appear only under `ifdef USE_POWER_PINS`."""
 from __future__ import annotations
 
-import re
+from . import libread
 
 POWER = ["VPWR", "VGND", "VPB", "VNB"]
 
@@ -46,35 +46,16 @@ def library(modules: list[str]) -> str:
     return "`timescale 1ns / 1ps\n`default_nettype none\n\n" + "\n".join(modules) + "\n`default_nettype wire\n"
 
 
-_TABLE = re.compile(r"(cell_rise|cell_fall)\s*\(\s*\w+\s*\)\s*\{(.*?)\}", re.S)
-
-
 def delays_from_liberty(lib_text: str, cell: str, slew_index: int = 1, load_index: int = 1
                         ) -> dict[tuple[str, str], tuple[float, float]]:
     """(rise, fall) at one table point per arc of `cell` from our own Liberty text."""
-    m = re.search(r"cell\s*\(\s*\"?%s\"?\s*\)\s*\{" % re.escape(cell), lib_text)
-    if not m:
+    c = libread.cells(lib_text).get(cell) if lib_text else None
+    if not c:
         return {}
-    body = _block(lib_text, m.end() - 1)
     out = {}
-    for pm in re.finditer(r"pin\s*\(\s*\"?(\w+)\"?\s*\)\s*\{", body):
-        pin_body = _block(body, pm.end() - 1)
-        for tm in re.finditer(r"timing\s*\(\s*\)\s*\{", pin_body):
-            tb = _block(pin_body, tm.end() - 1)
-            rel = re.search(r"related_pin\s*:\s*\"?(\w+)\"?", tb).group(1)
-            vals = {}
-            for kind, tbl in _TABLE.findall(tb):
-                rows = re.search(r"values\s*\((.*?)\)\s*;", tbl, re.S).group(1)
-                rows = [[float(v) for v in r.split(",")] for r in re.findall(r"\"([^\"]*)\"", rows)]
-                vals[kind] = rows[slew_index][load_index]
-            out[(rel, pm.group(1))] = (vals["cell_rise"], vals["cell_fall"])
+    for pin, p in c["pins"].items():
+        for arc in p["timing"]:
+            if "cell_rise" in arc and "cell_fall" in arc:
+                out[(arc["related_pin"], pin)] = (arc["cell_rise"].values[slew_index][load_index],
+                                                  arc["cell_fall"].values[slew_index][load_index])
     return out
-
-
-def _block(text: str, open_brace: int) -> str:
-    depth = 0
-    for i in range(open_brace, len(text)):
-        depth += {"{": 1, "}": -1}.get(text[i], 0)
-        if depth == 0:
-            return text[open_brace + 1:i]
-    raise ValueError("unbalanced braces in Liberty text")

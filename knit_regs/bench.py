@@ -7,6 +7,7 @@ import time
 from pathlib import Path
 
 from . import build
+from .characterize import cli as char_cli
 
 REPORT = build.ROOT / "docs" / "reports" / "bench.md"
 
@@ -20,9 +21,24 @@ def run(args) -> int:
     t0 = time.perf_counter()
     results, array = build.build_all(jobs=args.jobs, array=True)
     wall = time.perf_counter() - t0
-    args.report.write_text(report(results, array, wall, args.jobs))
+    char, char_wall = char_cli.characterize_all(build.BUILD / "cells", jobs=args.jobs)
+    args.report.write_text(report(results, array, wall, args.jobs) + char_report(char, char_wall))
     print(f"wrote {args.report.relative_to(build.ROOT)} (wall {wall:.1f} s on {args.jobs} cores)")
     return 0 if all(r.ok for r in results) and array and array.ok else 1
+
+
+def char_report(char: dict, wall: float) -> str:
+    """ngspice seconds per cell per corner (one process each), and in total."""
+    corners = list(char)
+    names = sorted({d["name"] for cells in char.values() for d in cells})
+    sec = {(d["name"], c): d["seconds"] for c, cells in char.items() for d in cells}
+    lines = ["## Characterization (ngspice)", "",
+             "Seconds of the one ngspice process per cell and corner (about 4 s of each is loading the models).",
+             "", "| cell | " + " | ".join(corners) + " |", "|---|" + "---:|" * len(corners)]
+    lines += [f"| {n} | " + " | ".join(f"{sec[(n, c)]:.1f}" for c in corners) + " |" for n in names]
+    lines += ["| **sum** | " + " | ".join(f"{sum(sec[(n, c)] for n in names):.1f}" for c in corners) + " |", "",
+              f"**All corners of the set characterized: {wall:.1f} s wall clock.** Target: under 600 s on 2 cores.", ""]
+    return "\n".join(lines)
 
 
 def report(results, array, wall: float, jobs: int) -> str:

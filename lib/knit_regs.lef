@@ -361,6 +361,65 @@ MACRO knit_decap_6
   END VNB
 END knit_decap_6
 
+MACRO knit_decap_9
+  CLASS CORE SPACER ;
+  ORIGIN 0.000 0.000 ;
+  FOREIGN knit_decap_9 ;
+  SIZE 4.140 BY 2.040 ;
+  SYMMETRY X Y ;
+  SITE knit_site ;
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 1.955 4.140 2.125 ;
+        RECT 0.200 1.285 0.370 2.040 ;
+        RECT 0.700 1.285 0.870 2.040 ;
+        RECT 1.240 1.285 1.410 2.040 ;
+        RECT 1.740 1.285 1.910 2.040 ;
+        RECT 1.950 0.765 3.400 1.015 ;
+      LAYER met1 ;
+        RECT 0.000 1.855 4.140 2.225 ;
+        RECT 2.020 0.785 2.250 2.185 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 -0.085 4.140 0.085 ;
+        RECT 0.330 0.765 1.780 1.015 ;
+        RECT 1.820 0.000 1.990 0.595 ;
+        RECT 2.320 0.000 2.490 0.595 ;
+        RECT 2.860 0.000 3.030 0.595 ;
+        RECT 3.360 0.000 3.530 0.595 ;
+      LAYER met1 ;
+        RECT 0.000 -0.185 4.140 0.185 ;
+        RECT 0.400 -0.145 0.630 1.075 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.030 4.140 2.230 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 4.140 0.860 ;
+    END
+  END VNB
+END knit_decap_9
+
 MACRO knit_fill_1
   CLASS CORE SPACER ;
   ORIGIN 0.000 0.000 ;

@@ -458,6 +458,32 @@ library ("knit_regs__ss_100C_1v60") {
         }
     }
 
+    cell ("knit_decap_9") {
+        area : 8.4456;
+        cell_leakage_power : 0.0000001089;
+        dont_touch : true;
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+            related_bias_pin : "VPB";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+            related_bias_pin : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            voltage_name : "VPB";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            voltage_name : "VNB";
+            physical_connection : "device_layer";
+        }
+    }
+
     cell ("knit_fill_1") {
         area : 0.9384;
         cell_leakage_power : 0;

@@ -161,7 +161,8 @@ def _resim(cell_dir: Path, arc: dict, inputs: list[str], slew: float, load: floa
     work.mkdir(parents=True, exist_ok=True)
     (work / "check.spice").write_text("\n".join(lines) + "\n")
     (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    p = subprocess.run([kit.tool("ngspice"), "-b", "check.spice"], cwd=work, capture_output=True,
+    p = subprocess.run([kit.tool("ngspice"), "-b", "check.spice"],
+                       env=kit.ngspice_env(), cwd=work, capture_output=True,
                        text=True, timeout=300)
     got = {}
     for k in ("cr", "cf"):

@@ -146,7 +146,8 @@ def sweep(out_dir) -> list[dict]:
     deck = out / "inwe.sp"
     deck.write_text(deck_text(lib))
     (out / ".spiceinit").write_text(_SPICEINIT)
-    proc = subprocess.run([ngspice, "-b", deck.name], cwd=out, capture_output=True, text=True)
+    proc = subprocess.run([ngspice, "-b", deck.name],
+                       env=kit.ngspice_env(), cwd=out, capture_output=True, text=True)
     log = proc.stdout + ("\n--- stderr ---\n" + proc.stderr if proc.stderr else "")
     (out / "inwe.log").write_text(log)
     if proc.returncode != 0 and "RESULT" not in proc.stdout:

@@ -319,7 +319,8 @@ def characterize(cell_dir: Path, corner) -> dict:
     deck, points = deck_text(cell, setup, corner, lib)
     (work / "deck.spice").write_text(deck)
     (work / ".spiceinit").write_text(_SPICEINIT)
-    proc = subprocess.run([ngspice, "-b", "deck.spice"], cwd=work, capture_output=True, text=True)
+    proc = subprocess.run([ngspice, "-b", "deck.spice"],
+                       env=kit.ngspice_env(), cwd=work, capture_output=True, text=True)
     (work / "ngspice.log").write_text(proc.stdout + ("\n--- stderr ---\n" + proc.stderr if proc.stderr else ""))
     seconds = time.monotonic() - t0
 

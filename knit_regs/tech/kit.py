@@ -63,3 +63,10 @@ def tool(name: str) -> str:
     if not path:
         raise ToolError(f"the tool '{name}' is not on PATH")
     return path
+
+
+def ngspice_env() -> dict[str, str]:
+    """Environment for ngspice runs.  ngspice is built with OpenMP; with one
+    process per cell already filling the cores, its worker threads only spin
+    against each other (a 7 s deck took minutes on 2 cores), so one thread each."""
+    return dict(os.environ, OMP_NUM_THREADS="1")

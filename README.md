@@ -41,7 +41,7 @@ Commands: `knit-regs template [--json]`, `knit-regs build [CELL ...] [-j N]`,
 | `knit_tie_N` | 1, 2, 4 | cross-coupled tie, both `HI` and `LO`; N = device width in units of 0.42 um |
 | `knit_tap_N` | 1, 2, 4 | width in sites (0.46 um); one p-tap (VGND) and one n-tap (VPWR) per site |
 | `knit_fill_N` | 1, 2, 4 | width in sites |
-| `knit_decap_N` | 4, 6 | width in sites; the smallest decap needs 4 sites (see docs/template.md) |
+| `knit_decap_N` | 4, 6, 9 | width in sites; the smallest decap needs 4 sites (see docs/template.md) |
 
 Power pins use the kit's names: `VPWR`, `VGND`, `VPB` (nwell), `VNB` (p-substrate).
 The tap cell ties the wells to the rails, so it has `VPWR` and `VGND` only.

@@ -160,10 +160,7 @@ def _resim(cell_dir: Path, arc: dict, inputs: list[str], slew: float, load: floa
               ".end"]
     work.mkdir(parents=True, exist_ok=True)
     (work / "check.spice").write_text("\n".join(lines) + "\n")
-    (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    p = subprocess.run([kit.tool("ngspice"), "-b", "check.spice"],
-                       env=kit.ngspice_env(), cwd=work, capture_output=True,
-                       text=True, timeout=300)
+    p = kit.run_ngspice(work / "check.spice", timeout=300)
     got = {}
     for k in ("cr", "cf"):
         m = re.search(rf"^\s*{k}\s*=\s*(\S+)", p.stdout, re.M)

@@ -19,7 +19,6 @@ from __future__ import annotations
 import argparse
 import math
 import re
-import subprocess
 import time
 from pathlib import Path
 
@@ -103,7 +102,6 @@ def deck_text(lib: Path) -> str:
 
 
 # the kit's ngspice init settings (HSPICE-compatible nf/W handling, no model check)
-_SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
 
 
 def parse(log: str) -> list[dict]:
@@ -137,7 +135,7 @@ def sweep(out_dir) -> list[dict]:
     Row keys: device, model, w_um, l_um, supply_v, vth_v (|Vth| in V for the pfet, NaN if
     not found).  Raises kit.ToolError when ngspice or the kit's model library is missing.
     """
-    ngspice = kit.tool("ngspice")
+    kit.tool("ngspice")
     lib = kit.spice_lib()
     if not lib.is_file():
         raise kit.ToolError(f"the kit's combined model library is missing: {lib}")
@@ -145,9 +143,7 @@ def sweep(out_dir) -> list[dict]:
     out.mkdir(parents=True, exist_ok=True)
     deck = out / "inwe.sp"
     deck.write_text(deck_text(lib))
-    (out / ".spiceinit").write_text(_SPICEINIT)
-    proc = subprocess.run([ngspice, "-b", deck.name],
-                       env=kit.ngspice_env(), cwd=out, capture_output=True, text=True)
+    proc = kit.run_ngspice(deck)
     log = proc.stdout + ("\n--- stderr ---\n" + proc.stderr if proc.stderr else "")
     (out / "inwe.log").write_text(log)
     if proc.returncode != 0 and "RESULT" not in proc.stdout:

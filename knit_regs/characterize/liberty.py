@@ -50,7 +50,6 @@ import itertools
 import json
 import math
 import re
-import subprocess
 import time
 from pathlib import Path
 
@@ -75,7 +74,6 @@ _PG = {
     "VPB": ("nwell", None),
     "VNB": ("pwell", None),
 }
-_SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
 _RESULT = re.compile(r"^RESULT\s+(\S+)\s+(.*)$")
 
 
@@ -312,15 +310,13 @@ def characterize(cell_dir: Path, corner) -> dict:
     lib = kit.spice_lib()
     if not lib.is_file():
         raise kit.ToolError(f"the kit's combined model library is missing: {lib}")
-    ngspice = kit.tool("ngspice")
+    kit.tool("ngspice")          # fail early, naming the tool, if it is missing
     setup = _setup(cell, cell_dir, corner)
     work = cell_dir / "char" / corner.name
     work.mkdir(parents=True, exist_ok=True)
     deck, points = deck_text(cell, setup, corner, lib)
     (work / "deck.spice").write_text(deck)
-    (work / ".spiceinit").write_text(_SPICEINIT)
-    proc = subprocess.run([ngspice, "-b", "deck.spice"],
-                       env=kit.ngspice_env(), cwd=work, capture_output=True, text=True)
+    proc = kit.run_ngspice(work / "deck.spice")
     (work / "ngspice.log").write_text(proc.stdout + ("\n--- stderr ---\n" + proc.stderr if proc.stderr else ""))
     seconds = time.monotonic() - t0
 

@@ -96,9 +96,7 @@ def spice_deck(info: dict, pex: Path, vecs, corner: str) -> str:
 def ngspice(deck: str, work: Path, tag: str) -> str:
     work.mkdir(parents=True, exist_ok=True)
     (work / f"{tag}.spice").write_text(deck)
-    p = subprocess.run([kit.tool("ngspice"), "-b", f"{tag}.spice"],
-                       env=kit.ngspice_env(), cwd=work, capture_output=True,
-                       text=True, timeout=600)
+    p = kit.run_ngspice(work / f"{tag}.spice", timeout=600)
     log = p.stdout + p.stderr
     (work / f"{tag}.log").write_text(log)
     return log

@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import os
 import shutil
+import subprocess
 from pathlib import Path
 
 
@@ -65,8 +66,15 @@ def tool(name: str) -> str:
     return path
 
 
-def ngspice_env() -> dict[str, str]:
-    """Environment for ngspice runs.  ngspice is built with OpenMP; with one
-    process per cell already filling the cores, its worker threads only spin
-    against each other (a 7 s deck took minutes on 2 cores), so one thread each."""
-    return dict(os.environ, OMP_NUM_THREADS="1")
+# The kit's recommended ngspice settings, and one thread: ngspice is built with
+# OpenMP and starts 2 threads per process by default; with one process per cell
+# already filling the cores the threads spin against each other (a 7 s deck
+# took minutes on 2 cores).
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+def run_ngspice(deck: Path, timeout: int = 900) -> subprocess.CompletedProcess:
+    """ngspice -b on a deck, in its folder, with the project's .spiceinit beside it."""
+    (deck.parent / ".spiceinit").write_text(SPICEINIT)
+    return subprocess.run([tool("ngspice"), "-b", deck.name], cwd=deck.parent, capture_output=True,
+                          text=True, timeout=timeout, env=dict(os.environ, OMP_NUM_THREADS="1"))

@@ -149,7 +149,7 @@ def _build(spec: Spec, work: Path, res: CellResult) -> None:
             lay.lef_class = "CORE SPACER"
     else:
         lay = special.draw_special(spec.kind, circ, int(spec.drive.lstrip("Xx")))
-    res.width, res.height = lay.width, magic._height()
+    res.width, res.height = lay.width, lay.height
     (work / "cell.json").write_text(json.dumps(cell_info(spec, circ, lay), indent=1, sort_keys=True))
     (work / f"{n}.lef").write_text(lef.macro(lay, circ))
     t1 = time.perf_counter()

@@ -49,17 +49,12 @@ def paint_script(lay: Layout) -> list[str]:
         out += [f"{_box(r.x0, r.y0, r.x1, r.y1)}",
                 f"label {lb.text} FreeSans 0 0 0 0 center {lb.layer}",
                 f"port make {lb.port}", f"port class {lb.cls}", f"port use {lb.use}"]
-    out.append(f'property FIXED_BBOX "0 0 {lay.width // UNIT} {_height() // UNIT}"')
+    out.append(f'property FIXED_BBOX "0 0 {lay.width // UNIT} {lay.height // UNIT}"')
     for layer, boxes in sorted(lay.hints.items()):
         vals = " ".join(f"{x0 // UNIT} {y0 // UNIT} {x1 // UNIT} {y1 // UNIT}" for x0, y0, x1, y1 in boxes)
         out.append(f"property MASKHINTS_{layer} {vals}")    # separate words, .mag units
     out += [f'property LEFclass "{lay.lef_class}"', 'property LEFsite knit_site', 'property LEFsymmetry "X Y"']
     return out
-
-
-def _height() -> int:
-    from ..tech.template import HEIGHT
-    return HEIGHT
 
 
 DRC_PROC = r"""

@@ -2,18 +2,18 @@
 the whole set, and write docs/reports/bench.md."""
 from __future__ import annotations
 
-import os
 import time
 from pathlib import Path
 
 from . import build
+from .tech import kit
 from .characterize import cli as char_cli
 
 REPORT = build.ROOT / "docs" / "reports" / "bench.md"
 
 
 def add_arguments(p) -> None:
-    p.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 2)
+    p.add_argument("-j", "--jobs", type=int, default=kit.cores())
     p.add_argument("--report", type=Path, default=REPORT)
 
 
@@ -44,7 +44,7 @@ def char_report(char: dict, wall: float) -> str:
 def report(results, array, wall: float, jobs: int) -> str:
     cols = ("generate", "magic", "lvs", "in_place")
     lines = ["# Build and check times", "",
-             f"`knit-regs bench -j {jobs}` on a machine with {os.cpu_count()} cores, {jobs} worker processes.",
+             f"`knit-regs bench -j {jobs}` on a machine with {kit.cores()} cores, {jobs} worker processes.",
              "Per cell: generate = xschem netlist + placement + routing; magic = paint, save, extract, GDS "
              "(one Magic session); lvs = netgen; in_place = Magic full DRC and the KLayout deck on the cell "
              "between two tap cells. Seconds, wall clock per step.", "",

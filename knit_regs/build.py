@@ -7,7 +7,6 @@ step keeps its logs for diagnosis but never its .mag or GDS.
 from __future__ import annotations
 
 import json
-import os
 import shutil
 import sys
 import time
@@ -23,6 +22,7 @@ from .layout.draw import draw
 from .placement.placer import place
 from .routing.router import route
 from .schematic import xschem
+from .tech import kit
 from .schematic.netlist import drives, parse
 from .views import function, lef
 
@@ -183,7 +183,7 @@ def cell_info(spec: Spec, circ, lay) -> dict:
     }
 
 
-def build_all(names=None, jobs: int = os.cpu_count() or 2, build: Path = BUILD, klayout: bool = True,
+def build_all(names=None, jobs: int = kit.cores(), build: Path = BUILD, klayout: bool = True,
               array: bool | None = None, out=sys.stdout) -> tuple[list[CellResult], context.ContextResult | None]:
     todo = specs(names)
     tap = next((s for s in specs() if s.name == context.TAP), None)
@@ -215,7 +215,7 @@ def build_all(names=None, jobs: int = os.cpu_count() or 2, build: Path = BUILD, 
 
 def add_arguments(p) -> None:
     p.add_argument("cells", nargs="*", help="cell names (default: all)")
-    p.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 2)
+    p.add_argument("-j", "--jobs", type=int, default=kit.cores())
     p.add_argument("--no-klayout", action="store_true", help="skip the KLayout deck (faster iteration)")
 
 

@@ -11,7 +11,6 @@ from __future__ import annotations
 
 import json
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -42,7 +41,7 @@ def characterized(library, tmp_path_factory):
         (cells / name).mkdir(parents=True)
         shutil.copy(cj, cells / name / "cell.json")
         shutil.copy(cj.parent / f"{name}_pex.spice", cells / name / f"{name}_pex.spice")
-    res, wall = char_cli.characterize_all(cells, jobs=os.cpu_count() or 2)
+    res, wall = char_cli.characterize_all(cells, jobs=kit.cores())
     libs = dict(zip(res, char_cli.write_libs(res, work / "lib")))
     return {"res": res, "libs": libs, "cells": cells, "work": work, "wall": wall}
 
@@ -190,7 +189,7 @@ def test_independent_resimulation_within_10pct(characterized):
         return t, _resim(d, arc, inputs, slew, load, vdd, characterized["work"] / "resim" / d.name)
 
     bad, seen = [], []
-    with ThreadPoolExecutor(os.cpu_count() or 2) as ex:
+    with ThreadPoolExecutor(kit.cores()) as ex:
         for (d, arc, _, slew, load, r, f), got in ex.map(one, todo):
             for kind, lib_v, sim_v in (("cell_rise", r, got["cr"]), ("cell_fall", f, got["cf"])):
                 err = abs(lib_v - sim_v) / abs(sim_v)

@@ -6,13 +6,13 @@ a decap shows at least 1 fF between the rails, and no cell leaks more than
 from __future__ import annotations
 
 import json
-import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from knit_regs import build
+from knit_regs.tech import kit
 from knit_regs.checks import vectors as V
 from knit_regs.views import cli as views
 
@@ -37,7 +37,7 @@ def results(library, tmp_path_factory):
         return V.check_supply_only(info, pex, corner, work / cell / corner)
 
     jobs = [(c, k) for c in CELLS for k in V.CORNERS]
-    with ThreadPoolExecutor(os.cpu_count() or 2) as ex:
+    with ThreadPoolExecutor(kit.cores()) as ex:
         return {(r.cell, r.corner): r for r in ex.map(one, jobs)}
 
 

@@ -7,13 +7,13 @@ lib/knit_regs__<corner>.lib and the cost report docs/reports/characterization.md
 from __future__ import annotations
 
 import argparse
-import os
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from . import liberty
+from ..tech import kit
 from .corners import CORNERS, get as get_corner
 
 _ROOT = Path(__file__).resolve().parents[2]
@@ -30,7 +30,7 @@ def _job(cell_dir: str, corner: str) -> dict:
     return liberty.characterize(Path(cell_dir), corner)
 
 
-def characterize_all(cells_dir: Path, corners=CORNERS, jobs: int = os.cpu_count() or 2,
+def characterize_all(cells_dir: Path, corners=CORNERS, jobs: int = kit.cores(),
                      names=None, out=sys.stdout) -> tuple[dict[str, list[dict]], float]:
     """{corner name: [cell data]} and the wall time.  Raises on the first failing cell."""
     corners = [get_corner(c) for c in corners]
@@ -124,7 +124,7 @@ python -m pytest -q tests/test_liberty.py
 
 
 def add_arguments(parser: argparse.ArgumentParser) -> None:
-    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 2,
+    parser.add_argument("-j", "--jobs", type=int, default=kit.cores(),
                         help="parallel ngspice processes (default: all cores)")
     parser.add_argument("--cells-dir", type=Path, default=_ROOT / "build/cells",
                         help="built cells, one folder per cell with cell.json (default: build/cells)")

@@ -78,3 +78,8 @@ def run_ngspice(deck: Path, timeout: int = 900) -> subprocess.CompletedProcess:
     (deck.parent / ".spiceinit").write_text(SPICEINIT)
     return subprocess.run([tool("ngspice"), "-b", deck.name], cwd=deck.parent, capture_output=True,
                           text=True, timeout=timeout, env=dict(os.environ, OMP_NUM_THREADS="1"))
+
+
+def cores() -> int:
+    """Cores this process may run on (respects taskset and CI cgroups' affinity)."""
+    return len(os.sched_getaffinity(0)) or 1

@@ -23,6 +23,7 @@ STAGES = {
     "test_schematic_errors": "schematic errors", "test_pins": "pin access", "test_signoff": "build, DRC, LVS",
     "test_xor": "XOR vs kit", "test_vectors": "Verilog vs SPICE", "test_liberty": "Liberty, OpenSTA",
     "test_block": "block P&R + signoff", "test_datasheet": "datasheets", "test_damage": "damaged copies",
+    "test_views": "views (LEF, Verilog)",
 }
 _rows: dict[str, dict] = {}
 
@@ -30,22 +31,24 @@ _rows: dict[str, dict] = {}
 def pytest_runtest_logreport(report):
     import re
     mod = report.nodeid.split("::")[0].rsplit("/", 1)[-1].removesuffix(".py")
-    row = _rows.setdefault(STAGES.get(mod, mod), {"cells": set(), "pass": 0, "fail": 0, "seconds": 0.0})
+    row = _rows.setdefault(STAGES.get(mod, mod), {"cells": set(), "pass": 0, "fail": 0, "xfail": 0, "seconds": 0.0})
     row["seconds"] += report.duration
     row["cells"] |= set(re.findall(r"knit_[a-z]+_\d+", report.nodeid))
     if report.when == "call" or report.failed:
-        key = "fail" if report.failed else "pass" if report.passed or hasattr(report, "wasxfail") else None
+        key = ("xfail" if hasattr(report, "wasxfail") else "fail" if report.failed
+               else "pass" if report.passed else None)
         if key:
             row[key] += 1
 
 
 def pytest_terminal_summary(terminalreporter):
     from knit_regs import build
-    lines = ["| stage | cells | passed | failed | seconds |", "|---|---:|---:|---:|---:|"]
+    lines = ["| stage | cells | passed | failed | xfail | seconds |", "|---|---:|---:|---:|---:|---:|"]
     for stage, r in _rows.items():
-        lines.append(f"| {stage} | {len(r['cells']) or '-'} | {r['pass']} | {r['fail']} | {r['seconds']:.1f} |")
-    lines.append(f"| **total** | | {sum(r['pass'] for r in _rows.values())} | "
-                 f"{sum(r['fail'] for r in _rows.values())} | {sum(r['seconds'] for r in _rows.values()):.1f} |")
+        lines.append(f"| {stage} | {len(r['cells']) or '-'} | {r['pass']} | {r['fail']} | {r['xfail']} | "
+                     f"{r['seconds']:.1f} |")
+    tot = {k: sum(r[k] for r in _rows.values()) for k in ("pass", "fail", "xfail", "seconds")}
+    lines.append(f"| **total** | | {tot['pass']} | {tot['fail']} | {tot['xfail']} | {tot['seconds']:.1f} |")
     text = "\n".join(lines)
     terminalreporter.write_sep("=", "knit-regs check summary (seconds include fixtures such as the library build)")
     terminalreporter.write_line(text)

@@ -12,9 +12,15 @@ The EDA tools (Magic, netgen, KLayout, xschem, ngspice, OpenROAD) and the kit at
 
 ```
 make setup     # pip install -e '.[test]'  (Python deps: matplotlib, numpy, pytest)
-make           # build the library: every cell, DRC in place, LVS, abutment array -> build/
+make           # build the library: cells + DRC/LVS, Liberty (3 corners), views, datasheets
 make test      # the whole check (pytest); .ci/run calls exactly this
 ```
+
+`make test` rebuilds everything it checks from source (about 7 minutes on 2 cores) and
+ends with a table of stages (cells, passed, failed, seconds), also written to
+`build/test_summary.md`. The committed `lib/knit_regs.lef` and `lib/knit_regs__*.lib` must
+equal what `make` regenerates: LEF coordinates have 3 decimals on the 5 nm grid, every
+Liberty number 4 significant digits, so a rerun is byte-identical.
 
 ## The flow, by folder
 
@@ -27,10 +33,13 @@ make test      # the whole check (pytest); .ci/run calls exactly this
 | routing | `knit_regs/routing/` | li1 stripes and pads, met1 trunks and branches |
 | layout | `knit_regs/layout/` | geometry on the template, Magic Tcl writer, tap and fill cells |
 | checks | `knit_regs/checks/` | KLayout deck, netgen LVS, in-place and abutment-array DRC |
-| views | `knit_regs/views/`, `lib/` | SITE LEF and tracks (committed in `lib/`) |
+| characterization | `knit_regs/characterize/` | Liberty per corner from ngspice on Magic's extraction (one process per cell and corner); the INWE sweep |
+| views | `knit_regs/views/`, `lib/` | SITE LEF, tracks, cell LEF and Liberty (committed in `lib/`); Verilog with specify, SPICE, CDL, datasheets (build/) |
+| blocks | `knit_regs/blocks/`, `blocks/` | OpenROAD place and route of a demo block, merged-GDS DRC and LVS |
 
 Commands: `knit-regs template [--json]`, `knit-regs build [CELL ...] [-j N]`,
-`knit-regs techfiles`, `knit-regs inwe`, `knit-regs bench`.
+`knit-regs characterize`, `knit-regs views`, `knit-regs datasheets`, `knit-regs block`,
+`knit-regs techfiles`, `knit-regs inwe`, `knit-regs bench` (times into `docs/reports/bench.md`).
 
 ## The release set
 
@@ -46,8 +55,18 @@ Commands: `knit-regs template [--json]`, `knit-regs build [CELL ...] [-j N]`,
 Power pins use the kit's names: `VPWR`, `VGND`, `VPB` (nwell), `VNB` (p-substrate).
 The tap cell ties the wells to the rails, so it has `VPWR` and `VGND` only.
 
+## Known limits
+
+- DECAP starts at 4 sites: its n-gate (to VPWR) and p-gate (to VGND) need two gate
+  contacts 0.54 um apart in the single gate-contact row.
+- The in-cell router (li1 stripes and pads, met1 trunks on three rows) does not yet route a
+  2:1 transmission-gate mux or a tri-state inverter with its own enable inverter; these are
+  strict expected failures in `tests/test_placer_router.py`.
+
 ## Documents
 
 - `docs/template.md`: the row-height derivation and every template value with its reason.
 - `docs/reports/inwe.md`: the inverse-narrow-width check (ngspice).
+- `docs/reports/bench.md`, `docs/reports/characterization.md`: build, check and characterization times.
+- `docs/reports/compare_hd.md`: INV/BUF against sky130_fd_sc_hd at one stated point.
 - `docs/references/`: the reference papers, copied by `make references`.

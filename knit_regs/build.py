@@ -17,6 +17,7 @@ from pathlib import Path
 
 from .checks import context, lvs
 from .layout import cells as special
+from .layout import decap
 from .layout import magic
 from .layout.draw import draw
 from .placement.placer import place
@@ -141,12 +142,13 @@ def _build(spec: Spec, work: Path, res: CellResult) -> None:
     circ = parse(ref, dict(spec.params), spec.sch,
                  required_ports=special.REQUIRED_PORTS.get(spec.kind, special.REQUIRED_PORTS["logic"]))
     res.devices = len(circ.devices)
-    if spec.kind == "logic":
+    if spec.kind == "logic" and circ.devices and not circ.signal_ports:
+        # a decap: li1 only below the rails, so it may be inserted after routing
+        lay = decap.draw(circ, int(spec.drive.lstrip("Xx")))
+    elif spec.kind == "logic":
         pl = place(circ)
         lay = draw(circ, pl, route(pl))
         res.breaks = pl.breaks
-        if not circ.signal_ports:        # a decap: placed like a filler
-            lay.lef_class = "CORE SPACER"
     else:
         lay = special.draw_special(spec.kind, circ, int(spec.drive.lstrip("Xx")))
     res.width, res.height = lay.width, lay.height

@@ -1,0 +1,86 @@
+"""Decap cells drawn on li1 only, so that they may be inserted after routing.
+
+A decap is one nfet gated by VPWR (source and drain on VGND) and one pfet gated
+by VGND (source and drain on VPWR).  The n device sits at the left, the p device
+to its right; their gate bars share the gate-contact row, PAD_TO_PAD apart.  The
+n-gate bar reaches up to the VPWR rail on li1 at its left end, the p-gate bar
+down to the VGND rail at its right end: the two li1 paths never cross, so no
+met1 is needed outside the rails (the rails' own mcons are the only vias).
+"""
+from __future__ import annotations
+
+from ..schematic.netlist import Circuit, SchematicError
+from ..tech import rules as R
+from ..tech import template as T
+from .draw import Layout, frame, power_labels
+
+H = T.HEIGHT
+HL = R.LICON_1.value // 2          # half a licon
+HG = R.POLY_1A.value // 2          # half a gate
+LIW = R.LI_1.value
+PITCH = 2 * T.CONTACT_TO_GATE      # contact to contact along one diffusion run
+FIRST_CONTACT = T.DIFF_EDGE_MARGIN + T.DIFF_END   # first contact centre: diffusion 0.14 from the edge
+
+
+def _device(circ: Circuit, kind: str, gate: str, sd: str):
+    devs = [d for d in circ.devices if d.kind == kind]
+    if len(devs) != 1:
+        raise SchematicError(f"{circ.source}: a decap has one {kind}fet, found {len(devs)}")
+    d = devs[0]
+    if d.g != gate or {d.d, d.s} != {sd}:
+        raise SchematicError(f"{circ.source}: decap {kind}fet {d.name} must have its gate on {gate} "
+                             f"and source/drain on {sd}")
+    fingers = T.finger_widths(d.w, kind)
+    if fingers is None or len(set(fingers)) != 1:
+        raise SchematicError(f"{circ.source}: decap {kind}fet {d.name} W={d.w / 1000} um does not fold "
+                             f"into equal fingers")
+    return fingers
+
+
+def min_width(n_fingers: int, p_fingers: int) -> int:
+    last_n_gate = FIRST_CONTACT + T.CONTACT_TO_GATE + PITCH * (n_fingers - 1)
+    last_p_gate = last_n_gate + T.PAD_TO_PAD + PITCH * (p_fingers - 1)
+    return last_p_gate + T.CONTACT_TO_GATE + T.DIFF_END + T.DIFF_EDGE_MARGIN
+
+
+def draw(circ: Circuit, sites: int) -> Layout:
+    nf = _device(circ, "n", "VPWR", "VGND")
+    pf = _device(circ, "p", "VGND", "VPWR")
+    width = sites * T.SITE_W
+    need = min_width(len(nf), len(pf))
+    if need > width:
+        raise SchematicError(f"{circ.source}: decap needs {need / 1000} um, {sites} sites give {width / 1000}")
+    lay = frame(circ.name, width)
+    lay.lef_class = "CORE SPACER"
+    n_gates = [FIRST_CONTACT + T.CONTACT_TO_GATE + PITCH * i for i in range(len(nf))]
+    p0 = n_gates[-1] + T.PAD_TO_PAD
+    p_gates = [p0 + PITCH * i for i in range(len(pf))]
+    for kind, gates, fingers, net, gnet in (("n", n_gates, nf, "VGND", "VPWR"), ("p", p_gates, pf, "VPWR", "VGND")):
+        w = fingers[0]
+        dy = (T.N_DIFF_TOP - w, T.N_DIFF_TOP) if kind == "n" else (T.P_DIFF_BOT, T.P_DIFF_BOT + w)
+        contacts = [g - T.CONTACT_TO_GATE for g in gates] + [gates[-1] + T.CONTACT_TO_GATE]
+        lay.add("ndiff" if kind == "n" else "pdiff", contacts[0] - T.DIFF_END, dy[0],
+                contacts[-1] + T.DIFF_END, dy[1])
+        licon = T.N_LICON if kind == "n" else T.P_LICON
+        stripe = (0, T.N_LI[1]) if kind == "n" else (T.P_LI[0], H)
+        for x in contacts:
+            lay.add("ndc" if kind == "n" else "pdc", x - HL, licon[0], x + HL, licon[1], net)
+            lay.add("li", x - LIW // 2, stripe[0], x + LIW // 2, stripe[1], net)
+        # gates: poly over the diffusion, a poly pad and a contact in the gate row
+        py = ((dy[0] - R.POLY_8.value, T.GATE_POLY_Y[1]) if kind == "n"
+              else (T.GATE_POLY_Y[0], dy[1] + R.POLY_8.value))
+        for g in gates:
+            lay.add("poly", g - HG, py[0], g + HG, py[1], gnet)
+            lay.add("scnfet" if kind == "n" else "scpfethvt", g - HG, dy[0], g + HG, dy[1])
+            lay.add("pc", g - HL, T.GATE_LICON_BOT, g + HL, T.GATE_LICON_TOP, gnet)
+        lay.add("poly", gates[0] - T.GATE_POLY_HALF, T.GATE_POLY_Y[0], gates[-1] + T.GATE_POLY_HALF,
+                T.GATE_POLY_Y[1], gnet)
+        bar = (gates[0] - T.GATE_LI_HALF, gates[-1] + T.GATE_LI_HALF)
+        lay.add("li", bar[0], T.GATE_LI[0], bar[1], T.GATE_LI[1], gnet)
+        # the bar's own li1 path to its rail: up at the left end (n), down at the right end (p)
+        if kind == "n":
+            lay.add("li", bar[0], T.GATE_LI[0], bar[0] + LIW, H, gnet)
+        else:
+            lay.add("li", bar[1] - LIW, 0, bar[1], T.GATE_LI[1], gnet)
+    power_labels(lay, circ.ports)
+    return lay

@@ -6,11 +6,12 @@ export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all setup test references techfiles bench block clean
 
-# build + check every cell, characterize three corners, write the views
+# build + check every cell, characterize three corners, write the views and the ORFS platform
 all:
 	$(PY) -m knit_regs.cli build -j $(JOBS)
 	$(PY) -m knit_regs.cli characterize -j $(JOBS)
 	$(PY) -m knit_regs.cli views
+	$(PY) -m knit_regs.cli platform
 	$(PY) -m knit_regs.cli datasheets
 
 setup:

@@ -17,7 +17,7 @@ from pathlib import Path
 
 from .checks import context, lvs
 from .layout import cells as special
-from .layout import decap
+from .layout import decap, diode
 from .layout import magic
 from .layout.draw import draw
 from .placement.placer import place
@@ -149,6 +149,8 @@ def _build(spec: Spec, work: Path, res: CellResult) -> None:
         pl = place(circ)
         lay = draw(circ, pl, route(pl))
         res.breaks = pl.breaks
+    elif spec.kind == "diode":
+        lay = diode.draw(circ, int(spec.drive.lstrip("Xx")))
     else:
         lay = special.draw_special(spec.kind, circ, int(spec.drive.lstrip("Xx")))
     res.width, res.height = lay.width, lay.height

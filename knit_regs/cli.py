@@ -29,6 +29,7 @@ _LAZY = {
     "characterize": ("knit_regs.characterize.cli",
                      "Liberty per corner (NLDM delay/slew, power, leakage) from ngspice on the extraction"),
     "views": ("knit_regs.views.cli", "LEF, Verilog, SPICE and CDL of the built cells"),
+    "platform": ("knit_regs.views.platform", "the library as an OpenROAD-flow-scripts platform in build/platform"),
     "datasheets": ("knit_regs.views.datasheet", "one-page PDF/PNG datasheet per cell into build/datasheets"),
     "block": ("knit_regs.blocks.cli", "place and route a block of knit cells with OpenROAD, then DRC and LVS it"),
     "bench": ("knit_regs.bench", "time build, DRC and LVS per cell"),

@@ -15,6 +15,7 @@ MACRO knit_buf_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.145500 ;
     PORT
       LAYER li1 ;
         RECT 0.540 0.425 0.740 0.765 ;
@@ -25,6 +26,7 @@ MACRO knit_buf_1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.494700 ;
     PORT
       LAYER li1 ;
         RECT 1.620 0.265 1.790 1.615 ;
@@ -90,6 +92,7 @@ MACRO knit_buf_2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.145500 ;
     PORT
       LAYER li1 ;
         RECT 0.540 0.425 0.740 0.765 ;
@@ -100,6 +103,7 @@ MACRO knit_buf_2
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.378300 ;
     PORT
       LAYER li1 ;
         RECT 1.450 0.265 1.620 0.595 ;
@@ -171,6 +175,7 @@ MACRO knit_buf_4
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.291000 ;
     PORT
       LAYER li1 ;
         RECT 0.085 0.765 1.240 1.015 ;
@@ -179,6 +184,7 @@ MACRO knit_buf_4
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.756600 ;
     PORT
       LAYER li1 ;
         RECT 1.780 0.265 1.950 0.595 ;
@@ -263,12 +269,12 @@ MACRO knit_decap_4
     PORT
       LAYER li1 ;
         RECT 0.000 1.955 1.840 2.125 ;
-        RECT 0.200 1.285 0.370 2.040 ;
-        RECT 0.660 1.285 0.830 2.040 ;
-        RECT 0.870 0.765 1.240 1.015 ;
+        RECT 0.330 0.765 0.500 2.040 ;
+        RECT 0.330 0.765 0.700 1.015 ;
+        RECT 0.740 1.285 0.910 2.040 ;
+        RECT 1.200 1.285 1.370 2.040 ;
       LAYER met1 ;
         RECT 0.000 1.855 1.840 2.225 ;
-        RECT 0.940 0.785 1.170 2.185 ;
     END
   END VPWR
   PIN VGND
@@ -278,12 +284,12 @@ MACRO knit_decap_4
     PORT
       LAYER li1 ;
         RECT 0.000 -0.085 1.840 0.085 ;
-        RECT 0.330 0.765 0.700 1.015 ;
-        RECT 0.740 0.000 0.910 0.595 ;
-        RECT 1.200 0.000 1.370 0.595 ;
+        RECT 0.200 0.000 0.370 0.595 ;
+        RECT 0.660 0.000 0.830 0.595 ;
+        RECT 0.870 0.765 1.240 1.015 ;
+        RECT 1.070 0.000 1.240 1.015 ;
       LAYER met1 ;
         RECT 0.000 -0.185 1.840 0.185 ;
-        RECT 0.400 -0.145 0.630 1.075 ;
     END
   END VGND
   PIN VPB
@@ -318,13 +324,13 @@ MACRO knit_decap_6
     PORT
       LAYER li1 ;
         RECT 0.000 1.955 2.760 2.125 ;
-        RECT 0.200 1.285 0.370 2.040 ;
-        RECT 0.700 1.285 0.870 2.040 ;
+        RECT 0.330 0.765 0.500 2.040 ;
+        RECT 0.330 0.765 1.160 1.015 ;
         RECT 1.200 1.285 1.370 2.040 ;
-        RECT 1.410 0.765 2.320 1.015 ;
+        RECT 1.660 1.285 1.830 2.040 ;
+        RECT 2.120 1.285 2.290 2.040 ;
       LAYER met1 ;
         RECT 0.000 1.855 2.760 2.225 ;
-        RECT 1.480 0.785 1.710 2.185 ;
     END
   END VPWR
   PIN VGND
@@ -334,13 +340,13 @@ MACRO knit_decap_6
     PORT
       LAYER li1 ;
         RECT 0.000 -0.085 2.760 0.085 ;
-        RECT 0.330 0.765 1.240 1.015 ;
-        RECT 1.280 0.000 1.450 0.595 ;
-        RECT 1.780 0.000 1.950 0.595 ;
-        RECT 2.280 0.000 2.450 0.595 ;
+        RECT 0.200 0.000 0.370 0.595 ;
+        RECT 0.660 0.000 0.830 0.595 ;
+        RECT 1.120 0.000 1.290 0.595 ;
+        RECT 1.330 0.765 2.160 1.015 ;
+        RECT 1.990 0.000 2.160 1.015 ;
       LAYER met1 ;
         RECT 0.000 -0.185 2.760 0.185 ;
-        RECT 0.400 -0.145 0.630 1.075 ;
     END
   END VGND
   PIN VPB
@@ -375,14 +381,14 @@ MACRO knit_decap_9
     PORT
       LAYER li1 ;
         RECT 0.000 1.955 4.140 2.125 ;
-        RECT 0.200 1.285 0.370 2.040 ;
-        RECT 0.700 1.285 0.870 2.040 ;
-        RECT 1.240 1.285 1.410 2.040 ;
-        RECT 1.740 1.285 1.910 2.040 ;
-        RECT 1.950 0.765 3.400 1.015 ;
+        RECT 0.330 0.765 0.500 2.040 ;
+        RECT 0.330 0.765 1.620 1.015 ;
+        RECT 1.660 1.285 1.830 2.040 ;
+        RECT 2.120 1.285 2.290 2.040 ;
+        RECT 2.580 1.285 2.750 2.040 ;
+        RECT 3.040 1.285 3.210 2.040 ;
       LAYER met1 ;
         RECT 0.000 1.855 4.140 2.225 ;
-        RECT 2.020 0.785 2.250 2.185 ;
     END
   END VPWR
   PIN VGND
@@ -392,14 +398,14 @@ MACRO knit_decap_9
     PORT
       LAYER li1 ;
         RECT 0.000 -0.085 4.140 0.085 ;
-        RECT 0.330 0.765 1.780 1.015 ;
-        RECT 1.820 0.000 1.990 0.595 ;
-        RECT 2.320 0.000 2.490 0.595 ;
-        RECT 2.860 0.000 3.030 0.595 ;
-        RECT 3.360 0.000 3.530 0.595 ;
+        RECT 0.200 0.000 0.370 0.595 ;
+        RECT 0.660 0.000 0.830 0.595 ;
+        RECT 1.120 0.000 1.290 0.595 ;
+        RECT 1.580 0.000 1.750 0.595 ;
+        RECT 1.790 0.765 3.080 1.015 ;
+        RECT 2.910 0.000 3.080 1.015 ;
       LAYER met1 ;
         RECT 0.000 -0.185 4.140 0.185 ;
-        RECT 0.400 -0.145 0.630 1.075 ;
     END
   END VGND
   PIN VPB
@@ -419,6 +425,63 @@ MACRO knit_decap_9
     END
   END VNB
 END knit_decap_9
+
+MACRO knit_diode_2
+  CLASS CORE ANTENNACELL ;
+  ORIGIN 0.000 0.000 ;
+  FOREIGN knit_diode_2 ;
+  SIZE 0.920 BY 2.040 ;
+  SYMMETRY X Y ;
+  SITE knit_site ;
+  PIN DIODE
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.268800 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.205 0.265 0.715 0.595 ;
+        RECT 0.375 0.265 0.545 1.615 ;
+    END
+  END DIODE
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 1.955 0.920 2.125 ;
+      LAYER met1 ;
+        RECT 0.000 1.855 0.920 2.225 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 -0.085 0.920 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.185 0.920 0.185 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.030 0.920 2.230 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 0.920 0.860 ;
+    END
+  END VNB
+END knit_diode_2
 
 MACRO knit_fill_1
   CLASS CORE SPACER ;
@@ -571,6 +634,7 @@ MACRO knit_inv_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.145500 ;
     PORT
       LAYER li1 ;
         RECT 0.085 0.765 0.700 1.015 ;
@@ -579,6 +643,7 @@ MACRO knit_inv_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.494700 ;
     PORT
       LAYER li1 ;
         RECT 0.870 0.265 1.040 1.615 ;
@@ -636,6 +701,7 @@ MACRO knit_inv_2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.291000 ;
     PORT
       LAYER li1 ;
         RECT 0.085 0.765 1.755 1.015 ;
@@ -646,6 +712,7 @@ MACRO knit_inv_2
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.378300 ;
     PORT
       LAYER li1 ;
         RECT 0.700 0.265 0.870 0.595 ;
@@ -709,6 +776,7 @@ MACRO knit_inv_4
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.582000 ;
     PORT
       LAYER li1 ;
         RECT 0.085 0.765 2.675 1.015 ;
@@ -717,6 +785,7 @@ MACRO knit_inv_4
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.756600 ;
     PORT
       LAYER li1 ;
         RECT 0.700 0.265 0.870 0.595 ;
@@ -892,6 +961,7 @@ MACRO knit_tie_1
   PIN HI
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.126000 ;
     PORT
       LAYER li1 ;
         RECT 0.085 0.765 0.700 1.015 ;
@@ -904,6 +974,7 @@ MACRO knit_tie_1
   PIN LO
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.126000 ;
     PORT
       LAYER li1 ;
         RECT 0.660 0.265 0.830 0.595 ;
@@ -967,6 +1038,7 @@ MACRO knit_tie_2
   PIN HI
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.163800 ;
     PORT
       LAYER li1 ;
         RECT 0.085 0.765 1.240 1.015 ;
@@ -979,6 +1051,7 @@ MACRO knit_tie_2
   PIN LO
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.163800 ;
     PORT
       LAYER li1 ;
         RECT 0.700 0.265 0.870 0.595 ;
@@ -1042,6 +1115,7 @@ MACRO knit_tie_4
   PIN HI
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.327600 ;
     PORT
       LAYER li1 ;
         RECT 0.085 0.765 2.320 1.015 ;
@@ -1055,6 +1129,7 @@ MACRO knit_tie_4
   PIN LO
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.327600 ;
     PORT
       LAYER li1 ;
         RECT 0.700 0.265 0.870 0.595 ;

@@ -75,6 +75,7 @@ library ("knit_regs__ff_n40C_1v95") {
 
     cell ("knit_buf_1") {
         area : 4.692;
+        cell_footprint : "knit_buf";
         cell_leakage_power : 0.006706;
         leakage_power () {
             when : "!A";
@@ -186,6 +187,7 @@ library ("knit_regs__ff_n40C_1v95") {
 
     cell ("knit_buf_2") {
         area : 5.6304;
+        cell_footprint : "knit_buf";
         cell_leakage_power : 0.01006;
         leakage_power () {
             when : "!A";
@@ -297,6 +299,7 @@ library ("knit_regs__ff_n40C_1v95") {
 
     cell ("knit_buf_4") {
         area : 8.4456;
+        cell_footprint : "knit_buf";
         cell_leakage_power : 0.02012;
         leakage_power () {
             when : "!A";
@@ -408,8 +411,10 @@ library ("knit_regs__ff_n40C_1v95") {
 
     cell ("knit_decap_4") {
         area : 3.7536;
+        cell_footprint : "knit_decap";
         cell_leakage_power : 0.00000006935;
         dont_touch : true;
+        dont_use : true;
         pg_pin ("VPWR") {
             pg_type : "primary_power";
             voltage_name : "VPWR";
@@ -434,8 +439,10 @@ library ("knit_regs__ff_n40C_1v95") {
 
     cell ("knit_decap_6") {
         area : 5.6304;
-        cell_leakage_power : 0.00000009894;
+        cell_footprint : "knit_decap";
+        cell_leakage_power : 0.00000008288;
         dont_touch : true;
+        dont_use : true;
         pg_pin ("VPWR") {
             pg_type : "primary_power";
             voltage_name : "VPWR";
@@ -460,8 +467,10 @@ library ("knit_regs__ff_n40C_1v95") {
 
     cell ("knit_decap_9") {
         area : 8.4456;
-        cell_leakage_power : 0.000000008457;
+        cell_footprint : "knit_decap";
+        cell_leakage_power : 0.0000002664;
         dont_touch : true;
+        dont_use : true;
         pg_pin ("VPWR") {
             pg_type : "primary_power";
             voltage_name : "VPWR";
@@ -484,10 +493,55 @@ library ("knit_regs__ff_n40C_1v95") {
         }
     }
 
+    cell ("knit_diode_2") {
+        area : 1.8768;
+        cell_footprint : "knit_diode";
+        cell_leakage_power : 0;
+        leakage_power () {
+            when : "!DIODE";
+            value : 0;
+        }
+        leakage_power () {
+            when : "DIODE";
+            value : 0;
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+            related_bias_pin : "VPB";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+            related_bias_pin : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            voltage_name : "VPB";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            voltage_name : "VNB";
+            physical_connection : "device_layer";
+        }
+        pin ("DIODE") {
+            direction : input;
+            capacitance : 0.0004798;
+            rise_capacitance : 0.0004815;
+            fall_capacitance : 0.0004782;
+            max_transition : 1.5;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+    }
+
     cell ("knit_fill_1") {
         area : 0.9384;
+        cell_footprint : "knit_fill";
         cell_leakage_power : 0;
         dont_touch : true;
+        dont_use : true;
         pg_pin ("VPWR") {
             pg_type : "primary_power";
             voltage_name : "VPWR";
@@ -512,8 +566,10 @@ library ("knit_regs__ff_n40C_1v95") {
 
     cell ("knit_fill_2") {
         area : 1.8768;
+        cell_footprint : "knit_fill";
         cell_leakage_power : 0;
         dont_touch : true;
+        dont_use : true;
         pg_pin ("VPWR") {
             pg_type : "primary_power";
             voltage_name : "VPWR";
@@ -538,8 +594,10 @@ library ("knit_regs__ff_n40C_1v95") {
 
     cell ("knit_fill_4") {
         area : 3.7536;
+        cell_footprint : "knit_fill";
         cell_leakage_power : 0;
         dont_touch : true;
+        dont_use : true;
         pg_pin ("VPWR") {
             pg_type : "primary_power";
             voltage_name : "VPWR";
@@ -564,6 +622,7 @@ library ("knit_regs__ff_n40C_1v95") {
 
     cell ("knit_inv_1") {
         area : 2.8152;
+        cell_footprint : "knit_inv";
         cell_leakage_power : 0.003353;
         leakage_power () {
             when : "!A";
@@ -675,6 +734,7 @@ library ("knit_regs__ff_n40C_1v95") {
 
     cell ("knit_inv_2") {
         area : 3.7536;
+        cell_footprint : "knit_inv";
         cell_leakage_power : 0.006706;
         leakage_power () {
             when : "!A";
@@ -786,6 +846,7 @@ library ("knit_regs__ff_n40C_1v95") {
 
     cell ("knit_inv_4") {
         area : 5.6304;
+        cell_footprint : "knit_inv";
         cell_leakage_power : 0.01341;
         leakage_power () {
             when : "!A";
@@ -897,8 +958,10 @@ library ("knit_regs__ff_n40C_1v95") {
 
     cell ("knit_tap_1") {
         area : 0.9384;
+        cell_footprint : "knit_tap";
         cell_leakage_power : 0;
         dont_touch : true;
+        dont_use : true;
         pg_pin ("VPWR") {
             pg_type : "primary_power";
             voltage_name : "VPWR";
@@ -911,8 +974,10 @@ library ("knit_regs__ff_n40C_1v95") {
 
     cell ("knit_tap_2") {
         area : 1.8768;
+        cell_footprint : "knit_tap";
         cell_leakage_power : 0;
         dont_touch : true;
+        dont_use : true;
         pg_pin ("VPWR") {
             pg_type : "primary_power";
             voltage_name : "VPWR";
@@ -925,8 +990,10 @@ library ("knit_regs__ff_n40C_1v95") {
 
     cell ("knit_tap_4") {
         area : 3.7536;
+        cell_footprint : "knit_tap";
         cell_leakage_power : 0;
         dont_touch : true;
+        dont_use : true;
         pg_pin ("VPWR") {
             pg_type : "primary_power";
             voltage_name : "VPWR";
@@ -939,6 +1006,7 @@ library ("knit_regs__ff_n40C_1v95") {
 
     cell ("knit_tie_1") {
         area : 3.7536;
+        cell_footprint : "knit_tie";
         cell_leakage_power : 0.00000001945;
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -965,17 +1033,20 @@ library ("knit_regs__ff_n40C_1v95") {
             function : "1";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            max_capacitance : 0.0588;
         }
         pin ("LO") {
             direction : output;
             function : "0";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            max_capacitance : 0.21;
         }
     }
 
     cell ("knit_tie_2") {
         area : 5.6304;
+        cell_footprint : "knit_tie";
         cell_leakage_power : 0.00000003214;
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -1002,17 +1073,20 @@ library ("knit_regs__ff_n40C_1v95") {
             function : "1";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            max_capacitance : 0.1176;
         }
         pin ("LO") {
             direction : output;
             function : "0";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            max_capacitance : 0.42;
         }
     }
 
     cell ("knit_tie_4") {
         area : 10.3224;
+        cell_footprint : "knit_tie";
         cell_leakage_power : 0.0000001082;
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -1039,12 +1113,14 @@ library ("knit_regs__ff_n40C_1v95") {
             function : "1";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            max_capacitance : 0.2352;
         }
         pin ("LO") {
             direction : output;
             function : "0";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            max_capacitance : 0.84;
         }
     }
 }

@@ -75,6 +75,7 @@ library ("knit_regs__ss_100C_1v60") {
 
     cell ("knit_buf_1") {
         area : 4.692;
+        cell_footprint : "knit_buf";
         cell_leakage_power : 0.006634;
         leakage_power () {
             when : "!A";
@@ -186,6 +187,7 @@ library ("knit_regs__ss_100C_1v60") {
 
     cell ("knit_buf_2") {
         area : 5.6304;
+        cell_footprint : "knit_buf";
         cell_leakage_power : 0.006115;
         leakage_power () {
             when : "!A";
@@ -297,6 +299,7 @@ library ("knit_regs__ss_100C_1v60") {
 
     cell ("knit_buf_4") {
         area : 8.4456;
+        cell_footprint : "knit_buf";
         cell_leakage_power : 0.008395;
         leakage_power () {
             when : "!A";
@@ -408,8 +411,10 @@ library ("knit_regs__ss_100C_1v60") {
 
     cell ("knit_decap_4") {
         area : 3.7536;
+        cell_footprint : "knit_decap";
         cell_leakage_power : 0.00000002637;
         dont_touch : true;
+        dont_use : true;
         pg_pin ("VPWR") {
             pg_type : "primary_power";
             voltage_name : "VPWR";
@@ -434,8 +439,10 @@ library ("knit_regs__ss_100C_1v60") {
 
     cell ("knit_decap_6") {
         area : 5.6304;
-        cell_leakage_power : 0.00000007147;
+        cell_footprint : "knit_decap";
+        cell_leakage_power : 0.00000005898;
         dont_touch : true;
+        dont_use : true;
         pg_pin ("VPWR") {
             pg_type : "primary_power";
             voltage_name : "VPWR";
@@ -460,8 +467,10 @@ library ("knit_regs__ss_100C_1v60") {
 
     cell ("knit_decap_9") {
         area : 8.4456;
-        cell_leakage_power : 0.0000001089;
+        cell_footprint : "knit_decap";
+        cell_leakage_power : 0.00000003122;
         dont_touch : true;
+        dont_use : true;
         pg_pin ("VPWR") {
             pg_type : "primary_power";
             voltage_name : "VPWR";
@@ -484,10 +493,55 @@ library ("knit_regs__ss_100C_1v60") {
         }
     }
 
+    cell ("knit_diode_2") {
+        area : 1.8768;
+        cell_footprint : "knit_diode";
+        cell_leakage_power : 0;
+        leakage_power () {
+            when : "!DIODE";
+            value : 0;
+        }
+        leakage_power () {
+            when : "DIODE";
+            value : 0;
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+            related_bias_pin : "VPB";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+            related_bias_pin : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            voltage_name : "VPB";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            voltage_name : "VNB";
+            physical_connection : "device_layer";
+        }
+        pin ("DIODE") {
+            direction : input;
+            capacitance : 0.0006125;
+            rise_capacitance : 0.0006144;
+            fall_capacitance : 0.0006106;
+            max_transition : 1.5;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+    }
+
     cell ("knit_fill_1") {
         area : 0.9384;
+        cell_footprint : "knit_fill";
         cell_leakage_power : 0;
         dont_touch : true;
+        dont_use : true;
         pg_pin ("VPWR") {
             pg_type : "primary_power";
             voltage_name : "VPWR";
@@ -512,8 +566,10 @@ library ("knit_regs__ss_100C_1v60") {
 
     cell ("knit_fill_2") {
         area : 1.8768;
+        cell_footprint : "knit_fill";
         cell_leakage_power : 0;
         dont_touch : true;
+        dont_use : true;
         pg_pin ("VPWR") {
             pg_type : "primary_power";
             voltage_name : "VPWR";
@@ -538,8 +594,10 @@ library ("knit_regs__ss_100C_1v60") {
 
     cell ("knit_fill_4") {
         area : 3.7536;
+        cell_footprint : "knit_fill";
         cell_leakage_power : 0;
         dont_touch : true;
+        dont_use : true;
         pg_pin ("VPWR") {
             pg_type : "primary_power";
             voltage_name : "VPWR";
@@ -564,6 +622,7 @@ library ("knit_regs__ss_100C_1v60") {
 
     cell ("knit_inv_1") {
         area : 2.8152;
+        cell_footprint : "knit_inv";
         cell_leakage_power : 0.003317;
         leakage_power () {
             when : "!A";
@@ -675,6 +734,7 @@ library ("knit_regs__ss_100C_1v60") {
 
     cell ("knit_inv_2") {
         area : 3.7536;
+        cell_footprint : "knit_inv";
         cell_leakage_power : 0.002798;
         leakage_power () {
             when : "!A";
@@ -786,6 +846,7 @@ library ("knit_regs__ss_100C_1v60") {
 
     cell ("knit_inv_4") {
         area : 5.6304;
+        cell_footprint : "knit_inv";
         cell_leakage_power : 0.005596;
         leakage_power () {
             when : "!A";
@@ -897,8 +958,10 @@ library ("knit_regs__ss_100C_1v60") {
 
     cell ("knit_tap_1") {
         area : 0.9384;
+        cell_footprint : "knit_tap";
         cell_leakage_power : 0;
         dont_touch : true;
+        dont_use : true;
         pg_pin ("VPWR") {
             pg_type : "primary_power";
             voltage_name : "VPWR";
@@ -911,8 +974,10 @@ library ("knit_regs__ss_100C_1v60") {
 
     cell ("knit_tap_2") {
         area : 1.8768;
+        cell_footprint : "knit_tap";
         cell_leakage_power : 0;
         dont_touch : true;
+        dont_use : true;
         pg_pin ("VPWR") {
             pg_type : "primary_power";
             voltage_name : "VPWR";
@@ -925,8 +990,10 @@ library ("knit_regs__ss_100C_1v60") {
 
     cell ("knit_tap_4") {
         area : 3.7536;
+        cell_footprint : "knit_tap";
         cell_leakage_power : 0;
         dont_touch : true;
+        dont_use : true;
         pg_pin ("VPWR") {
             pg_type : "primary_power";
             voltage_name : "VPWR";
@@ -939,6 +1006,7 @@ library ("knit_regs__ss_100C_1v60") {
 
     cell ("knit_tie_1") {
         area : 3.7536;
+        cell_footprint : "knit_tie";
         cell_leakage_power : 0.0000000111;
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -965,17 +1033,20 @@ library ("knit_regs__ss_100C_1v60") {
             function : "1";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            max_capacitance : 0.0588;
         }
         pin ("LO") {
             direction : output;
             function : "0";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            max_capacitance : 0.21;
         }
     }
 
     cell ("knit_tie_2") {
         area : 5.6304;
+        cell_footprint : "knit_tie";
         cell_leakage_power : 0.00000006592;
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -1002,17 +1073,20 @@ library ("knit_regs__ss_100C_1v60") {
             function : "1";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            max_capacitance : 0.1176;
         }
         pin ("LO") {
             direction : output;
             function : "0";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            max_capacitance : 0.42;
         }
     }
 
     cell ("knit_tie_4") {
         area : 10.3224;
+        cell_footprint : "knit_tie";
         cell_leakage_power : 0.0000002665;
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -1039,12 +1113,14 @@ library ("knit_regs__ss_100C_1v60") {
             function : "1";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            max_capacitance : 0.2352;
         }
         pin ("LO") {
             direction : output;
             function : "0";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            max_capacitance : 0.84;
         }
     }
 }

@@ -187,9 +187,26 @@ def _point_times(slew_ns: float, load_pf: float, cmax_pf: float) -> dict:
             "tstep": tstep, "tmax": tmax}
 
 
+def _diode_units(pex: Path) -> Path:
+    """Magic writes a diode's area in pm^2 and perim in pm (as the kit's LVS netlists
+    do); the kit's models run with `.option scale=1u`, so for simulation they become
+    um^2 and um, in a copy beside the extraction.  Netlists without diodes are used as is."""
+    text = pex.read_text()
+    if "diode_" not in text:
+        return pex
+
+    def fix(m: re.Match) -> str:
+        k, v = m.group(1), float(m.group(2))
+        return f"{k}={_g(v / (1e12 if k == 'area' else 1e6))}"
+    lines = [re.sub(r"\b(area|perim)=(\S+)", fix, ln) if "diode_" in ln else ln for ln in text.splitlines()]
+    out = pex.with_name(pex.stem + "_sim.spice")
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
 def _setup(cell: dict, cell_dir: Path, corner: Corner) -> dict:
     name = cell["name"]
-    pex = cell_dir / f"{name}_pex.spice"
+    pex = _diode_units(cell_dir / f"{name}_pex.spice")
     sub, ports, devs = read_pex(pex)
     loads = {}
     for o in cell["outputs"]:
@@ -283,6 +300,21 @@ def deck_text(cell: dict, setup: dict, corner: Corner, lib: Path) -> tuple[str, 
                 L.append(f"echo RESULT pt {ci} {si} {li} " + " ".join(f"$&{k}" for k, _ in m))
                 L.append("destroy all")
                 points.append({"case": ci, "slew": si, "load": li, "window": (w_r, w_f)})
+    # inputs without an arc (the antenna diode's pin): charge over one edge at the
+    # pin-capacitance slew, every other input low
+    arc_inputs = {c["from"] for c in arc_cases(cell)}
+    for p in inputs:
+        if p in arc_inputs:
+            continue
+        t = _point_times(SLEWS_NS[PIN_CAP_POINT[0]], C_MIN_PF, 10 * C_MIN_PF)
+        params(**{f"v0_{q}": "0" for q in inputs}, **{f"v1_{q}": (_g(vd) if q == p else "0") for q in inputs},
+                 tr=_g(t["tr"] * 1e-9), pw=_g(t["hold"] * 1e-9))
+        ns = lambda x: _g(x * 1e-9)
+        L += ["reset", f"tran {ns(t['tstep'])} {ns(t['stop'])} 0 {ns(t['tmax'])}",
+              "let q_r = -999", "let q_f = -999",
+              f"meas tran q_r INTEG i(V{p}) FROM={ns(t['t_rise'])} TO={ns(t['t_fall'])}",
+              f"meas tran q_f INTEG i(V{p}) FROM={ns(t['t_fall'])} TO={ns(t['stop'])}",
+              f"echo RESULT cap {p} $&q_r $&q_f", "destroy all"]
     L += ["quit", ".endc", ".end"]
     return "\n".join(x for x in L if x is not None) + "\n", points
 
@@ -322,6 +354,7 @@ def characterize(cell_dir: Path, corner) -> dict:
 
     leak: dict[str, float] = {}
     pts: dict[tuple[int, int, int], list[float]] = {}
+    caps: dict[str, list[float]] = {}
     for line in proc.stdout.splitlines():
         m = _RESULT.match(line.strip())
         if not m:
@@ -332,6 +365,8 @@ def characterize(cell_dir: Path, corner) -> dict:
             leak[f[0]] = _num(f[1])
         elif kind == "pt":
             pts[(int(f[0]), int(f[1]), int(f[2]))] = [_num(x) for x in f[3:]]
+        elif kind == "cap":
+            caps[f[0]] = [_num(x) for x in f[1:3]]
     inputs, vdd = cell["inputs"], corner.vdd
     states = list(itertools.product((0, 1), repeat=len(inputs)))
     leakage = []
@@ -391,6 +426,10 @@ def characterize(cell_dir: Path, corner) -> dict:
         timing.append({**{k: case[k] for k in ("from", "to", "sense", "when")},
                        "index_1": list(SLEWS_NS), "index_2": list(loads), **tab})
     pin_cap = {p: {"rise": max(v["rise"]), "fall": max(v["fall"])} for p, v in pin_q.items()}
+    for p, (q_r, q_f) in caps.items():
+        if not (math.isfinite(q_r) and math.isfinite(q_f)):
+            raise RuntimeError(f"{cell['name']} {corner.name}: no pin charge for {p}; see {work}/ngspice.log")
+        pin_cap[p] = {"rise": abs(q_r) / vdd * 1e12, "fall": abs(q_f) / vdd * 1e12}
     return {"name": cell["name"], "kind": cell.get("kind", "logic"), "area": cell["area_um2"],
             "corner": corner.name, "ports": cell["ports"], "inputs": inputs,
             "outputs": cell["outputs"], "function": cell.get("function", {}),
@@ -492,11 +531,17 @@ def write_library(cells_data: list[dict], corner) -> str:
     return "\n".join(L) + "\n"
 
 
+def footprint(name: str) -> str:
+    """Cells that differ only in drive share a footprint (knit_inv_1, _2, _4 -> knit_inv)."""
+    return name.rsplit("_", 1)[0] if name.rsplit("_", 1)[-1].isdigit() else name
+
+
 def _cell(c: dict) -> list[str]:
     port_names = [p["name"] for p in c["ports"]]
     ind = "        "
     # the area is geometry (exact in cell.json), so it is not rounded to 4 digits
-    L = [f'    cell ("{c["name"]}") {{', f'{ind}area : {_g(c["area"])};']
+    L = [f'    cell ("{c["name"]}") {{', f'{ind}area : {_g(c["area"])};',
+         f'{ind}cell_footprint : "{footprint(c["name"])}";']
     leaks = c["leakage"]
     L.append(f'{ind}cell_leakage_power : {fmt(sum(l["nw"] for l in leaks) / len(leaks))};')
     for l in leaks:
@@ -504,8 +549,8 @@ def _cell(c: dict) -> list[str]:
             L += [f"{ind}leakage_power () {{", f'{ind}    when : "{l["when"]}";',
                   f'{ind}    value : {fmt(l["nw"])};', f"{ind}}}"]
     if not c["outputs"] and not c["inputs"]:
-        # physical-only cells (tap, fill, decap)
-        L.append(f"{ind}dont_touch : true;")
+        # physical-only cells (tap, fill, decap): never synthesized, never resized
+        L += [f"{ind}dont_touch : true;", f"{ind}dont_use : true;"]
     for pg in POWER_PINS:
         if pg not in port_names:
             continue
@@ -534,6 +579,8 @@ def _cell(c: dict) -> list[str]:
         arcs = [t for t in c["timing"] if t["to"] == o]
         if arcs:
             L.append(f'{ind}    max_capacitance : {fmt(arcs[0]["index_2"][-1])};')
+        elif c.get("loads", {}).get(o):       # a tie output: the same width rule as a driven output
+            L.append(f'{ind}    max_capacitance : {fmt(c["loads"][o][-1])};')
         i2 = ind + "    "
         for t in arcs:
             tm = _tmpl_name(t["index_2"])

@@ -27,8 +27,8 @@ def _box(x0, y0, x1, y1) -> str:
 
 
 # paint order: diffusion before poly before the transistor types; contacts last
-_ORDER = ["nwell", "pwell", "ndiff", "pdiff", "psd", "nsd", "poly", "scnfet", "scpfethvt",
-          "ndc", "pdc", "psc", "nsc", "pc", "li", "mcon", "m1"]
+_ORDER = ["nwell", "pwell", "ndiff", "pdiff", "psd", "nsd", "ndiode", "poly", "scnfet", "scpfethvt",
+          "ndc", "pdc", "psc", "nsc", "ndiodec", "pc", "li", "mcon", "m1"]
 
 
 def paint_script(lay: Layout) -> list[str]:

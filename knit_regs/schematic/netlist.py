@@ -13,6 +13,9 @@ from ..tech import rules as R
 from ..tech import template as T
 
 DEVICES = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8_hvt": "p"}
+# two-terminal devices: (anode, cathode) and area (um^2) / perimeter (um); the
+# kit's netlists give area in pm^2 and perim in pm (area=1e12 is 1 um^2)
+DIODES = {"sky130_fd_pr__diode_pw2nd_05v5": "pw2nd"}
 POWER_PORTS = ("VPWR", "VGND", "VPB", "VNB")
 L_NM = R.POLY_1A.value
 
@@ -37,6 +40,20 @@ class Device:
         return next(m for m, k in DEVICES.items() if k == self.kind)
 
 
+@dataclass(frozen=True)
+class Diode:
+    name: str
+    kind: str       # "pw2nd": n+ diffusion in the p-well
+    anode: str
+    cathode: str
+    area: float     # um^2
+    perim: float    # um
+
+    @property
+    def model(self) -> str:
+        return next(m for m, k in DIODES.items() if k == self.kind)
+
+
 @dataclass
 class Circuit:
     name: str
@@ -44,6 +61,7 @@ class Circuit:
     directions: dict[str, str]
     devices: list[Device] = field(default_factory=list)
     source: Path | None = None
+    diodes: list[Diode] = field(default_factory=list)
 
     @property
     def signal_ports(self) -> list[str]:
@@ -86,6 +104,8 @@ def parse(text: str, params: dict[str, float], source: Path, required_ports=POWE
                 circ.directions[p] = d
         elif key == ".ends" or key == ".end":
             continue
+        elif circ is not None and _diode_model(toks):
+            circ.diodes.append(_diode(toks, params, source))
         elif circ is not None:
             circ.devices.append(_device(toks, params, source))
     if circ is None:
@@ -112,6 +132,26 @@ def _device(toks: list[str], params: dict[str, float], source: Path) -> Device:
     l = _value(kv.get("L", "0.15"), params, where)
     d, g, s, b = toks[1:5]
     return Device(name, DEVICES[model], d, g, s, b, _nm(w), _nm(l))
+
+
+def _diode_model(toks: list[str]) -> str | None:
+    return next((t for t in toks[1:] if t in DIODES), None)
+
+
+def _diode(toks: list[str], params: dict[str, float], source: Path) -> Diode:
+    name, model = toks[0], _diode_model(toks)
+    i = toks.index(model)
+    if not name.upper().startswith("X") or i != 3:
+        raise SchematicError(f"{source}: diode {name} has {i - 1} pins, expected 2 (anode cathode)")
+    kv = dict(t.split("=", 1) for t in toks[i + 1:] if "=" in t)
+    where = f"{source}: diode {name}"
+    if "area" not in kv or "perim" not in kv:
+        raise SchematicError(f"{where}: needs area= and perim=")
+    area = _value(kv["area"], params, where) / 1e12
+    perim = _value(kv["perim"], params, where) / 1e6
+    if area <= 0 or perim <= 0:
+        raise SchematicError(f"{where}: area and perim must be positive")
+    return Diode(name, DIODES[model], toks[1], toks[2], area, perim)
 
 
 def _check_budget(c: Circuit) -> None:

@@ -49,6 +49,6 @@ def instantiate(text: str, params: dict[str, float], name: str) -> str:
             toks = ln.split()
             ln = " ".join([toks[0], name] + toks[2:])
         elif ln and ln[0] in "Xx":
-            ln = re.sub(r"\b([WLm])=([^\s]+)", sub, ln)
+            ln = re.sub(r"\b([WLm]|area|perim)=([^\s]+)", sub, ln)
         out.append(ln)
     return "\n".join(out) + "\n"

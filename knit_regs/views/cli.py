@@ -10,7 +10,7 @@ import json
 from pathlib import Path
 
 from .. import build
-from . import lef, verilog
+from . import antenna, lef, verilog
 
 LIB = build.ROOT / "lib"
 OUT = build.BUILD / "lib"
@@ -30,7 +30,7 @@ def built_cells(b: Path = build.BUILD) -> list[Path]:
 
 
 def lef_library(dirs: list[Path]) -> str:
-    return lef.library([(d / f"{d.name}.lef").read_text() for d in dirs])
+    return lef.library([antenna.annotate((d / f"{d.name}.lef").read_text(), antenna.from_cell(d)) for d in dirs])
 
 
 def verilog_library(dirs: list[Path], lib_text: str) -> str:

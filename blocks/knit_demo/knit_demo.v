@@ -3,6 +3,7 @@
 // in use). Taps (row ends: knit_tap_2/knit_tap_4, inside: knit_tap_1), decaps and fillers
 // are added by the flow. knit_fill_4 has the width of knit_decap_4, which the filler
 // placement prefers, so one knit_fill_4 is instantiated here to have every cell in the block.
+// The antenna diode knit_diode_2 sits on input a[0].
 module knit_demo (a, y, hi, lo);
   input  [3:0] a;
   output [3:0] y;
@@ -74,4 +75,5 @@ module knit_demo (a, y, hi, lo);
   knit_inv_4 u_thi2b (.A(t2_hib), .Y(hi[2]));
   knit_buf_4 u_tlo2 (.A(t2_lo), .X(lo[2]));
   knit_fill_4 u_fill4 ();
+  knit_diode_2 u_ant0 (.DIODE(a[0]));
 endmodule

@@ -16,6 +16,7 @@ from __future__ import annotations
 
 import os
 import re
+import shutil
 import subprocess
 import time
 import xml.etree.ElementTree as ET
@@ -88,7 +89,8 @@ def run_flow(design: str, work: Path | None = None, cores: int = 2, timeout: int
     work = (work or WORK / design).resolve()
     if not (platform.OUT / "config.mk").is_file():
         raise kit.ToolError(f"no platform in {platform.OUT}: run `knit-regs platform` (or `make`)")
-    work.mkdir(parents=True, exist_ok=True)
+    shutil.rmtree(work, ignore_errors=True)      # ORFS's make is incremental: start clean
+    work.mkdir(parents=True)
     t = time.perf_counter()
     log = work / "orfs.log"
     with log.open("w") as fh:

@@ -4,7 +4,7 @@ JOBS    ?= $(shell nproc)
 SEEDS   ?= ../shared/seeds
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup test references techfiles bench block clean
+.PHONY: all setup test references techfiles bench block platform orfs clean
 
 # build + check every cell, characterize three corners, write the views and the ORFS platform
 all:
@@ -33,6 +33,14 @@ bench:
 
 block:
 	$(PY) -m knit_regs.cli block
+
+platform:
+	$(PY) -m knit_regs.cli platform
+
+# a design of designs/knit130/ through OpenROAD-flow-scripts on the platform, then sign-off
+DESIGN ?= knit_lines
+orfs: platform
+	$(PY) -m knit_regs.cli orfs $(DESIGN)
 
 clean:
 	rm -rf build

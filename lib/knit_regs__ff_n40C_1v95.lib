@@ -496,14 +496,14 @@ library ("knit_regs__ff_n40C_1v95") {
     cell ("knit_diode_2") {
         area : 1.8768;
         cell_footprint : "knit_diode";
-        cell_leakage_power : 0;
+        cell_leakage_power : 0.000000001948;
         leakage_power () {
             when : "!DIODE";
             value : 0;
         }
         leakage_power () {
             when : "DIODE";
-            value : 0;
+            value : 0.000000003896;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";

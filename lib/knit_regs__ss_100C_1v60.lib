@@ -496,14 +496,14 @@ library ("knit_regs__ss_100C_1v60") {
     cell ("knit_diode_2") {
         area : 1.8768;
         cell_footprint : "knit_diode";
-        cell_leakage_power : 0;
+        cell_leakage_power : 0.00318;
         leakage_power () {
             when : "!DIODE";
             value : 0;
         }
         leakage_power () {
             when : "DIODE";
-            value : 0;
+            value : 0.006359;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";

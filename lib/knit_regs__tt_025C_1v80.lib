@@ -496,14 +496,14 @@ library ("knit_regs__tt_025C_1v80") {
     cell ("knit_diode_2") {
         area : 1.8768;
         cell_footprint : "knit_diode";
-        cell_leakage_power : 0;
+        cell_leakage_power : 0.0000009509;
         leakage_power () {
             when : "!DIODE";
             value : 0;
         }
         leakage_power () {
             when : "DIODE";
-            value : 0;
+            value : 0.000001902;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";

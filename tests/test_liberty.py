@@ -203,16 +203,22 @@ def test_independent_resimulation_within_10pct(characterized):
 
 # ------------------------------------------------------------------ (c) leakage
 def test_leakage_positive_and_finite(characterized):
-    """Every cell with devices leaks a positive, finite amount in every state; cells with
-    no devices (tap, fill: capacitors only in the extraction) leak exactly 0."""
+    """Every cell with transistors leaks a positive, finite amount in every state; cells with
+    no devices (tap, fill: capacitors only in the extraction) leak exactly 0.  A cell whose
+    only device is a diode (the antenna cell) leaks through its pin when the pin is high
+    (reverse bias) and exactly 0 when it is low (no bias across any junction)."""
     for corner, cells in characterized["res"].items():
         for c in cells:
             pex = characterized["cells"] / c["name"] / f"{c['name']}_pex.spice"
-            has_devices = bool(liberty.read_pex(pex)[2])
+            devs = liberty.read_pex(pex)[2]
+            has_devices = any("fet_" in d["model"] for d in devs)
+            diode_only = bool(devs) and all("diode_" in d["model"] for d in devs)
             assert c["leakage"], (corner, c["name"])
             for l in c["leakage"]:
                 assert math.isfinite(l["nw"]), (corner, c["name"], l)
-                if has_devices:
+                if diode_only:
+                    assert (l["nw"] > 0) if any(l["state"]) else (l["nw"] == 0), (corner, c["name"], l)
+                elif has_devices:
                     assert l["nw"] > 0, (corner, c["name"], l)
                 else:
                     assert 0 <= l["nw"] < 1e-9, (corner, c["name"], l)

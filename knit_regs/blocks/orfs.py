@@ -197,3 +197,23 @@ def summary(res: OrfsResult) -> str:
         f"KLayout DRC {res.klayout_drc} (inside the core {res.klayout_in_core}) {res.klayout_rules or ''}",
         f"LVS {res.lvs_detail}; devices {res.devices}, nets {res.nets}",
     ])
+
+
+def add_arguments(p) -> None:
+    p.add_argument("design", nargs="?", default="knit_lines", help=f"a folder of {DESIGNS} (default: knit_lines)")
+    p.add_argument("--cores", type=int, default=2, help="NUM_CORES for ORFS (default: 2)")
+    p.add_argument("--no-signoff", action="store_true", help="run ORFS only")
+
+
+def run(args) -> int:
+    print("$ " + " ".join(make_command(DESIGNS / args.design / "config.mk", WORK / args.design, cores=args.cores)),
+          flush=True)
+    res = run_flow(args.design, cores=args.cores)
+    if args.no_signoff:
+        print(f"ORFS {res.seconds:.0f} s, DRT violations {res.drt_violations}, results in {res.results}")
+        return 0 if res.drt_violations == 0 else 1
+    sign_off(res)
+    print(summary(res))
+    ok = (res.drt_violations == 0 and res.magic_drc == 0 and res.klayout_drc == 0 and res.lvs_match
+          and res.antenna_nets_checked > 0)
+    return 0 if ok else 1

@@ -111,8 +111,9 @@ def read_pex(path: Path) -> tuple[str, list[str], list[dict]]:
             name, ports = t[1], t[2:]
         elif t[0][0] in "Xx" and len(t) >= 6:
             w = next((float(v.split("=")[1]) for v in t[6:] if v.lower().startswith("w=")), 0.0)
+            model = next((x for x in t[1:] if x.startswith("sky130_fd_pr__")), t[5])   # a diode has 2 pins
             devs.append({"name": t[0], "d": t[1], "g": t[2], "s": t[3], "b": t[4],
-                         "model": t[5], "w": w})
+                         "model": model, "w": w})
     if not name:
         raise ValueError(f"no .subckt in {path}")
     return name, ports, devs
@@ -215,6 +216,12 @@ def _setup(cell: dict, cell_dir: Path, corner: Corner) -> dict:
     return {"pex": pex, "sub": sub, "ports": ports, "devs": devs, "loads": loads}
 
 
+def _arcless(cell: dict) -> list[str]:
+    """Inputs that drive no output (the antenna diode's pin)."""
+    arc_inputs = {c["from"] for c in arc_cases(cell)}
+    return [p for p in cell["inputs"] if p not in arc_inputs]
+
+
 def deck_text(cell: dict, setup: dict, corner: Corner, lib: Path) -> tuple[str, list[dict]]:
     """The deck and the list of transient points it runs (in RESULT order)."""
     vdd = corner.vdd
@@ -249,7 +256,12 @@ def deck_text(cell: dict, setup: dict, corner: Corner, lib: Path) -> tuple[str, 
         params(**{f"v{e}_{p}": _g(v * vdd) for p, v in zip(inputs, vals) for e in (0, 1)})
         tag = "".join(map(str, vals)) or "-"
         L += ["reset", "option gmin=1e-18", "op", "let ileak = -999", "let ileak = i(Vdd)",
-              f"echo RESULT leak {tag} $&ileak", "destroy all"]
+              f"echo RESULT leak {tag} $&ileak"]
+        # an input without an arc (the antenna diode's pin) leaks through its own pin:
+        # the net's driver delivers that current from its supply
+        for p in _arcless(cell):
+            L += [f"let ilk_{p} = -999", f"let ilk_{p} = i(V{p})", f"echo RESULT leakin {tag} {p} $&ilk_{p}"]
+        L.append("destroy all")
 
     points = []
     vd = vdd
@@ -302,10 +314,7 @@ def deck_text(cell: dict, setup: dict, corner: Corner, lib: Path) -> tuple[str, 
                 points.append({"case": ci, "slew": si, "load": li, "window": (w_r, w_f)})
     # inputs without an arc (the antenna diode's pin): charge over one edge at the
     # pin-capacitance slew, every other input low
-    arc_inputs = {c["from"] for c in arc_cases(cell)}
-    for p in inputs:
-        if p in arc_inputs:
-            continue
+    for p in _arcless(cell):
         t = _point_times(SLEWS_NS[PIN_CAP_POINT[0]], C_MIN_PF, 10 * C_MIN_PF)
         params(**{f"v0_{q}": "0" for q in inputs}, **{f"v1_{q}": (_g(vd) if q == p else "0") for q in inputs},
                  tr=_g(t["tr"] * 1e-9), pw=_g(t["hold"] * 1e-9))
@@ -355,6 +364,7 @@ def characterize(cell_dir: Path, corner) -> dict:
     leak: dict[str, float] = {}
     pts: dict[tuple[int, int, int], list[float]] = {}
     caps: dict[str, list[float]] = {}
+    leak_in: dict[str, list[tuple[str, float]]] = {}
     for line in proc.stdout.splitlines():
         m = _RESULT.match(line.strip())
         if not m:
@@ -365,6 +375,8 @@ def characterize(cell_dir: Path, corner) -> dict:
             leak[f[0]] = _num(f[1])
         elif kind == "pt":
             pts[(int(f[0]), int(f[1]), int(f[2]))] = [_num(x) for x in f[3:]]
+        elif kind == "leakin":
+            leak_in.setdefault(f[0], []).append((f[1], _num(f[2])))
         elif kind == "cap":
             caps[f[0]] = [_num(x) for x in f[1:3]]
     inputs, vdd = cell["inputs"], corner.vdd
@@ -375,7 +387,12 @@ def characterize(cell_dir: Path, corner) -> dict:
         i = leak.get(tag, math.nan)
         if not math.isfinite(i):
             raise RuntimeError(f"{cell['name']} {corner.name}: no leakage for state {tag}; see {work}/ngspice.log")
-        leakage.append({"when": _when_expr(inputs, vals), "state": list(vals), "nw": abs(i) * vdd * 1e9})
+        nw = abs(i) * vdd * 1e9
+        for p, ip in leak_in.get(tag, []):
+            if not math.isfinite(ip):
+                raise RuntimeError(f"{cell['name']} {corner.name}: no pin leakage of {p}; see {work}/ngspice.log")
+            nw += abs(ip) * vals[inputs.index(p)] * vdd * 1e9      # power = V(pin) * I(pin)
+        leakage.append({"when": _when_expr(inputs, vals), "state": list(vals), "nw": nw})
 
     cases = arc_cases(cell)
     missing = [p for p in points if (p["case"], p["slew"], p["load"]) not in pts]

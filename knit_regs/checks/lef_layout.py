@@ -3,7 +3,7 @@ cell's drawn shapes, and every signal pin holds its label.
 
 The layout is the cell's Magic .mag.  A LEF layer is covered by the union of the
 .mag rects of every Magic type that carries it: li1 by locali and by the
-contacts drawn with li1 on top (viali, ndiffc, pdiffc, polycont, psubdiffcont,
+contacts drawn with li1 on top (viali, ndiffc, pdiffc, polycont, psubdiffcont, ndiodec,
 nsubdiffcont); met1 by metal1 and by the contacts that carry met1 (viali, via1).
 A pin with a label must moreover lie on the shapes joined to its label (on
 li1/met1 and through viali), so a pin moved onto another net's shape is caught.
@@ -24,7 +24,7 @@ COVER: dict[str, tuple[str, ...]] = {
     "locali": ("li1",),
     "viali": ("li1", "met1"),
     "ndiffc": ("li1",), "pdiffc": ("li1",), "polycont": ("li1",),
-    "psubdiffcont": ("li1",), "nsubdiffcont": ("li1",),
+    "psubdiffcont": ("li1",), "nsubdiffcont": ("li1",), "ndiodec": ("li1",),
     "metal1": ("met1",),
     "via1": ("met1",),
 }

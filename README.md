@@ -12,7 +12,7 @@ The EDA tools (Magic, netgen, KLayout, xschem, ngspice, OpenROAD) and the kit at
 
 ```
 make setup     # pip install -e '.[test]'  (Python deps: matplotlib, numpy, pytest)
-make           # build the library: cells + DRC/LVS, Liberty (3 corners), views, datasheets
+make           # build the library: cells + DRC/LVS, Liberty (3 corners), views, ORFS platform, datasheets
 make test      # the whole check (pytest); .ci/run calls exactly this
 ```
 
@@ -34,11 +34,13 @@ Liberty number 4 significant digits, so a rerun is byte-identical.
 | layout | `knit_regs/layout/` | geometry on the template, Magic Tcl writer, tap and fill cells |
 | checks | `knit_regs/checks/` | KLayout deck, netgen LVS, in-place and abutment-array DRC |
 | characterization | `knit_regs/characterize/` | Liberty per corner from ngspice on Magic's extraction (one process per cell and corner); the INWE sweep |
-| views | `knit_regs/views/`, `lib/` | SITE LEF, tracks, cell LEF and Liberty (committed in `lib/`); Verilog with specify, SPICE, CDL, datasheets (build/) |
-| blocks | `knit_regs/blocks/`, `blocks/` | OpenROAD place and route of a demo block, merged-GDS DRC and LVS |
+| views | `knit_regs/views/`, `lib/` | SITE LEF, tracks, cell LEF with antenna areas and Liberty (committed in `lib/`); Verilog with specify, SPICE, CDL, datasheets (build/) |
+| platform | `platform/knit130/`, `knit_regs/views/platform.py` | the library as an OpenROAD-flow-scripts platform, written to `build/platform/knit130/` |
+| blocks | `knit_regs/blocks/`, `blocks/`, `designs/knit130/` | OpenROAD place and route of a demo block; a design through ORFS on the platform; merged-GDS DRC and LVS |
 
 Commands: `knit-regs template [--json]`, `knit-regs build [CELL ...] [-j N]`,
 `knit-regs characterize`, `knit-regs views`, `knit-regs datasheets`, `knit-regs block`,
+`knit-regs platform`, `knit-regs orfs [DESIGN]`,
 `knit-regs techfiles`, `knit-regs inwe`, `knit-regs bench` (times into `docs/reports/bench.md`).
 
 ## The release set
@@ -50,15 +52,35 @@ Commands: `knit-regs template [--json]`, `knit-regs build [CELL ...] [-j N]`,
 | `knit_tie_N` | 1, 2, 4 | cross-coupled tie, both `HI` and `LO`; N = device width in units of 0.42 um |
 | `knit_tap_N` | 1, 2, 4 | width in sites (0.46 um); one p-tap (VGND) and one n-tap (VPWR) per site |
 | `knit_fill_N` | 1, 2, 4 | width in sites |
-| `knit_decap_N` | 4, 6, 9 | width in sites; the smallest decap needs 4 sites (see docs/template.md) |
+| `knit_decap_N` | 4, 6, 9 | width in sites; li1 only below the rails, so a flow may insert it after routing |
+| `knit_diode_2` | 2 | width in sites; one `sky130_fd_pr__diode_pw2nd_05v5` (0.64 x 0.42 um) on `DIODE`, LEF class CORE ANTENNACELL |
 
 Power pins use the kit's names: `VPWR`, `VGND`, `VPB` (nwell), `VNB` (p-substrate).
 The tap cell ties the wells to the rails, so it has `VPWR` and `VGND` only.
+Fill, decap, tap and diode cells carry no met1 outside the two rail bands (`tests/test_post_route.py`).
+
+## OpenROAD-flow-scripts platform
+
+`make` (or `knit-regs platform`) writes `build/platform/knit130/`: `config.mk` (flat, sectioned as the
+kit platform's), the kit's tech LEF by reference, `lef/knit_regs_merged.lef` (the SITE and every cell),
+Liberty per corner, one GDS of every cell, `tapcell.tcl`, `pdn.tcl` (met1 follow-pins on the 0.37 um
+rails, met4/met5 straps), `make_tracks.tcl`, `setRC.tcl`, `fastroute.tcl`. Committed sources are in
+`platform/knit130/`. A user's design (an ORFS `config.mk` with `PLATFORM = knit130`) runs with:
+
+```
+make -C $FLOW_HOME DESIGN_CONFIG=/abs/path/to/config.mk PLATFORM_HOME=$PWD/build/platform WORK_HOME=$PWD/build/orfs/<design>
+```
+
+`make orfs` runs `designs/knit130/knit_lines` (delay lines, inverting ports and tie constants, ~300
+logic cells) through synth, floorplan, place, CTS, route and finish, then signs off the final GDS with
+Magic DRC, the kit's KLayout deck, netgen LVS and `check_antennas`; `tests/test_orfs.py` runs the same.
 
 ## Known limits
 
 - DECAP starts at 4 sites: its n-gate (to VPWR) and p-gate (to VGND) need two gate
   contacts 0.54 um apart in the single gate-contact row.
+- The library has inverters, buffers and ties only: synthesis maps inversions and constants;
+  anything else in a design must be instantiated from the cells.
 - The in-cell router (li1 stripes and pads, met1 trunks on three rows) does not yet route a
   2:1 transmission-gate mux or a tri-state inverter with its own enable inverter; these are
   strict expected failures in `tests/test_placer_router.py`.

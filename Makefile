@@ -4,7 +4,7 @@ JOBS    ?= $(shell nproc)
 SEEDS   ?= ../shared/seeds
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup test references techfiles bench block clean
+.PHONY: all setup test references techfiles bench block unmet release clean
 
 # build + check every cell, characterize three corners, write the views
 all:
@@ -32,6 +32,17 @@ bench:
 
 block:
 	$(PY) -m knit_regs.cli block
+
+unmet:
+	$(PY) -m knit_regs.cli unmet --measure
+
+# A release (version bump and tag) is cut only while docs/unmet.md lists no figure.
+# VERSION=x.y.z make release
+release:
+	$(PY) -m knit_regs.cli unmet --check-empty
+	@test -n "$(VERSION)" || { echo "set VERSION=x.y.z"; exit 1; }
+	sed -i 's/^version = ".*"/version = "$(VERSION)"/' pyproject.toml
+	git commit -am "Release $(VERSION)" && git tag -a "v$(VERSION)" -m "knit-regs $(VERSION)"
 
 clean:
 	rm -rf build

@@ -3,6 +3,7 @@ G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
+knit_kind=decap
 knit_drives="X4: wn=0.42 wp=0.55; X6: wn=0.84 wp=1.1; X9: wn=1.26 wp=1.665"
 }
 V {}

@@ -3,6 +3,7 @@ G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
+knit_kind=tie
 knit_drives="X1: wn=0.42 wp=0.42; X2: wn=0.84 wp=0.84; X4: wn=1.68 wp=1.68"
 }
 V {}

@@ -5,15 +5,15 @@ from __future__ import annotations
 import time
 from pathlib import Path
 
-from . import build
-from .tech import kit
+from . import build, paths
 from .characterize import cli as char_cli
+from .tools import cores
 
-REPORT = build.ROOT / "docs" / "reports" / "bench.md"
+REPORT = paths.REPORTS / "bench.md"
 
 
 def add_arguments(p) -> None:
-    p.add_argument("-j", "--jobs", type=int, default=kit.cores())
+    p.add_argument("-j", "--jobs", type=int, default=cores())
     p.add_argument("--report", type=Path, default=REPORT)
 
 
@@ -21,9 +21,9 @@ def run(args) -> int:
     t0 = time.perf_counter()
     results, array = build.build_all(jobs=args.jobs, array=True)
     wall = time.perf_counter() - t0
-    char, char_wall = char_cli.characterize_all(build.BUILD / "cells", jobs=args.jobs)
+    char, char_wall = char_cli.characterize_all(paths.BUILD, jobs=args.jobs)
     args.report.write_text(report(results, array, wall, args.jobs) + char_report(char, char_wall))
-    print(f"wrote {args.report.relative_to(build.ROOT)} (wall {wall:.1f} s on {args.jobs} cores)")
+    print(f"wrote {args.report.relative_to(paths.ROOT)} (wall {wall:.1f} s on {args.jobs} cores)")
     return 0 if all(r.ok for r in results) and array and array.ok else 1
 
 
@@ -44,7 +44,7 @@ def char_report(char: dict, wall: float) -> str:
 def report(results, array, wall: float, jobs: int) -> str:
     cols = ("generate", "magic", "lvs", "in_place")
     lines = ["# Build and check times", "",
-             f"`knit-regs bench -j {jobs}` on a machine with {kit.cores()} cores, {jobs} worker processes.",
+             f"`knit-regs bench -j {jobs}` on a machine with {cores()} cores, {jobs} worker processes.",
              "Per cell: generate = xschem netlist + placement + routing; magic = paint, save, extract, GDS "
              "(one Magic session); lvs = netgen; in_place = Magic full DRC and the KLayout deck on the cell "
              "between two tap cells. Seconds, wall clock per step.", "",

@@ -1,8 +1,10 @@
 """`knit-regs build`: schematic -> netlist -> placement -> routing -> layout ->
 checks (Magic DRC, KLayout DRC, netgen LVS) for every cell and drive, in parallel.
 
-Each cell is built in its own folder under build/cells/.  A cell that fails any
-step keeps its logs for diagnosis but never its .mag or GDS.
+Each cell is built in its own folder under build/cells/ (paths.cell_dir).  It
+leaves there what the later stages read: cell.json (model.CellRecord),
+layout.json (model.Layout), the .mag and GDS, and the extracted netlists.  A
+cell that fails any step keeps its logs for diagnosis but never its .mag or GDS.
 """
 from __future__ import annotations
 
@@ -19,16 +21,20 @@ from .checks import context, lvs
 from .layout import cells as special
 from .layout import magic
 from .layout.draw import draw
+from .model import Arc, CellRecord, Layout, Port
+from .paths import BUILD, CELLS, cell_dir
 from .placement.placer import place
-from .routing.router import route
-from .schematic import xschem
-from .tech import kit
-from .schematic.netlist import drives, parse
-from .views import function, lef
+from .routing import route
+from .schematic import function, xschem
+from .schematic.netlist import Circuit, SchematicError, drives, parse
+from .tech import pins as P
+from .tools import cores
+from .tools import magic as magic_tool
 
-ROOT = Path(__file__).resolve().parent.parent
-CELLS = ROOT / "cells"
-BUILD = ROOT / "build"
+# cell kinds (the schematic's knit_kind) drawn by the placer and router; the
+# others are drawn by layout/cells.py
+GENERATED = ("logic", "decap", "tie")
+LEF_CLASS = {"decap": "CORE SPACER"}     # a decap is placed like a filler
 
 
 @dataclass(frozen=True)
@@ -84,10 +90,6 @@ def specs(names: list[str] | None = None, cells_dir: Path = CELLS) -> list[Spec]
     return out
 
 
-def cell_dir(name: str, build: Path = BUILD) -> Path:
-    return build / "cells" / name
-
-
 def build_cell(spec: Spec, build: Path = BUILD) -> CellResult:
     """Stage 1: generate, save, extract, LVS.  DRC comes in context (stage 2)."""
     res = CellResult(spec.name)
@@ -139,23 +141,25 @@ def _build(spec: Spec, work: Path, res: CellResult) -> None:
     ref = xschem.instantiate(text, dict(spec.params), n)
     (work / f"{n}_ref.spice").write_text(ref)
     circ = parse(ref, dict(spec.params), spec.sch,
-                 required_ports=special.REQUIRED_PORTS.get(spec.kind, special.REQUIRED_PORTS["logic"]))
+                 required_ports=special.REQUIRED_PORTS.get(spec.kind, P.POWER_PINS))
     res.devices = len(circ.devices)
-    if spec.kind == "logic":
+    if spec.kind in GENERATED:
         pl = place(circ)
         lay = draw(circ, pl, route(pl))
+        lay.lef_class = LEF_CLASS.get(spec.kind, lay.lef_class)
         res.breaks = pl.breaks
-        if not circ.signal_ports:        # a decap: placed like a filler
-            lay.lef_class = "CORE SPACER"
-    else:
+    elif spec.kind in special.KINDS:
         lay = special.draw_special(spec.kind, circ, int(spec.drive.lstrip("Xx")))
+    else:
+        raise SchematicError(f"{spec.sch}: unknown knit_kind '{spec.kind}' "
+                                    f"(one of {', '.join(GENERATED + special.KINDS)})")
     res.width, res.height = lay.width, lay.height
-    (work / "cell.json").write_text(json.dumps(cell_info(spec, circ, lay), indent=1, sort_keys=True))
-    (work / f"{n}.lef").write_text(lef.macro(lay, circ))
+    record(spec, circ, lay).write(work)
+    (work / "layout.json").write_text(lay.to_json())
     t1 = time.perf_counter()
     script = magic.paint_script(lay) + [f"save {n}.mag"]
     script += magic.check_script(n, f"{n}_lvs.spice", f"{n}_pex.spice", f"{n}.gds")
-    mr = magic.run(script, work, "build")
+    mr = magic_tool.run(script, work, "build")
     if not (work / f"{n}.mag").is_file() or not (work / f"{n}.gds").is_file():
         raise RuntimeError(f"Magic wrote no .mag/GDS (see build.log): {mr.log[-300:]}")
     res.magic_drc_alone = mr.drc_count
@@ -166,24 +170,23 @@ def _build(spec: Spec, work: Path, res: CellResult) -> None:
     res.seconds.update(generate=round(t1 - t0, 2), magic=round(t2 - t1, 2), lvs=round(t3 - t2, 2))
 
 
-def cell_info(spec: Spec, circ, lay) -> dict:
-    """What the views need to know of a cell, from its schematic and layout."""
+def record(spec: Spec, circ: Circuit, lay: Layout) -> CellRecord:
+    """What the later stages need to know of a cell, from its schematic and layout."""
     fn = function.evaluate(circ)
-    return {
-        "name": spec.name, "kind": spec.kind, "drive": spec.drive, "lef_class": lay.lef_class,
-        "width_um": lay.width / 1000, "height_um": lay.height / 1000,
-        "area_um2": round(lay.width * lay.height / 1e6, 4),
-        "ports": [{"name": p, "direction": {"I": "input", "O": "output"}.get(circ.directions.get(p), "inout")}
-                  for p in circ.ports],
-        "inputs": fn.inputs, "outputs": fn.outputs,
-        "function": {o: fn.expr(o) for o in fn.outputs},
-        "arcs": [{"from": i, "to": o, "unate": fn.unate(i, o), "when": fn.sensitizing(i, o)}
-                 for o in fn.outputs for i in fn.inputs if fn.sensitizing(i, o)],
-        "truth_table": [[list(k), [v[o] for o in fn.outputs]] for k, v in sorted(fn.table.items())],
-    }
+    direction = {"I": "input", "O": "output"}
+    return CellRecord(
+        name=spec.name, kind=spec.kind, drive=spec.drive, lef_class=lay.lef_class,
+        width_um=lay.width / 1000, height_um=lay.height / 1000,
+        area_um2=round(lay.width * lay.height / 1e6, 4),
+        ports=[Port(p, direction.get(circ.directions.get(p), "inout")) for p in circ.ports],
+        inputs=fn.inputs, outputs=fn.outputs,
+        function={o: fn.expr(o) for o in fn.outputs},
+        arcs=[Arc(i, o, fn.unate(i, o), tuple(fn.sensitizing(i, o)))
+              for o in fn.outputs for i in fn.inputs if fn.sensitizing(i, o)],
+        truth_table=[(k, tuple(v[o] for o in fn.outputs)) for k, v in sorted(fn.table.items())])
 
 
-def build_all(names=None, jobs: int = kit.cores(), build: Path = BUILD, klayout: bool = True,
+def build_all(names=None, jobs: int = cores(), build: Path = BUILD, klayout: bool = True,
               array: bool | None = None, out=sys.stdout) -> tuple[list[CellResult], context.ContextResult | None]:
     todo = specs(names)
     tap = next((s for s in specs() if s.name == context.TAP), None)
@@ -215,7 +218,7 @@ def build_all(names=None, jobs: int = kit.cores(), build: Path = BUILD, klayout:
 
 def add_arguments(p) -> None:
     p.add_argument("cells", nargs="*", help="cell names (default: all)")
-    p.add_argument("-j", "--jobs", type=int, default=kit.cores())
+    p.add_argument("-j", "--jobs", type=int, default=cores())
     p.add_argument("--no-klayout", action="store_true", help="skip the KLayout deck (faster iteration)")
 
 

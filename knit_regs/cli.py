@@ -32,6 +32,7 @@ _LAZY = {
     "datasheets": ("knit_regs.views.datasheet", "one-page PDF/PNG datasheet per cell into build/datasheets"),
     "block": ("knit_regs.blocks.cli", "place and route a block of knit cells with OpenROAD, then DRC and LVS it"),
     "bench": ("knit_regs.bench", "time build, DRC and LVS per cell"),
+    "unmet": ("knit_regs.unmet", "print docs/unmet.md, the list of figures not yet met; re-measure it"),
 }
 
 

@@ -9,6 +9,7 @@ import re
 
 import pytest
 
+from knit_regs import paths
 from knit_regs import build
 from knit_regs.blocks import flow, signoff
 
@@ -19,7 +20,7 @@ RELEASE = sorted(s.name for s in build.specs())
 @pytest.fixture(scope="module")
 def block(library, tmp_path_factory):
     assert flow.LIBERTY.is_file(), f"{flow.LIBERTY} missing: run `knit-regs characterize`"
-    missing = [c for c in RELEASE if not (build.cell_dir(c) / f"{c}.mag").is_file()]
+    missing = [c for c in RELEASE if not (paths.cell_dir(c) / f"{c}.mag").is_file()]
     assert not missing, f"cells not built: {missing}"
     assert not flow.offgrid_lines((flow.LIB / "knit_regs.lef").read_text())
     work = tmp_path_factory.mktemp("block")

@@ -13,31 +13,34 @@ the mismatch:
 """
 from __future__ import annotations
 
-import json
+import dataclasses
 import re
 import shutil
 from pathlib import Path
 
 import pytest
 
+from knit_regs import paths
 from knit_regs import build
 from knit_regs.checks import drc_klayout, lef_layout, lvs
 from knit_regs.checks import vectors as V
 from knit_regs.layout import magic
+from knit_regs.model import CellRecord, Port
+from knit_regs.tech.corners import TYPICAL
+from knit_regs.tools import magic as magic_tool
 from knit_regs.views import verilog
 
 from test_liberty import INNER, TOL, _resim, lib_table   # tests/ is on sys.path (rootdir conftest)
 
-ROOT = Path(__file__).resolve().parents[1]
-LEF = ROOT / "lib" / "knit_regs.lef"
-TT_LIB = ROOT / "lib" / "knit_regs__tt_025C_1v80.lib"
+LEF = paths.CELL_LEF
+TT_LIB = paths.liberty(TYPICAL.name)
 CELLS = sorted(s.name for s in build.specs())
 
 
 # ------------------------------------------------------------------ helpers
 def _copy_cell(cell: str, dst: Path) -> Path:
     """Copy a built cell's folder files (not its ctx/ sub-folder) into dst."""
-    src = build.cell_dir(cell)
+    src = paths.cell_dir(cell)
     dst.mkdir(parents=True, exist_ok=True)
     for f in src.iterdir():
         if f.is_file():
@@ -58,13 +61,13 @@ def _edit_mag(mag: Path, section: str, old: list[str], new: list[str]) -> None:
     mag.write_text("\n".join(lines) + "\n")
 
 
-def _magic_check(cell: str, work: Path) -> magic.MagicResult:
+def _magic_check(cell: str, work: Path) -> magic_tool.MagicResult:
     """Full Magic DRC, LVS extraction and GDS of the (damaged) .mag in work."""
     script = [f"load {cell} -silent"] + magic.check_script(
         cell, f"{cell}_lvs.spice", f"{cell}_pex.spice", f"{cell}.gds")
     for f in (f"{cell}_lvs.spice", f"{cell}.gds"):
         (work / f).unlink(missing_ok=True)       # the copies of the good views must not be read back
-    res = magic.run(script, work, "damaged", timeout=120)
+    res = magic_tool.run(script, work, "damaged", timeout=120)
     assert (work / f"{cell}_lvs.spice").is_file(), res.log[-2000:]
     return res
 
@@ -148,7 +151,7 @@ def _swap_nets(spice: str, a: str, b: str) -> str:
 
 def test_swapped_pins_caught_by_lvs_and_vectors(library, tmp_path):
     cell = "knit_buf_1"
-    d = build.cell_dir(cell)
+    d = paths.cell_dir(cell)
     ref = (d / f"{cell}_ref.spice").read_text()
     bad = _swap_nets(ref, "A", "X")
     assert bad != ref and "XMP1 n1 X VPWR" in bad and "XMP2 A n1 VPWR" in bad, bad
@@ -161,13 +164,13 @@ def test_swapped_pins_caught_by_lvs_and_vectors(library, tmp_path):
     assert re.search(r"^A\s+\|X \*\*Mismatch\*\*", report, re.M), report[-3000:]
 
     # the Verilog model that says what the damaged schematic says: X in, A = X out
-    info = json.loads((d / "cell.json").read_text())
-    swapped = dict(info, inputs=["X"], outputs=["A"], function={"A": "X"},
-                   ports=[dict(p, direction={"A": "output", "X": "input"}.get(p["name"], p["direction"]))
-                          for p in info["ports"]])
+    info = CellRecord.read(d)
+    swapped = dataclasses.replace(info, inputs=["X"], outputs=["A"], function={"A": "X"},
+                                  ports=[Port(p.name, {"A": "output", "X": "input"}.get(p.name, p.direction))
+                                         for p in info.ports])
     vlib = tmp_path / "swapped.v"
     vlib.write_text(verilog.library([verilog.module(swapped, {})]))
-    vr = V.check_logic(swapped, d / f"{cell}_pex.spice", vlib, "tt", tmp_path / "vectors")
+    vr = V.check_logic(swapped, d / f"{cell}_pex.spice", vlib, TYPICAL, tmp_path / "vectors")
     assert vr.vectors > 0
     assert vr.mismatches, "the vectors did not catch a model with A and X swapped"
     print("LVS:", r.detail, "| vectors:", len(vr.mismatches), "mismatches, e.g.", vr.mismatches[:2])
@@ -199,7 +202,7 @@ def test_inner_net_cut_caught_by_lvs(library, tmp_path):
 # ------------------------------------------------------------------ 5. LEF vs layout
 @pytest.mark.parametrize("cell", CELLS)
 def test_lef_matches_layout(library, cell):
-    problems = lef_layout.compare(LEF.read_text(), build.cell_dir(cell) / f"{cell}.mag")
+    problems = lef_layout.compare(LEF.read_text(), paths.cell_dir(cell) / f"{cell}.mag")
     assert not problems, "\n".join(problems)
 
 
@@ -215,7 +218,7 @@ def test_lef_pin_moved_off_its_shape(library, tmp_path):
     damaged = text.replace(body, body.replace(pin, moved_pin))
     assert damaged != text
     (tmp_path / "knit_regs.lef").write_text(damaged)
-    problems = lef_layout.compare((tmp_path / "knit_regs.lef").read_text(), build.cell_dir(cell) / f"{cell}.mag")
+    problems = lef_layout.compare((tmp_path / "knit_regs.lef").read_text(), paths.cell_dir(cell) / f"{cell}.mag")
     shown = moved_rect[5:-2]
     hits = [p for p in problems if p.startswith(f"{cell}:") and "pin A " in p and shown in p]
     assert hits, problems
@@ -244,8 +247,8 @@ def _halve_table(lib_text: str, cell: str, kind: str) -> str:
 
 def test_liberty_delay_halved_caught_by_resimulation(library, tmp_path):
     cell = "knit_inv_1"
-    d = build.cell_dir(cell)
-    info = json.loads((d / "cell.json").read_text())
+    d = paths.cell_dir(cell)
+    info = CellRecord.read(d).to_dict()
     arc = info["arcs"][0]
     lib = tmp_path / TT_LIB.name
     lib.write_text(_halve_table(TT_LIB.read_text(), cell, "cell_rise"))

@@ -11,18 +11,20 @@ from pathlib import Path
 
 import pytest
 
+from knit_regs import paths
 from knit_regs import build
-from knit_regs.views import datasheet, libread
+from knit_regs.liberty import reader as libread
+from knit_regs.tech.corners import SLOW, TYPICAL
+from knit_regs.views import datasheet
 from test_liberty import lib_table
 
-ROOT = Path(__file__).resolve().parents[1]
-CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
+CORNERS = (TYPICAL.name, SLOW.name)
 CELLS = ("knit_inv_1", "knit_tie_1", "knit_decap_4")
 
 
 @pytest.fixture(scope="module")
 def libs() -> dict[str, str]:
-    return {c: (ROOT / "lib" / f"knit_regs__{c}.lib").read_text() for c in CORNERS}
+    return {c: paths.liberty(c).read_text() for c in CORNERS}
 
 
 def _pages(pdf: Path) -> int:
@@ -32,7 +34,7 @@ def _pages(pdf: Path) -> int:
 def test_one_page_per_cell(library, libs, tmp_path):
     parsed = {c: libread.cells(t) for c, t in libs.items()}
     for name in CELLS:
-        pdf = datasheet.datasheet(build.BUILD / "cells" / name, libs, tmp_path, _parsed=parsed)
+        pdf = datasheet.datasheet(paths.cell_dir(name), libs, tmp_path, _parsed=parsed)
         assert pdf == tmp_path / f"{name}.pdf" and pdf.is_file()
         assert _pages(pdf) == 1, name
         assert (tmp_path / f"{name}.png").stat().st_size > 10_000

@@ -19,29 +19,32 @@ from pathlib import Path
 
 import pytest
 
+from knit_regs import paths
+from knit_regs.tools import cores, which
 from knit_regs import build
 from knit_regs.characterize import cli as char_cli
-from knit_regs.characterize import liberty
-from knit_regs.characterize.corners import CORNERS
+from knit_regs.characterize import deck, measure
+from knit_regs.liberty import writer
+from knit_regs.model import CellRecord
 from knit_regs.tech import kit
+from knit_regs.tech.corners import CORNERS, TYPICAL
+from knit_regs.tools import ngspice
 
-ROOT = Path(__file__).resolve().parents[1]
-TT = "tt_025C_1v80"
+TT = TYPICAL.name
 INNER = (2, 2)            # (slew index, load index) of the re-simulation point
 TOL = 0.10                # relative
 
 
 @pytest.fixture(scope="session")
 def characterized(library, tmp_path_factory):
-    src = build.BUILD / "cells"
     work = tmp_path_factory.mktemp("liberty")
-    cells = work / "cells"
-    for cj in sorted(src.glob("*/cell.json")):
-        name = cj.parent.name
+    cells = paths.cells_root(work)
+    for src in paths.built_cells():
+        name = src.name
         (cells / name).mkdir(parents=True)
-        shutil.copy(cj, cells / name / "cell.json")
-        shutil.copy(cj.parent / f"{name}_pex.spice", cells / name / f"{name}_pex.spice")
-    res, wall = char_cli.characterize_all(cells, jobs=kit.cores())
+        for f in ("cell.json", "result.json", f"{name}_pex.spice"):
+            shutil.copy(src / f, cells / name / f)
+    res, wall = char_cli.characterize_all(work, jobs=cores())
     libs = dict(zip(res, char_cli.write_libs(res, work / "lib")))
     return {"res": res, "libs": libs, "cells": cells, "work": work, "wall": wall}
 
@@ -49,7 +52,7 @@ def characterized(library, tmp_path_factory):
 # ------------------------------------------------------------------ (a) OpenSTA
 def _sta(script: str, cwd: Path) -> str:
     (cwd / "s.tcl").write_text(script)
-    p = subprocess.run([kit.tool("sta"), "-no_init", "-exit", "s.tcl"], cwd=cwd,
+    p = subprocess.run([which("sta"), "-no_init", "-exit", "s.tcl"], cwd=cwd,
                        capture_output=True, text=True, timeout=120)
     out = p.stdout + p.stderr
     assert p.returncode == 0, out          # a segfault (unknown pin in a function) lands here
@@ -92,7 +95,7 @@ report_checks -digits 4
 
 @pytest.mark.parametrize("corner", [c.name for c in CORNERS])
 def test_opensta_reads_committed_lib(corner, tmp_path):
-    lib = ROOT / "lib" / f"knit_regs__{corner}.lib"
+    lib = paths.liberty(corner)
     assert lib.is_file(), f"{lib} missing: run knit-regs characterize"
     _sta(f"read_liberty {lib}\n", tmp_path)
 
@@ -159,7 +162,7 @@ def _resim(cell_dir: Path, arc: dict, inputs: list[str], slew: float, load: floa
               ".end"]
     work.mkdir(parents=True, exist_ok=True)
     (work / "check.spice").write_text("\n".join(lines) + "\n")
-    p = kit.run_ngspice(work / "check.spice", timeout=300)
+    p = ngspice.run(work / "check.spice", timeout=300)
     got = {}
     for k in ("cr", "cf"):
         m = re.search(rf"^\s*{k}\s*=\s*(\S+)", p.stdout, re.M)
@@ -174,7 +177,7 @@ def test_independent_resimulation_within_10pct(characterized):
     vdd = next(c.vdd for c in CORNERS if c.name == TT)
     todo = []
     for d in sorted(cells.iterdir()):
-        info = json.loads((d / "cell.json").read_text())
+        info = CellRecord.read(d).to_dict()
         if not info["arcs"]:
             continue
         arc = info["arcs"][0]
@@ -189,7 +192,7 @@ def test_independent_resimulation_within_10pct(characterized):
         return t, _resim(d, arc, inputs, slew, load, vdd, characterized["work"] / "resim" / d.name)
 
     bad, seen = [], []
-    with ThreadPoolExecutor(kit.cores()) as ex:
+    with ThreadPoolExecutor(cores()) as ex:
         for (d, arc, _, slew, load, r, f), got in ex.map(one, todo):
             for kind, lib_v, sim_v in (("cell_rise", r, got["cr"]), ("cell_fall", f, got["cf"])):
                 err = abs(lib_v - sim_v) / abs(sim_v)
@@ -208,7 +211,7 @@ def test_leakage_positive_and_finite(characterized):
     for corner, cells in characterized["res"].items():
         for c in cells:
             pex = characterized["cells"] / c["name"] / f"{c['name']}_pex.spice"
-            has_devices = bool(liberty.read_pex(pex)[2])
+            has_devices = bool(deck.read_pex(pex)[2])
             assert c["leakage"], (corner, c["name"])
             for l in c["leakage"]:
                 assert math.isfinite(l["nw"]), (corner, c["name"], l)
@@ -245,14 +248,14 @@ def test_regeneration_is_byte_identical(characterized, tmp_path):
     d.mkdir()
     for f in ("cell.json", "knit_inv_1_pex.spice"):
         shutil.copy(src / f, d / f)
-    again = liberty.write_library([liberty.characterize(d, TT)], TT)
+    again = writer.write_library([measure.characterize(d, TT)], TT)
     first = [c for c in characterized["res"][TT] if c["name"] == "knit_inv_1"]
-    assert again == liberty.write_library(first, TT)
+    assert again == writer.write_library(first, TT)
 
 
 @pytest.mark.parametrize("corner", [c.name for c in CORNERS])
 def test_committed_liberty_equals_regenerated(characterized, corner):
     """lib/ holds exactly what the characterizer writes from today's layouts
     (numbers rounded to 4 significant digits, so reruns are byte-identical)."""
-    committed = (ROOT / "lib" / f"knit_regs__{corner}.lib").read_text()
+    committed = (paths.liberty(corner)).read_text()
     assert characterized["libs"][corner].read_text() == committed

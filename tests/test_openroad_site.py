@@ -7,6 +7,7 @@ from __future__ import annotations
 import re
 import subprocess
 
+from knit_regs.tools import which
 from knit_regs.tech import kit
 from knit_regs.tech import template as T
 from knit_regs.views import site
@@ -29,7 +30,7 @@ def test_committed_files_match_generator():
 
 
 def test_openroad_floorplan_rows_and_tracks(tmp_path):
-    openroad = kit.tool("openroad")          # ToolError (test failure) when missing
+    openroad = which("openroad")          # ToolError (test failure) when missing
     tech_lef = kit.tech_lef()
     assert (CORE[3] - CORE[1]) % T.HEIGHT == 0
 

@@ -4,16 +4,17 @@ from __future__ import annotations
 
 import pytest
 
-from knit_regs.build import specs
+from knit_regs.build import GENERATED, specs
 from knit_regs.layout.draw import draw
 from knit_regs.placement.placer import place
-from knit_regs.routing.router import route
+from knit_regs.routing import route
 from knit_regs.schematic import xschem
 from knit_regs.schematic.netlist import parse
+from knit_regs.tech import layers as L
 from knit_regs.tech import rules as R
 from knit_regs.tech import template as T
 
-LOGIC = [s for s in specs() if s.kind == "logic"]
+LOGIC = [s for s in specs() if s.kind in GENERATED]
 
 
 def tracks_spanned(shapes, width: int) -> set[tuple[str, int]]:
@@ -37,7 +38,7 @@ def test_signal_pins_have_two_access_points(spec, tmp_path):
     pl = place(circ)
     lay = draw(circ, pl, route(pl))
     for pin in circ.signal_ports:
-        li = [r for r in lay.rects if r.layer == "li" and r.net == pin]
+        li = [r for r in lay.rects if r.layer == L.LI and r.net == pin]
         assert li, f"{spec.name}: pin {pin} has no li1 shape"
         spanned = tracks_spanned(li, lay.width)
         assert len(spanned) >= 2, f"{spec.name}: pin {pin} spans only {sorted(spanned)}"

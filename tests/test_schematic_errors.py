@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from knit_regs.build import Spec, build_cell, cell_dir, specs
+from knit_regs.build import Spec, build_cell, specs
+from knit_regs.paths import cell_dir
 from knit_regs.schematic import xschem
 from knit_regs.schematic.netlist import SchematicError, drives
 

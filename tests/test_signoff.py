@@ -5,6 +5,7 @@ from __future__ import annotations
 
 import pytest
 
+from knit_regs import paths
 from knit_regs import build
 
 RELEASE = sorted(s.name for s in build.specs())
@@ -24,8 +25,8 @@ def test_cell_clean(library, cell):
     assert r.magic_drc == 0, r.magic_why
     assert r.klayout_drc == 0, r.klayout_rules
     assert r.lvs_match, r.lvs
-    assert (build.cell_dir(cell) / f"{cell}.mag").is_file()
-    assert (build.cell_dir(cell) / f"{cell}.gds").is_file()
+    assert (paths.cell_dir(cell) / f"{cell}.mag").is_file()
+    assert (paths.cell_dir(cell) / f"{cell}.gds").is_file()
     assert r.width % 460 == 0 and r.height == 2040
 
 
@@ -37,7 +38,7 @@ def test_abutment_array(library):
 
 
 def test_array_holds_every_cell(library):
-    text = (build.BUILD / "array" / "knit_array.mag").read_text()
+    text = (paths.BUILD / "array" / "knit_array.mag").read_text()
     used = {ln.split()[1] for ln in text.splitlines() if ln.startswith("use ")}
     assert used == set(RELEASE)
 
@@ -45,4 +46,4 @@ def test_array_holds_every_cell(library):
 def test_committed_lef_equals_regenerated(library):
     """lib/knit_regs.lef is exactly what the generator writes from today's layouts."""
     from knit_regs.views import cli as views
-    assert (views.LIB / "knit_regs.lef").read_text() == views.lef_library(views.built_cells())
+    assert paths.CELL_LEF.read_text() == views.lef_library(paths.built_cells())

@@ -5,14 +5,17 @@ a decap shows at least 1 fF between the rails, and no cell leaks more than
 1 nA from VPWR at DC."""
 from __future__ import annotations
 
-import json
+import dataclasses
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
+from knit_regs import paths
+from knit_regs.tools import cores
 from knit_regs import build
-from knit_regs.tech import kit
+from knit_regs.model import CellRecord
+from knit_regs.tech.corners import TYPICAL
 from knit_regs.checks import vectors as V
 from knit_regs.views import cli as views
 
@@ -22,22 +25,22 @@ CELLS = sorted(s.name for s in build.specs())
 @pytest.fixture(scope="module")
 def results(library, tmp_path_factory):
     work = tmp_path_factory.mktemp("vectors")
-    dirs = views.built_cells()
-    lib = views.LIB / f"knit_regs__{views.TYPICAL}.lib"
+    dirs = paths.built_cells()
+    lib = paths.liberty(TYPICAL.name)
     vlib = work / "knit_regs.v"
     vlib.write_text(views.verilog_library(dirs, lib.read_text() if lib.is_file() else ""))
 
     def one(args):
         cell, corner = args
-        d = build.cell_dir(cell)
-        info = json.loads((d / "cell.json").read_text())
+        d = paths.cell_dir(cell)
+        info = CellRecord.read(d)
         pex = d / f"{cell}_pex.spice"
-        if info["inputs"] or info["outputs"]:
+        if info.inputs or info.outputs:
             return V.check_logic(info, pex, vlib, corner, work / cell / corner)
         return V.check_supply_only(info, pex, corner, work / cell / corner)
 
     jobs = [(c, k) for c in CELLS for k in V.CORNERS]
-    with ThreadPoolExecutor(kit.cores()) as ex:
+    with ThreadPoolExecutor(cores()) as ex:
         return {(r.cell, r.corner): r for r in ex.map(one, jobs)}
 
 
@@ -55,11 +58,10 @@ def test_cell_vectors(results, cell, corner):
 
 def test_vectors_catch_a_wrong_model(library, tmp_path):
     """The comparison can fail: a model that says buf where the layout is an inverter."""
-    d = build.cell_dir("knit_inv_1")
-    info = json.loads((d / "cell.json").read_text())
-    wrong = dict(info, function={"Y": "A"})
+    d = paths.cell_dir("knit_inv_1")
+    wrong = dataclasses.replace(CellRecord.read(d), function={"Y": "A"})
     from knit_regs.views import verilog
     vlib = tmp_path / "wrong.v"
     vlib.write_text(verilog.library([verilog.module(wrong, {})]))
-    r = V.check_logic(info, d / "knit_inv_1_pex.spice", vlib, "tt", tmp_path / "w")
+    r = V.check_logic(wrong, d / "knit_inv_1_pex.spice", vlib, TYPICAL, tmp_path / "w")
     assert r.mismatches

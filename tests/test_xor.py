@@ -10,7 +10,8 @@ from pathlib import Path
 
 import pytest
 
-from knit_regs.build import cell_dir, specs
+from knit_regs.build import specs
+from knit_regs.paths import cell_dir
 from knit_regs.checks import xor
 
 CELLS = sorted(s.name for s in specs())

@@ -10,7 +10,7 @@ import json
 from dataclasses import asdict
 from pathlib import Path
 
-from .. import build
+from .. import paths
 from . import flow, signoff
 
 
@@ -24,7 +24,7 @@ def add_arguments(p) -> None:
 
 
 def run(args) -> int:
-    work = (args.work or build.BUILD / "blocks" / args.design).resolve()
+    work = (args.work or paths.BUILD / "blocks" / args.design).resolve()
     fr = flow.run(args.design, work / "route", liberty=args.liberty)
     summary = {"design": args.design, "work": str(work), "drt_violations": fr.drt_violations,
                "instances": fr.instances, "route_seconds": fr.seconds}

@@ -8,22 +8,22 @@ report into the work folder.
 """
 from __future__ import annotations
 
-import os
 import re
-import subprocess
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
-from .. import build
+from .. import paths
 from ..tech import kit
+from ..tech import template as T
+from ..tech.corners import TYPICAL
+from ..tools import openroad
 
 HERE = Path(__file__).resolve().parent
 FLOW_TCL = HERE / "flow.tcl"
-LIB = build.ROOT / "lib"
-BLOCKS = build.ROOT / "blocks"
-LIBERTY = LIB / "knit_regs__tt_025C_1v80.lib"
-GRID = 5          # nm, MANUFACTURINGGRID of the sky130 technology LEF
+LIB = paths.LIB
+BLOCKS = paths.BLOCKS
+LIBERTY = paths.liberty(TYPICAL.name)
 
 
 @dataclass
@@ -55,7 +55,7 @@ def offgrid_lines(lef_text: str) -> list[str]:
             pin = t[1]
         elif t[:1] == ["OBS"]:
             pin = "OBS"
-        elif t[:1] == ["RECT"] and any(round(float(v) * 1000) % GRID for v in t[1:5]):
+        elif t[:1] == ["RECT"] and any(round(float(v) * 1000) % T.GRID for v in t[1:5]):
             out.append(f"{macro}/{pin}: {ln.strip()}")
     return out
 
@@ -64,7 +64,7 @@ def design_dir(design: str) -> Path:
     return BLOCKS / design
 
 
-def run(design: str, work: Path, liberty: Path = LIBERTY, cell_lef: Path = LIB / "knit_regs.lef",
+def run(design: str, work: Path, liberty: Path = LIBERTY, cell_lef: Path = paths.CELL_LEF,
         design_path: Path | None = None, timeout: int = 1200) -> FlowResult:
     t = time.perf_counter()
     src = design_path or design_dir(design)
@@ -76,15 +76,13 @@ def run(design: str, work: Path, liberty: Path = LIBERTY, cell_lef: Path = LIB /
     if off:      # the router refuses these (DRT-0320); they are a generator bug, not to be patched here
         raise ValueError(f"{cell_lef.name}: shapes off the 5 nm grid: {'; '.join(off[:5])}")
     tcl = work / "run.tcl"
-    v = {"tech_lef": kit.tech_lef(), "site_lef": LIB / "knit_site.lef", "cell_lef": cell_lef,
-         "liberty": liberty, "tracks": LIB / "knit_tracks.tcl", "verilog": src / f"{design}.v",
+    v = {"tech_lef": kit.tech_lef(), "site_lef": paths.SITE_LEF, "cell_lef": cell_lef,
+         "liberty": liberty, "tracks": paths.TRACKS_TCL, "verilog": src / f"{design}.v",
          "sdc": src / f"{design}.sdc", "config": src / "config.tcl", "out": work}
     tcl.write_text("".join(f"set ::knit({k}) {{{Path(p).resolve()}}}\n" for k, p in v.items())
                    + f"source {{{FLOW_TCL}}}\n")
     log = work / "openroad.log"
-    with log.open("w") as fh:
-        p = subprocess.run([kit.tool("openroad"), "-no_init", "-no_splash", "-exit", str(tcl)], cwd=work,
-                           stdout=fh, stderr=subprocess.STDOUT, timeout=timeout, env=dict(os.environ))
+    p = openroad.run(tcl, work, log, timeout)
     text = log.read_text()
     m = re.search(r"KNIT_DRT_VIOLATIONS (\d+)", text)
     if p.returncode or not m:

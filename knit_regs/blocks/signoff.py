@@ -17,12 +17,11 @@ from __future__ import annotations
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
-import subprocess
 
-from .. import build
+from .. import paths
 from ..checks import drc_klayout
-from ..layout import magic
 from ..tech import kit
+from ..tools import magic, netgen
 
 
 @dataclass
@@ -42,13 +41,6 @@ class SignoffResult:
     @property
     def ok(self) -> bool:
         return self.magic_drc == 0 and self.klayout_drc == 0 and self.lvs_match
-
-
-def cell_dirs(b: Path = build.BUILD) -> list[Path]:
-    dirs = sorted(d for d in (b / "cells").glob("knit_*") if (d / f"{d.name}.mag").is_file())
-    if not dirs:
-        raise kit.ToolError(f"no built cells in {b / 'cells'}: run `knit-regs build` first")
-    return dirs
 
 
 def merge(design: str, def_file: Path, work: Path, dirs: list[Path]) -> Path:
@@ -82,40 +74,20 @@ def reference_spice(dirs: list[Path], out: Path) -> Path:
     return out
 
 
-def lvs(design: str, layout_spice: Path, verilog: Path, cells_spice: Path, work: Path) -> tuple[bool, str, str]:
-    out = work / "lvs.out"
-    out.unlink(missing_ok=True)
-    tcl = work / "lvs.tcl"
-    tcl.write_text(f"set c1 [readnet spice {layout_spice.resolve()}]\n"
-                   f"set c2 [readnet spice {cells_spice.resolve()}]\n"
-                   f"readnet verilog {verilog.resolve()} $c2\n"
-                   f'lvs "$c1 {design}" "$c2 {design}" {kit.netgen_setup()} {out}\n')
-    p = subprocess.run([kit.tool("netgen"), "-batch", "source", str(tcl)], cwd=work,
-                       capture_output=True, text=True, timeout=600)
-    (work / "netgen.log").write_text(p.stdout + p.stderr)
-    if not out.is_file():
-        return False, "netgen wrote no report", p.stdout
-    text = out.read_text()
-    finals = [ln.strip() for ln in text.splitlines() if ln.startswith("Final result")]
-    detail = finals[-1] if finals else "no final result"
-    ok = "Final result: Circuits match uniquely." in text and "Property errors were found." not in text
-    return ok, detail, text + p.stdout
+def lvs(design: str, layout_spice: Path, verilog: Path, cells_spice: Path, work: Path) -> netgen.Verdict:
+    """The extraction against the routed Verilog on top of the cells' schematic netlists."""
+    return netgen.lvs_script([f"set c1 [readnet spice {layout_spice.resolve()}]",
+                              f"set c2 [readnet spice {cells_spice.resolve()}]",
+                              f"readnet verilog {verilog.resolve()} $c2",
+                              f'lvs "$c1 {design}" "$c2 {design}" {kit.netgen_setup()} {work / "lvs.out"}'],
+                             work / "lvs.out", work / "netgen.log")
 
 
-def _top_counts(text: str) -> tuple[tuple[int, int], tuple[int, int]]:
-    import re
-    dev = re.findall(r"Circuit 1 contains (\d+) devices, Circuit 2 contains (\d+) devices", text)
-    net = re.findall(r"Circuit 1 contains (\d+) nets,\s+Circuit 2 contains (\d+) nets", text)
-    d = tuple(map(int, dev[-1])) if dev else (0, 0)
-    n = tuple(map(int, net[-1])) if net else (0, 0)
-    return d, n
-
-
-def run(design: str, def_file: Path, verilog: Path, work: Path, b: Path = build.BUILD,
+def run(design: str, def_file: Path, verilog: Path, work: Path, b: Path = paths.BUILD,
         klayout: bool = True, threads: int = 2) -> SignoffResult:
     work = work.resolve()
     work.mkdir(parents=True, exist_ok=True)
-    dirs = cell_dirs(b)
+    dirs = paths.require_built(b)
     t = time.perf_counter()
     gds = merge(design, def_file, work, dirs)
     res = SignoffResult(design, gds)
@@ -135,9 +107,8 @@ def run(design: str, def_file: Path, verilog: Path, work: Path, b: Path = build.
     t = time.perf_counter()
     layout_spice = work / f"{design}_lvs.spice"
     if layout_spice.is_file():
-        ok, detail, text = lvs(design, layout_spice, verilog, reference_spice(dirs, work / "cells_ref.spice"), work)
-        res.lvs_match, res.lvs_detail = ok, detail
-        res.devices, res.nets = _top_counts(text)
+        v = lvs(design, layout_spice, verilog, reference_spice(dirs, work / "cells_ref.spice"), work)
+        res.lvs_match, res.lvs_detail, res.devices, res.nets = v.match, v.detail, v.devices, v.nets
     else:
         res.lvs_detail = f"Magic wrote no {layout_spice.name}; see {work / 'extract_drc.log'}"
     res.seconds["lvs"] = round(time.perf_counter() - t, 2)

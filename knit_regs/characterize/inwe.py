@@ -22,7 +22,9 @@ import re
 import time
 from pathlib import Path
 
+from .. import paths
 from ..tech import kit
+from ..tools import ngspice, which
 
 L_UM = 0.15
 I_SPEC = 100e-9                      # A per square (W/L = 1)
@@ -41,7 +43,6 @@ WIDTHS = {
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8_hvt"}
 DEVICES = ("nfet", "pfet")
 
-_ROOT = Path(__file__).resolve().parents[2]
 _RESULT = re.compile(r"^RESULT\s+(nfet|pfet)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
 
@@ -135,7 +136,7 @@ def sweep(out_dir) -> list[dict]:
     Row keys: device, model, w_um, l_um, supply_v, vth_v (|Vth| in V for the pfet, NaN if
     not found).  Raises kit.ToolError when ngspice or the kit's model library is missing.
     """
-    kit.tool("ngspice")
+    which("ngspice")
     lib = kit.spice_lib()
     if not lib.is_file():
         raise kit.ToolError(f"the kit's combined model library is missing: {lib}")
@@ -143,7 +144,7 @@ def sweep(out_dir) -> list[dict]:
     out.mkdir(parents=True, exist_ok=True)
     deck = out / "inwe.sp"
     deck.write_text(deck_text(lib))
-    proc = kit.run_ngspice(deck)
+    proc = ngspice.run(deck)
     log = proc.stdout + ("\n--- stderr ---\n" + proc.stderr if proc.stderr else "")
     (out / "inwe.log").write_text(log)
     if proc.returncode != 0 and "RESULT" not in proc.stdout:
@@ -251,9 +252,9 @@ Needs ngspice on PATH and PDK_ROOT pointing at a directory holding sky130A.
 
 
 def add_arguments(parser: argparse.ArgumentParser) -> None:
-    parser.add_argument("--out-dir", type=Path, default=_ROOT / "build/inwe",
+    parser.add_argument("--out-dir", type=Path, default=paths.BUILD / "inwe",
                         help="where the deck and the ngspice log go (default: build/inwe)")
-    parser.add_argument("--report-dir", type=Path, default=_ROOT / "docs/reports",
+    parser.add_argument("--report-dir", type=Path, default=paths.REPORTS,
                         help="where inwe.md and inwe.png go (default: docs/reports)")
 
 

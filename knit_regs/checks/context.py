@@ -10,12 +10,13 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..layout import magic
+from ..tech import pins as P
 from ..tech import template as T
+from ..tools import magic
 from . import drc_klayout
 
 TAP = "knit_tap_1"
-U = magic.UNIT
+U = T.GRID          # .mag units (magscale 1 2)
 
 
 @dataclass
@@ -59,7 +60,7 @@ def between_taps(cell: str, widths: dict[str, int]) -> list[Placed]:
     return [Placed(TAP, 0, 0), Placed(cell, tw, 0), Placed(TAP, tw + widths[cell], 0)]
 
 
-def abutment_array(cells: list[str], widths: dict[str, int], row_len: int = 60000) -> list[Placed]:
+def abutment_array(cells: list[str], widths: dict[str, int], row_len: int = T.ARRAY_ROW_LEN) -> list[Placed]:
     """Every ordered pair (a, b), a == b included, appears side by side once.
 
     The order is an Euler circuit of the complete digraph with loops (n*n + 1
@@ -146,10 +147,10 @@ def untied_wells(spice: Path) -> list[str]:
         if not t or t[0][0] not in "Xx" or t[-1] not in ports:
             continue
         node = dict(zip(ports[t[-1]], t[1:-1]))
-        for well, rail in (("VPB", "VPWR"), ("VNB", "VGND")):
+        for well, rail in P.WELL_OF.items():
             if well in node and rail in node:
                 checked += 1
                 if node[well] != node[rail]:
                     bad.append(f"{t[0]}: {well} on {node[well]}, {rail} on {node[rail]}")
-    needs = any("VPB" in p or "VNB" in p for p in ports.values())
+    needs = any(w in p for p in ports.values() for w in P.WELL_OF)
     return bad if checked or not needs else ["no instance with wells found in the extraction"]

@@ -19,29 +19,23 @@ import re
 from fractions import Fraction
 from pathlib import Path
 
-# Magic type -> LEF layers it carries
-COVER: dict[str, tuple[str, ...]] = {
-    "locali": ("li1",),
-    "viali": ("li1", "met1"),
-    "ndiffc": ("li1",), "pdiffc": ("li1",), "polycont": ("li1",),
-    "psubdiffcont": ("li1",), "nsubdiffcont": ("li1",),
-    "metal1": ("met1",),
-    "via1": ("met1",),
-}
-LABEL_LAYER = {"locali": "li1", "viali": "li1", "metal1": "met1"}
-CHECKED = ("li1", "met1")
+from ..tech import layers as L
 
-Rect = tuple[int, int, int, int]
+COVER = L.MAG_CARRIES          # Magic type -> LEF layers it carries
+LABEL_LAYER = L.MAG_LABEL_LEF
+CHECKED = tuple(L.LEF_LAYER[n] for n in L.ROUTING)
+
+Box = tuple[int, int, int, int]     # .mag units
 
 
 # ------------------------------------------------------------------ .mag
-def read_mag(path: Path) -> tuple[Fraction, dict[str, list[Rect]], list[dict]]:
+def read_mag(path: Path) -> tuple[Fraction, dict[str, list[Box]], list[dict]]:
     """(um per .mag unit, LEF layer -> rects, labels) of a flat .mag; key '_joins'
     lists the contacts that join li1 to met1."""
     unit = Fraction(1, 100)                  # sky130A lambda 0.01 um before magscale
-    shapes: dict[str, list[Rect]] = {l: [] for l in CHECKED}
+    shapes: dict[str, list[Box]] = {l: [] for l in CHECKED}
     labels: list[dict] = []
-    joins: list[Rect] = []          # contacts that join li1 and met1 (viali)
+    joins: list[Box] = []          # contacts that join li1 and met1 (viali)
     layer = None
     for ln in path.read_text().splitlines():
         t = ln.split()
@@ -115,7 +109,7 @@ def read_macro(body: str) -> tuple[dict[str, dict], list[str]]:
 
 
 # ------------------------------------------------------------------ geometry
-def uncovered(target: Rect, cover: list[Rect]) -> list[Rect]:
+def uncovered(target: Box, cover: list[Box]) -> list[Box]:
     """Parts of target not in the union of cover (as grid cells of the compressed plane)."""
     x0, y0, x1, y1 = target
     clip = [(max(a, x0), max(b, y0), min(c, x1), min(d, y1)) for a, b, c, d in cover]
@@ -130,15 +124,15 @@ def uncovered(target: Rect, cover: list[Rect]) -> list[Rect]:
     return out
 
 
-def _touch(a: Rect, b: Rect) -> bool:
+def _touch(a: Box, b: Box) -> bool:
     """Magic connectivity: overlap, or a shared edge of positive length (not a corner)."""
     dx = min(a[2], b[2]) - max(a[0], b[0])
     dy = min(a[3], b[3]) - max(a[1], b[1])
     return (dx > 0 and dy >= 0) or (dx >= 0 and dy > 0)
 
 
-def net_shapes(shapes: dict[str, list[Rect]], seeds: list[tuple[str, Fraction, Fraction]]
-               ) -> dict[str, list[Rect]]:
+def net_shapes(shapes: dict[str, list[Box]], seeds: list[tuple[str, Fraction, Fraction]]
+               ) -> dict[str, list[Box]]:
     """li1/met1 rects electrically joined (on li1, met1 and through viali) to shapes
     under the seed points (layer, x, y in .mag units).  Joins through poly or
     diffusion are not followed."""
@@ -156,7 +150,7 @@ def net_shapes(shapes: dict[str, list[Rect]], seeds: list[tuple[str, Fraction, F
             if (lj == li and _touch(ri, rj)) or (lj != li and ri == rj and ri in joins):
                 seen.add(j)
                 todo.append(j)
-    out: dict[str, list[Rect]] = {l: [] for l in CHECKED}
+    out: dict[str, list[Box]] = {l: [] for l in CHECKED}
     for i in seen:
         out[nodes[i][0]].append(nodes[i][1])
     return out

@@ -1,15 +1,11 @@
-"""LVS: netgen compares Magic's extraction with the schematic's netlist.
-
-netgen's exit code is 0 whatever the result, so the verdict is read from its
-report: pass means "Circuits match uniquely" and no property errors.
-"""
+"""LVS of a cell: netgen compares Magic's extraction with the schematic's netlist
+(tools/netgen.py reads the verdict)."""
 from __future__ import annotations
 
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..tech import kit
+from ..tools import netgen
 
 
 @dataclass
@@ -44,14 +40,5 @@ def run(cell: str, layout_spice: Path, schematic_spice: Path, out: Path) -> LvsR
                   f"differ: layout {' '.join(sorted(lay_pins))}, {lay_devs} devices"))
         out.write_text(detail + "\n")
         return LvsResult(cell, ok, detail, out)
-    cmd = [kit.tool("netgen"), "-batch", "lvs", f"{layout_spice} {cell}", f"{schematic_spice} {cell}",
-           str(kit.netgen_setup()), str(out)]
-    p = subprocess.run(cmd, capture_output=True, text=True, timeout=120, cwd=out.parent)
-    if not out.is_file():
-        return LvsResult(cell, False, f"netgen wrote no report: {(p.stdout + p.stderr)[-300:]}", out)
-    text = out.read_text()
-    unique = "Circuits match uniquely." in text
-    props = "Property errors were found." in text
-    final = next((ln for ln in reversed(text.splitlines()) if ln.startswith("Final result")), "no final result")
-    detail = final + (" (property errors)" if props else "")
-    return LvsResult(cell, unique and not props, detail, out)
+    v = netgen.lvs((layout_spice, cell), (schematic_spice, cell), out)
+    return LvsResult(cell, v.match, v.detail, out)

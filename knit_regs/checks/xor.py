@@ -16,14 +16,18 @@ four layers; the check passes when no compared pair is identical.
 from __future__ import annotations
 
 import json
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..tech import kit
+from ..tech.layers import ABUTMENT_GDS, XOR_LAYERS
+from ..tools import klayout
 
 SCRIPT = Path(__file__).with_name("xor_kit.py")
-LAYERS = ("diff", "poly", "li1", "met1")
+LAYERS = tuple(XOR_LAYERS)
+# the layer tables, as the pya script reads them: name:layer/datatype,...
+_LAYER_ARGS = {"layers": ",".join(f"{n}:{l}/{d}" for n, (l, d) in XOR_LAYERS.items()),
+               "boundary": ",".join(f"{l}/{d}" for l, d in ABUTMENT_GDS)}
 LIBS = ("sky130_fd_sc_hd", "sky130_fd_sc_hdll")
 
 
@@ -103,19 +107,14 @@ def kit_gds() -> list[Path]:
     return [lib_gds(lib) for lib in LIBS]
 
 
-def _klayout(args: list[str], what: str) -> None:
-    cmd = [kit.tool("klayout"), "-b", "-r", str(SCRIPT)]
-    for a in args:
-        cmd += ["-rd", a]
-    p = subprocess.run(cmd, capture_output=True, text=True, timeout=600)
-    if p.returncode != 0:
-        raise RuntimeError(f"KLayout {what} failed (rc {p.returncode}): {(p.stdout + p.stderr)[-500:]}")
+def _klayout(args: dict[str, str], what: str) -> None:
+    klayout.script(SCRIPT, {**_LAYER_ARGS, **args}, what=what)
 
 
 def extract_kit_cell(cell: str, dst: Path, lib: str = "sky130_fd_sc_hd") -> Path:
     """Copy one kit cell into its own GDS `dst` (top cell = `cell`)."""
     src = lib_gds(lib)
-    _klayout([f"extract={cell}", f"src={src}", f"dst={dst.resolve()}"], f"extract {cell}")
+    _klayout({"extract": cell, "src": str(src), "dst": str(dst.resolve())}, f"extract {cell}")
     return dst
 
 
@@ -126,8 +125,8 @@ def xor_against_kit(gds_paths: list[Path], work: Path) -> list[XorResult]:
     out = work / "xor.json"
     ours.write_text("".join(f"{Path(p).resolve()}\n" for p in gds_paths))
     out.unlink(missing_ok=True)
-    _klayout([f"ours={ours.resolve()}", "kit=" + ";".join(str(p) for p in kit_gds()),
-              f"out={out.resolve()}"], "XOR")
+    _klayout({"ours": str(ours.resolve()), "kit": ";".join(str(p) for p in kit_gds()),
+              "out": str(out.resolve())}, "XOR")
     results = []
     for r in json.loads(out.read_text()):
         results.append(XorResult(

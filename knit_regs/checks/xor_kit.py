@@ -3,6 +3,8 @@
 Run with `klayout -b -r xor_kit.py -rd ...` (the klayout Python module is not
 importable from plain python3).  Two modes:
 
+Both modes take -rd layers=... and -rd boundary=... (see below).
+
 compare: -rd ours=<text file, one GDS path per line> -rd kit=<GDS>;<GDS>... -rd out=<json>
     For each of our GDS (its top cell) and every kit cell of the same abutment
     width (prBoundary 235/4 or 236/0, else areaid.standardc
@@ -16,15 +18,19 @@ import json
 
 import pya
 
-LAYERS = [("diff", 65, 20), ("poly", 66, 20), ("li1", 67, 20), ("met1", 68, 20)]
-# Abutment box, first layer present wins: prBoundary as Magic writes it (235/4, our cells),
-# as the kit's GDS has it (236/0), areaid.standardc (81/4); else the cell's bounding box.
-BOUNDARY = [(235, 4), (236, 0), (81, 4)]
-
-
 def var(name, default=None):
     g = globals()
     return g[name] if name in g else default
+
+
+def _pairs(text):
+    return [tuple(int(v) for v in s.split("/")) for s in text.split(",")]
+
+
+# the layer tables come from knit_regs/tech/layers.py as -rd layers=name:l/d,... and
+# -rd boundary=l/d,...: the abutment box is the first boundary layer present, else the bbox
+LAYERS = [(s.split(":")[0],) + _pairs(s.split(":")[1])[0] for s in var("layers").split(",")]
+BOUNDARY = _pairs(var("boundary"))
 
 
 def abutment(ly, cell):

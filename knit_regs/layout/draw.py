@@ -3,11 +3,13 @@ properties on the row template.  Pure geometry; magic.py writes it out.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, field
-
-from ..placement.placer import SUPPLY, Placement
-from ..routing.router import Rect, Routing, gate_groups
+from ..model import Label, Layout, Rect
+from ..placement.placer import Placement
+from ..routing.base import Routing
+from ..routing.base import gate_groups
 from ..schematic.netlist import Circuit
+from ..tech import layers as L
+from ..tech import pins as P
 from ..tech import rules as R
 from ..tech import template as T
 
@@ -15,62 +17,35 @@ H = T.HEIGHT
 HALF_LICON = R.LICON_1.value // 2
 
 
-@dataclass
-class Label:
-    text: str
-    layer: str
-    rect: Rect
-    port: int
-    cls: str      # input/output/inout
-    use: str      # signal/power/ground
-
-
-@dataclass
-class Layout:
-    name: str
-    width: int
-    rects: list[Rect] = field(default_factory=list)
-    labels: list[Label] = field(default_factory=list)
-    hints: dict[str, list[tuple[int, int, int, int]]] = field(default_factory=dict)
-    lef_class: str = "CORE"
-    height: int = T.HEIGHT
-
-    def add(self, layer: str, x0: int, y0: int, x1: int, y1: int, net: str = "") -> Rect:
-        r = Rect(layer, x0, y0, x1, y1, net)
-        self.rects.append(r)
-        return r
-
-
 # --------------------------------------------------------------------------- frame
 def frame(name: str, width: int, implants: bool = True) -> Layout:
     """Rails, wells, implant and areaid hints common to every cell of the row."""
     lay = Layout(name, width)
-    for net, y in (("VGND", 0), ("VPWR", H)):
-        lay.add("li", 0, y - T.RAIL_LI_HALF, width, y + T.RAIL_LI_HALF, net)
-        lay.add("m1", 0, y - T.RAIL_M1_HALF, width, y + T.RAIL_M1_HALF, net)
+    for net, y in sorted(P.RAIL_Y.items()):
+        lay.add(L.LI, 0, y - T.RAIL_LI_HALF, width, y + T.RAIL_LI_HALF, net)
+        lay.add(L.M1, 0, y - T.RAIL_M1_HALF, width, y + T.RAIL_M1_HALF, net)
         for x in range(T.RAIL_MCON_X0, width, T.RAIL_MCON_PITCH):
-            lay.add("mcon", x - HALF_LICON, y - HALF_LICON, x + HALF_LICON, y + HALF_LICON, net)
-    lay.add("nwell", -T.NWELL_OVER_SIDE, T.NWELL_Y, width + T.NWELL_OVER_SIDE, H + T.NWELL_OVER_TOP, "VPB")
-    lay.add("pwell", 0, 0, width, T.NWELL_Y - R.DIFFTAP_9.value // 2, "VNB")
-    lay.hints["STDCELL"] = [(0, 0, width, H)]
+            lay.add(L.MCON, x - HALF_LICON, y - HALF_LICON, x + HALF_LICON, y + HALF_LICON, net)
+    lay.add(L.NWELL, -T.NWELL_OVER_SIDE, T.NWELL_Y, width + T.NWELL_OVER_SIDE, H + T.NWELL_OVER_TOP, P.VPB)
+    lay.add(L.PWELL, 0, 0, width, T.NWELL_Y - R.DIFFTAP_9.value // 2, P.VNB)
+    lay.hints[L.HINT_STDCELL] = [(0, 0, width, H)]
     if implants:
         o = T.IMPLANT_OVER_RAIL
-        lay.hints["NSDM"] = [(0, -o, width, T.IMPLANT_Y)]
-        lay.hints["PSDM"] = [(0, T.IMPLANT_Y, width, H + o)]
-        lay.hints["HVTP"] = [(0, T.NWELL_Y, width, H + o)]
+        lay.hints[L.HINT_NSDM] = [(0, -o, width, T.IMPLANT_Y)]
+        lay.hints[L.HINT_PSDM] = [(0, T.IMPLANT_Y, width, H + o)]
+        lay.hints[L.HINT_HVTP] = [(0, T.NWELL_Y, width, H + o)]
     return lay
 
 
 def power_labels(lay: Layout, ports: list[str]) -> None:
-    shapes = {"VGND": ("m1", Rect("m1", 0, -T.RAIL_M1_HALF, lay.width, T.RAIL_M1_HALF)),
-              "VPWR": ("m1", Rect("m1", 0, H - T.RAIL_M1_HALF, lay.width, H + T.RAIL_M1_HALF)),
-              "VPB": ("nwell", Rect("nwell", 0, T.NWELL_Y, lay.width, H + T.NWELL_OVER_TOP)),
-              "VNB": ("pwell", Rect("pwell", 0, 0, lay.width, T.NWELL_Y - R.DIFFTAP_9.value // 2))}
-    use = {"VGND": "ground", "VPWR": "power", "VPB": "power", "VNB": "ground"}
+    shapes = {P.VGND: Rect(L.M1, 0, -T.RAIL_M1_HALF, lay.width, T.RAIL_M1_HALF),
+              P.VPWR: Rect(L.M1, 0, H - T.RAIL_M1_HALF, lay.width, H + T.RAIL_M1_HALF),
+              P.VPB: Rect(L.NWELL, 0, T.NWELL_Y, lay.width, H + T.NWELL_OVER_TOP),
+              P.VNB: Rect(L.PWELL, 0, 0, lay.width, T.NWELL_Y - R.DIFFTAP_9.value // 2)}
     for p in ports:
         if p in shapes:
-            layer, r = shapes[p]
-            lay.labels.append(Label(p, layer, r, ports.index(p) + 1, "inout", use[p]))
+            r = shapes[p]
+            lay.labels.append(Label(p, r.layer, r, ports.index(p) + 1, "inout", P.MAGIC_USE[p]))
 
 
 # --------------------------------------------------------------------------- logic cells
@@ -89,7 +64,7 @@ def draw(circ: Circuit, pl: Placement, rt: Routing) -> Layout:
 def _diffusion(lay: Layout, pl: Placement) -> None:
     for kind, x0, x1, w in pl.diffs:
         y0, y1 = _diff_y(kind, w)
-        lay.add("ndiff" if kind == "n" else "pdiff", x0, y0, x1, y1)
+        lay.add(L.NDIFF if kind == "n" else L.PDIFF, x0, y0, x1, y1)
 
 
 def _diff_y(kind: str, w: int) -> tuple[int, int]:
@@ -104,16 +79,16 @@ def _gates(lay: Layout, pl: Placement, rt: Routing, ports: list[str]) -> None:
         y0 = ny[0] - R.POLY_8.value if ny else T.GATE_POLY_Y[0]
         y1 = py[1] + R.POLY_8.value if py else T.GATE_POLY_Y[1]
         net = s.gate_nets[0]
-        lay.add("poly", g - hg, y0, g + hg, y1, net)
-        lay.add("poly", g - T.GATE_POLY_HALF, T.GATE_POLY_Y[0], g + T.GATE_POLY_HALF, T.GATE_POLY_Y[1], net)
-        lay.add("pc", g - HALF_LICON, T.GATE_LICON_BOT, g + HALF_LICON, T.GATE_LICON_TOP, net)
+        lay.add(L.POLY, g - hg, y0, g + hg, y1, net)
+        lay.add(L.POLY, g - T.GATE_POLY_HALF, T.GATE_POLY_Y[0], g + T.GATE_POLY_HALF, T.GATE_POLY_Y[1], net)
+        lay.add(L.POLYC, g - HALF_LICON, T.GATE_LICON_BOT, g + HALF_LICON, T.GATE_LICON_TOP, net)
         if ny:
-            lay.add("scnfet", g - hg, ny[0], g + hg, ny[1])
+            lay.add(L.NGATE, g - hg, ny[0], g + hg, ny[1])
         if py:
-            lay.add("scpfethvt", g - hg, py[0], g + hg, py[1])
+            lay.add(L.PGATE, g - hg, py[0], g + hg, py[1])
     for net, xs in gate_groups(pl):          # neighbouring gates of one net share a bar
         if len(xs) > 1:
-            lay.add("poly", xs[0], T.GATE_POLY_Y[0], xs[-1], T.GATE_POLY_Y[1], net)
+            lay.add(L.POLY, xs[0], T.GATE_POLY_Y[0], xs[-1], T.GATE_POLY_Y[1], net)
     for r in gate_pads(pl, rt, ports):
         lay.rects.append(r)
 
@@ -133,14 +108,14 @@ def gate_pads(pl: Placement, rt: Routing, ports: list[str]) -> list[Rect]:
         left = max([b + s for a, b in others if b <= p[1]] + [s // 2])
         right = min([a - s for a, b in others if a >= p[2]] + [pl.width - s // 2])
         p[1], p[2] = min(p[1], left), max(p[2], right)
-    out = [Rect("li", a, T.GATE_LI[0], b, T.GATE_LI[1], net) for net, a, b in pads]
+    out = [Rect(L.LI, a, T.GATE_LI[0], b, T.GATE_LI[1], net) for net, a, b in pads]
     stripes = [(c.x - half, c.x + half) for c in pl.contacts]
     for net, a, b in pads:
         if net not in ports:
             continue
         for lo, hi in _free(a, b, stripes, s):
-            out.append(Rect("li", lo, T.PIN_TAB_Y[0], hi, T.GATE_LI[0], net))
-            out.append(Rect("li", lo, T.GATE_LI[1], hi, T.PIN_TAB_Y[1], net))
+            out.append(Rect(L.LI, lo, T.PIN_TAB_Y[0], hi, T.GATE_LI[0], net))
+            out.append(Rect(L.LI, lo, T.GATE_LI[1], hi, T.PIN_TAB_Y[1], net))
     return out
 
 
@@ -161,12 +136,12 @@ def _contacts(lay: Layout, pl: Placement, rt: Routing) -> dict[str, list[Rect]]:
     """Diffusion contacts and their li1 stripes; returns li1 shapes per net (pins)."""
     li: dict[str, list[Rect]] = {}
     for r in lay.rects:
-        if r.layer == "li" and r.net and r.net not in SUPPLY.values():
+        if r.layer == L.LI and r.net and r.net not in P.RAILS:
             li.setdefault(r.net, []).append(r)
     for c in pl.contacts:
         licon = T.N_LICON if c.kind == "n" else T.P_LICON
-        lay.add("ndc" if c.kind == "n" else "pdc", c.x - HALF_LICON, licon[0], c.x + HALF_LICON, licon[1], c.net)
-        if c.net == SUPPLY[c.kind]:
+        lay.add(L.NDC if c.kind == "n" else L.PDC, c.x - HALF_LICON, licon[0], c.x + HALF_LICON, licon[1], c.net)
+        if c.net == P.SUPPLY[c.kind]:
             y0, y1 = (0, T.N_LI[1]) if c.kind == "n" else (T.P_LI[0], H)
         elif c.x in rt.crossing:
             if c.kind == "p":
@@ -174,8 +149,8 @@ def _contacts(lay: Layout, pl: Placement, rt: Routing) -> dict[str, list[Rect]]:
             y0, y1 = T.N_LI[0], T.P_LI[1]
         else:
             y0, y1 = T.N_LI if c.kind == "n" else T.P_LI
-        r = lay.add("li", c.x - R.LI_1.value // 2, y0, c.x + R.LI_1.value // 2, y1, c.net)
-        if c.net not in SUPPLY.values():
+        r = lay.add(L.LI, c.x - R.LI_1.value // 2, y0, c.x + R.LI_1.value // 2, y1, c.net)
+        if c.net not in P.RAILS:
             li.setdefault(c.net, []).append(r)
     return li
 
@@ -187,5 +162,5 @@ def _port_labels(lay: Layout, circ: Circuit, pins: dict[str, list[Rect]]) -> Non
         if not shapes:
             raise ValueError(f"{circ.source}: port {p} reaches no li1 shape in the layout")
         big = max(shapes, key=lambda r: ((r.x1 - r.x0) * (r.y1 - r.y0), -r.x0))
-        lay.labels.append(Label(p, "li", big, circ.ports.index(p) + 1,
+        lay.labels.append(Label(p, L.LI, big, circ.ports.index(p) + 1,
                                 cls.get(circ.directions.get(p, "B"), "inout"), "signal"))

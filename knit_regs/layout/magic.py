@@ -1,4 +1,4 @@
-"""Write a Layout as a Magic Tcl script and run Magic in batch.
+"""Write a Layout as a Magic Tcl script (tools/magic.py runs it).
 
 One Magic session per cell paints the cell, saves the .mag, runs full DRC,
 extracts (LVS netlist and a netlist with parasitic capacitance) and writes the
@@ -6,16 +6,12 @@ GDS, so the kit's tech file is loaded once per cell.
 """
 from __future__ import annotations
 
-import os
-import re
-import subprocess
-from dataclasses import dataclass
-from pathlib import Path
+from ..model import Layout
+from ..tech import layers as L
+from ..tech import template as T
+from ..tools.magic import DRC_PROC
 
-from ..tech import kit
-from .draw import Layout
-
-UNIT = 5   # nm per Magic internal unit (magscale 1 2 on sky130A)
+UNIT = T.GRID   # nm per Magic internal unit (magscale 1 2 on sky130A)
 
 
 def _um(v: int) -> str:
@@ -26,22 +22,17 @@ def _box(x0, y0, x1, y1) -> str:
     return f"box {_um(x0)} {_um(y0)} {_um(x1)} {_um(y1)}"
 
 
-# paint order: diffusion before poly before the transistor types; contacts last
-_ORDER = ["nwell", "pwell", "ndiff", "pdiff", "psd", "nsd", "poly", "scnfet", "scpfethvt",
-          "ndc", "pdc", "psc", "nsc", "pc", "li", "mcon", "m1"]
-
-
 def paint_script(lay: Layout) -> list[str]:
     # the standard-cell transistor types (scnfet, scpfethvt) are locked in the tech file
     out = [f"load {lay.name} -silent", "drc off", "tech unlock *", "snap internal", "select top cell"]
-    for layer in _ORDER:
+    for layer in L.PAINT_ORDER:
         for r in lay.rects:
             if r.layer == layer:
                 out.append(f"{_box(r.x0, r.y0, r.x1, r.y1)}; paint {layer}")
     off = [r for r in lay.rects if any(v % UNIT for v in (r.x0, r.y0, r.x1, r.y1))]
     if off:      # Magic would snap them silently and the LEF would disagree with the GDS
         raise ValueError(f"{lay.name}: shapes off the {UNIT} nm grid: {off[:3]}")
-    unknown = {r.layer for r in lay.rects} - set(_ORDER)
+    unknown = {r.layer for r in lay.rects} - set(L.PAINT_ORDER)
     if unknown:
         raise ValueError(f"{lay.name}: unknown layers {sorted(unknown)}")
     for lb in sorted(lay.labels, key=lambda l: l.port):
@@ -53,23 +44,8 @@ def paint_script(lay: Layout) -> list[str]:
     for layer, boxes in sorted(lay.hints.items()):
         vals = " ".join(f"{x0 // UNIT} {y0 // UNIT} {x1 // UNIT} {y1 // UNIT}" for x0, y0, x1, y1 in boxes)
         out.append(f"property MASKHINTS_{layer} {vals}")    # separate words, .mag units
-    out += [f'property LEFclass "{lay.lef_class}"', 'property LEFsite knit_site', 'property LEFsymmetry "X Y"']
+    out += [f'property LEFclass "{lay.lef_class}"', f'property LEFsite {T.SITE_NAME}', 'property LEFsymmetry "X Y"']
     return out
-
-
-DRC_PROC = r"""
-proc knit_drc {} {
-  drc style drc(full)
-  drc on
-  select top cell
-  drc check
-  drc catchup
-  set n [drc list count total]
-  if {$n eq ""} {set n 0}
-  puts "KNIT_DRC_COUNT $n"
-  foreach {msg boxes} [drc listall why] { puts "KNIT_DRC_WHY [llength $boxes] $msg" }
-}
-"""
 
 
 def check_script(name: str, lvs_spice: str, pex_spice: str, gds: str) -> list[str]:
@@ -78,27 +54,3 @@ def check_script(name: str, lvs_spice: str, pex_spice: str, gds: str) -> list[st
             "ext2spice lvs", f"ext2spice -o {lvs_spice}",
             "ext2spice lvs", "ext2spice cthresh 0", f"ext2spice -o {pex_spice}",
             f"gds write {gds}"]
-
-
-@dataclass
-class MagicResult:
-    log: str
-    drc_count: int
-    drc_why: list[tuple[int, str]]
-
-
-def run(script_lines: list[str], cwd: Path, tag: str, timeout: int = 300) -> MagicResult:
-    """Run Magic in batch on a script in ``cwd``; parse the DRC lines it prints."""
-    magic = kit.tool("magic")
-    rc = kit.magicrc()
-    cwd.mkdir(parents=True, exist_ok=True)
-    script = cwd / f"{tag}.tcl"
-    script.write_text("\n".join(script_lines + ["quit -noprompt"]) + "\n")
-    env = dict(os.environ, PDK_ROOT=str(kit.pdk_root()))
-    p = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rc), script.name],
-                       cwd=cwd, capture_output=True, text=True, timeout=timeout, env=env)
-    log = p.stdout + p.stderr
-    (cwd / f"{tag}.log").write_text(log)
-    m = re.search(r"KNIT_DRC_COUNT (\d+)", log)
-    why = [(int(a), b) for a, b in re.findall(r"KNIT_DRC_WHY (\d+) (.*)", log)]
-    return MagicResult(log, int(m.group(1)) if m else -1, why)

@@ -7,10 +7,9 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 
 from ..schematic.netlist import Circuit
+from ..tech import pins as P
 from ..tech import template as T
 from .euler import Finger, Slot, order
-
-SUPPLY = {"n": "VGND", "p": "VPWR"}
 
 
 @dataclass(frozen=True)
@@ -61,7 +60,7 @@ def slots(fs: list[Finger]) -> list[Slot]:
 
 def _needs_contact(net: str, kind: str, circ: Circuit, fs: list[Finger]) -> bool:
     """An internal series node touched by exactly two fingers of one type needs no contact."""
-    if net in circ.ports or net in SUPPLY.values():
+    if net in circ.ports or net in P.RAILS:
         return True
     if any(f.gate == net for f in fs):
         return True
@@ -80,7 +79,7 @@ def _end_offset(seq: list[Slot], i: int, side: int) -> int:
     stripe to cross the gate-contact row when N and P contacts there carry one net."""
     s = seq[i]
     nets = {(f.right if side > 0 else f.left) for f in (s.n, s.p) if f}
-    if s.n and s.p and len(nets) == 1 and next(iter(nets)) not in SUPPLY.values():
+    if s.n and s.p and len(nets) == 1 and next(iter(nets)) not in P.RAILS:
         return T.CROSS_TO_GATE
     return T.CONTACT_TO_GATE
 

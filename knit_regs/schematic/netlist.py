@@ -11,9 +11,9 @@ from pathlib import Path
 
 from ..tech import rules as R
 from ..tech import template as T
+from ..tech.pins import POWER_PINS
 
 DEVICES = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8_hvt": "p"}
-POWER_PORTS = ("VPWR", "VGND", "VPB", "VNB")
 L_NM = R.POLY_1A.value
 
 
@@ -47,7 +47,7 @@ class Circuit:
 
     @property
     def signal_ports(self) -> list[str]:
-        return [p for p in self.ports if p not in POWER_PORTS]
+        return [p for p in self.ports if p not in POWER_PINS]
 
     def nets(self) -> set[str]:
         return {n for d in self.devices for n in (d.d, d.g, d.s)}
@@ -64,7 +64,7 @@ def _nm(um: float) -> int:
     return int(round(um * 1000 / 5)) * 5
 
 
-def parse(text: str, params: dict[str, float], source: Path, required_ports=POWER_PORTS) -> Circuit:
+def parse(text: str, params: dict[str, float], source: Path, required_ports=POWER_PINS) -> Circuit:
     """Parse xschem's `lvs_netlist` output (one .subckt) with drive parameters."""
     lines = []
     for raw in text.splitlines():

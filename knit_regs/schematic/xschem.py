@@ -2,10 +2,9 @@
 from __future__ import annotations
 
 import re
-import subprocess
 from pathlib import Path
 
-from ..tech import kit
+from ..tools import xschem as tool
 from .netlist import SchematicError
 
 _KIND = re.compile(r'knit_kind\s*=\s*"?(\w+)"?')
@@ -13,15 +12,9 @@ _KIND = re.compile(r'knit_kind\s*=\s*"?(\w+)"?')
 
 def lvs_netlist(sch: Path, out_dir: Path) -> str:
     """xschem's LVS netlist (lvs_netlist 1: one .subckt, kit device names)."""
-    out_dir.mkdir(parents=True, exist_ok=True)
-    name = sch.stem + "_lvs.spice"
-    target = out_dir / name
-    target.unlink(missing_ok=True)
-    cmd = [kit.tool("xschem"), "-n", "-s", "-q", "-x", "--rcfile", str(kit.xschemrc()),
-           "--tcl", "set lvs_netlist 1", "-o", str(out_dir.resolve()), "-N", name, str(sch.resolve())]
-    p = subprocess.run(cmd, capture_output=True, text=True, timeout=60)
+    target, said = tool.lvs_netlist(sch, out_dir, sch.stem + "_lvs.spice")
     if not target.is_file():
-        raise SchematicError(f"{sch}: xschem wrote no netlist ({(p.stderr or p.stdout).strip()[:200]})")
+        raise SchematicError(f"{sch}: xschem wrote no netlist ({said[:200]})")
     return target.read_text()
 
 

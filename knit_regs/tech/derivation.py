@@ -14,8 +14,7 @@ import math
 from dataclasses import dataclass, field
 
 from . import rules as R
-
-TRACK_PITCH = 340  # nm: sky130 met1/met2 pitch; the row is a whole number of these
+from .template import TRACK_PITCH
 
 
 @dataclass

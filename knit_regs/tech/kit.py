@@ -1,9 +1,9 @@
-"""Where the kit and the EDA tools are; clear errors when they are missing."""
+"""Where the kit's files are; a clear error when the kit is missing.
+
+The tools themselves are started from knit_regs/tools/."""
 from __future__ import annotations
 
 import os
-import shutil
-import subprocess
 from pathlib import Path
 
 
@@ -57,29 +57,3 @@ def tech_lef() -> Path:
         if c.is_file():
             return c
     raise ToolError("no sky130 technology LEF found (looked in the kit's sky130_fd_sc_hd/techlef)")
-
-
-def tool(name: str) -> str:
-    path = shutil.which(name)
-    if not path:
-        raise ToolError(f"the tool '{name}' is not on PATH")
-    return path
-
-
-# The kit's recommended ngspice settings, and one thread: ngspice is built with
-# OpenMP and starts 2 threads per process by default; with one process per cell
-# already filling the cores the threads spin against each other (a 7 s deck
-# took minutes on 2 cores).
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-
-
-def run_ngspice(deck: Path, timeout: int = 900) -> subprocess.CompletedProcess:
-    """ngspice -b on a deck, in its folder, with the project's .spiceinit beside it."""
-    (deck.parent / ".spiceinit").write_text(SPICEINIT)
-    return subprocess.run([tool("ngspice"), "-b", deck.name], cwd=deck.parent, capture_output=True,
-                          text=True, timeout=timeout, env=dict(os.environ, OMP_NUM_THREADS="1"))
-
-
-def cores() -> int:
-    """Cores this process may run on (respects taskset and CI cgroups' affinity)."""
-    return len(os.sched_getaffinity(0)) or 1

@@ -8,7 +8,31 @@ docs/template.md explains the choices and the gap to the paper's bound.
 from __future__ import annotations
 
 from . import rules as R
-from .derivation import TRACK_PITCH
+
+# --- grids --------------------------------------------------------------------
+GRID = 5                        # nm: the manufacturing grid (MANUFACTURINGGRID of the kit's technology
+                                # LEF), which is also Magic's internal unit at sky130A's magscale 1 2
+TRACK_PITCH = 340               # nm: sky130 met1 pitch; the row is a whole number of these
+
+# --- router tracks (for LEF/OpenROAD) ----------------------------------------------
+# li1 and met1 as the kit's hd tracks; met2..met5 the kit's sky130 grids (the
+# pitches of its technology LEF, offset half a pitch), as sky130hd's make_tracks
+TRACKS_LI1 = {"x": (230, 460), "y": (170, 340)}
+TRACKS_MET1 = {"x": (170, TRACK_PITCH), "y": (170, TRACK_PITCH)}
+KIT_TRACKS = {
+    "met2": {"x": (230, 460), "y": (230, 460)},
+    "met3": {"x": (340, 680), "y": (340, 680)},
+    "met4": {"x": (460, 920), "y": (460, 920)},
+    "met5": {"x": (1700, 3400), "y": (1700, 3400)},
+}
+TRACK_GRIDS = {"li1": TRACKS_LI1, "met1": TRACKS_MET1, **KIT_TRACKS}   # LEF layer -> {axis: (offset, pitch)}
+
+
+def m1_track_y(k: int) -> int:
+    """Centre y of the k-th horizontal met1 track of the cell (k = 0 .. TRACKS - 1)."""
+    off, pitch = TRACKS_MET1["y"]
+    return off + k * pitch
+
 
 # --- frame -------------------------------------------------------------------
 TRACKS = 6                      # rule_complete() bound 1.845 um -> 6 x 0.34 um
@@ -57,10 +81,10 @@ GATE_LI_HALF = 185              # li pad 0.37 x 0.17: li.5 along the row, li.6 a
 GATE_POLY_HALF = R.LICON_1.value // 2 + R.LICON_8A.value   # 165
 GATE_POLY_Y = (GATE_LICON_BOT - R.LICON_8.value, GATE_LICON_TOP + R.LICON_8.value)
 GATE_LI = (N_LI[1] + R.LI_3.value, GATE_LICON_TOP)        # gate pad li1, y: reaches the 0.85 track
-PIN_TAB_Y = (510 - R.CT_1.value // 2, 1530 + R.CT_1.value // 2)  # input-pin tabs reach the 0.51 and 1.53 tracks
+PIN_TAB_Y = (m1_track_y(1) - R.CT_1.value // 2, m1_track_y(4) + R.CT_1.value // 2)  # input-pin tabs reach met1 tracks 1 and 4
 assert P_LICON[1] + R.LICON_5A.value <= P_DIFF_BOT + R.PFET_HVT_WMIN.value
 assert N_LICON[0] - R.LICON_5A.value >= N_DIFF_TOP - R.NFET_WMIN.value
-assert GATE_LI[1] + R.LI_3.value <= P_LI[0] and GATE_LI[0] <= 850 - R.CT_1.value // 2
+assert GATE_LI[1] + R.LI_3.value <= P_LI[0] and GATE_LI[0] <= m1_track_y(2) - R.CT_1.value // 2
 assert RAIL_LI_HALF + R.LI_3.value <= N_LI[0]
 
 # --- horizontal positions ---------------------------------------------------------
@@ -78,13 +102,11 @@ M1_HALF = R.CT_1.value // 2 + R.M1_4.value            # 115
 M1_ROWS = {"n": RAIL_M1_HALF + R.M1_2.value + R.CT_1.value // 2 + R.M1_5.value,   # 470: met1.2 above the rail
            "g": GATE_Y, "p": (P_LICON[0] + P_LICON[1]) // 2}
 
-# --- router tracks (for LEF/OpenROAD), as the kit's hd tracks ----------------------
-TRACKS_LI1 = {"x": (230, 460), "y": (170, 340)}
-TRACKS_MET1 = {"x": (170, 340), "y": (170, 340)}
-
 # --- taps: LU.2/LU.3 allow 15 um from any diffusion to its tap ---------------------
 TAP_MAX_PITCH = 2 * R.LU_2.value - 2 * SITE_W   # 29.08 um between taps at most
 TAP_PITCH = 14000               # what a block should use (as hd), well inside the bound
+TAP_LICON_ENC = 125             # n-tap diffusion beyond its licon along the column (licon.7, nsd.10b)
+ARRAY_ROW_LEN = 60000           # abutment-array check: a row is cut once it is longer than this
 
 
 def width_in_sites(x_extent: int) -> int:

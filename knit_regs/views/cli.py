@@ -6,38 +6,23 @@ with specify delays from the typical Liberty), knit_regs.spice and knit_regs.cdl
 """
 from __future__ import annotations
 
-import json
 from pathlib import Path
 
-from .. import build
+from .. import paths
+from ..model import CellRecord
+from ..tech.corners import TYPICAL
 from . import lef, verilog
 
-LIB = build.ROOT / "lib"
-OUT = build.BUILD / "lib"
-TYPICAL = "tt_025C_1v80"
-
-
-def built_cells(b: Path = build.BUILD) -> list[Path]:
-    """Cell folders of the last build whose cells passed every check."""
-    dirs = []
-    for d in sorted((b / "cells").glob("knit_*")):
-        res = json.loads((d / "result.json").read_text()) if (d / "result.json").is_file() else {}
-        if res.get("ok"):
-            dirs.append(d)
-    if not dirs:
-        raise SystemExit("no clean cells in build/cells: run `knit-regs build` first")
-    return dirs
+LIB = paths.LIB
+OUT = paths.BUILD / "lib"
 
 
 def lef_library(dirs: list[Path]) -> str:
-    return lef.library([(d / f"{d.name}.lef").read_text() for d in dirs])
+    return lef.library([lef.cell_macro(d) for d in dirs])
 
 
 def verilog_library(dirs: list[Path], lib_text: str) -> str:
-    mods = []
-    for d in dirs:
-        info = json.loads((d / "cell.json").read_text())
-        mods.append(verilog.module(info, verilog.delays_from_liberty(lib_text, d.name)))
+    mods = [verilog.module(CellRecord.read(d), verilog.delays_from_liberty(lib_text, d.name)) for d in dirs]
     return verilog.library(mods)
 
 
@@ -60,16 +45,16 @@ def _cdl_line(ln: str) -> str:
 
 
 def add_arguments(p) -> None:
-    p.add_argument("--corner", default=TYPICAL, help="Liberty corner whose delays go into the specify blocks")
+    p.add_argument("--corner", default=TYPICAL.name, help="Liberty corner whose delays go into the specify blocks")
 
 
 def run(args) -> int:
-    dirs = built_cells()
-    lib_file = LIB / f"knit_regs__{args.corner}.lib"
+    dirs = paths.require_built()
+    lib_file = paths.liberty(args.corner)
     if not lib_file.is_file():
-        raise SystemExit(f"{lib_file.relative_to(build.ROOT)} is missing: run `knit-regs characterize` first")
+        raise SystemExit(f"{lib_file.relative_to(paths.ROOT)} is missing: run `knit-regs characterize` first")
     OUT.mkdir(parents=True, exist_ok=True)
-    (LIB / "knit_regs.lef").write_text(lef_library(dirs))
+    paths.CELL_LEF.write_text(lef_library(dirs))
     (OUT / "knit_regs.v").write_text(verilog_library(dirs, lib_file.read_text()))
     spice, cdl = netlists(dirs)
     (OUT / "knit_regs.spice").write_text(spice)

@@ -11,15 +11,16 @@ from __future__ import annotations
 from bisect import bisect_left
 from pathlib import Path
 
-from .. import build
+from .. import paths
+from ..liberty import reader as libread
 from ..tech import kit
-from . import libread
+from ..tech.corners import SLOW, TYPICAL
 
 SLEW_NS = 0.1
 PAIRS = [("knit_inv_1", "inv_1"), ("knit_inv_2", "inv_2"), ("knit_inv_4", "inv_4"),
          ("knit_buf_1", "buf_1"), ("knit_buf_2", "buf_2"), ("knit_buf_4", "buf_4")]
-CORNERS = ["tt_025C_1v80", "ss_100C_1v60"]
-REPORT = build.ROOT / "docs" / "reports" / "compare_hd.md"
+CORNERS = [TYPICAL.name, SLOW.name]
+REPORT = paths.REPORTS / "compare_hd.md"
 
 
 def interp(t: libread.Table, x: float, y: float) -> float:
@@ -55,7 +56,7 @@ def kit_lib(corner: str) -> Path:
 def rows() -> list[tuple]:
     out = []
     for corner in CORNERS:
-        ours = libread.cells((build.ROOT / "lib" / f"knit_regs__{corner}.lib").read_text())
+        ours = libread.cells(paths.liberty(corner).read_text())
         theirs = libread.cells(kit_lib(corner).read_text())
         for mine, hd in PAIRS:
             out.append((corner, mine, point(ours[mine]), f"sky130_fd_sc_hd__{hd}",

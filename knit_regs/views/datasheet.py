@@ -13,7 +13,6 @@ so the tables show the Liberty values unchanged.
 from __future__ import annotations
 
 import argparse
-import json
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
@@ -24,17 +23,19 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from .. import build  # noqa: E402
-from . import libread  # noqa: E402
+from .. import paths  # noqa: E402
+from ..liberty import reader as libread  # noqa: E402
+from ..model import CellRecord  # noqa: E402
+from ..tech.corners import CORNERS as _CORNERS  # noqa: E402
+from ..tech.pins import POWER_PINS  # noqa: E402
 from .render import render_png  # noqa: E402
 
-LIB = build.ROOT / "lib"
-OUT = build.BUILD / "datasheets"
-CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
+LIB = paths.LIB
+OUT = paths.BUILD / "datasheets"
+CORNERS = tuple(c.name for c in _CORNERS)
 TARGET_SLEW = 0.1      # ns: the table/plot use the index_1 point closest to this
 INDEX_LOAD = 0.005     # pF: index.md quotes the tt delay at this load (linear in load)
 A4 = (8.27, 11.69)     # inches, portrait
-POWER_PINS = ("VPWR", "VGND", "VPB", "VNB")
 
 PURPOSE = {
     "tap": "Well tap: connects the n-well to VPWR and the p-substrate to VGND so that the wells of "
@@ -61,16 +62,6 @@ def _corner_keys(libs: dict) -> tuple[str | None, str | None]:
 
 def _short(corner: str) -> str:
     return corner.split("_")[0]
-
-
-def _kind(info: dict) -> str:
-    n = info["name"]
-    if "WELLTAP" in info.get("lef_class", "") or info.get("kind") == "tap":
-        return "tap"
-    for k in ("decap", "fill", "tie"):
-        if f"_{k}_" in n or n.endswith(f"_{k}"):
-            return k
-    return "fill" if info.get("kind") == "fill" else "logic"
 
 
 # ---- tables (pure data, tested) ----
@@ -165,8 +156,8 @@ def leakage_rows(cells: dict[str, dict], cell: str) -> tuple[list[str], list[lis
 
 # ---- page ----
 
-def _function_text(info: dict) -> str:
-    f = info.get("function") or {}
+def _function_text(info: CellRecord) -> str:
+    f = info.function
     if not f:
         return "none (no signal pins)"
     return ",  ".join(f"{o} = {e}" for o, e in sorted(f.items()))
@@ -205,13 +196,13 @@ def _table(fig, y_top: float, rows: list[list[str]], col_labels: list[str], x=0.
     return y_top - h
 
 
-def _page(info: dict, cells: dict, png_layout: Path, pdf: Path, png: Path) -> None:
-    name = info["name"]
+def _page(info: CellRecord, cells: dict, png_layout: Path, pdf: Path, png: Path) -> None:
+    name = info.name
     tt, ss = _corner_keys(cells)
     tcell = cells[tt][name] if tt and name in cells[tt] else {"pins": {}}
     fig = plt.figure(figsize=A4)
     fig.text(0.06, 0.962, name, fontsize=20, fontweight="bold", va="center")
-    fig.text(0.94, 0.962, f"drive {info.get('drive', '?')}", fontsize=13, ha="right", va="center")
+    fig.text(0.94, 0.962, f"drive {info.drive}", fontsize=13, ha="right", va="center")
     fig.text(0.06, 0.938, "knit_regs: SKY130 standard cells on a 2.04 um row  |  timing at "
              + ", ".join(c for c in (tt, ss) if c), fontsize=8, color="#555555", va="center")
     fig.add_artist(plt.Line2D([0.06, 0.94], [0.928, 0.928], color="#333333", lw=0.8))
@@ -220,14 +211,14 @@ def _page(info: dict, cells: dict, png_layout: Path, pdf: Path, png: Path) -> No
     fig.text(0.06, 0.905, "Function", fontsize=10, fontweight="bold")
     fig.text(0.06, 0.885, _function_text(info), fontsize=10, family="monospace")
     fig.text(0.06, 0.855, "Area", fontsize=10, fontweight="bold")
-    fig.text(0.06, 0.835, f"{info['area_um2']:.4g} um\u00b2  =  {info['width_um']:g} um x {info['height_um']:g} um"
-             f"   ({info.get('lef_class', '')})", fontsize=10)
+    fig.text(0.06, 0.835, f"{info.area_um2:.4g} um\u00b2  =  {info.width_um:g} um x {info.height_um:g} um"
+             f"   ({info.lef_class})", fontsize=10)
     pin_rows = []
-    for p in info["ports"]:
-        lp = tcell["pins"].get(p["name"], {})
+    for p in info.ports:
+        lp = tcell["pins"].get(p.name, {})
         cap = lp.get("capacitance")
-        kind = "supply" if p["name"] in POWER_PINS else "signal"
-        pin_rows.append([p["name"], p["direction"], kind, "-" if cap is None else f"{cap * 1000:.4g}"])
+        kind = "supply" if p.name in POWER_PINS else "signal"
+        pin_rows.append([p.name, p.direction, kind, "-" if cap is None else f"{cap * 1000:.4g}"])
     _table(fig, 0.81, pin_rows, ["pin", "direction", "type", f"C {_short(tt or '?')} (fF)"], w=0.42,
            fontsize=8.5, title="Pins")
 
@@ -238,7 +229,7 @@ def _page(info: dict, cells: dict, png_layout: Path, pdf: Path, png: Path) -> No
     axi.set_xticks([]), axi.set_yticks([])
     for s in axi.spines.values():
         s.set_linewidth(0.4)
-    axi.set_xlabel(f"layout (KLayout render of {name}.gds),\ncell {info['width_um']:g} x {info['height_um']:g} um",
+    axi.set_xlabel(f"layout (KLayout render of {name}.gds),\ncell {info.width_um:g} x {info.height_um:g} um",
                    fontsize=8)
 
     dt = delay_table(cells, name)
@@ -246,7 +237,7 @@ def _page(info: dict, cells: dict, png_layout: Path, pdf: Path, png: Path) -> No
     leak_labels = ["input state"] + [f"{_short(c)} (nW)" for c in corners]
     y = 0.605
     if dt is None:
-        kind = _kind(info)
+        kind = info.kind
         fig.text(0.06, y, "What it is for", fontsize=10, fontweight="bold", va="top")
         fig.text(0.06, y - 0.025, _wrap(PURPOSE.get(kind, "No timing arcs."), 95), fontsize=10, va="top")
         fig.text(0.06, y - 0.10, "No timing arcs: no delay or switching-energy tables.", fontsize=9,
@@ -317,8 +308,8 @@ def _parse_libs(libs: dict[str, str]) -> dict[str, dict]:
 def datasheet(cell_dir: Path, libs: dict[str, str], out_dir: Path, _parsed: dict | None = None) -> Path:
     """Write <out_dir>/<cell>.pdf (one A4 page) and <cell>.png; return the PDF path."""
     cell_dir, out_dir = Path(cell_dir), Path(out_dir)
-    info = json.loads((cell_dir / "cell.json").read_text())
-    name = info["name"]
+    info = CellRecord.read(cell_dir)
+    name = info.name
     cells = _parsed if _parsed is not None else _parse_libs(libs)
     out_dir.mkdir(parents=True, exist_ok=True)
     pdf, png = out_dir / f"{name}.pdf", out_dir / f"{name}.png"
@@ -343,9 +334,9 @@ def index_md(cell_dirs: list[Path], cells: dict[str, dict]) -> str:
              "| cell | drive | area (um2) | W x H (um) | arc | tt rise (ns) | tt fall (ns) | datasheet |",
              "|---|---|---|---|---|---|---|---|"]
     for d in cell_dirs:
-        info = json.loads((d / "cell.json").read_text())
-        n = info["name"]
-        base = f"| {n} | {info.get('drive', '')} | {info['area_um2']:.4g} | {info['width_um']:g} x {info['height_um']:g} |"
+        info = CellRecord.read(d)
+        n = info.name
+        base = f"| {n} | {info.drive} | {info.area_um2:.4g} | {info.width_um:g} x {info.height_um:g} |"
         arcs = _arcs(cells[tt][n]) if tt and n in cells[tt] else []
         if not arcs:
             lines.append(base + f" - | - | - | [{n}.pdf]({n}.pdf) |")
@@ -364,15 +355,14 @@ def add_arguments(p: argparse.ArgumentParser) -> None:
 
 
 def run(args: argparse.Namespace) -> int:
-    from .cli import built_cells
     libs = {}
     for c in CORNERS:
-        f = args.lib_dir / f"knit_regs__{c}.lib"
+        f = paths.liberty(c, args.lib_dir)
         if f.is_file():
             libs[c] = f.read_text()
     if not any(k.startswith("tt") for k in libs):
         raise SystemExit(f"no typical Liberty in {args.lib_dir}: run `knit-regs characterize` first")
-    dirs = built_cells()
+    dirs = paths.require_built()
     if args.cells:
         want = set(args.cells)
         dirs = [d for d in dirs if d.name in want]

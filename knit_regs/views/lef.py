@@ -7,13 +7,12 @@ LEF equals the committed one byte for byte.
 """
 from __future__ import annotations
 
-from ..layout.draw import Layout
-from ..schematic.netlist import Circuit
-from ..tech import template as T
+from pathlib import Path
 
-LEF_LAYER = {"li": "li1", "m1": "met1", "nwell": "nwell", "pwell": "pwell"}
-USE = {"VPWR": "POWER", "VPB": "POWER", "VGND": "GROUND", "VNB": "GROUND"}
-WELL = {"VPB": "nwell", "VNB": "pwell"}
+from ..model import CellRecord, Layout
+from ..tech import layers as L
+from ..tech import pins as P
+from ..tech import template as T
 
 
 def _um(v: int) -> str:
@@ -26,29 +25,29 @@ def _rect(r) -> str:
 
 def _layers(rects) -> list[str]:
     out = []
-    for layer in ("li", "m1"):
+    for layer in L.ROUTING:
         rs = sorted({(r.x0, r.y0, r.x1, r.y1): r for r in rects if r.layer == layer}.values(),
                     key=lambda r: (r.x0, r.y0, r.x1, r.y1))
         if rs:
-            out.append(f"      LAYER {LEF_LAYER[layer]} ;")
+            out.append(f"      LAYER {L.LEF_LAYER[layer]} ;")
             out += [_rect(r) for r in rs]
     return out
 
 
-def macro(lay: Layout, circ: Circuit) -> str:
+def macro(lay: Layout, rec: CellRecord) -> str:
     name = lay.name
     lines = [f"MACRO {name}", f"  CLASS {lay.lef_class} ;", "  ORIGIN 0.000 0.000 ;", f"  FOREIGN {name} ;",
              f"  SIZE {_um(lay.width)} BY {_um(T.HEIGHT)} ;", "  SYMMETRY X Y ;", f"  SITE {T.SITE_NAME} ;"]
-    pin_nets = set(circ.ports)
-    for p in circ.ports:
-        direction = {"I": "INPUT", "O": "OUTPUT"}.get(circ.directions.get(p), "INOUT")
-        lines += [f"  PIN {p}", f"    DIRECTION {direction} ;", f"    USE {USE.get(p, 'SIGNAL')} ;"]
-        if p in ("VPWR", "VGND"):
+    pin_nets = set(rec.port_names)
+    for port in rec.ports:
+        p = port.name
+        lines += [f"  PIN {p}", f"    DIRECTION {port.direction.upper()} ;", f"    USE {P.LEF_USE.get(p, 'SIGNAL')} ;"]
+        if p in P.RAILS:
             lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")
-        if p in WELL:
+        if p in P.WELL_LAYER:
             well = [lb.rect for lb in lay.labels if lb.text == p]
-            lines.append(f"      LAYER {WELL[p]} ;")
+            lines.append(f"      LAYER {P.WELL_LAYER[p]} ;")
             lines += [_rect(r) for r in well]
         else:
             lines += _layers([r for r in lay.rects if r.net == p])
@@ -58,6 +57,11 @@ def macro(lay: Layout, circ: Circuit) -> str:
         lines += ["  OBS"] + obs + ["  END"]
     lines.append(f"END {name}")
     return "\n".join(lines) + "\n"
+
+
+def cell_macro(cell_dir: Path) -> str:
+    """The macro of a built cell, from its layout.json and cell.json."""
+    return macro(Layout.from_json((cell_dir / "layout.json").read_text()), CellRecord.read(cell_dir))
 
 
 def library(macros: list[str]) -> str:

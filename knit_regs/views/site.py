@@ -1,7 +1,7 @@
 """`knit-regs techfiles`: the knit SITE LEF and the OpenROAD tracks file.
 
 Both are generated from ``tech/template.py`` (site size, li1/met1 tracks) and,
-for met2..met5, from the kit's sky130 routing pitches below (the values that
+for met2..met5, from the kit's sky130 routing pitches (template.KIT_TRACKS) (the values that
 sky130hd's ``make_tracks.tcl`` in OpenROAD-flow-scripts uses: offset = pitch/2).
 Output is deterministic: no dates, fixed-decimal numbers in um.
 """
@@ -12,19 +12,11 @@ from pathlib import Path
 
 from ..tech import template as T
 
-REPO = Path(__file__).resolve().parents[2]
-LIB_DIR = REPO / "lib"
-SITE_LEF = "knit_site.lef"
-TRACKS_TCL = "knit_tracks.tcl"
+from .. import paths
 
-# sky130 upper-metal track grids (nm): layer -> {axis: (offset, pitch)}.
-# Same pitches as the kit tech LEF's PITCH for met2..met5; offset half a pitch.
-KIT_TRACKS = {
-    "met2": {"x": (230, 460), "y": (230, 460)},
-    "met3": {"x": (340, 680), "y": (340, 680)},
-    "met4": {"x": (460, 920), "y": (460, 920)},
-    "met5": {"x": (1700, 3400), "y": (1700, 3400)},
-}
+LIB_DIR = paths.LIB
+SITE_LEF = paths.SITE_LEF.name
+TRACKS_TCL = paths.TRACKS_TCL.name
 
 
 def _um(nm: int, decimals: int = 3) -> str:
@@ -50,9 +42,7 @@ def site_lef() -> str:
 
 
 def track_grids() -> dict[str, dict[str, tuple[int, int]]]:
-    grids = {"li1": T.TRACKS_LI1, "met1": T.TRACKS_MET1}
-    grids.update(KIT_TRACKS)
-    return grids
+    return T.TRACK_GRIDS
 
 
 def tracks_tcl() -> str:

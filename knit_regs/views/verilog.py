@@ -2,9 +2,9 @@
 pins appear only under `ifdef USE_POWER_PINS`."""
 from __future__ import annotations
 
-from . import libread
-
-POWER = ["VPWR", "VGND", "VPB", "VNB"]
+from ..liberty import reader as libread
+from ..model import CellRecord
+from ..tech.pins import POWER_PINS
 
 
 def to_verilog(expr: str) -> str:
@@ -14,29 +14,29 @@ def to_verilog(expr: str) -> str:
     return expr.replace("!", "~")
 
 
-def module(info: dict, delays: dict[tuple[str, str], tuple[float, float]]) -> str:
+def module(info: CellRecord, delays: dict[tuple[str, str], tuple[float, float]]) -> str:
     """One cell; delays[(from, to)] = (rise, fall) in ns from the typical Liberty."""
-    name = info["name"]
-    signals = [p["name"] for p in info["ports"] if p["name"] not in POWER]
-    powers = [p["name"] for p in info["ports"] if p["name"] in POWER]
+    name = info.name
+    signals = [p for p in info.port_names if p not in POWER_PINS]
+    powers = [p for p in info.port_names if p in POWER_PINS]
     out = ["`celldefine", f"module {name} ("]
     out.append(",\n".join(f"    {s}" for s in signals) if signals else "")
     if powers:
         out += ["`ifdef USE_POWER_PINS", ("    ," if signals else "    ") + ", ".join(powers), "`endif"]
     out.append(");")
-    for p in info["ports"]:
-        if p["name"] in signals:
-            out.append(f"    {p['direction']} {p['name']};")
+    for p in info.ports:
+        if p.name in signals:
+            out.append(f"    {p.direction} {p.name};")
     if powers:
         out += ["`ifdef USE_POWER_PINS"] + [f"    inout {p};" for p in powers] + ["`endif"]
-    for o, e in sorted(info["function"].items()):
+    for o, e in sorted(info.function.items()):
         out.append(f"    assign {o} = {to_verilog(e)};")
-    arcs = [a for a in info["arcs"] if (a["from"], a["to"]) in delays]
+    arcs = [a for a in info.arcs if (a.src, a.dst) in delays]
     if arcs:
         out.append("    specify")
         for a in arcs:
-            rise, fall = delays[(a["from"], a["to"])]
-            out.append(f"        ({a['from']} => {a['to']}) = ({rise:.4f}, {fall:.4f});")
+            rise, fall = delays[(a.src, a.dst)]
+            out.append(f"        ({a.src} => {a.dst}) = ({rise:.4f}, {fall:.4f});")
         out.append("    endspecify")
     out += ["endmodule", "`endcelldefine", ""]
     return "\n".join(x for x in out if x != "")

@@ -1,4 +1,4 @@
-"""PVT corners for Liberty characterization, named as the kit names its Liberty files.
+"""The PVT corners of the project (characterization, vector checks, reports), named as the kit names its Liberty files.
 
 Each corner: the kit's name (``<process>_<temp>C_<volt>``, as in
 sky130_fd_sc_hd__tt_025C_1v80.lib), the model section of the combined model
@@ -31,6 +31,9 @@ CORNERS: tuple[Corner, ...] = (
 )
 
 BY_NAME = {c.name: c for c in CORNERS}
+TYPICAL = CORNERS[0]          # the corner whose delays go into Verilog specify blocks
+SLOW = CORNERS[1]
+VECTOR_CORNERS = (TYPICAL, SLOW)   # where Verilog is checked against SPICE
 
 
 def get(corner: "Corner | str") -> Corner:

@@ -12,7 +12,8 @@ from __future__ import annotations
 import itertools
 from dataclasses import dataclass
 
-from ..schematic.netlist import POWER_PORTS, Circuit
+from ..tech import pins as P
+from .netlist import Circuit
 
 X = None  # unknown
 
@@ -78,7 +79,7 @@ def _resolve(circ: Circuit, fixed: dict[str, int]) -> dict[str, int | None]:
     """Settle from unknown; nodes left unknown (feedback, as in a tie cell) are
     guessed, and the one guess that settles into itself with every node driven wins."""
     node = _settle(circ, fixed, {})
-    unknown = sorted(n for n in circ.nets() if node.get(n) is X and n not in POWER_PORTS)
+    unknown = sorted(n for n in circ.nets() if node.get(n) is X and n not in P.POWER_PINS)
     if not unknown:
         return node
     stable = []
@@ -91,16 +92,16 @@ def _resolve(circ: Circuit, fixed: dict[str, int]) -> dict[str, int | None]:
 
 
 def _settle(circ: Circuit, fixed: dict[str, int], start: dict[str, int]) -> dict[str, int | None]:
-    value: dict[str, int | None] = {"VPWR": 1, "VGND": 0, "VPB": 1, "VNB": 0, **start, **fixed}
+    value: dict[str, int | None] = {**P.LOGIC, **start, **fixed}
     for _ in range(2 * len(circ.devices) + 2):
         new = dict(value)
         groups = _conducting_groups(circ, value)
         for group in groups:
-            driven = {value[n] for n in group if n in ("VPWR", "VGND") or n in fixed}
+            driven = {value[n] for n in group if n in P.RAILS or n in fixed}
             driven.discard(X)
             v = driven.pop() if len(driven) == 1 else X
             for n in group:
-                if n not in fixed and n not in POWER_PORTS:
+                if n not in fixed and n not in P.POWER_PINS:
                     new[n] = v
         if new == value:
             break

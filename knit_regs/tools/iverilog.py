@@ -1,0 +1,13 @@
+"""Icarus Verilog: compile sources and run the simulation, returning what it printed."""
+from __future__ import annotations
+
+from pathlib import Path
+
+from . import run
+
+
+def simulate(sources: list[Path], work: Path, defines: tuple[str, ...] = ()) -> str:
+    work.mkdir(parents=True, exist_ok=True)
+    exe = work / "sim.vvp"
+    run("iverilog", [*(f"-D{d}" for d in defines), "-o", exe, *sources], check=True)
+    return run("vvp", [exe], check=True).stdout

@@ -1,0 +1,49 @@
+"""docs/unmet.md stays true: every row is re-measured; a met figure or a stale
+value fails.  And nothing else in the tests may be skipped or xfailed."""
+from __future__ import annotations
+
+import re
+
+import pytest
+
+from knit_regs import paths, unmet
+
+ROWS = unmet.rows()
+
+
+def test_list_has_the_columns_and_ids_are_unique():
+    header = next(ln for ln in paths.UNMET.read_text().splitlines() if ln.startswith("|"))
+    assert [c.strip() for c in header.strip("|").split("|")] == list(unmet.COLUMNS)
+    ids = [r.id for r in ROWS]
+    assert len(ids) == len(set(ids)), ids
+
+
+@pytest.mark.parametrize("row", ROWS, ids=[r.id for r in ROWS])
+def test_row_is_still_unmet_and_its_value_current(row):
+    m = unmet.measure(row.id)
+    assert not m.met, f"{row.id}: the figure is met now ({m.value}): remove the row from {paths.UNMET.name}"
+    assert m.value == row.measured, f"{row.id}: measured now {m.value!r}, the list says {row.measured!r}"
+
+
+def test_every_measurement_has_its_row():
+    assert set(unmet.MEASURES) == {r.id for r in ROWS}
+
+
+def test_release_gate_refuses_while_rows_are_listed(tmp_path, monkeypatch, capsys):
+    import argparse
+    assert unmet.run(argparse.Namespace(measure=False, check_empty=True)) == (1 if ROWS else 0)
+    empty = tmp_path / "unmet.md"
+    empty.write_text("| " + " | ".join(unmet.COLUMNS) + " |\n|---|---|---|---|---|\n")
+    monkeypatch.setattr(paths, "UNMET", empty)
+    assert unmet.run(argparse.Namespace(measure=False, check_empty=True)) == 0
+
+
+def test_no_test_is_skipped_or_xfailed():
+    """An unmet figure goes into docs/unmet.md, never into a skip or an xfail."""
+    words = ["mark." + "skip", "mark." + "xfail", "pytest." + "skip(", "pytest." + "xfail(", "import" + "orskip"]
+    bad = []
+    for f in sorted((paths.ROOT / "tests").glob("*.py")):
+        for i, ln in enumerate(f.read_text().splitlines(), 1):
+            if any(w in ln for w in words):
+                bad.append(f"{f.name}:{i}: {ln.strip()}")
+    assert not bad, "skip/xfail in the tests:\n" + "\n".join(bad)

@@ -26,20 +26,24 @@ Liberty number 4 significant digits, so a rerun is byte-identical.
 
 | stage | folder | what |
 |---|---|---|
-| source | `cells/*.sch` | xschem schematics; drives in the `knit_drives` attribute of the K block |
-| rules, template | `knit_regs/tech/` | kit rule values (`rules.py`, each named by its rule ID and tested against the kit's files), the row template (`template.py`), the paper's height derivation (`derivation.py`) |
-| schematic | `knit_regs/schematic/` | xschem batch netlisting, netlist -> transistor graph, input errors |
+| source | `cells/*.sch` | xschem schematics; drives in the `knit_drives` attribute of the K block, the kind (`logic`, `tie`, `decap`, `tap`, `fill`) in `knit_kind` |
+| rules, template | `knit_regs/tech/` | kit rule values (`rules.py`, each named by its rule ID and tested against the kit's files), the row template (`template.py`: frame, tracks, grid), the layer table (`layers.py`), the corners (`corners.py`), the power pins (`pins.py`), the kit's files (`kit.py`), the paper's height derivation (`derivation.py`) |
+| shared | `knit_regs/paths.py`, `knit_regs/model.py` | where every file lives and which cells are built; the geometry (`Rect`, `Label`, `Layout`) and the typed record of a built cell (`CellRecord`, its `cell.json`) that later stages read |
+| tools | `knit_regs/tools/` | the one place an external tool is started: a module per tool (magic, netgen with its verdict reader, klayout, ngspice, xschem, iverilog, openroad) |
+| schematic | `knit_regs/schematic/` | xschem netlisting, netlist -> transistor graph, input errors, the switch-level function |
 | placement | `knit_regs/placement/` | finger folding, Euler-path ordering over the N and P diffusion graphs |
-| routing | `knit_regs/routing/` | li1 stripes and pads, met1 trunks and branches |
+| routing | `knit_regs/routing/` | `base.py`: the `Router` interface over one `RoutingProblem`; `rows.py`: li1 stripes and pads, met1 trunks on three rows |
 | layout | `knit_regs/layout/` | geometry on the template, Magic Tcl writer, tap and fill cells |
-| checks | `knit_regs/checks/` | KLayout deck, netgen LVS, in-place and abutment-array DRC |
-| characterization | `knit_regs/characterize/` | Liberty per corner from ngspice on Magic's extraction (one process per cell and corner); the INWE sweep |
+| checks | `knit_regs/checks/` | KLayout deck, netgen LVS, in-place and abutment-array DRC, Verilog against SPICE, LEF against layout, XOR against the kit |
+| characterization | `knit_regs/characterize/` | the ngspice deck (`deck.py`) and its run and measures (`measure.py`), one process per cell and corner; the INWE sweep |
+| Liberty | `knit_regs/liberty/` | the Liberty writer and a reader |
 | views | `knit_regs/views/`, `lib/` | SITE LEF, tracks, cell LEF and Liberty (committed in `lib/`); Verilog with specify, SPICE, CDL, datasheets (build/) |
 | blocks | `knit_regs/blocks/`, `blocks/` | OpenROAD place and route of a demo block, merged-GDS DRC and LVS |
 
 Commands: `knit-regs template [--json]`, `knit-regs build [CELL ...] [-j N]`,
 `knit-regs characterize`, `knit-regs views`, `knit-regs datasheets`, `knit-regs block`,
-`knit-regs techfiles`, `knit-regs inwe`, `knit-regs bench` (times into `docs/reports/bench.md`).
+`knit-regs techfiles`, `knit-regs inwe`, `knit-regs bench` (times into `docs/reports/bench.md`),
+`knit-regs unmet [--measure]` (the list of figures not yet met).
 
 ## The release set
 
@@ -55,13 +59,13 @@ Commands: `knit-regs template [--json]`, `knit-regs build [CELL ...] [-j N]`,
 Power pins use the kit's names: `VPWR`, `VGND`, `VPB` (nwell), `VNB` (p-substrate).
 The tap cell ties the wells to the rails, so it has `VPWR` and `VGND` only.
 
-## Known limits
+## Unmet figures
 
-- DECAP starts at 4 sites: its n-gate (to VPWR) and p-gate (to VGND) need two gate
-  contacts 0.54 um apart in the single gate-contact row.
-- The in-cell router (li1 stripes and pads, met1 trunks on three rows) does not yet route a
-  2:1 transmission-gate mux or a tri-state inverter with its own enable inverter; these are
-  strict expected failures in `tests/test_placer_router.py`.
+`docs/unmet.md` is the one list of figures the project has set itself and not yet met
+(for example the smallest decap, and the two circuits the router cannot route yet). Each row
+gives the goal, the value measured now and the command that measures it; `.ci/run` prints it,
+`tests/test_unmet.py` re-measures it, and `make release VERSION=x.y.z` refuses while it holds a row.
+Nothing in the tests is skipped or xfailed.
 
 ## Documents
 

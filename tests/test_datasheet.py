@@ -12,7 +12,6 @@ from pathlib import Path
 import pytest
 
 from knit_regs import paths
-from knit_regs import build
 from knit_regs.liberty import reader as libread
 from knit_regs.tech.corners import SLOW, TYPICAL
 from knit_regs.views import datasheet

@@ -9,7 +9,6 @@ No skips: a missing ngspice, sta or kit raises, so the tests fail.
 """
 from __future__ import annotations
 
-import json
 import math
 import re
 import shutil
@@ -21,7 +20,6 @@ import pytest
 
 from knit_regs import paths
 from knit_regs.tools import cores, which
-from knit_regs import build
 from knit_regs.characterize import cli as char_cli
 from knit_regs.characterize import deck, measure
 from knit_regs.liberty import writer

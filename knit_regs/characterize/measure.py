@@ -57,7 +57,7 @@ from ..model import CellRecord
 from ..tech import kit
 from ..tech.corners import get as get_corner
 from ..tools import ngspice, which
-from .deck import C_MIN_PF, N_LOADS, PIN_CAP_POINT, SLEWS_NS, _setup, _when_expr, arc_cases, deck_text
+from .deck import N_LOADS, PIN_CAP_POINT, SLEWS_NS, _setup, _when_expr, arc_cases, deck_text
 
 _RESULT = re.compile(r"^RESULT\s+(\S+)\s+(.*)$")
 

@@ -24,7 +24,7 @@ STAGES = {
     "test_schematic_errors": "schematic errors", "test_pins": "pin access", "test_signoff": "build, DRC, LVS",
     "test_xor": "XOR vs kit", "test_vectors": "Verilog vs SPICE", "test_liberty": "Liberty, OpenSTA",
     "test_block": "block P&R + signoff", "test_datasheet": "datasheets", "test_damage": "damaged copies",
-    "test_views": "views (LEF, Verilog)", "test_unmet": "unmet figures",
+    "test_views": "views (LEF, Verilog)", "test_unmet": "unmet figures", "test_regfile": "register file",
 }
 _rows: dict[str, dict] = {}
 

@@ -24,7 +24,7 @@ def block(library, tmp_path_factory):
     assert not missing, f"cells not built: {missing}"
     assert not flow.offgrid_lines((flow.LIB / "knit_regs.lef").read_text())
     work = tmp_path_factory.mktemp("block")
-    fr = flow.run(DESIGN, work / "route", liberty=flow.LIBERTY)
+    fr = flow.run(DESIGN, work / "route")
     so = signoff.run(DESIGN, fr.def_file, fr.verilog, work / "signoff") if fr.drt_violations == 0 else None
     return fr, so
 

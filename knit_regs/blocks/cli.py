@@ -25,7 +25,7 @@ def add_arguments(p) -> None:
 
 def run(args) -> int:
     work = (args.work or paths.BUILD / "blocks" / args.design).resolve()
-    fr = flow.run(args.design, work / "route", liberty=args.liberty)
+    fr = flow.run(args.design, work / "route", flow.knit_library(args.liberty))
     summary = {"design": args.design, "work": str(work), "drt_violations": fr.drt_violations,
                "instances": fr.instances, "route_seconds": fr.seconds}
     ok = fr.drt_violations == 0

@@ -1,15 +1,17 @@
-"""Place and route a block of knit cells with OpenROAD (flow.tcl beside this file).
+"""Place and route a block with OpenROAD (flow.tcl beside this file).
 
-The block's design folder (blocks/<name>/) holds <name>.v (structural, knit cells
-only), <name>.sdc and config.tcl (die/core area, tap distance, fillers, straps).
-OpenROAD reads the kit's technology LEF, lib/knit_site.lef, lib/knit_regs.lef and
-a Liberty, and writes the routed DEF, the Verilog with power pins and the DRT
-report into the work folder.
+The block's design folder (blocks/<name>/) holds <name>.v (structural) or a
+generator of it, <name>.sdc and config.tcl (floorplan, taps, fillers, straps).
+OpenROAD reads the kit's technology LEF and one library (ours, or the kit's
+sky130_fd_sc_hd for comparisons: a FlowLibrary), and writes the routed DEF, the
+Verilog with power pins, the access points, the SPEF and the DRT report into the
+work folder.
 """
 from __future__ import annotations
 
 import re
 import time
+import os
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -26,6 +28,36 @@ BLOCKS = paths.BLOCKS
 LIBERTY = paths.liberty(TYPICAL.name)
 
 
+@dataclass(frozen=True)
+class FlowLibrary:
+    name: str
+    lefs: tuple[Path, ...]          # read after the technology LEF
+    liberty: Path
+    tracks: Path
+    rcx_rules: Path | None = None   # OpenRCX rules: with them the flow writes a SPEF
+
+
+def _flow_platform(name: str) -> Path:
+    """A file of OpenROAD-flow-scripts' sky130hd platform, read where it lies."""
+    home = os.environ.get("FLOW_HOME")
+    p = Path(home or "") / "platforms" / "sky130hd" / name
+    if not home or not p.is_file():
+        raise kit.ToolError(f"FLOW_HOME is not set or has no platforms/sky130hd/{name}")
+    return p
+
+
+def knit_library(liberty: Path = LIBERTY, rcx: bool = False) -> FlowLibrary:
+    return FlowLibrary("knit", (paths.SITE_LEF, paths.CELL_LEF), liberty, paths.TRACKS_TCL,
+                       _flow_platform("rcx_patterns.rules") if rcx else None)
+
+
+def hd_library(corner: str = TYPICAL.name, rcx: bool = False) -> FlowLibrary:
+    """The kit's sky130_fd_sc_hd, for side-by-side blocks."""
+    ref = kit.sky130a() / "libs.ref" / "sky130_fd_sc_hd"
+    return FlowLibrary("hd", (ref / "lef" / "sky130_fd_sc_hd.lef",), ref / "lib" / f"sky130_fd_sc_hd__{corner}.lib",
+                       _flow_platform("make_tracks.tcl"), _flow_platform("rcx_patterns.rules") if rcx else None)
+
+
 @dataclass
 class FlowResult:
     design: str
@@ -34,6 +66,16 @@ class FlowResult:
     instances: int
     seconds: float
     log: Path | None = None
+    core_um2: float = 0.0
+    wirelength_um: float = 0.0
+
+    @property
+    def spef(self) -> Path:
+        return self.work / f"{self.design}.spef"
+
+    @property
+    def access_points(self) -> Path:
+        return self.work / "access_points.txt"
 
     @property
     def def_file(self) -> Path:
@@ -60,27 +102,40 @@ def offgrid_lines(lef_text: str) -> list[str]:
     return out
 
 
+def _routed_wirelength(log: str) -> float:
+    """The detailed router's last "Total wire length = N um." (um)."""
+    m = re.findall(r"^Total wire length = ([\d.]+) um", log, re.M)
+    return float(m[-1]) if m else float("nan")
+
+
 def design_dir(design: str) -> Path:
     return BLOCKS / design
 
 
-def run(design: str, work: Path, liberty: Path = LIBERTY, cell_lef: Path = paths.CELL_LEF,
-        design_path: Path | None = None, timeout: int = 1200) -> FlowResult:
+def run(design: str, work: Path, lib: FlowLibrary | None = None, verilog: Path | None = None,
+        config: Path | None = None, design_path: Path | None = None, timeout: int = 1200) -> FlowResult:
+    """Route ``design`` with ``lib`` (default: ours at tt); ``verilog`` and ``config`` default
+    to <design>.v and config.tcl of the design folder."""
     t = time.perf_counter()
+    lib = lib or knit_library()
     src = design_path or design_dir(design)
     work = work.resolve()
     work.mkdir(parents=True, exist_ok=True)
-    if not liberty.is_file():
-        raise kit.ToolError(f"no Liberty at {liberty}")
-    off = offgrid_lines(cell_lef.read_text())
-    if off:      # the router refuses these (DRT-0320); they are a generator bug, not to be patched here
-        raise ValueError(f"{cell_lef.name}: shapes off the 5 nm grid: {'; '.join(off[:5])}")
+    if not lib.liberty.is_file():
+        raise kit.ToolError(f"no Liberty at {lib.liberty}")
+    for lef in lib.lefs:
+        off = offgrid_lines(lef.read_text())
+        if off:      # the router refuses these (DRT-0320); they are a generator bug, not to be patched here
+            raise ValueError(f"{lef.name}: shapes off the 5 nm grid: {'; '.join(off[:5])}")
     tcl = work / "run.tcl"
-    v = {"tech_lef": kit.tech_lef(), "site_lef": paths.SITE_LEF, "cell_lef": cell_lef,
-         "liberty": liberty, "tracks": paths.TRACKS_TCL, "verilog": src / f"{design}.v",
-         "sdc": src / f"{design}.sdc", "config": src / "config.tcl", "out": work}
-    tcl.write_text("".join(f"set ::knit({k}) {{{Path(p).resolve()}}}\n" for k, p in v.items())
-                   + f"source {{{FLOW_TCL}}}\n")
+    v = {"tech_lef": kit.tech_lef(), "liberty": lib.liberty, "tracks": lib.tracks,
+         "verilog": verilog or src / f"{design}.v", "sdc": src / f"{design}.sdc",
+         "config": config or src / "config.tcl", "out": work}
+    lines = [f"set ::knit({k}) {{{Path(p).resolve()}}}" for k, p in v.items()]
+    lines.append("set ::knit(lefs) [list " + " ".join(f"{{{Path(p).resolve()}}}" for p in lib.lefs) + "]")
+    if lib.rcx_rules:
+        lines.append(f"set ::knit(rcx_rules) {{{lib.rcx_rules}}}")
+    tcl.write_text("\n".join(lines) + f"\nsource {{{FLOW_TCL}}}\n")
     log = work / "openroad.log"
     p = openroad.run(tcl, work, log, timeout)
     text = log.read_text()
@@ -90,4 +145,5 @@ def run(design: str, work: Path, liberty: Path = LIBERTY, cell_lef: Path = paths
         raise RuntimeError(f"OpenROAD flow failed (rc={p.returncode}): {' | '.join(errs[-5:]) or text[-400:]}")
     summ = dict(ln.split(None, 1) for ln in (work / "flow_summary.txt").read_text().splitlines())
     return FlowResult(design, work, int(m.group(1)), int(summ["INSTANCES"]),
-                      round(time.perf_counter() - t, 2), log)
+                      round(time.perf_counter() - t, 2), log, float(summ["CORE_UM2"]),
+                      _routed_wirelength(text))

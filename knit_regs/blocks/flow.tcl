@@ -1,28 +1,41 @@
-# knit_regs block flow: OpenROAD placement and routing on knit rows.
+# knit_regs block flow: OpenROAD placement and routing of a block on one library's rows.
 # Inputs (Tcl variables set before sourcing, see knit_regs/blocks/flow.py):
-#   ::knit(tech_lef) ::knit(site_lef) ::knit(cell_lef) ::knit(liberty) ::knit(tracks)
-#   ::knit(verilog) ::knit(sdc) ::knit(config) ::knit(out)
-# Writes into ::knit(out): <design>.def <design>.v (with power pins) <design>.odb drt.rpt flow_summary.txt
+#   ::knit(tech_lef) ::knit(lefs) ::knit(liberty) ::knit(tracks) ::knit(verilog) ::knit(sdc)
+#   ::knit(config) ::knit(out)
+# The design's config.tcl sets the floorplan (die/core area, or utilization and core margin),
+# the site, taps, fillers, rails and straps (defaults below are the knit library's).
+# Writes into ::knit(out): <design>.def <design>.v (with power pins) <design>_logic.v <design>.odb drt.rpt
+# flow_summary.txt access_points.txt, and <design>.spef when ::knit(rcx_rules) is set.
+foreach {k v} {site knit_site rail_width 0.37 endcap_left "" endcap_right "" rcx_rules ""} {
+  if {![info exists ::knit($k)]} { set ::knit($k) $v }
+}
 source $::knit(config)
 set D $::knit(design)
 set O $::knit(out)
 
 read_lef $::knit(tech_lef)
-read_lef $::knit(site_lef)
-read_lef $::knit(cell_lef)
+foreach l $::knit(lefs) { read_lef $l }
 read_liberty $::knit(liberty)
 read_verilog $::knit(verilog)
 link_design $D
 read_sdc $::knit(sdc)
 
-initialize_floorplan -site knit_site -die_area $::knit(die_area) -core_area $::knit(core_area)
+if {[info exists ::knit(utilization)]} {
+  initialize_floorplan -site $::knit(site) -utilization $::knit(utilization) \
+      -aspect_ratio $::knit(aspect_ratio) -core_space $::knit(core_margin)
+} else {
+  initialize_floorplan -site $::knit(site) -die_area $::knit(die_area) -core_area $::knit(core_area)
+}
 source $::knit(tracks)
 
-# well taps: tap cells at both row ends (endcaps), then a checkerboard of taps inside
-place_endcaps -left_edge $::knit(endcap_left) -right_edge $::knit(endcap_right)
+# well taps: tap cells at both row ends (endcaps) where the library has them, then a
+# checkerboard of taps inside
+if {$::knit(endcap_left) ne ""} {
+  place_endcaps -left_edge $::knit(endcap_left) -right_edge $::knit(endcap_right)
+}
 place_tapcells -master $::knit(tap_cell) -distance $::knit(tap_distance)
 
-# power: global connections, met1 follow-pins on the cell rails (0.37 um), met4 straps
+# power: global connections, met1 follow-pins on the cell rails, met4 straps
 add_global_connection -net VPWR -inst_pattern {.*} -pin_pattern {^VPWR$} -power
 add_global_connection -net VPWR -inst_pattern {.*} -pin_pattern {^VPB$}
 add_global_connection -net VGND -inst_pattern {.*} -pin_pattern {^VGND$} -ground
@@ -30,7 +43,7 @@ add_global_connection -net VGND -inst_pattern {.*} -pin_pattern {^VNB$}
 global_connect
 set_voltage_domain -name CORE -power VPWR -ground VGND
 define_pdn_grid -name grid -voltage_domains CORE -pins met4
-add_pdn_stripe -grid grid -layer met1 -width 0.37 -followpins
+add_pdn_stripe -grid grid -layer met1 -width $::knit(rail_width) -followpins
 add_pdn_stripe -grid grid -layer met4 -width $::knit(strap_width) -pitch $::knit(strap_pitch) \
     -offset $::knit(strap_offset) -extend_to_boundary
 add_pdn_connect -grid grid -layers {met1 met4}
@@ -50,11 +63,32 @@ global_route
 detailed_route -output_drc $O/drt.rpt -verbose 1
 set nviol [detailed_route_num_drvs]
 
+# access points the detailed router found, per master pin (coordinates in the master's frame)
+set f [open $O/access_points.txt w]
+foreach ap [[ord::get_db_block] getAccessPoints] {
+  set mp [$ap getMPin]
+  if {$mp eq "NULL" || $mp eq ""} { continue }
+  set mt [$mp getMTerm]
+  puts $f "AP [[$mt getMaster] getName] [$mt getName] [$ap getPoint] [[$ap getLayer] getName]"
+}
+close $f
+
 write_def $O/$D.def
 write_verilog -include_pwr_gnd $O/$D.v
+# the logic alone (no taps, fillers, decaps), for simulation and timing
+set physical [concat $::knit(fill_cells) $::knit(tap_cell) $::knit(endcap_left) $::knit(endcap_right)]
+write_verilog -remove_cells [lsort -unique [lsearch -all -inline -not $physical {}]] $O/${D}_logic.v
 write_db $O/$D.odb
+if {$::knit(rcx_rules) ne ""} {
+  define_process_corner -ext_model_index 0 X
+  extract_parasitics -ext_model_file $::knit(rcx_rules)
+  write_spef $O/$D.spef
+}
+set block [ord::get_db_block]
+set core [$block getCoreArea]
 set f [open $O/flow_summary.txt w]
 puts $f "DRT_VIOLATIONS $nviol"
-puts $f "INSTANCES [llength [[ord::get_db_block] getInsts]]"
+puts $f "INSTANCES [llength [$block getInsts]]"
+puts $f "CORE_UM2 [expr {[$core dx] * [$core dy] / double([$block getDbUnitsPerMicron])**2}]"
 close $f
 puts "KNIT_DRT_VIOLATIONS $nviol"

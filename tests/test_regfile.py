@@ -1,0 +1,39 @@
+"""The register-file generator (knit_regs/blocks/regfile.py): its netlist, built from
+sky130_fd_sc_hd cells and simulated with the kit's models, reads back what was
+written through both ports; a damaged netlist is caught by the same check."""
+from __future__ import annotations
+
+from knit_regs.blocks import regfile, rf
+
+
+def _sim(nl: regfile.Netlist, tmp_path) -> list[str]:
+    src = tmp_path / "rf.v"
+    src.write_text(nl.verilog())
+    return rf.simulate("hd", src, tmp_path / "sim")
+
+
+def test_netlist_counts():
+    nl = regfile.regfile(regfile.HD)
+    cells = [c for c, _, _ in nl.insts]
+    assert cells.count(regfile.HD.latch.cell) == 64
+    assert cells.count(regfile.HD.tbuf.cell) == 128
+    assert len({n for _, n, _ in nl.insts}) == len(nl.insts)
+
+
+def test_reference_values_distinct_and_reads_cover_equal_and_different_addresses():
+    assert len(set(regfile.reference_values())) == 8
+    pairs = regfile.read_pairs()
+    assert any(a == b for a, b in pairs) and any(a != b for a, b in pairs) and len(pairs) == 64
+
+
+def test_hd_netlist_reads_back_every_word(tmp_path):
+    assert _sim(regfile.regfile(regfile.HD), tmp_path) == []
+
+
+def test_swapped_read_bits_are_caught(tmp_path):
+    nl = regfile.regfile(regfile.HD)
+    for i, (cell, name, conn) in enumerate(nl.insts):
+        if name.startswith("r1_rd") and conn.get("Z") in ("RD1[0]", "RD1[1]"):
+            conn["Z"] = "RD1[1]" if conn["Z"] == "RD1[0]" else "RD1[0]"
+    errors = _sim(nl, tmp_path)
+    assert errors and all("RD1" in e for e in errors), errors[:5]

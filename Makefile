@@ -4,7 +4,7 @@ JOBS    ?= $(shell nproc)
 SEEDS   ?= ../shared/seeds
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup test references techfiles bench block platform orfs clean
+.PHONY: all setup test references techfiles bench block platform orfs unmet release clean
 
 # build + check every cell, characterize three corners, write the views and the ORFS platform
 all:
@@ -41,6 +41,17 @@ platform:
 DESIGN ?= knit_lines
 orfs: platform
 	$(PY) -m knit_regs.cli orfs $(DESIGN)
+
+unmet:
+	$(PY) -m knit_regs.cli unmet --measure
+
+# A release (version bump and tag) is cut only while docs/unmet.md lists no figure.
+# VERSION=x.y.z make release
+release:
+	$(PY) -m knit_regs.cli unmet --check-empty
+	@test -n "$(VERSION)" || { echo "set VERSION=x.y.z"; exit 1; }
+	sed -i 's/^version = ".*"/version = "$(VERSION)"/' pyproject.toml
+	git commit -am "Release $(VERSION)" && git tag -a "v$(VERSION)" -m "knit-regs $(VERSION)"
 
 clean:
 	rm -rf build

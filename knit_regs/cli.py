@@ -34,6 +34,7 @@ _LAZY = {
     "block": ("knit_regs.blocks.cli", "place and route a block of knit cells with OpenROAD, then DRC and LVS it"),
     "orfs": ("knit_regs.blocks.orfs", "run a design of designs/knit130 through ORFS on the platform, then sign it off"),
     "bench": ("knit_regs.bench", "time build, DRC and LVS per cell"),
+    "unmet": ("knit_regs.unmet", "print docs/unmet.md, the list of figures not yet met; re-measure it"),
 }
 
 

@@ -8,10 +8,10 @@ from pathlib import Path
 
 import pytest
 
-from knit_regs import build
+from knit_regs import paths
 from knit_regs.views import antenna
 
-LEF = (Path(build.ROOT) / "lib" / "knit_regs.lef").read_text()
+LEF = paths.CELL_LEF.read_text()
 
 
 def _pins(macro: str) -> dict[str, dict[str, float | str]]:

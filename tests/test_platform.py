@@ -4,15 +4,15 @@ generated folder (config.mk filled, merged GDS with every cell)."""
 from __future__ import annotations
 
 import re
-import subprocess
 from pathlib import Path
 
-from knit_regs import build
-from knit_regs.characterize import liberty
+from knit_regs import paths
+from knit_regs.liberty import writer as liberty
 from knit_regs.tech import kit
+from knit_regs.tools import run
 from knit_regs.views import platform
 
-LIB = Path(build.ROOT) / "lib"
+LIB = paths.LIB
 LEF = (LIB / "knit_regs.lef").read_text()
 MACROS = re.findall(r"^MACRO (\S+)", LEF, re.M)
 
@@ -52,8 +52,7 @@ def test_openroad_reads_tech_lef_then_cell_lef(tmp_path):
     script = tmp_path / "read.tcl"
     script.write_text(f"read_lef {kit.tech_lef()}\nread_lef {lef}\n"
                       'puts "MASTERS [llength [[lindex [[ord::get_db] getLibs] end] getMasters]]"\n')
-    p = subprocess.run([kit.tool("openroad"), "-exit", "-no_init", "-no_splash", str(script)],
-                       capture_output=True, text=True, timeout=120)
+    p = run("openroad", ["-exit", "-no_init", "-no_splash", script], timeout=120)
     out = p.stdout + p.stderr
     assert p.returncode == 0 and "ODB-0186" not in out and "[ERROR" not in out, out
     assert f"MASTERS {len(MACROS)}" in out
@@ -91,7 +90,6 @@ def test_platform_folder(library, tmp_path):
     script = tmp_path / "cells.py"
     script.write_text("import pya\nly = pya.Layout()\nly.read(gds)\n"
                       "print('CELLS', ' '.join(sorted(c.name for c in ly.each_cell())))\n")
-    p = subprocess.run([kit.tool("klayout"), "-b", "-r", str(script), "-rd", f"gds={out / 'gds' / platform.GDS}"],
-                       capture_output=True, text=True, timeout=120)
+    p = run("klayout", ["-b", "-r", script, "-rd", f"gds={out / 'gds' / platform.GDS}"], timeout=120)
     cells = re.search(r"CELLS (.*)", p.stdout).group(1).split()
     assert set(MACROS) <= set(cells), sorted(set(MACROS) - set(cells))

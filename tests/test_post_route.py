@@ -6,10 +6,10 @@ from pathlib import Path
 
 import pytest
 
-from knit_regs import build
+from knit_regs import build, paths
 from knit_regs.checks import post_route as P
 
-LEF = Path(build.ROOT) / "lib" / "knit_regs.lef"
+LEF = paths.CELL_LEF
 
 _STRAP = """MACRO knit_decap_4
   CLASS CORE SPACER ;
@@ -67,6 +67,6 @@ def test_committed_lef_insertable_cells_use_rails_only():
 def test_layout_insertable_cells_use_rails_only(library, cell):
     results, _ = library
     assert results[cell].ok
-    mag = build.cell_dir(cell) / f"{cell}.mag"
+    mag = paths.cell_dir(cell) / f"{cell}.mag"
     assert P.mag_shapes(mag), "no rail found: the reader read nothing"
     assert P.check_mag(mag) == []

@@ -14,39 +14,29 @@ sign-off of the flow's final GDS.
 """
 from __future__ import annotations
 
-import os
 import re
 import shutil
-import subprocess
 import time
 import xml.etree.ElementTree as ET
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import build
+from .. import paths
 from ..checks import drc_klayout
 from ..tech import kit
+from ..tools import openroad
+from ..tools import orfs as orfs_tool
 from ..views import platform
 from . import signoff
 
-DESIGNS = build.ROOT / "designs" / platform.NAME
-WORK = build.BUILD / "orfs"
-
-
-def flow_home() -> Path:
-    fh = os.environ.get("FLOW_HOME")
-    if not fh or not (Path(fh) / "Makefile").is_file():
-        raise kit.ToolError("FLOW_HOME is not set or holds no OpenROAD-flow-scripts Makefile")
-    return Path(fh)
+DESIGNS = paths.DESIGNS / platform.NAME
+WORK = paths.BUILD / "orfs"
 
 
 def make_command(config: Path, work_home: Path, platform_home: Path = platform.OUT.parent,
                  cores: int = 2, target: str = "") -> list[str]:
     """The one command that runs a design through ORFS on the knit130 platform."""
-    cmd = ["make", "-C", str(flow_home()), f"DESIGN_CONFIG={config.resolve()}",
-           f"PLATFORM_HOME={platform_home.resolve()}", f"WORK_HOME={work_home.resolve()}",
-           f"NUM_CORES={cores}"]
-    return cmd + ([target] if target else [])
+    return ["make"] + orfs_tool.make_args(config, platform_home, work_home, cores, target)
 
 
 @dataclass
@@ -93,9 +83,7 @@ def run_flow(design: str, work: Path | None = None, cores: int = 2, timeout: int
     work.mkdir(parents=True)
     t = time.perf_counter()
     log = work / "orfs.log"
-    with log.open("w") as fh:
-        p = subprocess.run(make_command(config, work, cores=cores), stdout=fh, stderr=subprocess.STDOUT,
-                           timeout=timeout, env=dict(os.environ, PDK_ROOT=str(kit.pdk_root())))
+    p = orfs_tool.run(config, platform.OUT.parent, work, cores, log, timeout=timeout)
     res = OrfsResult(design, work, round(time.perf_counter() - t, 1))
     if p.returncode or not (res.results / "6_final.gds").is_file():
         tail = [ln for ln in log.read_text().splitlines() if "ERROR" in ln or "Error" in ln][-5:]
@@ -126,10 +114,8 @@ def inspect(res: OrfsResult, out: Path) -> Path:
     verilog, antenna = out / f"{res.design}.v", out / "antennas.rpt"
     tcl = out / "inspect.tcl"
     tcl.write_text(INSPECT_TCL.format(odb=res.results / "6_final.odb", verilog=verilog, antenna=antenna))
-    p = subprocess.run([kit.tool("openroad"), "-no_init", "-no_splash", "-exit", str(tcl)], cwd=out,
-                       capture_output=True, text=True, timeout=600)
+    p = openroad.run(tcl, out, out / "inspect.log", timeout=600)
     text = p.stdout + p.stderr
-    (out / "inspect.log").write_text(text)
     core = re.search(r"KNIT_CORE (\S+) (\S+) (\S+) (\S+)", text)
     ant = re.search(r"KNIT_ANT_VIOLATIONS (\d+)", text)
     if p.returncode or not core or not ant or not verilog.is_file():
@@ -174,11 +160,9 @@ def sign_off(res: OrfsResult, klayout: bool = True, threads: int = 2) -> OrfsRes
     t = time.perf_counter()
     layout_spice = out / f"{res.design}_lvs.spice"
     if layout_spice.is_file():
-        dirs = signoff.cell_dirs()
-        ok, detail, text = signoff.lvs(res.design, layout_spice, verilog,
-                                       signoff.reference_spice(dirs, out / "cells_ref.spice"), out)
-        res.lvs_match, res.lvs_detail = ok, detail
-        res.devices, res.nets = signoff._top_counts(text)
+        dirs = paths.require_built()
+        v = signoff.lvs(res.design, layout_spice, verilog, signoff.reference_spice(dirs, out / "cells_ref.spice"), out)
+        res.lvs_match, res.lvs_detail, res.devices, res.nets = v.match, v.detail, v.devices, v.nets
     else:
         res.lvs_detail = f"Magic wrote no {layout_spice.name}"
     res.sign_off_seconds["lvs"] = round(time.perf_counter() - t, 1)

@@ -11,15 +11,14 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..tech import layers as L
 from ..tech import template as T
 
 # LEF classes a flow inserts after routing, and the name parts that mark such cells
 CLASSES = ("CORE SPACER", "CORE WELLTAP", "CORE ANTENNACELL")
 KINDS = ("fill", "decap", "tap", "diode")
-# Magic types (sky130A tech file) from mcon upwards
-MAG_LAYERS = ("viali", "metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4", "metal5")
-LEF_LAYERS = ("mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4", "via4", "met5")
-MAG_UNIT = 5     # nm per .mag unit (magscale 1 2)
+MAG_LAYERS, LEF_LAYERS = L.ABOVE_LI_MAG, L.ABOVE_LI_LEF    # mcon and above
+MAG_UNIT = T.GRID      # nm per .mag unit (magscale 1 2)
 
 
 @dataclass(frozen=True)

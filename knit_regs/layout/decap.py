@@ -9,10 +9,13 @@ met1 is needed outside the rails (the rails' own mcons are the only vias).
 """
 from __future__ import annotations
 
+from ..model import Layout
 from ..schematic.netlist import Circuit, SchematicError
+from ..tech import layers as L
+from ..tech import pins as P
 from ..tech import rules as R
 from ..tech import template as T
-from .draw import Layout, frame, power_labels
+from .draw import frame, power_labels
 
 H = T.HEIGHT
 HL = R.LICON_1.value // 2          # half a licon
@@ -44,8 +47,8 @@ def min_width(n_fingers: int, p_fingers: int) -> int:
 
 
 def draw(circ: Circuit, sites: int) -> Layout:
-    nf = _device(circ, "n", "VPWR", "VGND")
-    pf = _device(circ, "p", "VGND", "VPWR")
+    nf = _device(circ, "n", P.VPWR, P.VGND)
+    pf = _device(circ, "p", P.VGND, P.VPWR)
     width = sites * T.SITE_W
     need = min_width(len(nf), len(pf))
     if need > width:
@@ -55,32 +58,32 @@ def draw(circ: Circuit, sites: int) -> Layout:
     n_gates = [FIRST_CONTACT + T.CONTACT_TO_GATE + PITCH * i for i in range(len(nf))]
     p0 = n_gates[-1] + T.PAD_TO_PAD
     p_gates = [p0 + PITCH * i for i in range(len(pf))]
-    for kind, gates, fingers, net, gnet in (("n", n_gates, nf, "VGND", "VPWR"), ("p", p_gates, pf, "VPWR", "VGND")):
+    for kind, gates, fingers, net, gnet in (("n", n_gates, nf, P.VGND, P.VPWR), ("p", p_gates, pf, P.VPWR, P.VGND)):
         w = fingers[0]
         dy = (T.N_DIFF_TOP - w, T.N_DIFF_TOP) if kind == "n" else (T.P_DIFF_BOT, T.P_DIFF_BOT + w)
         contacts = [g - T.CONTACT_TO_GATE for g in gates] + [gates[-1] + T.CONTACT_TO_GATE]
-        lay.add("ndiff" if kind == "n" else "pdiff", contacts[0] - T.DIFF_END, dy[0],
+        lay.add(L.NDIFF if kind == "n" else L.PDIFF, contacts[0] - T.DIFF_END, dy[0],
                 contacts[-1] + T.DIFF_END, dy[1])
         licon = T.N_LICON if kind == "n" else T.P_LICON
         stripe = (0, T.N_LI[1]) if kind == "n" else (T.P_LI[0], H)
         for x in contacts:
-            lay.add("ndc" if kind == "n" else "pdc", x - HL, licon[0], x + HL, licon[1], net)
-            lay.add("li", x - LIW // 2, stripe[0], x + LIW // 2, stripe[1], net)
+            lay.add(L.NDC if kind == "n" else L.PDC, x - HL, licon[0], x + HL, licon[1], net)
+            lay.add(L.LI, x - LIW // 2, stripe[0], x + LIW // 2, stripe[1], net)
         # gates: poly over the diffusion, a poly pad and a contact in the gate row
         py = ((dy[0] - R.POLY_8.value, T.GATE_POLY_Y[1]) if kind == "n"
               else (T.GATE_POLY_Y[0], dy[1] + R.POLY_8.value))
         for g in gates:
-            lay.add("poly", g - HG, py[0], g + HG, py[1], gnet)
-            lay.add("scnfet" if kind == "n" else "scpfethvt", g - HG, dy[0], g + HG, dy[1])
-            lay.add("pc", g - HL, T.GATE_LICON_BOT, g + HL, T.GATE_LICON_TOP, gnet)
-        lay.add("poly", gates[0] - T.GATE_POLY_HALF, T.GATE_POLY_Y[0], gates[-1] + T.GATE_POLY_HALF,
+            lay.add(L.POLY, g - HG, py[0], g + HG, py[1], gnet)
+            lay.add(L.NGATE if kind == "n" else L.PGATE, g - HG, dy[0], g + HG, dy[1])
+            lay.add(L.POLYC, g - HL, T.GATE_LICON_BOT, g + HL, T.GATE_LICON_TOP, gnet)
+        lay.add(L.POLY, gates[0] - T.GATE_POLY_HALF, T.GATE_POLY_Y[0], gates[-1] + T.GATE_POLY_HALF,
                 T.GATE_POLY_Y[1], gnet)
         bar = (gates[0] - T.GATE_LI_HALF, gates[-1] + T.GATE_LI_HALF)
-        lay.add("li", bar[0], T.GATE_LI[0], bar[1], T.GATE_LI[1], gnet)
+        lay.add(L.LI, bar[0], T.GATE_LI[0], bar[1], T.GATE_LI[1], gnet)
         # the bar's own li1 path to its rail: up at the left end (n), down at the right end (p)
         if kind == "n":
-            lay.add("li", bar[0], T.GATE_LI[0], bar[0] + LIW, H, gnet)
+            lay.add(L.LI, bar[0], T.GATE_LI[0], bar[0] + LIW, H, gnet)
         else:
-            lay.add("li", bar[1] - LIW, 0, bar[1], T.GATE_LI[1], gnet)
+            lay.add(L.LI, bar[1] - LIW, 0, bar[1], T.GATE_LI[1], gnet)
     power_labels(lay, circ.ports)
     return lay

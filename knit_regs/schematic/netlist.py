@@ -11,12 +11,12 @@ from pathlib import Path
 
 from ..tech import rules as R
 from ..tech import template as T
+from ..tech.pins import POWER_PINS
 
 DEVICES = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8_hvt": "p"}
 # two-terminal devices: (anode, cathode) and area (um^2) / perimeter (um); the
 # kit's netlists give area in pm^2 and perim in pm (area=1e12 is 1 um^2)
 DIODES = {"sky130_fd_pr__diode_pw2nd_05v5": "pw2nd"}
-POWER_PORTS = ("VPWR", "VGND", "VPB", "VNB")
 L_NM = R.POLY_1A.value
 
 
@@ -65,7 +65,7 @@ class Circuit:
 
     @property
     def signal_ports(self) -> list[str]:
-        return [p for p in self.ports if p not in POWER_PORTS]
+        return [p for p in self.ports if p not in POWER_PINS]
 
     def nets(self) -> set[str]:
         return {n for d in self.devices for n in (d.d, d.g, d.s)}
@@ -82,7 +82,7 @@ def _nm(um: float) -> int:
     return int(round(um * 1000 / 5)) * 5
 
 
-def parse(text: str, params: dict[str, float], source: Path, required_ports=POWER_PORTS) -> Circuit:
+def parse(text: str, params: dict[str, float], source: Path, required_ports=POWER_PINS) -> Circuit:
     """Parse xschem's `lvs_netlist` output (one .subckt) with drive parameters."""
     lines = []
     for raw in text.splitlines():

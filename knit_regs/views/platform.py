@@ -16,21 +16,21 @@ from __future__ import annotations
 
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
-from .. import build
+from .. import paths
 from ..checks import post_route
 from ..tech import kit
 from ..tech import template as T
+from ..tools import klayout
 from . import site
 
 NAME = "knit130"
-SRC = build.ROOT / "platform" / NAME
-OUT = build.BUILD / "platform" / NAME
-LIB = build.ROOT / "lib"
-CELL_LEF = "knit_regs_merged.lef"
-GDS = "knit_regs.gds"
+SRC = paths.PLATFORMS / NAME
+OUT = paths.BUILD / "platform" / NAME
+LIB = paths.LIB
+CELL_LEF = f"{paths.LIBRARY}_merged.lef"
+GDS = f"{paths.LIBRARY}.gds"
 
 # power straps: met4 and met5 at the pitches of the kit's sky130hd grid, halved so
 # that a block of ~30 um still gets two straps of each
@@ -118,17 +118,16 @@ def merge_gds(gds_files: list[Path], out: Path) -> Path:
     out.unlink(missing_ok=True)
     script = out.parent / "merge_gds.py"
     script.write_text(MERGE_PY)
-    p = subprocess.run([kit.tool("klayout"), "-b", "-r", str(script),
-                        "-rd", f"files={','.join(str(g.resolve()) for g in gds_files)}",
-                        "-rd", f"out={out.resolve()}"], capture_output=True, text=True, timeout=300)
+    klayout.script(script, {"files": ",".join(str(g.resolve()) for g in gds_files), "out": str(out.resolve())},
+                   timeout=300, what="GDS merge")
     script.unlink()
     if not out.is_file():
-        raise RuntimeError(f"KLayout wrote no {out.name}: {(p.stdout + p.stderr)[-300:]}")
+        raise RuntimeError(f"KLayout wrote no {out.name}")
     return out
 
 
-def write(out: Path = OUT, lib: Path = LIB, cells: Path = build.BUILD / "cells") -> list[Path]:
-    lef_text = (lib / "knit_regs.lef").read_text()
+def write(out: Path = OUT, lib: Path = LIB, cells: Path = paths.cells_root()) -> list[Path]:
+    lef_text = (lib / paths.CELL_LEF.name).read_text()
     r = roles(lef_text)
     names = list(_macros(lef_text))
     gds = [cells / n / f"{n}.gds" for n in names]
@@ -146,7 +145,7 @@ def write(out: Path = OUT, lib: Path = LIB, cells: Path = build.BUILD / "cells")
     for rel, text in files.items():
         (out / rel).write_text(text)
         written.append(out / rel)
-    for lib_file in sorted(lib.glob("knit_regs__*.lib")):
+    for lib_file in sorted(lib.glob(f"{paths.LIBRARY}__*.lib")):
         written.append(Path(shutil.copy(lib_file, out / "lib" / lib_file.name)))
     written.append(merge_gds(gds, out / "gds" / GDS))
     return written

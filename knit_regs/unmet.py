@@ -62,18 +62,17 @@ def _routes(case: str) -> Measure:
 
 
 def _smallest_decap_sites() -> Measure:
-    """Width in sites of the narrowest decap the generator places (goal: 1 or 2 sites)."""
+    """Width in sites of the narrowest decap the generator draws (goal: 1 or 2 sites)."""
     from .build import specs
-    from .placement.placer import place
+    from .layout import decap
     from .schematic import xschem
     from .schematic.netlist import parse
-    from .tech import template as T
     sites = []
     for s in specs():
         if s.kind == "decap":
             text = xschem.instantiate(xschem.lvs_netlist(s.sch, paths.BUILD / "unmet" / s.name),
                                       dict(s.params), s.name)
-            sites.append(place(parse(text, dict(s.params), s.sch)).width // T.SITE_W)
+            sites.append(decap.sites_needed(parse(text, dict(s.params), s.sch)))
     n = min(sites)
     return Measure(f"{n} sites", n <= 2)
 

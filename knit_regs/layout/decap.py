@@ -46,6 +46,13 @@ def min_width(n_fingers: int, p_fingers: int) -> int:
     return last_p_gate + T.CONTACT_TO_GATE + T.DIFF_END + T.DIFF_EDGE_MARGIN
 
 
+def sites_needed(circ: Circuit) -> int:
+    """The fewest sites that hold this decap's devices."""
+    nf = _device(circ, "n", P.VPWR, P.VGND)
+    pf = _device(circ, "p", P.VGND, P.VPWR)
+    return T.width_in_sites(min_width(len(nf), len(pf)))
+
+
 def draw(circ: Circuit, sites: int) -> Layout:
     nf = _device(circ, "n", P.VPWR, P.VGND)
     pf = _device(circ, "p", P.VGND, P.VPWR)

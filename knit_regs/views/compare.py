@@ -81,5 +81,6 @@ def report() -> str:
 
 
 if __name__ == "__main__":
-    REPORT.write_text(report())
+    from . import side_by_side
+    REPORT.write_text(report() + "\n" + side_by_side.report(side_by_side.run(paths.BUILD / "side_by_side")))
     print(REPORT.read_text())

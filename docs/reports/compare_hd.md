@@ -28,3 +28,18 @@ Input slew 0.1 ns; load = 4 x the cell's own input capacitance (FO4) in each lib
 | ss_100C_1v60 | sky130_fd_sc_hd__buf_2 | 5.005 | 1.69 | 6.76 | 0.2080 | 0.2598 | 22.31 |
 | ss_100C_1v60 | knit_buf_4 | 8.446 | 3.13 | 12.52 | 0.1978 | 0.2244 | 32.88 |
 | ss_100C_1v60 | sky130_fd_sc_hd__buf_4 | 7.507 | 2.41 | 9.66 | 0.2142 | 0.2648 | 40.70 |
+
+## Extracted, side by side
+
+Both cells extracted by Magic (devices and parasitic C), simulated in one ngspice deck per corner (knit_regs/views/side_by_side.py); input slew 0.1 ns; loads: each cell's own FO4 and 10 fF. Delays in ns (50 %-50 %); energy per input cycle in fJ, load charging included. Regenerate: `python -m knit_regs.views.side_by_side`.
+
+| corner | cell | area um^2 | load | load fF | rise ns | fall ns | G->Q rise ns | G->Q fall ns | energy fJ |
+|---|---|---:|---|---:|---:|---:|---:|---:|---:|
+| tt_025C_1v80 | knit_buf_4 | 8.446 | FO4 | 12.88 | 0.1340 | 0.1554 | - | - | 82.24 |
+| tt_025C_1v80 | knit_buf_4 | 8.446 | fixed | 10.00 | 0.1239 | 0.1501 | - | - | 72.58 |
+| tt_025C_1v80 | sky130_fd_sc_hd__buf_4 | 7.507 | FO4 | 9.60 | 0.1254 | 0.1725 | - | - | 83.80 |
+| tt_025C_1v80 | sky130_fd_sc_hd__buf_4 | 7.507 | fixed | 10.00 | 0.1262 | 0.1732 | - | - | 85.16 |
+| ss_100C_1v60 | knit_buf_4 | 8.446 | FO4 | 12.52 | 0.1978 | 0.2242 | - | - | 64.90 |
+| ss_100C_1v60 | knit_buf_4 | 8.446 | fixed | 10.00 | 0.1845 | 0.2168 | - | - | 58.22 |
+| ss_100C_1v60 | sky130_fd_sc_hd__buf_4 | 7.507 | FO4 | 9.66 | 0.1766 | 0.2361 | - | - | 67.25 |
+| ss_100C_1v60 | sky130_fd_sc_hd__buf_4 | 7.507 | fixed | 10.00 | 0.1776 | 0.2369 | - | - | 68.18 |

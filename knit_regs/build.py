@@ -44,10 +44,11 @@ class Spec:
     drive: str
     params: tuple[tuple[str, float], ...]
     kind: str
+    family: str = ""            # knit_family of the schematic; the file's stem if empty
 
     @property
     def name(self) -> str:
-        return f"knit_{self.sch.stem}_{self.drive.lstrip('Xx')}"
+        return f"knit_{self.family or self.sch.stem}_{self.drive.lstrip('Xx')}"
 
 
 @dataclass
@@ -81,7 +82,12 @@ def specs(names: list[str] | None = None, cells_dir: Path = CELLS) -> list[Spec]
     for sch in sorted(cells_dir.glob("*.sch")):
         text = sch.read_text()
         for drive, params in drives(text, sch).items():
-            out.append(Spec(sch, drive, tuple(sorted(params.items())), xschem.kind(text)))
+            out.append(Spec(sch, drive, tuple(sorted(params.items())), xschem.kind(text), xschem.family(text)))
+    seen: dict[str, Path] = {}
+    for s in out:
+        if s.name in seen:
+            raise SchematicError(f"{s.sch}: cell {s.name} is also drawn from {seen[s.name]}")
+        seen[s.name] = s.sch
     if names:
         known = {s.name for s in out}
         bad = [n for n in names if n not in known]
@@ -142,7 +148,8 @@ def _build(spec: Spec, work: Path, res: CellResult) -> None:
     ref = xschem.instantiate(text, dict(spec.params), n)
     (work / f"{n}_ref.spice").write_text(ref)
     circ = parse(ref, dict(spec.params), spec.sch,
-                 required_ports=special.REQUIRED_PORTS.get(spec.kind, P.POWER_PINS))
+                 required_ports=special.REQUIRED_PORTS.get(spec.kind, P.POWER_PINS),
+                 row_budget=spec.kind != "decap")      # layout/decap.py checks its devices itself
     res.devices = len(circ.devices)
     if spec.kind == "decap":
         # li1 only below the rails, so that a flow may insert it after routing

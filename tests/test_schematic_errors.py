@@ -33,6 +33,8 @@ def spec_of(stem: str) -> Spec:
     ("bad_narrow", "MN1"),        # W=0.3 below the 0.42 um minimum
     ("bad_long", "MP1"),          # L=0.5, the row's gates are 0.15
     ("bad_no_drives", "MP1"),     # no knit_drives: W=wp (first device) cannot be evaluated
+    ("bad_decap_short", "MP1"),   # a pfet-only decap with L=0.3, below diff/tap.2 at its end-cap edge
+    ("bad_decap_x1", "MP1"),      # a pfet-only decap in one site
 ])
 def test_bad_schematic_fails_without_layout(stem, culprit, tmp_path):
     spec = spec_of(stem)
@@ -52,6 +54,8 @@ def test_bad_schematic_fails_without_layout(stem, culprit, tmp_path):
     ("bad_res", ["res_generic_po"]),
     ("bad_narrow", ["0.3", "minimum"]),
     ("bad_long", ["L=0.5"]),
+    ("bad_decap_short", ["L=0.3", "diff/tap.2"]),
+    ("bad_decap_x1", ["needs 0.92 um", "1 sites"]),
 ])
 def test_error_says_what_is_wrong(stem, words, tmp_path):
     res = build_cell(spec_of(stem), tmp_path)
@@ -74,3 +78,13 @@ def test_good_cases_are_listed_by_specs(tmp_path):
     got = specs(cells_dir=tmp_path)
     assert [s.name for s in got] == ["knit_bad_narrow_1", "knit_bad_nvt_1"]
     assert all(s.kind == "logic" and dict(s.params) == dict(ONE_DRIVE) for s in got)
+
+
+def test_two_schematics_of_one_cell_name_are_refused(tmp_path):
+    """knit_family lets two schematics share a family, never a cell name."""
+    text = (Path(__file__).parents[1] / "cells" / "decap_p.sch").read_text()
+    (tmp_path / "decap_p.sch").write_text(text)
+    (tmp_path / "decap_q.sch").write_text(text)
+    with pytest.raises(SchematicError) as e:
+        specs(cells_dir=tmp_path)
+    assert "knit_decap_2" in str(e.value) and "decap_q.sch" in str(e.value)

@@ -14,7 +14,7 @@ RELEASE = sorted(s.name for s in build.specs())
 def test_release_set_is_complete():
     kinds = {n.rsplit("_", 1)[0] for n in RELEASE}
     assert kinds == {"knit_inv", "knit_buf", "knit_tie", "knit_tap", "knit_fill", "knit_decap", "knit_diode"}
-    assert len(RELEASE) == 19
+    assert len(RELEASE) == 20
 
 
 @pytest.mark.parametrize("cell", RELEASE)

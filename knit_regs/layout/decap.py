@@ -1,11 +1,22 @@
 """Decap cells drawn on li1 only, so that they may be inserted after routing.
 
-A decap is one nfet gated by VPWR (source and drain on VGND) and one pfet gated
+Two constructions, told apart by the schematic's devices:
+
+pair: one nfet gated by VPWR (source and drain on VGND) and one pfet gated
 by VGND (source and drain on VPWR).  The n device sits at the left, the p device
 to its right; their gate bars share the gate-contact row, PAD_TO_PAD apart.  The
 n-gate bar reaches up to the VPWR rail on li1 at its left end, the p-gate bar
 down to the VGND rail at its right end: the two li1 paths never cross, so no
 met1 is needed outside the rails (the rails' own mcons are the only vias).
+
+pcap: one pfet gated by VGND, source and drain on VPWR, as a MOS capacitor in
+two sites (cells/decap_p.sch, knit_decap_2).  Its gate crosses the p band as every
+gate of the row (W along y), but it borders a source/drain strip on its left only:
+its right edge, top and bottom are poly end-caps, so no second contact column is
+needed.  The poly leaves the gate downwards to one contact in the gate-contact row
+and runs right to the cell edge: beside its own mirror image it merges (one net),
+beside any other cell it clears that cell's POLY_EDGE_MIN.  Why one site cannot
+hold a decap is in docs/template.md.
 """
 from __future__ import annotations
 
@@ -25,6 +36,15 @@ PITCH = 2 * T.CONTACT_TO_GATE      # contact to contact along one diffusion run
 FIRST_CONTACT = T.DIFF_EDGE_MARGIN + T.DIFF_END   # first contact centre: diffusion 0.14 from the edge
 
 
+# pcap: the gate runs across the p band (W along y, as every gate of the row) and
+# borders one source/drain strip at its left; its right edge, top and bottom are
+# poly end-caps.  Magic measures an end-cap edge's depth into a standard-cell gate
+# as a width, so L >= diff/tap.2.
+PCAP_SD = max(R.POLY_7.value, R.LICON_5A.value + R.LICON_1.value + R.LICON_11_STDCELL.value)  # 260
+PCAP_GATE_X0 = T.DIFF_EDGE_MARGIN + PCAP_SD                                  # 400
+assert T.POLY_EDGE_MIN >= R.POLY_2.value     # poly at the right edge clears any other cell's poly
+
+
 def _device(circ: Circuit, kind: str, gate: str, sd: str):
     devs = [d for d in circ.devices if d.kind == kind]
     if len(devs) != 1:
@@ -33,6 +53,23 @@ def _device(circ: Circuit, kind: str, gate: str, sd: str):
     if d.g != gate or {d.d, d.s} != {sd}:
         raise SchematicError(f"{circ.source}: decap {kind}fet {d.name} must have its gate on {gate} "
                              f"and source/drain on {sd}")
+    return d
+
+
+def _is_pcap(circ: Circuit) -> bool:
+    return [d.kind for d in circ.devices] == ["p"]
+
+
+def _pair(circ: Circuit):
+    nf = _fingers(circ, _device(circ, "n", P.VPWR, P.VGND), "n")
+    pf = _fingers(circ, _device(circ, "p", P.VGND, P.VPWR), "p")
+    return nf, pf
+
+
+def _fingers(circ: Circuit, d, kind: str) -> list[int]:
+    if d.l != R.POLY_1A.value:
+        raise SchematicError(f"{circ.source}: decap {kind}fet {d.name} L={d.l / 1000} um; the pair's gates "
+                             f"are L={R.POLY_1A.value / 1000} um")
     fingers = T.finger_widths(d.w, kind)
     if fingers is None or len(set(fingers)) != 1:
         raise SchematicError(f"{circ.source}: decap {kind}fet {d.name} W={d.w / 1000} um does not fold "
@@ -46,16 +83,33 @@ def min_width(n_fingers: int, p_fingers: int) -> int:
     return last_p_gate + T.CONTACT_TO_GATE + T.DIFF_END + T.DIFF_EDGE_MARGIN
 
 
+def pcap_min_width(l: int) -> int:
+    """Cell width (nm) a pcap of gate length l needs: its diffusion keeps the row's
+    edge margin at both sides."""
+    return PCAP_GATE_X0 + l + T.DIFF_EDGE_MARGIN
+
+
+def _pcap(circ: Circuit):
+    d = _device(circ, "p", P.VGND, P.VPWR)
+    if not (R.PFET_HVT_WMIN.value <= d.w <= T.P_W_MAX and d.l >= R.DIFFTAP_2_STDCELL.value):
+        raise SchematicError(f"{circ.source}: pcap pfet {d.name} W={d.w / 1000} L={d.l / 1000} um; the p band "
+                             f"holds W of {R.PFET_HVT_WMIN.value / 1000} to {T.P_W_MAX / 1000} um, and an "
+                             f"end-cap edge needs L >= {R.DIFFTAP_2_STDCELL.value / 1000} um (diff/tap.2)")
+    return d
+
+
 def sites_needed(circ: Circuit) -> int:
     """The fewest sites that hold this decap's devices."""
-    nf = _device(circ, "n", P.VPWR, P.VGND)
-    pf = _device(circ, "p", P.VGND, P.VPWR)
+    if _is_pcap(circ):
+        return T.width_in_sites(pcap_min_width(_pcap(circ).l))
+    nf, pf = _pair(circ)
     return T.width_in_sites(min_width(len(nf), len(pf)))
 
 
 def draw(circ: Circuit, sites: int) -> Layout:
-    nf = _device(circ, "n", P.VPWR, P.VGND)
-    pf = _device(circ, "p", P.VGND, P.VPWR)
+    if _is_pcap(circ):
+        return _draw_pcap(circ, sites)
+    nf, pf = _pair(circ)
     width = sites * T.SITE_W
     need = min_width(len(nf), len(pf))
     if need > width:
@@ -92,5 +146,33 @@ def draw(circ: Circuit, sites: int) -> Layout:
             lay.add(L.LI, bar[0], T.GATE_LI[0], bar[0] + LIW, H, gnet)
         else:
             lay.add(L.LI, bar[1] - LIW, 0, bar[1], T.GATE_LI[1], gnet)
+    power_labels(lay, circ.ports)
+    return lay
+
+
+def _draw_pcap(circ: Circuit, sites: int) -> Layout:
+    d = _pcap(circ)
+    width = sites * T.SITE_W
+    if pcap_min_width(d.l) > width:
+        raise SchematicError(f"{circ.source}: pcap {d.name} needs {pcap_min_width(d.l) / 1000} um, {sites} sites "
+                             f"give {width / 1000}")
+    lay = frame(circ.name, width)
+    lay.lef_class = "CORE SPACER"
+    y0, y1 = T.P_DIFF_BOT, T.P_DIFF_BOT + d.w
+    gx1 = PCAP_GATE_X0 + d.l
+    lay.add(L.PDIFF, T.DIFF_EDGE_MARGIN, y0, gx1, y1)
+    # the gate and its poly: end-caps above and below, to the cell's right edge
+    # (beside its own mirror image it merges, one net), down to one poly contact
+    lay.add(L.POLY, PCAP_GATE_X0, y0 - R.POLY_8.value, width, y1 + R.POLY_8.value, P.VGND)
+    lay.add(L.PGATE, PCAP_GATE_X0, y0, gx1, y1)
+    gc = (PCAP_GATE_X0 + gx1) // 2
+    lay.add(L.POLY, gc - T.GATE_POLY_HALF, T.GATE_POLY_Y[0], gc + T.GATE_POLY_HALF, y0, P.VGND)
+    lay.add(L.POLYC, gc - HL, T.GATE_LICON_BOT, gc + HL, T.GATE_LICON_TOP, P.VGND)
+    lay.add(L.LI, gc - LIW // 2, 0, gc + LIW // 2, T.GATE_LICON_TOP + R.LI_5.value, P.VGND)
+    # the source/drain strip: one licon at its top, li1 up to the VPWR rail
+    sx = T.DIFF_EDGE_MARGIN + R.LICON_5A.value + HL
+    c1 = y1 - R.LICON_5C.value
+    lay.add(L.PDC, sx - HL, c1 - R.LICON_1.value, sx + HL, c1, P.VPWR)
+    lay.add(L.LI, sx - LIW // 2, c1 - R.LICON_1.value - R.LI_5.value, sx + LIW // 2, H, P.VPWR)
     power_labels(lay, circ.ports)
     return lay

@@ -82,8 +82,12 @@ def _nm(um: float) -> int:
     return int(round(um * 1000 / 5)) * 5
 
 
-def parse(text: str, params: dict[str, float], source: Path, required_ports=POWER_PINS) -> Circuit:
-    """Parse xschem's `lvs_netlist` output (one .subckt) with drive parameters."""
+def parse(text: str, params: dict[str, float], source: Path, required_ports=POWER_PINS,
+          row_budget: bool = True) -> Circuit:
+    """Parse xschem's `lvs_netlist` output (one .subckt) with drive parameters.
+
+    row_budget=False for a cell whose layout module checks every device's W and L
+    against its own drawing (a decap): its gates need not be the row's fingers."""
     lines = []
     for raw in text.splitlines():
         if raw.startswith("+") and lines:
@@ -113,7 +117,10 @@ def parse(text: str, params: dict[str, float], source: Path, required_ports=POWE
     missing = [p for p in required_ports if p not in circ.ports]
     if missing:
         raise SchematicError(f"{source}: port(s) {', '.join(missing)} missing")
-    _check_budget(circ)
+    if row_budget:
+        _check_budget(circ)
+    else:
+        _check_wmin(circ)
     return circ
 
 
@@ -154,10 +161,21 @@ def _diode(toks: list[str], params: dict[str, float], source: Path) -> Diode:
     return Diode(name, DIODES[model], toks[1], toks[2], area, perim)
 
 
+def _wmin(dev: Device) -> int:
+    # the models of nfet_01v8 stop at 0.42 um, below the layout rule diff/tap.2 (0.36)
+    return R.NFET_WMIN.value if dev.kind == "n" else R.PFET_HVT_WMIN.value
+
+
+def _check_wmin(c: Circuit) -> None:
+    for dev in c.devices:
+        if dev.w < _wmin(dev) or dev.l < L_NM:
+            raise SchematicError(f"{c.source}: device {dev.name} W={dev.w/1000} L={dev.l/1000} um is below "
+                                 f"the minimum W={_wmin(dev)/1000} L={L_NM/1000} um")
+
+
 def _check_budget(c: Circuit) -> None:
     for dev in c.devices:
-        # the models of nfet_01v8 stop at 0.42 um, below the layout rule diff/tap.2 (0.36)
-        wmin = R.NFET_WMIN.value if dev.kind == "n" else R.PFET_HVT_WMIN.value
+        wmin = _wmin(dev)
         wmax = T.N_W_MAX if dev.kind == "n" else T.P_W_MAX
         if dev.l != L_NM:
             raise SchematicError(f"{c.source}: device {dev.name} L={dev.l/1000} um; the row's gates are "

@@ -8,6 +8,7 @@ from ..tools import xschem as tool
 from .netlist import SchematicError
 
 _KIND = re.compile(r'knit_kind\s*=\s*"?(\w+)"?')
+_FAMILY = re.compile(r'knit_family\s*=\s*"?(\w+)"?')
 
 
 def lvs_netlist(sch: Path, out_dir: Path) -> str:
@@ -22,6 +23,13 @@ def kind(sch_text: str) -> str:
     """Cell kind from the K block: logic (default), tap or fill."""
     m = _KIND.search(sch_text)
     return m.group(1) if m else "logic"
+
+
+def family(sch_text: str) -> str:
+    """Cell family from the K block (knit_family), when it is not the file's stem:
+    two constructions of one family (e.g. the decaps) live in two schematics."""
+    m = _FAMILY.search(sch_text)
+    return m.group(1) if m else ""
 
 
 def instantiate(text: str, params: dict[str, float], name: str) -> str:

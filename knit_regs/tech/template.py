@@ -96,6 +96,11 @@ DIFF_SPACE = R.DIFFTAP_3.value                          # 270: between diffusion
 # is set by the pads (poly.2 between 0.33 poly pads, li.3 between 0.34 li pads)
 PAD_TO_PAD = max(2 * GATE_LI_HALF + R.LI_3.value, 2 * GATE_POLY_HALF + R.POLY_2.value)  # 540
 DIFF_END = R.LICON_1.value // 2 + R.LICON_5C.value    # 145: diffusion past an end contact
+# the nearest poly of a placed cell to its side: a gate pad beside the first (or last)
+# contact.  It keeps a full poly.2 from the edge, so a spacer cell may draw poly up
+# to its own edge (layout/decap.py) and still clear every neighbour's poly.
+POLY_EDGE_MIN = DIFF_EDGE_MARGIN + DIFF_END + CONTACT_TO_GATE - GATE_POLY_HALF   # 350
+assert POLY_EDGE_MIN >= R.POLY_2.value
 
 # --- in-cell met1 rows (centre y), straps join n and p contacts ------------------
 M1_HALF = R.CT_1.value // 2 + R.M1_4.value            # 115

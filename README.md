@@ -26,7 +26,7 @@ Liberty number 4 significant digits, so a rerun is byte-identical.
 
 | stage | folder | what |
 |---|---|---|
-| source | `cells/*.sch` | xschem schematics; drives in the `knit_drives` attribute of the K block, the kind (`logic`, `tie`, `decap`, `tap`, `fill`, `diode`) in `knit_kind` |
+| source | `cells/*.sch` | xschem schematics; drives in the `knit_drives` attribute of the K block, the family in `knit_family` when it is not the file's name, the kind (`logic`, `tie`, `decap`, `tap`, `fill`, `diode`) in `knit_kind` |
 | rules, template | `knit_regs/tech/` | kit rule values (`rules.py`, each named by its rule ID and tested against the kit's files), the row template (`template.py`: frame, tracks, grid), the layer table (`layers.py`), the corners (`corners.py`), the power pins (`pins.py`), the kit's files (`kit.py`), the paper's height derivation (`derivation.py`) |
 | shared | `knit_regs/paths.py`, `knit_regs/model.py` | where every file lives and which cells are built; the geometry (`Rect`, `Label`, `Layout`) and the typed record of a built cell (`CellRecord`, its `cell.json`) that later stages read |
 | tools | `knit_regs/tools/` | the one place an external tool is started: a module per tool (magic, netgen with its verdict reader, klayout, ngspice, xschem, iverilog, openroad) |
@@ -56,7 +56,7 @@ Commands: `knit-regs template [--json]`, `knit-regs build [CELL ...] [-j N]`,
 | `knit_tie_N` | 1, 2, 4 | cross-coupled tie, both `HI` and `LO`; N = device width in units of 0.42 um |
 | `knit_tap_N` | 1, 2, 4 | width in sites (0.46 um); one p-tap (VGND) and one n-tap (VPWR) per site |
 | `knit_fill_N` | 1, 2, 4 | width in sites |
-| `knit_decap_N` | 4, 6, 9 | width in sites; li1 only below the rails, so a flow may insert it after routing |
+| `knit_decap_N` | 2, 4, 6, 9 | width in sites; li1 only below the rails, so a flow may insert it after routing; `knit_decap_2` is one pfet gated by VGND (`cells/decap_p.sch`), 4 to 9 an nfet and a pfet (`cells/decap.sch`); one site cannot hold a decap (docs/template.md, section 5) |
 | `knit_diode_2` | 2 | width in sites; one `sky130_fd_pr__diode_pw2nd_05v5` (0.64 x 0.42 um) on `DIODE`, LEF class CORE ANTENNACELL |
 
 Power pins use the kit's names: `VPWR`, `VGND`, `VPB` (nwell), `VNB` (p-substrate).
@@ -82,7 +82,7 @@ Magic DRC, the kit's KLayout deck, netgen LVS and `check_antennas`; `tests/test_
 ## Unmet figures
 
 `docs/unmet.md` is the one list of figures the project has set itself and not yet met
-(for example the smallest decap, and the two circuits the router cannot route yet). Each row
+(for example the two circuits the router cannot route yet). Each row
 gives the goal, the value measured now and the command that measures it; `.ci/run` prints it,
 `tests/test_unmet.py` re-measures it, and `make release VERSION=x.y.z` refuses while it holds a row.
 Nothing in the tests is skipped or xfailed.

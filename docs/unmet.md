@@ -10,4 +10,3 @@ No release is cut while a row is listed (`make release`).
 |---|---|---|---|---|
 | `route-mux2-tg` | in-cell routing of the 2:1 transmission-gate mux (tests/cases/mux2_tg.spice) | routes | RoutingError | `knit-regs unmet --measure` |
 | `route-tinv-en-inv` | in-cell routing of the tri-state inverter with its own enable inverter (tests/cases/tinv_en_inv.spice) | routes | RoutingError | `knit-regs unmet --measure` |
-| `decap-sites` | width of the smallest DECAP (the user asked for X1/X2/X4) | ≤ 2 sites | 4 sites | `knit-regs unmet --measure` |

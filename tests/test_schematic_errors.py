@@ -33,8 +33,8 @@ def spec_of(stem: str) -> Spec:
     ("bad_narrow", "MN1"),        # W=0.3 below the 0.42 um minimum
     ("bad_long", "MP1"),          # L=0.5, the row's gates are 0.15
     ("bad_no_drives", "MP1"),     # no knit_drives: W=wp (first device) cannot be evaluated
-    ("bad_decap_short", "MP1"),   # a pfet-only decap with L=0.3, below diff/tap.2 at its end-cap edge
-    ("bad_decap_x1", "MP1"),      # a pfet-only decap in one site
+    ("bad_decap_short", "MN1"),   # an nfet-only decap with L=0.3, below diff/tap.2 at its end-cap edge
+    ("bad_decap_x1", "MN1"),      # an nfet-only decap in one site
 ])
 def test_bad_schematic_fails_without_layout(stem, culprit, tmp_path):
     spec = spec_of(stem)
@@ -82,9 +82,9 @@ def test_good_cases_are_listed_by_specs(tmp_path):
 
 def test_two_schematics_of_one_cell_name_are_refused(tmp_path):
     """knit_family lets two schematics share a family, never a cell name."""
-    text = (Path(__file__).parents[1] / "cells" / "decap_p.sch").read_text()
-    (tmp_path / "decap_p.sch").write_text(text)
-    (tmp_path / "decap_q.sch").write_text(text)
+    text = (CASES / "decap_n.sch").read_text()
+    (tmp_path / "decap_n.sch").write_text(text)
+    (tmp_path / "decap_m.sch").write_text(text)
     with pytest.raises(SchematicError) as e:
         specs(cells_dir=tmp_path)
-    assert "knit_decap_2" in str(e.value) and "decap_q.sch" in str(e.value)
+    assert "knit_decap_2" in str(e.value) and "decap_m.sch" in str(e.value)

@@ -9,14 +9,16 @@ n-gate bar reaches up to the VPWR rail on li1 at its left end, the p-gate bar
 down to the VGND rail at its right end: the two li1 paths never cross, so no
 met1 is needed outside the rails (the rails' own mcons are the only vias).
 
-pcap: one pfet gated by VGND, source and drain on VPWR, as a MOS capacitor in
-two sites (cells/decap_p.sch, knit_decap_2).  Its gate crosses the p band as every
-gate of the row (W along y), but it borders a source/drain strip on its left only:
+ncap: one nfet gated by VPWR, source and drain on VGND, as a MOS capacitor in
+two sites (tests/cases/decap_n.sch, knit_decap_2; not released: it leaks nothing
+in the models, see docs/unmet.md).  Its gate crosses the n band as every
+gate of the row (W along y), but it borders a source/drain strip at its left only:
 its right edge, top and bottom are poly end-caps, so no second contact column is
-needed.  The poly leaves the gate downwards to one contact in the gate-contact row
+needed.  The poly leaves the gate upwards to one contact in the gate-contact row
 and runs right to the cell edge: beside its own mirror image it merges (one net),
-beside any other cell it clears that cell's POLY_EDGE_MIN.  Why one site cannot
-hold a decap is in docs/template.md.
+beside any other cell it clears that cell's POLY_EDGE_MIN.  (A pfet drawn so would
+put its hvtp, which Magic grows HVTP 0.18 um around the gate, past the cell edge.)
+Why one site cannot hold a decap is in docs/template.md.
 """
 from __future__ import annotations
 
@@ -36,12 +38,12 @@ PITCH = 2 * T.CONTACT_TO_GATE      # contact to contact along one diffusion run
 FIRST_CONTACT = T.DIFF_EDGE_MARGIN + T.DIFF_END   # first contact centre: diffusion 0.14 from the edge
 
 
-# pcap: the gate runs across the p band (W along y, as every gate of the row) and
+# ncap: the gate runs across the n band (W along y, as every gate of the row) and
 # borders one source/drain strip at its left; its right edge, top and bottom are
 # poly end-caps.  Magic measures an end-cap edge's depth into a standard-cell gate
 # as a width, so L >= diff/tap.2.
-PCAP_SD = max(R.POLY_7.value, R.LICON_5A.value + R.LICON_1.value + R.LICON_11_STDCELL.value)  # 260
-PCAP_GATE_X0 = T.DIFF_EDGE_MARGIN + PCAP_SD                                  # 400
+NCAP_SD = max(R.POLY_7.value, R.LICON_5A.value + R.LICON_1.value + R.LICON_11_STDCELL.value)  # 260
+NCAP_GATE_X0 = T.DIFF_EDGE_MARGIN + NCAP_SD                                  # 400
 assert T.POLY_EDGE_MIN >= R.POLY_2.value     # poly at the right edge clears any other cell's poly
 
 
@@ -56,8 +58,8 @@ def _device(circ: Circuit, kind: str, gate: str, sd: str):
     return d
 
 
-def _is_pcap(circ: Circuit) -> bool:
-    return [d.kind for d in circ.devices] == ["p"]
+def _is_ncap(circ: Circuit) -> bool:
+    return [d.kind for d in circ.devices] == ["n"]
 
 
 def _pair(circ: Circuit):
@@ -83,32 +85,32 @@ def min_width(n_fingers: int, p_fingers: int) -> int:
     return last_p_gate + T.CONTACT_TO_GATE + T.DIFF_END + T.DIFF_EDGE_MARGIN
 
 
-def pcap_min_width(l: int) -> int:
-    """Cell width (nm) a pcap of gate length l needs: its diffusion keeps the row's
+def ncap_min_width(l: int) -> int:
+    """Cell width (nm) an ncap of gate length l needs: its diffusion keeps the row's
     edge margin at both sides."""
-    return PCAP_GATE_X0 + l + T.DIFF_EDGE_MARGIN
+    return NCAP_GATE_X0 + l + T.DIFF_EDGE_MARGIN
 
 
-def _pcap(circ: Circuit):
-    d = _device(circ, "p", P.VGND, P.VPWR)
-    if not (R.PFET_HVT_WMIN.value <= d.w <= T.P_W_MAX and d.l >= R.DIFFTAP_2_STDCELL.value):
-        raise SchematicError(f"{circ.source}: pcap pfet {d.name} W={d.w / 1000} L={d.l / 1000} um; the p band "
-                             f"holds W of {R.PFET_HVT_WMIN.value / 1000} to {T.P_W_MAX / 1000} um, and an "
+def _ncap(circ: Circuit):
+    d = _device(circ, "n", P.VPWR, P.VGND)
+    if not (R.NFET_WMIN.value <= d.w <= T.N_W_MAX and d.l >= R.DIFFTAP_2_STDCELL.value):
+        raise SchematicError(f"{circ.source}: ncap nfet {d.name} W={d.w / 1000} L={d.l / 1000} um; the n band "
+                             f"holds W of {R.NFET_WMIN.value / 1000} to {T.N_W_MAX / 1000} um, and an "
                              f"end-cap edge needs L >= {R.DIFFTAP_2_STDCELL.value / 1000} um (diff/tap.2)")
     return d
 
 
 def sites_needed(circ: Circuit) -> int:
     """The fewest sites that hold this decap's devices."""
-    if _is_pcap(circ):
-        return T.width_in_sites(pcap_min_width(_pcap(circ).l))
+    if _is_ncap(circ):
+        return T.width_in_sites(ncap_min_width(_ncap(circ).l))
     nf, pf = _pair(circ)
     return T.width_in_sites(min_width(len(nf), len(pf)))
 
 
 def draw(circ: Circuit, sites: int) -> Layout:
-    if _is_pcap(circ):
-        return _draw_pcap(circ, sites)
+    if _is_ncap(circ):
+        return _draw_ncap(circ, sites)
     nf, pf = _pair(circ)
     width = sites * T.SITE_W
     need = min_width(len(nf), len(pf))
@@ -150,29 +152,29 @@ def draw(circ: Circuit, sites: int) -> Layout:
     return lay
 
 
-def _draw_pcap(circ: Circuit, sites: int) -> Layout:
-    d = _pcap(circ)
+def _draw_ncap(circ: Circuit, sites: int) -> Layout:
+    d = _ncap(circ)
     width = sites * T.SITE_W
-    if pcap_min_width(d.l) > width:
-        raise SchematicError(f"{circ.source}: pcap {d.name} needs {pcap_min_width(d.l) / 1000} um, {sites} sites "
+    if ncap_min_width(d.l) > width:
+        raise SchematicError(f"{circ.source}: ncap {d.name} needs {ncap_min_width(d.l) / 1000} um, {sites} sites "
                              f"give {width / 1000}")
     lay = frame(circ.name, width)
     lay.lef_class = "CORE SPACER"
-    y0, y1 = T.P_DIFF_BOT, T.P_DIFF_BOT + d.w
-    gx1 = PCAP_GATE_X0 + d.l
-    lay.add(L.PDIFF, T.DIFF_EDGE_MARGIN, y0, gx1, y1)
+    y0, y1 = T.N_DIFF_TOP - d.w, T.N_DIFF_TOP
+    gx1 = NCAP_GATE_X0 + d.l
+    lay.add(L.NDIFF, T.DIFF_EDGE_MARGIN, y0, gx1, y1)
     # the gate and its poly: end-caps above and below, to the cell's right edge
-    # (beside its own mirror image it merges, one net), down to one poly contact
-    lay.add(L.POLY, PCAP_GATE_X0, y0 - R.POLY_8.value, width, y1 + R.POLY_8.value, P.VGND)
-    lay.add(L.PGATE, PCAP_GATE_X0, y0, gx1, y1)
-    gc = (PCAP_GATE_X0 + gx1) // 2
-    lay.add(L.POLY, gc - T.GATE_POLY_HALF, T.GATE_POLY_Y[0], gc + T.GATE_POLY_HALF, y0, P.VGND)
-    lay.add(L.POLYC, gc - HL, T.GATE_LICON_BOT, gc + HL, T.GATE_LICON_TOP, P.VGND)
-    lay.add(L.LI, gc - LIW // 2, 0, gc + LIW // 2, T.GATE_LICON_TOP + R.LI_5.value, P.VGND)
-    # the source/drain strip: one licon at its top, li1 up to the VPWR rail
+    # (beside its own mirror image it merges, one net), up to one poly contact
+    lay.add(L.POLY, NCAP_GATE_X0, y0 - R.POLY_8.value, width, y1 + R.POLY_8.value, P.VPWR)
+    lay.add(L.NGATE, NCAP_GATE_X0, y0, gx1, y1)
+    gc = (NCAP_GATE_X0 + gx1) // 2
+    lay.add(L.POLY, gc - T.GATE_POLY_HALF, y1, gc + T.GATE_POLY_HALF, T.GATE_POLY_Y[1], P.VPWR)
+    lay.add(L.POLYC, gc - HL, T.GATE_LICON_BOT, gc + HL, T.GATE_LICON_TOP, P.VPWR)
+    lay.add(L.LI, gc - LIW // 2, T.GATE_LICON_BOT - R.LI_5.value, gc + LIW // 2, H, P.VPWR)
+    # the source/drain strip: one licon at its bottom, li1 down to the VGND rail
     sx = T.DIFF_EDGE_MARGIN + R.LICON_5A.value + HL
-    c1 = y1 - R.LICON_5C.value
-    lay.add(L.PDC, sx - HL, c1 - R.LICON_1.value, sx + HL, c1, P.VPWR)
-    lay.add(L.LI, sx - LIW // 2, c1 - R.LICON_1.value - R.LI_5.value, sx + LIW // 2, H, P.VPWR)
+    c0 = y0 + R.LICON_5C.value
+    lay.add(L.NDC, sx - HL, c0, sx + HL, c0 + R.LICON_1.value, P.VGND)
+    lay.add(L.LI, sx - LIW // 2, 0, sx + LIW // 2, c0 + R.LICON_1.value + R.LI_5.value, P.VGND)
     power_labels(lay, circ.ports)
     return lay

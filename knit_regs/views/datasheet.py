@@ -43,9 +43,8 @@ PURPOSE = {
            "tap pitch in every row.",
     "fill": "Filler: contains no devices. It fills gaps in a placed row so that the wells, implants and "
             "the VPWR/VGND rails stay continuous.",
-    "decap": "Decoupling capacitor: a PMOS gated by VGND (and, from 4 sites, an NMOS gated by VPWR) adds "
-             "gate capacitance between the rails to steady the local supply. Place it in row gaps instead "
-             "of filler.",
+    "decap": "Decoupling capacitor: a PMOS gated by VGND and an NMOS gated by VPWR add gate capacitance "
+             "between the rails to steady the local supply. Place it in row gaps instead of filler.",
     "tie": "Tie cell: HI drives a constant 1 and LO a constant 0 through a transistor, so that gate "
            "inputs meant to be constant are never wired straight to the rails (gate-oxide/ESD safety).",
 }

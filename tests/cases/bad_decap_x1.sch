@@ -4,7 +4,7 @@ K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
 knit_kind=decap
-knit_drives="X1: wp=0.555 lp=0.38"
+knit_drives="X1: wn=0.42 ln=0.38"
 }
 V {}
 S {}
@@ -13,8 +13,8 @@ C {devices/iopin.sym} 500 -300 0 0 {name=p_VPWR lab=VPWR}
 C {devices/iopin.sym} 500 -260 0 0 {name=p_VGND lab=VGND}
 C {devices/iopin.sym} 500 -220 0 0 {name=p_VPB lab=VPB}
 C {devices/iopin.sym} 500 -180 0 0 {name=p_VNB lab=VNB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -100 0 0 {name=MP1 L=lp W=wp nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 -130 0 0 {name=l_MP1_0 lab=VPWR}
-C {devices/lab_pin.sym} -20 -100 0 0 {name=l_MP1_1 lab=VGND}
-C {devices/lab_pin.sym} 20 -70 0 0 {name=l_MP1_2 lab=VPWR}
-C {devices/lab_pin.sym} 20 -100 0 0 {name=l_MP1_3 lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MN1 L=ln W=wn nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 70 0 0 {name=l_MN1_0 lab=VGND}
+C {devices/lab_pin.sym} -20 100 0 0 {name=l_MN1_1 lab=VPWR}
+C {devices/lab_pin.sym} 20 130 0 0 {name=l_MN1_2 lab=VGND}
+C {devices/lab_pin.sym} 20 100 0 0 {name=l_MN1_3 lab=VNB}

@@ -264,32 +264,37 @@ render_png(Path("build/array/knit_array.gds"), "knit_array", Path("docs/template
 
 - **Height**: 2.04 um (6 tracks) instead of the paper's 1.70 um (5 tracks), for
   the rules listed in section 1.
-- **DECAP comes in 2, 4, 6 and 9 sites**, not 1.  `knit_decap_4/6/9` hold an
-  n-gate tied to VPWR and a p-gate tied to VGND; their two gate contacts sit
+- **DECAP comes in 4, 6 and 9 sites** (`knit_decap_4/6/9`), not 1 or 2.  They hold
+  an n-gate tied to VPWR and a p-gate tied to VGND; their two gate contacts sit
   PAD_TO_PAD = 0.54 um apart in the single contact row, which with the diffusions
-  and contacts does not fit in 2 sites.  `knit_decap_2` (`cells/decap_p.sch`) is a
-  pfet alone, gated by VGND, W = 0.555 um (the p band) and L = 0.38 um.  Its gate
-  borders a source/drain strip at its left only; its right edge, top and bottom are
-  poly end-caps, and the poly runs on to the cell's right edge (it merges with its
-  own mirror image; every other cell keeps its poly POLY_EDGE_MIN = 0.35 um >= poly.2
-  from its edge).  Across the row, in um:
+  and contacts does not fit in 2 sites.  A decap of one device was tried for 2
+  sites (0.92 um).  Along the row, in um (DIFF_EDGE_MARGIN 0.14 is diff/tap.3 / 2
+  on the 5 nm grid; a contacted source/drain strip is licon.5a + licon.1 + licon.11
+  = 0.04 + 0.17 + 0.05 = 0.26, more than poly.7 0.25):
 
-  | term | rule | 2 sites |
+  | device | terms | sum |
   |---|---|---|
-  | diffusion from the left edge | DIFF_EDGE_MARGIN (diff/tap.3 / 2, on the 5 nm grid) | 0.14 |
-  | source/drain strip | licon.5a + licon.1 + licon.11 (>= poly.7 0.25) | 0.04 + 0.17 + 0.05 = 0.26 |
-  | gate length | >= diff/tap.2: Magic measures an end-cap edge's depth into a standard-cell gate as a width | 0.38 (0.36 minimum) |
-  | diffusion to the right edge | DIFF_EDGE_MARGIN | 0.14 |
-  | sum | | 0.92 = 2 sites |
+  | gate contacted at both sides | 0.14 + 0.26 + poly.1a 0.15 + 0.26 + 0.14 | 0.95 > 0.92 |
+  | pfet, gate with one source/drain strip and three poly end-caps | 0.14 + 0.26 + L 0.36 + 0.18 | 0.94 > 0.92 |
+  | nfet, the same gate | 0.14 + 0.26 + L 0.38 + 0.14 | 0.92 |
 
-  A second source/drain strip (a gate with both sides contacted) would need
-  0.14 + 0.26 + 0.15 + 0.26 + 0.14 = 0.95 um > 0.92; the same device turned to run
-  along the row needs 2 x 0.26 + 0.15 = 0.67 um of height, and the p band
-  (P_DIFF_BOT = 1.25 to the mirrored row's implant IMPLANT_OVER_RAIL = 0.19 below
-  VPWR, 1.85) holds 0.60.  The end-cap-only gate above is what fits.  It gives
-  1.59 fF between the rails at tt (extracted, the supply-ramp test of
-  tests/test_vectors.py), 0.80 fF per site; `knit_decap_4` gives 2.05 fF, 0.51 fF
-  per site.
+  Magic measures an end-cap edge's depth into a standard-cell gate as a width, so
+  such a gate needs L >= diff/tap.2 = 0.36.  A pfet_01v8_hvt gate must also stay
+  0.18 um (the HVTP that Magic grows around it) from the cell's side: drawn
+  0.04 um closer, the hvtp ran into the neighbour and broke hvtp.2 in placed
+  blocks.  Turned so that its poly runs along the row, the device needs
+  0.26 + 0.15 + 0.26 = 0.67 um of height (0.26 + 0.36 = 0.62 with one strip),
+  where the p band holds 0.60 (P_DIFF_BOT = 1.25 up to 1.85, where a mirrored
+  tap's nsdm begins, IMPLANT_OVER_RAIL = 0.19 below VPWR) and the n band 0.42.
+  The nfet fits: `tests/cases/decap_n.sch` (W = 0.42, L = 0.38, the poly running on
+  to the cell's right edge, where it merges with its own mirror image; every other
+  cell keeps its poly POLY_EDGE_MIN = 0.35 um >= poly.2 from its edge) is clean in
+  both DRC engines and the abutment array, matches in LVS and gives 1.84 fF between
+  the rails at tt, 0.92 fF per site (`knit_decap_4`: 2.05 fF, 0.51 fF per site);
+  tests/test_signoff.py builds it.  It stays out of the release set because its
+  VPWR reaches a gate only: the models give it exactly zero leakage, and
+  tests/test_liberty.py holds that every cell with transistors leaks.  docs/unmet.md
+  keeps the `decap-sites` row.
 
   **One site (0.46 um) cannot hold any MOS device.**  A neighbour's diffusion may
   come to DIFF_EDGE_MARGIN = 0.14 um from the shared edge and a diffusion of the
@@ -301,7 +306,7 @@ render_png(Path("build/array/knit_array.gds"), "knit_array", Path("docs/template
   row, as in every cell, the diffusion spans at least one source/drain overhang
   poly.7 = 0.25 plus the gate length poly.1a = 0.15, i.e. 0.40 um (0.41 with a
   licon, licon.5a + licon.1 + licon.11 = 0.26; 0.26 + 0.36 = 0.62 for the
-  end-cap-only gate).  min(0.36, 0.40) = 0.36 > 0.19, so no 1-site DECAP can be
+  end-cap-only gate of tests/cases/decap_n.sch).  min(0.36, 0.40) = 0.36 > 0.19, so no 1-site DECAP can be
   drawn from nfet_01v8 / pfet_01v8_hvt in this row.
 - **The tap cell's X1, X2, X4 are widths in sites** (`knit_tap_1` 0.46 um, and 2
   and 4 sites), not drive strengths: one p-tap and one n-tap per site.

@@ -72,7 +72,7 @@ def _smallest_decap_sites() -> Measure:
         if s.kind == "decap":
             text = xschem.instantiate(xschem.lvs_netlist(s.sch, paths.BUILD / "unmet" / s.name),
                                       dict(s.params), s.name)
-            sites.append(decap.sites_needed(parse(text, dict(s.params), s.sch)))
+            sites.append(decap.sites_needed(parse(text, dict(s.params), s.sch, row_budget=False)))
     n = min(sites)
     return Measure(f"{n} sites", n <= 2)
 

@@ -61,26 +61,9 @@ def _routes(case: str) -> Measure:
     return Measure("routes", True)
 
 
-def _smallest_decap_sites() -> Measure:
-    """Width in sites of the narrowest decap the generator draws (goal: 1 or 2 sites)."""
-    from .build import specs
-    from .layout import decap
-    from .schematic import xschem
-    from .schematic.netlist import parse
-    sites = []
-    for s in specs():
-        if s.kind == "decap":
-            text = xschem.instantiate(xschem.lvs_netlist(s.sch, paths.BUILD / "unmet" / s.name),
-                                      dict(s.params), s.name)
-            sites.append(decap.sites_needed(parse(text, dict(s.params), s.sch, row_budget=False)))
-    n = min(sites)
-    return Measure(f"{n} sites", n <= 2)
-
-
 MEASURES: dict[str, Callable[[], Measure]] = {
     "route-mux2-tg": lambda: _routes("mux2_tg"),
     "route-tinv-en-inv": lambda: _routes("tinv_en_inv"),
-    "decap-sites": _smallest_decap_sites,
 }
 
 

@@ -255,6 +255,55 @@ MACRO knit_buf_4
   END
 END knit_buf_4
 
+MACRO knit_decap_2
+  CLASS CORE SPACER ;
+  ORIGIN 0.000 0.000 ;
+  FOREIGN knit_decap_2 ;
+  SIZE 0.920 BY 2.040 ;
+  SYMMETRY X Y ;
+  SITE knit_site ;
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 1.955 0.920 2.125 ;
+        RECT 0.505 0.765 0.675 2.040 ;
+      LAYER met1 ;
+        RECT 0.000 1.855 0.920 2.225 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 -0.085 0.920 0.085 ;
+        RECT 0.180 0.000 0.350 0.545 ;
+      LAYER met1 ;
+        RECT 0.000 -0.185 0.920 0.185 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.030 0.920 2.230 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 0.920 0.860 ;
+    END
+  END VNB
+END knit_decap_2
+
 MACRO knit_decap_4
   CLASS CORE SPACER ;
   ORIGIN 0.000 0.000 ;

@@ -409,6 +409,34 @@ library ("knit_regs__tt_025C_1v80") {
         }
     }
 
+    cell ("knit_decap_2") {
+        area : 1.8768;
+        cell_footprint : "knit_decap";
+        cell_leakage_power : 0;
+        dont_touch : true;
+        dont_use : true;
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+            related_bias_pin : "VPB";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+            related_bias_pin : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            voltage_name : "VPB";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            voltage_name : "VNB";
+            physical_connection : "device_layer";
+        }
+    }
+
     cell ("knit_decap_4") {
         area : 3.7536;
         cell_footprint : "knit_decap";

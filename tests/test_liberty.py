@@ -204,23 +204,28 @@ def test_independent_resimulation_within_10pct(characterized):
 
 # ------------------------------------------------------------------ (c) leakage
 def test_leakage_positive_and_finite(characterized):
-    """Every cell with transistors leaks a positive, finite amount in every state; cells with
-    no devices (tap, fill: capacitors only in the extraction) leak exactly 0.  A cell whose
+    """Every cell with a transistor channel between two nets leaks a positive, finite amount in
+    every state; cells with no devices (tap, fill: capacitors only in the extraction) and
+    MOS capacitors (every transistor's source and drain on one net, the supply reaching only
+    gates: decaps; the models have no gate current) leak nothing above 1e-6 nW.  A cell whose
     only device is a diode (the antenna cell) leaks through its pin when the pin is high
     (reverse bias) and exactly 0 when it is low (no bias across any junction)."""
     for corner, cells in characterized["res"].items():
         for c in cells:
             pex = characterized["cells"] / c["name"] / f"{c['name']}_pex.spice"
             devs = deck.read_pex(pex)[2]
-            has_devices = any("fet_" in d["model"] for d in devs)
+            fets = [d for d in devs if "fet_" in d["model"]]
+            has_channel = any(d["d"] != d["s"] for d in fets)
             diode_only = bool(devs) and all("diode_" in d["model"] for d in devs)
             assert c["leakage"], (corner, c["name"])
             for l in c["leakage"]:
                 assert math.isfinite(l["nw"]), (corner, c["name"], l)
                 if diode_only:
                     assert (l["nw"] > 0) if any(l["state"]) else (l["nw"] == 0), (corner, c["name"], l)
-                elif has_devices:
+                elif has_channel:
                     assert l["nw"] > 0, (corner, c["name"], l)
+                elif fets:               # MOS capacitors
+                    assert 0 <= l["nw"] < 1e-6, (corner, c["name"], l)
                 else:
                     assert 0 <= l["nw"] < 1e-9, (corner, c["name"], l)
         text = characterized["libs"][corner].read_text()

@@ -14,7 +14,7 @@ RELEASE = sorted(s.name for s in build.specs())
 def test_release_set_is_complete():
     kinds = {n.rsplit("_", 1)[0] for n in RELEASE}
     assert kinds == {"knit_inv", "knit_buf", "knit_tie", "knit_tap", "knit_fill", "knit_decap", "knit_diode"}
-    assert len(RELEASE) == 19
+    assert len(RELEASE) == 20
 
 
 @pytest.mark.parametrize("cell", RELEASE)
@@ -47,33 +47,3 @@ def test_committed_lef_equals_regenerated(library):
     """lib/knit_regs.lef is exactly what the generator writes from today's layouts."""
     from knit_regs.views import cli as views
     assert paths.CELL_LEF.read_text() == views.lef_library(paths.built_cells())
-
-
-def test_two_site_decap_is_clean(tmp_path):
-    """The 2-site decap (tests/cases/decap_n.sch: one nfet gated by VPWR, an end-cap-only
-    gate) is clean in both DRC engines between two taps, matches in LVS, keeps met1 to the
-    rails and shows more than 1 fF between the rails.  It is not in the release set: its
-    VPWR reaches a gate only, so the models give it no leakage at all (docs/unmet.md)."""
-    from pathlib import Path
-    from knit_regs.checks import context, post_route
-    from knit_regs.checks import vectors as V
-    from knit_regs.model import CellRecord
-    from knit_regs.schematic import xschem
-    from knit_regs.schematic.netlist import drives
-    from knit_regs.tech.corners import TYPICAL
-    sch = Path(__file__).parent / "cases" / "decap_n.sch"
-    text = sch.read_text()
-    spec = build.Spec(sch, "X2", tuple(sorted(drives(text, sch)["X2"].items())), xschem.kind(text),
-                      xschem.family(text))
-    tap = next(s for s in build.specs() if s.name == context.TAP)
-    widths = {s.name: build.build_cell(s, tmp_path).width for s in (tap,)}
-    r = build.build_cell(spec, tmp_path)
-    widths[spec.name] = r.width
-    r = build.check_cell(r, widths, tmp_path)
-    assert spec.name == "knit_decap_2" and r.width == 920
-    assert r.ok and r.magic_drc == 0 and r.klayout_drc == 0 and r.lvs_match, (r.error, r.magic_why,
-                                                                               r.klayout_rules, r.lvs)
-    d = paths.cell_dir(spec.name, tmp_path)
-    assert post_route.check_mag(d / f"{spec.name}.mag") == []
-    v = V.check_supply_only(CellRecord.read(d), d / f"{spec.name}_pex.spice", TYPICAL, tmp_path / "v")
-    assert v.values["cap_fF"] > 1.0, v.values

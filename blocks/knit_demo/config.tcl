@@ -10,7 +10,7 @@ set ::knit(tap_cell)    knit_tap_1
 set ::knit(endcap_left)  knit_tap_2
 set ::knit(endcap_right) knit_tap_4
 # fillers, largest first (decap before plain fill)
-set ::knit(fill_cells)  {knit_decap_9 knit_decap_6 knit_decap_4 knit_fill_4 knit_fill_2 knit_fill_1}
+set ::knit(fill_cells)  {knit_decap_9 knit_decap_6 knit_decap_4 knit_decap_2 knit_fill_4 knit_fill_2 knit_fill_1}
 # met4 power straps
 set ::knit(strap_width) 1.6
 set ::knit(strap_pitch) 13.8

@@ -1,8 +1,9 @@
 // knit_demo: a small structural block that instantiates every logic cell of the
 // knit_regs set (inv/buf at drives 1, 2, 4; tie at drives 1, 2, 4 with both HI and LO
 // in use). Taps (row ends: knit_tap_2/knit_tap_4, inside: knit_tap_1), decaps and fillers
-// are added by the flow. knit_fill_4 has the width of knit_decap_4, which the filler
-// placement prefers, so one knit_fill_4 is instantiated here to have every cell in the block.
+// are added by the flow. knit_fill_4 and knit_fill_2 have the widths of knit_decap_4 and
+// knit_decap_2, which the filler placement prefers, so one of each is instantiated here to
+// have every cell in the block.
 // The antenna diode knit_diode_2 sits on input a[0].
 module knit_demo (a, y, hi, lo);
   input  [3:0] a;
@@ -75,5 +76,6 @@ module knit_demo (a, y, hi, lo);
   knit_inv_4 u_thi2b (.A(t2_hib), .Y(hi[2]));
   knit_buf_4 u_tlo2 (.A(t2_lo), .X(lo[2]));
   knit_fill_4 u_fill4 ();
+  knit_fill_2 u_fill2 ();
   knit_diode_2 u_ant0 (.DIODE(a[0]));
 endmodule

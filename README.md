@@ -56,7 +56,7 @@ Commands: `knit-regs template [--json]`, `knit-regs build [CELL ...] [-j N]`,
 | `knit_tie_N` | 1, 2, 4 | cross-coupled tie, both `HI` and `LO`; N = device width in units of 0.42 um |
 | `knit_tap_N` | 1, 2, 4 | width in sites (0.46 um); one p-tap (VGND) and one n-tap (VPWR) per site |
 | `knit_fill_N` | 1, 2, 4 | width in sites |
-| `knit_decap_N` | 4, 6, 9 | width in sites; li1 only below the rails, so a flow may insert it after routing |
+| `knit_decap_N` | 2, 4, 6, 9 | width in sites; li1 only below the rails, so a flow may insert it after routing. X2 (`cells/decap_n.sch`) is one nfet with an end-cap-only gate; X4-X9 an nfet and a pfet. One site cannot hold a transistor (docs/template.md) |
 | `knit_diode_2` | 2 | width in sites; one `sky130_fd_pr__diode_pw2nd_05v5` (0.64 x 0.42 um) on `DIODE`, LEF class CORE ANTENNACELL |
 
 Power pins use the kit's names: `VPWR`, `VGND`, `VPB` (nwell), `VNB` (p-substrate).
@@ -82,7 +82,7 @@ Magic DRC, the kit's KLayout deck, netgen LVS and `check_antennas`; `tests/test_
 ## Unmet figures
 
 `docs/unmet.md` is the one list of figures the project has set itself and not yet met
-(for example the smallest decap, and the two circuits the router cannot route yet). Each row
+(for example the two circuits the router cannot route yet). Each row
 gives the goal, the value measured now and the command that measures it; `.ci/run` prints it,
 `tests/test_unmet.py` re-measures it, and `make release VERSION=x.y.z` refuses while it holds a row.
 Nothing in the tests is skipped or xfailed.

@@ -34,8 +34,7 @@ from .tools import magic as magic_tool
 
 # cell kinds (the schematic's knit_kind) drawn by the placer and router; the
 # others are drawn by layout/cells.py
-GENERATED = ("logic", "decap", "tie")
-LEF_CLASS = {"decap": "CORE SPACER"}     # a decap is placed like a filler
+GENERATED = ("logic", "tie")
 
 
 @dataclass(frozen=True)
@@ -159,13 +158,12 @@ def _build(spec: Spec, work: Path, res: CellResult) -> None:
     elif spec.kind in GENERATED:
         pl = place(circ)
         lay = draw(circ, pl, route(pl))
-        lay.lef_class = LEF_CLASS.get(spec.kind, lay.lef_class)
         res.breaks = pl.breaks
     elif spec.kind in special.KINDS:
         lay = special.draw_special(spec.kind, circ, int(spec.drive.lstrip("Xx")))
     else:
         raise SchematicError(f"{spec.sch}: unknown knit_kind '{spec.kind}' "
-                             f"(one of {', '.join(GENERATED + special.KINDS + ('diode',))})")
+                             f"(one of {', '.join(GENERATED + special.KINDS + ('decap', 'diode'))})")
     res.width, res.height = lay.width, lay.height
     record(spec, circ, lay).write(work)
     (work / "layout.json").write_text(lay.to_json())

@@ -19,7 +19,7 @@ MACROS = re.findall(r"^MACRO (\S+)", LEF, re.M)
 
 def test_roles_from_the_library():
     r = platform.roles(LEF)
-    assert r["fill"] == ["knit_decap_9", "knit_decap_6", "knit_decap_4", "knit_fill_4", "knit_fill_2", "knit_fill_1"]
+    assert r["fill"] == ["knit_decap_9", "knit_decap_6", "knit_decap_4", "knit_decap_2", "knit_fill_4", "knit_fill_2", "knit_fill_1"]
     assert r["tap"] == ["knit_tap_1"] and r["tie"] == ["knit_tie_1"] and r["min_buf"] == ["knit_buf_1"]
     assert r["cts_bufs"] == ["knit_buf_1", "knit_buf_2", "knit_buf_4"]
     assert r["diode"] == ["knit_diode_2"]

@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from knit_regs.build import Spec, build_cell, specs
+from knit_regs import paths
 from knit_regs.paths import cell_dir
 from knit_regs.schematic import xschem
 from knit_regs.schematic.netlist import SchematicError, drives
@@ -82,7 +83,7 @@ def test_good_cases_are_listed_by_specs(tmp_path):
 
 def test_two_schematics_of_one_cell_name_are_refused(tmp_path):
     """knit_family lets two schematics share a family, never a cell name."""
-    text = (CASES / "decap_n.sch").read_text()
+    text = (paths.CELLS / "decap_n.sch").read_text()
     (tmp_path / "decap_n.sch").write_text(text)
     (tmp_path / "decap_m.sch").write_text(text)
     with pytest.raises(SchematicError) as e:

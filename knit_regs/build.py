@@ -21,11 +21,11 @@ from .checks import context, lvs
 from .layout import cells as special
 from .layout import magic
 from .layout.draw import draw
-from .model import Arc, CellRecord, Layout, Port
+from .model import CellRecord, Layout, Port
 from .paths import BUILD, CELLS, cell_dir
 from .placement.placer import place
 from .routing import route
-from .schematic import function, xschem
+from .schematic import behaviour, xschem
 from .schematic.netlist import Circuit, SchematicError, drives, parse
 from .tech import pins as P
 from .tools import cores
@@ -170,20 +170,37 @@ def _build(spec: Spec, work: Path, res: CellResult) -> None:
     res.seconds.update(generate=round(t1 - t0, 2), magic=round(t2 - t1, 2), lvs=round(t3 - t2, 2))
 
 
-def record(spec: Spec, circ: Circuit, lay: Layout) -> CellRecord:
-    """What the later stages need to know of a cell, from its schematic and layout."""
-    fn = function.evaluate(circ)
+def record(spec: Spec, circ: Circuit, lay: Layout | None) -> CellRecord:
+    """What the later stages need to know of a cell, from its schematic and layout.
+
+    Without a layout (a pre-layout record, see ``prelayout``) the geometry fields are 0."""
+    bh = behaviour.analyze(circ, xschem.clock(spec.sch.read_text()))
+    fn = bh.function
     direction = {"I": "input", "O": "output"}
     return CellRecord(
-        name=spec.name, kind=spec.kind, drive=spec.drive, lef_class=lay.lef_class,
-        width_um=lay.width / 1000, height_um=lay.height / 1000,
-        area_um2=round(lay.width * lay.height / 1e6, 4),
+        name=spec.name, kind=spec.kind, drive=spec.drive, lef_class=lay.lef_class if lay else "CORE",
+        width_um=lay.width / 1000 if lay else 0.0, height_um=lay.height / 1000 if lay else 0.0,
+        area_um2=round(lay.width * lay.height / 1e6, 4) if lay else 0.0,
         ports=[Port(p, direction.get(circ.directions.get(p), "inout")) for p in circ.ports],
         inputs=fn.inputs, outputs=fn.outputs,
-        function={o: fn.expr(o) for o in fn.outputs},
-        arcs=[Arc(i, o, fn.unate(i, o), tuple(fn.sensitizing(i, o)))
-              for o in fn.outputs for i in fn.inputs if fn.sensitizing(i, o)],
-        truth_table=[(k, tuple(v[o] for o in fn.outputs)) for k, v in sorted(fn.table.items())])
+        function=bh.outputs_fn,
+        arcs=bh.arcs,
+        truth_table=[(k, tuple(v[o] for o in fn.outputs)) for k, v in sorted(fn.table.items())],
+        latch=bh.latch, three_state=bh.three_state)
+
+
+def prelayout(spec: Spec, out: Path) -> Path:
+    """A pre-layout cell folder: the schematic's netlist (``<cell>_sch.spice``) and cell.json,
+    which characterization and the vector checks take in place of a built cell."""
+    n = spec.name
+    out.mkdir(parents=True, exist_ok=True)
+    text = xschem.lvs_netlist(spec.sch, out)
+    ref = xschem.instantiate(text, dict(spec.params), n)
+    ref = "\n".join(ln for ln in ref.splitlines() if not ln.startswith("** sch_path")) + "\n"
+    (out / f"{n}_sch.spice").write_text(ref)
+    circ = parse(ref, dict(spec.params), spec.sch)
+    record(spec, circ, None).write(out)
+    return out
 
 
 def build_all(names=None, jobs: int = cores(), build: Path = BUILD, klayout: bool = True,

@@ -79,6 +79,25 @@ class Arc:
     dst: str
     unate: str                       # positive_unate, negative_unate, non_unate
     when: tuple[tuple[int, ...], ...]  # side-input states (input order, without src) that sensitize
+    kind: str = "combinational"      # Liberty timing_type: combinational, rising_edge, falling_edge,
+                                     # three_state_enable, three_state_disable
+
+
+@dataclass(frozen=True)
+class Latch:
+    """A level-sensitive storage element, as Liberty's latch() group describes it."""
+    storage: str                     # the schematic net that holds Q's value
+    enable: str                      # the clock literal: "GATE" or "!GATE_N"
+    clock: str                       # the clock pin
+    clock_active: int                # 1: open while the clock is high
+    data_in: str                     # next state while open, over the other inputs and IQ
+    data_pins: list[str]             # pins written (setup/hold are checked on them)
+    side: dict[str, int]             # other enable pins at their active value (DE: 1)
+
+    @property
+    def closing_edge(self) -> str:
+        """'falling' for a latch open while high (setup_falling), else 'rising'."""
+        return "falling" if self.clock_active else "rising"
 
 
 @dataclass
@@ -97,6 +116,8 @@ class CellRecord:
     function: dict[str, str]
     arcs: list[Arc]
     truth_table: list[tuple[tuple[int, ...], tuple[int | None, ...]]]
+    latch: Latch | None = None                      # sequential cells
+    three_state: dict[str, str] = field(default_factory=dict)   # output -> condition for Z
 
     FILE = "cell.json"
 
@@ -107,17 +128,29 @@ class CellRecord:
     def to_dict(self) -> dict:
         """The cell.json layout (key names as Liberty and Verilog speak of arcs)."""
         d = asdict(self)
-        d["arcs"] = [{"from": a.src, "to": a.dst, "unate": a.unate, "when": [list(w) for w in a.when]}
-                     for a in self.arcs]
+        d["arcs"] = [{"from": a.src, "to": a.dst, "unate": a.unate, "when": [list(w) for w in a.when],
+                      **({"kind": a.kind} if a.kind != "combinational" else {})} for a in self.arcs]
         d["truth_table"] = [[list(i), list(o)] for i, o in self.truth_table]
+        # the Milestone-1 records stay as they were: new keys only where they say something
+        if d["latch"] is None:
+            del d["latch"]
+        if not d["three_state"]:
+            del d["three_state"]
         return d
 
     @classmethod
     def from_dict(cls, d: dict) -> "CellRecord":
         return cls(d["name"], d["kind"], d["drive"], d["lef_class"], d["width_um"], d["height_um"],
                    d["area_um2"], [Port(**p) for p in d["ports"]], d["inputs"], d["outputs"], d["function"],
-                   [Arc(a["from"], a["to"], a["unate"], tuple(tuple(w) for w in a["when"])) for a in d["arcs"]],
-                   [(tuple(i), tuple(o)) for i, o in d["truth_table"]])
+                   [Arc(a["from"], a["to"], a["unate"], tuple(tuple(w) for w in a["when"]),
+                        a.get("kind", "combinational")) for a in d["arcs"]],
+                   [(tuple(i), tuple(o)) for i, o in d["truth_table"]],
+                   Latch(**d["latch"]) if d.get("latch") else None,
+                   dict(d.get("three_state", {})))
+
+    @property
+    def sequential(self) -> bool:
+        return self.latch is not None
 
     def write(self, cell_dir: Path) -> None:
         (cell_dir / self.FILE).write_text(json.dumps(self.to_dict(), indent=1, sort_keys=True))

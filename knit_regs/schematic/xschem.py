@@ -10,6 +10,15 @@ from .netlist import SchematicError
 _KIND = re.compile(r'knit_kind\s*=\s*"?(\w+)"?')
 
 
+_CLOCK = re.compile(r'knit_clock\s*=\s*"?(\w+)"?')
+
+
+def clock(sch_text: str) -> str | None:
+    """The latch clock pin named in the K block (knit_clock), when the enable has several pins."""
+    m = _CLOCK.search(sch_text)
+    return m.group(1) if m else None
+
+
 def lvs_netlist(sch: Path, out_dir: Path) -> str:
     """xschem's LVS netlist (lvs_netlist 1: one .subckt, kit device names)."""
     target, said = tool.lvs_netlist(sch, out_dir, sch.stem + "_lvs.spice")

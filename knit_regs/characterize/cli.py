@@ -26,15 +26,28 @@ def cell_dirs(build: Path, names=None) -> list[Path]:
     return dirs
 
 
-def _job(cell_dir: str, corner: str) -> dict:
-    return measure.characterize(Path(cell_dir), corner)
+def _job(cell_dir: str, corner: str, view: str = "auto") -> dict:
+    return measure.characterize(Path(cell_dir), corner, view)
+
+
+def prelayout_dirs(schematics: Path, out: Path, names=None) -> list[Path]:
+    """Pre-layout folders (schematic netlist + cell.json) of every cell drawn in ``schematics``
+    (e.g. cells_m2/), written under ``out``; characterization then runs on the schematic's
+    netlist instead of the extraction."""
+    from ..build import prelayout, specs
+    todo = [s for s in specs(cells_dir=schematics) if not names or s.name in set(names)]
+    return [prelayout(s, out / s.name) for s in todo]
 
 
 def characterize_all(build: Path = paths.BUILD, corners=CORNERS, jobs: int = cores(),
-                     names=None, out=sys.stdout) -> tuple[dict[str, list[dict]], float]:
-    """{corner name: [cell data]} and the wall time.  Raises on the first failing cell."""
+                     names=None, out=sys.stdout, dirs: list[Path] | None = None,
+                     view: str = "auto") -> tuple[dict[str, list[dict]], float]:
+    """{corner name: [cell data]} and the wall time.  Raises on the first failing cell.
+
+    ``dirs`` (cell folders) replaces the clean built cells of ``build``; ``view`` picks the
+    netlist of each (``pex``, ``sch`` or ``auto``)."""
     corners = [get_corner(c) for c in corners]
-    dirs = cell_dirs(build, names)
+    dirs = dirs if dirs is not None else cell_dirs(build, names)
     if not dirs:
         raise FileNotFoundError(f"no clean built cells under {paths.cells_root(build)}: run `knit-regs build` first")
     t0 = time.monotonic()
@@ -43,7 +56,7 @@ def characterize_all(build: Path = paths.BUILD, corners=CORNERS, jobs: int = cor
     print(f"characterizing {len(dirs)} cells x {len(corners)} corners on {jobs} processes",
           file=out, flush=True)
     with ProcessPoolExecutor(max_workers=jobs) as ex:
-        futs = {ex.submit(_job, str(d), c): (d.name, c) for d, c in todo}
+        futs = {ex.submit(_job, str(d), c, view): (d.name, c) for d, c in todo}
         for i, f in enumerate(as_completed(futs), 1):
             name, c = futs[f]
             data = f.result()
@@ -134,12 +147,20 @@ def add_arguments(parser: argparse.ArgumentParser) -> None:
                         help="cost report (default: docs/reports/characterization.md)")
     parser.add_argument("--corner", action="append", choices=[c.name for c in CORNERS],
                         help="only this corner (repeatable; default: all)")
+    parser.add_argument("--schematics", type=Path, default=None,
+                        help="characterize the pre-layout netlists of the schematics in this folder "
+                             "(e.g. cells_m2) instead of the built cells; give --lib-dir elsewhere")
     parser.add_argument("cells", nargs="*", help="only these cells (default: all built)")
 
 
 def run(args: argparse.Namespace) -> int:
     corners = args.corner or [c.name for c in CORNERS]
-    res, wall = characterize_all(args.build, corners, args.jobs, args.cells or None)
+    dirs = None
+    if args.schematics is not None:
+        if args.lib_dir.resolve() == paths.LIB.resolve():
+            raise SystemExit("--schematics writes pre-layout Liberty: give --lib-dir outside lib/")
+        dirs = prelayout_dirs(args.schematics, args.build / "prelayout", args.cells or None)
+    res, wall = characterize_all(args.build, corners, args.jobs, args.cells or None, dirs=dirs)
     written = write_libs(res, args.lib_dir)
     report(res, wall, args.jobs, args.report)
     for c in corners:

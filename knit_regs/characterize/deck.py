@@ -73,6 +73,20 @@ def _when_expr(names: list[str], vals) -> str:
     return "&".join(n if v else f"!{n}" for n, v in zip(names, vals))
 
 
+def _essential_whens(side: list[str], whens) -> tuple:
+    """Non-unate arcs: one state per distinct sensitization.  A side pin is irrelevant in a
+    state when flipping it leaves the state sensitizing; states are kept with irrelevant pins
+    at 0 and their ``when`` names the relevant pins only (a 4:1 mux's select gets 4 cases, not 16)."""
+    ws = {tuple(w) for w in whens}
+    keep = []
+    for w in sorted(ws):
+        irr = [i for i in range(len(w)) if w[:i] + (1 - w[i],) + w[i + 1:] in ws]
+        if any(w[i] == 1 for i in irr):
+            continue
+        keep.append((w, tuple(i for i in range(len(w)) if i not in irr)))
+    return tuple(keep)
+
+
 def arc_cases(cell: CellRecord) -> list[dict]:
     """One case per characterized (arc, side-input state).
 
@@ -84,21 +98,26 @@ def arc_cases(cell: CellRecord) -> list[dict]:
     tt = _truth(cell)
     cases = []
     for arc in cell.arcs:
+        if arc.kind != "combinational":
+            continue          # clock and enable arcs: seqdeck.py
         side = [p for p in inputs if p != arc.src]
         whens = arc.when or ((),)
         if arc.unate != "non_unate":
-            whens = whens[:1]
-        for w in whens:
+            whens = [(w, tuple(range(len(w)))) for w in whens[:1]]
+        else:
+            whens = _essential_whens(side, whens)
+        for w, rel in whens:
             state = dict(zip(side, w))
             lo = tuple(state.get(p, 0) if p != arc.src else 0 for p in inputs)
             hi = tuple(state.get(p, 0) if p != arc.src else 1 for p in inputs)
             if tt[lo][arc.dst] == tt[hi][arc.dst]:
                 continue  # not sensitizing (should not happen)
             sense = "positive_unate" if tt[hi][arc.dst] == 1 else "negative_unate"
+            names, vals = [side[i] for i in rel], [w[i] for i in rel]
             cases.append({"from": arc.src, "to": arc.dst, "side": state,
                           "sense": sense if arc.unate == "non_unate" else arc.unate,
                           "edge_sense": sense,
-                          "when": _when_expr(side, w) if (arc.unate == "non_unate" and side) else None})
+                          "when": _when_expr(names, vals) if (arc.unate == "non_unate" and side) else None})
     return cases
 
 
@@ -117,8 +136,25 @@ def _point_times(slew_ns: float, load_pf: float, cmax_pf: float) -> dict:
             "tstep": tstep, "tmax": tmax}
 
 
-def _setup(cell: CellRecord, cell_dir: Path, corner: Corner) -> dict:
-    pex = cell_dir / f"{cell.name}_pex.spice"
+VIEWS = ("pex", "sch")
+
+
+def netlist(cell_dir: Path, name: str, view: str = "auto") -> Path:
+    """The netlist characterized: Magic's extraction ``<cell>_pex.spice`` (a built cell) or
+    the schematic's ``<cell>_sch.spice`` (a pre-layout folder, build.prelayout).  ``auto``
+    takes the extraction when there is one."""
+    cands = {"pex": cell_dir / f"{name}_pex.spice", "sch": cell_dir / f"{name}_sch.spice"}
+    if view == "auto":
+        view = "pex" if cands["pex"].is_file() else "sch"
+    if view not in cands:
+        raise ValueError(f"unknown view {view!r}; one of auto, {', '.join(VIEWS)}")
+    if not cands[view].is_file():
+        raise FileNotFoundError(f"{cands[view]} is missing")
+    return cands[view]
+
+
+def _setup(cell: CellRecord, cell_dir: Path, corner: Corner, view: str = "auto") -> dict:
+    pex = netlist(cell_dir, cell.name, view)
     sub, ports, devs = read_pex(pex)
     loads = {}
     for o in cell.outputs:

@@ -11,6 +11,8 @@ from ..tech import pins as P
 from ..tech.corners import get as get_corner
 
 MAX_TRANSITION_NS = 1.5          # the last index_1 point; the kit's max_transition
+CONSTRAINT_TMPL = "constraint_3x3"   # setup/hold: clock slew x data slew
+MPW_TMPL = "constraint_3"            # minimum pulse width: clock slew
 
 
 def fmt(x: float) -> str:
@@ -117,6 +119,22 @@ def write_library(cells_data: list[dict], corner) -> str:
                   f'        index_1("{", ".join(fmt(x) for x in t["index_1"])}");',
                   f'        index_2("{", ".join(fmt(x) for x in t["index_2"])}");',
                   '    }']
+    # constraint templates, only when a cell has constraints (latches)
+    cons = [t for c in cells for t in c.get("constraints", [])]
+    if cons:
+        t = cons[0]
+        L += [f'    lu_table_template ({CONSTRAINT_TMPL}) {{',
+              '        variable_1 : related_pin_transition;',
+              '        variable_2 : constrained_pin_transition;',
+              f'        index_1("{", ".join(fmt(x) for x in t["index_1"])}");',
+              f'        index_2("{", ".join(fmt(x) for x in t["index_2"])}");',
+              '    }']
+    mpw = [c["min_pulse_width"] for c in cells if c.get("min_pulse_width")]
+    if mpw:
+        L += [f'    lu_table_template ({MPW_TMPL}) {{',
+              '        variable_1 : related_pin_transition;',
+              f'        index_1("{", ".join(fmt(x) for x in mpw[0]["index_1"])}");',
+              '    }']
     for c in cells:
         L += [""] + _cell(c)
     L.append("}")
@@ -137,6 +155,10 @@ def _cell(c: dict) -> list[str]:
     if not c["outputs"] and not c["inputs"]:
         # physical-only cells (tap, fill, decap)
         L.append(f"{ind}dont_touch : true;")
+    lat = c.get("latch")
+    if lat:
+        L += [f'{ind}latch ("IQ", "IQN") {{', f'{ind}    enable : "{_expr(lat["enable"])}";',
+              f'{ind}    data_in : "{_expr(lat["data_in"])}";', f"{ind}}}"]
     for pg in P.POWER_PINS:
         if pg not in port_names:
             continue
@@ -158,10 +180,19 @@ def _cell(c: dict) -> list[str]:
               f'{ind}    capacitance : {fmt((cap["rise"] + cap["fall"]) / 2)};',
               f'{ind}    rise_capacitance : {fmt(cap["rise"])};',
               f'{ind}    fall_capacitance : {fmt(cap["fall"])};',
-              f"{ind}    max_transition : {fmt(MAX_TRANSITION_NS)};"] + rel + [f"{ind}}}"]
+              f"{ind}    max_transition : {fmt(MAX_TRANSITION_NS)};"] + rel
+        if lat and p == lat["clock"]:
+            L.append(f"{ind}    clock : true;")
+            L += _mpw(c["min_pulse_width"], ind + "    ")
+        for t in c.get("constraints", []):
+            if t["pin"] == p:
+                L += _constraint(t, ind + "    ")
+        L.append(f"{ind}}}")
     for o in c["outputs"]:
         L += [f'{ind}pin ("{o}") {{', f"{ind}    direction : output;",
               f'{ind}    function : "{_expr(c["function"][o])}";'] + rel
+        if o in c.get("three_state", {}):
+            L.append(f'{ind}    three_state : "{_expr(c["three_state"][o])}";')
         arcs = [t for t in c["timing"] if t["to"] == o]
         if arcs:
             L.append(f'{ind}    max_capacitance : {fmt(arcs[0]["index_2"][-1])};')
@@ -169,13 +200,19 @@ def _cell(c: dict) -> list[str]:
         for t in arcs:
             tm = _tmpl_name(t["index_2"])
             L += [f"{i2}timing () {{", f'{i2}    related_pin : "{t["from"]}";',
-                  f"{i2}    timing_sense : {t['sense']};", f"{i2}    timing_type : combinational;"]
+                  f"{i2}    timing_sense : {t['sense']};",
+                  f"{i2}    timing_type : {t.get('timing_type', 'combinational')};"]
             if t["when"]:
                 L += [f'{i2}    when : "{t["when"]}";', f'{i2}    sdf_cond : "{t["when"]}";']
             for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                L += _table(k, tm, t, i2 + "    ")
+                if k in t:
+                    L += _table(k, tm, t, i2 + "    ")
+                else:     # a disable arc ends in Z: no output transition (the kit writes scalar 0)
+                    L += [f"{i2}    {k} (scalar) {{", f'{i2}        values("0");', f"{i2}    }}"]
             L.append(f"{i2}}}")
         for t in arcs:
+            if "rise_power" not in t:
+                continue
             tm = "power_" + _tmpl_name(t["index_2"])
             L += [f"{i2}internal_power () {{", f'{i2}    related_pin : "{t["from"]}";']
             if t["when"]:
@@ -186,3 +223,21 @@ def _cell(c: dict) -> list[str]:
         L.append(f"{ind}}}")
     L.append("    }")
     return L
+
+
+def _constraint(t: dict, ind: str) -> list[str]:
+    """setup_/hold_ rising/falling of a data pin against the latch clock (3x3: clock slew x data slew)."""
+    L = [f"{ind}timing () {{", f'{ind}    related_pin : "{t["related"]}";', f"{ind}    timing_type : {t['type']};"]
+    for k in ("rise_constraint", "fall_constraint"):
+        L += _table(k, CONSTRAINT_TMPL, t, ind + "    ")
+    L.append(f"{ind}}}")
+    return L
+
+
+def _mpw(m: dict, ind: str) -> list[str]:
+    """Minimum width of the open phase of a latch clock (rise_constraint: a high pulse)."""
+    vals = ", ".join(fmt(v) for v in m["values"])
+    return [f"{ind}timing () {{", f'{ind}    related_pin : "{m["pin"]}";', f"{ind}    timing_type : min_pulse_width;",
+            f"{ind}    {m['key']} ({MPW_TMPL}) {{",
+            f'{ind}        index_1("{", ".join(fmt(x) for x in m["index_1"])}");',
+            f'{ind}        values("{vals}");', f"{ind}    }}", f"{ind}}}"]

@@ -22,7 +22,8 @@ def lef_library(dirs: list[Path]) -> str:
 
 
 def verilog_library(dirs: list[Path], lib_text: str) -> str:
-    mods = [verilog.module(CellRecord.read(d), verilog.delays_from_liberty(lib_text, d.name)) for d in dirs]
+    mods = [verilog.module(CellRecord.read(d), verilog.delays_from_liberty(lib_text, d.name),
+                           verilog.constraints_from_liberty(lib_text, d.name)) for d in dirs]
     return verilog.library(mods)
 
 

@@ -165,20 +165,20 @@ library ("knit_regs__ff_n40C_1v95") {
                 rise_power (power_del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.005878, 0.008463, 0.01716, 0.04703, 0.1519", \
-                        "0.005511, 0.00805, 0.01674, 0.04668, 0.1516", \
-                        "0.005184, 0.007679, 0.01645, 0.04592, 0.1509", \
-                        "0.005851, 0.008213, 0.01683, 0.04629, 0.1527", \
-                        "0.009529, 0.01189, 0.02037, 0.05044, 0.1551");
+                    values("0.004927, 0.005115, 0.00536, 0.00547, 0.005493", \
+                        "0.004561, 0.004702, 0.004938, 0.005116, 0.005165", \
+                        "0.004233, 0.004331, 0.004648, 0.004361, 0.004508", \
+                        "0.0049, 0.004865, 0.005034, 0.004733, 0.006333", \
+                        "0.008579, 0.008539, 0.00857, 0.008883, 0.008748");
                 }
                 fall_power (power_del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.0118, 0.009531, 0.001232, -0.02847, -0.1333", \
-                        "0.01141, 0.009167, 0.0008528, -0.02884, -0.1337", \
-                        "0.01123, 0.008943, 0.0006891, -0.02896, -0.1337", \
-                        "0.01196, 0.009416, 0.001207, -0.02836, -0.1332", \
-                        "0.01528, 0.01285, 0.004376, -0.02514, -0.1299");
+                    values("0.01275, 0.01288, 0.01303, 0.01309, 0.01313", \
+                        "0.01237, 0.01251, 0.01265, 0.01272, 0.01273", \
+                        "0.01218, 0.01229, 0.01249, 0.0126, 0.01267", \
+                        "0.01291, 0.01276, 0.013, 0.0132, 0.01319", \
+                        "0.01623, 0.01619, 0.01617, 0.01642, 0.01649");
                 }
             }
         }
@@ -276,20 +276,20 @@ library ("knit_regs__ff_n40C_1v95") {
                 rise_power (power_del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.009822, 0.01314, 0.02651, 0.08027, 0.3033", \
-                        "0.00959, 0.01287, 0.02615, 0.07998, 0.3031", \
-                        "0.009264, 0.01243, 0.02553, 0.07987, 0.3032", \
-                        "0.009577, 0.0127, 0.02555, 0.07972, 0.3037", \
-                        "0.0136, 0.01651, 0.02909, 0.08253, 0.3064");
+                    values("0.008872, 0.00916, 0.009827, 0.01038, 0.01055", \
+                        "0.008639, 0.008889, 0.009464, 0.01009, 0.01033", \
+                        "0.008314, 0.008451, 0.008847, 0.009981, 0.01039", \
+                        "0.008626, 0.008718, 0.00887, 0.009827, 0.01087", \
+                        "0.01265, 0.01253, 0.01241, 0.01264, 0.01357");
                 }
                 fall_power (power_del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.01611, 0.01331, 0.001145, -0.05175, -0.2745", \
-                        "0.01573, 0.01293, 0.0007013, -0.05215, -0.275", \
-                        "0.01551, 0.01263, 0.0003675, -0.05246, -0.2752", \
-                        "0.01624, 0.01334, 0.0007523, -0.05199, -0.2745", \
-                        "0.02031, 0.01689, 0.003786, -0.04915, -0.2718");
+                    values("0.01706, 0.01729, 0.01783, 0.01814, 0.01827", \
+                        "0.01668, 0.01692, 0.01738, 0.01774, 0.01783", \
+                        "0.01646, 0.01661, 0.01705, 0.01743, 0.01761", \
+                        "0.01719, 0.01732, 0.01744, 0.0179, 0.01829", \
+                        "0.02126, 0.02087, 0.02047, 0.02074, 0.02103");
                 }
             }
         }
@@ -387,20 +387,20 @@ library ("knit_regs__ff_n40C_1v95") {
                 rise_power (power_del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.01751, 0.02175, 0.0419, 0.1371, 0.6055", \
-                        "0.0171, 0.02123, 0.04118, 0.1365, 0.6051", \
-                        "0.01662, 0.02057, 0.04007, 0.1355, 0.6046", \
-                        "0.01769, 0.02119, 0.0408, 0.1362, 0.6077", \
-                        "0.02563, 0.02931, 0.04791, 0.1424, 0.6122");
+                    values("0.01655, 0.01701, 0.01831, 0.01959, 0.01996", \
+                        "0.01615, 0.0165, 0.01758, 0.01899, 0.01952", \
+                        "0.01567, 0.01584, 0.01647, 0.01798, 0.01901", \
+                        "0.01673, 0.01645, 0.01721, 0.01862, 0.02212", \
+                        "0.02468, 0.02458, 0.02432, 0.02482, 0.02662");
                 }
                 fall_power (power_del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.02881, 0.02536, 0.007572, -0.08561, -0.5534", \
-                        "0.02823, 0.02475, 0.006882, -0.08622, -0.5541", \
-                        "0.02782, 0.02434, 0.006248, -0.08675, -0.5543", \
-                        "0.02989, 0.02579, 0.007389, -0.08575, -0.5531", \
-                        "0.03801, 0.03353, 0.01367, -0.08003, -0.5472");
+                    values("0.02976, 0.03009, 0.03117, 0.03193, 0.0322", \
+                        "0.02918, 0.02949, 0.03048, 0.03132, 0.03152", \
+                        "0.02877, 0.02908, 0.02984, 0.03078, 0.03126", \
+                        "0.03084, 0.03053, 0.03098, 0.03179, 0.03253", \
+                        "0.03897, 0.03826, 0.03727, 0.03751, 0.03835");
                 }
             }
         }
@@ -654,20 +654,20 @@ library ("knit_regs__ff_n40C_1v95") {
                 rise_power (power_del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.006121, 0.008677, 0.01733, 0.04722, 0.1521", \
-                        "0.00592, 0.008415, 0.01708, 0.04709, 0.152", \
-                        "0.005988, 0.00837, 0.01686, 0.04678, 0.1519", \
-                        "0.006737, 0.008998, 0.01726, 0.04677, 0.1516", \
-                        "0.01047, 0.01227, 0.01982, 0.04856, 0.1524");
+                    values("0.005171, 0.005329, 0.005537, 0.005655, 0.005713", \
+                        "0.00497, 0.005067, 0.00528, 0.005528, 0.005641", \
+                        "0.005037, 0.005022, 0.005064, 0.005223, 0.005483", \
+                        "0.005786, 0.00565, 0.005465, 0.005204, 0.005253", \
+                        "0.009519, 0.008917, 0.00802, 0.006997, 0.006008");
                 }
                 fall_power (power_del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("-0.001206, -0.00353, -0.01192, -0.04166, -0.1465", \
-                        "-0.00146, -0.003743, -0.01201, -0.04168, -0.1465", \
-                        "-0.001542, -0.003883, -0.01216, -0.04176, -0.1465", \
-                        "-0.0007736, -0.003303, -0.01197, -0.04173, -0.1465", \
-                        "0.003353, 0.0003491, -0.009254, -0.04027, -0.1459");
+                    values("-0.0002553, -0.0001816, -0.0001228, -0.00009603, -0.00008529", \
+                        "-0.0005096, -0.0003952, -0.0002079, -0.0001234, -0.00009182", \
+                        "-0.0005915, -0.0005354, -0.0003625, -0.0002035, -0.0001163", \
+                        "0.000177, 0.00004464, -0.0001718, -0.0001701, -0.0001237", \
+                        "0.004303, 0.003697, 0.002543, 0.001291, 0.0005098");
                 }
             }
         }
@@ -765,20 +765,20 @@ library ("knit_regs__ff_n40C_1v95") {
                 rise_power (power_del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.01021, 0.01358, 0.02689, 0.08042, 0.3035", \
-                        "0.009992, 0.01317, 0.02625, 0.08013, 0.3033", \
-                        "0.01023, 0.01325, 0.02598, 0.07948, 0.303", \
-                        "0.01198, 0.01472, 0.02695, 0.07956, 0.3025", \
-                        "0.02009, 0.02193, 0.03257, 0.08338, 0.304");
+                    values("0.009255, 0.009599, 0.01021, 0.01053, 0.01068", \
+                        "0.009041, 0.009187, 0.009571, 0.01024, 0.01053", \
+                        "0.009282, 0.009266, 0.009295, 0.009589, 0.01021", \
+                        "0.01103, 0.01074, 0.01026, 0.009671, 0.009732", \
+                        "0.01914, 0.01795, 0.01589, 0.01349, 0.01123");
                 }
                 fall_power (power_del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("-0.003295, -0.006069, -0.01856, -0.07167, -0.2945", \
-                        "-0.003792, -0.006538, -0.01878, -0.07174, -0.2946", \
-                        "-0.003775, -0.006769, -0.01917, -0.07194, -0.2946", \
-                        "-0.001824, -0.005303, -0.01854, -0.07185, -0.2946", \
-                        "0.006808, 0.002756, -0.01234, -0.0686, -0.2934");
+                    values("-0.002345, -0.002086, -0.001873, -0.001783, -0.001754", \
+                        "-0.002842, -0.002555, -0.002095, -0.00185, -0.00177", \
+                        "-0.002824, -0.002786, -0.002489, -0.002052, -0.001818", \
+                        "-0.0008729, -0.00132, -0.001858, -0.001956, -0.001838", \
+                        "0.007758, 0.006739, 0.004346, 0.001288, -0.0005806");
                 }
             }
         }
@@ -876,20 +876,20 @@ library ("knit_regs__ff_n40C_1v95") {
                 rise_power (power_del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.01902, 0.02327, 0.04345, 0.1382, 0.6066", \
-                        "0.01864, 0.02262, 0.04218, 0.1376, 0.6063", \
-                        "0.01917, 0.02292, 0.04178, 0.1362, 0.6057", \
-                        "0.02282, 0.02601, 0.04402, 0.1367, 0.6047", \
-                        "0.03936, 0.04135, 0.05609, 0.1447, 0.6077");
+                    values("0.01806, 0.01854, 0.01985, 0.02071, 0.02105", \
+                        "0.01769, 0.01789, 0.01858, 0.02002, 0.02076", \
+                        "0.01822, 0.01818, 0.01818, 0.0187, 0.02009", \
+                        "0.02186, 0.02128, 0.02042, 0.01919, 0.01913", \
+                        "0.03841, 0.03662, 0.03249, 0.0272, 0.02212");
                 }
                 fall_power (power_del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("-0.005307, -0.008481, -0.02681, -0.1205, -0.5885", \
-                        "-0.006134, -0.009514, -0.02738, -0.1207, -0.5885", \
-                        "-0.00604, -0.009744, -0.02819, -0.1211, -0.5886", \
-                        "-0.001918, -0.006457, -0.0265, -0.121, -0.5887", \
-                        "0.01549, 0.01027, -0.01291, -0.1137, -0.5861");
+                    values("-0.004356, -0.003745, -0.003212, -0.002966, -0.002895", \
+                        "-0.005184, -0.004778, -0.003785, -0.003125, -0.002927", \
+                        "-0.005089, -0.005008, -0.004595, -0.003607, -0.003023", \
+                        "-0.0009676, -0.001721, -0.002909, -0.003418, -0.003067", \
+                        "0.01644, 0.015, 0.01068, 0.003812, -0.0005623");
                 }
             }
         }

@@ -165,20 +165,20 @@ library ("knit_regs__ss_100C_1v60") {
                 rise_power (power_del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.004546, 0.006261, 0.01205, 0.03213, 0.1027", \
-                        "0.004424, 0.006133, 0.01194, 0.03202, 0.1026", \
-                        "0.004133, 0.005825, 0.01162, 0.03173, 0.1023", \
-                        "0.003887, 0.005558, 0.01135, 0.03147, 0.1023", \
-                        "0.003956, 0.005602, 0.01137, 0.03153, 0.1023");
+                    values("0.003906, 0.004007, 0.004112, 0.004146, 0.00415", \
+                        "0.003784, 0.003879, 0.003998, 0.004038, 0.004037", \
+                        "0.003493, 0.003571, 0.003681, 0.003746, 0.003766", \
+                        "0.003247, 0.003304, 0.003407, 0.003487, 0.003776", \
+                        "0.003316, 0.003348, 0.003433, 0.003547, 0.003729");
                 }
                 fall_power (power_del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.008413, 0.006885, 0.001291, -0.01871, -0.08927", \
-                        "0.008215, 0.006702, 0.001106, -0.01889, -0.08948", \
-                        "0.007982, 0.006453, 0.0008608, -0.01916, -0.08971", \
-                        "0.007792, 0.006238, 0.00069, -0.01923, -0.08977", \
-                        "0.007884, 0.006315, 0.0007274, -0.01917, -0.08966");
+                    values("0.009053, 0.009139, 0.009234, 0.00927, 0.009292", \
+                        "0.008855, 0.008956, 0.009049, 0.009086, 0.00908", \
+                        "0.008622, 0.008707, 0.008803, 0.008824, 0.008851", \
+                        "0.008432, 0.008492, 0.008632, 0.008749, 0.008795", \
+                        "0.008524, 0.008569, 0.00867, 0.008816, 0.008902");
                 }
             }
         }
@@ -276,20 +276,20 @@ library ("knit_regs__ss_100C_1v60") {
                 rise_power (power_del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.007144, 0.009385, 0.01831, 0.05437, 0.2045", \
-                        "0.007062, 0.009294, 0.01822, 0.05429, 0.2044", \
-                        "0.00684, 0.009037, 0.01792, 0.05407, 0.2042", \
-                        "0.006512, 0.008714, 0.01746, 0.05353, 0.2041", \
-                        "0.006545, 0.008652, 0.01735, 0.05347, 0.2038");
+                    values("0.006504, 0.006703, 0.00708, 0.007315, 0.007377", \
+                        "0.006422, 0.006612, 0.006988, 0.007241, 0.007297", \
+                        "0.0062, 0.006356, 0.006685, 0.007017, 0.007117", \
+                        "0.005872, 0.006032, 0.006232, 0.00648, 0.007014", \
+                        "0.005905, 0.00597, 0.006118, 0.006421, 0.006723");
                 }
                 fall_power (power_del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.011, 0.009156, 0.0009938, -0.03462, -0.1846", \
-                        "0.01085, 0.009012, 0.0008252, -0.03476, -0.1848", \
-                        "0.01062, 0.008766, 0.0005769, -0.03504, -0.185", \
-                        "0.01032, 0.008466, 0.0002409, -0.03528, -0.1852", \
-                        "0.01046, 0.008497, 0.000138, -0.03533, -0.1851");
+                    values("0.01164, 0.01184, 0.01223, 0.01244, 0.01251", \
+                        "0.01149, 0.01169, 0.01206, 0.01229, 0.01234", \
+                        "0.01126, 0.01145, 0.01181, 0.01202, 0.01211", \
+                        "0.01096, 0.01115, 0.01147, 0.01178, 0.01191", \
+                        "0.0111, 0.01118, 0.01137, 0.01173, 0.01199");
                 }
             }
         }
@@ -387,20 +387,20 @@ library ("knit_regs__ss_100C_1v60") {
                 rise_power (power_del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.01267, 0.01553, 0.02899, 0.09278, 0.408", \
-                        "0.01253, 0.01537, 0.0288, 0.09264, 0.4079", \
-                        "0.01208, 0.01485, 0.02815, 0.09208, 0.4074", \
-                        "0.01164, 0.01426, 0.02739, 0.09145, 0.4078", \
-                        "0.0118, 0.01439, 0.02735, 0.09125, 0.4071");
+                    values("0.01203, 0.01234, 0.0131, 0.01365, 0.01378", \
+                        "0.01189, 0.01218, 0.01292, 0.01352, 0.01364", \
+                        "0.01144, 0.01167, 0.01226, 0.01295, 0.0132", \
+                        "0.011, 0.01107, 0.0115, 0.01232, 0.01359", \
+                        "0.01116, 0.0112, 0.01146, 0.01212, 0.01287");
                 }
                 fall_power (power_del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.01934, 0.01708, 0.00517, -0.05758, -0.3725", \
-                        "0.01908, 0.01683, 0.004888, -0.05783, -0.3728", \
-                        "0.01869, 0.01644, 0.004448, -0.05827, -0.3732", \
-                        "0.01834, 0.01596, 0.003866, -0.05863, -0.3734", \
-                        "0.01864, 0.01608, 0.003725, -0.05873, -0.3732");
+                    values("0.01998, 0.02027, 0.02105, 0.02155, 0.02171", \
+                        "0.01972, 0.02002, 0.02077, 0.0213, 0.02141", \
+                        "0.01933, 0.01963, 0.02033, 0.02086, 0.02104", \
+                        "0.01898, 0.01915, 0.01975, 0.0205, 0.02081", \
+                        "0.01928, 0.01927, 0.01961, 0.0204, 0.021");
                 }
             }
         }
@@ -654,20 +654,20 @@ library ("knit_regs__ss_100C_1v60") {
                 rise_power (power_del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.004523, 0.006185, 0.01192, 0.03198, 0.1026", \
-                        "0.004363, 0.006062, 0.01186, 0.03196, 0.1026", \
-                        "0.004237, 0.005905, 0.0117, 0.03186, 0.1025", \
-                        "0.004221, 0.005853, 0.01158, 0.03171, 0.1024", \
-                        "0.004436, 0.006015, 0.01165, 0.03167, 0.1023");
+                    values("0.003883, 0.003931, 0.00398, 0.004, 0.004019", \
+                        "0.003723, 0.003808, 0.003914, 0.00398, 0.003995", \
+                        "0.003597, 0.003651, 0.003759, 0.003876, 0.003957", \
+                        "0.003581, 0.003599, 0.003637, 0.003725, 0.003864", \
+                        "0.003796, 0.003761, 0.003712, 0.003688, 0.003778");
                 }
                 fall_power (power_del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("-0.0005162, -0.0021, -0.007769, -0.0278, -0.09838", \
-                        "-0.0006327, -0.00218, -0.007802, -0.02781, -0.09838", \
-                        "-0.0008018, -0.002333, -0.007893, -0.02785, -0.09839", \
-                        "-0.0008961, -0.002463, -0.008041, -0.02793, -0.09842", \
-                        "-0.0006681, -0.002322, -0.008044, -0.02803, -0.09849");
+                    values("0.0001238, 0.0001545, 0.0001734, 0.0001808, 0.0001842", \
+                        "0.000007318, 0.000074, 0.0001399, 0.0001695, 0.0001797", \
+                        "-0.0001618, -0.00007848, 0.00004914, 0.0001322, 0.0001667", \
+                        "-0.0002561, -0.0002094, -0.00009904, 0.0000486, 0.0001361", \
+                        "-0.00002811, -0.00006807, -0.0001014, -0.00004538, 0.00007344");
                 }
             }
         }
@@ -765,20 +765,20 @@ library ("knit_regs__ss_100C_1v60") {
                 rise_power (power_del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.007359, 0.009587, 0.01834, 0.05421, 0.2043", \
-                        "0.007064, 0.009287, 0.01811, 0.05416, 0.2043", \
-                        "0.006874, 0.009011, 0.01781, 0.05392, 0.2042", \
-                        "0.006897, 0.008976, 0.01758, 0.05362, 0.204", \
-                        "0.007435, 0.009396, 0.01782, 0.05356, 0.2038");
+                    values("0.006719, 0.006906, 0.007107, 0.007157, 0.0072", \
+                        "0.006424, 0.006606, 0.006882, 0.007106, 0.00715", \
+                        "0.006234, 0.00633, 0.006581, 0.006868, 0.007072", \
+                        "0.006257, 0.006294, 0.006347, 0.00657, 0.006878", \
+                        "0.006795, 0.006714, 0.006584, 0.006511, 0.006696");
                 }
                 fall_power (power_del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("-0.001784, -0.003709, -0.01217, -0.04797, -0.198", \
-                        "-0.002093, -0.003941, -0.01227, -0.048, -0.198", \
-                        "-0.002407, -0.004283, -0.01251, -0.04808, -0.1981", \
-                        "-0.002461, -0.004479, -0.01283, -0.04828, -0.1981", \
-                        "-0.001916, -0.00405, -0.01272, -0.04847, -0.1983");
+                    values("-0.001144, -0.001027, -0.0009417, -0.0009147, -0.0009064", \
+                        "-0.001453, -0.001259, -0.001036, -0.0009424, -0.0009157", \
+                        "-0.001767, -0.001602, -0.001276, -0.001031, -0.0009402", \
+                        "-0.001821, -0.001797, -0.001594, -0.001224, -0.001003", \
+                        "-0.001276, -0.001369, -0.001491, -0.001418, -0.001135");
                 }
             }
         }
@@ -876,20 +876,20 @@ library ("knit_regs__ss_100C_1v60") {
                 rise_power (power_del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.01377, 0.01663, 0.02984, 0.09323, 0.4084", \
-                        "0.01319, 0.01601, 0.02933, 0.0931, 0.4083", \
-                        "0.01285, 0.01552, 0.02866, 0.09258, 0.4082", \
-                        "0.01293, 0.01552, 0.0283, 0.092, 0.4078", \
-                        "0.01403, 0.01646, 0.02888, 0.09192, 0.4074");
+                    values("0.01313, 0.01344, 0.01395, 0.0141, 0.01419", \
+                        "0.01255, 0.01282, 0.01344, 0.01397, 0.01409", \
+                        "0.01221, 0.01233, 0.01278, 0.01345, 0.01393", \
+                        "0.01229, 0.01233, 0.01242, 0.01287, 0.01354", \
+                        "0.01339, 0.01327, 0.013, 0.01279, 0.01317");
                 }
                 fall_power (power_del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("-0.002592, -0.004921, -0.01738, -0.08055, -0.3956", \
-                        "-0.003232, -0.005461, -0.01763, -0.08061, -0.3957", \
-                        "-0.003839, -0.006165, -0.0182, -0.08082, -0.3957", \
-                        "-0.003923, -0.006431, -0.01882, -0.08127, -0.3958", \
-                        "-0.002756, -0.005452, -0.01843, -0.08162, -0.3961");
+                    values("-0.001952, -0.001733, -0.001497, -0.00142, -0.0014", \
+                        "-0.002592, -0.002273, -0.001744, -0.001485, -0.001418", \
+                        "-0.003199, -0.002976, -0.00232, -0.001691, -0.001467", \
+                        "-0.003283, -0.003242, -0.002936, -0.002137, -0.001595", \
+                        "-0.002116, -0.002263, -0.002544, -0.002489, -0.001862");
                 }
             }
         }

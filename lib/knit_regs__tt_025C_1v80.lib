@@ -165,20 +165,20 @@ library ("knit_regs__tt_025C_1v80") {
                 rise_power (power_del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.005373, 0.007564, 0.01494, 0.04037, 0.1297", \
-                        "0.005147, 0.007317, 0.01469, 0.04016, 0.1295", \
-                        "0.004753, 0.006894, 0.01421, 0.04007, 0.1295", \
-                        "0.004685, 0.006808, 0.01416, 0.03978, 0.129", \
-                        "0.00566, 0.007737, 0.015, 0.0406, 0.1299");
+                    values("0.004563, 0.004712, 0.004891, 0.004959, 0.00497", \
+                        "0.004337, 0.004465, 0.004639, 0.004748, 0.004766", \
+                        "0.003943, 0.004041, 0.004161, 0.00466, 0.004738", \
+                        "0.003875, 0.003956, 0.004103, 0.004366, 0.004268", \
+                        "0.00485, 0.004884, 0.004946, 0.005191, 0.005139");
                 }
                 fall_power (power_del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.01037, 0.008436, 0.001364, -0.02395, -0.1132", \
-                        "0.01004, 0.008119, 0.001045, -0.02426, -0.1136", \
-                        "0.009759, 0.00783, 0.0007573, -0.02453, -0.1138", \
-                        "0.009827, 0.007755, 0.0007618, -0.02446, -0.1136", \
-                        "0.01075, 0.008714, 0.001593, -0.02359, -0.1128");
+                    values("0.01118, 0.01129, 0.01142, 0.01147, 0.0115", \
+                        "0.01085, 0.01097, 0.0111, 0.01115, 0.01115", \
+                        "0.01057, 0.01068, 0.01081, 0.01089, 0.01092", \
+                        "0.01064, 0.01061, 0.01081, 0.01096, 0.01118", \
+                        "0.01156, 0.01157, 0.01165, 0.01183, 0.01195");
                 }
             }
         }
@@ -276,20 +276,20 @@ library ("knit_regs__tt_025C_1v80") {
                 rise_power (power_del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.008689, 0.01153, 0.02289, 0.06862, 0.2587", \
-                        "0.008539, 0.01136, 0.02268, 0.06845, 0.2585", \
-                        "0.008164, 0.01092, 0.02208, 0.06779, 0.258", \
-                        "0.007981, 0.01074, 0.02177, 0.06756, 0.2572", \
-                        "0.008957, 0.01161, 0.0225, 0.06812, 0.2588");
+                    values("0.007879, 0.008136, 0.008678, 0.009072, 0.009185", \
+                        "0.007729, 0.007964, 0.008466, 0.008901, 0.009027", \
+                        "0.007354, 0.007523, 0.007864, 0.008238, 0.008482", \
+                        "0.007171, 0.007347, 0.007553, 0.008006, 0.007724", \
+                        "0.008147, 0.008216, 0.008288, 0.008573, 0.009283");
                 }
                 fall_power (power_del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.01383, 0.01148, 0.001145, -0.04392, -0.2337", \
-                        "0.01354, 0.0112, 0.000812, -0.04421, -0.2341", \
-                        "0.01325, 0.01085, 0.0004772, -0.04457, -0.2344", \
-                        "0.01323, 0.01085, 0.0002351, -0.0446, -0.2342", \
-                        "0.01431, 0.01171, 0.000926, -0.04402, -0.2336");
+                    values("0.01464, 0.01487, 0.01536, 0.01564, 0.01574", \
+                        "0.01435, 0.01459, 0.01503, 0.01534, 0.01541", \
+                        "0.01406, 0.01424, 0.01469, 0.01498, 0.0151", \
+                        "0.01404, 0.01424, 0.01445, 0.01495, 0.01525", \
+                        "0.01512, 0.01511, 0.01514, 0.01553, 0.01585");
                 }
             }
         }
@@ -387,20 +387,20 @@ library ("knit_regs__tt_025C_1v80") {
                 rise_power (power_del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.01545, 0.01908, 0.03622, 0.1172, 0.5162", \
-                        "0.01518, 0.01876, 0.0358, 0.1169, 0.516", \
-                        "0.01454, 0.01798, 0.03478, 0.116, 0.5154", \
-                        "0.01434, 0.01763, 0.03429, 0.1149, 0.5136", \
-                        "0.01661, 0.01978, 0.03599, 0.1166, 0.5166");
+                    values("0.01464, 0.01504, 0.01611, 0.01703, 0.01727", \
+                        "0.01437, 0.01473, 0.0157, 0.01671, 0.01701", \
+                        "0.01373, 0.01394, 0.01467, 0.01584, 0.01645", \
+                        "0.01353, 0.0136, 0.01419, 0.0148, 0.01466", \
+                        "0.0158, 0.01574, 0.01589, 0.0165, 0.0176");
                 }
                 fall_power (power_del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.02452, 0.02162, 0.006546, -0.07284, -0.4714", \
-                        "0.02405, 0.02117, 0.006006, -0.07333, -0.472", \
-                        "0.02361, 0.02066, 0.00539, -0.07394, -0.4724", \
-                        "0.0236, 0.02044, 0.005136, -0.07399, -0.4719", \
-                        "0.02608, 0.02259, 0.006642, -0.07267, -0.4707");
+                    values("0.02533, 0.02566, 0.02665, 0.0273, 0.02753", \
+                        "0.02486, 0.02521, 0.02611, 0.02682, 0.02698", \
+                        "0.02442, 0.0247, 0.02549, 0.02621, 0.02652", \
+                        "0.02441, 0.02447, 0.02524, 0.02615, 0.02705", \
+                        "0.02689, 0.02663, 0.02675, 0.02748, 0.02828");
                 }
             }
         }
@@ -654,20 +654,20 @@ library ("knit_regs__tt_025C_1v80") {
                 rise_power (power_del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.005475, 0.007626, 0.01495, 0.04037, 0.1297", \
-                        "0.005257, 0.007406, 0.01479, 0.0403, 0.1297", \
-                        "0.005178, 0.007253, 0.01455, 0.04009, 0.1296", \
-                        "0.005356, 0.007378, 0.01453, 0.0399, 0.1294", \
-                        "0.006448, 0.008313, 0.01523, 0.04027, 0.1294");
+                    values("0.004665, 0.004774, 0.004895, 0.004954, 0.004988", \
+                        "0.004447, 0.004553, 0.004734, 0.00489, 0.004943", \
+                        "0.004368, 0.0044, 0.004501, 0.004676, 0.004851", \
+                        "0.004546, 0.004525, 0.004476, 0.004486, 0.004664", \
+                        "0.005638, 0.00546, 0.005178, 0.004855, 0.004691");
                 }
                 fall_power (power_del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("-0.0008469, -0.002833, -0.009996, -0.03534, -0.1247", \
-                        "-0.001044, -0.002969, -0.01006, -0.03536, -0.1247", \
-                        "-0.001225, -0.003174, -0.01021, -0.03541, -0.1247", \
-                        "-0.001107, -0.003157, -0.01032, -0.03553, -0.1247", \
-                        "0.00008758, -0.002167, -0.009704, -0.03533, -0.1247");
+                    values("-0.00003685, 0.0000194, 0.00005636, 0.00007149, 0.00007821", \
+                        "-0.000234, -0.0001163, -0.00001181, 0.00005005, 0.00007129", \
+                        "-0.0004155, -0.000321, -0.0001533, -0.00000123, 0.00005223", \
+                        "-0.0002967, -0.0003041, -0.0002693, -0.0001159, 0.000004226", \
+                        "0.0008976, 0.0006854, 0.0003482, 0.00008681, 0.00004075");
                 }
             }
         }
@@ -765,20 +765,20 @@ library ("knit_regs__tt_025C_1v80") {
                 rise_power (power_del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.008981, 0.01187, 0.0231, 0.0686, 0.2586", \
-                        "0.008674, 0.01144, 0.02265, 0.06844, 0.2585", \
-                        "0.008611, 0.01123, 0.02226, 0.06797, 0.2583", \
-                        "0.009061, 0.01157, 0.02233, 0.06764, 0.2579", \
-                        "0.01151, 0.01371, 0.0239, 0.06849, 0.258");
+                    values("0.008171, 0.008471, 0.008886, 0.009048, 0.009133", \
+                        "0.007864, 0.008047, 0.008434, 0.008893, 0.00904", \
+                        "0.007801, 0.00784, 0.008045, 0.008416, 0.008849", \
+                        "0.008251, 0.008181, 0.00811, 0.008092, 0.00846", \
+                        "0.0107, 0.01032, 0.009683, 0.008943, 0.008505");
                 }
                 fall_power (power_del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("-0.002568, -0.004944, -0.01561, -0.06089, -0.2508", \
-                        "-0.002992, -0.005323, -0.0158, -0.06095, -0.2508", \
-                        "-0.003267, -0.005708, -0.01614, -0.06107, -0.2509", \
-                        "-0.002851, -0.005528, -0.01632, -0.06133, -0.251", \
-                        "-0.0001972, -0.003183, -0.01479, -0.06083, -0.2509");
+                    values("-0.001758, -0.00155, -0.001396, -0.001342, -0.001325", \
+                        "-0.002182, -0.001929, -0.001588, -0.001396, -0.00134", \
+                        "-0.002457, -0.002315, -0.001924, -0.001514, -0.001375", \
+                        "-0.002041, -0.002134, -0.002104, -0.001783, -0.001476", \
+                        "0.0006128, 0.0002108, -0.0005737, -0.001282, -0.001412");
                 }
             }
         }
@@ -876,20 +876,20 @@ library ("knit_regs__tt_025C_1v80") {
                 rise_power (power_del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.01676, 0.02043, 0.03746, 0.118, 0.517", \
-                        "0.01618, 0.01966, 0.0365, 0.1176, 0.5168", \
-                        "0.01609, 0.01937, 0.03576, 0.1166, 0.5164", \
-                        "0.01702, 0.02022, 0.03608, 0.116, 0.5156", \
-                        "0.02206, 0.02471, 0.03951, 0.1179, 0.5157");
+                    values("0.01595, 0.0164, 0.01736, 0.01781, 0.018", \
+                        "0.01537, 0.01563, 0.01639, 0.01744, 0.01782", \
+                        "0.01528, 0.01534, 0.01566, 0.01643, 0.01743", \
+                        "0.01621, 0.01618, 0.01597, 0.01588, 0.01664", \
+                        "0.02125, 0.02067, 0.0194, 0.01775, 0.01672");
                 }
                 fall_power (power_del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("-0.003908, -0.006773, -0.02242, -0.1023, -0.5011", \
-                        "-0.004772, -0.007602, -0.02292, -0.1024, -0.5011", \
-                        "-0.005277, -0.008284, -0.02368, -0.1027, -0.5012", \
-                        "-0.004407, -0.00767, -0.02387, -0.1033, -0.5014", \
-                        "0.00106, -0.002734, -0.02034, -0.1021, -0.5013");
+                    values("-0.003098, -0.002738, -0.00232, -0.00217, -0.002128", \
+                        "-0.003962, -0.003567, -0.002817, -0.002297, -0.002158", \
+                        "-0.004467, -0.004249, -0.003579, -0.002571, -0.002229", \
+                        "-0.003597, -0.003635, -0.003766, -0.003126, -0.002432", \
+                        "0.00187, 0.001301, -0.0002336, -0.00195, -0.002311");
                 }
             }
         }

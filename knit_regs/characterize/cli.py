@@ -110,7 +110,8 @@ Writes `lib/knit_regs__<corner>.lib` for {', '.join(f'`{c}`' for c in corners)}.
   C_max = min({deck.K_P_PF_PER_UM} pF/um * Wp, {deck.K_N_PF_PER_UM} pF/um * Wn), Wp and Wn
   the pfet and nfet width on the output net in the extraction (so fixed per drive strength);
   the constants make knit_inv_1's rise transition at tt reach ~1.5 ns at C_max.
-- Internal energy (pJ): supply energy in the edge window - 1/2 C_load VDD^2 - leakage energy.
+- Internal energy (pJ): supply energy in the edge window - leakage energy, and for a rising
+  output also - C_load VDD^2 (the load's charge, which STA counts as switching power).
   Pin capacitance: input-source charge over one edge / VDD at slew {writer.fmt(s[deck.PIN_CAP_POINT[0]])} ns
   and the smallest load; `capacitance` = mean of rise and fall.
 - Every Liberty number has 4 significant digits, so regeneration is byte-reproducible.

@@ -151,3 +151,124 @@ def check_supply_only(info: CellRecord, pex: Path, corner: Corner | str, work: P
     res.values = {"cap_fF": -vals.get("cap_F", float("nan")) * 1e-9 * 1e15,
                   "leak_nA": -vals.get("leak_A", float("nan")) * 1e9}
     return res
+
+
+# ---------------------------------------------------------------- multi-cell benches
+Z_KEEP_OHM = 100e3       # an observed net that may float is pulled to VDD/2 through this
+Z_BAND = (0.3, 0.7)      # ... and reads as z between these fractions of VDD
+
+
+@dataclass
+class Bench:
+    """A small netlist of cells, a sequence of input steps and the nets to compare.
+
+    ``instances``: (instance name, cell, {pin: net}); ``steps``: input nets' values per
+    step (a step keeps the previous values of nets it does not name); ``observe``: nets
+    sampled at the end of every step; ``tristate``: observed nets that may float (Z)."""
+    name: str
+    instances: list[tuple[str, str, dict[str, str]]]
+    steps: list[dict[str, int]]
+    observe: list[str]
+    tristate: tuple[str, ...] = ()
+
+    @property
+    def inputs(self) -> list[str]:
+        seen: list[str] = []
+        for s in self.steps:
+            seen += [n for n in s if n not in seen]
+        return seen
+
+    def levels(self) -> list[dict[str, int]]:
+        cur: dict[str, int] = {}
+        out = []
+        for s in self.steps:
+            cur = {**cur, **s}
+            out.append(dict(cur))
+        return out
+
+
+def bench_verilog(bench: Bench, verilog_lib: Path, work: Path) -> list[dict[str, str]]:
+    ins = bench.inputs
+    nets = sorted({n for _, _, c in bench.instances for n in c.values()} - set(ins))
+    tb = ["`timescale 1ns / 1ps", "module tb;"]
+    tb += [f"  reg {i};" for i in ins] + [f"  wire {n};" for n in nets]
+    for inst, cell, conn in bench.instances:
+        tb.append(f"  {cell} {inst} (" + ", ".join(f".{p}({n})" for p, n in conn.items()) + ");")
+    tb.append("  initial begin")
+    for lv in bench.levels():
+        tb += [f"    {i} = 1'b{v};" for i, v in lv.items()]
+        tb.append(f"    #{PERIOD_NS};")
+        tb.append('    $display("SAMPLE ' + " ".join(f"{o}=%b" for o in bench.observe) + '"'
+                  + "".join(f", {o}" for o in bench.observe) + ");")
+    tb += ["    $finish;", "  end", "endmodule"]
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "tb.v").write_text("\n".join(tb) + "\n")
+    printed = iverilog.simulate([work / "tb.v", verilog_lib], work)
+    return [dict(kv.split("=") for kv in ln.split()[1:]) for ln in printed.splitlines()
+            if ln.startswith("SAMPLE")]
+
+
+def _subckt_ports(netlist: Path) -> list[str]:
+    for ln in netlist.read_text().splitlines():
+        t = ln.split()
+        if t and t[0].lower() == ".subckt":
+            return t[2:]
+    raise ValueError(f"no .subckt in {netlist}")
+
+
+def bench_deck(bench: Bench, netlists: dict[str, Path], corner: Corner) -> str:
+    vdd = corner.vdd
+    lines = [f"* bench {bench.name} at {corner.name}", f".lib {kit.spice_lib()} {corner.section}",
+             *(f".include {p.resolve()}" for p in sorted(set(netlists.values()))),
+             f".temp {corner.temp_c:g}", *_supplies(corner)]
+    for inst, cell, conn in bench.instances:
+        ports = _subckt_ports(netlists[cell])
+        lines.append(f"X{inst} {' '.join(conn.get(p, p) for p in ports)} {cell}")
+    levels = bench.levels()
+    for name in bench.inputs:
+        pts, level = [], levels[0].get(name, 0)
+        pts.append(f"0 {level * vdd}")
+        for k, lv in enumerate(levels[1:], 1):
+            v = lv.get(name, level)
+            if v != level:
+                t = k * PERIOD_NS
+                pts += [f"{t}n {level * vdd}", f"{t + SLEW_NS}n {v * vdd}"]
+                level = v
+        lines.append(f"V{name} {name} 0 PWL({' '.join(pts)})")
+    lines += [f"C{o} {o} 0 {LOAD_F}" for o in bench.observe]
+    lines += [f"Rz{o} {o} zmid {Z_KEEP_OHM:g}" for o in bench.tristate]
+    if bench.tristate:
+        lines.append(f"Vzmid zmid 0 {vdd / 2}")
+    lines += [".control", "set noaskquit", f"tran 10p {len(levels) * PERIOD_NS}n"]
+    for k in range(len(levels)):
+        t = (k + 1) * PERIOD_NS - 0.05
+        for o in bench.observe:
+            lines.append(f"meas tran s{k}_{o} FIND v({o}) AT={t}n")
+            lines.append(f'echo "SAMPLE {k} {o} $&s{k}_{o}"')
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def check_bench(bench: Bench, netlists: dict[str, Path], verilog_lib: Path, corner: Corner | str,
+                work: Path) -> VectorResult:
+    """The bench in Icarus (the cells' Verilog models) and in ngspice (the cells' netlists:
+    extraction or schematic); every observed net must agree at every step (z included)."""
+    corner = get_corner(corner)
+    expect = bench_verilog(bench, verilog_lib, work / "iverilog")
+    log = ngspice(bench_deck(bench, netlists, corner), work, f"bench_{bench.name}_{corner.name}")
+    got = {(int(k), o): float(v) for k, o, v in re.findall(r"SAMPLE (\d+) (\w+) ([-+0-9.eE]+)", log)}
+    res = VectorResult(bench.name, corner.name, len(expect))
+    vdd = corner.vdd
+    levels = bench.levels()
+    for k, row in enumerate(expect):
+        for o, want in row.items():
+            if (k, o) not in got:
+                have = "missing"
+            else:
+                v = got[(k, o)]
+                have = logic_value(v, vdd)
+                if o in bench.tristate and Z_BAND[0] * vdd < v < Z_BAND[1] * vdd:
+                    have = "z"
+            if have != want:
+                res.mismatches.append((k, levels[k], o, want, have))
+    return res

@@ -21,7 +21,8 @@ Writes `lib/knit_regs__<corner>.lib` for `tt_025C_1v80`, `ss_100C_1v60`, `ff_n40
   C_max = min(0.14 pF/um * Wp, 0.5 pF/um * Wn), Wp and Wn
   the pfet and nfet width on the output net in the extraction (so fixed per drive strength);
   the constants make knit_inv_1's rise transition at tt reach ~1.5 ns at C_max.
-- Internal energy (pJ): supply energy in the edge window - 1/2 C_load VDD^2 - leakage energy.
+- Internal energy (pJ): supply energy in the edge window - leakage energy, and for a rising
+  output also - C_load VDD^2 (the load's charge, which STA counts as switching power).
   Pin capacitance: input-source charge over one edge / VDD at slew 0.035 ns
   and the smallest load; `capacitance` = mean of rise and fall.
 - Every Liberty number has 4 significant digits, so regeneration is byte-reproducible.
@@ -30,28 +31,28 @@ Writes `lib/knit_regs__<corner>.lib` for `tt_025C_1v80`, `ss_100C_1v60`, `ff_n40
 
 | cell | transients | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---:|---:|---:|---:|
-| knit_buf_1 | 25 | 7.52 | 6.99 | 6.80 |
-| knit_buf_2 | 25 | 7.97 | 7.91 | 7.67 |
-| knit_buf_4 | 25 | 10.02 | 9.65 | 9.21 |
-| knit_decap_4 | 0 | 5.69 | 5.14 | 4.65 |
-| knit_decap_6 | 0 | 5.21 | 4.90 | 4.90 |
-| knit_decap_9 | 0 | 5.63 | 4.48 | 5.41 |
-| knit_fill_1 | 0 | 5.63 | 4.64 | 4.89 |
-| knit_fill_2 | 0 | 4.94 | 4.66 | 4.98 |
-| knit_fill_4 | 0 | 5.71 | 4.71 | 4.71 |
-| knit_inv_1 | 25 | 7.11 | 6.13 | 6.11 |
-| knit_inv_2 | 25 | 7.94 | 6.72 | 6.47 |
-| knit_inv_4 | 25 | 9.19 | 7.28 | 8.12 |
-| knit_tap_1 | 0 | 5.60 | 4.94 | 4.84 |
-| knit_tap_2 | 0 | 5.41 | 4.42 | 4.88 |
-| knit_tap_4 | 0 | 5.56 | 4.90 | 5.26 |
-| knit_tie_1 | 0 | 5.15 | 5.23 | 5.44 |
-| knit_tie_2 | 0 | 5.28 | 5.10 | 4.86 |
-| knit_tie_4 | 0 | 5.39 | 4.86 | 4.58 |
-| **sum** | | **115.0** | **102.7** | **103.8** |
+| knit_buf_1 | 25 | 11.03 | 10.32 | 10.25 |
+| knit_buf_2 | 25 | 11.88 | 11.01 | 10.49 |
+| knit_buf_4 | 25 | 13.07 | 13.09 | 11.86 |
+| knit_decap_4 | 0 | 7.29 | 7.20 | 7.72 |
+| knit_decap_6 | 0 | 6.64 | 7.90 | 6.49 |
+| knit_decap_9 | 0 | 5.90 | 7.42 | 6.56 |
+| knit_fill_1 | 0 | 7.01 | 7.52 | 8.39 |
+| knit_fill_2 | 0 | 7.14 | 7.21 | 6.45 |
+| knit_fill_4 | 0 | 6.58 | 8.15 | 5.83 |
+| knit_inv_1 | 25 | 8.05 | 9.70 | 7.95 |
+| knit_inv_2 | 25 | 10.26 | 9.95 | 9.40 |
+| knit_inv_4 | 25 | 10.39 | 12.89 | 10.99 |
+| knit_tap_1 | 0 | 6.32 | 7.65 | 5.73 |
+| knit_tap_2 | 0 | 6.93 | 7.32 | 7.43 |
+| knit_tap_4 | 0 | 7.48 | 7.28 | 7.31 |
+| knit_tie_1 | 0 | 8.16 | 8.62 | 7.27 |
+| knit_tie_2 | 0 | 8.42 | 7.18 | 6.76 |
+| knit_tie_4 | 0 | 9.80 | 7.02 | 7.52 |
+| **sum** | | **152.4** | **157.4** | **144.4** |
 
-Total: 321.4 s of ngspice over 54 runs;
-wall time 42.7 s on 8 processes.
+Total: 454.2 s of ngspice over 54 runs;
+wall time 116.9 s on 4 processes.
 
 ## Reproduce
 

@@ -30,10 +30,10 @@ C {devices/lab_pin.sym} 220 0 0 0 {name=l_MP2_3 lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MN1 L=0.15 W=wn nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 370 0 0 {name=l_MN1_0 lab=ab}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l_MN1_1 lab=A}
-C {devices/lab_pin.sym} 420 430 0 0 {name=l_MN1_2 lab=x}
+C {devices/lab_pin.sym} 420 430 0 0 {name=l_MN1_2 lab=sn}
 C {devices/lab_pin.sym} 420 400 0 0 {name=l_MN1_3 lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MN2 L=0.15 W=wn nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 370 0 0 {name=l_MN2_0 lab=x}
+C {devices/lab_pin.sym} 620 370 0 0 {name=l_MN2_0 lab=sn}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l_MN2_1 lab=B}
 C {devices/lab_pin.sym} 620 430 0 0 {name=l_MN2_2 lab=VGND}
 C {devices/lab_pin.sym} 620 400 0 0 {name=l_MN2_3 lab=VNB}

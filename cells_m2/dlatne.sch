@@ -30,14 +30,14 @@ C {devices/lab_pin.sym} 180 400 0 0 {name=l_MN1_1 lab=DE}
 C {devices/lab_pin.sym} 220 430 0 0 {name=l_MN1_2 lab=VGND}
 C {devices/lab_pin.sym} 220 400 0 0 {name=l_MN1_3 lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 0 0 0 {name=MP2 L=0.15 W=wp nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 30 0 0 {name=l_MP2_0 lab=x}
+C {devices/lab_pin.sym} 420 30 0 0 {name=l_MP2_0 lab=sp}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l_MP2_1 lab=GATE_N}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l_MP2_2 lab=VPWR}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l_MP2_3 lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 0 0 0 {name=MP3 L=0.15 W=wp nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l_MP3_0 lab=en}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l_MP3_1 lab=deb}
-C {devices/lab_pin.sym} 620 -30 0 0 {name=l_MP3_2 lab=x}
+C {devices/lab_pin.sym} 620 -30 0 0 {name=l_MP3_2 lab=sp}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l_MP3_3 lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MN2 L=0.15 W=wn nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 370 0 0 {name=l_MN2_0 lab=en}

@@ -36,15 +36,15 @@ C {devices/lab_pin.sym} 420 0 0 0 {name=l_MP3_3 lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MN1 L=0.15 W=wn nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 370 0 0 {name=l_MN1_0 lab=Y}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l_MN1_1 lab=A}
-C {devices/lab_pin.sym} 620 430 0 0 {name=l_MN1_2 lab=x1}
+C {devices/lab_pin.sym} 620 430 0 0 {name=l_MN1_2 lab=sn1}
 C {devices/lab_pin.sym} 620 400 0 0 {name=l_MN1_3 lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MN2 L=0.15 W=wn nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 370 0 0 {name=l_MN2_0 lab=x1}
+C {devices/lab_pin.sym} 820 370 0 0 {name=l_MN2_0 lab=sn1}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l_MN2_1 lab=B}
-C {devices/lab_pin.sym} 820 430 0 0 {name=l_MN2_2 lab=x2}
+C {devices/lab_pin.sym} 820 430 0 0 {name=l_MN2_2 lab=sn2}
 C {devices/lab_pin.sym} 820 400 0 0 {name=l_MN2_3 lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=MN3 L=0.15 W=wn nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 370 0 0 {name=l_MN3_0 lab=x2}
+C {devices/lab_pin.sym} 1020 370 0 0 {name=l_MN3_0 lab=sn2}
 C {devices/lab_pin.sym} 980 400 0 0 {name=l_MN3_1 lab=C}
 C {devices/lab_pin.sym} 1020 430 0 0 {name=l_MN3_2 lab=VGND}
 C {devices/lab_pin.sym} 1020 400 0 0 {name=l_MN3_3 lab=VNB}

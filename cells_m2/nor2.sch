@@ -18,14 +18,14 @@ C {devices/iopin.sym} 500 -220 0 0 {name=p_VGND lab=VGND}
 C {devices/iopin.sym} 500 -180 0 0 {name=p_VPB lab=VPB}
 C {devices/iopin.sym} 500 -140 0 0 {name=p_VNB lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=MP1 L=0.15 W=wp nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l_MP1_0 lab=x}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l_MP1_0 lab=sp}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l_MP1_1 lab=A}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l_MP1_2 lab=VPWR}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l_MP1_3 lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 0 0 0 {name=MP2 L=0.15 W=wp nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l_MP2_0 lab=Y}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l_MP2_1 lab=B}
-C {devices/lab_pin.sym} 220 -30 0 0 {name=l_MP2_2 lab=x}
+C {devices/lab_pin.sym} 220 -30 0 0 {name=l_MP2_2 lab=sp}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l_MP2_3 lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MN1 L=0.15 W=wn nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 370 0 0 {name=l_MN1_0 lab=Y}

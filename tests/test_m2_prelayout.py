@@ -432,3 +432,17 @@ report_power -digits 6
     err = abs(sta_w - spice_w) / spice_w
     print(f"report_power {sta_w:.4e} W, ngspice {spice_w:.4e} W ({err:+.1%})")
     assert err <= TOL, (sta_w, spice_w, out)
+
+
+def test_case_only_net_names_are_refused():
+    """ngspice joins net "x" and port "X": the parser refuses such a netlist, naming both."""
+    from knit_regs.schematic.netlist import SchematicError
+    text = """.subckt t A X VPWR VGND VPB VNB
+*.PININFO A:I X:O VPWR:B VGND:B VPB:B VNB:B
+XM1 X A x VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XM2 x A VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XM3 X A VPWR VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.55 nf=1 m=1
+.ends
+"""
+    with pytest.raises(SchematicError, match="X/x"):
+        parse(text, {}, Path("t.sch"))

@@ -90,6 +90,14 @@ def parse(text: str, params: dict[str, float], source: Path, required_ports=POWE
             circ.devices.append(_device(toks, params, source))
     if circ is None:
         raise SchematicError(f"{source}: xschem wrote no .subckt (no ports in the schematic?)")
+    # SPICE names are case-insensitive: net "x" and port "X" are one node in ngspice
+    by_lower: dict[str, set[str]] = {}
+    for n in set(circ.ports) | circ.nets():
+        by_lower.setdefault(n.lower(), set()).add(n)
+    clash = sorted(sorted(v) for v in by_lower.values() if len(v) > 1)
+    if clash:
+        raise SchematicError(f"{source}: net names differ only in case ({', '.join('/'.join(c) for c in clash)}); "
+                             f"SPICE would join them")
     missing = [p for p in required_ports if p not in circ.ports]
     if missing:
         raise SchematicError(f"{source}: port(s) {', '.join(missing)} missing")

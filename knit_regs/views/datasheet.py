@@ -293,8 +293,8 @@ def _timing_part(fig, y: float, dt: ArcTable, et: ArcTable | None, leak, leak_la
                 rows.append([f"{r.arc}  {_short(r.corner)}  rise+fall"] + [_fmt(u + v) for u, v in zip(a, b)])
         y = _table(fig, y, rows, ["pJ"] + [f"{c * 1000:.4g} fF" for c in et.loads], first_w=0.24,
                    fontsize=7.5, title=f"Internal energy (pJ per output transition) at input slew {et.slew:g} ns")
-        fig.text(0.06, y - 0.004, "Liberty rise_power/fall_power as characterised: each edge carries +/- 1/2 C V\u00b2 of the load, "
-                 "so rise+fall is the cell's own energy per cycle.", fontsize=7, color="#444444", va="top")
+        fig.text(0.06, y - 0.004, "Liberty rise_power/fall_power as characterised: the load's C V\u00b2 is taken off the rising edge "
+                 "(STA adds it as switching power), so rise+fall is the cell's own energy per cycle.", fontsize=7, color="#444444", va="top")
         y -= 0.03
     _table(fig, y, leak, leak_labels, w=0.6, first_w=0.5, fontsize=7.5, title="Leakage per input state")
 

@@ -4,13 +4,14 @@ JOBS    ?= $(shell nproc)
 SEEDS   ?= ../shared/seeds
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup test references techfiles bench block unmet release clean
+.PHONY: all setup test references techfiles bench block platform orfs unmet release clean
 
-# build + check every cell, characterize three corners, write the views
+# build + check every cell, characterize three corners, write the views and the ORFS platform
 all:
 	$(PY) -m knit_regs.cli build -j $(JOBS)
 	$(PY) -m knit_regs.cli characterize -j $(JOBS)
 	$(PY) -m knit_regs.cli views
+	$(PY) -m knit_regs.cli platform
 	$(PY) -m knit_regs.cli datasheets
 
 setup:
@@ -32,6 +33,14 @@ bench:
 
 block:
 	$(PY) -m knit_regs.cli block
+
+platform:
+	$(PY) -m knit_regs.cli platform
+
+# a design of designs/knit130/ through OpenROAD-flow-scripts on the platform, then sign-off
+DESIGN ?= knit_lines
+orfs: platform
+	$(PY) -m knit_regs.cli orfs $(DESIGN)
 
 unmet:
 	$(PY) -m knit_regs.cli unmet --measure

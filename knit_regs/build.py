@@ -19,6 +19,7 @@ from pathlib import Path
 
 from .checks import context, lvs
 from .layout import cells as special
+from .layout import decap, diode
 from .layout import magic
 from .layout.draw import draw
 from .model import CellRecord, Layout, Port
@@ -143,7 +144,12 @@ def _build(spec: Spec, work: Path, res: CellResult) -> None:
     circ = parse(ref, dict(spec.params), spec.sch,
                  required_ports=special.REQUIRED_PORTS.get(spec.kind, P.POWER_PINS))
     res.devices = len(circ.devices)
-    if spec.kind in GENERATED:
+    if spec.kind == "decap":
+        # li1 only below the rails, so that a flow may insert it after routing
+        lay = decap.draw(circ, int(spec.drive.lstrip("Xx")))
+    elif spec.kind == "diode":
+        lay = diode.draw(circ, int(spec.drive.lstrip("Xx")))
+    elif spec.kind in GENERATED:
         pl = place(circ)
         lay = draw(circ, pl, route(pl))
         lay.lef_class = LEF_CLASS.get(spec.kind, lay.lef_class)
@@ -152,7 +158,7 @@ def _build(spec: Spec, work: Path, res: CellResult) -> None:
         lay = special.draw_special(spec.kind, circ, int(spec.drive.lstrip("Xx")))
     else:
         raise SchematicError(f"{spec.sch}: unknown knit_kind '{spec.kind}' "
-                                    f"(one of {', '.join(GENERATED + special.KINDS)})")
+                             f"(one of {', '.join(GENERATED + special.KINDS + ('diode',))})")
     res.width, res.height = lay.width, lay.height
     record(spec, circ, lay).write(work)
     (work / "layout.json").write_text(lay.to_json())

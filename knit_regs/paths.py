@@ -17,6 +17,8 @@ LIB = ROOT / "lib"                     # committed LEF, Liberty, site and tracks
 DOCS = ROOT / "docs"
 REPORTS = DOCS / "reports"
 BLOCKS = ROOT / "blocks"               # block designs (structural Verilog, constraints)
+PLATFORMS = ROOT / "platform"          # committed sources of the ORFS platform(s)
+DESIGNS = ROOT / "designs"             # ORFS designs, one folder per platform
 CASES = ROOT / "tests" / "cases"
 UNMET = DOCS / "unmet.md"
 

@@ -6,6 +6,7 @@ docs/reports/characterization.md.
 from __future__ import annotations
 
 import itertools
+import re
 from pathlib import Path
 
 from ..liberty.writer import MAX_TRANSITION_NS, fmt
@@ -42,8 +43,9 @@ def read_pex(path: Path) -> tuple[str, list[str], list[dict]]:
             name, ports = t[1], t[2:]
         elif t[0][0] in "Xx" and len(t) >= 6:
             w = next((float(v.split("=")[1]) for v in t[6:] if v.lower().startswith("w=")), 0.0)
+            model = next((x for x in t[1:] if x.startswith("sky130_fd_pr__")), t[5])   # a diode has 2 pins
             devs.append({"name": t[0], "d": t[1], "g": t[2], "s": t[3], "b": t[4],
-                         "model": t[5], "w": w})
+                         "model": model, "w": w})
     if not name:
         raise ValueError(f"no .subckt in {path}")
     return name, ports, devs
@@ -153,8 +155,31 @@ def netlist(cell_dir: Path, name: str, view: str = "auto") -> Path:
     return cands[view]
 
 
+def _diode_units(pex: Path) -> Path:
+    """Magic writes a diode's area in pm^2 and perim in pm (as the kit's LVS netlists
+    do); the kit's models run with `.option scale=1u`, so for simulation they become
+    um^2 and um, in a copy beside the extraction.  Netlists without diodes are used as is."""
+    text = pex.read_text()
+    if "diode_" not in text:
+        return pex
+
+    def fix(m: re.Match) -> str:
+        k, v = m.group(1), float(m.group(2))
+        return f"{k}={_g(v / (1e12 if k == 'area' else 1e6))}"
+    lines = [re.sub(r"\b(area|perim)=(\S+)", fix, ln) if "diode_" in ln else ln for ln in text.splitlines()]
+    out = pex.with_name(pex.stem + "_sim.spice")
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+def arcless(cell: CellRecord) -> list[str]:
+    """Inputs that drive no output (the antenna diode's pin)."""
+    arc_inputs = {c["from"] for c in arc_cases(cell)}
+    return [p for p in cell.inputs if p not in arc_inputs]
+
+
 def _setup(cell: CellRecord, cell_dir: Path, corner: Corner, view: str = "auto") -> dict:
-    pex = netlist(cell_dir, cell.name, view)
+    pex = _diode_units(netlist(cell_dir, cell.name, view))
     sub, ports, devs = read_pex(pex)
     loads = {}
     for o in cell.outputs:
@@ -197,7 +222,12 @@ def deck_text(cell: CellRecord, setup: dict, corner: Corner, lib: Path) -> tuple
         params(**{f"v{e}_{p}": _g(v * vdd) for p, v in zip(inputs, vals) for e in (0, 1)})
         tag = "".join(map(str, vals)) or "-"
         L += ["reset", "option gmin=1e-18", "op", "let ileak = -999", "let ileak = i(Vdd)",
-              f"echo RESULT leak {tag} $&ileak", "destroy all"]
+              f"echo RESULT leak {tag} $&ileak"]
+        # an input without an arc (the antenna diode's pin) leaks through its own pin:
+        # the net's driver delivers that current from its supply
+        for p in arcless(cell):
+            L += [f"let ilk_{p} = -999", f"let ilk_{p} = i(V{p})", f"echo RESULT leakin {tag} {p} $&ilk_{p}"]
+        L.append("destroy all")
 
     points = []
     vd = vdd
@@ -248,5 +278,17 @@ def deck_text(cell: CellRecord, setup: dict, corner: Corner, lib: Path) -> tuple
                 L.append(f"echo RESULT pt {ci} {si} {li} " + " ".join(f"$&{k}" for k, _ in m))
                 L.append("destroy all")
                 points.append({"case": ci, "slew": si, "load": li, "window": (w_r, w_f)})
+    # inputs without an arc (the antenna diode's pin): charge over one edge at the
+    # pin-capacitance slew, every other input low
+    for p in arcless(cell):
+        t = _point_times(SLEWS_NS[PIN_CAP_POINT[0]], C_MIN_PF, 10 * C_MIN_PF)
+        params(**{f"v0_{q}": "0" for q in inputs}, **{f"v1_{q}": (_g(vd) if q == p else "0") for q in inputs},
+               tr=_g(t["tr"] * 1e-9), pw=_g(t["hold"] * 1e-9))
+        ns = lambda x: _g(x * 1e-9)
+        L += ["reset", f"tran {ns(t['tstep'])} {ns(t['stop'])} 0 {ns(t['tmax'])}",
+              "let q_r = -999", "let q_f = -999",
+              f"meas tran q_r INTEG i(V{p}) FROM={ns(t['t_rise'])} TO={ns(t['t_fall'])}",
+              f"meas tran q_f INTEG i(V{p}) FROM={ns(t['t_fall'])} TO={ns(t['stop'])}",
+              f"echo RESULT cap {p} $&q_r $&q_f", "destroy all"]
     L += ["quit", ".endc", ".end"]
     return "\n".join(x for x in L if x is not None) + "\n", points

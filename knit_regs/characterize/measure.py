@@ -105,6 +105,8 @@ def characterize(cell_dir: Path, corner, view: str = "auto") -> dict:
     leak: dict[str, float] = {}
     pts: dict[tuple[int, int, int], list[float]] = {}
     extra: dict[tuple, list[float]] = {}
+    caps: dict[str, list[float]] = {}
+    leak_in: dict[str, list[tuple[str, float]]] = {}
     for line in proc.stdout.splitlines():
         m = _RESULT.match(line.strip())
         if not m:
@@ -121,10 +123,13 @@ def characterize(cell_dir: Path, corner, view: str = "auto") -> dict:
             extra[("dis", int(f[0]), int(f[1]), int(f[2]))] = [_num(x) for x in f[3:]]
         elif kind == "sh":
             extra[("sh", int(f[0]), f[1], int(f[2]), int(f[3]), int(f[4]))] = [_num(x) for x in f[5:]]
-        elif kind == "cap":
-            extra[("cap", f[0])] = [_num(x) for x in f[1:]]
         elif kind == "mpw":
             extra[("mpw", int(f[0]), int(f[1]))] = [_num(x) for x in f[2:]]
+        elif kind == "leakin":
+            leak_in.setdefault(f[0], []).append((f[1], _num(f[2])))
+        elif kind == "cap":          # an input that starts no arc: "cap <pin> <q rise> <q fall>"
+            caps[f[0]] = [_num(x) for x in f[1:3]]
+            extra[("cap", f[0])] = caps[f[0]]
     inputs, vdd = cell.inputs, corner.vdd
     states = list(itertools.product((0, 1), repeat=len(inputs)))
     leakage = []
@@ -133,7 +138,12 @@ def characterize(cell_dir: Path, corner, view: str = "auto") -> dict:
         i = leak.get(tag, math.nan)
         if not math.isfinite(i):
             raise RuntimeError(f"{cell.name} {corner.name}: no leakage for state {tag}; see {work}/ngspice.log")
-        leakage.append({"when": _when_expr(inputs, vals), "state": list(vals), "nw": abs(i) * vdd * 1e9})
+        nw = abs(i) * vdd * 1e9
+        for p, ip in leak_in.get(tag, []):
+            if not math.isfinite(ip):
+                raise RuntimeError(f"{cell.name} {corner.name}: no pin leakage of {p}; see {work}/ngspice.log")
+            nw += abs(ip) * vals[inputs.index(p)] * vdd * 1e9      # power = V(pin) * I(pin)
+        leakage.append({"when": _when_expr(inputs, vals), "state": list(vals), "nw": nw})
 
     cases = arc_cases(cell)
     missing = [p for p in points if p.get("tag", "pt") == "pt" and (p["case"], p["slew"], p["load"]) not in pts]
@@ -187,6 +197,10 @@ def characterize(cell_dir: Path, corner, view: str = "auto") -> dict:
         data = _special(cell, setup, corner, extra, pin_q, work)
         timing += data.pop("timing")
     pin_cap = {p: {"rise": max(v["rise"]), "fall": max(v["fall"])} for p, v in pin_q.items()}
+    for p, (q_r, q_f) in caps.items():
+        if not (math.isfinite(q_r) and math.isfinite(q_f)):
+            raise RuntimeError(f"{cell.name} {corner.name}: no pin charge for {p}; see {work}/ngspice.log")
+        pin_cap[p] = {"rise": abs(q_r) / vdd * 1e12, "fall": abs(q_f) / vdd * 1e12}
     return {"name": cell.name, "kind": cell.kind, "area": cell.area_um2,
             "corner": corner.name, "ports": [asdict(p) for p in cell.ports], "inputs": inputs,
             "outputs": cell.outputs, "function": cell.function,

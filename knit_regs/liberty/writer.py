@@ -141,11 +141,17 @@ def write_library(cells_data: list[dict], corner) -> str:
     return "\n".join(L) + "\n"
 
 
+def footprint(name: str) -> str:
+    """Cells that differ only in drive share a footprint (knit_inv_1, _2, _4 -> knit_inv)."""
+    return name.rsplit("_", 1)[0] if name.rsplit("_", 1)[-1].isdigit() else name
+
+
 def _cell(c: dict) -> list[str]:
     port_names = [p["name"] for p in c["ports"]]
     ind = "        "
     # the area is geometry (exact in cell.json), so it is not rounded to 4 digits
-    L = [f'    cell ("{c["name"]}") {{', f'{ind}area : {_g(c["area"])};']
+    L = [f'    cell ("{c["name"]}") {{', f'{ind}area : {_g(c["area"])};',
+         f'{ind}cell_footprint : "{footprint(c["name"])}";']
     leaks = c["leakage"]
     L.append(f'{ind}cell_leakage_power : {fmt(sum(l["nw"] for l in leaks) / len(leaks))};')
     for l in leaks:
@@ -153,8 +159,8 @@ def _cell(c: dict) -> list[str]:
             L += [f"{ind}leakage_power () {{", f'{ind}    when : "{l["when"]}";',
                   f'{ind}    value : {fmt(l["nw"])};', f"{ind}}}"]
     if not c["outputs"] and not c["inputs"]:
-        # physical-only cells (tap, fill, decap)
-        L.append(f"{ind}dont_touch : true;")
+        # physical-only cells (tap, fill, decap): never synthesized, never resized
+        L += [f"{ind}dont_touch : true;", f"{ind}dont_use : true;"]
     lat = c.get("latch")
     if lat:
         L += [f'{ind}latch ("IQ", "IQN") {{', f'{ind}    enable : "{_expr(lat["enable"])}";',
@@ -196,6 +202,8 @@ def _cell(c: dict) -> list[str]:
         arcs = [t for t in c["timing"] if t["to"] == o]
         if arcs:
             L.append(f'{ind}    max_capacitance : {fmt(arcs[0]["index_2"][-1])};')
+        elif c.get("loads", {}).get(o):       # a tie output: the same width rule as a driven output
+            L.append(f'{ind}    max_capacitance : {fmt(c["loads"][o][-1])};')
         i2 = ind + "    "
         for t in arcs:
             tm = _tmpl_name(t["index_2"])

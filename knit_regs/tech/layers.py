@@ -22,6 +22,7 @@ class Layer:
 NWELL, PWELL = "nwell", "pwell"
 NDIFF, PDIFF = "ndiff", "pdiff"            # transistor diffusion
 PTAP, NTAP = "psd", "nsd"                  # tap diffusion
+NDIODE, NDIODEC = "ndiode", "ndiodec"      # n+ diffusion in the p-well (diode_pw2nd_05v5) and its licon
 POLY = "poly"
 NGATE, PGATE = "scnfet", "scpfethvt"       # standard-cell nfet_01v8 / pfet_01v8_hvt gates (locked types)
 NDC, PDC, PTAPC, NTAPC, POLYC = "ndc", "pdc", "psc", "nsc", "pc"   # licon on each
@@ -30,9 +31,9 @@ LI, MCON, M1 = "li", "mcon", "m1"
 # in Magic paint order: diffusion before poly before the gate types, contacts last
 LAYERS: tuple[Layer, ...] = (
     Layer(NWELL, "nwell"), Layer(PWELL, "pwell"),
-    Layer(NDIFF), Layer(PDIFF), Layer(PTAP), Layer(NTAP),
+    Layer(NDIFF), Layer(PDIFF), Layer(PTAP), Layer(NTAP), Layer(NDIODE),
     Layer(POLY), Layer(NGATE), Layer(PGATE),
-    Layer(NDC), Layer(PDC), Layer(PTAPC), Layer(NTAPC), Layer(POLYC),
+    Layer(NDC), Layer(PDC), Layer(PTAPC), Layer(NTAPC), Layer(NDIODEC), Layer(POLYC),
     Layer(LI, "li1"), Layer(MCON), Layer(M1, "met1"),
 )
 BY_NAME = {l.name: l for l in LAYERS}
@@ -48,11 +49,16 @@ MAG_CARRIES: dict[str, tuple[str, ...]] = {
     "locali": ("li1",),
     "viali": ("li1", "met1"),
     "ndiffc": ("li1",), "pdiffc": ("li1",), "polycont": ("li1",),
-    "psubdiffcont": ("li1",), "nsubdiffcont": ("li1",),
+    "psubdiffcont": ("li1",), "nsubdiffcont": ("li1",), "ndiodec": ("li1",),
     "metal1": ("met1",),
     "via1": ("met1",),
 }
 MAG_LABEL_LEF = {"locali": "li1", "viali": "li1", "metal1": "met1"}
+
+# mcon and everything above it, as Magic types and as LEF layers: a cell that a
+# flow inserts after routing may have these only inside the rail bands
+ABOVE_LI_MAG = ("viali", "metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4", "metal5")
+ABOVE_LI_LEF = ("mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4", "via4", "met5")
 
 # the kit's GDS layers a layout comparison looks at, and the abutment boxes
 # (prBoundary as Magic writes it, as the kit's GDS has it, areaid.standardc)

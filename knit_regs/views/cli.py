@@ -11,14 +11,14 @@ from pathlib import Path
 from .. import paths
 from ..model import CellRecord
 from ..tech.corners import TYPICAL
-from . import lef, verilog
+from . import antenna, lef, verilog
 
 LIB = paths.LIB
 OUT = paths.BUILD / "lib"
 
 
 def lef_library(dirs: list[Path]) -> str:
-    return lef.library([lef.cell_macro(d) for d in dirs])
+    return lef.library([antenna.annotate(lef.cell_macro(d), antenna.from_cell(d)) for d in dirs])
 
 
 def verilog_library(dirs: list[Path], lib_text: str) -> str:

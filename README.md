@@ -12,7 +12,7 @@ The EDA tools (Magic, netgen, KLayout, xschem, ngspice, OpenROAD) and the kit at
 
 ```
 make setup     # pip install -e '.[test]'  (Python deps: matplotlib, numpy, pytest)
-make           # build the library: cells + DRC/LVS, Liberty (3 corners), views, datasheets
+make           # build the library: cells + DRC/LVS, Liberty (3 corners), views, ORFS platform, datasheets
 make test      # the whole check (pytest); .ci/run calls exactly this
 ```
 
@@ -26,7 +26,7 @@ Liberty number 4 significant digits, so a rerun is byte-identical.
 
 | stage | folder | what |
 |---|---|---|
-| source | `cells/*.sch` | xschem schematics; drives in the `knit_drives` attribute of the K block, the kind (`logic`, `tie`, `decap`, `tap`, `fill`) in `knit_kind` |
+| source | `cells/*.sch` | xschem schematics; drives in the `knit_drives` attribute of the K block, the kind (`logic`, `tie`, `decap`, `tap`, `fill`, `diode`) in `knit_kind` |
 | rules, template | `knit_regs/tech/` | kit rule values (`rules.py`, each named by its rule ID and tested against the kit's files), the row template (`template.py`: frame, tracks, grid), the layer table (`layers.py`), the corners (`corners.py`), the power pins (`pins.py`), the kit's files (`kit.py`), the paper's height derivation (`derivation.py`) |
 | shared | `knit_regs/paths.py`, `knit_regs/model.py` | where every file lives and which cells are built; the geometry (`Rect`, `Label`, `Layout`) and the typed record of a built cell (`CellRecord`, its `cell.json`) that later stages read |
 | tools | `knit_regs/tools/` | the one place an external tool is started: a module per tool (magic, netgen with its verdict reader, klayout, ngspice, xschem, iverilog, openroad) |
@@ -37,11 +37,13 @@ Liberty number 4 significant digits, so a rerun is byte-identical.
 | checks | `knit_regs/checks/` | KLayout deck, netgen LVS, in-place and abutment-array DRC, Verilog against SPICE, LEF against layout, XOR against the kit |
 | characterization | `knit_regs/characterize/` | the ngspice deck (`deck.py`) and its run and measures (`measure.py`), one process per cell and corner; the INWE sweep |
 | Liberty | `knit_regs/liberty/` | the Liberty writer and a reader |
-| views | `knit_regs/views/`, `lib/` | SITE LEF, tracks, cell LEF and Liberty (committed in `lib/`); Verilog with specify, SPICE, CDL, datasheets (build/) |
-| blocks | `knit_regs/blocks/`, `blocks/` | OpenROAD place and route of a demo block, merged-GDS DRC and LVS |
+| views | `knit_regs/views/`, `lib/` | SITE LEF, tracks, cell LEF with antenna areas (`antenna.py`) and Liberty (committed in `lib/`); Verilog with specify, SPICE, CDL, datasheets (build/) |
+| platform | `platform/knit130/`, `knit_regs/views/platform.py` | the library as an OpenROAD-flow-scripts platform, written to `build/platform/knit130/` |
+| blocks | `knit_regs/blocks/`, `blocks/`, `designs/knit130/` | OpenROAD place and route of a demo block; a design through ORFS on the platform (`orfs.py`); merged-GDS DRC and LVS |
 
 Commands: `knit-regs template [--json]`, `knit-regs build [CELL ...] [-j N]`,
 `knit-regs characterize`, `knit-regs views`, `knit-regs datasheets`, `knit-regs block`,
+`knit-regs platform`, `knit-regs orfs [DESIGN]`,
 `knit-regs techfiles`, `knit-regs inwe`, `knit-regs bench` (times into `docs/reports/bench.md`),
 `knit-regs unmet [--measure]` (the list of figures not yet met).
 
@@ -54,10 +56,28 @@ Commands: `knit-regs template [--json]`, `knit-regs build [CELL ...] [-j N]`,
 | `knit_tie_N` | 1, 2, 4 | cross-coupled tie, both `HI` and `LO`; N = device width in units of 0.42 um |
 | `knit_tap_N` | 1, 2, 4 | width in sites (0.46 um); one p-tap (VGND) and one n-tap (VPWR) per site |
 | `knit_fill_N` | 1, 2, 4 | width in sites |
-| `knit_decap_N` | 4, 6, 9 | width in sites; the smallest decap needs 4 sites (see docs/template.md) |
+| `knit_decap_N` | 4, 6, 9 | width in sites; li1 only below the rails, so a flow may insert it after routing |
+| `knit_diode_2` | 2 | width in sites; one `sky130_fd_pr__diode_pw2nd_05v5` (0.64 x 0.42 um) on `DIODE`, LEF class CORE ANTENNACELL |
 
 Power pins use the kit's names: `VPWR`, `VGND`, `VPB` (nwell), `VNB` (p-substrate).
 The tap cell ties the wells to the rails, so it has `VPWR` and `VGND` only.
+Fill, decap, tap and diode cells carry no met1 outside the two rail bands (`tests/test_post_route.py`).
+
+## OpenROAD-flow-scripts platform
+
+`make` (or `knit-regs platform`) writes `build/platform/knit130/`: `config.mk` (flat, sectioned as the
+kit platform's), the kit's tech LEF by reference, `lef/knit_regs_merged.lef` (the SITE and every cell),
+Liberty per corner, one GDS of every cell, `tapcell.tcl`, `pdn.tcl` (met1 follow-pins on the 0.37 um
+rails, met4/met5 straps), `make_tracks.tcl`, `setRC.tcl`, `fastroute.tcl`. Committed sources are in
+`platform/knit130/`. A user's design (an ORFS `config.mk` with `PLATFORM = knit130`) runs with:
+
+```
+make -C $FLOW_HOME DESIGN_CONFIG=/abs/path/to/config.mk PLATFORM_HOME=$PWD/build/platform WORK_HOME=$PWD/build/orfs/<design>
+```
+
+`make orfs` runs `designs/knit130/knit_lines` (delay lines, inverting ports and tie constants, ~300
+logic cells) through synth, floorplan, place, CTS, route and finish, then signs off the final GDS with
+Magic DRC, the kit's KLayout deck, netgen LVS and `check_antennas`; `tests/test_orfs.py` runs the same.
 
 ## Unmet figures
 
@@ -66,6 +86,9 @@ The tap cell ties the wells to the rails, so it has `VPWR` and `VGND` only.
 gives the goal, the value measured now and the command that measures it; `.ci/run` prints it,
 `tests/test_unmet.py` re-measures it, and `make release VERSION=x.y.z` refuses while it holds a row.
 Nothing in the tests is skipped or xfailed.
+
+The library has inverters, buffers and ties only: synthesis maps inversions and constants;
+anything else in a design must be instantiated from the cells.
 
 ## Documents
 

@@ -21,8 +21,7 @@ Writes `lib/knit_regs__<corner>.lib` for `tt_025C_1v80`, `ss_100C_1v60`, `ff_n40
   C_max = min(0.14 pF/um * Wp, 0.5 pF/um * Wn), Wp and Wn
   the pfet and nfet width on the output net in the extraction (so fixed per drive strength);
   the constants make knit_inv_1's rise transition at tt reach ~1.5 ns at C_max.
-- Internal energy (pJ): supply energy in the edge window - leakage energy, and for a rising
-  output also - C_load VDD^2 (the load's charge, which STA counts as switching power).
+- Internal energy (pJ): supply energy in the edge window - 1/2 C_load VDD^2 - leakage energy.
   Pin capacitance: input-source charge over one edge / VDD at slew 0.035 ns
   and the smallest load; `capacitance` = mean of rise and fall.
 - Every Liberty number has 4 significant digits, so regeneration is byte-reproducible.
@@ -31,28 +30,29 @@ Writes `lib/knit_regs__<corner>.lib` for `tt_025C_1v80`, `ss_100C_1v60`, `ff_n40
 
 | cell | transients | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---:|---:|---:|---:|
-| knit_buf_1 | 25 | 11.03 | 10.32 | 10.25 |
-| knit_buf_2 | 25 | 11.88 | 11.01 | 10.49 |
-| knit_buf_4 | 25 | 13.07 | 13.09 | 11.86 |
-| knit_decap_4 | 0 | 7.29 | 7.20 | 7.72 |
-| knit_decap_6 | 0 | 6.64 | 7.90 | 6.49 |
-| knit_decap_9 | 0 | 5.90 | 7.42 | 6.56 |
-| knit_fill_1 | 0 | 7.01 | 7.52 | 8.39 |
-| knit_fill_2 | 0 | 7.14 | 7.21 | 6.45 |
-| knit_fill_4 | 0 | 6.58 | 8.15 | 5.83 |
-| knit_inv_1 | 25 | 8.05 | 9.70 | 7.95 |
-| knit_inv_2 | 25 | 10.26 | 9.95 | 9.40 |
-| knit_inv_4 | 25 | 10.39 | 12.89 | 10.99 |
-| knit_tap_1 | 0 | 6.32 | 7.65 | 5.73 |
-| knit_tap_2 | 0 | 6.93 | 7.32 | 7.43 |
-| knit_tap_4 | 0 | 7.48 | 7.28 | 7.31 |
-| knit_tie_1 | 0 | 8.16 | 8.62 | 7.27 |
-| knit_tie_2 | 0 | 8.42 | 7.18 | 6.76 |
-| knit_tie_4 | 0 | 9.80 | 7.02 | 7.52 |
-| **sum** | | **152.4** | **157.4** | **144.4** |
+| knit_buf_1 | 25 | 7.81 | 9.17 | 6.80 |
+| knit_buf_2 | 25 | 8.87 | 9.64 | 8.64 |
+| knit_buf_4 | 25 | 11.97 | 12.35 | 9.01 |
+| knit_decap_4 | 0 | 5.66 | 6.94 | 5.59 |
+| knit_decap_6 | 0 | 6.28 | 5.59 | 5.99 |
+| knit_decap_9 | 0 | 5.10 | 5.68 | 4.95 |
+| knit_diode_2 | 0 | 5.76 | 4.88 | 4.86 |
+| knit_fill_1 | 0 | 4.99 | 6.06 | 5.10 |
+| knit_fill_2 | 0 | 5.76 | 5.63 | 5.23 |
+| knit_fill_4 | 0 | 4.73 | 5.66 | 5.15 |
+| knit_inv_1 | 25 | 6.89 | 6.94 | 6.80 |
+| knit_inv_2 | 25 | 6.64 | 8.19 | 8.09 |
+| knit_inv_4 | 25 | 10.40 | 9.31 | 7.85 |
+| knit_tap_1 | 0 | 5.15 | 5.37 | 5.17 |
+| knit_tap_2 | 0 | 4.51 | 7.12 | 4.90 |
+| knit_tap_4 | 0 | 4.96 | 6.17 | 5.87 |
+| knit_tie_1 | 0 | 6.06 | 5.66 | 5.21 |
+| knit_tie_2 | 0 | 6.30 | 5.05 | 4.84 |
+| knit_tie_4 | 0 | 6.61 | 5.44 | 5.40 |
+| **sum** | | **124.5** | **130.8** | **115.5** |
 
-Total: 454.2 s of ngspice over 54 runs;
-wall time 116.9 s on 4 processes.
+Total: 370.8 s of ngspice over 57 runs;
+wall time 64.6 s on 6 processes.
 
 ## Reproduce
 

@@ -21,7 +21,8 @@ Writes `lib/knit_regs__<corner>.lib` for `tt_025C_1v80`, `ss_100C_1v60`, `ff_n40
   C_max = min(0.14 pF/um * Wp, 0.5 pF/um * Wn), Wp and Wn
   the pfet and nfet width on the output net in the extraction (so fixed per drive strength);
   the constants make knit_inv_1's rise transition at tt reach ~1.5 ns at C_max.
-- Internal energy (pJ): supply energy in the edge window - 1/2 C_load VDD^2 - leakage energy.
+- Internal energy (pJ): supply energy in the edge window - leakage energy, and for a rising
+  output also - C_load VDD^2 (the load's charge, which STA counts as switching power).
   Pin capacitance: input-source charge over one edge / VDD at slew 0.035 ns
   and the smallest load; `capacitance` = mean of rise and fall.
 - Every Liberty number has 4 significant digits, so regeneration is byte-reproducible.
@@ -30,29 +31,29 @@ Writes `lib/knit_regs__<corner>.lib` for `tt_025C_1v80`, `ss_100C_1v60`, `ff_n40
 
 | cell | transients | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---:|---:|---:|---:|
-| knit_buf_1 | 25 | 7.81 | 9.17 | 6.80 |
-| knit_buf_2 | 25 | 8.87 | 9.64 | 8.64 |
-| knit_buf_4 | 25 | 11.97 | 12.35 | 9.01 |
-| knit_decap_4 | 0 | 5.66 | 6.94 | 5.59 |
-| knit_decap_6 | 0 | 6.28 | 5.59 | 5.99 |
-| knit_decap_9 | 0 | 5.10 | 5.68 | 4.95 |
-| knit_diode_2 | 0 | 5.76 | 4.88 | 4.86 |
-| knit_fill_1 | 0 | 4.99 | 6.06 | 5.10 |
-| knit_fill_2 | 0 | 5.76 | 5.63 | 5.23 |
-| knit_fill_4 | 0 | 4.73 | 5.66 | 5.15 |
-| knit_inv_1 | 25 | 6.89 | 6.94 | 6.80 |
-| knit_inv_2 | 25 | 6.64 | 8.19 | 8.09 |
-| knit_inv_4 | 25 | 10.40 | 9.31 | 7.85 |
-| knit_tap_1 | 0 | 5.15 | 5.37 | 5.17 |
-| knit_tap_2 | 0 | 4.51 | 7.12 | 4.90 |
-| knit_tap_4 | 0 | 4.96 | 6.17 | 5.87 |
-| knit_tie_1 | 0 | 6.06 | 5.66 | 5.21 |
-| knit_tie_2 | 0 | 6.30 | 5.05 | 4.84 |
-| knit_tie_4 | 0 | 6.61 | 5.44 | 5.40 |
-| **sum** | | **124.5** | **130.8** | **115.5** |
+| knit_buf_1 | 25 | 61.92 | 55.63 | 29.98 |
+| knit_buf_2 | 25 | 71.29 | 64.78 | 35.11 |
+| knit_buf_4 | 25 | 83.61 | 76.90 | 37.27 |
+| knit_decap_4 | 0 | 47.50 | 48.61 | 24.28 |
+| knit_decap_6 | 0 | 49.87 | 50.09 | 24.64 |
+| knit_decap_9 | 0 | 48.56 | 46.31 | 24.70 |
+| knit_diode_2 | 0 | 50.66 | 43.14 | 21.81 |
+| knit_fill_1 | 0 | 48.69 | 40.87 | 21.62 |
+| knit_fill_2 | 0 | 49.83 | 38.75 | 21.06 |
+| knit_fill_4 | 0 | 46.62 | 36.19 | 22.67 |
+| knit_inv_1 | 25 | 57.37 | 38.20 | 28.88 |
+| knit_inv_2 | 25 | 66.49 | 39.50 | 28.74 |
+| knit_inv_4 | 25 | 70.89 | 43.69 | 30.78 |
+| knit_tap_1 | 0 | 46.83 | 28.61 | 21.16 |
+| knit_tap_2 | 0 | 47.47 | 27.84 | 24.15 |
+| knit_tap_4 | 0 | 47.10 | 26.41 | 23.38 |
+| knit_tie_1 | 0 | 44.14 | 25.65 | 19.89 |
+| knit_tie_2 | 0 | 40.15 | 24.59 | 18.98 |
+| knit_tie_4 | 0 | 46.54 | 23.82 | 16.26 |
+| **sum** | | **1025.5** | **779.6** | **475.4** |
 
-Total: 370.8 s of ngspice over 57 runs;
-wall time 64.6 s on 6 processes.
+Total: 2280.5 s of ngspice over 57 runs;
+wall time 293.3 s on 8 processes.
 
 ## Reproduce
 

@@ -50,6 +50,7 @@ C_IDX = (0, 2, 4)           # slew index points of the constraint tables
 W_OFF_NS = 1.0              # enable-inactive window of the opening-edge vectors
 T_PRE_NS = 0.5              # first closing edge
 BISECT_STEPS = 12
+BISECT_TMAX_NS = 0.005       # the decision near the capture point needs ps steps (50 ps moved it by 10 ps)
 SETTLE_NS = 3.0             # pass/fail is read this long after the closing edge
 MPW_SETTLE_NS = 1.5
 LEAK_SETTLE_NS = 1000.0
@@ -342,7 +343,7 @@ def deck_text(cell: CellRecord, setup: dict, corner: Corner, lib: Path) -> tuple
                                   f"  let tdd = {ns(k0)} {'-' if sgn < 0 else '+'} mid",
                                   f"  alterparam td_{dpin} = $&tdd",
                                   "  reset",
-                                  f"  tran {ns(min(max(min(trc, trd) / 20, 0.0005), 0.02))} {ns(tend + 0.1)} 0 {ns(0.05)}",
+                                  f"  tran {ns(0.001)} {ns(tend + 0.1)} 0 {ns(BISECT_TMAX_NS)}",
                                   "  let vq = -999",
                                   f"  meas tran vq FIND v(out_{o}) AT={ns(tend)}",
                                   f"  if {test}",
@@ -380,7 +381,7 @@ def deck_text(cell: CellRecord, setup: dict, corner: Corner, lib: Path) -> tuple
                       f"  let per = {ns(w_off + trc)} + mid",
                       f"  alterparam per_{clk} = $&per",
                       "  reset",
-                      f"  tran {ns(min(max(trc / 20, 0.0005), 0.02))} {ns(tend + 0.1)} 0 {ns(0.05)}",
+                      f"  tran {ns(0.001)} {ns(tend + 0.1)} 0 {ns(BISECT_TMAX_NS)}",
                       "  let vq = -999",
                       f"  let tq = {ns(t0 + MPW_SETTLE_NS)} + per",
                       f"  meas tran vq FIND v(out_{o}) AT=$&tq",

@@ -48,7 +48,8 @@ unchanged (tested).  Expressions are two-level minimized (Quine-McCluskey, `logi
   independent (the kit's ebufn tables are too); cell_rise = 0->Z, cell_fall = 1->Z, transitions
   scalar 0 as in the kit.
 - Setup and hold, by bisection inside ngspice (`while` loop, `alterparam`, `reset`, `tran`,
-  `meas`): 12 halvings of a 3.5 ns bracket.  Pass: 3 ns after the closing edge Q is within
+  `meas`): 12 halvings of a 3.5 ns bracket, transient steps of at most 5 ps (at 50 ps the capture
+  point moved by ~10 ps, which the independent check caught).  Pass: 3 ns after the closing edge Q is within
   10 % of VDD of the value it must keep (the new data for setup, the old for hold).  3x3
   (clock slew x data slew), data rising (`rise_constraint`) and falling.
 - Minimum pulse width of the open phase: bisection on the pulse width (50 %-50 %); pass when Q

@@ -21,7 +21,8 @@ Writes `lib/knit_regs__<corner>.lib` for `tt_025C_1v80`, `ss_100C_1v60`, `ff_n40
   C_max = min(0.14 pF/um * Wp, 0.5 pF/um * Wn), Wp and Wn
   the pfet and nfet width on the output net in the extraction (so fixed per drive strength);
   the constants make knit_inv_1's rise transition at tt reach ~1.5 ns at C_max.
-- Internal energy (pJ): supply energy in the edge window - 1/2 C_load VDD^2 - leakage energy.
+- Internal energy (pJ): supply energy in the edge window - leakage energy, and for a rising
+  output also - C_load VDD^2 (the load's charge, which STA counts as switching power).
   Pin capacitance: input-source charge over one edge / VDD at slew 0.035 ns
   and the smallest load; `capacitance` = mean of rise and fall.
 - Every Liberty number has 4 significant digits, so regeneration is byte-reproducible.
@@ -30,30 +31,29 @@ Writes `lib/knit_regs__<corner>.lib` for `tt_025C_1v80`, `ss_100C_1v60`, `ff_n40
 
 | cell | transients | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---:|---:|---:|---:|
-| knit_buf_1 | 25 | 42.64 | 29.74 | 23.12 |
-| knit_buf_2 | 25 | 43.54 | 30.40 | 26.72 |
-| knit_buf_4 | 25 | 49.86 | 39.06 | 32.01 |
-| knit_decap_2 | 0 | 31.90 | 19.52 | 16.36 |
-| knit_decap_4 | 0 | 31.66 | 20.40 | 19.34 |
-| knit_decap_6 | 0 | 29.88 | 20.51 | 17.34 |
-| knit_decap_9 | 0 | 31.47 | 23.29 | 18.55 |
-| knit_diode_2 | 0 | 32.41 | 22.89 | 16.67 |
-| knit_fill_1 | 0 | 30.55 | 20.64 | 18.78 |
-| knit_fill_2 | 0 | 32.19 | 19.76 | 20.70 |
-| knit_fill_4 | 0 | 33.30 | 18.21 | 19.16 |
-| knit_inv_1 | 25 | 39.47 | 25.75 | 22.51 |
-| knit_inv_2 | 25 | 43.63 | 30.79 | 26.59 |
-| knit_inv_4 | 25 | 42.17 | 31.67 | 28.37 |
-| knit_tap_1 | 0 | 34.39 | 20.39 | 17.91 |
-| knit_tap_2 | 0 | 33.44 | 16.42 | 20.01 |
-| knit_tap_4 | 0 | 26.71 | 22.72 | 14.80 |
-| knit_tie_1 | 0 | 29.37 | 21.55 | 13.74 |
-| knit_tie_2 | 0 | 24.06 | 22.10 | 14.11 |
-| knit_tie_4 | 0 | 24.22 | 17.15 | 12.96 |
-| **sum** | | **686.9** | **473.0** | **399.8** |
+| knit_buf_1 | 25 | 61.92 | 55.63 | 29.98 |
+| knit_buf_2 | 25 | 71.29 | 64.78 | 35.11 |
+| knit_buf_4 | 25 | 83.61 | 76.90 | 37.27 |
+| knit_decap_4 | 0 | 47.50 | 48.61 | 24.28 |
+| knit_decap_6 | 0 | 49.87 | 50.09 | 24.64 |
+| knit_decap_9 | 0 | 48.56 | 46.31 | 24.70 |
+| knit_diode_2 | 0 | 50.66 | 43.14 | 21.81 |
+| knit_fill_1 | 0 | 48.69 | 40.87 | 21.62 |
+| knit_fill_2 | 0 | 49.83 | 38.75 | 21.06 |
+| knit_fill_4 | 0 | 46.62 | 36.19 | 22.67 |
+| knit_inv_1 | 25 | 57.37 | 38.20 | 28.88 |
+| knit_inv_2 | 25 | 66.49 | 39.50 | 28.74 |
+| knit_inv_4 | 25 | 70.89 | 43.69 | 30.78 |
+| knit_tap_1 | 0 | 46.83 | 28.61 | 21.16 |
+| knit_tap_2 | 0 | 47.47 | 27.84 | 24.15 |
+| knit_tap_4 | 0 | 47.10 | 26.41 | 23.38 |
+| knit_tie_1 | 0 | 44.14 | 25.65 | 19.89 |
+| knit_tie_2 | 0 | 40.15 | 24.59 | 18.98 |
+| knit_tie_4 | 0 | 46.54 | 23.82 | 16.26 |
+| **sum** | | **1025.5** | **779.6** | **475.4** |
 
-Total: 1559.6 s of ngspice over 60 runs;
-wall time 198.9 s on 8 processes.
+Total: 2280.5 s of ngspice over 57 runs;
+wall time 293.3 s on 8 processes.
 
 ## Reproduce
 

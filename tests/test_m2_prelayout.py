@@ -3,8 +3,10 @@ Liberty, Verilog and checks that will run on the extraction once generator v2 dr
 (one argument: ``characterize(cell_dir, corner, view)``).
 
 The session fixture makes a pre-layout folder per cell (the schematic's netlist and
-cell.json, build.prelayout) in a temp folder and characterizes every cell at the three
-corners; nothing is written to build/ or lib/.  No skips: a missing tool raises.
+cell.json, build.prelayout) in a temp folder and characterizes every cell at the typical
+corner (the Liberty writer is the same at every corner, and the three corners are
+characterized, and checked by test_liberty, once the cells are drawn and move to cells/);
+nothing is written to build/ or lib/.  No skips: a missing tool raises.
 """
 from __future__ import annotations
 
@@ -26,7 +28,7 @@ from knit_regs.model import CellRecord
 from knit_regs.schematic import behaviour, function, xschem
 from knit_regs.schematic.netlist import parse
 from knit_regs.tech import kit
-from knit_regs.tech.corners import CORNERS, TYPICAL
+from knit_regs.tech.corners import TYPICAL
 from knit_regs.tools import cores, iverilog, ngspice, which
 from knit_regs.views import cli as views
 
@@ -34,13 +36,14 @@ M2 = paths.ROOT / "cells_m2"
 TT = TYPICAL.name
 TOL = 0.10
 INNER = (2, 2)
+PRELAYOUT_CORNERS = (TYPICAL,)
 
 
 @pytest.fixture(scope="session")
 def m2(tmp_path_factory):
     work = tmp_path_factory.mktemp("m2")
     dirs = char_cli.prelayout_dirs(M2, work / "cells")
-    res, wall = char_cli.characterize_all(dirs=dirs, jobs=cores(), view="sch")
+    res, wall = char_cli.characterize_all(corners=PRELAYOUT_CORNERS, dirs=dirs, jobs=cores(), view="sch")
     libs = dict(zip(res, char_cli.write_libs(res, work / "lib")))
     vlib = work / "m2.v"
     vlib.write_text(views.verilog_library(dirs, libs[TT].read_text()))
@@ -112,7 +115,7 @@ def _sta(script: str, cwd: Path) -> str:
     return out
 
 
-@pytest.mark.parametrize("corner", [c.name for c in CORNERS])
+@pytest.mark.parametrize("corner", [c.name for c in PRELAYOUT_CORNERS])
 def test_opensta_reads_m2_liberty(m2, corner, tmp_path):
     out = _sta(f"read_liberty {m2['libs'][corner]}\nreport_lib_cell knit_regs__{corner}/knit_dlatp_1\n",
                tmp_path)
@@ -130,7 +133,7 @@ endmodule
 """
 
 
-@pytest.mark.parametrize("corner", [c.name for c in CORNERS])
+@pytest.mark.parametrize("corner", [c.name for c in PRELAYOUT_CORNERS])
 def test_opensta_times_latch_tristate_mux(m2, corner, tmp_path):
     (tmp_path / "rf.v").write_text(PATH_V)
     out = _sta(f"""read_liberty {m2['libs'][corner]}

@@ -7,6 +7,7 @@ step keeps its logs for diagnosis but never its .mag or GDS.
 from __future__ import annotations
 
 import json
+import os
 import shutil
 import sys
 import time
@@ -15,6 +16,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
+from . import gen2
 from .checks import context, lvs
 from .layout import cells as special
 from .layout import magic
@@ -67,6 +69,12 @@ class CellResult:
             return f"{self.name:22s} FAIL  {self.error}"
         return (f"{self.name:22s} {'ok  ' if self.ok else 'FAIL'}  {self.width / 1000:.2f} um  "
                 f"magic DRC {self.magic_drc}  klayout DRC {self.klayout_drc}  LVS {self.lvs}")
+
+
+def generator() -> str:
+    """The in-cell generator: "2" (CP-SAT placer and router) or "1" (the first one).
+    Set by `knit-regs build --gen` through KNIT_GEN, so that worker processes see it."""
+    return os.environ.get("KNIT_GEN", "2")
 
 
 def specs(names: list[str] | None = None, cells_dir: Path = CELLS) -> list[Spec]:
@@ -141,7 +149,14 @@ def _build(spec: Spec, work: Path, res: CellResult) -> None:
     circ = parse(ref, dict(spec.params), spec.sch,
                  required_ports=special.REQUIRED_PORTS.get(spec.kind, special.REQUIRED_PORTS["logic"]))
     res.devices = len(circ.devices)
-    if spec.kind == "logic":
+    if spec.kind == "logic" and generator() == "2":
+        g2 = gen2.generate(circ)
+        lay = g2.layout
+        res.breaks = g2.placement.breaks
+        res.seconds["place_route"] = g2.seconds
+        if not circ.signal_ports:
+            lay.lef_class = "CORE SPACER"
+    elif spec.kind == "logic":
         pl = place(circ)
         lay = draw(circ, pl, route(pl))
         res.breaks = pl.breaks
@@ -217,9 +232,12 @@ def add_arguments(p) -> None:
     p.add_argument("cells", nargs="*", help="cell names (default: all)")
     p.add_argument("-j", "--jobs", type=int, default=kit.cores())
     p.add_argument("--no-klayout", action="store_true", help="skip the KLayout deck (faster iteration)")
+    p.add_argument("--gen", choices=("1", "2"), default=None, help="in-cell generator (default: 2)")
 
 
 def run(args) -> int:
+    if args.gen:
+        os.environ["KNIT_GEN"] = args.gen
     res, arr = build_all(args.cells or None, args.jobs, klayout=not args.no_klayout)
     bad = [r for r in res if not r.ok]
     print(f"{len(res) - len(bad)}/{len(res)} cells clean", flush=True)

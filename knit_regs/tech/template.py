@@ -122,3 +122,33 @@ def finger_widths(w: int, kind: str) -> list[int] | None:
     base, extra = divmod(w // 5, nf)
     fingers = [5 * (base + (i < extra)) for i in range(nf)]
     return fingers if min(fingers) >= wmin else None
+
+
+# --- generator v2: split gates and the contacted pitch --------------------------------
+# A column whose n gate and p gate are different nets cannot be contacted in the
+# same column: both poly contacts must sit in the one licon row (licon.14 from
+# n-diff below, licon.9 + psdm.5a from p-diff above leave exactly licon.1), so the
+# p gate's poly, which must reach poly.8 below the p diffusion, comes within
+# poly.2 of the n gate's pad whatever the jog.  Generator v2 therefore staggers
+# split gates: the n-only and the p-only gate are separate columns, each with
+# its own pad, and the other diffusion runs on under the pad.  Pads stand upright
+# (licon.8a along y, licon.8 along x) so that two pads of different nets need
+# only 2 x 135 + poly.2 = 480 instead of 540.
+G2_PAD_POLY_HALF = R.LICON_1.value // 2 + R.LICON_8.value              # 135: pad half-width in x
+G2_PAD_Y = (GATE_LICON_BOT - R.LICON_8A.value, GATE_LICON_TOP + R.LICON_8A.value)  # 765..1095
+G2_PAD_LI_Y = (GATE_LICON_BOT - R.LI_5.value, GATE_LICON_TOP + R.LI_5.value)        # 765..1095
+G2_PAD_LI_HALF = R.LI_1.value // 2                                     # 85
+G2_PAD_TO_PAD = 2 * G2_PAD_POLY_HALF + R.POLY_2.value                  # 480
+G2_PAD_TO_LINE = G2_PAD_POLY_HALF + R.POLY_2.value + R.POLY_1A.value // 2   # 420: pad to a foreign gate line
+G2_GATE_PITCH = R.POLY_1A.value + R.POLY_2.value                       # 360: uncontacted gates
+G2_CONTACT_TO_GATE = R.LICON_1.value // 2 + R.LICON_11_STDCELL.value + R.POLY_1A.value // 2  # 210
+G2_DIFF_END = R.LICON_1.value // 2 + R.LICON_5A.value                  # 125: licon.5c holds across the finger
+G2_BREAK = 2 * G2_DIFF_END + R.DIFFTAP_3.value                          # 520: contact to contact over a break
+G2_DIFF_EDGE = -(-R.DIFFTAP_3.value // 10) * 5                          # 135: half diff/tap.3 to a neighbour, on the grid
+G2_POLY_EDGE = R.POLY_2.value // 2                                      # 105: poly to the cell edge
+G2_M1_ROWS = dict(M1_ROWS)                                              # n 470, g 930, p 1450
+assert (min(R.NFET_WMIN.value, R.PFET_HVT_WMIN.value) - R.LICON_1.value) // 2 >= R.LICON_5C.value
+assert G2_PAD_Y[0] - N_DIFF_TOP >= R.POLY_4.value and P_DIFF_BOT - G2_PAD_Y[1] >= R.POLY_4.value
+assert G2_PAD_LI_Y[0] - N_LI[1] >= R.LI_3.value and P_LI[0] - G2_PAD_LI_Y[1] >= R.LI_3.value
+assert 2 * G2_PAD_LI_HALF * (G2_PAD_LI_Y[1] - G2_PAD_LI_Y[0]) >= R.LI_6.value
+assert 2 * G2_DIFF_EDGE >= R.DIFFTAP_3.value

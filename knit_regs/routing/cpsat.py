@@ -1,0 +1,466 @@
+"""Generator v2 router: li1 and met1 on a layered grid graph, solved by CP-SAT.
+
+The grid has one column at every diffusion contact, gate and pad of the
+placement and one row per in-cell met1 row of the template (n, g, p), plus the
+rails when a gate is tied to one.  Each grid element (a node, a wire between
+two neighbouring nodes, an mcon between li1 and met1) is drawn as a fixed
+rectangle, so the design rules become pairwise exclusions computed once from
+the rule values in ``tech/rules.py``: two elements closer than the layer's
+spacing may not carry different nets, and may carry the same net only where a
+wire between them closes the gap.  Each net is one single-commodity flow from
+its first terminal to the others, so the solver places all nets together
+(no net order, no first fit).  The solver runs on one worker with a fixed seed
+and a deterministic time limit: the same placement gives the same routing.
+"""
+from __future__ import annotations
+
+import itertools
+from collections import defaultdict
+from dataclasses import dataclass, field
+
+from ortools.sat.python import cp_model
+
+from ..placement.rows import Placement2
+from ..routing.router import Rect
+from ..tech import rules as R
+from ..tech import template as T
+
+SUPPLY_Y = {"VGND": 0, "VPWR": T.HEIGHT}
+ROW_Y = {"n": T.G2_M1_ROWS["n"], "g": T.G2_M1_ROWS["g"], "p": T.G2_M1_ROWS["p"]}
+SPACING = {"li": R.LI_3.value, "m1": R.M1_2.value, "mcon": R.CT_2.value}
+EDGE_MARGIN = {"li": R.LI_3.value // 2, "m1": R.M1_2.value // 2, "mcon": 0}
+LI_H = R.LI_1.value // 2                                  # 85: li1 wires at minimum width
+CT_H = R.CT_1.value // 2                                  # 85
+M1_H = CT_H + R.M1_4.value                                # 115: met1 wire covers an mcon with met1.4
+M1_PAD_H = CT_H + R.M1_5.value                            # 145: met1.5 along the column at every mcon
+ALWAYS = "always"                                          # the literal of a shape that is always drawn
+
+
+class RoutingError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Elem:
+    kind: str            # "node", "wire", "via"
+    layer: str           # "li", "m1", "mcon"
+    nodes: tuple         # the grid nodes it touches: ((layer, col, row), ...)
+    rect: tuple          # (x0, y0, x1, y1)
+    cost: int = 0
+
+
+@dataclass
+class Option:
+    shape: Rect | None                   # li1 shape drawn when chosen (None: a rail)
+    members: list = field(default_factory=list)   # grid nodes inside it
+    sel: object = "always"                # ALWAYS, or the CP-SAT literal that chooses it
+    x: int = 0
+
+
+@dataclass
+class Terminal:
+    net: str
+    options: list[Option]
+    group: int | None = None             # index of the pad's gate group
+
+
+@dataclass
+class Routing2:
+    rects: list[Rect]
+    nets: list[str]
+    pads: dict = field(default_factory=dict)     # group index -> chosen pad x
+    seconds: float = 0.0
+    status: str = ""
+
+
+def _gap(a: tuple, b: tuple) -> tuple[float, bool]:
+    """(Euclidean distance, True if the interiors overlap) of two rectangles."""
+    dx = max(b[0] - a[2], a[0] - b[2], 0)
+    dy = max(b[1] - a[3], a[1] - b[3], 0)
+    over = b[0] < a[2] and a[0] < b[2] and b[1] < a[3] and a[1] < b[3]
+    return (dx * dx + dy * dy) ** 0.5, over
+
+
+def _pad_rect(net: str, x: int) -> Rect:
+    return Rect("li", x - T.G2_PAD_LI_HALF, T.G2_PAD_LI_Y[0], x + T.G2_PAD_LI_HALF, T.G2_PAD_LI_Y[1], net)
+
+
+def pad_choices(pl: Placement2, k: int) -> list[int]:
+    """Pad places of group k that keep poly.2 to the neighbouring groups' poly as placed."""
+    gr = pl.groups[k]
+    lo = pl.gates[gr.slots[0]] - (T.G2_PAD_POLY_HALF - R.POLY_1A.value // 2)
+    hi = pl.gates[gr.slots[-1]] + (T.G2_PAD_POLY_HALF - R.POLY_1A.value // 2)
+    if k:
+        lo = max(lo, pl.groups[k - 1].x1 + R.POLY_2.value + T.G2_PAD_POLY_HALF)
+    else:
+        lo = max(lo, T.G2_POLY_EDGE + T.G2_PAD_POLY_HALF)
+    if k + 1 < len(pl.groups):
+        hi = min(hi, pl.groups[k + 1].x0 - R.POLY_2.value - T.G2_PAD_POLY_HALF)
+    else:
+        hi = min(hi, pl.width - T.G2_POLY_EDGE - T.G2_PAD_POLY_HALF)
+    xs = {gr.pad} | {x for x in (lo, hi) if lo <= x <= hi}
+    xs |= {pl.gates[i] for i in gr.slots if lo <= pl.gates[i] <= hi}
+    xs |= {c.x for c in pl.contacts if lo <= c.x <= hi}
+    return sorted(xs)
+
+
+def terminals(pl: Placement2) -> tuple[list[Terminal], list[Rect]]:
+    """Signal terminals (contact stripes, gate pads with their possible places)
+    and the fixed supply shapes (stripes into the rails, the rails)."""
+    terms, fixed = [], []
+    for c in pl.contacts:
+        if c.net in SUPPLY_Y:
+            y0, y1 = (0, T.N_LI[1]) if c.kind == "n" else (T.P_LI[0], T.HEIGHT)
+            fixed.append(Rect("li", c.x - LI_H, y0, c.x + LI_H, y1, c.net))
+        else:
+            y0, y1 = T.N_LI if c.kind == "n" else T.P_LI
+            terms.append(Terminal(c.net, [Option(Rect("li", c.x - LI_H, y0, c.x + LI_H, y1, c.net), x=c.x)]))
+    for k, gr in enumerate(pl.groups):
+        terms.append(Terminal(gr.net, [Option(_pad_rect(gr.net, x), x=x) for x in pad_choices(pl, k)], k))
+    for net, y in SUPPLY_Y.items():
+        fixed.append(Rect("li", 0, y - T.RAIL_LI_HALF, pl.width, y + T.RAIL_LI_HALF, net))
+        fixed.append(Rect("m1", 0, y - T.RAIL_M1_HALF, pl.width, y + T.RAIL_M1_HALF, net))
+    return terms, fixed
+
+
+def columns(pl: Placement2) -> list[int]:
+    xs = {c.x for c in pl.contacts} | set(pl.gates)
+    for k in range(len(pl.groups)):
+        xs |= set(pad_choices(pl, k))
+    return sorted(xs)
+
+
+def build_grid(pl: Placement2, rail_nets: set[str]) -> list[Elem]:
+    cols = columns(pl)
+    rows = ["n", "g", "p"]
+    ys = dict(ROW_Y)
+    if "VGND" in rail_nets:
+        rows.insert(0, "r0")
+        ys["r0"] = 0
+    if "VPWR" in rail_nets:
+        rows.append("r1")
+        ys["r1"] = T.HEIGHT
+    W = pl.width
+    elems: list[Elem] = []
+
+    def inside(layer, r):
+        m = EDGE_MARGIN[layer]
+        return r[0] >= m and r[2] <= W - m
+
+    def node_rect(layer, x, y):
+        return (x - LI_H, y - LI_H, x + LI_H, y + LI_H) if layer == "li" else (x - M1_H, y - M1_PAD_H, x + M1_H, y + M1_PAD_H)
+
+    for layer in ("li", "m1"):
+        for ci, x in enumerate(cols):
+            for r in rows:
+                rect = node_rect(layer, x, ys[r])
+                if r in ("r0", "r1"):
+                    rect = (x - 1, ys[r] - 1, x + 1, ys[r] + 1)   # on the rail: the rail is the shape
+                if inside(layer, rect):
+                    elems.append(Elem("node", layer, ((layer, ci, r),), rect))
+    have = {e.nodes[0] for e in elems}
+    for layer in ("li", "m1"):
+        h = LI_H if layer == "li" else M1_H
+        hv = LI_H if layer == "li" else M1_PAD_H
+        w = 3 if layer == "li" else 2          # li1 is the resistive layer: dearer per nm
+        for r in rows:
+            if r in ("r0", "r1"):
+                continue
+            y = ys[r]
+            for ci in range(len(cols) - 1):
+                a, b = (layer, ci, r), (layer, ci + 1, r)
+                if a in have and b in have:
+                    # as tall as the mcon pads, so that wire and pads leave no notch
+                    rect = (cols[ci] - h, y - hv, cols[ci + 1] + h, y + hv)
+                    elems.append(Elem("wire", layer, (a, b), rect, w * (cols[ci + 1] - cols[ci]) // 5))
+        for ci, x in enumerate(cols):
+            for r0, r1 in zip(rows, rows[1:]):
+                a, b = (layer, ci, r0), (layer, ci, r1)
+                if a in have and b in have:
+                    y0, y1 = ys[r0], ys[r1]
+                    rect = (x - h, y0 - hv, x + h, y1 + hv)
+                    if r0 == "r0":
+                        rect = (x - h, y0, x + h, y1 + hv)
+                    if r1 == "r1":
+                        rect = (x - h, y0 - hv, x + h, y1)
+                    elems.append(Elem("wire", layer, (a, b), rect, w * (y1 - y0) // 5))
+    for ci, x in enumerate(cols):
+        for r in ("n", "g", "p"):
+            a, b = ("li", ci, r), ("m1", ci, r)
+            if a in have and b in have:
+                elems.append(Elem("via", "mcon", (a, b), (x - CT_H, ys[r] - CT_H, x + CT_H, ys[r] + CT_H), 60))
+    return elems
+
+
+def route(pl: Placement2, time_limit: float = 20.0, only: list[str] | None = None) -> Routing2:
+    import time
+    t0 = time.perf_counter()
+    terms, fixed = terminals(pl)
+    by_net: dict[str, list[Terminal]] = defaultdict(list)
+    for t in terms:
+        by_net[t.net].append(t)
+    rail_nets = {n for n in by_net if n in SUPPLY_Y}
+    for net in rail_nets:                         # a gate tied to a rail: the rail is a terminal
+        by_net[net].insert(0, Terminal(net, [Option(None)]))
+    nets = sorted(n for n, ts in by_net.items() if len(ts) > 1)
+    if only is not None:
+        nets = [n for n in nets if n in only]
+    for n, ts in by_net.items():                  # pads of unrouted nets stay where placed
+        if n not in nets:
+            for t in ts:
+                if t.group is not None:
+                    t.options = [o for o in t.options if o.x == pl.groups[t.group].pad]
+    elems = build_grid(pl, rail_nets)
+    index = {e.nodes[0]: i for i, e in enumerate(elems) if e.kind == "node"}
+    m = cp_model.CpModel()
+    for n in nets:
+        for t in by_net[n]:
+            for o in t.options:
+                if o.shape is None:
+                    row = "r0" if n == "VGND" else "r1"
+                    o.members = [v for v in index if v[2] == row]
+                    continue
+                s = o.shape
+                o.members = [e.nodes[0] for e in elems if e.kind == "node" and e.layer == "li"
+                             and e.nodes[0][2] in ROW_Y and s.x0 <= e.rect[0] and e.rect[2] <= s.x1
+                             and s.y0 <= e.rect[1] and e.rect[3] <= s.y1]
+            t.options = [o for o in t.options if o.members]
+            if not t.options:
+                raise RoutingError(f"{pl.cell}: a terminal of net {n} meets no grid node")
+            if len(t.options) > 1:
+                for o in t.options:
+                    o.sel = m.NewBoolVar(f"sel_{n}_{o.x}")
+                m.AddExactlyOne([o.sel for o in t.options])
+    # every shape that may be drawn, with the literal that draws it
+    shapes = [(f.layer, (f.x0, f.y0, f.x1, f.y1), f.net, (), ALWAYS) for f in fixed]
+    for t in terms:
+        for o in t.options:
+            s = o.shape
+            shapes.append((s.layer, (s.x0, s.y0, s.x1, s.y1), t.net, tuple(o.members), o.sel))
+    wires_at = defaultdict(list)
+    for i, e in enumerate(elems):
+        if e.kind == "wire":
+            for v in e.nodes:
+                wires_at[v].append(i)
+    cols = columns(pl)
+    span = {}
+    for n in nets:
+        xs = [o.x for t in by_net[n] for o in t.options if o.shape is not None] or [0, pl.width]
+        span[n] = (min(xs) - 2 * T.G2_PAD_TO_PAD, max(xs) + 2 * T.G2_PAD_TO_PAD)
+
+    use: dict[tuple[str, int], object] = {}
+    allowed: dict[int, list[str]] = {}
+    cond: list[tuple[int, str, object, list[int], bool]] = []   # (elem, net, shape literal, bridges, conflict?)
+    for i, e in enumerate(elems):
+        ok = []
+        for n in nets:
+            rails = [v[2] for v in e.nodes if v[2] in ("r0", "r1")]
+            if rails and any((r == "r0") != (n == "VGND") or (r == "r1") != (n == "VPWR") for r in rails):
+                continue
+            if not (span[n][0] <= e.rect[0] and e.rect[2] <= span[n][1]):
+                continue
+            res = _against_shapes(e, n, shapes, elems, wires_at)
+            if res is None:
+                continue
+            for lit, br, conflict in res:
+                cond.append((i, n, lit, br, conflict))
+            ok.append(n)
+        allowed[i] = ok
+        for n in ok:
+            use[(n, i)] = m.NewBoolVar(f"u_{n}_{i}")
+    for i, n, lit, br, conflict in cond:
+        u_ = use[(n, i)]
+        if conflict:                             # a shape of another net that may be drawn
+            m.AddBoolOr([u_.Not(), lit.Not()])
+        else:                                    # a notch against an own shape: a wire must close it
+            bl = [use[(n, k)] for k in br if (n, k) in use]
+            if lit is ALWAYS:
+                m.AddBoolOr([u_.Not()] + bl)
+            else:
+                m.AddBoolOr([u_.Not(), lit.Not()] + bl)
+    for i, e in enumerate(elems):
+        if len(allowed[i]) > 1:
+            m.AddAtMostOne([use[(n, i)] for n in allowed[i]])
+        if e.kind != "node":
+            for n in allowed[i]:
+                for v in e.nodes:
+                    j = index.get(v)
+                    if j is None or (n, j) not in use:
+                        m.Add(use[(n, i)] == 0)
+                    else:
+                        m.AddImplication(use[(n, i)], use[(n, j)])
+    # a node is drawn only under a wire or an mcon of its net
+    incident = defaultdict(list)
+    for i, e in enumerate(elems):
+        if e.kind != "node":
+            for v in e.nodes:
+                incident[v].append(i)
+    for i, e in enumerate(elems):
+        if e.kind == "node":
+            for n in allowed[i]:
+                inc = [use[(n, k)] for k in incident[e.nodes[0]] if (n, k) in use]
+                m.AddBoolOr([use[(n, i)].Not()] + inc)
+    # pairwise rules between grid elements
+    bridges: dict[tuple, list[int]] = defaultdict(list)
+    for i, e in enumerate(elems):
+        if e.kind == "wire":
+            a, b = e.nodes
+            bridges[(a, b)].append(i)
+            bridges[(b, a)].append(i)
+    by_layer = defaultdict(list)
+    for i, e in enumerate(elems):
+        if allowed[i]:
+            by_layer[e.layer].append(i)
+    for layer, ids in by_layer.items():
+        s = SPACING[layer]
+        for i, j in itertools.combinations(ids, 2):
+            a, b = elems[i], elems[j]
+            if set(a.nodes) & set(b.nodes):
+                continue
+            d, over = _gap(a.rect, b.rect)
+            if d >= s:
+                continue
+            for n in allowed[i]:
+                others = [use[(k, j)] for k in allowed[j] if k != n]
+                if others:
+                    m.Add(use[(n, i)] + sum(others) <= 1)
+                if n in allowed[j] and (layer == "mcon" or (not over and d > 0)):
+                    br = [] if layer == "mcon" else [use[(n, k)] for x in a.nodes for y in b.nodes
+                                                     for k in bridges.get((x, y), []) if (n, k) in use]
+                    m.AddBoolOr([use[(n, i)].Not(), use[(n, j)].Not()] + br)
+    # connectivity: one flow per net from its first terminal to the others
+    cost = []
+    for n in nets:
+        ts = by_net[n]
+        k = len(ts) - 1
+        bal: dict = defaultdict(list)
+        for i, e in enumerate(elems):
+            if e.kind == "node" or (n, i) not in use:
+                continue
+            cost.append(e.cost * use[(n, i)])
+            a, b = e.nodes
+            for (u_, v_) in ((a, b), (b, a)):
+                f = m.NewIntVar(0, k, "")
+                m.Add(f <= k * use[(n, i)])
+                bal[u_].append((-1, f))
+                bal[v_].append((+1, f))
+        for ti, t in enumerate(ts):
+            tn = ("T", n, ti)
+            for o in t.options:
+                for v in o.members:
+                    j = index.get(v)
+                    if j is None or (n, j) not in use:
+                        continue
+                    for sgn in (+1, -1):
+                        f = m.NewIntVar(0, k, "")
+                        m.Add(f <= k * use[(n, j)])
+                        if o.sel is not ALWAYS:
+                            m.Add(f <= k * o.sel)
+                        bal[tn].append((-sgn, f))
+                        bal[v].append((sgn, f))
+            if not bal[tn]:
+                raise RoutingError(f"{pl.cell}: cannot route net {n}: a terminal has no free grid node")
+        for v, lst in bal.items():
+            net_in = sum(sgn * f for sgn, f in lst)
+            if v[0] == "T":
+                m.Add(net_in == (-k if v[2] == 0 else 1))
+            else:
+                m.Add(net_in == 0)
+    m.Minimize(sum(cost))
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    solver.parameters.random_seed = 1
+    solver.parameters.max_deterministic_time = time_limit
+    st = solver.Solve(m)
+    secs = time.perf_counter() - t0
+    if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        bad = _blame(pl, nets, time_limit) if only is None else "?"
+        raise RoutingError(f"{pl.cell}: cannot route net {bad} on li1/met1 "
+                           f"({solver.StatusName(st)} after {secs:.1f} s)")
+    rects = []
+    for (n, i), var in sorted(use.items(), key=lambda kv: (kv[0][1], kv[0][0])):
+        if solver.Value(var):
+            e = elems[i]
+            if e.kind == "node" and any(v[2] in ("r0", "r1") for v in e.nodes):
+                continue
+            rects.append(Rect(e.layer, *e.rect, n))
+    pads = {}
+    for t in terms:
+        if t.group is not None:
+            pads[t.group] = next(o.x for o in t.options if o.sel is ALWAYS or solver.Value(o.sel))
+    drawn = list(rects)
+    for t in terms:
+        o = next(o for o in t.options if o.sel is ALWAYS or solver.Value(o.sel))
+        drawn.append(o.shape)
+    rects += fill_notches(drawn)
+    return Routing2(_merge(rects), nets, pads, round(secs, 3), solver.StatusName(st))
+
+
+def fill_notches(rects: list[Rect]) -> list[Rect]:
+    """Rectangles that close the gaps narrower than the spacing between two
+    shapes of one net and layer (the model only lets such shapes be drawn when
+    a wire joins them): a notch is a spacing error to the rule deck, whatever
+    the nets."""
+    out = []
+    for a, b in itertools.combinations(rects, 2):
+        if a.layer != b.layer or a.net != b.net or a.layer not in ("li", "m1"):
+            continue
+        d, over = _gap((a.x0, a.y0, a.x1, a.y1), (b.x0, b.y0, b.x1, b.y1))
+        if over or d == 0 or d >= SPACING[a.layer]:
+            continue
+        x0, x1 = sorted((max(a.x0, b.x0), min(a.x1, b.x1)))
+        y0, y1 = sorted((max(a.y0, b.y0), min(a.y1, b.y1)))
+        out.append(Rect(a.layer, x0, y0, x1, y1, a.net))
+    return out
+
+
+def _against_shapes(e: Elem, n: str, shapes, elems, wires_at):
+    """How element e, carrying net n, stands to the shapes that may be drawn:
+    None if it can never (a fixed shape of another net, or a notch with a fixed
+    supply shape); else a list of (shape literal, bridge wires, is-conflict)."""
+    out = []
+    for layer, r, net, members, lit in shapes:
+        if layer != e.layer:
+            continue
+        d, over = _gap(e.rect, r)
+        if d >= SPACING[layer]:
+            continue
+        if net != n:
+            if lit is ALWAYS:
+                return None
+            out.append((lit, [], True))
+        elif not over and d > 0:
+            mem = set(members)
+            br = [k for v in e.nodes for k in wires_at.get(v, []) if set(elems[k].nodes) & mem]
+            if not br and lit is ALWAYS:
+                return None
+            out.append((lit, br, False))
+    return out
+
+
+def _blame(pl: Placement2, nets: list[str], time_limit: float) -> str:
+    """The first net (widest first) whose addition makes the routing infeasible."""
+    terms, _ = terminals(pl)
+    xs = defaultdict(list)
+    for t in terms:
+        xs[t.net] += [o.x for o in t.options]
+    order = sorted(nets, key=lambda n: (-(max(xs[n], default=0) - min(xs[n], default=0)), n))
+    done: list[str] = []
+    for n in order:
+        try:
+            route(pl, time_limit, done + [n])
+        except RoutingError:
+            return n
+        done.append(n)
+    return ", ".join(order)
+
+
+def _merge(rects: list[Rect]) -> list[Rect]:
+    """Drop rectangles that lie inside another of the same layer and net."""
+    out = []
+    for i, r in enumerate(rects):
+        inside = any(j != i and o.layer == r.layer and o.net == r.net and o.x0 <= r.x0 and o.y0 <= r.y0
+                     and r.x1 <= o.x1 and r.y1 <= o.y1 and (o != r or j < i) for j, o in enumerate(rects))
+        if not inside:
+            out.append(r)
+    return sorted(set(out), key=lambda r: (r.layer, r.net, r.x0, r.y0, r.x1, r.y1))

@@ -74,7 +74,7 @@ class CellResult:
 def generator() -> str:
     """The in-cell generator: "2" (CP-SAT placer and router) or "1" (the first one).
     Set by `knit-regs build --gen` through KNIT_GEN, so that worker processes see it."""
-    return os.environ.get("KNIT_GEN", "2")
+    return os.environ.get("KNIT_GEN", "1")
 
 
 def specs(names: list[str] | None = None, cells_dir: Path = CELLS) -> list[Spec]:
@@ -232,7 +232,7 @@ def add_arguments(p) -> None:
     p.add_argument("cells", nargs="*", help="cell names (default: all)")
     p.add_argument("-j", "--jobs", type=int, default=kit.cores())
     p.add_argument("--no-klayout", action="store_true", help="skip the KLayout deck (faster iteration)")
-    p.add_argument("--gen", choices=("1", "2"), default=None, help="in-cell generator (default: 2)")
+    p.add_argument("--gen", choices=("1", "2"), default=None, help="in-cell generator (default: 1)")
 
 
 def run(args) -> int:

@@ -30,6 +30,7 @@ from .views import function, lef
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
+CASES = ROOT / "tests" / "cases"       # generator test circuits (not in the release set)
 BUILD = ROOT / "build"
 
 
@@ -80,6 +81,8 @@ def generator() -> str:
 def specs(names: list[str] | None = None, cells_dir: Path = CELLS) -> list[Spec]:
     out = []
     for sch in sorted(cells_dir.glob("*.sch")):
+        if cells_dir == CASES and sch.name.startswith("bad_"):
+            continue                     # the bad-input cases are for the schematic tests
         text = sch.read_text()
         for drive, params in drives(text, sch).items():
             out.append(Spec(sch, drive, tuple(sorted(params.items())), xschem.kind(text)))
@@ -199,8 +202,9 @@ def cell_info(spec: Spec, circ, lay) -> dict:
 
 
 def build_all(names=None, jobs: int = kit.cores(), build: Path = BUILD, klayout: bool = True,
-              array: bool | None = None, out=sys.stdout) -> tuple[list[CellResult], context.ContextResult | None]:
-    todo = specs(names)
+              array: bool | None = None, out=sys.stdout, cells_dir: Path = CELLS
+              ) -> tuple[list[CellResult], context.ContextResult | None]:
+    todo = specs(names, cells_dir)
     tap = next((s for s in specs() if s.name == context.TAP), None)
     print(f"building {len(todo)} cells on {jobs} cores", file=out, flush=True)
     # the tap cell frames every other cell in its DRC, so it is built first
@@ -222,7 +226,7 @@ def build_all(names=None, jobs: int = kit.cores(), build: Path = BUILD, klayout:
         good = sorted(r.name for r in results.values() if r.ok)
         print(f"abutment array of {len(good)} cells ...", file=out, flush=True)
         arr = context.check("knit_array", context.abutment_array(good, widths), widths,
-                            [cell_dir(c, build) for c in good], build / "array", klayout)
+                            [cell_dir(c, build) for c in sorted(set(good) | {context.TAP})], build / "array", klayout)
         print(f"abutment array: magic DRC {arr.magic_drc}  klayout DRC {arr.klayout_drc}"
               f"  {arr.magic_why or ''} {arr.klayout_rules or ''}", file=out, flush=True)
     return sorted(results.values(), key=lambda r: r.name), arr
@@ -232,13 +236,15 @@ def add_arguments(p) -> None:
     p.add_argument("cells", nargs="*", help="cell names (default: all)")
     p.add_argument("-j", "--jobs", type=int, default=kit.cores())
     p.add_argument("--no-klayout", action="store_true", help="skip the KLayout deck (faster iteration)")
+    p.add_argument("--cases", action="store_true", help="build the generator test circuits of tests/cases")
     p.add_argument("--gen", choices=("1", "2"), default=None, help="in-cell generator (default: 1)")
 
 
 def run(args) -> int:
     if args.gen:
         os.environ["KNIT_GEN"] = args.gen
-    res, arr = build_all(args.cells or None, args.jobs, klayout=not args.no_klayout)
+    res, arr = build_all(args.cells or None, args.jobs, klayout=not args.no_klayout,
+                         cells_dir=CASES if args.cases else CELLS)
     bad = [r for r in res if not r.ok]
     print(f"{len(res) - len(bad)}/{len(res)} cells clean", flush=True)
     return 1 if bad or (arr and not arr.ok) else 0

@@ -19,7 +19,7 @@ from .routing.cpsat import Routing2, RoutingError, route
 from .schematic.netlist import Circuit
 
 MAX_EXTRA_SITES = 3
-ORDERS = 4
+ORDERS = 8
 
 
 @dataclass
@@ -31,12 +31,13 @@ class Result:
     tries: list[str] = field(default_factory=list)
 
 
-def generate(circ: Circuit, time_limit: float = 20.0) -> Result:
+def generate(circ: Circuit, time_limit: float = 4.0) -> Result:
     t0 = time.perf_counter()
     fs = fingers(circ)
     seqs = orders(circ, fs, keep=ORDERS)
     tries: list[str] = []
     last: Exception | None = None
+    last_pl = None
     for extra in range(MAX_EXTRA_SITES + 1):
         cands = []
         for k, seq in enumerate(seqs):
@@ -48,13 +49,17 @@ def generate(circ: Circuit, time_limit: float = 20.0) -> Result:
             cands.append((pl.width, k, pl))
         for _, k, pl in sorted(cands, key=lambda c: (c[0], c[1])):
             try:
-                rt = route(pl, time_limit)
+                t = time.perf_counter()
+                rt = route(pl, time_limit, blame=False)
             except RoutingError as e:
-                tries.append(f"order {k} +{extra} sites ({pl.sites}): {e}")
-                last = e
+                tries.append(f"order {k} +{extra} sites ({pl.sites}): {time.perf_counter() - t:.1f} s")
+                last_pl = pl
                 continue
             lay = draw(circ, pl, rt)
             return Result(lay, pl, rt, round(time.perf_counter() - t0, 3), tries)
-    if isinstance(last, RoutingError):
-        raise RoutingError(f"{last} (tried {len(tries)} placements)")
+    if last_pl is not None:
+        try:
+            route(last_pl, time_limit)                    # once more, to name the net
+        except RoutingError as e:
+            raise RoutingError(f"{e} (tried {len(tries)} placements)") from None
     raise RoutingError(f"{circ.name}: no placement ({last})")

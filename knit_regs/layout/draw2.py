@@ -50,9 +50,9 @@ def draw(circ: Circuit, pl: Placement2, rt: Routing2) -> Layout:
         licon = T.N_LICON if c.kind == "n" else T.P_LICON
         lay.add("ndc" if c.kind == "n" else "pdc", c.x - HL, licon[0], c.x + HL, licon[1], c.net)
         if c.net in SUPPLY_Y:
-            y0, y1 = (0, T.N_LI[1]) if c.kind == "n" else (T.P_LI[0], T.HEIGHT)
+            y0, y1 = (0, T.N_LI[1]) if c.kind == "n" else (T.G2_P_LI[0], T.HEIGHT)
         else:
-            y0, y1 = T.N_LI if c.kind == "n" else T.P_LI
+            y0, y1 = T.N_LI if c.kind == "n" else T.G2_P_LI
         r = lay.add("li", c.x - half, y0, c.x + half, y1, c.net)
         if c.net not in SUPPLY_Y:
             pins.setdefault(c.net, []).append(r)

@@ -19,7 +19,7 @@ from ..schematic.netlist import Circuit
 from ..tech import rules as R
 from ..tech import template as T
 from .euler import Finger, Slot
-from .placer import SUPPLY, _needs_contact, fingers, slots
+from .placer import _needs_contact, fingers
 
 U = 5                                   # the manufacturing grid; CP-SAT works in these units
 HG = R.POLY_1A.value // 2                # half a gate line
@@ -77,9 +77,12 @@ class _State:
 
 
 def orders(circ: Circuit, fs: list[Finger] | None = None, keep: int = 6, beam: int = 600) -> list[list[Slot]]:
-    """The ``keep`` best slot orders by estimated width (then breaks), deterministic."""
+    """The ``keep`` best slot orders by estimated width (then breaks), deterministic.
+
+    Pairing is part of the search: a step places an n and a p finger of one gate
+    net in one column, or a single finger (a split-gate half column), with
+    either flip; fingers that are alike are taken in index order only."""
     fs = fs if fs is not None else fingers(circ)
-    sl = slots(fs)
     need = {}
 
     def contact(net: str, kind: str) -> bool:
@@ -87,23 +90,32 @@ def orders(circ: Circuit, fs: list[Finger] | None = None, keep: int = 6, beam: i
             need[(net, kind)] = _needs_contact(net, kind, circ, fs)
         return need[(net, kind)]
 
+    sig = [(f.kind, tuple(sorted((f.left, f.right))), f.gate, f.w) for f in fs]
     start = T.G2_DIFF_EDGE + T.G2_DIFF_END + T.G2_CONTACT_TO_GATE
     states: list[_State] = [_State(0, None, (None, None), 0, ())]
-    for _ in range(len(sl)):
+    done: list[_State] = []
+    while states:
         nxt: dict = {}
         for st in states:
-            used = tuple(j for j, _ in st.seq)
-            for i, s in enumerate(sl):
-                if i in used:
-                    continue
-                for v in s.variants():
-                    ns = _step(st, v, i, start, contact)
-                    key = (tuple(sorted(used + (i,))), ns.last_net,
+            used = _used(st)
+            if len(used) == len(fs):
+                done.append(st)
+                continue
+            free = [i for i, f in enumerate(fs) if i not in used
+                    and not any(j < i and j not in used and sig[j] == sig[i] for j in range(len(fs)))]
+            moves = [(i, None) if fs[i].kind == "n" else (None, i) for i in free]
+            moves += [(i, j) for i in free for j in free
+                      if fs[i].kind == "n" and fs[j].kind == "p" and fs[i].gate == fs[j].gate]
+            for a, b in moves:
+                slot = Slot(fs[a] if a is not None else None, fs[b] if b is not None else None)
+                for v in slot.variants():
+                    ns = _step(st, v, (a, b), start, contact)
+                    key = (tuple(sorted(sig[k] for k in _used(ns))), ns.last_net,
                            tuple(r[1] if r else None for r in ns.rows))
                     if key not in nxt or _rank(ns) < _rank(nxt[key]):
                         nxt[key] = ns
         states = sorted(nxt.values(), key=_rank)[:beam]
-    final = sorted(states, key=lambda s: (_width(s), s.breaks, tuple(i for i, _ in s.seq)))
+    final = sorted(done, key=lambda s: (_width(s), s.breaks, _ids(s)))
     out, seen = [], set()
     for st in final:
         seq = tuple(v for _, v in st.seq)
@@ -113,6 +125,14 @@ def orders(circ: Circuit, fs: list[Finger] | None = None, keep: int = 6, beam: i
         if len(out) == keep:
             break
     return out
+
+
+def _used(st: "_State") -> set[int]:
+    return {k for ab, _ in st.seq for k in ab if k is not None}
+
+
+def _ids(st: "_State") -> tuple:
+    return tuple((-1 if a is None else a, -1 if b is None else b) for (a, b), _ in st.seq)
 
 
 def _step(st: _State, v: Slot, i: int, start: int, contact) -> _State:
@@ -146,7 +166,7 @@ def _width(st: _State) -> int:
 
 
 def _rank(st: _State) -> tuple:
-    return (max([st.x] + [r[0] for r in st.rows if r]), st.breaks, tuple(i for i, _ in st.seq))
+    return (max([st.x] + [r[0] for r in st.rows if r]), st.breaks, _ids(st))
 
 
 # --------------------------------------------------------------------------- exact x

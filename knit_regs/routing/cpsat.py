@@ -26,13 +26,13 @@ from ..tech import rules as R
 from ..tech import template as T
 
 SUPPLY_Y = {"VGND": 0, "VPWR": T.HEIGHT}
-ROW_Y = {"n": T.G2_M1_ROWS["n"], "g": T.G2_M1_ROWS["g"], "p": T.G2_M1_ROWS["p"]}
+ROW_Y = dict(T.G2_M1_ROWS)                                # n, g, c, p: the in-cell met1 rows
 SPACING = {"li": R.LI_3.value, "m1": R.M1_2.value, "mcon": R.CT_2.value}
 EDGE_MARGIN = {"li": R.LI_3.value // 2, "m1": R.M1_2.value // 2, "mcon": 0}
 LI_H = R.LI_1.value // 2                                  # 85: li1 wires at minimum width
 CT_H = R.CT_1.value // 2                                  # 85
-M1_H = CT_H + R.M1_4.value                                # 115: met1 wire covers an mcon with met1.4
-M1_PAD_H = CT_H + R.M1_5.value                            # 145: met1.5 along the column at every mcon
+M1_H = T.G2_M1_HALF                                       # 115: met1 wires cover an mcon with met1.4
+M1_PAD_H = T.G2_M1_PAD_HALF                               # 145: met1.5 along the row at every mcon
 ALWAYS = "always"                                          # the literal of a shape that is always drawn
 
 
@@ -110,10 +110,10 @@ def terminals(pl: Placement2) -> tuple[list[Terminal], list[Rect]]:
     terms, fixed = [], []
     for c in pl.contacts:
         if c.net in SUPPLY_Y:
-            y0, y1 = (0, T.N_LI[1]) if c.kind == "n" else (T.P_LI[0], T.HEIGHT)
+            y0, y1 = (0, T.N_LI[1]) if c.kind == "n" else (T.G2_P_LI[0], T.HEIGHT)
             fixed.append(Rect("li", c.x - LI_H, y0, c.x + LI_H, y1, c.net))
         else:
-            y0, y1 = T.N_LI if c.kind == "n" else T.P_LI
+            y0, y1 = T.N_LI if c.kind == "n" else T.G2_P_LI
             terms.append(Terminal(c.net, [Option(Rect("li", c.x - LI_H, y0, c.x + LI_H, y1, c.net), x=c.x)]))
     for k, gr in enumerate(pl.groups):
         terms.append(Terminal(gr.net, [Option(_pad_rect(gr.net, x), x=x) for x in pad_choices(pl, k)], k))
@@ -132,7 +132,7 @@ def columns(pl: Placement2) -> list[int]:
 
 def build_grid(pl: Placement2, rail_nets: set[str]) -> list[Elem]:
     cols = columns(pl)
-    rows = ["n", "g", "p"]
+    rows = list(ROW_Y)
     ys = dict(ROW_Y)
     if "VGND" in rail_nets:
         rows.insert(0, "r0")
@@ -148,7 +148,7 @@ def build_grid(pl: Placement2, rail_nets: set[str]) -> list[Elem]:
         return r[0] >= m and r[2] <= W - m
 
     def node_rect(layer, x, y):
-        return (x - LI_H, y - LI_H, x + LI_H, y + LI_H) if layer == "li" else (x - M1_H, y - M1_PAD_H, x + M1_H, y + M1_PAD_H)
+        return (x - LI_H, y - LI_H, x + LI_H, y + LI_H) if layer == "li" else (x - M1_PAD_H, y - M1_H, x + M1_PAD_H, y + M1_H)
 
     for layer in ("li", "m1"):
         for ci, x in enumerate(cols):
@@ -161,7 +161,7 @@ def build_grid(pl: Placement2, rail_nets: set[str]) -> list[Elem]:
     have = {e.nodes[0] for e in elems}
     for layer in ("li", "m1"):
         h = LI_H if layer == "li" else M1_H
-        hv = LI_H if layer == "li" else M1_PAD_H
+        hv = h
         w = 3 if layer == "li" else 2          # li1 is the resistive layer: dearer per nm
         for r in rows:
             if r in ("r0", "r1"):
@@ -170,7 +170,7 @@ def build_grid(pl: Placement2, rail_nets: set[str]) -> list[Elem]:
             for ci in range(len(cols) - 1):
                 a, b = (layer, ci, r), (layer, ci + 1, r)
                 if a in have and b in have:
-                    # as tall as the mcon pads, so that wire and pads leave no notch
+                    # as tall as the mcon pads (which widen along the row only)
                     rect = (cols[ci] - h, y - hv, cols[ci + 1] + h, y + hv)
                     elems.append(Elem("wire", layer, (a, b), rect, w * (cols[ci + 1] - cols[ci]) // 5))
         for ci, x in enumerate(cols):
@@ -185,14 +185,15 @@ def build_grid(pl: Placement2, rail_nets: set[str]) -> list[Elem]:
                         rect = (x - h, y0 - hv, x + h, y1)
                     elems.append(Elem("wire", layer, (a, b), rect, w * (y1 - y0) // 5))
     for ci, x in enumerate(cols):
-        for r in ("n", "g", "p"):
+        for r in ROW_Y:
             a, b = ("li", ci, r), ("m1", ci, r)
             if a in have and b in have:
                 elems.append(Elem("via", "mcon", (a, b), (x - CT_H, ys[r] - CT_H, x + CT_H, ys[r] + CT_H), 60))
     return elems
 
 
-def route(pl: Placement2, time_limit: float = 20.0, only: list[str] | None = None) -> Routing2:
+def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None,
+          blame: bool = True) -> Routing2:
     import time
     t0 = time.perf_counter()
     terms, fixed = terminals(pl)
@@ -374,7 +375,7 @@ def route(pl: Placement2, time_limit: float = 20.0, only: list[str] | None = Non
     st = solver.Solve(m)
     secs = time.perf_counter() - t0
     if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-        bad = _blame(pl, nets, time_limit) if only is None else "?"
+        bad = _blame(pl, nets, time_limit) if only is None and blame else ", ".join(nets)
         raise RoutingError(f"{pl.cell}: cannot route net {bad} on li1/met1 "
                            f"({solver.StatusName(st)} after {secs:.1f} s)")
     rects = []
@@ -448,7 +449,7 @@ def _blame(pl: Placement2, nets: list[str], time_limit: float) -> str:
     done: list[str] = []
     for n in order:
         try:
-            route(pl, time_limit, done + [n])
+            route(pl, time_limit, done + [n], blame=False)
         except RoutingError:
             return n
         done.append(n)

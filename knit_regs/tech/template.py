@@ -146,7 +146,22 @@ G2_DIFF_END = R.LICON_1.value // 2 + R.LICON_5A.value                  # 125: li
 G2_BREAK = 2 * G2_DIFF_END + R.DIFFTAP_3.value                          # 520: contact to contact over a break
 G2_DIFF_EDGE = -(-R.DIFFTAP_3.value // 10) * 5                          # 135: half diff/tap.3 to a neighbour, on the grid
 G2_POLY_EDGE = R.POLY_2.value // 2                                      # 105: poly to the cell edge
-G2_M1_ROWS = dict(M1_ROWS)                                              # n 470, g 930, p 1450
+# four in-cell met1 rows instead of three: mcon pads stand wide (met1.5 along x), so
+# a row is 0.23 um tall and rows sit at 0.23 + met1.2 = 0.37 um; the top row lands on
+# p stripes that reach up to it, the second on the gate pads, the third has no li1 of
+# its own (it serves li1 columns that cross the gap)
+G2_M1_HALF = R.CT_1.value // 2 + R.M1_4.value                          # 115: met1.4 across the row
+G2_M1_PAD_HALF = R.CT_1.value // 2 + R.M1_5.value                      # 145: met1.5 along the row
+G2_M1_PITCH = 2 * G2_M1_HALF + R.M1_2.value                            # 370
+_TOP = HEIGHT - RAIL_M1_HALF - R.M1_2.value - G2_M1_HALF                # 1600: met1.2 below the VPWR rail
+_G = G2_PAD_LI_Y[0] + R.CT_1.value // 2                                 # 850: lowest mcon on a gate pad
+G2_M1_ROWS = {"n": M1_ROWS["n"], "g": _G, "c": _TOP - G2_M1_PITCH, "p": _TOP}   # 470, 850, 1230, 1600
+G2_P_LI = (P_LI[0], G2_M1_ROWS["p"] + R.CT_1.value // 2)                # p stripes reach the top row
+assert G2_M1_ROWS["n"] - G2_M1_HALF >= RAIL_M1_HALF + R.M1_2.value
+assert all(b - a >= G2_M1_PITCH for a, b in zip(list(G2_M1_ROWS.values()), list(G2_M1_ROWS.values())[1:]))
+assert N_LI[0] <= G2_M1_ROWS["n"] - R.CT_1.value // 2 and G2_M1_ROWS["n"] + R.CT_1.value // 2 <= N_LI[1]
+assert G2_PAD_LI_Y[0] <= G2_M1_ROWS["g"] - R.CT_1.value // 2
+assert G2_P_LI[1] + R.LI_3.value <= HEIGHT - RAIL_LI_HALF
 assert (min(R.NFET_WMIN.value, R.PFET_HVT_WMIN.value) - R.LICON_1.value) // 2 >= R.LICON_5C.value
 assert G2_PAD_Y[0] - N_DIFF_TOP >= R.POLY_4.value and P_DIFF_BOT - G2_PAD_Y[1] >= R.POLY_4.value
 assert G2_PAD_LI_Y[0] - N_LI[1] >= R.LI_3.value and P_LI[0] - G2_PAD_LI_Y[1] >= R.LI_3.value

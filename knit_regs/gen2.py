@@ -18,7 +18,7 @@ from .placement.rows import Placement2, PlacementError, orders, place_x
 from .routing.cpsat import Routing2, RoutingError, route
 from .schematic.netlist import Circuit
 
-MAX_EXTRA_SITES = 3
+MAX_EXTRA_SITES = 4
 ORDERS = 8
 
 

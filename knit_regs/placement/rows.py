@@ -19,10 +19,13 @@ from ..schematic.netlist import Circuit
 from ..tech import rules as R
 from ..tech import template as T
 from .euler import Finger, Slot
-from .placer import _needs_contact, fingers
+from .placer import SUPPLY, _needs_contact, fingers
 
 U = 5                                   # the manufacturing grid; CP-SAT works in these units
 HG = R.POLY_1A.value // 2                # half a gate line
+
+
+SPREAD_TIME = 0.5          # deterministic seconds for the spreading stage (a good spread, not the best)
 
 
 class PlacementError(RuntimeError):
@@ -74,6 +77,7 @@ class _State:
     rows: tuple               # per row: (x of last gate in the row, right net) or None
     breaks: int
     seq: tuple
+    left: tuple = (0, 0)      # fingers not yet placed, per row
 
 
 def orders(circ: Circuit, fs: list[Finger] | None = None, keep: int = 6, beam: int = 600) -> list[list[Slot]]:
@@ -92,7 +96,8 @@ def orders(circ: Circuit, fs: list[Finger] | None = None, keep: int = 6, beam: i
 
     sig = [(f.kind, tuple(sorted((f.left, f.right))), f.gate, f.w) for f in fs]
     start = T.G2_DIFF_EDGE + T.G2_DIFF_END + T.G2_CONTACT_TO_GATE
-    states: list[_State] = [_State(0, None, (None, None), 0, ())]
+    states: list[_State] = [_State(0, None, (None, None), 0, (),
+                                    (sum(f.kind == "n" for f in fs), sum(f.kind == "p" for f in fs)))]
     done: list[_State] = []
     while states:
         nxt: dict = {}
@@ -157,7 +162,8 @@ def _step(st: _State, v: Slot, i: int, start: int, contact) -> _State:
     for k, f in enumerate((v.n, v.p)):
         if f is not None:
             rows[k] = (x, f.right)
-    return _State(x, net, tuple(rows), breaks, st.seq + ((i, v),))
+    left = (st.left[0] - (v.n is not None), st.left[1] - (v.p is not None))
+    return _State(x, net, tuple(rows), breaks, st.seq + ((i, v),), left)
 
 
 def _width(st: _State) -> int:
@@ -166,7 +172,10 @@ def _width(st: _State) -> int:
 
 
 def _rank(st: _State) -> tuple:
-    return (max([st.x] + [r[0] for r in st.rows if r]), st.breaks, _ids(st))
+    """Position so far plus a bound on what the unplaced fingers still need (the
+    longer row, at the contacted pitch): states of different progress compare fairly."""
+    return (max([st.x] + [r[0] for r in st.rows if r]) + 2 * T.G2_CONTACT_TO_GATE * max(st.left),
+            st.breaks, _ids(st))
 
 
 # --------------------------------------------------------------------------- exact x
@@ -214,6 +223,7 @@ def place_x(circ: Circuit, seq: list[Slot], fs: list[Finger], extra_sites: int =
     # rows
     c2g, end, edge = u(T.G2_CONTACT_TO_GATE), u(T.G2_DIFF_END), u(T.G2_DIFF_EDGE)
     cvars: list[tuple[str, str, object]] = []
+    near: list[tuple[str, object, int, int]] = []        # contact net, x, slots around it
     runs: list[tuple[str, int, int, object, object]] = []   # per finger: kind, slot, w, left x var, right x var
     gaps = []
     breaks = 0
@@ -228,6 +238,7 @@ def place_x(circ: Circuit, seq: list[Slot], fs: list[Finger], extra_sites: int =
         m.Add(c <= g[i0] - c2g)
         m.Add(c - end >= edge)
         cvars.append((kind, f0.left, c))
+        near.append((f0.left, c, i0 - 1, i0))
         left_edge[i0] = c - end
         for (i, a), (j, b) in zip(row, row[1:]):
             if a.right == b.left:
@@ -236,6 +247,7 @@ def place_x(circ: Circuit, seq: list[Slot], fs: list[Finger], extra_sites: int =
                     m.Add(c >= g[i] + c2g)
                     m.Add(c <= g[j] - c2g)
                     cvars.append((kind, a.right, c))
+                    near.append((a.right, c, i, j))
                     gaps.append((c, g[i], g[j]))
                 mid = m.NewIntVar(0, hi, f"m{kind}{i}")
                 m.Add(2 * mid <= g[i] + g[j])
@@ -248,12 +260,14 @@ def place_x(circ: Circuit, seq: list[Slot], fs: list[Finger], extra_sites: int =
                 m.Add(cr <= g[j] - c2g)
                 m.Add(cr - cl >= u(T.G2_BREAK))
                 cvars += [(kind, a.right, cl), (kind, b.left, cr)]
+                near += [(a.right, cl, i, i + 1), (b.left, cr, j - 1, j)]
                 right_edge[i], left_edge[j] = cl + end, cr - end
         i1, f1 = row[-1]
         c = m.NewIntVar(0, hi, f"c{kind}e")
         m.Add(c >= g[i1] + c2g)
         m.Add(c + end + edge <= W)
         cvars.append((kind, f1.right, c))
+        near.append((f1.right, c, i1, i1 + 1))
         right_edge[i1] = c + end
         for i, f in row:
             runs.append((kind, i, f.w, left_edge[i], right_edge[i]))
@@ -271,18 +285,37 @@ def place_x(circ: Circuit, seq: list[Slot], fs: list[Finger], extra_sites: int =
             t = m.NewIntVar(0, hi, f"sp{k}")
             m.Add(t <= b - a)
             m.Add(t <= u(T.G2_PAD_TO_PAD + 120))
-            terms.append(4 * t)
+            terms.append(t)
         for k in range(len(groups) - 1):
             t = m.NewIntVar(0, hi, f"pg{k}")
             m.Add(t <= pads[k + 1] - pads[k])
             m.Add(t <= u(T.G2_PAD_TO_PAD + 240))
-            terms.append(2 * t)
+            terms.append(t)
+        # room beside the pads: a signal contact as far from a foreign pad as an mcon pad
+        # column needs (then li1 may cross the gap there, or met1 pass the pad's mcon)
+        clear = u(T.G2_M1_PAD_HALF + R.M1_2.value + T.G2_M1_PAD_HALF)
+        for k, (net, c, i, j) in enumerate(near):
+            if net in SUPPLY.values():
+                continue
+            for q, gr in enumerate(groups):
+                if gr.net == net or gr.slots[-1] < i - 1 or gr.slots[0] > j + 1:
+                    continue
+                if gr.slots[-1] <= i:            # the pad is left of the contact (pad-to-gate reach < c2g)
+                    dist = c - pads[q]
+                elif gr.slots[0] >= j:
+                    dist = pads[q] - c
+                else:
+                    continue
+                t = m.NewIntVar(0, clear, f"cl{k}_{q}")
+                m.Add(t <= dist)
+                terms.append(3 * t)
         for k, (c, a, b) in enumerate(gaps):
             d = m.NewIntVar(0, hi, f"cd{k}")
             m.Add(d >= 2 * c - a - b)
             m.Add(d >= a + b - 2 * c)
             terms.append(-d)
         m.Maximize(sum(terms))
+        solver.parameters.max_deterministic_time = SPREAD_TIME
         st = solver.Solve(m)
         if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
             raise PlacementError(f"{circ.name}: spreading failed")

@@ -33,6 +33,9 @@ LI_H = R.LI_1.value // 2                                  # 85: li1 wires at min
 CT_H = R.CT_1.value // 2                                  # 85
 M1_H = T.G2_M1_HALF                                       # 115: met1 wires cover an mcon with met1.4
 M1_PAD_H = T.G2_M1_PAD_HALF                               # 145: met1.5 along the row at every mcon
+PAD_STEP = 2 * T.G2_PAD_LI_HALF                           # pad places closer than a pad width add nothing
+SPAN = T.G2_PAD_TO_PAD                                    # a net's wires stay this close to its terminals
+IMPROVE_TIME = 1.0                                        # deterministic seconds to shorten a found routing
 ALWAYS = "always"                                          # the literal of a shape that is always drawn
 
 
@@ -98,9 +101,10 @@ def pad_choices(pl: Placement2, k: int) -> list[int]:
         hi = min(hi, pl.groups[k + 1].x0 - R.POLY_2.value - T.G2_PAD_POLY_HALF)
     else:
         hi = min(hi, pl.width - T.G2_POLY_EDGE - T.G2_PAD_POLY_HALF)
-    xs = {gr.pad} | {x for x in (lo, hi) if lo <= x <= hi}
-    xs |= {pl.gates[i] for i in gr.slots if lo <= pl.gates[i] <= hi}
-    xs |= {c.x for c in pl.contacts if lo <= c.x <= hi}
+    xs = [gr.pad]
+    for x in sorted({lo, hi} | {pl.gates[i] for i in gr.slots}):
+        if lo <= x <= hi and all(abs(x - y) >= PAD_STEP for y in xs):
+            xs.append(x)
     return sorted(xs)
 
 
@@ -247,7 +251,7 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
     span = {}
     for n in nets:
         xs = [o.x for t in by_net[n] for o in t.options if o.shape is not None] or [0, pl.width]
-        span[n] = (min(xs) - 2 * T.G2_PAD_TO_PAD, max(xs) + 2 * T.G2_PAD_TO_PAD)
+        span[n] = (min(xs) - SPAN, max(xs) + SPAN)
 
     use: dict[tuple[str, int], object] = {}
     allowed: dict[int, list[str]] = {}
@@ -340,11 +344,14 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
                 continue
             cost.append(e.cost * use[(n, i)])
             a, b = e.nodes
+            pair = []
             for (u_, v_) in ((a, b), (b, a)):
                 f = m.NewIntVar(0, k, "")
                 m.Add(f <= k * use[(n, i)])
                 bal[u_].append((-1, f))
                 bal[v_].append((+1, f))
+                pair.append(f)
+            m.Add(sum(pair) >= use[(n, i)])          # no wire without flow: no dangling stubs
         for ti, t in enumerate(ts):
             tn = ("T", n, ti)
             for o in t.options:
@@ -371,8 +378,21 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = 1
     solver.parameters.random_seed = 1
+    # first a feasible routing (the search is deterministic on one worker), then a
+    # short improvement of the wire length from it
     solver.parameters.max_deterministic_time = time_limit
+    solver.parameters.stop_after_first_solution = True
     st = solver.Solve(m)
+    if st == cp_model.FEASIBLE:
+        m.ClearHints()
+        for var in use.values():
+            m.AddHint(var, solver.Value(var))
+        solver.parameters.stop_after_first_solution = False
+        solver.parameters.max_deterministic_time = IMPROVE_TIME
+        st2 = solver.Solve(m)
+        if st2 not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+            raise RoutingError(f"{pl.cell}: the improvement lost the routing ({solver.StatusName(st2)})")
+        st = st2
     secs = time.perf_counter() - t0
     if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
         bad = _blame(pl, nets, time_limit) if only is None and blame else ", ".join(nets)

@@ -202,8 +202,8 @@ def cell_info(spec: Spec, circ, lay) -> dict:
 
 
 def build_all(names=None, jobs: int = kit.cores(), build: Path = BUILD, klayout: bool = True,
-              array: bool | None = None, out=sys.stdout, cells_dir: Path = CELLS
-              ) -> tuple[list[CellResult], context.ContextResult | None]:
+              array: bool | None = None, out=sys.stdout, cells_dir: Path = CELLS,
+              array_name: str = "knit_array") -> tuple[list[CellResult], context.ContextResult | None]:
     todo = specs(names, cells_dir)
     tap = next((s for s in specs() if s.name == context.TAP), None)
     print(f"building {len(todo)} cells on {jobs} cores", file=out, flush=True)
@@ -225,8 +225,9 @@ def build_all(names=None, jobs: int = kit.cores(), build: Path = BUILD, klayout:
     if array if array is not None else not names:
         good = sorted(r.name for r in results.values() if r.ok)
         print(f"abutment array of {len(good)} cells ...", file=out, flush=True)
-        arr = context.check("knit_array", context.abutment_array(good, widths), widths,
-                            [cell_dir(c, build) for c in sorted(set(good) | {context.TAP})], build / "array", klayout)
+        arr = context.check(array_name, context.abutment_array(good, widths), widths,
+                            [cell_dir(c, build) for c in sorted(set(good) | {context.TAP})],
+                            build / array_name.removeprefix("knit_"), klayout)
         print(f"abutment array: magic DRC {arr.magic_drc}  klayout DRC {arr.klayout_drc}"
               f"  {arr.magic_why or ''} {arr.klayout_rules or ''}", file=out, flush=True)
     return sorted(results.values(), key=lambda r: r.name), arr
@@ -244,7 +245,8 @@ def run(args) -> int:
     if args.gen:
         os.environ["KNIT_GEN"] = args.gen
     res, arr = build_all(args.cells or None, args.jobs, klayout=not args.no_klayout,
-                         cells_dir=CASES if args.cases else CELLS)
+                         cells_dir=CASES if args.cases else CELLS,
+                         array_name="knit_cases_array" if args.cases else "knit_array")
     bad = [r for r in res if not r.ok]
     print(f"{len(res) - len(bad)}/{len(res)} cells clean", flush=True)
     return 1 if bad or (arr and not arr.ok) else 0

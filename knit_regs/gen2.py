@@ -38,25 +38,30 @@ def generate(circ: Circuit, time_limit: float = 4.0) -> Result:
     tries: list[str] = []
     last: Exception | None = None
     last_pl = None
+    # every order at every width first (placement is cheap), then route the
+    # narrowest first; identical placements are routed once
+    cands, seen = [], set()
     for extra in range(MAX_EXTRA_SITES + 1):
-        cands = []
         for k, seq in enumerate(seqs):
             try:
                 pl = place_x(circ, seq, fs, extra_sites=extra)
             except PlacementError as e:
                 last = e
                 continue
-            cands.append((pl.width, k, pl))
-        for _, k, pl in sorted(cands, key=lambda c: (c[0], c[1])):
-            try:
-                t = time.perf_counter()
-                rt = route(pl, time_limit, blame=False)
-            except RoutingError as e:
-                tries.append(f"order {k} +{extra} sites ({pl.sites}): {time.perf_counter() - t:.1f} s")
-                last_pl = pl
-                continue
-            lay = draw(circ, pl, rt)
-            return Result(lay, pl, rt, round(time.perf_counter() - t0, 3), tries)
+            key = (pl.width, tuple(pl.gates), tuple(pl.contacts), tuple((g.net, g.pad) for g in pl.groups))
+            if key not in seen:
+                seen.add(key)
+                cands.append((pl.width, extra, k, pl))
+    for _, extra, k, pl in sorted(cands, key=lambda c: c[:3]):
+        t = time.perf_counter()
+        try:
+            rt = route(pl, time_limit, blame=False)
+        except RoutingError:
+            tries.append(f"order {k} +{extra} sites ({pl.sites}): {time.perf_counter() - t:.1f} s")
+            last_pl = pl
+            continue
+        lay = draw(circ, pl, rt)
+        return Result(lay, pl, rt, round(time.perf_counter() - t0, 3), tries)
     if last_pl is not None:
         try:
             route(last_pl, time_limit)                    # once more, to name the net

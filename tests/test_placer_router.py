@@ -51,16 +51,20 @@ CIRCUITS = {
         N("MN2", "QB", "Q", "VGND"), P("MP2", "QB", "Q", "VPWR")]),
 }
 
-# what the router cannot do yet (RoutingError); strict so that a fix shows up
-XFAIL = {
-    "mux2_tg": "router: no met1 row assignment for the TG mux (nets Y, A0, A1, SB)",
-    "tinv_en_inv": "router: no met1 row assignment for the tri-state inverter with its EN inverter",
-}
+# the first router's limit: these two need generator v2 (tests/test_gen2.py routes them)
+V2_ONLY = {"mux2_tg", "tinv_en_inv"}
 
 
 def cases():
-    return [pytest.param(k, marks=pytest.mark.xfail(raises=RoutingError, strict=True, reason=XFAIL[k]))
-            if k in XFAIL else k for k in CIRCUITS]
+    return [k for k in CIRCUITS if k not in V2_ONLY]
+
+
+@pytest.mark.parametrize("name", sorted(V2_ONLY))
+def test_first_router_refuses_with_a_routing_error(name):
+    """The first router still says so, with the cell in the message, rather than drawing a short."""
+    with pytest.raises(RoutingError) as e:
+        route(place(CIRCUITS[name]))
+    assert name in str(e.value)
 
 
 # ---------------------------------------------------------------------------

@@ -33,9 +33,10 @@ LI_H = R.LI_1.value // 2                                  # 85: li1 wires at min
 CT_H = R.CT_1.value // 2                                  # 85
 M1_H = T.G2_M1_HALF                                       # 115: met1 wires cover an mcon with met1.4
 M1_PAD_H = T.G2_M1_PAD_HALF                               # 145: met1.5 along the row at every mcon
-PAD_STEP = 2 * T.G2_PAD_LI_HALF                           # pad places closer than a pad width add nothing
+PAD_STEP = 40                                             # pad places closer than this add little but elements
 SPAN = T.G2_PAD_TO_PAD                                    # a net's wires stay this close to its terminals
 IMPROVE_TIME = 1.0                                        # deterministic seconds to shorten a found routing
+DEBUG: dict = {}
 ALWAYS = "always"                                          # the literal of a shape that is always drawn
 
 
@@ -245,8 +246,7 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
     wires_at = defaultdict(list)
     for i, e in enumerate(elems):
         if e.kind == "wire":
-            for v in e.nodes:
-                wires_at[v].append(i)
+            wires_at["all"].append(i)
     cols = columns(pl)
     span = {}
     for n in nets:
@@ -294,6 +294,7 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
                         m.Add(use[(n, i)] == 0)
                     else:
                         m.AddImplication(use[(n, i)], use[(n, j)])
+    DEBUG.update(elems=elems, allowed=allowed, cols=columns(pl))
     # a node is drawn only under a wire or an mcon of its net
     incident = defaultdict(list)
     for i, e in enumerate(elems):
@@ -305,6 +306,19 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
             for n in allowed[i]:
                 inc = [use[(n, k)] for k in incident[e.nodes[0]] if (n, k) in use]
                 m.AddBoolOr([use[(n, i)].Not()] + inc)
+    # a notch between two shapes of one net is closed by any element that covers the gap
+    wires_by_layer = defaultdict(list)
+    for k, e in enumerate(elems):
+        if e.kind == "wire":
+            wires_by_layer[e.layer].append(k)
+
+    def covering(g):
+        layer, (x0, y0, x1, y1) = g
+        return [k for k in wires_by_layer[layer] if elems[k].rect[0] <= x0 and elems[k].rect[1] <= y0
+                and x1 <= elems[k].rect[2] and y1 <= elems[k].rect[3]]
+
+    def gap_rect(ra, rb):
+        return (layer, _gap_box(ra, rb))
     # pairwise rules between grid elements
     bridges: dict[tuple, list[int]] = defaultdict(list)
     for i, e in enumerate(elems):
@@ -330,8 +344,8 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
                 if others:
                     m.Add(use[(n, i)] + sum(others) <= 1)
                 if n in allowed[j] and (layer == "mcon" or (not over and d > 0)):
-                    br = [] if layer == "mcon" else [use[(n, k)] for x in a.nodes for y in b.nodes
-                                                     for k in bridges.get((x, y), []) if (n, k) in use]
+                    br = [] if layer == "mcon" else [use[(n, k)] for k in covering(gap_rect(a.rect, b.rect))
+                                                     if (n, k) in use]
                     m.AddBoolOr([use[(n, i)].Not(), use[(n, j)].Not()] + br)
     # connectivity: one flow per net from its first terminal to the others
     cost = []
@@ -417,6 +431,13 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
     return Routing2(_merge(rects), nets, pads, round(secs, 3), solver.StatusName(st))
 
 
+def _gap_box(a: tuple, b: tuple) -> tuple:
+    """The rectangle between two rectangles that do not overlap (the notch to fill)."""
+    x0, x1 = sorted((max(a[0], b[0]), min(a[2], b[2])))
+    y0, y1 = sorted((max(a[1], b[1]), min(a[3], b[3])))
+    return (x0, y0, x1, y1)
+
+
 def fill_notches(rects: list[Rect]) -> list[Rect]:
     """Rectangles that close the gaps narrower than the spacing between two
     shapes of one net and layer (the model only lets such shapes be drawn when
@@ -451,8 +472,10 @@ def _against_shapes(e: Elem, n: str, shapes, elems, wires_at):
                 return None
             out.append((lit, [], True))
         elif not over and d > 0:
-            mem = set(members)
-            br = [k for v in e.nodes for k in wires_at.get(v, []) if set(elems[k].nodes) & mem]
+            g = _gap_box(e.rect, r)
+            br = [k for k in wires_at.get("all", []) if elems[k].layer == e.layer
+                  and elems[k].rect[0] <= g[0] and elems[k].rect[1] <= g[1]
+                  and g[2] <= elems[k].rect[2] and g[3] <= elems[k].rect[3]]
             if not br and lit is ALWAYS:
                 return None
             out.append((lit, br, False))

@@ -1,0 +1,51 @@
+"""Sign-off of the generator test circuits (tests/cases/*.sch): each one is built
+by generator v2, DRC-clean in Magic and the kit's KLayout deck placed between
+two tap cells, LVS-matched by netgen, and the set abuts cleanly."""
+from __future__ import annotations
+
+import os
+
+import pytest
+
+from knit_regs import build
+from knit_regs.tech import kit
+
+CASES = sorted(s.name for s in build.specs(cells_dir=build.CASES))
+
+
+@pytest.fixture(scope="module")
+def cases():
+    old = os.environ.get("KNIT_GEN")
+    os.environ["KNIT_GEN"] = "2"
+    try:
+        results, array = build.build_all(jobs=kit.cores(), array=True, cells_dir=build.CASES,
+                                         array_name="knit_cases_array")
+    finally:
+        if old is None:
+            os.environ.pop("KNIT_GEN", None)
+        else:
+            os.environ["KNIT_GEN"] = old
+    return {r.name: r for r in results}, array
+
+
+def test_case_list():
+    assert {"knit_mux2_tg_1", "knit_tinv_en_1"} <= set(CASES)
+    assert not any(n.startswith("knit_bad_") for n in CASES)
+
+
+@pytest.mark.parametrize("cell", CASES)
+def test_case_clean(cases, cell):
+    results, _ = cases
+    r = results[cell]
+    assert not r.error, r.error
+    assert r.magic_drc == 0, r.magic_why
+    assert r.klayout_drc == 0, r.klayout_rules
+    assert r.lvs_match, r.lvs
+    assert not r.untied_wells, r.untied_wells
+
+
+def test_cases_abut(cases):
+    _, array = cases
+    assert array is not None
+    assert array.magic_drc == 0, array.magic_why
+    assert array.klayout_drc == 0, array.klayout_rules

@@ -1,0 +1,135 @@
+"""Generator v2 (CP-SAT placer and router), fast tier: no Magic, netgen or KLayout.
+
+The geometry checks here re-derive the design rules that the router encodes
+(spacing per layer between nets, mcon spacing, cell boundary) from the drawn
+rectangles, independently of the router's own element model."""
+from __future__ import annotations
+
+import itertools
+
+import pytest
+
+from knit_regs import gen2
+from knit_regs.placement import rows
+from knit_regs.placement.placer import fingers
+from knit_regs.routing import cpsat
+from knit_regs.routing.router import Rect
+from knit_regs.schematic.netlist import Circuit, Device
+from knit_regs.tech import rules as R
+from knit_regs.tech import template as T
+
+from test_placer_router import CIRCUITS, N, P, PWR, circuit
+
+SPACE = {"li": R.LI_3.value, "m1": R.M1_2.value, "mcon": R.CT_2.value}
+MARGIN = {"li": R.LI_3.value // 2, "m1": R.M1_2.value // 2, "mcon": 0}
+
+
+def merged(rects: list[Rect]) -> list[list[Rect]]:
+    """Groups of same-layer, same-net rectangles that touch or overlap (one polygon each)."""
+    groups: list[list[Rect]] = []
+    for r in rects:
+        hit = [g for g in groups if any(o.layer == r.layer and o.net == r.net and touch(o, r) for o in g)]
+        new = [r] + [o for g in hit for o in g]
+        groups = [g for g in groups if g not in hit] + [new]
+    return groups
+
+
+def touch(a: Rect, b: Rect) -> bool:
+    return a.x0 <= b.x1 and b.x0 <= a.x1 and a.y0 <= b.y1 and b.y0 <= a.y1
+
+
+@pytest.fixture(scope="module", params=sorted(CIRCUITS))
+def generated(request):
+    return request.param, gen2.generate(CIRCUITS[request.param])
+
+
+def test_generates(generated):
+    name, res = generated
+    assert res.layout.width % T.SITE_W == 0
+    assert res.seconds < 30, f"{name}: {res.seconds} s"
+
+
+def test_spacing_between_nets(generated):
+    """li1, met1 and mcon shapes of different nets keep the layer's spacing, as do
+    separate polygons of one net (a notch is an error to the rule deck too)."""
+    name, res = generated
+    shapes = [r for r in res.layout.rects if r.layer in SPACE and r.net]
+    for layer in SPACE:
+        polys = merged([r for r in shapes if r.layer == layer]) if layer != "mcon" else \
+            [[r] for r in shapes if r.layer == "mcon"]
+        for pa, pb in itertools.combinations(polys, 2):
+            for a, b in itertools.product(pa, pb):
+                if layer == "mcon" and a == b:
+                    continue
+                assert a.spaced(b, SPACE[layer]), f"{name}: {layer} {a} and {b} closer than {SPACE[layer]}"
+
+
+def test_inside_the_cell(generated):
+    name, res = generated
+    w = res.layout.width
+    for r in res.routing.rects:
+        assert r.x0 >= MARGIN[r.layer] and r.x1 <= w - MARGIN[r.layer], f"{name}: {r} too near the cell edge"
+
+
+def test_every_mcon_sits_on_li1_and_met1_of_its_net(generated):
+    name, res = generated
+    rs = res.layout.rects
+    for v in (r for r in rs if r.layer == "mcon" and r.y0 > 0 and r.y1 < T.HEIGHT):
+        for layer in ("li", "m1"):
+            assert any(o.layer == layer and o.net == v.net and o.x0 <= v.x0 and v.x1 <= o.x1
+                       and o.y0 <= v.y0 and v.y1 <= o.y1 for o in rs), f"{name}: {v} not on {layer}"
+
+
+def test_deterministic():
+    """The same input gives the same layout, rectangle for rectangle."""
+    a = gen2.generate(CIRCUITS["mux2_tg"]).layout
+    b = gen2.generate(CIRCUITS["mux2_tg"]).layout
+    assert a.width == b.width and a.rects == b.rects and [l.rect for l in a.labels] == [l.rect for l in b.labels]
+
+
+@pytest.mark.parametrize("name", ["mux2_tg", "tinv_en_inv"])
+def test_former_router_failures_route(name):
+    """The two circuits the first router could not route (its strict xfails)."""
+    res = gen2.generate(CIRCUITS[name])
+    assert res.routing.nets
+
+
+def test_split_gate_columns_are_staggered():
+    """A tri-state inverter's EN (n only) and ENB (p only) gates get separate columns and pads."""
+    pl = gen2.generate(CIRCUITS["tinv"]).placement
+    by_net = {g.net: g for g in pl.groups}
+    assert abs(by_net["EN"].pad - by_net["ENB"].pad) >= T.G2_PAD_TO_PAD
+    halves = [s for s in pl.slots if (s.n is None) != (s.p is None)]
+    assert halves, "no half column for the split gate"
+
+
+def test_inv2_in_three_sites():
+    c = circuit("inv2", ["A", "Y"], [N("MN1", "Y", "A", "VGND", 840), P("MP1", "Y", "A", "VPWR", 1100)])
+    assert gen2.generate(c).layout.width == 3 * T.SITE_W
+
+
+def test_place_x_keeps_the_template_pitches():
+    c = CIRCUITS["nand2"]
+    fs = fingers(c)
+    pl = rows.place_x(c, rows.orders(c, fs)[0], fs)
+    pads = sorted(g.pad for g in pl.groups)
+    assert all(b - a >= T.G2_PAD_TO_PAD for a, b in zip(pads, pads[1:]))
+    for ct in pl.contacts:
+        assert all(abs(ct.x - g) >= T.G2_CONTACT_TO_GATE for g in pl.gates)
+
+
+def test_unroutable_names_cell_and_net(monkeypatch):
+    """With no room to widen and a single order, the TG mux cannot be routed: the
+    error names the cell and a net, and no layout is returned."""
+    monkeypatch.setattr(gen2, "MAX_EXTRA_SITES", 0)
+    monkeypatch.setattr(gen2, "ORDERS", 1)
+    with pytest.raises(cpsat.RoutingError) as e:
+        gen2.generate(CIRCUITS["mux2_tg"])
+    msg = str(e.value)
+    assert msg.startswith("mux2_tg:") and "net " in msg
+
+
+def test_single_device_rom_bit():
+    c = Circuit("rom", ["WL", "BL"] + PWR, {}, [Device("MN1", "n", "BL", "WL", "VGND", "VNB", 420, 150)])
+    res = gen2.generate(c)
+    assert res.layout.width == 3 * T.SITE_W

@@ -428,6 +428,10 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
         o = next(o for o in t.options if o.sel is ALWAYS or solver.Value(o.sel))
         drawn.append(o.shape)
     rects += fill_notches(drawn)
+    drawn = rects + [o.shape for t in terms for o in t.options
+                     if o.shape is not None and (o.sel is ALWAYS or solver.Value(o.sel))]
+    rects += close_holes(drawn)
+    rects += grow_small(pl, rects + [r for r in drawn if r not in rects] + fixed)
     return Routing2(_merge(rects), nets, pads, round(secs, 3), solver.StatusName(st))
 
 
@@ -436,6 +440,81 @@ def _gap_box(a: tuple, b: tuple) -> tuple:
     x0, x1 = sorted((max(a[0], b[0]), min(a[2], b[2])))
     y0, y1 = sorted((max(a[1], b[1]), min(a[3], b[3])))
     return (x0, y0, x1, y1)
+
+
+MIN_AREA = {"li": R.LI_6.value, "m1": R.M1_6.value}
+HOLE_AREA = {"m1": 140000, "li": 140000}       # met1.7 (0.14 um^2) ; li1 holes filled the same way
+
+
+def _polygons(rects: list[Rect]) -> list[list[Rect]]:
+    """Same-layer, same-net rectangles grouped into touching sets (one polygon each)."""
+    groups: list[list[Rect]] = []
+    for r in rects:
+        hit = [g for g in groups if any(o.layer == r.layer and o.net == r.net and o.x0 <= r.x1
+                                        and r.x0 <= o.x1 and o.y0 <= r.y1 and r.y0 <= o.y1 for o in g)]
+        groups = [g for g in groups if not any(g is h for h in hit)] + [[r] + [o for h in hit for o in h]]
+    return groups
+
+
+def _cells(poly: list[Rect]):
+    """Coordinate-compressed grid of a polygon: (xs, ys, covered[i][j])."""
+    xs = sorted({v for r in poly for v in (r.x0, r.x1)})
+    ys = sorted({v for r in poly for v in (r.y0, r.y1)})
+    cov = [[any(r.x0 <= xs[i] and xs[i + 1] <= r.x1 and r.y0 <= ys[j] and ys[j + 1] <= r.y1 for r in poly)
+            for j in range(len(ys) - 1)] for i in range(len(xs) - 1)]
+    return xs, ys, cov
+
+
+def close_holes(rects: list[Rect]) -> list[Rect]:
+    """Fill holes of a polygon that are smaller than the layer's hole-area rule.
+    A hole that small cannot hold a shape of another net with its spacing, so
+    the fill touches nothing else."""
+    out = []
+    for poly in _polygons([r for r in rects if r.layer in HOLE_AREA]):
+        xs, ys, cov = _cells(poly)
+        nx, ny = len(xs) - 1, len(ys) - 1
+        seen = set()
+        stack = [(i, j) for i in range(nx) for j in range(ny) if (i in (0, nx - 1) or j in (0, ny - 1))
+                 and not cov[i][j]]
+        seen.update(stack)
+        while stack:
+            i, j = stack.pop()
+            for a, b in ((i + 1, j), (i - 1, j), (i, j + 1), (i, j - 1)):
+                if 0 <= a < nx and 0 <= b < ny and not cov[a][b] and (a, b) not in seen:
+                    seen.add((a, b))
+                    stack.append((a, b))
+        holes = [(i, j) for i in range(nx) for j in range(ny) if not cov[i][j] and (i, j) not in seen]
+        area = sum((xs[i + 1] - xs[i]) * (ys[j + 1] - ys[j]) for i, j in holes)
+        if holes and area < HOLE_AREA[poly[0].layer]:
+            out += [Rect(poly[0].layer, xs[i], ys[j], xs[i + 1], ys[j + 1], poly[0].net) for i, j in holes]
+    return out
+
+
+def grow_small(pl: Placement2, rects: list[Rect]) -> list[Rect]:
+    """Lengthen a polygon below the layer's minimum area along its widest row
+    piece, to the side where the spacing to every other net allows it."""
+    out = []
+    for poly in _polygons([r for r in rects if r.layer in MIN_AREA and r.net]):
+        layer, net = poly[0].layer, poly[0].net
+        xs, ys, cov = _cells(poly)
+        area = sum((xs[i + 1] - xs[i]) * (ys[j + 1] - ys[j]) for i in range(len(xs) - 1)
+                   for j in range(len(ys) - 1) if cov[i][j])
+        if area >= MIN_AREA[layer]:
+            continue
+        base = max(poly, key=lambda r: (r.x1 - r.x0, r.x0, r.y0))
+        h = base.y1 - base.y0
+        need = -(-(MIN_AREA[layer] - area) // h // 5) * 5 + 5
+        others = [o for o in rects if o.layer == layer and o.net != net]
+        lo, hi = EDGE_MARGIN[layer], pl.width - EDGE_MARGIN[layer]
+        for x0, x1 in ((base.x0, base.x1 + need), (base.x0 - need, base.x1),
+                       (base.x0 - need // 2 - 5, base.x1 + need // 2 + 5)):
+            cand = Rect(layer, x0, base.y0, x1, base.y1, net)
+            if lo <= x0 and x1 <= hi and all(cand.spaced(o, SPACING[layer]) for o in others):
+                out.append(cand)
+                break
+        else:
+            raise RoutingError(f"{pl.cell}: net {net}: a {layer} piece below the minimum area has no room to grow")
+    return out
 
 
 def fill_notches(rects: list[Rect]) -> list[Rect]:

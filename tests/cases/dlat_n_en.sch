@@ -37,14 +37,14 @@ C {devices/lab_pin.sym} 580 100 0 0 {name=l_MNgb_1 lab=ENB}
 C {devices/lab_pin.sym} 620 130 0 0 {name=l_MNgb_2 lab=VGND}
 C {devices/lab_pin.sym} 620 100 0 0 {name=l_MNgb_3 lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 100 0 0 {name=MPga L=0.15 W=wp nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 70 0 0 {name=l_MPga_0 lab=xg}
+C {devices/lab_pin.sym} 820 70 0 0 {name=l_MPga_0 lab=sg}
 C {devices/lab_pin.sym} 780 100 0 0 {name=l_MPga_1 lab=CLK}
 C {devices/lab_pin.sym} 820 130 0 0 {name=l_MPga_2 lab=G}
 C {devices/lab_pin.sym} 820 100 0 0 {name=l_MPga_3 lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 100 0 0 {name=MPgb L=0.15 W=wp nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 70 0 0 {name=l_MPgb_0 lab=VPWR}
 C {devices/lab_pin.sym} 980 100 0 0 {name=l_MPgb_1 lab=ENB}
-C {devices/lab_pin.sym} 1020 130 0 0 {name=l_MPgb_2 lab=xg}
+C {devices/lab_pin.sym} 1020 130 0 0 {name=l_MPgb_2 lab=sg}
 C {devices/lab_pin.sym} 1020 100 0 0 {name=l_MPgb_3 lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=MNc L=0.15 W=wn nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 70 0 0 {name=l_MNc_0 lab=GB}

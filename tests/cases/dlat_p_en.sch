@@ -19,10 +19,10 @@ C {devices/iopin.sym} 500 -20 0 0 {name=p_VNB lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MNga L=0.15 W=wn nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l_MNga_0 lab=GB}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l_MNga_1 lab=CLK}
-C {devices/lab_pin.sym} 20 130 0 0 {name=l_MNga_2 lab=xg}
+C {devices/lab_pin.sym} 20 130 0 0 {name=l_MNga_2 lab=sg}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l_MNga_3 lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MNgb L=0.15 W=wn nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 70 0 0 {name=l_MNgb_0 lab=xg}
+C {devices/lab_pin.sym} 220 70 0 0 {name=l_MNgb_0 lab=sg}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l_MNgb_1 lab=EN}
 C {devices/lab_pin.sym} 220 130 0 0 {name=l_MNgb_2 lab=VGND}
 C {devices/lab_pin.sym} 220 100 0 0 {name=l_MNgb_3 lab=VNB}

@@ -28,13 +28,13 @@ def tg(t, a, y, en, enb):
 
 
 def nand2(t, a, b, y):
-    return [(f"MN{t}a", "n", y, a, f"x{t}"), (f"MN{t}b", "n", f"x{t}", b, "VGND"),
+    return [(f"MN{t}a", "n", y, a, f"s{t}"), (f"MN{t}b", "n", f"s{t}", b, "VGND"),
             (f"MP{t}a", "p", y, a, "VPWR"), (f"MP{t}b", "p", y, b, "VPWR")]
 
 
 def nor2(t, a, b, y):
     return [(f"MN{t}a", "n", y, a, "VGND"), (f"MN{t}b", "n", y, b, "VGND"),
-            (f"MP{t}a", "p", y, a, f"x{t}"), (f"MP{t}b", "p", f"x{t}", b, "VPWR")]
+            (f"MP{t}a", "p", y, a, f"s{t}"), (f"MP{t}b", "p", f"s{t}", b, "VPWR")]
 
 
 def latch(clk_n, clk_p, d="D", q="Q"):

@@ -18,10 +18,10 @@ C {devices/iopin.sym} 500 -60 0 0 {name=p_VNB lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MNa L=0.15 W=wn nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l_MNa_0 lab=Y}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l_MNa_1 lab=A}
-C {devices/lab_pin.sym} 20 130 0 0 {name=l_MNa_2 lab=x}
+C {devices/lab_pin.sym} 20 130 0 0 {name=l_MNa_2 lab=s}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l_MNa_3 lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MNb L=0.15 W=wn nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 70 0 0 {name=l_MNb_0 lab=x}
+C {devices/lab_pin.sym} 220 70 0 0 {name=l_MNb_0 lab=s}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l_MNb_1 lab=B}
 C {devices/lab_pin.sym} 220 130 0 0 {name=l_MNb_2 lab=VGND}
 C {devices/lab_pin.sym} 220 100 0 0 {name=l_MNb_3 lab=VNB}

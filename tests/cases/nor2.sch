@@ -26,12 +26,12 @@ C {devices/lab_pin.sym} 180 100 0 0 {name=l_MNb_1 lab=B}
 C {devices/lab_pin.sym} 220 130 0 0 {name=l_MNb_2 lab=VGND}
 C {devices/lab_pin.sym} 220 100 0 0 {name=l_MNb_3 lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 100 0 0 {name=MPa L=0.15 W=wp nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 70 0 0 {name=l_MPa_0 lab=x}
+C {devices/lab_pin.sym} 420 70 0 0 {name=l_MPa_0 lab=s}
 C {devices/lab_pin.sym} 380 100 0 0 {name=l_MPa_1 lab=A}
 C {devices/lab_pin.sym} 420 130 0 0 {name=l_MPa_2 lab=Y}
 C {devices/lab_pin.sym} 420 100 0 0 {name=l_MPa_3 lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 100 0 0 {name=MPb L=0.15 W=wp nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 70 0 0 {name=l_MPb_0 lab=VPWR}
 C {devices/lab_pin.sym} 580 100 0 0 {name=l_MPb_1 lab=B}
-C {devices/lab_pin.sym} 620 130 0 0 {name=l_MPb_2 lab=x}
+C {devices/lab_pin.sym} 620 130 0 0 {name=l_MPb_2 lab=s}
 C {devices/lab_pin.sym} 620 100 0 0 {name=l_MPb_3 lab=VPB}

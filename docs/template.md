@@ -138,6 +138,56 @@ poly.8 + poly.2 (0.47 um in all) and by diff/tap.9 + diff/tap.8 or licon.14 +
 licon.1 + licon.9/psdm.5a (0.52 / 0.595 um) that the formula leaves out.  For
 comparison, sky130_fd_sc_hd uses 2.72 um (8 tracks).
 
+## Split gates and the generator-v2 template
+
+A **split gate** is a gate column whose n gate and p gate are different nets
+(transmission gate, clocked inverter, tri-state inverter).  Generator v1 gives
+each column one poly contact in the single gate-contact row; generator v2
+(`knit_regs/gen2.py`) needs two, and the rules leave no second position in the
+same column:
+
+- Every poly licon lies in y = 0.845 .. 1.015: licon.14 (0.19) above the
+  n-diffusion top (0.655) and licon.9 + psdm.5a (0.235) below the p-diffusion
+  bottom (1.250) leave exactly licon.1 (0.17).  A poly contact can only move
+  along x.
+- The p gate's poly must reach poly.8 (0.13) below the p-diffusion, to y = 1.12.
+  A pad for the n gate encloses its licon by licon.8 / licon.8a (0.05 / 0.08),
+  so it reaches y = 1.065 at least.  If both gates stay in one column, the n pad
+  and the p poly are 0.055 apart vertically, so they need
+  sqrt(0.21^2 - 0.055^2) = 0.203 um horizontally (poly.2): the pad moves a full
+  contacted pitch away.
+- A jog of the n poly sideways below the pad row does not help: the jog must keep
+  poly.4 (0.075) from the n-diffusion (y >= 0.73) and the p poly's jog poly.4
+  below the p-diffusion (y <= 1.175 - 0.15 = 1.025); with poly.2 between the two
+  jogs, 0.73 + 0.15 + 0.21 + 0.15 = 1.24 > 1.175.
+
+So v2 **staggers** split gates: the n gate and the p gate become two half
+columns, each with its own pad, and the other row's diffusion runs on under the
+pad (a pad stays poly.4 clear of it: 0.765 - 0.655 = 0.11 above the n-diffusion,
+1.25 - 1.095 = 0.155 below the p-diffusion).  This costs one pad pitch per split
+gate, and nothing else; it was drawn and checked on every split-gate cell below
+(Magic drc(full) and the kit KLayout deck, both 0).
+
+The v2 constants (`template.py`, section "generator v2"), each from rules.py:
+
+| name | value (um) | rule arithmetic |
+|---|---:|---|
+| G2_PAD_Y | 0.765 .. 1.095 | licon row 0.845 .. 1.015 +- licon.8a (0.08): the pad stands upright |
+| G2_PAD_POLY_HALF | 0.135 | licon.1/2 + licon.8 (0.085 + 0.05) |
+| G2_PAD_TO_PAD | 0.48 | 2 x 0.135 + poly.2 (was 0.54 with 0.33-wide lying pads) |
+| G2_PAD_TO_LINE | 0.42 | 0.135 + poly.2 + poly.1a/2: a pad beside another net's gate line |
+| G2_PAD_LI | 0.17 x 0.33 | li.1 wide, li.5 (0.08) above and below the licon; area = li.6 (0.0561 um^2) |
+| G2_CONTACT_TO_GATE | 0.21 | licon.1/2 + licon.11 + poly.1a/2 (was 0.23, rounded to half a site) |
+| G2_DIFF_END | 0.125 | licon.1/2 + licon.5a; licon.5c (0.06) holds across the finger: (0.42 - 0.17)/2 = 0.125 |
+| G2_BREAK | 0.52 | 2 x 0.125 + diff/tap.3 (0.27), contact to contact |
+| G2_DIFF_EDGE | 0.135 | diff/tap.3 / 2 to the cell edge |
+| G2_M1_ROWS | 0.47, 0.85, 1.23, 1.60 | four met1 rows: 0.23-tall rows (mcon.1 + 2 met1.4, met1.5 put along the row) at met1.2 apart; 1.60 is met1.2 below the VPWR rail, 0.85 the lowest mcon on a pad |
+| G2_P_LI | 1.285 .. 1.685 | p stripes reach the top met1 row; li.3 (0.17) to the VPWR li1 rail holds |
+
+No rule was loosened.  The upright pad and the 0.21 contact-to-gate pitch are
+what bring knit_inv_2 (two fingers) and knit_decap_4 to 3 sites.
+
+
 ## 2. The template
 
 `template.describe()`, as printed by `knit-regs template`:

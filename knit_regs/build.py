@@ -153,7 +153,8 @@ def _build(spec: Spec, work: Path, res: CellResult) -> None:
                  required_ports=special.REQUIRED_PORTS.get(spec.kind, special.REQUIRED_PORTS["logic"]))
     res.devices = len(circ.devices)
     if spec.kind == "logic" and generator() == "2":
-        g2 = gen2.generate(circ)
+        # a decap's drive is its width in sites
+        g2 = gen2.generate(circ, min_sites=1 if circ.signal_ports else int(spec.drive.lstrip("Xx")))
         lay = g2.layout
         res.breaks = g2.placement.breaks
         res.seconds["place_route"] = g2.seconds

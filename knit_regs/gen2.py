@@ -31,7 +31,8 @@ class Result:
     tries: list[str] = field(default_factory=list)
 
 
-def generate(circ: Circuit, time_limit: float = 4.0) -> Result:
+def generate(circ: Circuit, time_limit: float = 4.0, min_sites: int = 1) -> Result:
+    """Place and route ``circ``; ``min_sites`` widens cells whose width is their name (decaps)."""
     t0 = time.perf_counter()
     fs = fingers(circ)
     seqs = orders(circ, fs, keep=ORDERS)
@@ -44,7 +45,7 @@ def generate(circ: Circuit, time_limit: float = 4.0) -> Result:
     for extra in range(MAX_EXTRA_SITES + 1):
         for k, seq in enumerate(seqs):
             try:
-                pl = place_x(circ, seq, fs, extra_sites=extra)
+                pl = place_x(circ, seq, fs, extra_sites=extra, min_sites=min_sites)
             except PlacementError as e:
                 last = e
                 continue

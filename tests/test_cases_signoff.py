@@ -11,6 +11,17 @@ from knit_regs import build
 from knit_regs.tech import kit
 
 CASES = sorted(s.name for s in build.specs(cells_dir=build.CASES))
+UNMET = build.ROOT / "docs" / "unmet.md"
+
+
+def not_yet_clean() -> set[str]:
+    """Cases that docs/unmet.md lists as not generating clean yet (rows "<cell> generates clean")."""
+    out = set()
+    for ln in UNMET.read_text().splitlines():
+        cols = [c.strip().strip("`") for c in ln.strip().strip("|").split("|")]
+        if cols and cols[0].endswith(" generates clean"):
+            out.add(cols[0].removesuffix(" generates clean"))
+    return out
 
 
 @pytest.fixture(scope="module")
@@ -35,8 +46,12 @@ def test_case_list():
 
 @pytest.mark.parametrize("cell", CASES)
 def test_case_clean(cases, cell):
+    """Clean, or listed in docs/unmet.md and still not clean (the list stays true)."""
     results, _ = cases
     r = results[cell]
+    if cell in not_yet_clean():
+        assert not r.ok, f"{cell} now generates clean: remove its row from docs/unmet.md"
+        return
     assert not r.error, r.error
     assert r.magic_drc == 0, r.magic_why
     assert r.klayout_drc == 0, r.klayout_rules

@@ -180,7 +180,7 @@ def _rank(st: _State) -> tuple:
 
 # --------------------------------------------------------------------------- exact x
 def place_x(circ: Circuit, seq: list[Slot], fs: list[Finger], extra_sites: int = 0,
-            spread: bool = True) -> Placement2:
+            spread: bool = True, min_sites: int = 1) -> Placement2:
     """Exact x of gates, pads and contacts for one slot order (CP-SAT, units of 5 nm)."""
     def u(nm: int) -> int:
         assert nm % U == 0, nm
@@ -189,7 +189,7 @@ def place_x(circ: Circuit, seq: list[Slot], fs: list[Finger], extra_sites: int =
     m = cp_model.CpModel()
     hi = u(T.SITE_W) * (4 * len(seq) + 4)
     g = [m.NewIntVar(0, hi, f"g{i}") for i in range(len(seq))]
-    sites = m.NewIntVar(1, 4 * len(seq) + 4, "sites")
+    sites = m.NewIntVar(min_sites, max(min_sites, 4 * len(seq) + 4), "sites")
     W = m.NewIntVar(0, hi, "W")
     m.Add(W == u(T.SITE_W) * sites)
     for a, b in zip(g, g[1:]):

@@ -29,8 +29,8 @@ Liberty number 4 significant digits, so a rerun is byte-identical.
 | source | `cells/*.sch` | xschem schematics; drives in the `knit_drives` attribute of the K block |
 | rules, template | `knit_regs/tech/` | kit rule values (`rules.py`, each named by its rule ID and tested against the kit's files), the row template (`template.py`), the paper's height derivation (`derivation.py`) |
 | schematic | `knit_regs/schematic/` | xschem batch netlisting, netlist -> transistor graph, input errors |
-| placement | `knit_regs/placement/` | finger folding, Euler-path ordering over the N and P diffusion graphs |
-| routing | `knit_regs/routing/` | li1 stripes and pads, met1 trunks and branches |
+| placement | `knit_regs/placement/` | finger folding, Euler-path ordering over the N and P diffusion graphs; v2 (`rows.py`): the order search also pairs fingers and staggers split gates, exact x by CP-SAT |
+| routing | `knit_regs/routing/` | v1 (`router.py`): li1 stripes and pads, met1 trunks and branches; v2 (`cpsat.py`): li1/met1 grid router solved by CP-SAT, design rules as pairwise exclusions, one flow per net |
 | layout | `knit_regs/layout/` | geometry on the template, Magic Tcl writer, tap and fill cells |
 | checks | `knit_regs/checks/` | KLayout deck, netgen LVS, in-place and abutment-array DRC |
 | characterization | `knit_regs/characterize/` | Liberty per corner from ngspice on Magic's extraction (one process per cell and corner); the INWE sweep |
@@ -54,6 +54,20 @@ Commands: `knit-regs template [--json]`, `knit-regs build [CELL ...] [-j N]`,
 
 Power pins use the kit's names: `VPWR`, `VGND`, `VPB` (nwell), `VNB` (p-substrate).
 The tap cell ties the wells to the rails, so it has `VPWR` and `VGND` only.
+
+## Generator v2
+
+`knit_regs/gen2.py` places and routes a cell with OR-Tools CP-SAT (one worker,
+fixed seed, deterministic time limits, so the same schematic gives the same
+layout). Split gates (n and p gate on different nets) are staggered into two
+half columns, each with its own upright pad (docs/template.md, "Split gates").
+It tries the best slot orders at the narrowest width first and widens a cell a
+site at a time; a cell it cannot route fails with the cell and the net named,
+and nothing is written. `knit-regs build --gen 1|2` picks the generator
+(environment `KNIT_GEN`), `knit-regs build --cases` builds the generator test
+circuits of `tests/cases/*.sch` (TG muxes, latches, read ports, gates, ROM and
+CAM bits; written by `tests/cases/make_cases.py`). Figures not yet reached are
+listed in `docs/unmet.md`.
 
 ## Known limits
 

@@ -75,7 +75,7 @@ class CellResult:
 def generator() -> str:
     """The in-cell generator: "2" (CP-SAT placer and router) or "1" (the first one).
     Set by `knit-regs build --gen` through KNIT_GEN, so that worker processes see it."""
-    return os.environ.get("KNIT_GEN", "1")
+    return os.environ.get("KNIT_GEN", "2")
 
 
 def specs(names: list[str] | None = None, cells_dir: Path = CELLS) -> list[Spec]:
@@ -239,7 +239,7 @@ def add_arguments(p) -> None:
     p.add_argument("-j", "--jobs", type=int, default=kit.cores())
     p.add_argument("--no-klayout", action="store_true", help="skip the KLayout deck (faster iteration)")
     p.add_argument("--cases", action="store_true", help="build the generator test circuits of tests/cases")
-    p.add_argument("--gen", choices=("1", "2"), default=None, help="in-cell generator (default: 1)")
+    p.add_argument("--gen", choices=("1", "2"), default=None, help="in-cell generator (default: 2)")
 
 
 def run(args) -> int:

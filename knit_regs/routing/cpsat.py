@@ -423,15 +423,12 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
     for t in terms:
         if t.group is not None:
             pads[t.group] = next(o.x for o in t.options if o.sel is ALWAYS or solver.Value(o.sel))
-    drawn = list(rects)
-    for t in terms:
-        o = next(o for o in t.options if o.sel is ALWAYS or solver.Value(o.sel))
-        drawn.append(o.shape)
-    rects += fill_notches(drawn)
-    drawn = rects + [o.shape for t in terms for o in t.options
-                     if o.shape is not None and (o.sel is ALWAYS or solver.Value(o.sel))]
-    rects += close_holes(drawn)
-    rects += grow_small(pl, rects + [r for r in drawn if r not in rects] + fixed)
+    shapes_drawn = [o.shape for t in terms for o in t.options
+                    if o.shape is not None and (o.sel is ALWAYS or solver.Value(o.sel))]
+    rects += fill_notches(rects + shapes_drawn)
+    rects += grow_small(pl, rects + shapes_drawn + fixed)
+    rects += fill_notches(rects + shapes_drawn)          # a grown piece may face its own net
+    rects += close_holes(rects + shapes_drawn)
     return Routing2(_merge(rects), nets, pads, round(secs, 3), solver.StatusName(st))
 
 

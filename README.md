@@ -71,11 +71,13 @@ listed in `docs/unmet.md`.
 
 ## Known limits
 
-- DECAP starts at 4 sites: its n-gate (to VPWR) and p-gate (to VGND) need two gate
-  contacts 0.54 um apart in the single gate-contact row.
-- The in-cell router (li1 stripes and pads, met1 trunks on three rows) does not yet route a
-  2:1 transmission-gate mux or a tri-state inverter with its own enable inverter; these are
-  strict expected failures in `tests/test_placer_router.py`.
+- DECAP comes in 4, 6 and 9 sites (its drive is its width); generator v2 could
+  draw it in 3 sites, a 1- or 2-site decap does not fit (docs/unmet.md).
+- Generator v2 does not yet route every test circuit (4:1 TG mux, positive latch
+  with enable) and is slower than its 30 s target on the larger cells; the
+  figures are in docs/unmet.md.  Generator v1 (`--gen 1`) is kept for
+  comparison; it cannot route a 2:1 TG mux or a tri-state inverter with its own
+  enable inverter.
 
 ## Documents
 

@@ -4,13 +4,14 @@ JOBS    ?= $(shell nproc)
 SEEDS   ?= ../shared/seeds
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup test references techfiles bench block clean
+.PHONY: all setup test references techfiles bench block platform orfs unmet release clean
 
-# build + check every cell, characterize three corners, write the views
+# build + check every cell, characterize three corners, write the views and the ORFS platform
 all:
 	$(PY) -m knit_regs.cli build -j $(JOBS)
 	$(PY) -m knit_regs.cli characterize -j $(JOBS)
 	$(PY) -m knit_regs.cli views
+	$(PY) -m knit_regs.cli platform
 	$(PY) -m knit_regs.cli datasheets
 
 setup:
@@ -32,6 +33,25 @@ bench:
 
 block:
 	$(PY) -m knit_regs.cli block
+
+platform:
+	$(PY) -m knit_regs.cli platform
+
+# a design of designs/knit130/ through OpenROAD-flow-scripts on the platform, then sign-off
+DESIGN ?= knit_lines
+orfs: platform
+	$(PY) -m knit_regs.cli orfs $(DESIGN)
+
+unmet:
+	$(PY) -m knit_regs.cli unmet --measure
+
+# A release (version bump and tag) is cut only while docs/unmet.md lists no figure.
+# VERSION=x.y.z make release
+release:
+	$(PY) -m knit_regs.cli unmet --check-empty
+	@test -n "$(VERSION)" || { echo "set VERSION=x.y.z"; exit 1; }
+	sed -i 's/^version = ".*"/version = "$(VERSION)"/' pyproject.toml
+	git commit -am "Release $(VERSION)" && git tag -a "v$(VERSION)" -m "knit-regs $(VERSION)"
 
 clean:
 	rm -rf build

@@ -1,8 +1,10 @@
 """`knit-regs build`: schematic -> netlist -> placement -> routing -> layout ->
 checks (Magic DRC, KLayout DRC, netgen LVS) for every cell and drive, in parallel.
 
-Each cell is built in its own folder under build/cells/.  A cell that fails any
-step keeps its logs for diagnosis but never its .mag or GDS.
+Each cell is built in its own folder under build/cells/ (paths.cell_dir).  It
+leaves there what the later stages read: cell.json (model.CellRecord),
+layout.json (model.Layout), the .mag and GDS, and the extracted netlists.  A
+cell that fails any step keeps its logs for diagnosis but never its .mag or GDS.
 """
 from __future__ import annotations
 
@@ -19,19 +21,23 @@ from pathlib import Path
 from . import gen2
 from .checks import context, lvs
 from .layout import cells as special
+from .layout import decap, diode
 from .layout import magic
 from .layout.draw import draw
+from .model import Arc, CellRecord, Layout, Port
+from .paths import BUILD, CASES, CELLS, cell_dir
 from .placement.placer import place
-from .routing.router import route
-from .schematic import xschem
-from .tech import kit
-from .schematic.netlist import drives, parse
-from .views import function, lef
+from .routing import route
+from .schematic import function, xschem
+from .schematic.netlist import Circuit, SchematicError, drives, parse
+from .tech import pins as P
+from .tools import cores
+from .tools import magic as magic_tool
 
-ROOT = Path(__file__).resolve().parent.parent
-CELLS = ROOT / "cells"
-CASES = ROOT / "tests" / "cases"       # generator test circuits (not in the release set)
-BUILD = ROOT / "build"
+# cell kinds (the schematic's knit_kind) drawn by the placer and router; the
+# others are drawn by layout/cells.py
+GENERATED = ("logic", "decap", "tie")
+LEF_CLASS = {"decap": "CORE SPACER"}     # a decap is placed like a filler
 
 
 @dataclass(frozen=True)
@@ -40,10 +46,11 @@ class Spec:
     drive: str
     params: tuple[tuple[str, float], ...]
     kind: str
+    family: str = ""            # knit_family of the schematic; the file's stem if empty
 
     @property
     def name(self) -> str:
-        return f"knit_{self.sch.stem}_{self.drive.lstrip('Xx')}"
+        return f"knit_{self.family or self.sch.stem}_{self.drive.lstrip('Xx')}"
 
 
 @dataclass
@@ -73,8 +80,9 @@ class CellResult:
 
 
 def generator() -> str:
-    """The in-cell generator: "2" (CP-SAT placer and router) or "1" (the first one).
-    Set by `knit-regs build --gen` through KNIT_GEN, so that worker processes see it."""
+    """The in-cell generator: "2" (CP-SAT placer and router, gen2.py) or "1" (the
+    first one).  Set by `knit-regs build --gen` through KNIT_GEN, so that worker
+    processes see it."""
     return os.environ.get("KNIT_GEN", "2")
 
 
@@ -85,7 +93,12 @@ def specs(names: list[str] | None = None, cells_dir: Path = CELLS) -> list[Spec]
             continue                     # the bad-input cases are for the schematic tests
         text = sch.read_text()
         for drive, params in drives(text, sch).items():
-            out.append(Spec(sch, drive, tuple(sorted(params.items())), xschem.kind(text)))
+            out.append(Spec(sch, drive, tuple(sorted(params.items())), xschem.kind(text), xschem.family(text)))
+    seen: dict[str, Path] = {}
+    for s in out:
+        if s.name in seen:
+            raise SchematicError(f"{s.sch}: cell {s.name} is also drawn from {seen[s.name]}")
+        seen[s.name] = s.sch
     if names:
         known = {s.name for s in out}
         bad = [n for n in names if n not in known]
@@ -93,10 +106,6 @@ def specs(names: list[str] | None = None, cells_dir: Path = CELLS) -> list[Spec]
             raise SystemExit(f"unknown cell(s): {', '.join(bad)}; known: {', '.join(sorted(known))}")
         out = [s for s in out if s.name in names]
     return out
-
-
-def cell_dir(name: str, build: Path = BUILD) -> Path:
-    return build / "cells" / name
 
 
 def build_cell(spec: Spec, build: Path = BUILD) -> CellResult:
@@ -150,31 +159,37 @@ def _build(spec: Spec, work: Path, res: CellResult) -> None:
     ref = xschem.instantiate(text, dict(spec.params), n)
     (work / f"{n}_ref.spice").write_text(ref)
     circ = parse(ref, dict(spec.params), spec.sch,
-                 required_ports=special.REQUIRED_PORTS.get(spec.kind, special.REQUIRED_PORTS["logic"]))
+                 required_ports=special.REQUIRED_PORTS.get(spec.kind, P.POWER_PINS),
+                 row_budget=spec.kind != "decap")      # layout/decap.py checks its devices itself
     res.devices = len(circ.devices)
-    if spec.kind == "logic" and generator() == "2":
-        # a decap's drive is its width in sites
-        g2 = gen2.generate(circ, min_sites=1 if circ.signal_ports else int(spec.drive.lstrip("Xx")))
+    if spec.kind == "decap":
+        # li1 only below the rails, so that a flow may insert it after routing
+        lay = decap.draw(circ, int(spec.drive.lstrip("Xx")))
+    elif spec.kind == "diode":
+        lay = diode.draw(circ, int(spec.drive.lstrip("Xx")))
+    elif spec.kind in GENERATED and generator() == "2":
+        g2 = gen2.generate(circ)
         lay = g2.layout
+        lay.lef_class = LEF_CLASS.get(spec.kind, lay.lef_class)
         res.breaks = g2.placement.breaks
         res.seconds["place_route"] = g2.seconds
-        if not circ.signal_ports:
-            lay.lef_class = "CORE SPACER"
-    elif spec.kind == "logic":
+    elif spec.kind in GENERATED:
         pl = place(circ)
         lay = draw(circ, pl, route(pl))
+        lay.lef_class = LEF_CLASS.get(spec.kind, lay.lef_class)
         res.breaks = pl.breaks
-        if not circ.signal_ports:        # a decap: placed like a filler
-            lay.lef_class = "CORE SPACER"
-    else:
+    elif spec.kind in special.KINDS:
         lay = special.draw_special(spec.kind, circ, int(spec.drive.lstrip("Xx")))
+    else:
+        raise SchematicError(f"{spec.sch}: unknown knit_kind '{spec.kind}' "
+                             f"(one of {', '.join(GENERATED + special.KINDS + ('diode',))})")
     res.width, res.height = lay.width, lay.height
-    (work / "cell.json").write_text(json.dumps(cell_info(spec, circ, lay), indent=1, sort_keys=True))
-    (work / f"{n}.lef").write_text(lef.macro(lay, circ))
+    record(spec, circ, lay).write(work)
+    (work / "layout.json").write_text(lay.to_json())
     t1 = time.perf_counter()
     script = magic.paint_script(lay) + [f"save {n}.mag"]
     script += magic.check_script(n, f"{n}_lvs.spice", f"{n}_pex.spice", f"{n}.gds")
-    mr = magic.run(script, work, "build")
+    mr = magic_tool.run(script, work, "build")
     if not (work / f"{n}.mag").is_file() or not (work / f"{n}.gds").is_file():
         raise RuntimeError(f"Magic wrote no .mag/GDS (see build.log): {mr.log[-300:]}")
     res.magic_drc_alone = mr.drc_count
@@ -185,24 +200,23 @@ def _build(spec: Spec, work: Path, res: CellResult) -> None:
     res.seconds.update(generate=round(t1 - t0, 2), magic=round(t2 - t1, 2), lvs=round(t3 - t2, 2))
 
 
-def cell_info(spec: Spec, circ, lay) -> dict:
-    """What the views need to know of a cell, from its schematic and layout."""
+def record(spec: Spec, circ: Circuit, lay: Layout) -> CellRecord:
+    """What the later stages need to know of a cell, from its schematic and layout."""
     fn = function.evaluate(circ)
-    return {
-        "name": spec.name, "kind": spec.kind, "drive": spec.drive, "lef_class": lay.lef_class,
-        "width_um": lay.width / 1000, "height_um": lay.height / 1000,
-        "area_um2": round(lay.width * lay.height / 1e6, 4),
-        "ports": [{"name": p, "direction": {"I": "input", "O": "output"}.get(circ.directions.get(p), "inout")}
-                  for p in circ.ports],
-        "inputs": fn.inputs, "outputs": fn.outputs,
-        "function": {o: fn.expr(o) for o in fn.outputs},
-        "arcs": [{"from": i, "to": o, "unate": fn.unate(i, o), "when": fn.sensitizing(i, o)}
-                 for o in fn.outputs for i in fn.inputs if fn.sensitizing(i, o)],
-        "truth_table": [[list(k), [v[o] for o in fn.outputs]] for k, v in sorted(fn.table.items())],
-    }
+    direction = {"I": "input", "O": "output"}
+    return CellRecord(
+        name=spec.name, kind=spec.kind, drive=spec.drive, lef_class=lay.lef_class,
+        width_um=lay.width / 1000, height_um=lay.height / 1000,
+        area_um2=round(lay.width * lay.height / 1e6, 4),
+        ports=[Port(p, direction.get(circ.directions.get(p), "inout")) for p in circ.ports],
+        inputs=fn.inputs, outputs=fn.outputs,
+        function={o: fn.expr(o) for o in fn.outputs},
+        arcs=[Arc(i, o, fn.unate(i, o), tuple(fn.sensitizing(i, o)))
+              for o in fn.outputs for i in fn.inputs if fn.sensitizing(i, o)],
+        truth_table=[(k, tuple(v[o] for o in fn.outputs)) for k, v in sorted(fn.table.items())])
 
 
-def build_all(names=None, jobs: int = kit.cores(), build: Path = BUILD, klayout: bool = True,
+def build_all(names=None, jobs: int = cores(), build: Path = BUILD, klayout: bool = True,
               array: bool | None = None, out=sys.stdout, cells_dir: Path = CELLS,
               array_name: str = "knit_array") -> tuple[list[CellResult], context.ContextResult | None]:
     todo = specs(names, cells_dir)
@@ -236,7 +250,7 @@ def build_all(names=None, jobs: int = kit.cores(), build: Path = BUILD, klayout:
 
 def add_arguments(p) -> None:
     p.add_argument("cells", nargs="*", help="cell names (default: all)")
-    p.add_argument("-j", "--jobs", type=int, default=kit.cores())
+    p.add_argument("-j", "--jobs", type=int, default=cores())
     p.add_argument("--no-klayout", action="store_true", help="skip the KLayout deck (faster iteration)")
     p.add_argument("--cases", action="store_true", help="build the generator test circuits of tests/cases")
     p.add_argument("--gen", choices=("1", "2"), default=None, help="in-cell generator (default: 2)")

@@ -11,7 +11,7 @@ from __future__ import annotations
 import time
 from dataclasses import dataclass, field
 
-from .layout.draw import Layout
+from .model import Layout
 from .layout.draw2 import draw
 from .placement.placer import fingers
 from .placement.rows import Placement2, PlacementError, orders, place_x

@@ -7,21 +7,16 @@ import os
 
 import pytest
 
-from knit_regs import build
+from knit_regs import build, unmet
 from knit_regs.tech import kit
 
 CASES = sorted(s.name for s in build.specs(cells_dir=build.CASES))
-UNMET = build.ROOT / "docs" / "unmet.md"
 
 
 def not_yet_clean() -> set[str]:
-    """Cases that docs/unmet.md lists as not generating clean yet (rows "<cell> generates clean")."""
-    out = set()
-    for ln in UNMET.read_text().splitlines():
-        cols = [c.strip().strip("`") for c in ln.strip().strip("|").split("|")]
-        if cols and cols[0].endswith(" generates clean"):
-            out.add(cols[0].removesuffix(" generates clean"))
-    return out
+    """Cases that docs/unmet.md lists as not generating clean yet (rows `case-<stem>`)."""
+    return {f"knit_{r.id.removeprefix('case-').replace('-', '_')}_1" for r in unmet.rows()
+            if r.id.startswith("case-")}
 
 
 @pytest.fixture(scope="module")

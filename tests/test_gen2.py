@@ -13,12 +13,27 @@ from knit_regs import gen2
 from knit_regs.placement import rows
 from knit_regs.placement.placer import fingers
 from knit_regs.routing import cpsat
-from knit_regs.routing.router import Rect
+from knit_regs.model import Rect
 from knit_regs.schematic.netlist import Circuit, Device
 from knit_regs.tech import rules as R
 from knit_regs.tech import template as T
 
-from test_placer_router import CIRCUITS, N, P, PWR, circuit
+from test_placer_router import CIRCUITS as _BASE, N, P, PWR, circuit
+
+CIRCUITS = dict(_BASE)
+CIRCUITS.update({
+    "mux2_tg": circuit("mux2_tg", ["A0", "A1", "S", "Y"], [
+        N("MNI", "SB", "S", "VGND"), P("MPI", "SB", "S", "VPWR"),
+        N("MN0", "Y", "SB", "A0"), P("MP0", "Y", "S", "A0"),
+        N("MN1", "Y", "S", "A1"), P("MP1", "Y", "SB", "A1")]),
+    "tinv": circuit("tinv", ["A", "EN", "ENB", "Y"], [
+        N("MN1", "n1", "A", "VGND"), N("MN2", "Y", "EN", "n1"),
+        P("MP1", "p1", "A", "VPWR"), P("MP2", "Y", "ENB", "p1")]),
+    "tinv_en_inv": circuit("tinv_en_inv", ["A", "EN", "Y"], [
+        N("MNI", "ENB", "EN", "VGND"), P("MPI", "ENB", "EN", "VPWR"),
+        N("MN1", "n1", "A", "VGND"), N("MN2", "Y", "EN", "n1"),
+        P("MP1", "p1", "A", "VPWR"), P("MP2", "Y", "ENB", "p1")]),
+})
 
 SPACE = {"li": R.LI_3.value, "m1": R.M1_2.value, "mcon": R.CT_2.value}
 MARGIN = {"li": R.LI_3.value // 2, "m1": R.M1_2.value // 2, "mcon": 0}

@@ -10,7 +10,7 @@ import json
 from dataclasses import asdict
 from pathlib import Path
 
-from .. import build
+from .. import paths
 from . import flow, signoff
 
 
@@ -24,8 +24,8 @@ def add_arguments(p) -> None:
 
 
 def run(args) -> int:
-    work = (args.work or build.BUILD / "blocks" / args.design).resolve()
-    fr = flow.run(args.design, work / "route", liberty=args.liberty)
+    work = (args.work or paths.BUILD / "blocks" / args.design).resolve()
+    fr = flow.run(args.design, work / "route", flow.knit_library(args.liberty))
     summary = {"design": args.design, "work": str(work), "drt_violations": fr.drt_violations,
                "instances": fr.instances, "route_seconds": fr.seconds}
     ok = fr.drt_violations == 0

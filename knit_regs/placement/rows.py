@@ -19,7 +19,8 @@ from ..schematic.netlist import Circuit
 from ..tech import rules as R
 from ..tech import template as T
 from .euler import Finger, Slot
-from .placer import SUPPLY, _needs_contact, fingers
+from ..tech.pins import SUPPLY
+from .placer import _needs_contact, fingers
 
 U = 5                                   # the manufacturing grid; CP-SAT works in these units
 HG = R.POLY_1A.value // 2                # half a gate line

@@ -21,14 +21,16 @@ from dataclasses import dataclass, field
 from ortools.sat.python import cp_model
 
 from ..placement.rows import Placement2
-from ..routing.router import Rect
+from ..model import Rect
+from .base import RoutingError
+from ..tech import layers as L
 from ..tech import rules as R
 from ..tech import template as T
 
 SUPPLY_Y = {"VGND": 0, "VPWR": T.HEIGHT}
 ROW_Y = dict(T.G2_M1_ROWS)                                # n, g, c, p: the in-cell met1 rows
-SPACING = {"li": R.LI_3.value, "m1": R.M1_2.value, "mcon": R.CT_2.value}
-EDGE_MARGIN = {"li": R.LI_3.value // 2, "m1": R.M1_2.value // 2, "mcon": 0}
+SPACING = {L.LI: R.LI_3.value, L.M1: R.M1_2.value, L.MCON: R.CT_2.value}
+EDGE_MARGIN = {L.LI: R.LI_3.value // 2, L.M1: R.M1_2.value // 2, L.MCON: 0}
 LI_H = R.LI_1.value // 2                                  # 85: li1 wires at minimum width
 CT_H = R.CT_1.value // 2                                  # 85
 M1_H = T.G2_M1_HALF                                       # 115: met1 wires cover an mcon with met1.4
@@ -40,14 +42,12 @@ DEBUG: dict = {}
 ALWAYS = "always"                                          # the literal of a shape that is always drawn
 
 
-class RoutingError(RuntimeError):
-    pass
 
 
 @dataclass(frozen=True)
 class Elem:
     kind: str            # "node", "wire", "via"
-    layer: str           # "li", "m1", "mcon"
+    layer: str           # L.LI, L.M1, L.MCON
     nodes: tuple         # the grid nodes it touches: ((layer, col, row), ...)
     rect: tuple          # (x0, y0, x1, y1)
     cost: int = 0
@@ -86,7 +86,7 @@ def _gap(a: tuple, b: tuple) -> tuple[float, bool]:
 
 
 def _pad_rect(net: str, x: int) -> Rect:
-    return Rect("li", x - T.G2_PAD_LI_HALF, T.G2_PAD_LI_Y[0], x + T.G2_PAD_LI_HALF, T.G2_PAD_LI_Y[1], net)
+    return Rect(L.LI, x - T.G2_PAD_LI_HALF, T.G2_PAD_LI_Y[0], x + T.G2_PAD_LI_HALF, T.G2_PAD_LI_Y[1], net)
 
 
 def pad_choices(pl: Placement2, k: int) -> list[int]:
@@ -116,15 +116,15 @@ def terminals(pl: Placement2) -> tuple[list[Terminal], list[Rect]]:
     for c in pl.contacts:
         if c.net in SUPPLY_Y:
             y0, y1 = (0, T.N_LI[1]) if c.kind == "n" else (T.G2_P_LI[0], T.HEIGHT)
-            fixed.append(Rect("li", c.x - LI_H, y0, c.x + LI_H, y1, c.net))
+            fixed.append(Rect(L.LI, c.x - LI_H, y0, c.x + LI_H, y1, c.net))
         else:
             y0, y1 = T.N_LI if c.kind == "n" else T.G2_P_LI
-            terms.append(Terminal(c.net, [Option(Rect("li", c.x - LI_H, y0, c.x + LI_H, y1, c.net), x=c.x)]))
+            terms.append(Terminal(c.net, [Option(Rect(L.LI, c.x - LI_H, y0, c.x + LI_H, y1, c.net), x=c.x)]))
     for k, gr in enumerate(pl.groups):
         terms.append(Terminal(gr.net, [Option(_pad_rect(gr.net, x), x=x) for x in pad_choices(pl, k)], k))
     for net, y in SUPPLY_Y.items():
-        fixed.append(Rect("li", 0, y - T.RAIL_LI_HALF, pl.width, y + T.RAIL_LI_HALF, net))
-        fixed.append(Rect("m1", 0, y - T.RAIL_M1_HALF, pl.width, y + T.RAIL_M1_HALF, net))
+        fixed.append(Rect(L.LI, 0, y - T.RAIL_LI_HALF, pl.width, y + T.RAIL_LI_HALF, net))
+        fixed.append(Rect(L.M1, 0, y - T.RAIL_M1_HALF, pl.width, y + T.RAIL_M1_HALF, net))
     return terms, fixed
 
 
@@ -153,9 +153,9 @@ def build_grid(pl: Placement2, rail_nets: set[str]) -> list[Elem]:
         return r[0] >= m and r[2] <= W - m
 
     def node_rect(layer, x, y):
-        return (x - LI_H, y - LI_H, x + LI_H, y + LI_H) if layer == "li" else (x - M1_PAD_H, y - M1_H, x + M1_PAD_H, y + M1_H)
+        return (x - LI_H, y - LI_H, x + LI_H, y + LI_H) if layer == L.LI else (x - M1_PAD_H, y - M1_H, x + M1_PAD_H, y + M1_H)
 
-    for layer in ("li", "m1"):
+    for layer in (L.LI, L.M1):
         for ci, x in enumerate(cols):
             for r in rows:
                 rect = node_rect(layer, x, ys[r])
@@ -164,10 +164,10 @@ def build_grid(pl: Placement2, rail_nets: set[str]) -> list[Elem]:
                 if inside(layer, rect):
                     elems.append(Elem("node", layer, ((layer, ci, r),), rect))
     have = {e.nodes[0] for e in elems}
-    for layer in ("li", "m1"):
-        h = LI_H if layer == "li" else M1_H
+    for layer in (L.LI, L.M1):
+        h = LI_H if layer == L.LI else M1_H
         hv = h
-        w = 3 if layer == "li" else 2          # li1 is the resistive layer: dearer per nm
+        w = 3 if layer == L.LI else 2          # li1 is the resistive layer: dearer per nm
         for r in rows:
             if r in ("r0", "r1"):
                 continue
@@ -191,9 +191,9 @@ def build_grid(pl: Placement2, rail_nets: set[str]) -> list[Elem]:
                     elems.append(Elem("wire", layer, (a, b), rect, w * (y1 - y0) // 5))
     for ci, x in enumerate(cols):
         for r in ROW_Y:
-            a, b = ("li", ci, r), ("m1", ci, r)
+            a, b = (L.LI, ci, r), (L.M1, ci, r)
             if a in have and b in have:
-                elems.append(Elem("via", "mcon", (a, b), (x - CT_H, ys[r] - CT_H, x + CT_H, ys[r] + CT_H), 60))
+                elems.append(Elem("via", L.MCON, (a, b), (x - CT_H, ys[r] - CT_H, x + CT_H, ys[r] + CT_H), 60))
     return elems
 
 
@@ -227,7 +227,7 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
                     o.members = [v for v in index if v[2] == row]
                     continue
                 s = o.shape
-                o.members = [e.nodes[0] for e in elems if e.kind == "node" and e.layer == "li"
+                o.members = [e.nodes[0] for e in elems if e.kind == "node" and e.layer == L.LI
                              and e.nodes[0][2] in ROW_Y and s.x0 <= e.rect[0] and e.rect[2] <= s.x1
                              and s.y0 <= e.rect[1] and e.rect[3] <= s.y1]
             t.options = [o for o in t.options if o.members]
@@ -343,8 +343,8 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
                 others = [use[(k, j)] for k in allowed[j] if k != n]
                 if others:
                     m.Add(use[(n, i)] + sum(others) <= 1)
-                if n in allowed[j] and (layer == "mcon" or (not over and d > 0)):
-                    br = [] if layer == "mcon" else [use[(n, k)] for k in covering(gap_rect(a.rect, b.rect))
+                if n in allowed[j] and (layer == L.MCON or (not over and d > 0)):
+                    br = [] if layer == L.MCON else [use[(n, k)] for k in covering(gap_rect(a.rect, b.rect))
                                                      if (n, k) in use]
                     m.AddBoolOr([use[(n, i)].Not(), use[(n, j)].Not()] + br)
     # connectivity: one flow per net from its first terminal to the others
@@ -439,8 +439,8 @@ def _gap_box(a: tuple, b: tuple) -> tuple:
     return (x0, y0, x1, y1)
 
 
-MIN_AREA = {"li": R.LI_6.value, "m1": R.M1_6.value}
-HOLE_AREA = {"m1": 140000, "li": 140000}       # met1.7 (0.14 um^2) ; li1 holes filled the same way
+MIN_AREA = {L.LI: R.LI_6.value, L.M1: R.M1_6.value}
+HOLE_AREA = {L.M1: R.M1_7.value}                 # met1 holes below m1.7 are filled
 
 
 def _polygons(rects: list[Rect]) -> list[list[Rect]]:
@@ -521,7 +521,7 @@ def fill_notches(rects: list[Rect]) -> list[Rect]:
     the nets."""
     out = []
     for a, b in itertools.combinations(rects, 2):
-        if a.layer != b.layer or a.net != b.net or a.layer not in ("li", "m1"):
+        if a.layer != b.layer or a.net != b.net or a.layer not in (L.LI, L.M1):
             continue
         d, over = _gap((a.x0, a.y0, a.x1, a.y1), (b.x0, b.y0, b.x1, b.y1))
         if over or d == 0 or d >= SPACING[a.layer]:

@@ -11,9 +11,12 @@ from pathlib import Path
 
 from ..tech import rules as R
 from ..tech import template as T
+from ..tech.pins import POWER_PINS
 
 DEVICES = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8_hvt": "p"}
-POWER_PORTS = ("VPWR", "VGND", "VPB", "VNB")
+# two-terminal devices: (anode, cathode) and area (um^2) / perimeter (um); the
+# kit's netlists give area in pm^2 and perim in pm (area=1e12 is 1 um^2)
+DIODES = {"sky130_fd_pr__diode_pw2nd_05v5": "pw2nd"}
 L_NM = R.POLY_1A.value
 
 
@@ -37,6 +40,20 @@ class Device:
         return next(m for m, k in DEVICES.items() if k == self.kind)
 
 
+@dataclass(frozen=True)
+class Diode:
+    name: str
+    kind: str       # "pw2nd": n+ diffusion in the p-well
+    anode: str
+    cathode: str
+    area: float     # um^2
+    perim: float    # um
+
+    @property
+    def model(self) -> str:
+        return next(m for m, k in DIODES.items() if k == self.kind)
+
+
 @dataclass
 class Circuit:
     name: str
@@ -44,10 +61,11 @@ class Circuit:
     directions: dict[str, str]
     devices: list[Device] = field(default_factory=list)
     source: Path | None = None
+    diodes: list[Diode] = field(default_factory=list)
 
     @property
     def signal_ports(self) -> list[str]:
-        return [p for p in self.ports if p not in POWER_PORTS]
+        return [p for p in self.ports if p not in POWER_PINS]
 
     def nets(self) -> set[str]:
         return {n for d in self.devices for n in (d.d, d.g, d.s)}
@@ -64,8 +82,12 @@ def _nm(um: float) -> int:
     return int(round(um * 1000 / 5)) * 5
 
 
-def parse(text: str, params: dict[str, float], source: Path, required_ports=POWER_PORTS) -> Circuit:
-    """Parse xschem's `lvs_netlist` output (one .subckt) with drive parameters."""
+def parse(text: str, params: dict[str, float], source: Path, required_ports=POWER_PINS,
+          row_budget: bool = True) -> Circuit:
+    """Parse xschem's `lvs_netlist` output (one .subckt) with drive parameters.
+
+    row_budget=False for a cell whose layout module checks every device's W and L
+    against its own drawing (a decap): its gates need not be the row's fingers."""
     lines = []
     for raw in text.splitlines():
         if raw.startswith("+") and lines:
@@ -86,6 +108,8 @@ def parse(text: str, params: dict[str, float], source: Path, required_ports=POWE
                 circ.directions[p] = d
         elif key == ".ends" or key == ".end":
             continue
+        elif circ is not None and _diode_model(toks):
+            circ.diodes.append(_diode(toks, params, source))
         elif circ is not None:
             circ.devices.append(_device(toks, params, source))
     if circ is None:
@@ -93,7 +117,10 @@ def parse(text: str, params: dict[str, float], source: Path, required_ports=POWE
     missing = [p for p in required_ports if p not in circ.ports]
     if missing:
         raise SchematicError(f"{source}: port(s) {', '.join(missing)} missing")
-    _check_budget(circ)
+    if row_budget:
+        _check_budget(circ)
+    else:
+        _check_wmin(circ)
     return circ
 
 
@@ -114,10 +141,41 @@ def _device(toks: list[str], params: dict[str, float], source: Path) -> Device:
     return Device(name, DEVICES[model], d, g, s, b, _nm(w), _nm(l))
 
 
+def _diode_model(toks: list[str]) -> str | None:
+    return next((t for t in toks[1:] if t in DIODES), None)
+
+
+def _diode(toks: list[str], params: dict[str, float], source: Path) -> Diode:
+    name, model = toks[0], _diode_model(toks)
+    i = toks.index(model)
+    if not name.upper().startswith("X") or i != 3:
+        raise SchematicError(f"{source}: diode {name} has {i - 1} pins, expected 2 (anode cathode)")
+    kv = dict(t.split("=", 1) for t in toks[i + 1:] if "=" in t)
+    where = f"{source}: diode {name}"
+    if "area" not in kv or "perim" not in kv:
+        raise SchematicError(f"{where}: needs area= and perim=")
+    area = _value(kv["area"], params, where) / 1e12
+    perim = _value(kv["perim"], params, where) / 1e6
+    if area <= 0 or perim <= 0:
+        raise SchematicError(f"{where}: area and perim must be positive")
+    return Diode(name, DIODES[model], toks[1], toks[2], area, perim)
+
+
+def _wmin(dev: Device) -> int:
+    # the models of nfet_01v8 stop at 0.42 um, below the layout rule diff/tap.2 (0.36)
+    return R.NFET_WMIN.value if dev.kind == "n" else R.PFET_HVT_WMIN.value
+
+
+def _check_wmin(c: Circuit) -> None:
+    for dev in c.devices:
+        if dev.w < _wmin(dev) or dev.l < L_NM:
+            raise SchematicError(f"{c.source}: device {dev.name} W={dev.w/1000} L={dev.l/1000} um is below "
+                                 f"the minimum W={_wmin(dev)/1000} L={L_NM/1000} um")
+
+
 def _check_budget(c: Circuit) -> None:
     for dev in c.devices:
-        # the models of nfet_01v8 stop at 0.42 um, below the layout rule diff/tap.2 (0.36)
-        wmin = R.NFET_WMIN.value if dev.kind == "n" else R.PFET_HVT_WMIN.value
+        wmin = _wmin(dev)
         wmax = T.N_W_MAX if dev.kind == "n" else T.P_W_MAX
         if dev.l != L_NM:
             raise SchematicError(f"{c.source}: device {dev.name} L={dev.l/1000} um; the row's gates are "

@@ -2,26 +2,20 @@
 from __future__ import annotations
 
 import re
-import subprocess
 from pathlib import Path
 
-from ..tech import kit
+from ..tools import xschem as tool
 from .netlist import SchematicError
 
 _KIND = re.compile(r'knit_kind\s*=\s*"?(\w+)"?')
+_FAMILY = re.compile(r'knit_family\s*=\s*"?(\w+)"?')
 
 
 def lvs_netlist(sch: Path, out_dir: Path) -> str:
     """xschem's LVS netlist (lvs_netlist 1: one .subckt, kit device names)."""
-    out_dir.mkdir(parents=True, exist_ok=True)
-    name = sch.stem + "_lvs.spice"
-    target = out_dir / name
-    target.unlink(missing_ok=True)
-    cmd = [kit.tool("xschem"), "-n", "-s", "-q", "-x", "--rcfile", str(kit.xschemrc()),
-           "--tcl", "set lvs_netlist 1", "-o", str(out_dir.resolve()), "-N", name, str(sch.resolve())]
-    p = subprocess.run(cmd, capture_output=True, text=True, timeout=60)
+    target, said = tool.lvs_netlist(sch, out_dir, sch.stem + "_lvs.spice")
     if not target.is_file():
-        raise SchematicError(f"{sch}: xschem wrote no netlist ({(p.stderr or p.stdout).strip()[:200]})")
+        raise SchematicError(f"{sch}: xschem wrote no netlist ({said[:200]})")
     return target.read_text()
 
 
@@ -29,6 +23,13 @@ def kind(sch_text: str) -> str:
     """Cell kind from the K block: logic (default), tap or fill."""
     m = _KIND.search(sch_text)
     return m.group(1) if m else "logic"
+
+
+def family(sch_text: str) -> str:
+    """Cell family from the K block (knit_family), when it is not the file's stem:
+    two constructions of one family (e.g. the decaps) live in two schematics."""
+    m = _FAMILY.search(sch_text)
+    return m.group(1) if m else ""
 
 
 def instantiate(text: str, params: dict[str, float], name: str) -> str:
@@ -49,6 +50,6 @@ def instantiate(text: str, params: dict[str, float], name: str) -> str:
             toks = ln.split()
             ln = " ".join([toks[0], name] + toks[2:])
         elif ln and ln[0] in "Xx":
-            ln = re.sub(r"\b([WLm])=([^\s]+)", sub, ln)
+            ln = re.sub(r"\b([WLm]|area|perim)=([^\s]+)", sub, ln)
         out.append(ln)
     return "\n".join(out) + "\n"

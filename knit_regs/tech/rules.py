@@ -84,6 +84,7 @@ M1_2 = _r("met1.2", 140, "met1 spacing")
 M1_4 = _r("met1.4", 30, "met1 enclosure of mcon")
 M1_5 = _r("met1.5", 60, "met1 enclosure of mcon in one direction")
 M1_6 = _r("met1.6", 83000, "met1 minimum area (nm^2)")
+M1_7 = _r("met1.7", 140000, "met1 minimum area of a hole (nm^2)")
 
 # --- latch-up -----------------------------------------------------------------
 LU_2 = _r("LU.2", 15000, "n-diffusion distance to a p-tap (maximum)")

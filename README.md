@@ -12,7 +12,7 @@ The EDA tools (Magic, netgen, KLayout, xschem, ngspice, OpenROAD) and the kit at
 
 ```
 make setup     # pip install -e '.[test]'  (Python deps: matplotlib, numpy, pytest)
-make           # build the library: cells + DRC/LVS, Liberty (3 corners), views, datasheets
+make           # build the library: cells + DRC/LVS, Liberty (3 corners), views, ORFS platform, datasheets
 make test      # the whole check (pytest); .ci/run calls exactly this
 ```
 
@@ -26,20 +26,26 @@ Liberty number 4 significant digits, so a rerun is byte-identical.
 
 | stage | folder | what |
 |---|---|---|
-| source | `cells/*.sch` | xschem schematics; drives in the `knit_drives` attribute of the K block |
-| rules, template | `knit_regs/tech/` | kit rule values (`rules.py`, each named by its rule ID and tested against the kit's files), the row template (`template.py`), the paper's height derivation (`derivation.py`) |
-| schematic | `knit_regs/schematic/` | xschem batch netlisting, netlist -> transistor graph, input errors |
-| placement | `knit_regs/placement/` | finger folding, Euler-path ordering over the N and P diffusion graphs; v2 (`rows.py`): the order search also pairs fingers and staggers split gates, exact x by CP-SAT |
-| routing | `knit_regs/routing/` | v1 (`router.py`): li1 stripes and pads, met1 trunks and branches; v2 (`cpsat.py`): li1/met1 grid router solved by CP-SAT, design rules as pairwise exclusions, one flow per net |
+| source | `cells/*.sch` | xschem schematics; drives in the `knit_drives` attribute of the K block, the family in `knit_family` when it is not the file's name, the kind (`logic`, `tie`, `decap`, `tap`, `fill`, `diode`) in `knit_kind` |
+| rules, template | `knit_regs/tech/` | kit rule values (`rules.py`, each named by its rule ID and tested against the kit's files), the row template (`template.py`: frame, tracks, grid), the layer table (`layers.py`), the corners (`corners.py`), the power pins (`pins.py`), the kit's files (`kit.py`), the paper's height derivation (`derivation.py`) |
+| shared | `knit_regs/paths.py`, `knit_regs/model.py` | where every file lives and which cells are built; the geometry (`Rect`, `Label`, `Layout`) and the typed record of a built cell (`CellRecord`, its `cell.json`) that later stages read |
+| tools | `knit_regs/tools/` | the one place an external tool is started: a module per tool (magic, netgen with its verdict reader, klayout, ngspice, xschem, iverilog, openroad) |
+| schematic | `knit_regs/schematic/` | xschem netlisting, netlist -> transistor graph, input errors, the switch-level function |
+| placement | `knit_regs/placement/` | finger folding, Euler-path ordering over the N and P diffusion graphs; generator v2 (`rows.py`): the order search also pairs fingers and staggers split gates, exact x by CP-SAT |
+| routing | `knit_regs/routing/` | `base.py`: the `Router` interface over one `RoutingProblem`; `rows.py`: li1 stripes and pads, met1 trunks on three rows; generator v2 (`cpsat.py`): li1/met1 grid router solved by CP-SAT, design rules as pairwise exclusions, one flow per net |
 | layout | `knit_regs/layout/` | geometry on the template, Magic Tcl writer, tap and fill cells |
-| checks | `knit_regs/checks/` | KLayout deck, netgen LVS, in-place and abutment-array DRC |
-| characterization | `knit_regs/characterize/` | Liberty per corner from ngspice on Magic's extraction (one process per cell and corner); the INWE sweep |
-| views | `knit_regs/views/`, `lib/` | SITE LEF, tracks, cell LEF and Liberty (committed in `lib/`); Verilog with specify, SPICE, CDL, datasheets (build/) |
-| blocks | `knit_regs/blocks/`, `blocks/` | OpenROAD place and route of a demo block, merged-GDS DRC and LVS |
+| checks | `knit_regs/checks/` | KLayout deck, netgen LVS, in-place and abutment-array DRC, Verilog against SPICE, LEF against layout, XOR against the kit |
+| characterization | `knit_regs/characterize/` | the ngspice deck (`deck.py`) and its run and measures (`measure.py`), one process per cell and corner; the INWE sweep |
+| Liberty | `knit_regs/liberty/` | the Liberty writer and a reader |
+| views | `knit_regs/views/`, `lib/` | SITE LEF, tracks, cell LEF with antenna areas (`antenna.py`) and Liberty (committed in `lib/`); Verilog with specify, SPICE, CDL, datasheets (build/) |
+| platform | `platform/knit130/`, `knit_regs/views/platform.py` | the library as an OpenROAD-flow-scripts platform, written to `build/platform/knit130/` |
+| blocks | `knit_regs/blocks/`, `blocks/`, `designs/knit130/` | OpenROAD place and route of a demo block; a design through ORFS on the platform (`orfs.py`); merged-GDS DRC and LVS |
 
 Commands: `knit-regs template [--json]`, `knit-regs build [CELL ...] [-j N]`,
 `knit-regs characterize`, `knit-regs views`, `knit-regs datasheets`, `knit-regs block`,
-`knit-regs techfiles`, `knit-regs inwe`, `knit-regs bench` (times into `docs/reports/bench.md`).
+`knit-regs platform`, `knit-regs orfs [DESIGN]`,
+`knit-regs techfiles`, `knit-regs inwe`, `knit-regs bench` (times into `docs/reports/bench.md`),
+`knit-regs unmet [--measure]` (the list of figures not yet met).
 
 ## The release set
 
@@ -50,34 +56,53 @@ Commands: `knit-regs template [--json]`, `knit-regs build [CELL ...] [-j N]`,
 | `knit_tie_N` | 1, 2, 4 | cross-coupled tie, both `HI` and `LO`; N = device width in units of 0.42 um |
 | `knit_tap_N` | 1, 2, 4 | width in sites (0.46 um); one p-tap (VGND) and one n-tap (VPWR) per site |
 | `knit_fill_N` | 1, 2, 4 | width in sites |
-| `knit_decap_N` | 4, 6, 9 | width in sites; the smallest decap needs 4 sites (see docs/template.md) |
+| `knit_decap_N` | 2, 4, 6, 9 | width in sites; li1 only below the rails, so a flow may insert it after routing. X2 (`cells/decap_n.sch`) is one nfet with an end-cap-only gate; X4-X9 an nfet and a pfet. One site cannot hold a transistor (docs/template.md) |
+| `knit_diode_2` | 2 | width in sites; one `sky130_fd_pr__diode_pw2nd_05v5` (0.64 x 0.42 um) on `DIODE`, LEF class CORE ANTENNACELL |
 
 Power pins use the kit's names: `VPWR`, `VGND`, `VPB` (nwell), `VNB` (p-substrate).
 The tap cell ties the wells to the rails, so it has `VPWR` and `VGND` only.
+Fill, decap, tap and diode cells carry no met1 outside the two rail bands (`tests/test_post_route.py`).
 
-## Generator v2
+## OpenROAD-flow-scripts platform
 
-`knit_regs/gen2.py` places and routes a cell with OR-Tools CP-SAT (one worker,
-fixed seed, deterministic time limits, so the same schematic gives the same
-layout). Split gates (n and p gate on different nets) are staggered into two
+`make` (or `knit-regs platform`) writes `build/platform/knit130/`: `config.mk` (flat, sectioned as the
+kit platform's), the kit's tech LEF by reference, `lef/knit_regs_merged.lef` (the SITE and every cell),
+Liberty per corner, one GDS of every cell, `tapcell.tcl`, `pdn.tcl` (met1 follow-pins on the 0.37 um
+rails, met4/met5 straps), `make_tracks.tcl`, `setRC.tcl`, `fastroute.tcl`. Committed sources are in
+`platform/knit130/`. A user's design (an ORFS `config.mk` with `PLATFORM = knit130`) runs with:
+
+```
+make -C $FLOW_HOME DESIGN_CONFIG=/abs/path/to/config.mk PLATFORM_HOME=$PWD/build/platform WORK_HOME=$PWD/build/orfs/<design>
+```
+
+`make orfs` runs `designs/knit130/knit_lines` (delay lines, inverting ports and tie constants, ~300
+logic cells) through synth, floorplan, place, CTS, route and finish, then signs off the final GDS with
+Magic DRC, the kit's KLayout deck, netgen LVS and `check_antennas`; `tests/test_orfs.py` runs the same.
+
+## Generator v2 (the default)
+
+`knit_regs/gen2.py` places and routes logic and tie cells with OR-Tools CP-SAT
+(one worker, fixed seed, deterministic time limits: the same schematic gives the
+same layout). Split gates (n and p gate on different nets) are staggered into two
 half columns, each with its own upright pad (docs/template.md, "Split gates").
 It tries the best slot orders at the narrowest width first and widens a cell a
 site at a time; a cell it cannot route fails with the cell and the net named,
 and nothing is written. `knit-regs build --gen 1|2` picks the generator
-(environment `KNIT_GEN`), `knit-regs build --cases` builds the generator test
+(environment `KNIT_GEN`); `knit-regs build --cases` builds the generator test
 circuits of `tests/cases/*.sch` (TG muxes, latches, read ports, gates, ROM and
-CAM bits; written by `tests/cases/make_cases.py`). Figures not yet reached are
-listed in `docs/unmet.md`.
+CAM bits, written by `tests/cases/make_cases.py`). Figures not yet reached are
+rows of `docs/unmet.md`; solver times are in `docs/reports/gen2.md`.
 
-## Known limits
+## Unmet figures
 
-- DECAP comes in 4, 6 and 9 sites (its drive is its width); generator v2 could
-  draw it in 3 sites, a 1- or 2-site decap does not fit (docs/unmet.md).
-- Generator v2 does not yet route every test circuit (4:1 TG mux, positive latch
-  with enable) and is slower than its 30 s target on the larger cells; the
-  figures are in docs/unmet.md.  Generator v1 (`--gen 1`) is kept for
-  comparison; it cannot route a 2:1 TG mux or a tri-state inverter with its own
-  enable inverter.
+`docs/unmet.md` is the one list of figures the project has set itself and not yet met
+(for example the two circuits the router cannot route yet). Each row
+gives the goal, the value measured now and the command that measures it; `.ci/run` prints it,
+`tests/test_unmet.py` re-measures it, and `make release VERSION=x.y.z` refuses while it holds a row.
+Nothing in the tests is skipped or xfailed.
+
+The library has inverters, buffers and ties only: synthesis maps inversions and constants;
+anything else in a design must be instantiated from the cells.
 
 ## Documents
 

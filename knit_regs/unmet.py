@@ -78,6 +78,24 @@ def _area(name: str, cells_dir: Path, goal_um2: float) -> Measure:
     return Measure(f"{a:.2f} um^2", a <= goal_um2)
 
 
+def _pr_time(stem: str, limit_s: float) -> Measure:
+    """Place-and-route time of generator v2 for a test circuit, in this process (one core)."""
+    import tempfile
+    import time
+
+    from . import build, gen2
+    from .schematic import xschem
+    from .schematic.netlist import parse
+    spec = next(s for s in build.specs(cells_dir=paths.CASES) if s.name == f"knit_{stem}_1")
+    with tempfile.TemporaryDirectory() as tmp:
+        text = xschem.lvs_netlist(spec.sch, Path(tmp))
+    circ = parse(xschem.instantiate(text, dict(spec.params), spec.name), dict(spec.params), spec.sch)
+    t = time.perf_counter()
+    gen2.generate(circ)
+    ok = time.perf_counter() - t < limit_s
+    return Measure(f"{'under' if ok else 'over'} {limit_s:.0f} s", ok)
+
+
 def _routes(case: str) -> Measure:
     """Does the default generator place and route the circuit tests/cases/<case>.spice?"""
     from . import gen2
@@ -97,6 +115,7 @@ MEASURES: dict[str, Callable[[], Measure]] = {
     "case-dlat-p-en": lambda: _case_clean("dlat_p_en"),
     "width-buf1": lambda: _sites("knit_buf_1", paths.CELLS, 3),
     "area-wlatch-bit": lambda: _area("knit_wlatch_bit_1", paths.CASES, 6.0),
+    "pr-time-latch": lambda: _pr_time("dlat_p", 30.0),
 }
 
 

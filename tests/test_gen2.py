@@ -157,3 +157,10 @@ def test_single_device_rom_bit():
     c = Circuit("rom", ["WL", "BL"] + PWR, {}, [Device("MN1", "n", "BL", "WL", "VGND", "VNB", 420, 150)])
     res = gen2.generate(c)
     assert res.layout.width == 3 * T.SITE_W
+
+
+@pytest.mark.parametrize("case", ["mux2_tg", "tinv_en_inv"])
+def test_spice_cases_route(case):
+    """The two netlists that were rows of docs/unmet.md (tests/cases/*.spice) route under v2."""
+    from knit_regs import unmet
+    assert unmet._routes(case).met

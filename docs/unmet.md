@@ -12,3 +12,4 @@ No release is cut while a row is listed (`make release`).
 | `case-dlat-p-en` | generator v2 on the positive clocked-inverter latch with enable (tests/cases/dlat_p_en.sch) | clean | RoutingError | `knit-regs build --cases knit_dlat_p_en_1` |
 | `width-buf1` | width of knit_buf_1 | <= 3 sites | 4 sites | `knit-regs build knit_buf_1` |
 | `area-wlatch-bit` | area of the write-enable latch bit (knit_wlatch_bit_1) | <= 6 um^2 | 6.57 um^2 | `knit-regs build --cases knit_wlatch_bit_1` |
+| `pr-time-latch` | generator v2 place-and-route time of the 12-transistor D latch (knit_dlat_p_1) on one core; times of every case in docs/reports/gen2.md | < 30 s | over 30 s | `knit-regs unmet --measure` |

@@ -26,6 +26,8 @@ from .layout import magic
 from .layout.draw import draw
 from .model import Arc, CellRecord, Layout, Port
 from .paths import BUILD, CASES, CELLS, cell_dir
+
+CASES_BUILD = BUILD / "cases"          # where `build --cases` puts the test circuits
 from .placement.placer import place
 from .routing import route
 from .schematic import function, xschem
@@ -259,8 +261,9 @@ def add_arguments(p) -> None:
 def run(args) -> int:
     if args.gen:
         os.environ["KNIT_GEN"] = args.gen
-    res, arr = build_all(args.cells or None, args.jobs, klayout=not args.no_klayout,
-                         cells_dir=CASES if args.cases else CELLS,
+    # the test circuits build apart (build/cases), so that no view ever takes them for library cells
+    res, arr = build_all(args.cells or None, args.jobs, build=CASES_BUILD if args.cases else BUILD,
+                         klayout=not args.no_klayout, cells_dir=CASES if args.cases else CELLS,
                          array_name="knit_cases_array" if args.cases else "knit_array")
     bad = [r for r in res if not r.ok]
     print(f"{len(res) - len(bad)}/{len(res)} cells clean", flush=True)

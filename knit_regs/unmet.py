@@ -52,9 +52,10 @@ def _case_result(name: str, cells_dir: Path) -> dict:
     import json
 
     from . import build
-    res = paths.cell_dir(name) / "result.json"
+    root = build.CASES_BUILD if cells_dir == paths.CASES else paths.BUILD
+    res = paths.cell_dir(name, root) / "result.json"
     if not res.is_file():
-        build.build_all([name], cells_dir=cells_dir, array=False)
+        build.build_all([name], build=root, cells_dir=cells_dir, array=False)
     return json.loads(res.read_text())
 
 

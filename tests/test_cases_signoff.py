@@ -8,7 +8,7 @@ import os
 import pytest
 
 from knit_regs import build, unmet
-from knit_regs.tech import kit
+from knit_regs.tools import cores
 
 CASES = sorted(s.name for s in build.specs(cells_dir=build.CASES))
 
@@ -24,7 +24,8 @@ def cases():
     old = os.environ.get("KNIT_GEN")
     os.environ["KNIT_GEN"] = "2"
     try:
-        results, array = build.build_all(jobs=kit.cores(), array=True, cells_dir=build.CASES,
+        results, array = build.build_all(jobs=cores(), build=build.CASES_BUILD, array=True,
+                                         cells_dir=build.CASES,
                                          array_name="knit_cases_array")
     finally:
         if old is None:

@@ -9,6 +9,7 @@ cell that fails any step keeps its logs for diagnosis but never its .mag or GDS.
 from __future__ import annotations
 
 import json
+import os
 import shutil
 import sys
 import time
@@ -17,13 +18,14 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
+from . import gen2
 from .checks import context, lvs
 from .layout import cells as special
 from .layout import decap, diode
 from .layout import magic
 from .layout.draw import draw
 from .model import CellRecord, Layout, Port
-from .paths import BUILD, CELLS, cell_dir
+from .paths import BUILD, CASES, CELLS, cell_dir
 from .placement.placer import place
 from .routing import route
 from .schematic import behaviour, xschem
@@ -31,6 +33,8 @@ from .schematic.netlist import Circuit, SchematicError, drives, parse
 from .tech import pins as P
 from .tools import cores
 from .tools import magic as magic_tool
+
+CASES_BUILD = BUILD / "cases"          # where `build --cases` puts the test circuits
 
 # cell kinds (the schematic's knit_kind) drawn by the placer and router; the
 # others are drawn by layout/cells.py
@@ -76,9 +80,18 @@ class CellResult:
                 f"magic DRC {self.magic_drc}  klayout DRC {self.klayout_drc}  LVS {self.lvs}")
 
 
+def generator() -> str:
+    """The in-cell generator: "2" (CP-SAT placer and router, gen2.py) or "1" (the
+    first one).  Set by `knit-regs build --gen` through KNIT_GEN, so that worker
+    processes see it."""
+    return os.environ.get("KNIT_GEN", "2")
+
+
 def specs(names: list[str] | None = None, cells_dir: Path = CELLS) -> list[Spec]:
     out = []
     for sch in sorted(cells_dir.glob("*.sch")):
+        if cells_dir == CASES and sch.name.startswith("bad_"):
+            continue                     # the bad-input cases are for the schematic tests
         text = sch.read_text()
         for drive, params in drives(text, sch).items():
             out.append(Spec(sch, drive, tuple(sorted(params.items())), xschem.kind(text), xschem.family(text)))
@@ -155,6 +168,11 @@ def _build(spec: Spec, work: Path, res: CellResult) -> None:
         lay = decap.draw(circ, int(spec.drive.lstrip("Xx")))
     elif spec.kind == "diode":
         lay = diode.draw(circ, int(spec.drive.lstrip("Xx")))
+    elif spec.kind in GENERATED and generator() == "2":
+        g2 = gen2.generate(circ)
+        lay = g2.layout
+        res.breaks = g2.placement.breaks
+        res.seconds["place_route"] = g2.seconds
     elif spec.kind in GENERATED:
         pl = place(circ)
         lay = draw(circ, pl, route(pl))
@@ -215,8 +233,9 @@ def prelayout(spec: Spec, out: Path) -> Path:
 
 
 def build_all(names=None, jobs: int = cores(), build: Path = BUILD, klayout: bool = True,
-              array: bool | None = None, out=sys.stdout) -> tuple[list[CellResult], context.ContextResult | None]:
-    todo = specs(names)
+              array: bool | None = None, out=sys.stdout, cells_dir: Path = CELLS,
+              array_name: str = "knit_array") -> tuple[list[CellResult], context.ContextResult | None]:
+    todo = specs(names, cells_dir)
     tap = next((s for s in specs() if s.name == context.TAP), None)
     print(f"building {len(todo)} cells on {jobs} cores", file=out, flush=True)
     # the tap cell frames every other cell in its DRC, so it is built first
@@ -237,8 +256,9 @@ def build_all(names=None, jobs: int = cores(), build: Path = BUILD, klayout: boo
     if array if array is not None else not names:
         good = sorted(r.name for r in results.values() if r.ok)
         print(f"abutment array of {len(good)} cells ...", file=out, flush=True)
-        arr = context.check("knit_array", context.abutment_array(good, widths), widths,
-                            [cell_dir(c, build) for c in good], build / "array", klayout)
+        arr = context.check(array_name, context.abutment_array(good, widths), widths,
+                            [cell_dir(c, build) for c in sorted(set(good) | {context.TAP})],
+                            build / array_name.removeprefix("knit_"), klayout)
         print(f"abutment array: magic DRC {arr.magic_drc}  klayout DRC {arr.klayout_drc}"
               f"  {arr.magic_why or ''} {arr.klayout_rules or ''}", file=out, flush=True)
     return sorted(results.values(), key=lambda r: r.name), arr
@@ -248,10 +268,17 @@ def add_arguments(p) -> None:
     p.add_argument("cells", nargs="*", help="cell names (default: all)")
     p.add_argument("-j", "--jobs", type=int, default=cores())
     p.add_argument("--no-klayout", action="store_true", help="skip the KLayout deck (faster iteration)")
+    p.add_argument("--cases", action="store_true", help="build the generator test circuits of tests/cases")
+    p.add_argument("--gen", choices=("1", "2"), default=None, help="in-cell generator (default: 2)")
 
 
 def run(args) -> int:
-    res, arr = build_all(args.cells or None, args.jobs, klayout=not args.no_klayout)
+    if args.gen:
+        os.environ["KNIT_GEN"] = args.gen
+    # the test circuits build apart (build/cases), so that no view ever takes them for library cells
+    res, arr = build_all(args.cells or None, args.jobs, build=CASES_BUILD if args.cases else BUILD,
+                         klayout=not args.no_klayout, cells_dir=CASES if args.cases else CELLS,
+                         array_name="knit_cases_array" if args.cases else "knit_array")
     bad = [r for r in res if not r.ok]
     print(f"{len(res) - len(bad)}/{len(res)} cells clean", flush=True)
     return 1 if bad or (arr and not arr.ok) else 0

@@ -47,23 +47,76 @@ def rows(path: Path | None = None) -> list[Row]:
 
 
 # ---------------------------------------------------------------- measurements
+def _case_result(name: str, cells_dir: Path) -> dict:
+    """result.json of a cell from the last build, building it first if there is none."""
+    import json
+
+    from . import build
+    root = build.CASES_BUILD if cells_dir == paths.CASES else paths.BUILD
+    res = paths.cell_dir(name, root) / "result.json"
+    if not res.is_file():
+        build.build_all([name], build=root, cells_dir=cells_dir, array=False)
+    return json.loads(res.read_text())
+
+
+def _case_clean(stem: str) -> Measure:
+    """Does the generator draw tests/cases/<stem>.sch clean (DRC in both engines, LVS)?"""
+    r = _case_result(f"knit_{stem}_1", paths.CASES)
+    if r.get("ok"):
+        return Measure("clean", True)
+    return Measure("RoutingError" if "RoutingError" in r.get("error", "") else "not clean", False)
+
+
+def _sites(name: str, cells_dir: Path, goal: int) -> Measure:
+    r = _case_result(name, cells_dir)
+    sites = r["width"] // 460
+    return Measure(f"{sites} sites", sites <= goal)
+
+
+def _area(name: str, cells_dir: Path, goal_um2: float) -> Measure:
+    r = _case_result(name, cells_dir)
+    a = r["width"] * r["height"] / 1e6
+    return Measure(f"{a:.2f} um^2", a <= goal_um2)
+
+
+def _pr_time(stem: str, limit_s: float) -> Measure:
+    """Place-and-route time of generator v2 for a test circuit, in this process (one core)."""
+    import tempfile
+    import time
+
+    from . import build, gen2
+    from .schematic import xschem
+    from .schematic.netlist import parse
+    spec = next(s for s in build.specs(cells_dir=paths.CASES) if s.name == f"knit_{stem}_1")
+    with tempfile.TemporaryDirectory() as tmp:
+        text = xschem.lvs_netlist(spec.sch, Path(tmp))
+    circ = parse(xschem.instantiate(text, dict(spec.params), spec.name), dict(spec.params), spec.sch)
+    t = time.perf_counter()
+    gen2.generate(circ)
+    ok = time.perf_counter() - t < limit_s
+    return Measure(f"{'under' if ok else 'over'} {limit_s:.0f} s", ok)
+
+
 def _routes(case: str) -> Measure:
     """Does the default generator place and route the circuit tests/cases/<case>.spice?"""
-    from .placement.placer import place
-    from .routing import RoutingError, route
+    from . import gen2
+    from .routing import RoutingError
     from .schematic.netlist import parse
     src = paths.CASES / f"{case}.spice"
     circ = parse(src.read_text(), {}, src)
     try:
-        route(place(circ))
+        gen2.generate(circ)
     except RoutingError:
         return Measure("RoutingError", False)
     return Measure("routes", True)
 
 
 MEASURES: dict[str, Callable[[], Measure]] = {
-    "route-mux2-tg": lambda: _routes("mux2_tg"),
-    "route-tinv-en-inv": lambda: _routes("tinv_en_inv"),
+    "case-mux4-tg": lambda: _case_clean("mux4_tg"),
+    "case-dlat-p-en": lambda: _case_clean("dlat_p_en"),
+    "width-buf1": lambda: _sites("knit_buf_1", paths.CELLS, 3),
+    "area-wlatch-bit": lambda: _area("knit_wlatch_bit_1", paths.CASES, 6.0),
+    "pr-time-latch": lambda: _pr_time("dlat_p", 30.0),
 }
 
 

@@ -31,8 +31,8 @@ Liberty number 4 significant digits, so a rerun is byte-identical.
 | shared | `knit_regs/paths.py`, `knit_regs/model.py` | where every file lives and which cells are built; the geometry (`Rect`, `Label`, `Layout`) and the typed record of a built cell (`CellRecord`, its `cell.json`) that later stages read |
 | tools | `knit_regs/tools/` | the one place an external tool is started: a module per tool (magic, netgen with its verdict reader, klayout, ngspice, xschem, iverilog, openroad) |
 | schematic | `knit_regs/schematic/` | xschem netlisting, netlist -> transistor graph, input errors, the switch-level function |
-| placement | `knit_regs/placement/` | finger folding, Euler-path ordering over the N and P diffusion graphs |
-| routing | `knit_regs/routing/` | `base.py`: the `Router` interface over one `RoutingProblem`; `rows.py`: li1 stripes and pads, met1 trunks on three rows |
+| placement | `knit_regs/placement/` | finger folding, Euler-path ordering over the N and P diffusion graphs; generator v2 (`rows.py`): the order search also pairs fingers and staggers split gates, exact x by CP-SAT |
+| routing | `knit_regs/routing/` | `base.py`: the `Router` interface over one `RoutingProblem`; `rows.py`: li1 stripes and pads, met1 trunks on three rows; generator v2 (`cpsat.py`): li1/met1 grid router solved by CP-SAT, design rules as pairwise exclusions, one flow per net |
 | layout | `knit_regs/layout/` | geometry on the template, Magic Tcl writer, tap and fill cells |
 | checks | `knit_regs/checks/` | KLayout deck, netgen LVS, in-place and abutment-array DRC, Verilog against SPICE, LEF against layout, XOR against the kit |
 | characterization | `knit_regs/characterize/` | the ngspice deck (`deck.py`) and its run and measures (`measure.py`), one process per cell and corner; the INWE sweep |
@@ -78,6 +78,20 @@ make -C $FLOW_HOME DESIGN_CONFIG=/abs/path/to/config.mk PLATFORM_HOME=$PWD/build
 `make orfs` runs `designs/knit130/knit_lines` (delay lines, inverting ports and tie constants, ~300
 logic cells) through synth, floorplan, place, CTS, route and finish, then signs off the final GDS with
 Magic DRC, the kit's KLayout deck, netgen LVS and `check_antennas`; `tests/test_orfs.py` runs the same.
+
+## Generator v2 (the default)
+
+`knit_regs/gen2.py` places and routes logic and tie cells with OR-Tools CP-SAT
+(one worker, fixed seed, deterministic time limits: the same schematic gives the
+same layout). Split gates (n and p gate on different nets) are staggered into two
+half columns, each with its own upright pad (docs/template.md, "Split gates").
+It tries the best slot orders at the narrowest width first and widens a cell a
+site at a time; a cell it cannot route fails with the cell and the net named,
+and nothing is written. `knit-regs build --gen 1|2` picks the generator
+(environment `KNIT_GEN`); `knit-regs build --cases` builds the generator test
+circuits of `tests/cases/*.sch` (TG muxes, latches, read ports, gates, ROM and
+CAM bits, written by `tests/cases/make_cases.py`). Figures not yet reached are
+rows of `docs/unmet.md`; solver times are in `docs/reports/gen2.md`.
 
 ## Unmet figures
 

@@ -21,8 +21,7 @@ Writes `lib/knit_regs__<corner>.lib` for `tt_025C_1v80`, `ss_100C_1v60`, `ff_n40
   C_max = min(0.14 pF/um * Wp, 0.5 pF/um * Wn), Wp and Wn
   the pfet and nfet width on the output net in the extraction (so fixed per drive strength);
   the constants make knit_inv_1's rise transition at tt reach ~1.5 ns at C_max.
-- Internal energy (pJ): supply energy in the edge window - leakage energy, and for a rising
-  output also - C_load VDD^2 (the load's charge, which STA counts as switching power).
+- Internal energy (pJ): supply energy in the edge window - 1/2 C_load VDD^2 - leakage energy.
   Pin capacitance: input-source charge over one edge / VDD at slew 0.035 ns
   and the smallest load; `capacitance` = mean of rise and fall.
 - Every Liberty number has 4 significant digits, so regeneration is byte-reproducible.
@@ -31,29 +30,30 @@ Writes `lib/knit_regs__<corner>.lib` for `tt_025C_1v80`, `ss_100C_1v60`, `ff_n40
 
 | cell | transients | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---:|---:|---:|---:|
-| knit_buf_1 | 25 | 61.92 | 55.63 | 29.98 |
-| knit_buf_2 | 25 | 71.29 | 64.78 | 35.11 |
-| knit_buf_4 | 25 | 83.61 | 76.90 | 37.27 |
-| knit_decap_4 | 0 | 47.50 | 48.61 | 24.28 |
-| knit_decap_6 | 0 | 49.87 | 50.09 | 24.64 |
-| knit_decap_9 | 0 | 48.56 | 46.31 | 24.70 |
-| knit_diode_2 | 0 | 50.66 | 43.14 | 21.81 |
-| knit_fill_1 | 0 | 48.69 | 40.87 | 21.62 |
-| knit_fill_2 | 0 | 49.83 | 38.75 | 21.06 |
-| knit_fill_4 | 0 | 46.62 | 36.19 | 22.67 |
-| knit_inv_1 | 25 | 57.37 | 38.20 | 28.88 |
-| knit_inv_2 | 25 | 66.49 | 39.50 | 28.74 |
-| knit_inv_4 | 25 | 70.89 | 43.69 | 30.78 |
-| knit_tap_1 | 0 | 46.83 | 28.61 | 21.16 |
-| knit_tap_2 | 0 | 47.47 | 27.84 | 24.15 |
-| knit_tap_4 | 0 | 47.10 | 26.41 | 23.38 |
-| knit_tie_1 | 0 | 44.14 | 25.65 | 19.89 |
-| knit_tie_2 | 0 | 40.15 | 24.59 | 18.98 |
-| knit_tie_4 | 0 | 46.54 | 23.82 | 16.26 |
-| **sum** | | **1025.5** | **779.6** | **475.4** |
+| knit_buf_1 | 25 | 17.04 | 21.29 | 16.06 |
+| knit_buf_2 | 25 | 17.04 | 25.47 | 16.48 |
+| knit_buf_4 | 25 | 24.39 | 30.09 | 17.96 |
+| knit_decap_2 | 0 | 11.53 | 17.51 | 10.16 |
+| knit_decap_4 | 0 | 11.90 | 16.95 | 9.69 |
+| knit_decap_6 | 0 | 11.53 | 15.55 | 8.41 |
+| knit_decap_9 | 0 | 11.13 | 16.78 | 9.40 |
+| knit_diode_2 | 0 | 10.05 | 16.16 | 7.78 |
+| knit_fill_1 | 0 | 17.60 | 15.27 | 8.76 |
+| knit_fill_2 | 0 | 16.91 | 14.82 | 9.11 |
+| knit_fill_4 | 0 | 16.75 | 18.15 | 8.58 |
+| knit_inv_1 | 25 | 19.03 | 20.35 | 9.98 |
+| knit_inv_2 | 25 | 24.01 | 21.96 | 11.31 |
+| knit_inv_4 | 25 | 26.73 | 24.41 | 13.34 |
+| knit_tap_1 | 0 | 18.25 | 18.33 | 9.32 |
+| knit_tap_2 | 0 | 15.83 | 17.19 | 8.58 |
+| knit_tap_4 | 0 | 18.99 | 15.13 | 8.04 |
+| knit_tie_1 | 0 | 18.96 | 15.91 | 8.91 |
+| knit_tie_2 | 0 | 16.63 | 13.65 | 7.95 |
+| knit_tie_4 | 0 | 14.76 | 11.96 | 7.52 |
+| **sum** | | **339.1** | **366.9** | **207.3** |
 
-Total: 2280.5 s of ngspice over 57 runs;
-wall time 293.3 s on 8 processes.
+Total: 913.3 s of ngspice over 60 runs;
+wall time 117.6 s on 8 processes.
 
 ## Reproduce
 

@@ -28,7 +28,7 @@ from .model import CellRecord, Layout, Port
 from .paths import BUILD, CASES, CELLS, cell_dir
 from .placement.placer import place
 from .routing import route
-from .schematic import behaviour, xschem
+from .schematic import behaviour, function, xschem
 from .schematic.netlist import Circuit, SchematicError, drives, parse
 from .tech import pins as P
 from .tools import cores
@@ -81,10 +81,12 @@ class CellResult:
 
 
 def generator() -> str:
-    """The in-cell generator: "2" (CP-SAT placer and router, gen2.py) or "1" (the
-    first one).  Set by `knit-regs build --gen` through KNIT_GEN, so that worker
-    processes see it."""
-    return os.environ.get("KNIT_GEN", "2")
+    """The in-cell generator of the library cells: "1" (placer.py and routing/rows.py)
+    or "2" (CP-SAT placer and router, gen2.py).  Set by `knit-regs build --gen`
+    through KNIT_GEN, so that worker processes see it.  The default stays "1" until
+    v2's cells route in a block: their input pins reach one met1 track only and
+    OpenROAD finds no access point for some (docs/unmet.md, pin-tracks-v2)."""
+    return os.environ.get("KNIT_GEN", "1")
 
 
 def specs(names: list[str] | None = None, cells_dir: Path = CELLS) -> list[Spec]:
@@ -202,8 +204,16 @@ def _build(spec: Spec, work: Path, res: CellResult) -> None:
 def record(spec: Spec, circ: Circuit, lay: Layout | None) -> CellRecord:
     """What the later stages need to know of a cell, from its schematic and layout.
 
-    Without a layout (a pre-layout record, see ``prelayout``) the geometry fields are 0."""
-    bh = behaviour.analyze(circ, xschem.clock(spec.sch.read_text()))
+    Without a layout (a pre-layout record, see ``prelayout``) the geometry fields are 0.
+    A generator test circuit (tests/cases) is checked for its layout only (DRC, LVS):
+    a behaviour the views could not describe leaves it without function and arcs."""
+    try:
+        bh = behaviour.analyze(circ, xschem.clock(spec.sch.read_text()))
+    except SchematicError:
+        if spec.sch.resolve().parent != CASES.resolve():
+            raise
+        fn = function.evaluate(circ)
+        bh = behaviour.Behaviour(fn, {}, [])
     fn = bh.function
     direction = {"I": "input", "O": "output"}
     return CellRecord(
@@ -269,7 +279,7 @@ def add_arguments(p) -> None:
     p.add_argument("-j", "--jobs", type=int, default=cores())
     p.add_argument("--no-klayout", action="store_true", help="skip the KLayout deck (faster iteration)")
     p.add_argument("--cases", action="store_true", help="build the generator test circuits of tests/cases")
-    p.add_argument("--gen", choices=("1", "2"), default=None, help="in-cell generator (default: 2)")
+    p.add_argument("--gen", choices=("1", "2"), default=None, help="in-cell generator (default: 1)")
 
 
 def run(args) -> int:

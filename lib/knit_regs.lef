@@ -9,7 +9,7 @@ MACRO knit_buf_1
   CLASS CORE ;
   ORIGIN 0.000 0.000 ;
   FOREIGN knit_buf_1 ;
-  SIZE 1.840 BY 2.040 ;
+  SIZE 2.300 BY 2.040 ;
   SYMMETRY X Y ;
   SITE knit_site ;
   PIN A
@@ -18,27 +18,18 @@ MACRO knit_buf_1
     ANTENNAGATEAREA 0.145500 ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.765 0.775 1.095 ;
+        RECT 0.540 0.425 0.740 0.765 ;
+        RECT 0.540 0.765 0.910 1.015 ;
+        RECT 0.540 1.015 0.740 1.615 ;
     END
   END A
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.310400 ;
+    ANTENNADIFFAREA 0.494700 ;
     PORT
       LAYER li1 ;
-        RECT 1.495 0.265 1.665 0.595 ;
-        RECT 1.495 0.385 1.665 0.555 ;
-        RECT 1.495 1.285 1.665 1.685 ;
-        RECT 1.495 1.515 1.665 1.685 ;
-      LAYER met1 ;
-        RECT 1.435 0.355 1.725 0.585 ;
-        RECT 1.435 0.735 1.725 0.965 ;
-        RECT 1.435 1.115 1.725 1.345 ;
-        RECT 1.435 1.485 1.725 1.715 ;
-        RECT 1.465 0.355 1.695 0.965 ;
-        RECT 1.465 0.735 1.695 1.345 ;
-        RECT 1.465 1.115 1.695 1.715 ;
+        RECT 1.620 0.265 1.790 1.615 ;
     END
   END X
   PIN VPWR
@@ -47,10 +38,10 @@ MACRO knit_buf_1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 1.955 1.840 2.125 ;
-        RECT 0.805 1.285 0.975 2.040 ;
+        RECT 0.000 1.955 2.300 2.125 ;
+        RECT 0.910 1.285 1.080 2.040 ;
       LAYER met1 ;
-        RECT 0.000 1.855 1.840 2.225 ;
+        RECT 0.000 1.855 2.300 2.225 ;
     END
   END VPWR
   PIN VGND
@@ -59,10 +50,10 @@ MACRO knit_buf_1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 -0.085 1.840 0.085 ;
-        RECT 0.985 0.000 1.155 0.595 ;
+        RECT 0.000 -0.085 2.300 0.085 ;
+        RECT 0.910 0.000 1.080 0.595 ;
       LAYER met1 ;
-        RECT 0.000 -0.185 1.840 0.185 ;
+        RECT 0.000 -0.185 2.300 0.185 ;
     END
   END VGND
   PIN VPB
@@ -70,7 +61,7 @@ MACRO knit_buf_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 1.030 1.840 2.230 ;
+        RECT 0.000 1.030 2.300 2.230 ;
     END
   END VPB
   PIN VNB
@@ -78,39 +69,16 @@ MACRO knit_buf_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 1.840 0.860 ;
+        RECT 0.000 0.000 2.300 0.860 ;
     END
   END VNB
   OBS
       LAYER li1 ;
-        RECT 0.175 0.265 0.345 0.595 ;
-        RECT 0.175 0.385 0.345 0.555 ;
-        RECT 0.175 1.285 0.345 1.685 ;
-        RECT 0.175 1.515 0.345 1.685 ;
-        RECT 0.985 0.765 1.335 0.935 ;
-        RECT 1.165 0.765 1.335 1.095 ;
+        RECT 0.200 0.265 0.370 1.615 ;
+        RECT 1.080 0.765 1.450 1.015 ;
       LAYER met1 ;
-        RECT 0.115 0.355 0.405 0.585 ;
-        RECT 0.115 0.735 0.405 0.965 ;
-        RECT 0.115 1.115 0.405 1.345 ;
-        RECT 0.115 1.485 0.405 1.715 ;
-        RECT 0.145 0.355 0.375 0.965 ;
-        RECT 0.145 0.735 0.375 1.345 ;
-        RECT 0.145 0.735 0.525 0.965 ;
-        RECT 0.145 1.115 0.375 1.715 ;
-        RECT 0.265 0.735 0.555 0.965 ;
-        RECT 0.295 0.735 0.585 0.965 ;
-        RECT 0.325 0.735 0.615 0.965 ;
-        RECT 0.355 0.735 0.805 0.965 ;
-        RECT 0.545 0.735 0.835 0.965 ;
-        RECT 0.575 0.735 0.885 0.965 ;
-        RECT 0.625 0.735 0.915 0.965 ;
-        RECT 0.655 0.735 0.945 0.965 ;
-        RECT 0.685 0.735 0.975 0.965 ;
-        RECT 0.715 0.735 1.005 0.965 ;
-        RECT 0.745 0.735 1.035 0.965 ;
-        RECT 0.775 0.735 1.185 0.965 ;
-        RECT 0.925 0.735 1.215 0.965 ;
+        RECT 0.170 0.325 1.380 0.615 ;
+        RECT 1.150 0.325 1.380 1.075 ;
   END
 END knit_buf_1
 
@@ -118,7 +86,7 @@ MACRO knit_buf_2
   CLASS CORE ;
   ORIGIN 0.000 0.000 ;
   FOREIGN knit_buf_2 ;
-  SIZE 1.840 BY 2.040 ;
+  SIZE 2.760 BY 2.040 ;
   SYMMETRY X Y ;
   SITE knit_site ;
   PIN A
@@ -127,39 +95,22 @@ MACRO knit_buf_2
     ANTENNAGATEAREA 0.145500 ;
     PORT
       LAYER li1 ;
-        RECT 0.445 0.765 0.615 1.095 ;
+        RECT 0.540 0.425 0.740 0.765 ;
+        RECT 0.540 0.765 0.910 1.015 ;
+        RECT 0.540 1.015 0.740 1.615 ;
     END
   END A
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.261900 ;
+    ANTENNADIFFAREA 0.378300 ;
     PORT
       LAYER li1 ;
-        RECT 1.075 0.265 1.245 0.595 ;
-        RECT 1.075 0.385 1.245 0.555 ;
-        RECT 1.075 1.285 1.245 1.685 ;
-        RECT 1.075 1.515 1.245 1.685 ;
+        RECT 1.450 0.265 1.620 0.595 ;
+        RECT 1.450 1.285 1.620 1.615 ;
       LAYER met1 ;
-        RECT 1.015 0.355 1.305 0.585 ;
-        RECT 1.015 1.115 1.305 1.345 ;
-        RECT 1.015 1.485 1.305 1.715 ;
-        RECT 1.045 0.355 1.365 0.585 ;
-        RECT 1.045 1.115 1.275 1.715 ;
-        RECT 1.045 1.115 1.365 1.345 ;
-        RECT 1.105 0.355 1.395 0.585 ;
-        RECT 1.105 1.115 1.395 1.345 ;
-        RECT 1.135 0.355 1.485 0.585 ;
-        RECT 1.135 1.115 1.485 1.345 ;
-        RECT 1.225 0.355 1.515 0.585 ;
-        RECT 1.225 1.115 1.515 1.345 ;
-        RECT 1.255 0.355 1.545 0.585 ;
-        RECT 1.255 1.115 1.545 1.345 ;
-        RECT 1.285 0.355 1.575 0.585 ;
-        RECT 1.285 0.735 1.575 0.965 ;
-        RECT 1.285 1.115 1.575 1.345 ;
-        RECT 1.315 0.355 1.545 0.965 ;
-        RECT 1.315 0.735 1.545 1.345 ;
+        RECT 1.420 0.325 1.650 1.595 ;
+        RECT 1.420 0.325 1.710 0.615 ;
     END
   END X
   PIN VPWR
@@ -168,11 +119,11 @@ MACRO knit_buf_2
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 1.955 1.840 2.125 ;
-        RECT 0.625 1.285 0.795 2.040 ;
-        RECT 1.495 1.285 1.665 2.040 ;
+        RECT 0.000 1.955 2.760 2.125 ;
+        RECT 0.910 1.285 1.080 2.040 ;
+        RECT 1.950 1.285 2.120 2.040 ;
       LAYER met1 ;
-        RECT 0.000 1.855 1.840 2.225 ;
+        RECT 0.000 1.855 2.760 2.225 ;
     END
   END VPWR
   PIN VGND
@@ -181,11 +132,11 @@ MACRO knit_buf_2
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 -0.085 1.840 0.085 ;
-        RECT 0.625 0.000 0.795 0.595 ;
-        RECT 1.495 0.000 1.665 0.595 ;
+        RECT 0.000 -0.085 2.760 0.085 ;
+        RECT 0.910 0.000 1.080 0.595 ;
+        RECT 1.950 0.000 2.120 0.595 ;
       LAYER met1 ;
-        RECT 0.000 -0.185 1.840 0.185 ;
+        RECT 0.000 -0.185 2.760 0.185 ;
     END
   END VGND
   PIN VPB
@@ -193,7 +144,7 @@ MACRO knit_buf_2
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 1.030 1.840 2.230 ;
+        RECT 0.000 1.030 2.760 2.230 ;
     END
   END VPB
   PIN VNB
@@ -201,35 +152,16 @@ MACRO knit_buf_2
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 1.840 0.860 ;
+        RECT 0.000 0.000 2.760 0.860 ;
     END
   END VNB
   OBS
       LAYER li1 ;
-        RECT 0.175 0.265 0.345 0.595 ;
-        RECT 0.175 0.385 0.345 0.555 ;
-        RECT 0.175 1.285 0.345 1.685 ;
-        RECT 0.175 1.515 0.345 1.685 ;
-        RECT 0.865 0.765 1.095 0.935 ;
-        RECT 0.925 0.765 1.095 1.095 ;
+        RECT 0.200 0.265 0.370 1.615 ;
+        RECT 1.080 0.765 1.990 1.015 ;
       LAYER met1 ;
-        RECT 0.115 0.355 0.405 0.585 ;
-        RECT 0.115 0.735 0.405 0.965 ;
-        RECT 0.115 1.115 0.405 1.345 ;
-        RECT 0.115 1.485 0.405 1.715 ;
-        RECT 0.145 0.355 0.375 0.965 ;
-        RECT 0.145 0.735 0.375 1.345 ;
-        RECT 0.145 0.735 0.525 0.965 ;
-        RECT 0.145 1.115 0.375 1.715 ;
-        RECT 0.265 0.735 0.555 0.965 ;
-        RECT 0.295 0.735 0.585 0.965 ;
-        RECT 0.325 0.735 0.615 0.965 ;
-        RECT 0.355 0.735 0.645 0.965 ;
-        RECT 0.385 0.735 0.675 0.965 ;
-        RECT 0.415 0.735 0.825 0.965 ;
-        RECT 0.565 0.735 0.855 0.965 ;
-        RECT 0.595 0.735 1.065 0.965 ;
-        RECT 0.805 0.735 1.095 0.965 ;
+        RECT 0.170 0.325 1.280 0.615 ;
+        RECT 1.050 0.325 1.280 1.075 ;
   END
 END knit_buf_2
 
@@ -237,7 +169,7 @@ MACRO knit_buf_4
   CLASS CORE ;
   ORIGIN 0.000 0.000 ;
   FOREIGN knit_buf_4 ;
-  SIZE 3.220 BY 2.040 ;
+  SIZE 4.140 BY 2.040 ;
   SYMMETRY X Y ;
   SITE knit_site ;
   PIN A
@@ -246,51 +178,23 @@ MACRO knit_buf_4
     ANTENNAGATEAREA 0.291000 ;
     PORT
       LAYER li1 ;
-        RECT 0.505 0.765 0.675 1.095 ;
+        RECT 0.085 0.765 1.240 1.015 ;
     END
   END A
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.698400 ;
+    ANTENNADIFFAREA 0.756600 ;
     PORT
       LAYER li1 ;
-        RECT 1.435 0.265 1.605 0.595 ;
-        RECT 1.435 0.385 1.605 0.555 ;
-        RECT 1.435 1.285 1.605 1.685 ;
-        RECT 1.435 1.515 1.605 1.685 ;
-        RECT 2.365 0.265 2.535 0.595 ;
-        RECT 2.365 0.385 2.535 0.555 ;
-        RECT 2.365 1.285 2.535 1.685 ;
-        RECT 2.365 1.515 2.535 1.685 ;
+        RECT 1.780 0.265 1.950 0.595 ;
+        RECT 1.780 1.285 1.950 1.615 ;
+        RECT 2.860 0.265 3.030 0.595 ;
+        RECT 2.860 1.285 3.030 1.615 ;
       LAYER met1 ;
-        RECT 1.375 0.355 1.665 0.585 ;
-        RECT 1.375 1.485 1.665 1.715 ;
-        RECT 1.405 0.355 1.845 0.585 ;
-        RECT 1.405 1.485 1.845 1.715 ;
-        RECT 1.585 0.355 1.875 0.585 ;
-        RECT 1.585 1.485 1.875 1.715 ;
-        RECT 1.615 0.355 1.905 0.585 ;
-        RECT 1.615 1.485 1.905 1.715 ;
-        RECT 1.645 0.355 1.935 0.585 ;
-        RECT 1.645 1.485 1.935 1.715 ;
-        RECT 1.675 0.355 2.055 0.585 ;
-        RECT 1.675 1.485 2.055 1.715 ;
-        RECT 1.795 0.355 2.085 0.585 ;
-        RECT 1.795 1.485 2.085 1.715 ;
-        RECT 1.825 0.355 2.265 0.585 ;
-        RECT 1.825 1.485 2.265 1.715 ;
-        RECT 2.005 0.355 2.295 0.585 ;
-        RECT 2.005 0.735 2.295 0.965 ;
-        RECT 2.005 1.115 2.295 1.345 ;
-        RECT 2.005 1.485 2.295 1.715 ;
-        RECT 2.035 0.355 2.265 0.965 ;
-        RECT 2.035 0.355 2.565 0.585 ;
-        RECT 2.035 0.735 2.265 1.345 ;
-        RECT 2.035 1.115 2.265 1.715 ;
-        RECT 2.035 1.485 2.565 1.715 ;
-        RECT 2.305 0.355 2.595 0.585 ;
-        RECT 2.305 1.485 2.595 1.715 ;
+        RECT 1.750 0.325 1.980 1.595 ;
+        RECT 1.750 0.325 3.060 0.615 ;
+        RECT 2.830 0.325 3.060 1.595 ;
     END
   END X
   PIN VPWR
@@ -299,13 +203,13 @@ MACRO knit_buf_4
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 1.955 3.220 2.125 ;
-        RECT 0.175 1.285 0.345 2.040 ;
-        RECT 1.015 1.285 1.185 2.040 ;
-        RECT 1.855 1.285 2.025 2.040 ;
-        RECT 2.875 1.285 3.045 2.040 ;
+        RECT 0.000 1.955 4.140 2.125 ;
+        RECT 0.200 1.285 0.370 2.040 ;
+        RECT 1.240 1.285 1.410 2.040 ;
+        RECT 2.320 1.285 2.490 2.040 ;
+        RECT 3.360 1.285 3.530 2.040 ;
       LAYER met1 ;
-        RECT 0.000 1.855 3.220 2.225 ;
+        RECT 0.000 1.855 4.140 2.225 ;
     END
   END VPWR
   PIN VGND
@@ -314,13 +218,13 @@ MACRO knit_buf_4
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 -0.085 3.220 0.085 ;
-        RECT 0.175 0.000 0.345 0.595 ;
-        RECT 1.015 0.000 1.185 0.595 ;
-        RECT 1.855 0.000 2.025 0.595 ;
-        RECT 2.875 0.000 3.045 0.595 ;
+        RECT 0.000 -0.085 4.140 0.085 ;
+        RECT 0.200 0.000 0.370 0.595 ;
+        RECT 1.240 0.000 1.410 0.595 ;
+        RECT 2.320 0.000 2.490 0.595 ;
+        RECT 3.360 0.000 3.530 0.595 ;
       LAYER met1 ;
-        RECT 0.000 -0.185 3.220 0.185 ;
+        RECT 0.000 -0.185 4.140 0.185 ;
     END
   END VGND
   PIN VPB
@@ -328,7 +232,7 @@ MACRO knit_buf_4
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 1.030 3.220 2.230 ;
+        RECT 0.000 1.030 4.140 2.230 ;
     END
   END VPB
   PIN VNB
@@ -336,33 +240,18 @@ MACRO knit_buf_4
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 3.220 0.860 ;
+        RECT 0.000 0.000 4.140 0.860 ;
     END
   END VNB
   OBS
       LAYER li1 ;
-        RECT 0.595 0.265 0.765 0.595 ;
-        RECT 0.595 0.385 0.765 0.555 ;
-        RECT 0.595 1.285 0.765 1.685 ;
-        RECT 0.595 1.515 0.765 1.685 ;
-        RECT 1.285 0.765 1.455 0.935 ;
-        RECT 1.285 0.765 1.455 1.095 ;
+        RECT 0.700 0.265 0.870 0.595 ;
+        RECT 0.700 1.285 0.870 1.615 ;
+        RECT 1.410 0.765 3.400 1.015 ;
       LAYER met1 ;
-        RECT 0.535 0.355 0.825 0.585 ;
-        RECT 0.535 0.735 0.825 0.965 ;
-        RECT 0.535 1.115 0.825 1.345 ;
-        RECT 0.535 1.485 0.825 1.715 ;
-        RECT 0.565 0.355 0.795 0.965 ;
-        RECT 0.565 0.735 0.795 1.345 ;
-        RECT 0.565 0.735 1.005 0.965 ;
-        RECT 0.565 1.115 0.795 1.715 ;
-        RECT 0.745 0.735 1.035 0.965 ;
-        RECT 0.775 0.735 1.215 0.965 ;
-        RECT 0.955 0.735 1.245 0.965 ;
-        RECT 0.985 0.735 1.425 0.965 ;
-        RECT 1.165 0.735 1.455 0.965 ;
-        RECT 1.195 0.735 1.485 0.965 ;
-        RECT 1.225 0.735 1.515 0.965 ;
+        RECT 0.670 0.325 0.900 1.595 ;
+        RECT 0.670 0.325 1.610 0.615 ;
+        RECT 1.380 0.325 1.610 1.075 ;
   END
 END knit_buf_4
 
@@ -797,27 +686,16 @@ MACRO knit_inv_1
     ANTENNAGATEAREA 0.145500 ;
     PORT
       LAYER li1 ;
-        RECT 0.565 0.765 0.735 1.095 ;
+        RECT 0.085 0.765 0.700 1.015 ;
     END
   END A
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.485000 ;
+    ANTENNADIFFAREA 0.494700 ;
     PORT
       LAYER li1 ;
-        RECT 1.035 0.265 1.205 0.595 ;
-        RECT 1.035 0.385 1.205 0.555 ;
-        RECT 1.035 1.285 1.205 1.685 ;
-        RECT 1.035 1.515 1.205 1.685 ;
-      LAYER met1 ;
-        RECT 0.975 0.355 1.265 0.585 ;
-        RECT 0.975 0.735 1.265 0.965 ;
-        RECT 0.975 1.115 1.265 1.345 ;
-        RECT 0.975 1.485 1.265 1.715 ;
-        RECT 1.005 0.355 1.235 0.965 ;
-        RECT 1.005 0.735 1.235 1.345 ;
-        RECT 1.005 1.115 1.235 1.715 ;
+        RECT 0.870 0.265 1.040 1.615 ;
     END
   END Y
   PIN VPWR
@@ -827,7 +705,7 @@ MACRO knit_inv_1
     PORT
       LAYER li1 ;
         RECT 0.000 1.955 1.380 2.125 ;
-        RECT 0.175 1.285 0.345 2.040 ;
+        RECT 0.200 1.285 0.370 2.040 ;
       LAYER met1 ;
         RECT 0.000 1.855 1.380 2.225 ;
     END
@@ -839,7 +717,7 @@ MACRO knit_inv_1
     PORT
       LAYER li1 ;
         RECT 0.000 -0.085 1.380 0.085 ;
-        RECT 0.175 0.000 0.345 0.595 ;
+        RECT 0.200 0.000 0.370 0.595 ;
       LAYER met1 ;
         RECT 0.000 -0.185 1.380 0.185 ;
     END
@@ -866,7 +744,7 @@ MACRO knit_inv_2
   CLASS CORE ;
   ORIGIN 0.000 0.000 ;
   FOREIGN knit_inv_2 ;
-  SIZE 1.380 BY 2.040 ;
+  SIZE 1.840 BY 2.040 ;
   SYMMETRY X Y ;
   SITE knit_site ;
   PIN A
@@ -875,27 +753,22 @@ MACRO knit_inv_2
     ANTENNAGATEAREA 0.291000 ;
     PORT
       LAYER li1 ;
-        RECT 0.465 0.765 0.635 1.095 ;
+        RECT 0.085 0.765 1.755 1.015 ;
+        RECT 1.540 0.425 1.755 0.765 ;
+        RECT 1.540 1.015 1.755 1.615 ;
     END
   END A
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.281300 ;
+    ANTENNADIFFAREA 0.378300 ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.265 0.775 0.595 ;
-        RECT 0.605 0.385 0.775 0.555 ;
-        RECT 0.605 1.285 0.775 1.685 ;
-        RECT 0.605 1.515 0.775 1.685 ;
+        RECT 0.700 0.265 0.870 0.595 ;
+        RECT 0.700 1.285 0.870 1.615 ;
       LAYER met1 ;
-        RECT 0.545 0.355 0.835 0.585 ;
-        RECT 0.545 0.735 0.835 0.965 ;
-        RECT 0.545 1.115 0.835 1.345 ;
-        RECT 0.545 1.485 0.835 1.715 ;
-        RECT 0.575 0.355 0.805 0.965 ;
-        RECT 0.575 0.735 0.805 1.345 ;
-        RECT 0.575 1.115 0.805 1.715 ;
+        RECT 0.670 0.325 0.900 1.595 ;
+        RECT 0.670 0.325 0.960 0.615 ;
     END
   END Y
   PIN VPWR
@@ -904,11 +777,11 @@ MACRO knit_inv_2
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 1.955 1.380 2.125 ;
-        RECT 0.175 1.285 0.345 2.040 ;
-        RECT 1.035 1.285 1.205 2.040 ;
+        RECT 0.000 1.955 1.840 2.125 ;
+        RECT 0.200 1.285 0.370 2.040 ;
+        RECT 1.200 1.285 1.370 2.040 ;
       LAYER met1 ;
-        RECT 0.000 1.855 1.380 2.225 ;
+        RECT 0.000 1.855 1.840 2.225 ;
     END
   END VPWR
   PIN VGND
@@ -917,11 +790,11 @@ MACRO knit_inv_2
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 -0.085 1.380 0.085 ;
-        RECT 0.175 0.000 0.345 0.595 ;
-        RECT 1.035 0.000 1.205 0.595 ;
+        RECT 0.000 -0.085 1.840 0.085 ;
+        RECT 0.200 0.000 0.370 0.595 ;
+        RECT 1.200 0.000 1.370 0.595 ;
       LAYER met1 ;
-        RECT 0.000 -0.185 1.380 0.185 ;
+        RECT 0.000 -0.185 1.840 0.185 ;
     END
   END VGND
   PIN VPB
@@ -929,7 +802,7 @@ MACRO knit_inv_2
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 1.030 1.380 2.230 ;
+        RECT 0.000 1.030 1.840 2.230 ;
     END
   END VPB
   PIN VNB
@@ -937,7 +810,7 @@ MACRO knit_inv_2
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 1.380 0.860 ;
+        RECT 0.000 0.000 1.840 0.860 ;
     END
   END VNB
 END knit_inv_2
@@ -946,7 +819,7 @@ MACRO knit_inv_4
   CLASS CORE ;
   ORIGIN 0.000 0.000 ;
   FOREIGN knit_inv_4 ;
-  SIZE 2.300 BY 2.040 ;
+  SIZE 2.760 BY 2.040 ;
   SYMMETRY X Y ;
   SITE knit_site ;
   PIN A
@@ -955,46 +828,23 @@ MACRO knit_inv_4
     ANTENNAGATEAREA 0.582000 ;
     PORT
       LAYER li1 ;
-        RECT 0.545 0.765 0.715 1.095 ;
+        RECT 0.085 0.765 2.675 1.015 ;
     END
   END A
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.620800 ;
+    ANTENNADIFFAREA 0.756600 ;
     PORT
       LAYER li1 ;
-        RECT 0.595 0.265 0.765 0.595 ;
-        RECT 0.595 0.385 0.765 0.555 ;
-        RECT 0.595 1.285 0.765 1.685 ;
-        RECT 0.595 1.515 0.765 1.685 ;
-        RECT 1.485 0.265 1.655 0.595 ;
-        RECT 1.485 0.385 1.655 0.555 ;
-        RECT 1.485 1.145 1.655 1.685 ;
-        RECT 1.485 1.285 1.655 1.685 ;
+        RECT 0.700 0.265 0.870 0.595 ;
+        RECT 0.700 1.285 0.870 1.615 ;
+        RECT 1.780 0.265 1.950 0.595 ;
+        RECT 1.780 1.285 1.950 1.615 ;
       LAYER met1 ;
-        RECT 0.535 0.355 0.825 0.585 ;
-        RECT 0.535 1.485 0.825 1.715 ;
-        RECT 0.565 0.355 1.005 0.585 ;
-        RECT 0.565 1.485 1.005 1.715 ;
-        RECT 0.745 0.355 1.035 0.585 ;
-        RECT 0.745 1.485 1.035 1.715 ;
-        RECT 0.775 0.355 1.215 0.585 ;
-        RECT 0.775 1.485 1.215 1.715 ;
-        RECT 0.955 0.355 1.245 0.585 ;
-        RECT 0.955 1.485 1.245 1.715 ;
-        RECT 0.985 0.355 1.425 0.585 ;
-        RECT 0.985 1.485 1.425 1.715 ;
-        RECT 1.165 0.355 1.455 0.585 ;
-        RECT 1.165 1.485 1.455 1.715 ;
-        RECT 1.195 0.355 1.685 0.585 ;
-        RECT 1.195 1.485 1.685 1.715 ;
-        RECT 1.425 0.355 1.715 0.585 ;
-        RECT 1.425 0.735 1.715 0.965 ;
-        RECT 1.425 1.115 1.715 1.345 ;
-        RECT 1.425 1.485 1.715 1.715 ;
-        RECT 1.455 0.355 1.685 0.965 ;
-        RECT 1.455 0.735 1.685 1.345 ;
+        RECT 0.670 0.325 0.900 1.595 ;
+        RECT 0.670 0.325 1.980 0.615 ;
+        RECT 1.750 0.325 1.980 1.595 ;
     END
   END Y
   PIN VPWR
@@ -1003,12 +853,12 @@ MACRO knit_inv_4
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 1.955 2.300 2.125 ;
-        RECT 0.175 1.285 0.345 2.040 ;
-        RECT 1.015 1.285 1.185 2.040 ;
-        RECT 1.955 1.285 2.125 2.040 ;
+        RECT 0.000 1.955 2.760 2.125 ;
+        RECT 0.200 1.285 0.370 2.040 ;
+        RECT 1.240 1.285 1.410 2.040 ;
+        RECT 2.280 1.285 2.450 2.040 ;
       LAYER met1 ;
-        RECT 0.000 1.855 2.300 2.225 ;
+        RECT 0.000 1.855 2.760 2.225 ;
     END
   END VPWR
   PIN VGND
@@ -1017,12 +867,12 @@ MACRO knit_inv_4
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 -0.085 2.300 0.085 ;
-        RECT 0.175 0.000 0.345 0.595 ;
-        RECT 1.015 0.000 1.185 0.595 ;
-        RECT 1.955 0.000 2.125 0.595 ;
+        RECT 0.000 -0.085 2.760 0.085 ;
+        RECT 0.200 0.000 0.370 0.595 ;
+        RECT 1.240 0.000 1.410 0.595 ;
+        RECT 2.280 0.000 2.450 0.595 ;
       LAYER met1 ;
-        RECT 0.000 -0.185 2.300 0.185 ;
+        RECT 0.000 -0.185 2.760 0.185 ;
     END
   END VGND
   PIN VPB
@@ -1030,7 +880,7 @@ MACRO knit_inv_4
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 1.030 2.300 2.230 ;
+        RECT 0.000 1.030 2.760 2.230 ;
     END
   END VPB
   PIN VNB
@@ -1038,7 +888,7 @@ MACRO knit_inv_4
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 2.300 0.860 ;
+        RECT 0.000 0.000 2.760 0.860 ;
     END
   END VNB
 END knit_inv_4
@@ -1154,52 +1004,35 @@ MACRO knit_tie_1
   CLASS CORE ;
   ORIGIN 0.000 0.000 ;
   FOREIGN knit_tie_1 ;
-  SIZE 1.380 BY 2.040 ;
+  SIZE 1.840 BY 2.040 ;
   SYMMETRY X Y ;
   SITE knit_site ;
   PIN HI
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.294000 ;
+    ANTENNADIFFAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 0.885 0.765 1.055 0.935 ;
-        RECT 0.885 0.765 1.055 1.095 ;
-        RECT 1.035 1.285 1.205 1.685 ;
-        RECT 1.035 1.515 1.205 1.685 ;
+        RECT 0.085 0.765 0.700 1.015 ;
+        RECT 1.200 1.285 1.370 1.615 ;
       LAYER met1 ;
-        RECT 0.825 0.735 1.115 0.965 ;
-        RECT 0.855 0.735 1.235 0.965 ;
-        RECT 0.975 0.735 1.265 0.965 ;
-        RECT 0.975 1.115 1.265 1.345 ;
-        RECT 0.975 1.485 1.265 1.715 ;
-        RECT 1.005 0.735 1.235 1.345 ;
-        RECT 1.005 1.115 1.235 1.715 ;
+        RECT 0.400 0.785 0.630 1.595 ;
+        RECT 0.400 1.305 1.400 1.595 ;
     END
   END HI
   PIN LO
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.109200 ;
+    ANTENNADIFFAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 0.325 0.765 0.495 0.935 ;
-        RECT 0.325 0.765 0.495 1.095 ;
-        RECT 1.035 0.265 1.205 0.595 ;
-        RECT 1.035 0.385 1.205 0.555 ;
+        RECT 0.660 0.265 0.830 0.595 ;
+        RECT 0.870 0.765 1.755 1.015 ;
+        RECT 1.540 0.425 1.755 0.765 ;
+        RECT 1.540 1.015 1.755 1.615 ;
       LAYER met1 ;
-        RECT 0.265 0.735 0.555 0.965 ;
-        RECT 0.295 0.735 0.585 0.965 ;
-        RECT 0.325 0.355 0.615 0.585 ;
-        RECT 0.325 0.735 0.615 0.965 ;
-        RECT 0.355 0.355 0.585 0.965 ;
-        RECT 0.355 0.355 1.005 0.585 ;
-        RECT 0.745 0.355 1.035 0.585 ;
-        RECT 0.765 0.355 1.055 0.585 ;
-        RECT 0.795 0.355 1.085 0.585 ;
-        RECT 0.825 0.355 1.115 0.585 ;
-        RECT 0.855 0.355 1.235 0.585 ;
-        RECT 0.975 0.355 1.265 0.585 ;
+        RECT 0.630 0.325 1.170 0.615 ;
+        RECT 0.940 0.325 1.170 1.075 ;
     END
   END LO
   PIN VPWR
@@ -1208,10 +1041,10 @@ MACRO knit_tie_1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 1.955 1.380 2.125 ;
-        RECT 0.175 1.285 0.345 2.040 ;
+        RECT 0.000 1.955 1.840 2.125 ;
+        RECT 0.740 1.285 0.910 2.040 ;
       LAYER met1 ;
-        RECT 0.000 1.855 1.380 2.225 ;
+        RECT 0.000 1.855 1.840 2.225 ;
     END
   END VPWR
   PIN VGND
@@ -1220,10 +1053,10 @@ MACRO knit_tie_1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 -0.085 1.380 0.085 ;
-        RECT 0.175 0.000 0.345 0.595 ;
+        RECT 0.000 -0.085 1.840 0.085 ;
+        RECT 0.200 0.000 0.370 0.595 ;
       LAYER met1 ;
-        RECT 0.000 -0.185 1.380 0.185 ;
+        RECT 0.000 -0.185 1.840 0.185 ;
     END
   END VGND
   PIN VPB
@@ -1231,7 +1064,7 @@ MACRO knit_tie_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 1.030 1.380 2.230 ;
+        RECT 0.000 1.030 1.840 2.230 ;
     END
   END VPB
   PIN VNB
@@ -1239,7 +1072,7 @@ MACRO knit_tie_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 1.380 0.860 ;
+        RECT 0.000 0.000 1.840 0.860 ;
     END
   END VNB
 END knit_tie_1
@@ -1248,59 +1081,33 @@ MACRO knit_tie_2
   CLASS CORE ;
   ORIGIN 0.000 0.000 ;
   FOREIGN knit_tie_2 ;
-  SIZE 2.300 BY 2.040 ;
+  SIZE 2.760 BY 2.040 ;
   SYMMETRY X Y ;
   SITE knit_site ;
   PIN HI
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.113400 ;
+    ANTENNADIFFAREA 0.163800 ;
     PORT
       LAYER li1 ;
-        RECT 0.595 1.285 0.765 1.685 ;
-        RECT 0.595 1.515 0.765 1.685 ;
-        RECT 1.225 0.765 1.395 0.935 ;
-        RECT 1.225 0.765 1.395 1.095 ;
+        RECT 0.085 0.765 1.240 1.015 ;
+        RECT 1.780 1.285 1.950 1.615 ;
       LAYER met1 ;
-        RECT 0.535 0.735 0.825 0.965 ;
-        RECT 0.535 1.115 0.825 1.345 ;
-        RECT 0.535 1.485 0.825 1.715 ;
-        RECT 0.565 0.735 0.795 1.345 ;
-        RECT 0.565 0.735 0.945 0.965 ;
-        RECT 0.565 1.115 0.795 1.715 ;
-        RECT 0.685 0.735 0.975 0.965 ;
-        RECT 0.715 0.735 1.005 0.965 ;
-        RECT 0.745 0.735 1.035 0.965 ;
-        RECT 0.775 0.735 1.215 0.965 ;
-        RECT 0.955 0.735 1.245 0.965 ;
-        RECT 0.985 0.735 1.365 0.965 ;
-        RECT 1.105 0.735 1.395 0.965 ;
-        RECT 1.135 0.735 1.425 0.965 ;
-        RECT 1.165 0.735 1.455 0.965 ;
+        RECT 0.400 0.785 0.630 1.595 ;
+        RECT 0.400 1.305 1.980 1.595 ;
     END
   END HI
   PIN LO
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.180600 ;
+    ANTENNADIFFAREA 0.163800 ;
     PORT
       LAYER li1 ;
-        RECT 0.745 0.385 0.915 0.935 ;
-        RECT 0.745 0.765 0.915 1.095 ;
-        RECT 1.455 0.265 1.625 0.595 ;
-        RECT 1.455 0.385 1.625 0.555 ;
+        RECT 0.700 0.265 0.870 0.595 ;
+        RECT 1.410 0.765 2.675 1.015 ;
       LAYER met1 ;
-        RECT 0.685 0.355 0.975 0.585 ;
-        RECT 0.715 0.355 1.005 0.585 ;
-        RECT 0.745 0.355 1.035 0.585 ;
-        RECT 0.775 0.355 1.215 0.585 ;
-        RECT 0.955 0.355 1.245 0.585 ;
-        RECT 0.985 0.355 1.365 0.585 ;
-        RECT 1.105 0.355 1.395 0.585 ;
-        RECT 1.135 0.355 1.425 0.585 ;
-        RECT 1.165 0.355 1.455 0.585 ;
-        RECT 1.195 0.355 1.655 0.585 ;
-        RECT 1.395 0.355 1.685 0.585 ;
+        RECT 0.670 0.325 1.710 0.615 ;
+        RECT 1.480 0.325 1.710 1.075 ;
     END
   END LO
   PIN VPWR
@@ -1309,11 +1116,11 @@ MACRO knit_tie_2
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 1.955 2.300 2.125 ;
-        RECT 0.175 1.285 0.345 2.040 ;
-        RECT 1.015 1.285 1.185 2.040 ;
+        RECT 0.000 1.955 2.760 2.125 ;
+        RECT 1.280 1.285 1.450 2.040 ;
+        RECT 2.280 1.285 2.450 2.040 ;
       LAYER met1 ;
-        RECT 0.000 1.855 2.300 2.225 ;
+        RECT 0.000 1.855 2.760 2.225 ;
     END
   END VPWR
   PIN VGND
@@ -1322,11 +1129,11 @@ MACRO knit_tie_2
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 -0.085 2.300 0.085 ;
-        RECT 0.175 0.000 0.345 0.595 ;
-        RECT 1.955 0.000 2.125 0.595 ;
+        RECT 0.000 -0.085 2.760 0.085 ;
+        RECT 0.200 0.000 0.370 0.595 ;
+        RECT 1.200 0.000 1.370 0.595 ;
       LAYER met1 ;
-        RECT 0.000 -0.185 2.300 0.185 ;
+        RECT 0.000 -0.185 2.760 0.185 ;
     END
   END VGND
   PIN VPB
@@ -1334,7 +1141,7 @@ MACRO knit_tie_2
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 1.030 2.300 2.230 ;
+        RECT 0.000 1.030 2.760 2.230 ;
     END
   END VPB
   PIN VNB
@@ -1342,7 +1149,7 @@ MACRO knit_tie_2
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 2.300 0.860 ;
+        RECT 0.000 0.000 2.760 0.860 ;
     END
   END VNB
 END knit_tie_2
@@ -1351,91 +1158,37 @@ MACRO knit_tie_4
   CLASS CORE ;
   ORIGIN 0.000 0.000 ;
   FOREIGN knit_tie_4 ;
-  SIZE 4.140 BY 2.040 ;
+  SIZE 5.060 BY 2.040 ;
   SYMMETRY X Y ;
   SITE knit_site ;
   PIN HI
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.285600 ;
+    ANTENNADIFFAREA 0.327600 ;
     PORT
       LAYER li1 ;
-        RECT 0.665 1.285 0.835 1.685 ;
-        RECT 0.665 1.515 0.935 1.685 ;
-        RECT 1.545 0.765 1.880 0.935 ;
-        RECT 1.755 1.285 1.925 1.685 ;
-        RECT 1.755 1.515 1.925 1.685 ;
-        RECT 1.880 0.765 1.965 0.935 ;
-        RECT 1.965 0.765 2.345 0.935 ;
-        RECT 2.175 0.765 2.495 0.935 ;
-        RECT 2.325 0.765 2.555 0.935 ;
-        RECT 2.385 0.765 2.555 1.095 ;
-        RECT 2.745 0.765 3.125 0.935 ;
+        RECT 0.085 0.765 2.320 1.015 ;
+        RECT 2.860 1.285 3.030 1.615 ;
+        RECT 3.940 1.285 4.110 1.615 ;
       LAYER met1 ;
-        RECT 0.705 0.735 0.995 0.965 ;
-        RECT 0.705 1.115 0.995 1.345 ;
-        RECT 0.705 1.485 0.995 1.715 ;
-        RECT 0.735 0.735 0.965 1.345 ;
-        RECT 0.735 0.735 1.145 0.965 ;
-        RECT 0.735 1.115 0.965 1.715 ;
-        RECT 0.735 1.485 1.145 1.715 ;
-        RECT 0.885 0.735 1.175 0.965 ;
-        RECT 0.885 1.485 1.175 1.715 ;
-        RECT 0.915 0.735 1.445 0.965 ;
-        RECT 1.185 0.735 1.475 0.965 ;
-        RECT 1.215 0.735 1.745 0.965 ;
-        RECT 1.485 0.735 1.775 0.965 ;
-        RECT 1.485 1.115 1.775 1.345 ;
-        RECT 1.485 1.485 1.775 1.715 ;
-        RECT 1.515 0.735 1.745 1.345 ;
-        RECT 1.515 0.735 1.955 0.965 ;
-        RECT 1.515 1.115 1.745 1.715 ;
-        RECT 1.515 1.485 1.955 1.715 ;
-        RECT 1.695 0.735 1.985 0.965 ;
-        RECT 1.695 1.485 1.985 1.715 ;
-        RECT 1.725 0.735 2.105 0.965 ;
-        RECT 1.845 0.735 2.135 0.965 ;
-        RECT 1.875 0.735 2.165 0.965 ;
-        RECT 1.905 0.735 2.195 0.965 ;
+        RECT 0.400 0.785 0.630 1.595 ;
+        RECT 0.400 1.305 4.140 1.595 ;
     END
   END HI
   PIN LO
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.226800 ;
+    ANTENNADIFFAREA 0.327600 ;
     PORT
       LAYER li1 ;
-        RECT 0.945 0.385 1.115 0.935 ;
-        RECT 0.945 0.385 1.415 0.555 ;
-        RECT 0.945 0.765 1.115 1.095 ;
-        RECT 1.965 0.385 2.345 0.555 ;
-        RECT 2.175 0.385 2.495 0.555 ;
-        RECT 2.325 0.385 2.555 0.555 ;
-        RECT 2.385 0.385 2.705 0.555 ;
-        RECT 2.535 0.265 2.705 0.595 ;
-        RECT 3.375 0.265 3.545 0.595 ;
-        RECT 3.375 0.385 3.545 0.555 ;
+        RECT 0.700 0.265 0.870 0.595 ;
+        RECT 1.780 0.265 1.950 0.595 ;
+        RECT 2.490 0.765 4.975 1.015 ;
+        RECT 4.780 0.425 4.975 0.765 ;
+        RECT 4.780 1.015 4.975 1.615 ;
       LAYER met1 ;
-        RECT 1.185 0.355 1.475 0.585 ;
-        RECT 1.215 0.355 1.745 0.585 ;
-        RECT 1.485 0.355 1.775 0.585 ;
-        RECT 1.515 0.355 1.955 0.585 ;
-        RECT 1.695 0.355 1.985 0.585 ;
-        RECT 1.725 0.355 2.105 0.585 ;
-        RECT 1.845 0.355 2.135 0.585 ;
-        RECT 1.875 0.355 2.165 0.585 ;
-        RECT 1.905 0.355 2.195 0.585 ;
-        RECT 2.475 0.355 2.765 0.585 ;
-        RECT 2.505 0.355 2.825 0.585 ;
-        RECT 2.565 0.355 2.855 0.585 ;
-        RECT 2.595 0.355 2.945 0.585 ;
-        RECT 2.685 0.355 2.975 0.585 ;
-        RECT 2.715 0.355 3.155 0.585 ;
-        RECT 2.895 0.355 3.185 0.585 ;
-        RECT 2.925 0.355 3.365 0.585 ;
-        RECT 3.105 0.355 3.395 0.585 ;
-        RECT 3.135 0.355 3.575 0.585 ;
-        RECT 3.315 0.355 3.605 0.585 ;
+        RECT 0.670 0.325 2.790 0.615 ;
+        RECT 2.560 0.325 2.790 1.075 ;
     END
   END LO
   PIN VPWR
@@ -1444,12 +1197,12 @@ MACRO knit_tie_4
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 1.955 4.140 2.125 ;
-        RECT 0.175 1.285 0.345 2.040 ;
-        RECT 1.245 1.285 1.415 2.040 ;
-        RECT 2.175 1.285 2.345 2.040 ;
+        RECT 0.000 1.955 5.060 2.125 ;
+        RECT 2.360 1.285 2.530 2.040 ;
+        RECT 3.400 1.285 3.570 2.040 ;
+        RECT 4.440 1.285 4.610 2.040 ;
       LAYER met1 ;
-        RECT 0.000 1.855 4.140 2.225 ;
+        RECT 0.000 1.855 5.060 2.225 ;
     END
   END VPWR
   PIN VGND
@@ -1458,12 +1211,12 @@ MACRO knit_tie_4
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 -0.085 4.140 0.085 ;
-        RECT 0.175 0.000 0.345 0.595 ;
-        RECT 2.955 0.000 3.125 0.595 ;
-        RECT 3.795 0.000 3.965 0.595 ;
+        RECT 0.000 -0.085 5.060 0.085 ;
+        RECT 0.200 0.000 0.370 0.595 ;
+        RECT 1.240 0.000 1.410 0.595 ;
+        RECT 2.280 0.000 2.450 0.595 ;
       LAYER met1 ;
-        RECT 0.000 -0.185 4.140 0.185 ;
+        RECT 0.000 -0.185 5.060 0.185 ;
     END
   END VGND
   PIN VPB
@@ -1471,7 +1224,7 @@ MACRO knit_tie_4
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 1.030 4.140 2.230 ;
+        RECT 0.000 1.030 5.060 2.230 ;
     END
   END VPB
   PIN VNB
@@ -1479,7 +1232,7 @@ MACRO knit_tie_4
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 4.140 0.860 ;
+        RECT 0.000 0.000 5.060 0.860 ;
     END
   END VNB
 END knit_tie_4

@@ -74,7 +74,7 @@ library ("knit_regs__ff_n40C_1v95") {
     }
 
     cell ("knit_buf_1") {
-        area : 3.7536;
+        area : 4.692;
         cell_footprint : "knit_buf";
         cell_leakage_power : 0.006706;
         leakage_power () {
@@ -107,9 +107,9 @@ library ("knit_regs__ff_n40C_1v95") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.001691;
-            rise_capacitance : 0.001692;
-            fall_capacitance : 0.00169;
+            capacitance : 0.001928;
+            rise_capacitance : 0.00193;
+            fall_capacitance : 0.001926;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -127,38 +127,38 @@ library ("knit_regs__ff_n40C_1v95") {
                 cell_rise (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.04159, 0.05518, 0.1005, 0.2557, 0.8004", \
-                        "0.0491, 0.06245, 0.1077, 0.2632, 0.808", \
-                        "0.06311, 0.07632, 0.1217, 0.2777, 0.8229", \
-                        "0.06942, 0.08435, 0.1288, 0.2851, 0.8297", \
-                        "0.00903, 0.02944, 0.07913, 0.2355, 0.7811");
+                    values("0.0431, 0.05658, 0.1017, 0.2569, 0.8015", \
+                        "0.05064, 0.06394, 0.109, 0.2645, 0.8092", \
+                        "0.06531, 0.07852, 0.1238, 0.2795, 0.8246", \
+                        "0.07318, 0.08755, 0.1321, 0.2891, 0.8327", \
+                        "0.01439, 0.03476, 0.08475, 0.2411, 0.7869");
                 }
                 rise_transition (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.0218, 0.03967, 0.1032, 0.3274, 1.117", \
-                        "0.02185, 0.03973, 0.1033, 0.3274, 1.117", \
-                        "0.02357, 0.04055, 0.1038, 0.3276, 1.117", \
-                        "0.03343, 0.04734, 0.105, 0.3288, 1.117", \
-                        "0.04921, 0.062, 0.1125, 0.3297, 1.118");
+                    values("0.02219, 0.04002, 0.1036, 0.3277, 1.117", \
+                        "0.02225, 0.04011, 0.1036, 0.3277, 1.117", \
+                        "0.02377, 0.0408, 0.1041, 0.328, 1.117", \
+                        "0.03367, 0.04694, 0.105, 0.3293, 1.118", \
+                        "0.04863, 0.06289, 0.1133, 0.3297, 1.118");
                 }
                 cell_fall (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.05417, 0.06166, 0.08127, 0.1383, 0.3327", \
-                        "0.06378, 0.07123, 0.09083, 0.1478, 0.3422", \
-                        "0.09978, 0.1076, 0.1278, 0.1848, 0.3791", \
-                        "0.1804, 0.1912, 0.216, 0.278, 0.4717", \
-                        "0.3642, 0.379, 0.4126, 0.4838, 0.6799");
+                    values("0.05705, 0.06463, 0.08445, 0.1416, 0.336", \
+                        "0.06639, 0.07391, 0.09373, 0.1509, 0.3453", \
+                        "0.1027, 0.1106, 0.1308, 0.1879, 0.3822", \
+                        "0.1841, 0.1956, 0.2204, 0.2832, 0.4768", \
+                        "0.3695, 0.3845, 0.419, 0.4909, 0.688");
                 }
                 fall_transition (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.01388, 0.01992, 0.03935, 0.1089, 0.3642", \
-                        "0.01397, 0.02022, 0.03967, 0.1089, 0.3642", \
-                        "0.01596, 0.02164, 0.0407, 0.11, 0.3644", \
-                        "0.02737, 0.03387, 0.0516, 0.119, 0.3663", \
-                        "0.04155, 0.04988, 0.07047, 0.1321, 0.3684");
+                    values("0.01423, 0.0203, 0.03977, 0.109, 0.3641", \
+                        "0.01428, 0.02055, 0.03991, 0.1091, 0.3641", \
+                        "0.01632, 0.02214, 0.04159, 0.1102, 0.3643", \
+                        "0.02954, 0.03356, 0.05155, 0.1186, 0.3662", \
+                        "0.04248, 0.05032, 0.07053, 0.1311, 0.3693");
                 }
             }
             internal_power () {
@@ -166,27 +166,27 @@ library ("knit_regs__ff_n40C_1v95") {
                 rise_power (power_del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.005945, 0.008552, 0.01727, 0.04716, 0.152", \
-                        "0.005616, 0.00815, 0.01689, 0.04686, 0.1518", \
-                        "0.005357, 0.007864, 0.01662, 0.04613, 0.1511", \
-                        "0.006108, 0.00845, 0.01708, 0.04661, 0.153", \
-                        "0.009828, 0.01215, 0.02065, 0.05072, 0.1554");
+                    values("0.004927, 0.005115, 0.00536, 0.00547, 0.005493", \
+                        "0.004561, 0.004702, 0.004938, 0.005116, 0.005165", \
+                        "0.004233, 0.004331, 0.004648, 0.004361, 0.004508", \
+                        "0.0049, 0.004865, 0.005034, 0.004733, 0.006333", \
+                        "0.008579, 0.008539, 0.00857, 0.008883, 0.008748");
                 }
                 fall_power (power_del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.01092, 0.00867, 0.0003879, -0.0293, -0.1341", \
-                        "0.0106, 0.008357, 0.00006695, -0.0296, -0.1344", \
-                        "0.01045, 0.008177, -0.000044, -0.02969, -0.1344", \
-                        "0.01122, 0.00868, 0.0004596, -0.02903, -0.134", \
-                        "0.01461, 0.01217, 0.00368, -0.02583, -0.1306");
+                    values("0.01275, 0.01288, 0.01303, 0.01309, 0.01313", \
+                        "0.01237, 0.01251, 0.01265, 0.01272, 0.01273", \
+                        "0.01218, 0.01229, 0.01249, 0.0126, 0.01267", \
+                        "0.01291, 0.01276, 0.013, 0.0132, 0.01319", \
+                        "0.01623, 0.01619, 0.01617, 0.01642, 0.01649");
                 }
             }
         }
     }
 
     cell ("knit_buf_2") {
-        area : 3.7536;
+        area : 5.6304;
         cell_footprint : "knit_buf";
         cell_leakage_power : 0.01006;
         leakage_power () {
@@ -219,9 +219,9 @@ library ("knit_regs__ff_n40C_1v95") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.001652;
-            rise_capacitance : 0.001652;
-            fall_capacitance : 0.001652;
+            capacitance : 0.001947;
+            rise_capacitance : 0.001947;
+            fall_capacitance : 0.001947;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -239,38 +239,38 @@ library ("knit_regs__ff_n40C_1v95") {
                 cell_rise (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.04142, 0.05053, 0.08539, 0.2249, 0.8041", \
-                        "0.04938, 0.05841, 0.09311, 0.2328, 0.8121", \
-                        "0.06802, 0.07713, 0.1117, 0.2519, 0.8316", \
-                        "0.08194, 0.09356, 0.1288, 0.2692, 0.8497", \
-                        "0.03349, 0.05069, 0.09572, 0.2354, 0.8148");
+                    values("0.04481, 0.05398, 0.0889, 0.2285, 0.8078", \
+                        "0.05275, 0.06187, 0.09661, 0.2364, 0.8158", \
+                        "0.07286, 0.08212, 0.1167, 0.2571, 0.8368", \
+                        "0.08924, 0.1015, 0.1373, 0.2772, 0.8587", \
+                        "0.04673, 0.06422, 0.1099, 0.2499, 0.8297");
                 }
                 rise_transition (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.01548, 0.02634, 0.07364, 0.274, 1.113", \
-                        "0.01548, 0.02638, 0.07372, 0.274, 1.113", \
-                        "0.01796, 0.02816, 0.07411, 0.2743, 1.113", \
-                        "0.03156, 0.03726, 0.0769, 0.2754, 1.113", \
-                        "0.04584, 0.05583, 0.09136, 0.2772, 1.115");
+                    values("0.01594, 0.02673, 0.07387, 0.2741, 1.113", \
+                        "0.01595, 0.02682, 0.07394, 0.2741, 1.113", \
+                        "0.01887, 0.02859, 0.07453, 0.2744, 1.114", \
+                        "0.0316, 0.04071, 0.07868, 0.2757, 1.114", \
+                        "0.04647, 0.05809, 0.0926, 0.2776, 1.115");
                 }
                 cell_fall (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.06317, 0.07003, 0.08889, 0.1436, 0.3508", \
-                        "0.07271, 0.07952, 0.0983, 0.153, 0.3602", \
-                        "0.1102, 0.117, 0.1359, 0.1905, 0.3976", \
-                        "0.2021, 0.2115, 0.2356, 0.2958, 0.5041", \
-                        "0.4038, 0.4157, 0.4487, 0.5232, 0.7351");
+                    values("0.06963, 0.07681, 0.09655, 0.1524, 0.3599", \
+                        "0.07883, 0.08597, 0.1056, 0.1615, 0.3689", \
+                        "0.1163, 0.1235, 0.1431, 0.1991, 0.4065", \
+                        "0.213, 0.2215, 0.2463, 0.308, 0.5168", \
+                        "0.4198, 0.4319, 0.466, 0.5431, 0.7565");
                 }
                 fall_transition (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.01474, 0.01928, 0.03456, 0.09512, 0.3644", \
-                        "0.01476, 0.01937, 0.0349, 0.0952, 0.3644", \
-                        "0.01555, 0.02033, 0.03554, 0.09659, 0.3647", \
-                        "0.0301, 0.03323, 0.04823, 0.1052, 0.3666", \
-                        "0.04538, 0.05152, 0.07069, 0.1246, 0.3708");
+                    values("0.0157, 0.02047, 0.03605, 0.09634, 0.3647", \
+                        "0.01572, 0.02058, 0.0364, 0.09644, 0.3647", \
+                        "0.01644, 0.02124, 0.03714, 0.09741, 0.3648", \
+                        "0.02961, 0.03605, 0.04933, 0.1047, 0.3669", \
+                        "0.0463, 0.05244, 0.0725, 0.1278, 0.3722");
                 }
             }
             internal_power () {
@@ -278,27 +278,27 @@ library ("knit_regs__ff_n40C_1v95") {
                 rise_power (power_del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.009527, 0.01286, 0.02623, 0.07994, 0.303", \
-                        "0.009302, 0.01259, 0.02586, 0.07966, 0.3028", \
-                        "0.00902, 0.01222, 0.02525, 0.07933, 0.3026", \
-                        "0.009465, 0.01247, 0.02546, 0.07985, 0.3039", \
-                        "0.01342, 0.0165, 0.02903, 0.08259, 0.3063");
+                    values("0.008872, 0.00916, 0.009827, 0.01038, 0.01055", \
+                        "0.008639, 0.008889, 0.009464, 0.01009, 0.01033", \
+                        "0.008314, 0.008451, 0.008847, 0.009981, 0.01039", \
+                        "0.008626, 0.008718, 0.00887, 0.009827, 0.01087", \
+                        "0.01265, 0.01253, 0.01241, 0.01264, 0.01357");
                 }
                 fall_power (power_del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.01422, 0.01143, -0.000744, -0.05366, -0.2764", \
-                        "0.01391, 0.01111, -0.001105, -0.05398, -0.2768", \
-                        "0.01373, 0.01082, -0.001404, -0.05425, -0.2769", \
-                        "0.01458, 0.01151, -0.001021, -0.0537, -0.2763", \
-                        "0.01871, 0.01517, 0.002206, -0.05083, -0.2734");
+                    values("0.01706, 0.01729, 0.01783, 0.01814, 0.01827", \
+                        "0.01668, 0.01692, 0.01738, 0.01774, 0.01783", \
+                        "0.01646, 0.01661, 0.01705, 0.01743, 0.01761", \
+                        "0.01719, 0.01732, 0.01744, 0.0179, 0.01829", \
+                        "0.02126, 0.02087, 0.02047, 0.02074, 0.02103");
                 }
             }
         }
     }
 
     cell ("knit_buf_4") {
-        area : 6.5688;
+        area : 8.4456;
         cell_footprint : "knit_buf";
         cell_leakage_power : 0.02012;
         leakage_power () {
@@ -331,9 +331,9 @@ library ("knit_regs__ff_n40C_1v95") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.003087;
-            rise_capacitance : 0.003087;
-            fall_capacitance : 0.003087;
+            capacitance : 0.003292;
+            rise_capacitance : 0.003292;
+            fall_capacitance : 0.003292;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -351,38 +351,38 @@ library ("knit_regs__ff_n40C_1v95") {
                 cell_rise (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.03726, 0.04309, 0.06938, 0.1929, 0.801", \
-                        "0.04521, 0.05096, 0.07702, 0.2006, 0.8089", \
-                        "0.06224, 0.0682, 0.09409, 0.2178, 0.8265", \
-                        "0.07232, 0.08052, 0.1082, 0.2319, 0.8402", \
-                        "0.01846, 0.03004, 0.06793, 0.1929, 0.8018");
+                    values("0.03913, 0.04501, 0.07145, 0.1951, 0.8033", \
+                        "0.0471, 0.05292, 0.07914, 0.2029, 0.8113", \
+                        "0.06504, 0.07106, 0.09708, 0.2213, 0.8301", \
+                        "0.07792, 0.08494, 0.1133, 0.2369, 0.8466", \
+                        "0.02659, 0.03846, 0.07643, 0.2015, 0.8101");
                 }
                 rise_transition (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.01344, 0.02022, 0.05518, 0.232, 1.113", \
-                        "0.01348, 0.02029, 0.05524, 0.232, 1.113", \
-                        "0.01643, 0.02254, 0.05583, 0.2324, 1.113", \
-                        "0.03025, 0.03515, 0.06152, 0.2327, 1.113", \
-                        "0.0412, 0.0501, 0.07714, 0.2357, 1.114");
+                    values("0.01391, 0.02066, 0.05554, 0.2323, 1.114", \
+                        "0.01395, 0.02072, 0.05565, 0.2323, 1.114", \
+                        "0.01722, 0.02273, 0.0563, 0.2325, 1.114", \
+                        "0.02979, 0.03582, 0.06205, 0.2331, 1.114", \
+                        "0.04418, 0.05117, 0.07809, 0.2364, 1.115");
                 }
                 cell_fall (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.05697, 0.0615, 0.0766, 0.1258, 0.3433", \
-                        "0.06665, 0.07114, 0.08615, 0.1354, 0.3529", \
-                        "0.1039, 0.1084, 0.1236, 0.1727, 0.3901", \
-                        "0.1923, 0.1981, 0.2179, 0.2734, 0.492", \
-                        "0.3868, 0.3948, 0.4224, 0.4928, 0.7157");
+                    values("0.06016, 0.06481, 0.08037, 0.1303, 0.348", \
+                        "0.06977, 0.0744, 0.08986, 0.1398, 0.3575", \
+                        "0.1072, 0.1118, 0.1274, 0.1772, 0.3948", \
+                        "0.198, 0.2035, 0.2239, 0.2805, 0.4996", \
+                        "0.3968, 0.4049, 0.4324, 0.5044, 0.7277");
                 }
                 fall_transition (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.0129, 0.01585, 0.0275, 0.08096, 0.364", \
-                        "0.01292, 0.01589, 0.02792, 0.08102, 0.3641", \
-                        "0.01427, 0.01724, 0.02869, 0.08182, 0.3642", \
-                        "0.02825, 0.02959, 0.04195, 0.09115, 0.3655", \
-                        "0.04312, 0.04642, 0.06281, 0.1103, 0.3698");
+                    values("0.0138, 0.01681, 0.02857, 0.08195, 0.3645", \
+                        "0.01383, 0.01685, 0.02899, 0.08208, 0.3645", \
+                        "0.01538, 0.01806, 0.02938, 0.08358, 0.3648", \
+                        "0.02764, 0.03334, 0.0441, 0.09315, 0.3665", \
+                        "0.04438, 0.04873, 0.06399, 0.1123, 0.3702");
                 }
             }
             internal_power () {
@@ -390,20 +390,20 @@ library ("knit_regs__ff_n40C_1v95") {
                 rise_power (power_del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.01649, 0.02073, 0.04083, 0.1359, 0.6043", \
-                        "0.01607, 0.02018, 0.04006, 0.1353, 0.6038", \
-                        "0.01564, 0.01954, 0.03905, 0.1339, 0.6029", \
-                        "0.01693, 0.02042, 0.03991, 0.1348, 0.604", \
-                        "0.02485, 0.02837, 0.04722, 0.1416, 0.611");
+                    values("0.01655, 0.01701, 0.01831, 0.01959, 0.01996", \
+                        "0.01615, 0.0165, 0.01758, 0.01899, 0.01952", \
+                        "0.01567, 0.01584, 0.01647, 0.01798, 0.01901", \
+                        "0.01673, 0.01645, 0.01721, 0.01862, 0.02212", \
+                        "0.02468, 0.02458, 0.02432, 0.02482, 0.02662");
                 }
                 fall_power (power_del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.02716, 0.02369, 0.005881, -0.08739, -0.5552", \
-                        "0.0266, 0.02315, 0.005222, -0.08798, -0.5558", \
-                        "0.02617, 0.02272, 0.004604, -0.08846, -0.556", \
-                        "0.02852, 0.02423, 0.005769, -0.08737, -0.5548", \
-                        "0.03646, 0.03182, 0.01221, -0.08147, -0.5488");
+                    values("0.02976, 0.03009, 0.03117, 0.03193, 0.0322", \
+                        "0.02918, 0.02949, 0.03048, 0.03132, 0.03152", \
+                        "0.02877, 0.02908, 0.02984, 0.03078, 0.03126", \
+                        "0.03084, 0.03053, 0.03098, 0.03179, 0.03253", \
+                        "0.03897, 0.03826, 0.03727, 0.03751, 0.03835");
                 }
             }
         }
@@ -654,7 +654,7 @@ library ("knit_regs__ff_n40C_1v95") {
         cell_leakage_power : 0.003353;
         leakage_power () {
             when : "!A";
-            value : 0.00000253;
+            value : 0.000002533;
         }
         leakage_power () {
             when : "A";
@@ -682,9 +682,9 @@ library ("knit_regs__ff_n40C_1v95") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.001517;
-            rise_capacitance : 0.001519;
-            fall_capacitance : 0.001515;
+            capacitance : 0.001601;
+            rise_capacitance : 0.001602;
+            fall_capacitance : 0.001599;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -702,38 +702,38 @@ library ("knit_regs__ff_n40C_1v95") {
                 cell_rise (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.02486, 0.03809, 0.08293, 0.2381, 0.7827", \
-                        "0.03501, 0.04786, 0.09268, 0.2484, 0.7934", \
-                        "0.06515, 0.08376, 0.1303, 0.2855, 0.8309", \
-                        "0.129, 0.1638, 0.2465, 0.4199, 0.9642", \
-                        "0.2919, 0.3486, 0.4957, 0.8136, 1.437");
+                    values("0.02397, 0.03729, 0.08221, 0.2374, 0.7821", \
+                        "0.03414, 0.04704, 0.09191, 0.2476, 0.7927", \
+                        "0.06355, 0.08264, 0.1295, 0.2847, 0.8302", \
+                        "0.1258, 0.1615, 0.2452, 0.4191, 0.9635", \
+                        "0.287, 0.3447, 0.4931, 0.8122, 1.437");
                 }
                 rise_transition (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.02277, 0.04082, 0.1044, 0.3286, 1.118", \
-                        "0.02376, 0.04084, 0.1045, 0.3286, 1.118", \
-                        "0.0405, 0.05433, 0.1076, 0.3288, 1.118", \
-                        "0.07977, 0.1046, 0.1643, 0.3443, 1.119", \
-                        "0.1575, 0.2005, 0.3139, 0.5448, 1.171");
+                    values("0.02134, 0.0394, 0.103, 0.3272, 1.117", \
+                        "0.0225, 0.03948, 0.1031, 0.3272, 1.117", \
+                        "0.03935, 0.05334, 0.1062, 0.3274, 1.117", \
+                        "0.07765, 0.1032, 0.1632, 0.343, 1.117", \
+                        "0.1536, 0.1976, 0.3119, 0.5437, 1.17");
                 }
                 cell_fall (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.01137, 0.01597, 0.03178, 0.087, 0.2813", \
-                        "0.01677, 0.02329, 0.03982, 0.09502, 0.2893", \
-                        "0.02012, 0.03259, 0.06186, 0.1237, 0.3176", \
-                        "0.004681, 0.02769, 0.08229, 0.1951, 0.4186", \
-                        "-0.09663, -0.05467, 0.04575, 0.2553, 0.6646");
+                    values("0.01109, 0.01572, 0.03154, 0.08676, 0.2811", \
+                        "0.01625, 0.02294, 0.03957, 0.09478, 0.2891", \
+                        "0.01905, 0.03182, 0.06144, 0.1234, 0.3173", \
+                        "0.002631, 0.02615, 0.08139, 0.1946, 0.4184", \
+                        "-0.1004, -0.05746, 0.04402, 0.2544, 0.6642");
                 }
                 fall_transition (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.007519, 0.01328, 0.0339, 0.1067, 0.3631", \
-                        "0.01265, 0.01734, 0.03498, 0.1068, 0.3631", \
-                        "0.02648, 0.03463, 0.05492, 0.1128, 0.3634", \
-                        "0.05799, 0.074, 0.1089, 0.1859, 0.3851", \
-                        "0.1401, 0.1665, 0.2297, 0.3667, 0.6376");
+                    values("0.0071, 0.01279, 0.03344, 0.1062, 0.3626", \
+                        "0.01222, 0.01698, 0.03454, 0.1063, 0.3626", \
+                        "0.0257, 0.03395, 0.05461, 0.1124, 0.3629", \
+                        "0.05697, 0.0731, 0.1083, 0.1854, 0.3847", \
+                        "0.1375, 0.1647, 0.2286, 0.3659, 0.6372");
                 }
             }
             internal_power () {
@@ -741,32 +741,32 @@ library ("knit_regs__ff_n40C_1v95") {
                 rise_power (power_del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.006241, 0.008781, 0.01742, 0.0473, 0.1522", \
-                        "0.006037, 0.008526, 0.01718, 0.04717, 0.1521", \
-                        "0.006099, 0.008479, 0.01697, 0.04688, 0.152", \
-                        "0.006839, 0.009099, 0.01737, 0.04687, 0.1517", \
-                        "0.01052, 0.01234, 0.01992, 0.04866, 0.1525");
+                    values("0.005171, 0.005329, 0.005537, 0.005655, 0.005713", \
+                        "0.00497, 0.005067, 0.00528, 0.005528, 0.005641", \
+                        "0.005037, 0.005022, 0.005064, 0.005223, 0.005483", \
+                        "0.005786, 0.00565, 0.005465, 0.005204, 0.005253", \
+                        "0.009519, 0.008917, 0.00802, 0.006997, 0.006008");
                 }
                 fall_power (power_del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("-0.0009558, -0.003289, -0.01168, -0.04142, -0.1462", \
-                        "-0.001195, -0.00349, -0.01176, -0.04145, -0.1463", \
-                        "-0.001286, -0.003626, -0.01191, -0.04152, -0.1463", \
-                        "-0.0005353, -0.003053, -0.01172, -0.04148, -0.1463", \
-                        "0.003559, 0.0005716, -0.009011, -0.04002, -0.1456");
+                    values("-0.0002553, -0.0001816, -0.0001228, -0.00009603, -0.00008529", \
+                        "-0.0005096, -0.0003952, -0.0002079, -0.0001234, -0.00009182", \
+                        "-0.0005915, -0.0005354, -0.0003625, -0.0002035, -0.0001163", \
+                        "0.000177, 0.00004464, -0.0001718, -0.0001701, -0.0001237", \
+                        "0.004303, 0.003697, 0.002543, 0.001291, 0.0005098");
                 }
             }
         }
     }
 
     cell ("knit_inv_2") {
-        area : 2.8152;
+        area : 3.7536;
         cell_footprint : "knit_inv";
         cell_leakage_power : 0.006706;
         leakage_power () {
             when : "!A";
-            value : 0.000005061;
+            value : 0.000005074;
         }
         leakage_power () {
             when : "A";
@@ -794,9 +794,9 @@ library ("knit_regs__ff_n40C_1v95") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.002978;
-            rise_capacitance : 0.00298;
-            fall_capacitance : 0.002977;
+            capacitance : 0.003382;
+            rise_capacitance : 0.003384;
+            fall_capacitance : 0.00338;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -814,38 +814,38 @@ library ("knit_regs__ff_n40C_1v95") {
                 cell_rise (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.01721, 0.02591, 0.06025, 0.1993, 0.7784", \
-                        "0.0276, 0.03602, 0.0699, 0.2095, 0.789", \
-                        "0.05105, 0.06682, 0.1078, 0.2465, 0.8265", \
-                        "0.1038, 0.1321, 0.2092, 0.3812, 0.9598", \
-                        "0.2531, 0.2968, 0.4273, 0.7485, 1.433");
+                    values("0.01783, 0.02657, 0.06096, 0.2, 0.7791", \
+                        "0.0283, 0.0366, 0.07055, 0.2102, 0.7898", \
+                        "0.05218, 0.06768, 0.1084, 0.2472, 0.8272", \
+                        "0.1055, 0.1335, 0.2101, 0.3818, 0.9605", \
+                        "0.2556, 0.2989, 0.4288, 0.7494, 1.434");
                 }
                 rise_transition (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.01281, 0.02423, 0.07205, 0.2724, 1.112", \
-                        "0.01565, 0.02516, 0.07214, 0.2724, 1.112", \
-                        "0.0305, 0.04198, 0.07891, 0.2726, 1.112", \
-                        "0.0595, 0.08163, 0.1368, 0.2949, 1.112", \
-                        "0.1301, 0.1614, 0.2621, 0.4974, 1.166");
+                    values("0.01333, 0.02475, 0.07259, 0.2729, 1.112", \
+                        "0.016, 0.02559, 0.07266, 0.273, 1.112", \
+                        "0.03093, 0.04247, 0.07932, 0.2732, 1.112", \
+                        "0.0604, 0.08223, 0.1373, 0.2954, 1.113", \
+                        "0.1316, 0.1628, 0.2631, 0.4979, 1.166");
                 }
                 cell_fall (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.008719, 0.01176, 0.02376, 0.07316, 0.2797", \
-                        "0.01184, 0.01735, 0.03179, 0.08118, 0.2878", \
-                        "0.01088, 0.02121, 0.04858, 0.1099, 0.316", \
-                        "-0.01242, 0.00666, 0.05749, 0.172, 0.417", \
-                        "-0.1276, -0.0931, 0.0001194, 0.2119, 0.662");
+                    values("0.008974, 0.01202, 0.02403, 0.07343, 0.28", \
+                        "0.01226, 0.01771, 0.03205, 0.08146, 0.288", \
+                        "0.01155, 0.02176, 0.04894, 0.1101, 0.3163", \
+                        "-0.01117, 0.00758, 0.05806, 0.1724, 0.4173", \
+                        "-0.1255, -0.09157, 0.001057, 0.2124, 0.6624");
                 }
                 fall_transition (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.004667, 0.007899, 0.02337, 0.08841, 0.361", \
-                        "0.009312, 0.01319, 0.02554, 0.08851, 0.361", \
-                        "0.02043, 0.02718, 0.04582, 0.09731, 0.3613", \
-                        "0.04852, 0.05978, 0.09321, 0.1696, 0.3833", \
-                        "0.1213, 0.1427, 0.2011, 0.3379, 0.6359");
+                    values("0.004797, 0.008072, 0.02355, 0.08859, 0.3612", \
+                        "0.009493, 0.01327, 0.0257, 0.08868, 0.3612", \
+                        "0.02074, 0.02741, 0.04594, 0.09746, 0.3615", \
+                        "0.04914, 0.06065, 0.09346, 0.1697, 0.3834", \
+                        "0.1225, 0.1435, 0.2016, 0.3381, 0.636");
                 }
             }
             internal_power () {
@@ -853,32 +853,32 @@ library ("knit_regs__ff_n40C_1v95") {
                 rise_power (power_del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.009329, 0.0127, 0.02598, 0.0795, 0.3025", \
-                        "0.009132, 0.0123, 0.02538, 0.07921, 0.3024", \
-                        "0.009386, 0.0124, 0.02512, 0.0786, 0.3021", \
-                        "0.01117, 0.01388, 0.0261, 0.0787, 0.3016", \
-                        "0.01933, 0.02113, 0.03174, 0.08253, 0.3032");
+                    values("0.009255, 0.009599, 0.01021, 0.01053, 0.01068", \
+                        "0.009041, 0.009187, 0.009571, 0.01024, 0.01053", \
+                        "0.009282, 0.009266, 0.009295, 0.009589, 0.01021", \
+                        "0.01103, 0.01074, 0.01026, 0.009671, 0.009732", \
+                        "0.01914, 0.01795, 0.01589, 0.01349, 0.01123");
                 }
                 fall_power (power_del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("-0.002807, -0.005585, -0.01808, -0.07119, -0.2941", \
-                        "-0.003278, -0.006029, -0.01828, -0.07126, -0.2941", \
-                        "-0.003242, -0.00624, -0.01866, -0.07145, -0.2941", \
-                        "-0.001246, -0.004749, -0.01801, -0.07133, -0.2941", \
-                        "0.007412, 0.003341, -0.01178, -0.06806, -0.2929");
+                    values("-0.002345, -0.002086, -0.001873, -0.001783, -0.001754", \
+                        "-0.002842, -0.002555, -0.002095, -0.00185, -0.00177", \
+                        "-0.002824, -0.002786, -0.002489, -0.002052, -0.001818", \
+                        "-0.0008729, -0.00132, -0.001858, -0.001956, -0.001838", \
+                        "0.007758, 0.006739, 0.004346, 0.001288, -0.0005806");
                 }
             }
         }
     }
 
     cell ("knit_inv_4") {
-        area : 4.692;
+        area : 5.6304;
         cell_footprint : "knit_inv";
         cell_leakage_power : 0.01341;
         leakage_power () {
             when : "!A";
-            value : 0.000009948;
+            value : 0.00001001;
         }
         leakage_power () {
             when : "A";
@@ -906,9 +906,9 @@ library ("knit_regs__ff_n40C_1v95") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.005918;
-            rise_capacitance : 0.005917;
-            fall_capacitance : 0.005918;
+            capacitance : 0.006394;
+            rise_capacitance : 0.006395;
+            fall_capacitance : 0.006392;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -926,38 +926,38 @@ library ("knit_regs__ff_n40C_1v95") {
                 cell_rise (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.01613, 0.02165, 0.04757, 0.1707, 0.7787", \
-                        "0.02636, 0.03198, 0.05722, 0.1808, 0.7893", \
-                        "0.04871, 0.05966, 0.09475, 0.2178, 0.8268", \
-                        "0.09975, 0.1189, 0.1845, 0.3527, 0.9601", \
-                        "0.2469, 0.2762, 0.3839, 0.6959, 1.433");
+                    values("0.01663, 0.02218, 0.04817, 0.1713, 0.7794", \
+                        "0.02695, 0.03246, 0.05775, 0.1814, 0.79", \
+                        "0.0496, 0.06043, 0.09528, 0.2183, 0.8274", \
+                        "0.1011, 0.12, 0.1853, 0.3532, 0.9607", \
+                        "0.2488, 0.2779, 0.3851, 0.6966, 1.434");
                 }
                 rise_transition (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.01136, 0.01849, 0.05402, 0.2309, 1.112", \
-                        "0.01462, 0.02013, 0.05414, 0.2309, 1.112", \
-                        "0.02898, 0.03671, 0.06395, 0.2313, 1.112", \
-                        "0.05769, 0.07151, 0.1201, 0.2599, 1.113", \
-                        "0.1261, 0.1461, 0.2283, 0.4595, 1.166");
+                    values("0.01175, 0.0189, 0.0544, 0.2313, 1.112", \
+                        "0.01488, 0.02037, 0.05449, 0.2313, 1.112", \
+                        "0.02949, 0.03696, 0.06422, 0.2316, 1.113", \
+                        "0.05813, 0.0721, 0.1205, 0.2602, 1.113", \
+                        "0.1272, 0.1472, 0.2291, 0.4599, 1.166");
                 }
                 cell_fall (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.008342, 0.01029, 0.0193, 0.06297, 0.2798", \
-                        "0.011, 0.01484, 0.0272, 0.07099, 0.2879", \
-                        "0.009272, 0.01649, 0.03993, 0.09965, 0.3161", \
-                        "-0.01536, -0.00201, 0.04121, 0.1535, 0.4172", \
-                        "-0.1327, -0.1091, -0.02981, 0.1771, 0.6622");
+                    values("0.008559, 0.0105, 0.01954, 0.06321, 0.2801", \
+                        "0.01135, 0.01515, 0.02743, 0.07123, 0.2881", \
+                        "0.00985, 0.01696, 0.04026, 0.09989, 0.3164", \
+                        "-0.01442, -0.001283, 0.0417, 0.1538, 0.4174", \
+                        "-0.1311, -0.1078, -0.029, 0.1775, 0.6625");
                 }
                 fall_transition (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.004229, 0.006235, 0.01751, 0.07493, 0.3611", \
-                        "0.008724, 0.01134, 0.02074, 0.07504, 0.3611", \
-                        "0.01939, 0.024, 0.0396, 0.08624, 0.3614", \
-                        "0.04692, 0.05536, 0.08249, 0.1567, 0.3834", \
-                        "0.1179, 0.1323, 0.1823, 0.315, 0.636");
+                    values("0.004339, 0.006295, 0.01763, 0.07506, 0.3613", \
+                        "0.008809, 0.01141, 0.02079, 0.07517, 0.3613", \
+                        "0.01972, 0.02414, 0.03972, 0.08634, 0.3615", \
+                        "0.04732, 0.05554, 0.08274, 0.1569, 0.3835", \
+                        "0.1189, 0.1329, 0.1828, 0.3152, 0.6361");
                 }
             }
             internal_power () {
@@ -965,20 +965,20 @@ library ("knit_regs__ff_n40C_1v95") {
                 rise_power (power_del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.01767, 0.02191, 0.04203, 0.1368, 0.6052", \
-                        "0.01733, 0.0213, 0.04082, 0.1361, 0.6049", \
-                        "0.01787, 0.02162, 0.04046, 0.1349, 0.6042", \
-                        "0.02156, 0.02474, 0.04272, 0.1354, 0.6033", \
-                        "0.03819, 0.04015, 0.05482, 0.1434, 0.6064");
+                    values("0.01806, 0.01854, 0.01985, 0.02071, 0.02105", \
+                        "0.01769, 0.01789, 0.01858, 0.02002, 0.02076", \
+                        "0.01822, 0.01818, 0.01818, 0.0187, 0.02009", \
+                        "0.02186, 0.02128, 0.02042, 0.01919, 0.01913", \
+                        "0.03841, 0.03662, 0.03249, 0.0272, 0.02212");
                 }
                 fall_power (power_del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("-0.00458, -0.007741, -0.02608, -0.1198, -0.5878", \
-                        "-0.005326, -0.008725, -0.02661, -0.1199, -0.5878", \
-                        "-0.005202, -0.008901, -0.02739, -0.1204, -0.5879", \
-                        "-0.001007, -0.005578, -0.02566, -0.1202, -0.5879", \
-                        "0.01643, 0.0112, -0.01203, -0.1129, -0.5854");
+                    values("-0.004356, -0.003745, -0.003212, -0.002966, -0.002895", \
+                        "-0.005184, -0.004778, -0.003785, -0.003125, -0.002927", \
+                        "-0.005089, -0.005008, -0.004595, -0.003607, -0.003023", \
+                        "-0.0009676, -0.001721, -0.002909, -0.003418, -0.003067", \
+                        "0.01644, 0.015, 0.01068, 0.003812, -0.0005623");
                 }
             }
         }
@@ -1033,9 +1033,9 @@ library ("knit_regs__ff_n40C_1v95") {
     }
 
     cell ("knit_tie_1") {
-        area : 2.8152;
+        area : 3.7536;
         cell_footprint : "knit_tie";
-        cell_leakage_power : 0.00000001776;
+        cell_leakage_power : 0.00000001945;
         pg_pin ("VPWR") {
             pg_type : "primary_power";
             voltage_name : "VPWR";
@@ -1073,9 +1073,9 @@ library ("knit_regs__ff_n40C_1v95") {
     }
 
     cell ("knit_tie_2") {
-        area : 4.692;
+        area : 5.6304;
         cell_footprint : "knit_tie";
-        cell_leakage_power : 0.00000002706;
+        cell_leakage_power : 0.00000003214;
         pg_pin ("VPWR") {
             pg_type : "primary_power";
             voltage_name : "VPWR";
@@ -1113,9 +1113,9 @@ library ("knit_regs__ff_n40C_1v95") {
     }
 
     cell ("knit_tie_4") {
-        area : 8.4456;
+        area : 10.3224;
         cell_footprint : "knit_tie";
-        cell_leakage_power : 69.95;
+        cell_leakage_power : 0.0000001082;
         pg_pin ("VPWR") {
             pg_type : "primary_power";
             voltage_name : "VPWR";

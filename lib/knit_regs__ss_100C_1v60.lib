@@ -74,16 +74,16 @@ library ("knit_regs__ss_100C_1v60") {
     }
 
     cell ("knit_buf_1") {
-        area : 3.7536;
+        area : 4.692;
         cell_footprint : "knit_buf";
-        cell_leakage_power : 0.005686;
+        cell_leakage_power : 0.006634;
         leakage_power () {
             when : "!A";
-            value : 0.006411;
+            value : 0.006634;
         }
         leakage_power () {
             when : "A";
-            value : 0.00496;
+            value : 0.006634;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -107,9 +107,9 @@ library ("knit_regs__ss_100C_1v60") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.001611;
-            rise_capacitance : 0.001612;
-            fall_capacitance : 0.001609;
+            capacitance : 0.001847;
+            rise_capacitance : 0.001849;
+            fall_capacitance : 0.001846;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -127,38 +127,38 @@ library ("knit_regs__ss_100C_1v60") {
                 cell_rise (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.09866, 0.1264, 0.2187, 0.5373, 1.657", \
-                        "0.109, 0.1367, 0.2291, 0.5478, 1.667", \
-                        "0.1455, 0.1728, 0.2653, 0.5841, 1.704", \
-                        "0.2327, 0.2607, 0.3534, 0.6736, 1.795", \
-                        "0.3822, 0.4148, 0.5091, 0.8297, 1.951");
+                    values("0.1037, 0.1312, 0.2232, 0.5416, 1.661", \
+                        "0.114, 0.1414, 0.2335, 0.552, 1.671", \
+                        "0.1506, 0.1777, 0.2699, 0.5886, 1.708", \
+                        "0.2406, 0.2682, 0.3609, 0.6811, 1.802", \
+                        "0.3954, 0.4278, 0.522, 0.8427, 1.964");
                 }
                 rise_transition (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.04807, 0.08342, 0.2098, 0.6563, 2.229", \
-                        "0.04809, 0.08346, 0.2098, 0.6563, 2.229", \
-                        "0.04831, 0.08357, 0.2099, 0.6564, 2.229", \
-                        "0.05605, 0.08764, 0.2113, 0.6568, 2.229", \
-                        "0.0745, 0.1021, 0.2159, 0.6591, 2.23");
+                    values("0.05038, 0.08566, 0.212, 0.6585, 2.231", \
+                        "0.05039, 0.08571, 0.212, 0.6585, 2.231", \
+                        "0.05059, 0.08582, 0.2122, 0.6586, 2.231", \
+                        "0.05658, 0.08992, 0.2136, 0.6591, 2.231", \
+                        "0.07656, 0.103, 0.2177, 0.661, 2.232");
                 }
                 cell_fall (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.13, 0.1466, 0.1914, 0.3277, 0.7985", \
-                        "0.14, 0.1565, 0.2014, 0.3376, 0.8085", \
-                        "0.1805, 0.1971, 0.242, 0.3782, 0.8491", \
-                        "0.3176, 0.3359, 0.383, 0.5204, 0.9912", \
-                        "0.6121, 0.6386, 0.6985, 0.8453, 1.319");
+                    values("0.1382, 0.1548, 0.1999, 0.3364, 0.8072", \
+                        "0.1477, 0.1643, 0.2094, 0.3459, 0.8167", \
+                        "0.1878, 0.2043, 0.2495, 0.3859, 0.8567", \
+                        "0.3262, 0.3444, 0.3919, 0.5295, 1", \
+                        "0.6272, 0.6534, 0.7139, 0.8618, 1.336");
                 }
                 fall_transition (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.03201, 0.04623, 0.09361, 0.2662, 0.8929", \
-                        "0.03204, 0.04637, 0.09371, 0.2662, 0.8929", \
-                        "0.03244, 0.04659, 0.09409, 0.2663, 0.893", \
-                        "0.04123, 0.05299, 0.09806, 0.2686, 0.8934", \
-                        "0.06625, 0.08058, 0.1216, 0.2801, 0.8966");
+                    values("0.03346, 0.04772, 0.095, 0.2669, 0.8933", \
+                        "0.03349, 0.04787, 0.09511, 0.267, 0.8933", \
+                        "0.03395, 0.04799, 0.09567, 0.2673, 0.8934", \
+                        "0.04305, 0.05384, 0.09941, 0.2691, 0.8935", \
+                        "0.06703, 0.08182, 0.1233, 0.282, 0.8972");
                 }
             }
             internal_power () {
@@ -166,36 +166,36 @@ library ("knit_regs__ss_100C_1v60") {
                 rise_power (power_del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.004426, 0.006157, 0.01197, 0.03205, 0.1026", \
-                        "0.004319, 0.006042, 0.01186, 0.03195, 0.1025", \
-                        "0.004055, 0.005759, 0.01158, 0.03167, 0.1023", \
-                        "0.003858, 0.005532, 0.01134, 0.0315, 0.1023", \
-                        "0.003938, 0.005601, 0.01138, 0.03154, 0.1023");
+                    values("0.003906, 0.004007, 0.004112, 0.004146, 0.00415", \
+                        "0.003784, 0.003879, 0.003998, 0.004038, 0.004037", \
+                        "0.003493, 0.003571, 0.003681, 0.003746, 0.003766", \
+                        "0.003247, 0.003304, 0.003407, 0.003487, 0.003776", \
+                        "0.003316, 0.003348, 0.003433, 0.003547, 0.003729");
                 }
                 fall_power (power_del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.007773, 0.006259, 0.0006798, -0.01931, -0.08986", \
-                        "0.007608, 0.006107, 0.0005324, -0.01946, -0.09004", \
-                        "0.007412, 0.005893, 0.0003177, -0.01969, -0.09024", \
-                        "0.007244, 0.005702, 0.0001635, -0.01973, -0.09025", \
-                        "0.00733, 0.005782, 0.0002119, -0.01967, -0.09016");
+                    values("0.009053, 0.009139, 0.009234, 0.00927, 0.009292", \
+                        "0.008855, 0.008956, 0.009049, 0.009086, 0.00908", \
+                        "0.008622, 0.008707, 0.008803, 0.008824, 0.008851", \
+                        "0.008432, 0.008492, 0.008632, 0.008749, 0.008795", \
+                        "0.008524, 0.008569, 0.00867, 0.008816, 0.008902");
                 }
             }
         }
     }
 
     cell ("knit_buf_2") {
-        area : 3.7536;
+        area : 5.6304;
         cell_footprint : "knit_buf";
-        cell_leakage_power : 0.004693;
+        cell_leakage_power : 0.006115;
         leakage_power () {
             when : "!A";
-            value : 0.004922;
+            value : 0.006381;
         }
         leakage_power () {
             when : "A";
-            value : 0.004464;
+            value : 0.005849;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -219,9 +219,9 @@ library ("knit_regs__ss_100C_1v60") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.001571;
-            rise_capacitance : 0.001571;
-            fall_capacitance : 0.001571;
+            capacitance : 0.001866;
+            rise_capacitance : 0.001866;
+            fall_capacitance : 0.001866;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -239,38 +239,38 @@ library ("knit_regs__ss_100C_1v60") {
                 cell_rise (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.09769, 0.117, 0.1885, 0.4745, 1.665", \
-                        "0.1083, 0.1275, 0.199, 0.485, 1.675", \
-                        "0.1459, 0.1648, 0.236, 0.5224, 1.713", \
-                        "0.2447, 0.2652, 0.3369, 0.6239, 1.815", \
-                        "0.4183, 0.4458, 0.5239, 0.8107, 2.003");
+                    values("0.1078, 0.1273, 0.1992, 0.4853, 1.676", \
+                        "0.1183, 0.1378, 0.2096, 0.4959, 1.686", \
+                        "0.156, 0.1752, 0.2467, 0.5334, 1.724", \
+                        "0.2607, 0.2813, 0.3534, 0.6408, 1.832", \
+                        "0.4476, 0.4756, 0.555, 0.8424, 2.035");
                 }
                 rise_transition (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.03426, 0.05593, 0.1497, 0.5485, 2.22", \
-                        "0.03428, 0.05594, 0.1497, 0.5485, 2.22", \
-                        "0.03468, 0.05619, 0.1498, 0.5486, 2.22", \
-                        "0.04508, 0.0632, 0.1521, 0.5488, 2.22", \
-                        "0.06901, 0.08554, 0.1627, 0.5515, 2.221");
+                    values("0.03604, 0.05756, 0.1508, 0.5494, 2.221", \
+                        "0.03604, 0.0576, 0.1508, 0.5494, 2.221", \
+                        "0.03649, 0.05783, 0.1509, 0.5495, 2.221", \
+                        "0.0466, 0.06422, 0.1535, 0.55, 2.221", \
+                        "0.06994, 0.08768, 0.1644, 0.5529, 2.222");
                 }
                 cell_fall (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.1476, 0.1623, 0.204, 0.3318, 0.8331", \
-                        "0.1579, 0.1726, 0.2143, 0.3421, 0.8434", \
-                        "0.1984, 0.2131, 0.2547, 0.3824, 0.8836", \
-                        "0.3425, 0.3582, 0.4008, 0.5295, 1.03", \
-                        "0.6724, 0.6959, 0.7543, 0.8974, 1.401");
+                    values("0.166, 0.1815, 0.2252, 0.3552, 0.8569", \
+                        "0.176, 0.1915, 0.2351, 0.3652, 0.8669", \
+                        "0.216, 0.2314, 0.275, 0.4049, 0.9065", \
+                        "0.3624, 0.3779, 0.4222, 0.5529, 1.054", \
+                        "0.7101, 0.7341, 0.7943, 0.9406, 1.446");
                 }
                 fall_transition (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.03153, 0.04162, 0.0783, 0.2288, 0.8923", \
-                        "0.03155, 0.04168, 0.07841, 0.2288, 0.8923", \
-                        "0.03189, 0.04184, 0.07881, 0.2291, 0.8924", \
-                        "0.03782, 0.0473, 0.0818, 0.231, 0.893", \
-                        "0.06866, 0.07966, 0.1124, 0.2481, 0.8955");
+                    values("0.03425, 0.04463, 0.08174, 0.2312, 0.893", \
+                        "0.03425, 0.04467, 0.08188, 0.2312, 0.893", \
+                        "0.0345, 0.04489, 0.08211, 0.2316, 0.8931", \
+                        "0.04026, 0.04913, 0.0846, 0.2328, 0.8933", \
+                        "0.06996, 0.08162, 0.1155, 0.2515, 0.8961");
                 }
             }
             internal_power () {
@@ -278,36 +278,36 @@ library ("knit_regs__ss_100C_1v60") {
                 rise_power (power_del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.006814, 0.009066, 0.01798, 0.05401, 0.2041", \
-                        "0.006738, 0.008978, 0.0179, 0.05395, 0.2041", \
-                        "0.006518, 0.008716, 0.01759, 0.05369, 0.2039", \
-                        "0.006267, 0.008389, 0.01717, 0.05332, 0.204", \
-                        "0.006335, 0.008408, 0.01712, 0.05325, 0.2036");
+                    values("0.006504, 0.006703, 0.00708, 0.007315, 0.007377", \
+                        "0.006422, 0.006612, 0.006988, 0.007241, 0.007297", \
+                        "0.0062, 0.006356, 0.006685, 0.007017, 0.007117", \
+                        "0.005872, 0.006032, 0.006232, 0.00648, 0.007014", \
+                        "0.005905, 0.00597, 0.006118, 0.006421, 0.006723");
                 }
                 fall_power (power_del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.009559, 0.007724, -0.0004554, -0.03609, -0.1861", \
-                        "0.009428, 0.007598, -0.0006023, -0.03621, -0.1862", \
-                        "0.009233, 0.007382, -0.0008169, -0.03643, -0.1864", \
-                        "0.00903, 0.007098, -0.001115, -0.03663, -0.1866", \
-                        "0.009167, 0.007145, -0.00119, -0.03665, -0.1865");
+                    values("0.01164, 0.01184, 0.01223, 0.01244, 0.01251", \
+                        "0.01149, 0.01169, 0.01206, 0.01229, 0.01234", \
+                        "0.01126, 0.01145, 0.01181, 0.01202, 0.01211", \
+                        "0.01096, 0.01115, 0.01147, 0.01178, 0.01191", \
+                        "0.0111, 0.01118, 0.01137, 0.01173, 0.01199");
                 }
             }
         }
     }
 
     cell ("knit_buf_4") {
-        area : 6.5688;
+        area : 8.4456;
         cell_footprint : "knit_buf";
-        cell_leakage_power : 0.007703;
+        cell_leakage_power : 0.008395;
         leakage_power () {
             when : "!A";
-            value : 0.00857;
+            value : 0.009279;
         }
         leakage_power () {
             when : "A";
-            value : 0.006835;
+            value : 0.00751;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -331,9 +331,9 @@ library ("knit_regs__ss_100C_1v60") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.002925;
-            rise_capacitance : 0.002925;
-            fall_capacitance : 0.002925;
+            capacitance : 0.00313;
+            rise_capacitance : 0.00313;
+            fall_capacitance : 0.00313;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -351,38 +351,38 @@ library ("knit_regs__ss_100C_1v60") {
                 cell_rise (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.08737, 0.09965, 0.1537, 0.4066, 1.656", \
-                        "0.09792, 0.1102, 0.1641, 0.4172, 1.667", \
-                        "0.1354, 0.1474, 0.2009, 0.4541, 1.704", \
-                        "0.2283, 0.2418, 0.2962, 0.5503, 1.802", \
-                        "0.3875, 0.4064, 0.469, 0.7229, 1.975");
+                    values("0.09246, 0.1049, 0.1594, 0.4127, 1.662", \
+                        "0.103, 0.1155, 0.1698, 0.4232, 1.673", \
+                        "0.1406, 0.1528, 0.2067, 0.4603, 1.711", \
+                        "0.2373, 0.2504, 0.3053, 0.5595, 1.811", \
+                        "0.4043, 0.4233, 0.4863, 0.7405, 1.992");
                 }
                 rise_transition (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.03029, 0.04381, 0.1131, 0.4651, 2.22", \
-                        "0.0303, 0.04381, 0.1132, 0.4651, 2.22", \
-                        "0.03089, 0.04415, 0.1133, 0.4653, 2.22", \
-                        "0.04099, 0.05221, 0.1161, 0.4656, 2.22", \
-                        "0.06421, 0.0749, 0.1293, 0.4683, 2.221");
+                    values("0.03151, 0.04503, 0.1142, 0.4661, 2.221", \
+                        "0.03154, 0.04505, 0.1143, 0.4661, 2.221", \
+                        "0.03207, 0.04534, 0.1143, 0.4662, 2.221", \
+                        "0.04239, 0.05413, 0.1171, 0.4667, 2.221", \
+                        "0.06671, 0.07645, 0.1312, 0.4693, 2.222");
                 }
                 cell_fall (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.1315, 0.141, 0.1739, 0.2882, 0.8144", \
-                        "0.1419, 0.1514, 0.1842, 0.2985, 0.8247", \
-                        "0.1827, 0.1921, 0.2249, 0.3391, 0.8653", \
-                        "0.3235, 0.3343, 0.3688, 0.4845, 1.01", \
-                        "0.6355, 0.6515, 0.7009, 0.8328, 1.362");
+                    values("0.14, 0.1498, 0.1837, 0.2993, 0.8259", \
+                        "0.1504, 0.1602, 0.194, 0.3097, 0.8362", \
+                        "0.1911, 0.2008, 0.2346, 0.3501, 0.8766", \
+                        "0.3343, 0.3444, 0.3797, 0.4964, 1.023", \
+                        "0.6565, 0.6725, 0.7225, 0.8559, 1.386");
                 }
                 fall_transition (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.02753, 0.03394, 0.06166, 0.1945, 0.8916", \
-                        "0.02756, 0.03396, 0.06186, 0.1945, 0.8916", \
-                        "0.02786, 0.03426, 0.06205, 0.1949, 0.8917", \
-                        "0.03803, 0.04022, 0.06712, 0.1961, 0.8921", \
-                        "0.06406, 0.07171, 0.09721, 0.2136, 0.895");
+                    values("0.0296, 0.03609, 0.06401, 0.1964, 0.8928", \
+                        "0.02961, 0.03611, 0.06415, 0.1965, 0.8928", \
+                        "0.03007, 0.03652, 0.06433, 0.1969, 0.8928", \
+                        "0.03626, 0.04244, 0.06941, 0.1983, 0.8935", \
+                        "0.06698, 0.07482, 0.1004, 0.2173, 0.896");
                 }
             }
             internal_power () {
@@ -390,20 +390,20 @@ library ("knit_regs__ss_100C_1v60") {
                 rise_power (power_del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.01192, 0.01476, 0.02817, 0.09189, 0.4071", \
-                        "0.01176, 0.01459, 0.02798, 0.09175, 0.407", \
-                        "0.0113, 0.01406, 0.02732, 0.09114, 0.4065", \
-                        "0.01085, 0.01356, 0.02662, 0.0907, 0.407", \
-                        "0.01104, 0.01371, 0.02662, 0.09047, 0.4063");
+                    values("0.01203, 0.01234, 0.0131, 0.01365, 0.01378", \
+                        "0.01189, 0.01218, 0.01292, 0.01352, 0.01364", \
+                        "0.01144, 0.01167, 0.01226, 0.01295, 0.0132", \
+                        "0.011, 0.01107, 0.0115, 0.01232, 0.01359", \
+                        "0.01116, 0.0112, 0.01146, 0.01212, 0.01287");
                 }
                 fall_power (power_del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.01818, 0.01592, 0.003959, -0.05885, -0.3738", \
-                        "0.01792, 0.01567, 0.003667, -0.0591, -0.3741", \
-                        "0.0176, 0.01528, 0.003233, -0.05952, -0.3745", \
-                        "0.01721, 0.01482, 0.002682, -0.05982, -0.3747", \
-                        "0.01745, 0.01503, 0.002613, -0.05991, -0.3745");
+                    values("0.01998, 0.02027, 0.02105, 0.02155, 0.02171", \
+                        "0.01972, 0.02002, 0.02077, 0.0213, 0.02141", \
+                        "0.01933, 0.01963, 0.02033, 0.02086, 0.02104", \
+                        "0.01898, 0.01915, 0.01975, 0.0205, 0.02081", \
+                        "0.01928, 0.01927, 0.01961, 0.0204, 0.021");
                 }
             }
         }
@@ -651,14 +651,14 @@ library ("knit_regs__ss_100C_1v60") {
     cell ("knit_inv_1") {
         area : 2.8152;
         cell_footprint : "knit_inv";
-        cell_leakage_power : 0.003279;
+        cell_leakage_power : 0.003317;
         leakage_power () {
             when : "!A";
-            value : 0.002657;
+            value : 0.002698;
         }
         leakage_power () {
             when : "A";
-            value : 0.0039;
+            value : 0.003936;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -682,9 +682,9 @@ library ("knit_regs__ss_100C_1v60") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.001435;
-            rise_capacitance : 0.001437;
-            fall_capacitance : 0.001434;
+            capacitance : 0.00152;
+            rise_capacitance : 0.001521;
+            fall_capacitance : 0.001518;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -702,38 +702,38 @@ library ("knit_regs__ss_100C_1v60") {
                 cell_rise (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.05301, 0.07945, 0.1704, 0.4885, 1.608", \
-                        "0.06322, 0.08996, 0.1817, 0.5004, 1.62", \
-                        "0.1048, 0.1311, 0.2228, 0.5421, 1.662", \
-                        "0.2122, 0.2612, 0.3721, 0.6909, 1.812", \
-                        "0.4265, 0.5344, 0.7734, 1.218, 2.338");
+                    values("0.05146, 0.07802, 0.1691, 0.4872, 1.607", \
+                        "0.06157, 0.08843, 0.1803, 0.499, 1.619", \
+                        "0.1031, 0.1295, 0.2213, 0.5407, 1.661", \
+                        "0.208, 0.2585, 0.3705, 0.6894, 1.81", \
+                        "0.4172, 0.5278, 0.7698, 1.216, 2.337");
                 }
                 rise_transition (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.05043, 0.08639, 0.2131, 0.6596, 2.232", \
-                        "0.05043, 0.08642, 0.2132, 0.6596, 2.232", \
-                        "0.05684, 0.08791, 0.2132, 0.6597, 2.232", \
-                        "0.1178, 0.1464, 0.2354, 0.6602, 2.232", \
-                        "0.2623, 0.3225, 0.4534, 0.7626, 2.232");
+                    values("0.04768, 0.08364, 0.2104, 0.6569, 2.229", \
+                        "0.04769, 0.08369, 0.2104, 0.6569, 2.229", \
+                        "0.0545, 0.08532, 0.2105, 0.6569, 2.229", \
+                        "0.1151, 0.1444, 0.2329, 0.6575, 2.23", \
+                        "0.2567, 0.3183, 0.4509, 0.7602, 2.23");
                 }
                 cell_fall (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.02549, 0.03649, 0.07461, 0.2083, 0.679", \
-                        "0.03593, 0.04708, 0.08537, 0.2192, 0.6899", \
-                        "0.06573, 0.08262, 0.1236, 0.2573, 0.7281", \
-                        "0.1182, 0.1539, 0.2343, 0.3928, 0.8628", \
-                        "0.1889, 0.2662, 0.4376, 0.7592, 1.339");
+                    values("0.02488, 0.03591, 0.07405, 0.2078, 0.6784", \
+                        "0.03528, 0.04648, 0.0848, 0.2186, 0.6893", \
+                        "0.06438, 0.08172, 0.123, 0.2568, 0.7275", \
+                        "0.1153, 0.1518, 0.2332, 0.3922, 0.8622", \
+                        "0.1821, 0.2615, 0.435, 0.758, 1.338");
                 }
                 fall_transition (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.02005, 0.03437, 0.08496, 0.2632, 0.8912", \
-                        "0.02046, 0.03447, 0.08498, 0.2633, 0.8912", \
-                        "0.03689, 0.04747, 0.08861, 0.2634, 0.8913", \
-                        "0.08448, 0.1041, 0.1505, 0.2846, 0.8918", \
-                        "0.2028, 0.2421, 0.3295, 0.5086, 0.9661");
+                    values("0.01896, 0.03327, 0.08386, 0.2621, 0.8901", \
+                        "0.0194, 0.03342, 0.08393, 0.2622, 0.8901", \
+                        "0.03594, 0.04668, 0.08763, 0.2623, 0.8902", \
+                        "0.08242, 0.1024, 0.1495, 0.2837, 0.8906", \
+                        "0.199, 0.2393, 0.3278, 0.5076, 0.9651");
                 }
             }
             internal_power () {
@@ -741,36 +741,36 @@ library ("knit_regs__ss_100C_1v60") {
                 rise_power (power_del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.004584, 0.006239, 0.01197, 0.03203, 0.1026", \
-                        "0.004432, 0.006123, 0.01191, 0.03201, 0.1026", \
-                        "0.004307, 0.005971, 0.01176, 0.03191, 0.1026", \
-                        "0.004289, 0.00592, 0.01164, 0.03176, 0.1025", \
-                        "0.004501, 0.006081, 0.01172, 0.03173, 0.1024");
+                    values("0.003883, 0.003931, 0.00398, 0.004, 0.004019", \
+                        "0.003723, 0.003808, 0.003914, 0.00398, 0.003995", \
+                        "0.003597, 0.003651, 0.003759, 0.003876, 0.003957", \
+                        "0.003581, 0.003599, 0.003637, 0.003725, 0.003864", \
+                        "0.003796, 0.003761, 0.003712, 0.003688, 0.003778");
                 }
                 fall_power (power_del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("-0.0003539, -0.001942, -0.007613, -0.02764, -0.09822", \
-                        "-0.0004627, -0.002018, -0.007645, -0.02766, -0.09823", \
-                        "-0.0006242, -0.002163, -0.007732, -0.02769, -0.09824", \
-                        "-0.00072, -0.002291, -0.007873, -0.02777, -0.09827", \
-                        "-0.0004976, -0.002151, -0.007873, -0.02786, -0.09833");
+                    values("0.0001238, 0.0001545, 0.0001734, 0.0001808, 0.0001842", \
+                        "0.000007318, 0.000074, 0.0001399, 0.0001695, 0.0001797", \
+                        "-0.0001618, -0.00007848, 0.00004914, 0.0001322, 0.0001667", \
+                        "-0.0002561, -0.0002094, -0.00009904, 0.0000486, 0.0001361", \
+                        "-0.00002811, -0.00006807, -0.0001014, -0.00004538, 0.00007344");
                 }
             }
         }
     }
 
     cell ("knit_inv_2") {
-        area : 2.8152;
+        area : 3.7536;
         cell_footprint : "knit_inv";
-        cell_leakage_power : 0.002414;
+        cell_leakage_power : 0.002798;
         leakage_power () {
             when : "!A";
-            value : 0.001501;
+            value : 0.001914;
         }
         leakage_power () {
             when : "A";
-            value : 0.003326;
+            value : 0.003683;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -794,9 +794,9 @@ library ("knit_regs__ss_100C_1v60") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.002815;
-            rise_capacitance : 0.002815;
-            fall_capacitance : 0.002815;
+            capacitance : 0.003218;
+            rise_capacitance : 0.003218;
+            fall_capacitance : 0.003218;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -814,38 +814,38 @@ library ("knit_regs__ss_100C_1v60") {
                 cell_rise (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.03491, 0.05261, 0.1218, 0.4064, 1.596", \
-                        "0.04525, 0.06277, 0.1327, 0.4182, 1.609", \
-                        "0.08393, 0.1043, 0.1737, 0.4598, 1.651", \
-                        "0.1662, 0.211, 0.3196, 0.6087, 1.8", \
-                        "0.3274, 0.4241, 0.6614, 1.127, 2.327");
+                    values("0.03672, 0.05443, 0.1237, 0.4083, 1.598", \
+                        "0.04693, 0.06448, 0.1345, 0.4201, 1.61", \
+                        "0.08612, 0.1059, 0.1754, 0.4616, 1.653", \
+                        "0.1707, 0.2142, 0.3215, 0.6104, 1.802", \
+                        "0.336, 0.4303, 0.6649, 1.129, 2.328");
                 }
                 rise_transition (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.02718, 0.04994, 0.1452, 0.5443, 2.216", \
-                        "0.0272, 0.04995, 0.1452, 0.5443, 2.216", \
-                        "0.04087, 0.05657, 0.1454, 0.5443, 2.216", \
-                        "0.09218, 0.1177, 0.1843, 0.5448, 2.216", \
-                        "0.2058, 0.2621, 0.3921, 0.678, 2.216");
+                    values("0.02869, 0.05144, 0.1467, 0.5458, 2.218", \
+                        "0.02868, 0.05147, 0.1467, 0.5458, 2.218", \
+                        "0.04146, 0.05744, 0.1468, 0.5458, 2.218", \
+                        "0.09351, 0.1185, 0.185, 0.5463, 2.218", \
+                        "0.2101, 0.2647, 0.3932, 0.6788, 2.218");
                 }
                 cell_fall (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.01815, 0.0254, 0.05426, 0.1738, 0.6742", \
-                        "0.02833, 0.03582, 0.06495, 0.1847, 0.6851", \
-                        "0.05038, 0.06543, 0.1032, 0.2229, 0.7233", \
-                        "0.08533, 0.1175, 0.1963, 0.3585, 0.858", \
-                        "0.1171, 0.1872, 0.3573, 0.6934, 1.334");
+                    values("0.01893, 0.02617, 0.05505, 0.1746, 0.675", \
+                        "0.02917, 0.03656, 0.06573, 0.1855, 0.6859", \
+                        "0.05189, 0.06656, 0.1039, 0.2236, 0.7241", \
+                        "0.08836, 0.1195, 0.1975, 0.3592, 0.8588", \
+                        "0.1232, 0.1915, 0.3597, 0.6946, 1.335");
                 }
                 fall_transition (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.01071, 0.01979, 0.05781, 0.2172, 0.8848", \
-                        "0.01248, 0.0203, 0.05785, 0.2172, 0.8848", \
-                        "0.02783, 0.03677, 0.06493, 0.2175, 0.8849", \
-                        "0.06775, 0.0842, 0.1279, 0.2459, 0.8851", \
-                        "0.1656, 0.2025, 0.2883, 0.47, 0.9609");
+                    values("0.01133, 0.02039, 0.05842, 0.2178, 0.8854", \
+                        "0.01281, 0.02079, 0.05852, 0.2178, 0.8854", \
+                        "0.02832, 0.03703, 0.06526, 0.2181, 0.8855", \
+                        "0.06911, 0.08516, 0.1282, 0.2462, 0.8857", \
+                        "0.1685, 0.2042, 0.2891, 0.4703, 0.9613");
                 }
             }
             internal_power () {
@@ -853,36 +853,36 @@ library ("knit_regs__ss_100C_1v60") {
                 rise_power (power_del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.006692, 0.00892, 0.01766, 0.05353, 0.2036", \
-                        "0.006412, 0.008631, 0.01745, 0.05348, 0.2036", \
-                        "0.006239, 0.008372, 0.01716, 0.05325, 0.2035", \
-                        "0.006273, 0.008348, 0.01694, 0.05297, 0.2033", \
-                        "0.006819, 0.008775, 0.01719, 0.05293, 0.2032");
+                    values("0.006719, 0.006906, 0.007107, 0.007157, 0.0072", \
+                        "0.006424, 0.006606, 0.006882, 0.007106, 0.00715", \
+                        "0.006234, 0.00633, 0.006581, 0.006868, 0.007072", \
+                        "0.006257, 0.006294, 0.006347, 0.00657, 0.006878", \
+                        "0.006795, 0.006714, 0.006584, 0.006511, 0.006696");
                 }
                 fall_power (power_del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("-0.001489, -0.003412, -0.01188, -0.04767, -0.1977", \
-                        "-0.001792, -0.003636, -0.01197, -0.0477, -0.1977", \
-                        "-0.002088, -0.003967, -0.0122, -0.04778, -0.1978", \
-                        "-0.00213, -0.004146, -0.0125, -0.04797, -0.1978", \
-                        "-0.001563, -0.003705, -0.01239, -0.04815, -0.1979");
+                    values("-0.001144, -0.001027, -0.0009417, -0.0009147, -0.0009064", \
+                        "-0.001453, -0.001259, -0.001036, -0.0009424, -0.0009157", \
+                        "-0.001767, -0.001602, -0.001276, -0.001031, -0.0009402", \
+                        "-0.001821, -0.001797, -0.001594, -0.001224, -0.001003", \
+                        "-0.001276, -0.001369, -0.001491, -0.001418, -0.001135");
                 }
             }
         }
     }
 
     cell ("knit_inv_4") {
-        area : 4.692;
+        area : 5.6304;
         cell_footprint : "knit_inv";
-        cell_leakage_power : 0.005058;
+        cell_leakage_power : 0.005596;
         leakage_power () {
             when : "!A";
-            value : 0.003249;
+            value : 0.003827;
         }
         leakage_power () {
             when : "A";
-            value : 0.006867;
+            value : 0.007365;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -906,9 +906,9 @@ library ("knit_regs__ss_100C_1v60") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.005595;
-            rise_capacitance : 0.005595;
-            fall_capacitance : 0.005595;
+            capacitance : 0.006069;
+            rise_capacitance : 0.006069;
+            fall_capacitance : 0.006069;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -926,38 +926,38 @@ library ("knit_regs__ss_100C_1v60") {
                 cell_rise (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.0328, 0.04416, 0.09627, 0.3478, 1.597", \
-                        "0.04322, 0.0543, 0.1069, 0.3595, 1.609", \
-                        "0.081, 0.09529, 0.1478, 0.4009, 1.652", \
-                        "0.1596, 0.1912, 0.2863, 0.5499, 1.801", \
-                        "0.3134, 0.3808, 0.5889, 1.055, 2.327");
+                    values("0.03425, 0.04564, 0.09783, 0.3494, 1.599", \
+                        "0.04455, 0.05567, 0.1084, 0.3611, 1.611", \
+                        "0.0828, 0.09681, 0.1492, 0.4024, 1.653", \
+                        "0.1631, 0.1939, 0.288, 0.5512, 1.803", \
+                        "0.3202, 0.386, 0.592, 1.056, 2.329");
                 }
                 rise_transition (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.02448, 0.03869, 0.1094, 0.4617, 2.217", \
-                        "0.02449, 0.03869, 0.1095, 0.4617, 2.217", \
-                        "0.03913, 0.04809, 0.1097, 0.4618, 2.217", \
-                        "0.08859, 0.1058, 0.1613, 0.4624, 2.217", \
-                        "0.1968, 0.2371, 0.3525, 0.6221, 2.217");
+                    values("0.02555, 0.03976, 0.1105, 0.4628, 2.218", \
+                        "0.02556, 0.03976, 0.1105, 0.4628, 2.218", \
+                        "0.03968, 0.04869, 0.1106, 0.4629, 2.218", \
+                        "0.08981, 0.107, 0.1618, 0.4635, 2.218", \
+                        "0.2004, 0.2396, 0.3536, 0.6226, 2.218");
                 }
                 cell_fall (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.0173, 0.02193, 0.04356, 0.1492, 0.6745", \
-                        "0.02732, 0.03226, 0.05418, 0.16, 0.6854", \
-                        "0.04825, 0.05871, 0.09149, 0.1982, 0.7236", \
-                        "0.08063, 0.103, 0.1721, 0.3326, 0.8583", \
-                        "0.1067, 0.1559, 0.3054, 0.6412, 1.334");
+                    values("0.01794, 0.02257, 0.04422, 0.1499, 0.6752", \
+                        "0.02802, 0.03288, 0.05482, 0.1607, 0.6861", \
+                        "0.04944, 0.05975, 0.09217, 0.1988, 0.7243", \
+                        "0.08296, 0.1049, 0.1733, 0.3333, 0.859", \
+                        "0.1114, 0.1597, 0.3075, 0.6423, 1.335");
                 }
                 fall_transition (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.009628, 0.01532, 0.04352, 0.1842, 0.8851", \
-                        "0.01166, 0.01623, 0.04364, 0.1842, 0.8851", \
-                        "0.02643, 0.0326, 0.05386, 0.1845, 0.8852", \
-                        "0.06489, 0.0773, 0.1144, 0.2189, 0.8854", \
-                        "0.1598, 0.1862, 0.2619, 0.4404, 0.9612");
+                    values("0.01008, 0.01574, 0.04396, 0.1846, 0.8855", \
+                        "0.01186, 0.01648, 0.044, 0.1846, 0.8856", \
+                        "0.02694, 0.03296, 0.05401, 0.185, 0.8857", \
+                        "0.06551, 0.0781, 0.1146, 0.219, 0.8859", \
+                        "0.1617, 0.1876, 0.2625, 0.4406, 0.9614");
                 }
             }
             internal_power () {
@@ -965,20 +965,20 @@ library ("knit_regs__ss_100C_1v60") {
                 rise_power (power_del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.01275, 0.0156, 0.02878, 0.09217, 0.4074", \
-                        "0.0122, 0.01501, 0.0283, 0.09205, 0.4073", \
-                        "0.01188, 0.01455, 0.02767, 0.09154, 0.4071", \
-                        "0.01198, 0.01456, 0.02734, 0.091, 0.4067", \
-                        "0.0131, 0.01551, 0.02792, 0.09095, 0.4064");
+                    values("0.01313, 0.01344, 0.01395, 0.0141, 0.01419", \
+                        "0.01255, 0.01282, 0.01344, 0.01397, 0.01409", \
+                        "0.01221, 0.01233, 0.01278, 0.01345, 0.01393", \
+                        "0.01229, 0.01233, 0.01242, 0.01287, 0.01354", \
+                        "0.01339, 0.01327, 0.013, 0.01279, 0.01317");
                 }
                 fall_power (power_del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("-0.002135, -0.004466, -0.01693, -0.0801, -0.3952", \
-                        "-0.002756, -0.004987, -0.01717, -0.08016, -0.3952", \
-                        "-0.003336, -0.005663, -0.01772, -0.08036, -0.3953", \
-                        "-0.003401, -0.005893, -0.01831, -0.08079, -0.3954", \
-                        "-0.002193, -0.004897, -0.01789, -0.08111, -0.3956");
+                    values("-0.001952, -0.001733, -0.001497, -0.00142, -0.0014", \
+                        "-0.002592, -0.002273, -0.001744, -0.001485, -0.001418", \
+                        "-0.003199, -0.002976, -0.00232, -0.001691, -0.001467", \
+                        "-0.003283, -0.003242, -0.002936, -0.002137, -0.001595", \
+                        "-0.002116, -0.002263, -0.002544, -0.002489, -0.001862");
                 }
             }
         }
@@ -1033,7 +1033,7 @@ library ("knit_regs__ss_100C_1v60") {
     }
 
     cell ("knit_tie_1") {
-        area : 2.8152;
+        area : 3.7536;
         cell_footprint : "knit_tie";
         cell_leakage_power : 0.0000000111;
         pg_pin ("VPWR") {
@@ -1073,9 +1073,9 @@ library ("knit_regs__ss_100C_1v60") {
     }
 
     cell ("knit_tie_2") {
-        area : 4.692;
+        area : 5.6304;
         cell_footprint : "knit_tie";
-        cell_leakage_power : 0.00000003331;
+        cell_leakage_power : 0.00000006592;
         pg_pin ("VPWR") {
             pg_type : "primary_power";
             voltage_name : "VPWR";
@@ -1113,9 +1113,9 @@ library ("knit_regs__ss_100C_1v60") {
     }
 
     cell ("knit_tie_4") {
-        area : 8.4456;
+        area : 10.3224;
         cell_footprint : "knit_tie";
-        cell_leakage_power : 623.5;
+        cell_leakage_power : 0.0000002665;
         pg_pin ("VPWR") {
             pg_type : "primary_power";
             voltage_name : "VPWR";

@@ -74,7 +74,7 @@ library ("knit_regs__tt_025C_1v80") {
     }
 
     cell ("knit_buf_1") {
-        area : 3.7536;
+        area : 4.692;
         cell_footprint : "knit_buf";
         cell_leakage_power : 0.002611;
         leakage_power () {
@@ -83,7 +83,7 @@ library ("knit_regs__tt_025C_1v80") {
         }
         leakage_power () {
             when : "A";
-            value : 0.00261;
+            value : 0.002611;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -107,9 +107,9 @@ library ("knit_regs__tt_025C_1v80") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.001655;
-            rise_capacitance : 0.001657;
-            fall_capacitance : 0.001654;
+            capacitance : 0.001892;
+            rise_capacitance : 0.001894;
+            fall_capacitance : 0.00189;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -127,38 +127,38 @@ library ("knit_regs__tt_025C_1v80") {
                 cell_rise (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.06067, 0.07923, 0.141, 0.3532, 1.098", \
-                        "0.06958, 0.088, 0.1498, 0.3623, 1.108", \
-                        "0.09511, 0.1134, 0.1753, 0.3886, 1.134", \
-                        "0.1335, 0.1522, 0.2135, 0.4282, 1.173", \
-                        "0.1501, 0.1744, 0.2383, 0.4516, 1.199");
+                    values("0.06335, 0.08174, 0.1433, 0.3554, 1.101", \
+                        "0.07222, 0.09047, 0.1521, 0.3645, 1.11", \
+                        "0.0985, 0.1167, 0.1785, 0.3912, 1.137", \
+                        "0.1389, 0.1576, 0.2188, 0.4337, 1.177", \
+                        "0.159, 0.1831, 0.247, 0.4602, 1.207");
                 }
                 rise_transition (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.03083, 0.0548, 0.1403, 0.442, 1.504", \
-                        "0.03084, 0.05485, 0.1403, 0.442, 1.504", \
-                        "0.03217, 0.05549, 0.1405, 0.4421, 1.505", \
-                        "0.03908, 0.06093, 0.1416, 0.4431, 1.505", \
-                        "0.05674, 0.07511, 0.1466, 0.4443, 1.506");
+                    values("0.03186, 0.05579, 0.1413, 0.4429, 1.505", \
+                        "0.03188, 0.05587, 0.1413, 0.4429, 1.505", \
+                        "0.033, 0.05639, 0.1416, 0.443, 1.505", \
+                        "0.04226, 0.06086, 0.1429, 0.4438, 1.505", \
+                        "0.05872, 0.07473, 0.1475, 0.4453, 1.507");
                 }
                 cell_fall (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.07974, 0.09027, 0.1182, 0.2007, 0.4838", \
-                        "0.08953, 0.09999, 0.1279, 0.2104, 0.4935", \
-                        "0.1293, 0.1397, 0.1678, 0.2505, 0.5335", \
-                        "0.2367, 0.2497, 0.2819, 0.3682, 0.6511", \
-                        "0.456, 0.4757, 0.5199, 0.6154, 0.9002");
+                    values("0.0844, 0.09499, 0.1231, 0.2059, 0.489", \
+                        "0.09379, 0.1043, 0.1325, 0.2152, 0.4983", \
+                        "0.1333, 0.1439, 0.1722, 0.2551, 0.5382", \
+                        "0.2421, 0.256, 0.2882, 0.375, 0.6579", \
+                        "0.4655, 0.4853, 0.5298, 0.6266, 0.9121");
                 }
                 fall_transition (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.01957, 0.02823, 0.05649, 0.1583, 0.5301", \
-                        "0.01961, 0.02848, 0.05671, 0.1583, 0.5301", \
-                        "0.0205, 0.02877, 0.05754, 0.1586, 0.5303", \
-                        "0.03195, 0.04053, 0.06503, 0.1645, 0.5307", \
-                        "0.05096, 0.06168, 0.08746, 0.1778, 0.5347");
+                    values("0.02027, 0.02897, 0.05722, 0.1586, 0.5302", \
+                        "0.02031, 0.02918, 0.05739, 0.1586, 0.5302", \
+                        "0.02106, 0.0296, 0.05812, 0.159, 0.5303", \
+                        "0.03446, 0.0399, 0.06626, 0.1646, 0.5312", \
+                        "0.05201, 0.0626, 0.08848, 0.1792, 0.5355");
                 }
             }
             internal_power () {
@@ -166,36 +166,36 @@ library ("knit_regs__tt_025C_1v80") {
                 rise_power (power_del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.005328, 0.007539, 0.01494, 0.04038, 0.1297", \
-                        "0.005122, 0.007315, 0.0147, 0.04018, 0.1295", \
-                        "0.00478, 0.006933, 0.01428, 0.04016, 0.1296", \
-                        "0.004756, 0.006862, 0.01424, 0.0398, 0.1292", \
-                        "0.005749, 0.007852, 0.01511, 0.04071, 0.13");
+                    values("0.004563, 0.004712, 0.004891, 0.004959, 0.00497", \
+                        "0.004337, 0.004465, 0.004639, 0.004748, 0.004766", \
+                        "0.003943, 0.004041, 0.004161, 0.00466, 0.004738", \
+                        "0.003875, 0.003956, 0.004103, 0.004366, 0.004268", \
+                        "0.00485, 0.004884, 0.004946, 0.005191, 0.005139");
                 }
                 fall_power (power_del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.009586, 0.007673, 0.0006174, -0.02468, -0.114", \
-                        "0.009316, 0.007408, 0.0003475, -0.02494, -0.1143", \
-                        "0.009071, 0.00715, 0.00009816, -0.02516, -0.1145", \
-                        "0.009182, 0.007108, 0.0001223, -0.02511, -0.1142", \
-                        "0.01007, 0.008063, 0.0009589, -0.02422, -0.1134");
+                    values("0.01118, 0.01129, 0.01142, 0.01147, 0.0115", \
+                        "0.01085, 0.01097, 0.0111, 0.01115, 0.01115", \
+                        "0.01057, 0.01068, 0.01081, 0.01089, 0.01092", \
+                        "0.01064, 0.01061, 0.01081, 0.01096, 0.01118", \
+                        "0.01156, 0.01157, 0.01165, 0.01183, 0.01195");
                 }
             }
         }
     }
 
     cell ("knit_buf_2") {
-        area : 3.7536;
+        area : 5.6304;
         cell_footprint : "knit_buf";
-        cell_leakage_power : 0.003914;
+        cell_leakage_power : 0.003915;
         leakage_power () {
             when : "!A";
-            value : 0.005164;
+            value : 0.005165;
         }
         leakage_power () {
             when : "A";
-            value : 0.002664;
+            value : 0.002665;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -219,9 +219,9 @@ library ("knit_regs__tt_025C_1v80") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.001616;
-            rise_capacitance : 0.001616;
-            fall_capacitance : 0.001616;
+            capacitance : 0.001911;
+            rise_capacitance : 0.001911;
+            fall_capacitance : 0.001911;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -239,38 +239,38 @@ library ("knit_regs__tt_025C_1v80") {
                 cell_rise (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.06011, 0.07274, 0.1205, 0.3111, 1.104", \
-                        "0.06929, 0.08185, 0.1294, 0.3202, 1.113", \
-                        "0.09859, 0.1111, 0.1584, 0.3497, 1.143", \
-                        "0.1465, 0.1614, 0.209, 0.4003, 1.195", \
-                        "0.1815, 0.2025, 0.2578, 0.4482, 1.242");
+                    values("0.06563, 0.07837, 0.1262, 0.317, 1.109", \
+                        "0.07476, 0.08746, 0.1351, 0.3261, 1.119", \
+                        "0.1052, 0.1178, 0.1651, 0.3565, 1.149", \
+                        "0.1584, 0.1727, 0.2209, 0.4125, 1.207", \
+                        "0.2014, 0.2228, 0.2791, 0.47, 1.264");
                 }
                 rise_transition (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.02182, 0.03648, 0.1, 0.3696, 1.499", \
-                        "0.02183, 0.03653, 0.1001, 0.3696, 1.499", \
-                        "0.02333, 0.03755, 0.1003, 0.3697, 1.499", \
-                        "0.03601, 0.04709, 0.1033, 0.3709, 1.499", \
-                        "0.05503, 0.06699, 0.1139, 0.3723, 1.5");
+                    values("0.02271, 0.03725, 0.1005, 0.37, 1.5", \
+                        "0.02272, 0.03732, 0.1006, 0.37, 1.5", \
+                        "0.02416, 0.03823, 0.1007, 0.3702, 1.5", \
+                        "0.03621, 0.04729, 0.1038, 0.3714, 1.5", \
+                        "0.05628, 0.06834, 0.1153, 0.3725, 1.501");
                 }
                 cell_fall (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.09189, 0.1014, 0.1279, 0.2063, 0.5078", \
-                        "0.1018, 0.1112, 0.1376, 0.2161, 0.5176", \
-                        "0.1415, 0.1508, 0.1773, 0.2559, 0.5575", \
-                        "0.2603, 0.2723, 0.3024, 0.3846, 0.6863", \
-                        "0.5071, 0.5245, 0.5684, 0.6658, 0.9709");
+                    values("0.1023, 0.1123, 0.14, 0.22, 0.5219", \
+                        "0.1118, 0.1218, 0.1494, 0.2294, 0.5313", \
+                        "0.151, 0.1609, 0.1886, 0.2688, 0.5706", \
+                        "0.2747, 0.286, 0.3177, 0.4011, 0.7032", \
+                        "0.5323, 0.55, 0.5956, 0.6958, 1.003");
                 }
                 fall_transition (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.02006, 0.0263, 0.0484, 0.1371, 0.5301", \
-                        "0.02008, 0.02639, 0.0486, 0.1372, 0.5301", \
-                        "0.02065, 0.02687, 0.04901, 0.138, 0.5303", \
-                        "0.03304, 0.0372, 0.05748, 0.1434, 0.5311", \
-                        "0.0543, 0.06349, 0.08629, 0.1629, 0.535");
+                    values("0.02161, 0.02809, 0.05052, 0.1388, 0.5305", \
+                        "0.02162, 0.02816, 0.05079, 0.1388, 0.5305", \
+                        "0.02215, 0.02865, 0.05117, 0.1396, 0.5306", \
+                        "0.0324, 0.04069, 0.06031, 0.1445, 0.5312", \
+                        "0.05497, 0.06434, 0.08879, 0.1656, 0.5362");
                 }
             }
             internal_power () {
@@ -278,27 +278,27 @@ library ("knit_regs__tt_025C_1v80") {
                 rise_power (power_del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.008358, 0.01121, 0.02257, 0.06826, 0.2583", \
-                        "0.008217, 0.01104, 0.02236, 0.06811, 0.2582", \
-                        "0.007876, 0.01063, 0.02181, 0.06762, 0.2578", \
-                        "0.007706, 0.01046, 0.02156, 0.06711, 0.2569", \
-                        "0.008858, 0.01135, 0.02231, 0.06799, 0.2585");
+                    values("0.007879, 0.008136, 0.008678, 0.009072, 0.009185", \
+                        "0.007729, 0.007964, 0.008466, 0.008901, 0.009027", \
+                        "0.007354, 0.007523, 0.007864, 0.008238, 0.008482", \
+                        "0.007171, 0.007347, 0.007553, 0.008006, 0.007724", \
+                        "0.008147, 0.008216, 0.008288, 0.008573, 0.009283");
                 }
                 fall_power (power_del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.01211, 0.009776, -0.0005771, -0.04566, -0.2355", \
-                        "0.01187, 0.009535, -0.0008685, -0.04591, -0.2358", \
-                        "0.01164, 0.009241, -0.001151, -0.04624, -0.236", \
-                        "0.01159, 0.009175, -0.001345, -0.04624, -0.2358", \
-                        "0.01284, 0.01009, -0.0006148, -0.04558, -0.2352");
+                    values("0.01464, 0.01487, 0.01536, 0.01564, 0.01574", \
+                        "0.01435, 0.01459, 0.01503, 0.01534, 0.01541", \
+                        "0.01406, 0.01424, 0.01469, 0.01498, 0.0151", \
+                        "0.01404, 0.01424, 0.01445, 0.01495, 0.01525", \
+                        "0.01512, 0.01511, 0.01514, 0.01553, 0.01585");
                 }
             }
         }
     }
 
     cell ("knit_buf_4") {
-        area : 6.5688;
+        area : 8.4456;
         cell_footprint : "knit_buf";
         cell_leakage_power : 0.007828;
         leakage_power () {
@@ -331,9 +331,9 @@ library ("knit_regs__tt_025C_1v80") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.003015;
-            rise_capacitance : 0.003015;
-            fall_capacitance : 0.003015;
+            capacitance : 0.00322;
+            rise_capacitance : 0.003219;
+            fall_capacitance : 0.00322;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -351,38 +351,38 @@ library ("knit_regs__tt_025C_1v80") {
                 cell_rise (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.05395, 0.06202, 0.09805, 0.2668, 1.099", \
-                        "0.06312, 0.07114, 0.107, 0.2759, 1.108", \
-                        "0.09112, 0.09916, 0.1347, 0.3038, 1.136", \
-                        "0.1351, 0.1442, 0.1811, 0.35, 1.183", \
-                        "0.1597, 0.174, 0.2199, 0.3887, 1.222");
+                    values("0.05685, 0.06502, 0.1013, 0.2702, 1.102", \
+                        "0.06603, 0.07416, 0.1102, 0.2793, 1.111", \
+                        "0.09481, 0.1029, 0.1387, 0.3082, 1.141", \
+                        "0.1411, 0.1506, 0.1877, 0.3571, 1.191", \
+                        "0.1711, 0.1859, 0.2321, 0.4011, 1.235");
                 }
                 rise_transition (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.01913, 0.02827, 0.07527, 0.3132, 1.499", \
-                        "0.01913, 0.02831, 0.07533, 0.3132, 1.499", \
-                        "0.02082, 0.02972, 0.07562, 0.3133, 1.499", \
-                        "0.0326, 0.04089, 0.07993, 0.3141, 1.499", \
-                        "0.05068, 0.05816, 0.09329, 0.3157, 1.5");
+                    values("0.01984, 0.02896, 0.07585, 0.3137, 1.5", \
+                        "0.01985, 0.02897, 0.07592, 0.3137, 1.5", \
+                        "0.02137, 0.03033, 0.07616, 0.314, 1.5", \
+                        "0.0348, 0.03939, 0.07952, 0.315, 1.5", \
+                        "0.05208, 0.06096, 0.09409, 0.3167, 1.501");
                 }
                 cell_fall (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.08244, 0.08865, 0.1097, 0.18, 0.4966", \
-                        "0.09245, 0.09863, 0.1195, 0.1899, 0.5065", \
-                        "0.1323, 0.1384, 0.1594, 0.23, 0.5466", \
-                        "0.246, 0.2546, 0.2794, 0.3544, 0.6714", \
-                        "0.4816, 0.4931, 0.5302, 0.6218, 0.9427");
+                    values("0.08737, 0.09377, 0.1154, 0.1867, 0.5036", \
+                        "0.09733, 0.1037, 0.1253, 0.1966, 0.5134", \
+                        "0.1371, 0.1434, 0.165, 0.2366, 0.5534", \
+                        "0.2546, 0.2619, 0.2875, 0.3634, 0.6806", \
+                        "0.4962, 0.5079, 0.5456, 0.6386, 0.96");
                 }
                 fall_transition (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.01753, 0.02152, 0.03828, 0.1166, 0.5296", \
-                        "0.01756, 0.02157, 0.03858, 0.1167, 0.5296", \
-                        "0.01794, 0.02212, 0.03885, 0.1173, 0.5297", \
-                        "0.03173, 0.03358, 0.04953, 0.1235, 0.5309", \
-                        "0.05174, 0.05584, 0.07608, 0.142, 0.5341");
+                    values("0.0188, 0.02287, 0.03976, 0.1179, 0.5303", \
+                        "0.01883, 0.02289, 0.04008, 0.118, 0.5303", \
+                        "0.01938, 0.02324, 0.0403, 0.1187, 0.5305", \
+                        "0.0311, 0.03722, 0.05048, 0.1243, 0.5315", \
+                        "0.05327, 0.05898, 0.07764, 0.1453, 0.5352");
                 }
             }
             internal_power () {
@@ -390,20 +390,20 @@ library ("knit_regs__tt_025C_1v80") {
                 rise_power (power_del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.01455, 0.01817, 0.03525, 0.1161, 0.5151", \
-                        "0.01427, 0.01783, 0.03482, 0.1158, 0.5149", \
-                        "0.01363, 0.01705, 0.03383, 0.1152, 0.5146", \
-                        "0.01366, 0.01681, 0.03349, 0.1142, 0.5128", \
-                        "0.0157, 0.01905, 0.03516, 0.1157, 0.5153");
+                    values("0.01464, 0.01504, 0.01611, 0.01703, 0.01727", \
+                        "0.01437, 0.01473, 0.0157, 0.01671, 0.01701", \
+                        "0.01373, 0.01394, 0.01467, 0.01584, 0.01645", \
+                        "0.01353, 0.0136, 0.01419, 0.0148, 0.01466", \
+                        "0.0158, 0.01574, 0.01589, 0.0165, 0.0176");
                 }
                 fall_power (power_del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.02308, 0.02019, 0.005055, -0.07441, -0.473", \
-                        "0.02263, 0.01974, 0.004565, -0.07488, -0.4736", \
-                        "0.02219, 0.01923, 0.003925, -0.07546, -0.474", \
-                        "0.02242, 0.01901, 0.003686, -0.07548, -0.4734", \
-                        "0.02477, 0.02133, 0.005315, -0.07405, -0.4721");
+                    values("0.02533, 0.02566, 0.02665, 0.0273, 0.02753", \
+                        "0.02486, 0.02521, 0.02611, 0.02682, 0.02698", \
+                        "0.02442, 0.0247, 0.02549, 0.02621, 0.02652", \
+                        "0.02441, 0.02447, 0.02524, 0.02615, 0.02705", \
+                        "0.02689, 0.02663, 0.02675, 0.02748, 0.02828");
                 }
             }
         }
@@ -654,7 +654,7 @@ library ("knit_regs__tt_025C_1v80") {
         cell_leakage_power : 0.001306;
         leakage_power () {
             when : "!A";
-            value : 0.00005575;
+            value : 0.00005583;
         }
         leakage_power () {
             when : "A";
@@ -682,9 +682,9 @@ library ("knit_regs__tt_025C_1v80") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.00148;
-            rise_capacitance : 0.001481;
-            fall_capacitance : 0.001478;
+            capacitance : 0.001564;
+            rise_capacitance : 0.001566;
+            fall_capacitance : 0.001563;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -702,38 +702,38 @@ library ("knit_regs__tt_025C_1v80") {
                 cell_rise (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.03474, 0.05267, 0.1136, 0.3256, 1.071", \
-                        "0.04498, 0.06276, 0.1241, 0.3368, 1.082", \
-                        "0.08224, 0.103, 0.1637, 0.3764, 1.123", \
-                        "0.1632, 0.2054, 0.3011, 0.5192, 1.265", \
-                        "0.3387, 0.4199, 0.6131, 0.9901, 1.769");
+                    values("0.03361, 0.05165, 0.1127, 0.3247, 1.07", \
+                        "0.04382, 0.06167, 0.1231, 0.3358, 1.081", \
+                        "0.08058, 0.1018, 0.1626, 0.3754, 1.122", \
+                        "0.1595, 0.2028, 0.2997, 0.5181, 1.264", \
+                        "0.3316, 0.4145, 0.6099, 0.9886, 1.768");
                 }
                 rise_transition (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.03234, 0.05663, 0.1423, 0.4439, 1.506", \
-                        "0.03233, 0.05669, 0.1423, 0.4439, 1.506", \
-                        "0.04668, 0.064, 0.1426, 0.4441, 1.506", \
-                        "0.09717, 0.1239, 0.187, 0.447, 1.507", \
-                        "0.1957, 0.2521, 0.3773, 0.6212, 1.518");
+                    values("0.03045, 0.05474, 0.1404, 0.442, 1.505", \
+                        "0.03045, 0.05477, 0.1404, 0.442, 1.505", \
+                        "0.04546, 0.06257, 0.1406, 0.4422, 1.505", \
+                        "0.09505, 0.1219, 0.1857, 0.4453, 1.505", \
+                        "0.1903, 0.2483, 0.3753, 0.6199, 1.517");
                 }
                 cell_fall (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.01608, 0.02276, 0.04572, 0.1261, 0.409", \
-                        "0.02468, 0.03197, 0.05502, 0.1355, 0.4184", \
-                        "0.03886, 0.05347, 0.08705, 0.1686, 0.4514", \
-                        "0.04934, 0.07833, 0.1452, 0.2775, 0.5681", \
-                        "0.01107, 0.06848, 0.2015, 0.4635, 0.9465");
+                    values("0.0157, 0.0224, 0.04538, 0.1258, 0.4087", \
+                        "0.02414, 0.03159, 0.05467, 0.1352, 0.4181", \
+                        "0.03766, 0.05261, 0.08658, 0.1682, 0.4511", \
+                        "0.0467, 0.07658, 0.1441, 0.2771, 0.5678", \
+                        "0.005958, 0.06478, 0.1993, 0.4623, 0.946");
                 }
                 fall_transition (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.01135, 0.01986, 0.04988, 0.1558, 0.5288", \
-                        "0.01451, 0.0215, 0.05006, 0.1558, 0.5288", \
-                        "0.0305, 0.03959, 0.06299, 0.1566, 0.529", \
-                        "0.06905, 0.08575, 0.1255, 0.2115, 0.5322", \
-                        "0.1573, 0.1911, 0.2684, 0.4231, 0.7269");
+                    values("0.01072, 0.01918, 0.04923, 0.1551, 0.5282", \
+                        "0.014, 0.02093, 0.0494, 0.1551, 0.5282", \
+                        "0.0298, 0.03898, 0.06245, 0.156, 0.5284", \
+                        "0.0675, 0.08426, 0.1246, 0.211, 0.5316", \
+                        "0.1541, 0.189, 0.267, 0.4223, 0.7264");
                 }
             }
             internal_power () {
@@ -741,32 +741,32 @@ library ("knit_regs__tt_025C_1v80") {
                 rise_power (power_del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.005566, 0.007705, 0.01502, 0.04043, 0.1298", \
-                        "0.005353, 0.007494, 0.01486, 0.04037, 0.1297", \
-                        "0.00527, 0.007344, 0.01464, 0.04016, 0.1297", \
-                        "0.005441, 0.007467, 0.01462, 0.03998, 0.1295", \
-                        "0.006522, 0.008394, 0.01532, 0.04035, 0.1295");
+                    values("0.004665, 0.004774, 0.004895, 0.004954, 0.004988", \
+                        "0.004447, 0.004553, 0.004734, 0.00489, 0.004943", \
+                        "0.004368, 0.0044, 0.004501, 0.004676, 0.004851", \
+                        "0.004546, 0.004525, 0.004476, 0.004486, 0.004664", \
+                        "0.005638, 0.00546, 0.005178, 0.004855, 0.004691");
                 }
                 fall_power (power_del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("-0.0006354, -0.002631, -0.009796, -0.03514, -0.1245", \
-                        "-0.0008222, -0.002758, -0.009861, -0.03516, -0.1245", \
-                        "-0.001003, -0.002955, -0.009997, -0.03521, -0.1245", \
-                        "-0.0008981, -0.002936, -0.01011, -0.03532, -0.1245", \
-                        "0.0002876, -0.001958, -0.009489, -0.03511, -0.1245");
+                    values("-0.00003685, 0.0000194, 0.00005636, 0.00007149, 0.00007821", \
+                        "-0.000234, -0.0001163, -0.00001181, 0.00005005, 0.00007129", \
+                        "-0.0004155, -0.000321, -0.0001533, -0.00000123, 0.00005223", \
+                        "-0.0002967, -0.0003041, -0.0002693, -0.0001159, 0.000004226", \
+                        "0.0008976, 0.0006854, 0.0003482, 0.00008681, 0.00004075");
                 }
             }
         }
     }
 
     cell ("knit_inv_2") {
-        area : 2.8152;
+        area : 3.7536;
         cell_footprint : "knit_inv";
         cell_leakage_power : 0.002609;
         leakage_power () {
             when : "!A";
-            value : 0.0001094;
+            value : 0.0001096;
         }
         leakage_power () {
             when : "A";
@@ -794,9 +794,9 @@ library ("knit_regs__tt_025C_1v80") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.002905;
-            rise_capacitance : 0.002907;
-            fall_capacitance : 0.002904;
+            capacitance : 0.003308;
+            rise_capacitance : 0.003308;
+            fall_capacitance : 0.003308;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -814,38 +814,38 @@ library ("knit_regs__tt_025C_1v80") {
                 cell_rise (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.02334, 0.03532, 0.08197, 0.2718, 1.064", \
-                        "0.0341, 0.04553, 0.09219, 0.2828, 1.075", \
-                        "0.06502, 0.08297, 0.1319, 0.3223, 1.116", \
-                        "0.1279, 0.1646, 0.2571, 0.4653, 1.258", \
-                        "0.2747, 0.3414, 0.5235, 0.9135, 1.762");
+                    values("0.02437, 0.03638, 0.08308, 0.2729, 1.065", \
+                        "0.03504, 0.0465, 0.09323, 0.2839, 1.077", \
+                        "0.06663, 0.08419, 0.1329, 0.3234, 1.117", \
+                        "0.1309, 0.1668, 0.2584, 0.4663, 1.259", \
+                        "0.2796, 0.345, 0.5258, 0.9148, 1.763");
                 }
                 rise_transition (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.01779, 0.03316, 0.09753, 0.3672, 1.497", \
-                        "0.01857, 0.03319, 0.09758, 0.3672, 1.497", \
-                        "0.03548, 0.04729, 0.09981, 0.3674, 1.497", \
-                        "0.07544, 0.09812, 0.1569, 0.3749, 1.497", \
-                        "0.1504, 0.1981, 0.3209, 0.5699, 1.509");
+                    values("0.01866, 0.03402, 0.09839, 0.368, 1.498", \
+                        "0.01925, 0.03407, 0.09842, 0.368, 1.498", \
+                        "0.03602, 0.04771, 0.1006, 0.3683, 1.498", \
+                        "0.0766, 0.09872, 0.1573, 0.3758, 1.498", \
+                        "0.1536, 0.2003, 0.3222, 0.5705, 1.51");
                 }
                 cell_fall (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.01192, 0.01634, 0.03377, 0.1057, 0.4065", \
-                        "0.01868, 0.02496, 0.04303, 0.115, 0.4159", \
-                        "0.02679, 0.03939, 0.07143, 0.1481, 0.4488", \
-                        "0.02503, 0.05036, 0.1144, 0.2504, 0.5655", \
-                        "-0.03616, 0.01298, 0.14, 0.4098, 0.9431");
+                    values("0.01235, 0.01677, 0.0342, 0.1061, 0.4069", \
+                        "0.01928, 0.02543, 0.04345, 0.1155, 0.4163", \
+                        "0.02786, 0.0402, 0.07197, 0.1486, 0.4493", \
+                        "0.02698, 0.05187, 0.1153, 0.2509, 0.566", \
+                        "-0.03269, 0.01561, 0.1415, 0.4106, 0.9436");
                 }
                 fall_transition (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.006233, 0.01158, 0.03416, 0.1288, 0.5254", \
-                        "0.01052, 0.01478, 0.03448, 0.1288, 0.5254", \
-                        "0.02358, 0.03078, 0.05175, 0.1312, 0.5256", \
-                        "0.05418, 0.06965, 0.107, 0.1935, 0.5288", \
-                        "0.1294, 0.1589, 0.233, 0.3912, 0.7247");
+                    values("0.006554, 0.01192, 0.03446, 0.1291, 0.5257", \
+                        "0.01071, 0.01496, 0.03483, 0.1292, 0.5257", \
+                        "0.02395, 0.03115, 0.05194, 0.1315, 0.5259", \
+                        "0.05523, 0.06999, 0.1074, 0.1937, 0.5291", \
+                        "0.1314, 0.1604, 0.2338, 0.3915, 0.7248");
                 }
             }
             internal_power () {
@@ -853,32 +853,32 @@ library ("knit_regs__tt_025C_1v80") {
                 rise_power (power_del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.008187, 0.01107, 0.02228, 0.06778, 0.2578", \
-                        "0.0079, 0.01066, 0.02186, 0.06763, 0.2577", \
-                        "0.00785, 0.01047, 0.02149, 0.06717, 0.2575", \
-                        "0.008307, 0.01082, 0.02156, 0.06687, 0.2571", \
-                        "0.01079, 0.01298, 0.02315, 0.06773, 0.2572");
+                    values("0.008171, 0.008471, 0.008886, 0.009048, 0.009133", \
+                        "0.007864, 0.008047, 0.008434, 0.008893, 0.00904", \
+                        "0.007801, 0.00784, 0.008045, 0.008416, 0.008849", \
+                        "0.008251, 0.008181, 0.00811, 0.008092, 0.00846", \
+                        "0.0107, 0.01032, 0.009683, 0.008943, 0.008505");
                 }
                 fall_power (power_del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("-0.00217, -0.004548, -0.01522, -0.0605, -0.2504", \
-                        "-0.002581, -0.004914, -0.0154, -0.06055, -0.2504", \
-                        "-0.002838, -0.005282, -0.01573, -0.06067, -0.2505", \
-                        "-0.002408, -0.005079, -0.01589, -0.06092, -0.2506", \
-                        "0.000281, -0.002717, -0.01434, -0.0604, -0.2505");
+                    values("-0.001758, -0.00155, -0.001396, -0.001342, -0.001325", \
+                        "-0.002182, -0.001929, -0.001588, -0.001396, -0.00134", \
+                        "-0.002457, -0.002315, -0.001924, -0.001514, -0.001375", \
+                        "-0.002041, -0.002134, -0.002104, -0.001783, -0.001476", \
+                        "0.0006128, 0.0002108, -0.0005737, -0.001282, -0.001412");
                 }
             }
         }
     }
 
     cell ("knit_inv_4") {
-        area : 4.692;
+        area : 5.6304;
         cell_footprint : "knit_inv";
-        cell_leakage_power : 0.005218;
+        cell_leakage_power : 0.005219;
         leakage_power () {
             when : "!A";
-            value : 0.0002191;
+            value : 0.0002194;
         }
         leakage_power () {
             when : "A";
@@ -906,9 +906,9 @@ library ("knit_regs__tt_025C_1v80") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.005777;
-            rise_capacitance : 0.00578;
-            fall_capacitance : 0.005774;
+            capacitance : 0.006251;
+            rise_capacitance : 0.006255;
+            fall_capacitance : 0.006248;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -926,38 +926,38 @@ library ("knit_regs__tt_025C_1v80") {
                 cell_rise (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.02189, 0.02954, 0.06477, 0.2327, 1.064", \
-                        "0.03276, 0.03993, 0.07485, 0.2436, 1.076", \
-                        "0.06236, 0.0749, 0.1148, 0.2831, 1.116", \
-                        "0.1224, 0.148, 0.2284, 0.4262, 1.259", \
-                        "0.2652, 0.3105, 0.4655, 0.8522, 1.762");
+                    values("0.0227, 0.03039, 0.0657, 0.2337, 1.065", \
+                        "0.0335, 0.0407, 0.07569, 0.2446, 1.077", \
+                        "0.06364, 0.07595, 0.1156, 0.2839, 1.117", \
+                        "0.1247, 0.1499, 0.2296, 0.4269, 1.259", \
+                        "0.2688, 0.3136, 0.4675, 0.8532, 1.763");
                 }
                 rise_transition (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.0159, 0.0255, 0.07331, 0.3113, 1.497", \
-                        "0.01697, 0.02553, 0.07341, 0.3114, 1.497", \
-                        "0.03348, 0.042, 0.07795, 0.3114, 1.497", \
-                        "0.07095, 0.08791, 0.1379, 0.3239, 1.498", \
-                        "0.1436, 0.1761, 0.2832, 0.5294, 1.51");
+                    values("0.01652, 0.02613, 0.07392, 0.312, 1.498", \
+                        "0.01742, 0.02616, 0.07401, 0.312, 1.498", \
+                        "0.03409, 0.04228, 0.07847, 0.3121, 1.498", \
+                        "0.07283, 0.08858, 0.1383, 0.3244, 1.498", \
+                        "0.1458, 0.1779, 0.2842, 0.5297, 1.51");
                 }
                 cell_fall (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.01139, 0.01421, 0.02731, 0.09085, 0.4067", \
-                        "0.01776, 0.02214, 0.03653, 0.1002, 0.4161", \
-                        "0.02494, 0.03371, 0.06145, 0.1333, 0.449", \
-                        "0.02131, 0.03884, 0.09443, 0.2284, 0.5657", \
-                        "-0.04349, -0.009446, 0.1002, 0.3669, 0.9433");
+                    values("0.01174, 0.01458, 0.02768, 0.09123, 0.407", \
+                        "0.01826, 0.02258, 0.03689, 0.1006, 0.4164", \
+                        "0.02577, 0.03443, 0.06194, 0.1336, 0.4494", \
+                        "0.02278, 0.04001, 0.09516, 0.2289, 0.5661", \
+                        "-0.04067, -0.007253, 0.1015, 0.3676, 0.9437");
                 }
                 fall_transition (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.005578, 0.008898, 0.02566, 0.1092, 0.5256", \
-                        "0.009834, 0.01288, 0.02679, 0.1093, 0.5256", \
-                        "0.02209, 0.02747, 0.04489, 0.113, 0.5258", \
-                        "0.05208, 0.0631, 0.09541, 0.1784, 0.529", \
-                        "0.1248, 0.1457, 0.2098, 0.3654, 0.7248");
+                    values("0.005779, 0.009151, 0.02589, 0.1094, 0.5258", \
+                        "0.01007, 0.01298, 0.027, 0.1095, 0.5258", \
+                        "0.02265, 0.02766, 0.04501, 0.1131, 0.526", \
+                        "0.0527, 0.06347, 0.09576, 0.1785, 0.5292", \
+                        "0.1263, 0.1468, 0.2104, 0.3656, 0.7249");
                 }
             }
             internal_power () {
@@ -965,20 +965,20 @@ library ("knit_regs__tt_025C_1v80") {
                 rise_power (power_del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.01554, 0.0192, 0.03619, 0.1167, 0.5157", \
-                        "0.015, 0.01847, 0.03527, 0.1163, 0.5155", \
-                        "0.01494, 0.01821, 0.03458, 0.1153, 0.5151", \
-                        "0.01588, 0.01907, 0.03492, 0.1148, 0.5144", \
-                        "0.02096, 0.0236, 0.03837, 0.1167, 0.5145");
+                    values("0.01595, 0.0164, 0.01736, 0.01781, 0.018", \
+                        "0.01537, 0.01563, 0.01639, 0.01744, 0.01782", \
+                        "0.01528, 0.01534, 0.01566, 0.01643, 0.01743", \
+                        "0.01621, 0.01618, 0.01597, 0.01588, 0.01664", \
+                        "0.02125, 0.02067, 0.0194, 0.01775, 0.01672");
                 }
                 fall_power (power_del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("-0.003287, -0.006163, -0.02183, -0.1017, -0.5005", \
-                        "-0.004125, -0.006965, -0.02231, -0.1018, -0.5005", \
-                        "-0.004597, -0.007605, -0.02303, -0.1021, -0.5006", \
-                        "-0.003707, -0.00695, -0.02318, -0.1026, -0.5008", \
-                        "0.001821, -0.001989, -0.01962, -0.1014, -0.5006");
+                    values("-0.003098, -0.002738, -0.00232, -0.00217, -0.002128", \
+                        "-0.003962, -0.003567, -0.002817, -0.002297, -0.002158", \
+                        "-0.004467, -0.004249, -0.003579, -0.002571, -0.002229", \
+                        "-0.003597, -0.003635, -0.003766, -0.003126, -0.002432", \
+                        "0.00187, 0.001301, -0.0002336, -0.00195, -0.002311");
                 }
             }
         }
@@ -1033,9 +1033,9 @@ library ("knit_regs__tt_025C_1v80") {
     }
 
     cell ("knit_tie_1") {
-        area : 2.8152;
+        area : 3.7536;
         cell_footprint : "knit_tie";
-        cell_leakage_power : 0.00000003747;
+        cell_leakage_power : 0.00000002342;
         pg_pin ("VPWR") {
             pg_type : "primary_power";
             voltage_name : "VPWR";
@@ -1073,9 +1073,9 @@ library ("knit_regs__tt_025C_1v80") {
     }
 
     cell ("knit_tie_2") {
-        area : 4.692;
+        area : 5.6304;
         cell_footprint : "knit_tie";
-        cell_leakage_power : 0.00000007494;
+        cell_leakage_power : 0.00000003747;
         pg_pin ("VPWR") {
             pg_type : "primary_power";
             voltage_name : "VPWR";
@@ -1113,9 +1113,9 @@ library ("knit_regs__tt_025C_1v80") {
     }
 
     cell ("knit_tie_4") {
-        area : 8.4456;
+        area : 10.3224;
         cell_footprint : "knit_tie";
-        cell_leakage_power : 781.3;
+        cell_leakage_power : 0.0000001374;
         pg_pin ("VPWR") {
             pg_type : "primary_power";
             voltage_name : "VPWR";

@@ -79,7 +79,7 @@ make -C $FLOW_HOME DESIGN_CONFIG=/abs/path/to/config.mk PLATFORM_HOME=$PWD/build
 logic cells) through synth, floorplan, place, CTS, route and finish, then signs off the final GDS with
 Magic DRC, the kit's KLayout deck, netgen LVS and `check_antennas`; `tests/test_orfs.py` runs the same.
 
-## Generator v2 (the default)
+## Generator v2
 
 `knit_regs/gen2.py` places and routes logic and tie cells with OR-Tools CP-SAT
 (one worker, fixed seed, deterministic time limits: the same schematic gives the
@@ -88,7 +88,10 @@ half columns, each with its own upright pad (docs/template.md, "Split gates").
 It tries the best slot orders at the narrowest width first and widens a cell a
 site at a time; a cell it cannot route fails with the cell and the net named,
 and nothing is written. `knit-regs build --gen 1|2` picks the generator
-(environment `KNIT_GEN`); `knit-regs build --cases` builds the generator test
+(environment `KNIT_GEN`). The library cells are still drawn by generator 1: v2's
+narrower cells are DRC/LVS clean, but their input pins reach one met1 track only and
+OpenROAD finds no access point for some in a block (`docs/unmet.md`, `pin-tracks-v2`).
+The test circuits are drawn by v2; `knit-regs build --cases` builds the generator test
 circuits of `tests/cases/*.sch` (TG muxes, latches, read ports, gates, ROM and
 CAM bits, written by `tests/cases/make_cases.py`). Figures not yet reached are
 rows of `docs/unmet.md`; solver times are in `docs/reports/gen2.md`.
@@ -96,7 +99,7 @@ rows of `docs/unmet.md`; solver times are in `docs/reports/gen2.md`.
 ## Unmet figures
 
 `docs/unmet.md` is the one list of figures the project has set itself and not yet met
-(for example the two circuits the router cannot route yet). Each row
+(for example the circuits generator v2 cannot route yet). Each row
 gives the goal, the value measured now and the command that measures it; `.ci/run` prints it,
 `tests/test_unmet.py` re-measures it, and `make release VERSION=x.y.z` refuses while it holds a row.
 Nothing in the tests is skipped or xfailed.

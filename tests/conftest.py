@@ -24,7 +24,7 @@ STAGES = {
     "test_schematic_errors": "schematic errors", "test_pins": "pin access", "test_signoff": "build, DRC, LVS",
     "test_xor": "XOR vs kit", "test_vectors": "Verilog vs SPICE", "test_liberty": "Liberty, OpenSTA",
     "test_block": "block P&R + signoff", "test_datasheet": "datasheets", "test_damage": "damaged copies",
-    "test_views": "views (LEF, Verilog)", "test_unmet": "unmet figures",
+    "test_views": "views (LEF, Verilog)", "test_unmet": "unmet figures", "test_gen2": "generator v2", "test_cases_signoff": "generator test circuits",
     "test_m2_prelayout": "M2 pre-layout (latch, tri-state, mux)", "test_regfile": "register file",
     "test_post_route": "fill after routing", "test_antenna": "antenna views",
     "test_platform": "ORFS platform", "test_orfs": "ORFS flow + signoff",

@@ -188,6 +188,21 @@ def _setup(cell: CellRecord, cell_dir: Path, corner: Corner, view: str = "auto")
     return {"pex": pex, "sub": sub, "ports": ports, "devs": devs, "loads": loads}
 
 
+def _transitions(po: str, vd: float) -> list[tuple[str, str]]:
+    """Output transition measures, 20 % to 80 % of the supply."""
+    lo, hi = _g(0.2 * vd), _g(0.8 * vd)
+    return [("s_or", f"TRIG {po} VAL={lo} RISE=1 TARG {po} VAL={hi} RISE=1"),
+            ("s_of", f"TRIG {po} VAL={hi} FALL=1 TARG {po} VAL={lo} FALL=1")]
+
+
+def _measured(m: list[tuple[str, str]], key: str) -> list[str]:
+    """The measures of one transient, echoed as one RESULT line (-999 where a measure fails)."""
+    out = []
+    for k, spec in m:
+        out += [f"let {k} = -999", f"meas tran {k} {spec}"]
+    return out + [f"echo RESULT {key} " + " ".join(f"$&{k}" for k, _ in m), "destroy all"]
+
+
 def deck_text(cell: CellRecord, setup: dict, corner: Corner, lib: Path) -> tuple[str, list[dict]]:
     """The deck and the list of transient points it runs (in RESULT order)."""
     vdd = corner.vdd
@@ -264,19 +279,13 @@ def deck_text(cell: CellRecord, setup: dict, corner: Corner, lib: Path) -> tuple
                 # delays (50 %), input rise edge then input fall edge
                 m.append(("d_ir", f"TRIG {pin} VAL={_g(vd/2)} RISE=1 TARG {po} VAL={_g(vd/2)} {o_r}=1"))
                 m.append(("d_if", f"TRIG {pin} VAL={_g(vd/2)} FALL=1 TARG {po} VAL={_g(vd/2)} {o_f}=1"))
-                # output transitions (20-80 %)
-                lo_, hi_ = _g(0.2 * vd), _g(0.8 * vd)
-                m.append(("s_or", f"TRIG {po} VAL={lo_} RISE=1 TARG {po} VAL={hi_} RISE=1"))
-                m.append(("s_of", f"TRIG {po} VAL={hi_} FALL=1 TARG {po} VAL={lo_} FALL=1"))
+                m += _transitions(po, vd)           # output transitions (20-80 %)
                 # supply and input charge per edge window
                 m.append(("q_dd_ir", f"INTEG i(Vdd) FROM={ns(w_r[0])} TO={ns(w_r[1])}"))
                 m.append(("q_dd_if", f"INTEG i(Vdd) FROM={ns(w_f[0])} TO={ns(w_f[1])}"))
                 m.append(("q_in_ir", f"INTEG i(V{case['from']}) FROM={ns(w_r[0])} TO={ns(w_r[1])}"))
                 m.append(("q_in_if", f"INTEG i(V{case['from']}) FROM={ns(w_f[0])} TO={ns(w_f[1])}"))
-                for k, spec in m:
-                    L += [f"let {k} = -999", f"meas tran {k} {spec}"]
-                L.append(f"echo RESULT pt {ci} {si} {li} " + " ".join(f"$&{k}" for k, _ in m))
-                L.append("destroy all")
+                L += _measured(m, f"pt {ci} {si} {li}")
                 points.append({"case": ci, "slew": si, "load": li, "window": (w_r, w_f)})
     # inputs without an arc (the antenna diode's pin): charge over one edge at the
     # pin-capacitance slew, every other input low

@@ -44,7 +44,7 @@ from pathlib import Path
 from ..model import CellRecord
 from ..tech import pins as P
 from ..tech.corners import Corner
-from .deck import C_MIN_PF, SLEWS_NS, T_DELAY_NS, _g, _point_times, arc_cases
+from .deck import C_MIN_PF, SLEWS_NS, T_DELAY_NS, _g, _measured, _point_times, _transitions, arc_cases
 
 C_IDX = (0, 2, 4)           # slew index points of the constraint tables
 W_OFF_NS = 1.0              # enable-inactive window of the opening-edge vectors
@@ -114,6 +114,7 @@ def disable_cases(cell: CellRecord) -> list[dict]:
         res.append({"from": a.src, "to": a.dst, "active": act, "fixed": fixed, "data": data,
                     "level": lv, "sense": a.unate})
     return res
+
 
 
 def deck_text(cell: CellRecord, setup: dict, corner: Corner, lib: Path) -> tuple[str, list[dict]]:
@@ -210,16 +211,12 @@ def deck_text(cell: CellRecord, setup: dict, corner: Corner, lib: Path) -> tuple
                 L += ["reset", f"tran {ns(t['tstep'])} {ns(t['stop'])} 0 {ns(t['tmax'])}"]
                 m = [("d_ir", f"TRIG {pin} VAL={_g(vd/2)} RISE=1 TARG {po} VAL={_g(vd/2)} {o_r}=1"),
                      ("d_if", f"TRIG {pin} VAL={_g(vd/2)} FALL=1 TARG {po} VAL={_g(vd/2)} {o_f}=1"),
-                     ("s_or", f"TRIG {po} VAL={_g(0.2*vd)} RISE=1 TARG {po} VAL={_g(0.8*vd)} RISE=1"),
-                     ("s_of", f"TRIG {po} VAL={_g(0.8*vd)} FALL=1 TARG {po} VAL={_g(0.2*vd)} FALL=1"),
+                     *_transitions(po, vd),
                      ("q_dd_ir", f"INTEG i(Vdd) FROM={ns(w_r[0])} TO={ns(w_r[1])}"),
                      ("q_dd_if", f"INTEG i(Vdd) FROM={ns(w_f[0])} TO={ns(w_f[1])}"),
                      ("q_in_ir", f"INTEG i(V{p}) FROM={ns(w_r[0])} TO={ns(w_r[1])}"),
                      ("q_in_if", f"INTEG i(V{p}) FROM={ns(w_f[0])} TO={ns(w_f[1])}")]
-                for k, spec in m:
-                    L += [f"let {k} = -999", f"meas tran {k} {spec}"]
-                L.append(f"echo RESULT pt {ci} {si} {li} " + " ".join(f"$&{k}" for k, _ in m))
-                L.append("destroy all")
+                L += _measured(m, f"pt {ci} {si} {li}")
                 points.append({"tag": "pt", "case": ci, "slew": si, "load": li, "window": (w_r, w_f)})
 
     # ---- opening-edge arcs (clock -> Q, enable -> output from Z)
@@ -252,16 +249,12 @@ def deck_text(cell: CellRecord, setup: dict, corner: Corner, lib: Path) -> tuple
                 L += ["reset", f"tran {ns(t['tstep'])} {ns(stop)} 0 {ns(t['tmax'])}"]
                 m = [("d_r", f"TRIG {pin} VAL={_g(vd/2)} {edge}=1 TARG {po} VAL={_g(vd/2)} RISE=1"),
                      ("d_f", f"TRIG {pin} VAL={_g(vd/2)} {edge}=2 TARG {po} VAL={_g(vd/2)} FALL=1"),
-                     ("s_or", f"TRIG {po} VAL={_g(0.2*vd)} RISE=1 TARG {po} VAL={_g(0.8*vd)} RISE=1"),
-                     ("s_of", f"TRIG {po} VAL={_g(0.8*vd)} FALL=1 TARG {po} VAL={_g(0.2*vd)} FALL=1"),
+                     *_transitions(po, vd),
                      ("q_r", f"INTEG i(Vdd) FROM={ns(o1[0])} TO={ns(o1[1])}"),
                      ("q_f", f"INTEG i(Vdd) FROM={ns(o2[0])} TO={ns(o2[1])}"),
                      ("q_open", f"INTEG i(V{e}) FROM={ns(o1[0])} TO={ns(o1[1])}"),
                      ("q_close", f"INTEG i(V{e}) FROM={ns(c1[0])} TO={ns(c1[1])}")]
-                for k, spec in m:
-                    L += [f"let {k} = -999", f"meas tran {k} {spec}"]
-                L.append(f"echo RESULT open {ci} {si} {li} " + " ".join(f"$&{k}" for k, _ in m))
-                L.append("destroy all")
+                L += _measured(m, f"open {ci} {si} {li}")
                 points.append({"tag": "open", "case": ci, "slew": si, "load": li, "window": (o1, o2)})
 
     # ---- disable arcs (current through the VDD/2 hold source falls to 10 %)

@@ -56,7 +56,7 @@ def generate(circ: Circuit, time_limit: float = 4.0, min_sites: int = 1) -> Resu
     for _, extra, k, pl in sorted(cands, key=lambda c: c[:3]):
         t = time.perf_counter()
         try:
-            rt = route(pl, time_limit, blame=False)
+            rt = route(pl, time_limit, blame=False, ports=set(circ.signal_ports))
         except RoutingError:
             tries.append(f"order {k} +{extra} sites ({pl.sites}): {time.perf_counter() - t:.1f} s")
             last_pl = pl
@@ -65,7 +65,7 @@ def generate(circ: Circuit, time_limit: float = 4.0, min_sites: int = 1) -> Resu
         return Result(lay, pl, rt, round(time.perf_counter() - t0, 3), tries)
     if last_pl is not None:
         try:
-            route(last_pl, time_limit)                    # once more, to name the net
+            route(last_pl, time_limit, ports=set(circ.signal_ports))                    # once more, to name the net
         except RoutingError as e:
             raise RoutingError(f"{e} (tried {len(tries)} placements)") from None
     raise RoutingError(f"{circ.name}: no placement ({last})")

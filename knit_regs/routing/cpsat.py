@@ -85,8 +85,38 @@ def _gap(a: tuple, b: tuple) -> tuple[float, bool]:
     return (dx * dx + dy * dy) ** 0.5, over
 
 
-def _pad_rect(net: str, x: int) -> Rect:
-    return Rect(L.LI, x - T.G2_PAD_LI_HALF, T.G2_PAD_LI_Y[0], x + T.G2_PAD_LI_HALF, T.G2_PAD_LI_Y[1], net)
+def _pad_rect(net: str, x: int, width: int | None = None) -> Rect:
+    """The li1 of a pad at x.  With the cell ``width`` (a pin's pad), the li1 also
+    reaches the nearest vertical met1 track line that lies in the cell, so that
+    the pin spans two track lines: that one and the horizontal line of the g row
+    (issue 9)."""
+    x0, x1 = x - T.G2_PAD_LI_HALF, x + T.G2_PAD_LI_HALF
+    if width is not None:
+        t = _track_x(x, width)
+        if t is not None:
+            x0, x1 = min(x0, t - CT_H), max(x1, t + CT_H)
+    return Rect(L.LI, x0, T.G2_PAD_LI_Y[0], x1, T.G2_PAD_LI_Y[1], net)
+
+
+def _track_x(x: int, width: int) -> int | None:
+    """The vertical met1 track line nearest to x (the left one on a tie) along
+    which an mcon stays li.3/2 inside the cell."""
+    off, pitch = T.TRACKS_MET1["x"]
+    lines = [t for t in range(off, width, pitch)
+             if t - CT_H >= EDGE_MARGIN[L.LI] and t + CT_H <= width - EDGE_MARGIN[L.LI]]
+    return min(lines, key=lambda t: (abs(t - x), t), default=None)
+
+
+def access_points(o: "Option", width: int) -> list[tuple[int, int]]:
+    """Where a router outside the cell may drop an mcon on a pin pad: the pad's
+    centre and the vertical track line it reaches, both on the g row, which is a
+    horizontal track line."""
+    s, y = o.shape, T.G2_M1_ROWS["g"]
+    xs = {o.x}
+    t = _track_x(o.x, width)
+    if t is not None and s.x0 <= t - CT_H and t + CT_H <= s.x1:
+        xs.add(t)
+    return sorted((x, y) for x in xs)
 
 
 def pad_choices(pl: Placement2, k: int) -> list[int]:
@@ -109,9 +139,10 @@ def pad_choices(pl: Placement2, k: int) -> list[int]:
     return sorted(xs)
 
 
-def terminals(pl: Placement2) -> tuple[list[Terminal], list[Rect]]:
-    """Signal terminals (contact stripes, gate pads with their possible places)
-    and the fixed supply shapes (stripes into the rails, the rails)."""
+def terminals(pl: Placement2, ports: frozenset = frozenset()) -> tuple[list[Terminal], list[Rect]]:
+    """Signal terminals (contact stripes, gate pads with their possible places;
+    pads of the cell's pins reach a vertical track line) and the fixed supply
+    shapes (stripes into the rails, the rails)."""
     terms, fixed = [], []
     for c in pl.contacts:
         if c.net in SUPPLY_Y:
@@ -121,7 +152,8 @@ def terminals(pl: Placement2) -> tuple[list[Terminal], list[Rect]]:
             y0, y1 = T.N_LI if c.kind == "n" else T.G2_P_LI
             terms.append(Terminal(c.net, [Option(Rect(L.LI, c.x - LI_H, y0, c.x + LI_H, y1, c.net), x=c.x)]))
     for k, gr in enumerate(pl.groups):
-        terms.append(Terminal(gr.net, [Option(_pad_rect(gr.net, x), x=x) for x in pad_choices(pl, k)], k))
+        w = pl.width if gr.net in ports else None
+        terms.append(Terminal(gr.net, [Option(_pad_rect(gr.net, x, w), x=x) for x in pad_choices(pl, k)], k))
     for net, y in SUPPLY_Y.items():
         fixed.append(Rect(L.LI, 0, y - T.RAIL_LI_HALF, pl.width, y + T.RAIL_LI_HALF, net))
         fixed.append(Rect(L.M1, 0, y - T.RAIL_M1_HALF, pl.width, y + T.RAIL_M1_HALF, net))
@@ -198,10 +230,14 @@ def build_grid(pl: Placement2, rail_nets: set[str]) -> list[Elem]:
 
 
 def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None,
-          blame: bool = True) -> Routing2:
+          blame: bool = True, ports: frozenset | set = frozenset()) -> Routing2:
+    """Route ``pl``.  ``ports`` are the cell's signal pins: their pads reach a
+    vertical track line, and at least one mcon place on each pin pad stays free
+    of other nets' met1 and mcons (an access point for the block router)."""
     import time
     t0 = time.perf_counter()
-    terms, fixed = terminals(pl)
+    ports = frozenset(ports)
+    terms, fixed = terminals(pl, ports)
     by_net: dict[str, list[Terminal]] = defaultdict(list)
     for t in terms:
         by_net[t.net].append(t)
@@ -319,6 +355,43 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
 
     def gap_rect(ra, rb):
         return (layer, _gap_box(ra, rb))
+    # pin pads: no two pad shapes too close, and an access point on each pin pad
+    opts = [(t, o) for t in terms if t.group is not None for o in t.options]
+    for (ta, oa), (tb, ob) in itertools.combinations(opts, 2):
+        if ta is tb:
+            continue
+        ra, rb = oa.shape, ob.shape
+        d, over = _gap((ra.x0, ra.y0, ra.x1, ra.y1), (rb.x0, rb.y0, rb.x1, rb.y1))
+        if d >= SPACING[L.LI] or (ta.net == tb.net and over):
+            continue
+        lits = [x.Not() for x in (oa.sel, ob.sel) if x is not ALWAYS]
+        if not lits:
+            raise RoutingError(f"{pl.cell}: pads of {ta.net} and {tb.net} too close")
+        m.AddBoolOr(lits)
+    for t in terms:
+        if t.group is None or t.net not in ports:
+            continue
+        free = []
+        for o in t.options:
+            for cx, cy in access_points(o, pl.width):
+                land = (cx - M1_PAD_H, cy - M1_H, cx + M1_PAD_H, cy + M1_H)    # the L1M1 via's met1
+                ct = (cx - CT_H, cy - CT_H, cx + CT_H, cy + CT_H)
+                f = m.NewBoolVar(f"access_{t.net}_{cx}")
+                if o.sel is not ALWAYS:
+                    m.AddImplication(f, o.sel)
+                for i, e in enumerate(elems):
+                    if e.layer == L.M1:
+                        hit = _gap(e.rect, land)[0] < SPACING[L.M1]
+                    elif e.layer == L.MCON:
+                        hit = _gap(e.rect, ct)[0] < SPACING[L.MCON]
+                    else:
+                        continue
+                    if hit:
+                        for n2 in allowed[i]:
+                            if n2 != t.net:
+                                m.AddImplication(f, use[(n2, i)].Not())
+                free.append(f)
+        m.AddBoolOr(free)
     # pairwise rules between grid elements
     bridges: dict[tuple, list[int]] = defaultdict(list)
     for i, e in enumerate(elems):
@@ -409,7 +482,7 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
         st = st2
     secs = time.perf_counter() - t0
     if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-        bad = _blame(pl, nets, time_limit) if only is None and blame else ", ".join(nets)
+        bad = _blame(pl, nets, time_limit, ports) if only is None and blame else ", ".join(nets)
         raise RoutingError(f"{pl.cell}: cannot route net {bad} on li1/met1 "
                            f"({solver.StatusName(st)} after {secs:.1f} s)")
     rects = []
@@ -425,6 +498,8 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
             pads[t.group] = next(o.x for o in t.options if o.sel is ALWAYS or solver.Value(o.sel))
     shapes_drawn = [o.shape for t in terms for o in t.options
                     if o.shape is not None and (o.sel is ALWAYS or solver.Value(o.sel))]
+    rects += [o.shape for t in terms if t.group is not None and t.net in ports for o in t.options
+              if o.sel is ALWAYS or solver.Value(o.sel)]          # pin pads grown to a track line
     rects += fill_notches(rects + shapes_drawn)
     rects += grow_small(pl, rects + shapes_drawn + fixed)
     rects += fill_notches(rects + shapes_drawn)          # a grown piece may face its own net
@@ -558,9 +633,9 @@ def _against_shapes(e: Elem, n: str, shapes, elems, wires_at):
     return out
 
 
-def _blame(pl: Placement2, nets: list[str], time_limit: float) -> str:
+def _blame(pl: Placement2, nets: list[str], time_limit: float, ports: frozenset = frozenset()) -> str:
     """The first net (widest first) whose addition makes the routing infeasible."""
-    terms, _ = terminals(pl)
+    terms, _ = terminals(pl, ports)
     xs = defaultdict(list)
     for t in terms:
         xs[t.net] += [o.x for o in t.options]
@@ -568,7 +643,7 @@ def _blame(pl: Placement2, nets: list[str], time_limit: float) -> str:
     done: list[str] = []
     for n in order:
         try:
-            route(pl, time_limit, done + [n], blame=False)
+            route(pl, time_limit, done + [n], blame=False, ports=ports)
         except RoutingError:
             return n
         done.append(n)

@@ -1,15 +1,30 @@
 """`knit-regs bench`: time build, Magic, LVS and in-place DRC per cell and for
-the whole set, and write docs/reports/bench.md."""
+the whole set, and write docs/reports/bench.md; build the generator test circuits
+too and write docs/reports/gen2.md (widths against sky130_fd_sc_hd, solver times,
+pin access)."""
 from __future__ import annotations
 
+import json
+import re
 import time
 from pathlib import Path
 
 from . import build, paths
 from .characterize import cli as char_cli
+from .checks.pin_tracks import pin_tracks
+from .model import CellRecord, Layout
+from .tech import kit
+from .tech import template as T
+from .tech.pins import POWER_PINS
 from .tools import cores
 
 REPORT = paths.REPORTS / "bench.md"
+GEN2_REPORT = paths.REPORTS / "gen2.md"
+# our cell -> the sky130_fd_sc_hd cell of the same function and devices (transistors and fingers)
+HD_SAME = {"knit_inv_1": "inv_1", "knit_inv_2": "inv_2", "knit_inv_4": "inv_4",
+           "knit_buf_1": "buf_1", "knit_buf_2": "buf_2", "knit_buf_4": "buf_4",
+           "knit_nand2_1": "nand2_1", "knit_nor2_1": "nor2_1", "knit_nand3_1": "nand3_1",
+           "knit_and2_1": "and2_1", "knit_dlat_p_1": "dlxtp_1", "knit_dlat_n_1": "dlxtn_1"}
 
 
 def add_arguments(p) -> None:
@@ -24,7 +39,51 @@ def run(args) -> int:
     char, char_wall = char_cli.characterize_all(paths.BUILD, jobs=args.jobs)
     args.report.write_text(report(results, array, wall, args.jobs) + char_report(char, char_wall))
     print(f"wrote {args.report.relative_to(paths.ROOT)} (wall {wall:.1f} s on {args.jobs} cores)")
+    cases, _ = build.build_all(jobs=args.jobs, build=build.CASES_BUILD, cells_dir=build.CASES, array=False)
+    GEN2_REPORT.write_text(gen2_report(results, paths.BUILD, cases, build.CASES_BUILD, args.jobs))
+    print(f"wrote {GEN2_REPORT.relative_to(paths.ROOT)}")
     return 0 if all(r.ok for r in results) and array and array.ok else 1
+
+
+def hd_sites() -> dict[str, int]:
+    """Width in sites of every sky130_fd_sc_hd cell, from the kit's LEF."""
+    text = (kit.sky130a() / "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef").read_text()
+    return {m.group(1): round(float(m.group(2)) * 1000) // T.SITE_W
+            for m in re.finditer(r"MACRO sky130_fd_sc_hd__(\S+).*?SIZE ([\d.]+) BY", text, re.S)}
+
+
+def _pin_access(root: Path, name: str) -> str:
+    """Met1 track lines each signal pin can be reached on (checks/pin_tracks.py)."""
+    d = paths.cell_dir(name, root)
+    lay = Layout.from_json((d / "layout.json").read_text())
+    pins = [p for p in CellRecord.read(d).port_names if p not in POWER_PINS]
+    return " ".join(f"{p}:{len(t)}" for p, t in sorted(pin_tracks(lay, pins).items()))
+
+
+def gen2_report(lib, lib_root: Path, cases, cases_root: Path, jobs: int) -> str:
+    hd = hd_sites()
+    lines = ["# Generator v2: widths, solver times, pin access", "",
+             f"Written by `knit-regs bench -j {jobs}` on a machine with {cores()} cores: the library "
+             "(cells/) and the generator test circuits (tests/cases), each cell built, DRC-checked "
+             f"between two taps and LVS-matched.  P&R s is seconds.place_route of its result.json, with "
+             f"{jobs} cells building in parallel.  hd is the width of the sky130_fd_sc_hd cell of the same "
+             "function and devices.  Pads: every signal pin has a met1 pad for the block router's via1; "
+             "tracks: met1 track lines each signal pin can be reached on.", "",
+             "| cell | transistors | sites | hd sites | area um^2 | P&R s | pads | tracks per pin |",
+             "|---|---:|---:|---:|---:|---:|---|---|"]
+    for root, results in ((lib_root, lib), (cases_root, cases)):
+        for r in sorted(results, key=lambda r: (r.devices, r.name)):
+            if r.pin_pads is None and not r.error:
+                continue                        # not drawn by v2 (taps, fills, decaps, diode)
+            if not r.ok:
+                lines.append(f"| {r.name} | {r.devices or '-'} | - | {hd.get(HD_SAME.get(r.name), '-')} "
+                             f"| - | - | - | {r.error.split(':')[0] or 'not clean'} |")
+                continue
+            lines.append(f"| {r.name} | {r.devices} | {r.width // T.SITE_W} | "
+                         f"{hd.get(HD_SAME.get(r.name), '-')} | {r.width * r.height / 1e6:.2f} | "
+                         f"{r.seconds.get('place_route', 0):.1f} | {'yes' if r.pin_pads else 'no'} | "
+                         f"{_pin_access(root, r.name)} |")
+    return "\n".join(lines) + "\n"
 
 
 def char_report(char: dict, wall: float) -> str:

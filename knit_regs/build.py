@@ -9,7 +9,6 @@ cell that fails any step keeps its logs for diagnosis but never its .mag or GDS.
 from __future__ import annotations
 
 import json
-import os
 import shutil
 import sys
 import time
@@ -38,7 +37,8 @@ CASES_BUILD = BUILD / "cases"          # where `build --cases` puts the test cir
 
 # cell kinds (the schematic's knit_kind) drawn by the placer and router; the
 # others are drawn by layout/cells.py
-GENERATED = ("logic", "tie")
+GENERATED = ("logic", "tie", "latch", "mux", "tristate")   # drawn by the in-cell generator
+PADS_REQUIRED = ("logic", "tie")
 
 
 @dataclass(frozen=True)
@@ -70,6 +70,7 @@ class CellResult:
     lvs: str = ""
     lvs_match: bool = False
     untied_wells: list = field(default_factory=list)   # wells not tied to their rail by the taps
+    pin_pads: bool | None = None        # generator v2: every signal pin has a via1 pad
     error: str = ""
     seconds: dict = field(default_factory=dict)
 
@@ -77,16 +78,14 @@ class CellResult:
         if self.error:
             return f"{self.name:22s} FAIL  {self.error}"
         return (f"{self.name:22s} {'ok  ' if self.ok else 'FAIL'}  {self.width / 1000:.2f} um  "
-                f"magic DRC {self.magic_drc}  klayout DRC {self.klayout_drc}  LVS {self.lvs}")
+                f"magic DRC {self.magic_drc}  klayout DRC {self.klayout_drc}  LVS {self.lvs}"
+                + ("  (pins without via1 pads)" if self.pin_pads is False else ""))
 
 
-def generator() -> str:
-    """The in-cell generator of the library cells: "1" (placer.py and routing/rows.py)
-    or "2" (CP-SAT placer and router, gen2.py).  Set by `knit-regs build --gen`
-    through KNIT_GEN, so that worker processes see it.  The default stays "1" until
-    v2's cells route in a block: their input pins reach one met1 track only and
-    OpenROAD finds no access point for some (docs/unmet.md, pin-tracks-v2)."""
-    return os.environ.get("KNIT_GEN", "1")
+# the in-cell generators of logic cells: "2" (CP-SAT placer and router, gen2.py),
+# the library's; "1" (placer.py and routing/rows.py), kept for comparison
+GENERATORS = ("2", "1")
+DEFAULT_GENERATOR = "2"
 
 
 def specs(names: list[str] | None = None, cells_dir: Path = CELLS) -> list[Spec]:
@@ -111,7 +110,7 @@ def specs(names: list[str] | None = None, cells_dir: Path = CELLS) -> list[Spec]
     return out
 
 
-def build_cell(spec: Spec, build: Path = BUILD) -> CellResult:
+def build_cell(spec: Spec, build: Path = BUILD, gen: str = DEFAULT_GENERATOR) -> CellResult:
     """Stage 1: generate, save, extract, LVS.  DRC comes in context (stage 2)."""
     res = CellResult(spec.name)
     work = cell_dir(spec.name, build)
@@ -119,7 +118,7 @@ def build_cell(spec: Spec, build: Path = BUILD) -> CellResult:
     work.mkdir(parents=True)
     t = time.perf_counter()
     try:
-        _build(spec, work, res)
+        _build(spec, work, res, gen)
     except Exception as e:  # the cell fails, the build goes on
         res.error = f"{type(e).__name__}: {e}"
         (work / "error.txt").write_text(traceback.format_exc())
@@ -155,7 +154,7 @@ def finish(res: CellResult, work: Path, klayout: bool = True) -> CellResult:
     return res
 
 
-def _build(spec: Spec, work: Path, res: CellResult) -> None:
+def _build(spec: Spec, work: Path, res: CellResult, gen: str = DEFAULT_GENERATOR) -> None:
     n = spec.name
     t0 = time.perf_counter()
     text = xschem.lvs_netlist(spec.sch, work)
@@ -170,10 +169,12 @@ def _build(spec: Spec, work: Path, res: CellResult) -> None:
         lay = decap.draw(circ, int(spec.drive.lstrip("Xx")))
     elif spec.kind == "diode":
         lay = diode.draw(circ, int(spec.drive.lstrip("Xx")))
-    elif spec.kind in GENERATED and generator() == "2":
-        g2 = gen2.generate(circ)
+    elif spec.kind in GENERATED and gen == "2":
+        # cells of the M1 row (inv, buf, tie, decode gates) always get their pins' via1 pads
+        g2 = gen2.generate(circ, pads_required=spec.kind in PADS_REQUIRED)
         lay = g2.layout
         res.breaks = g2.placement.breaks
+        res.pin_pads = g2.pin_pads
         res.seconds["place_route"] = g2.seconds
     elif spec.kind in GENERATED:
         pl = place(circ)
@@ -244,16 +245,16 @@ def prelayout(spec: Spec, out: Path) -> Path:
 
 def build_all(names=None, jobs: int = cores(), build: Path = BUILD, klayout: bool = True,
               array: bool | None = None, out=sys.stdout, cells_dir: Path = CELLS,
-              array_name: str = "knit_array") -> tuple[list[CellResult], context.ContextResult | None]:
+              array_name: str = "knit_array", gen: str = DEFAULT_GENERATOR) -> tuple[list[CellResult], context.ContextResult | None]:
     todo = specs(names, cells_dir)
     tap = next((s for s in specs() if s.name == context.TAP), None)
     print(f"building {len(todo)} cells on {jobs} cores", file=out, flush=True)
     # the tap cell frames every other cell in its DRC, so it is built first
-    tap_res = build_cell(tap, build) if tap else None
+    tap_res = build_cell(tap, build, gen) if tap else None
     widths = {context.TAP: tap_res.width} if tap_res else {}
     results: dict[str, CellResult] = {}
     with ProcessPoolExecutor(max_workers=jobs) as ex:
-        stage1 = [ex.submit(build_cell, s, build) for s in todo if s.name != context.TAP]
+        stage1 = [ex.submit(build_cell, s, build, gen) for s in todo if s.name != context.TAP]
         built = [tap_res] + [f.result() for f in stage1] if tap_res else [f.result() for f in stage1]
         widths.update({r.name: r.width for r in built if not r.error})
         stage2 = [ex.submit(check_cell, r, widths, build, klayout) for r in built
@@ -279,16 +280,15 @@ def add_arguments(p) -> None:
     p.add_argument("-j", "--jobs", type=int, default=cores())
     p.add_argument("--no-klayout", action="store_true", help="skip the KLayout deck (faster iteration)")
     p.add_argument("--cases", action="store_true", help="build the generator test circuits of tests/cases")
-    p.add_argument("--gen", choices=("1", "2"), default=None, help="in-cell generator (default: 1)")
+    p.add_argument("--gen", choices=GENERATORS, default=DEFAULT_GENERATOR,
+                   help=f"in-cell generator of logic cells (default: {DEFAULT_GENERATOR})")
 
 
 def run(args) -> int:
-    if args.gen:
-        os.environ["KNIT_GEN"] = args.gen
     # the test circuits build apart (build/cases), so that no view ever takes them for library cells
     res, arr = build_all(args.cells or None, args.jobs, build=CASES_BUILD if args.cases else BUILD,
                          klayout=not args.no_klayout, cells_dir=CASES if args.cases else CELLS,
-                         array_name="knit_cases_array" if args.cases else "knit_array")
+                         array_name="knit_cases_array" if args.cases else "knit_array", gen=args.gen)
     bad = [r for r in res if not r.ok]
     print(f"{len(res) - len(bad)}/{len(res)} cells clean", flush=True)
     return 1 if bad or (arr and not arr.ok) else 0

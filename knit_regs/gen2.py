@@ -17,9 +17,12 @@ from .placement.placer import fingers
 from .placement.rows import Placement2, PlacementError, orders, place_x
 from .routing.cpsat import Routing2, RoutingError, route
 from .schematic.netlist import Circuit
+from .tech import template as T
 
 MAX_EXTRA_SITES = 4
 ORDERS = 8
+PAD_TRIES = 16         # placements tried with via1 pads on every pin before drawing without
+PAD_MARGIN = 2         # sites a cell may widen for its pads
 
 
 @dataclass
@@ -29,10 +32,12 @@ class Result:
     routing: Routing2
     seconds: float
     tries: list[str] = field(default_factory=list)
+    pin_pads: bool = True          # every signal pin has its via1 pad
 
 
-def generate(circ: Circuit, time_limit: float = 4.0, min_sites: int = 1) -> Result:
-    """Place and route ``circ``; ``min_sites`` widens cells whose width is their name (decaps)."""
+def generate(circ: Circuit, time_limit: float = 4.0, min_sites: int = 1, pads_required: bool = False) -> Result:
+    """Place and route ``circ``; ``min_sites`` widens cells whose width is their name (decaps).
+    ``pads_required``: fail rather than draw the pins without via1 pads."""
     t0 = time.perf_counter()
     fs = fingers(circ)
     seqs = orders(circ, fs, keep=ORDERS)
@@ -53,19 +58,38 @@ def generate(circ: Circuit, time_limit: float = 4.0, min_sites: int = 1) -> Resu
             if key not in seen:
                 seen.add(key)
                 cands.append((pl.width, extra, k, pl))
+    # every pin gets a met1 pad where a block router lands via1 (routing/cpsat.py,
+    # pin_access); unless the pads are required, a cell that cannot have them within
+    # PAD_MARGIN of its narrowest routing without them (or within PAD_TRIES tries)
+    # is drawn without (its pins are li1 only: Result.pin_pads)
+    ports = set(circ.signal_ports)
+    fallback, pad_fails = None, 0
     for _, extra, k, pl in sorted(cands, key=lambda c: c[:3]):
-        t = time.perf_counter()
-        try:
-            rt = route(pl, time_limit, blame=False, ports=set(circ.signal_ports))
-        except RoutingError:
-            tries.append(f"order {k} +{extra} sites ({pl.sites}): {time.perf_counter() - t:.1f} s")
-            last_pl = pl
-            continue
-        lay = draw(circ, pl, rt)
-        return Result(lay, pl, rt, round(time.perf_counter() - t0, 3), tries)
+        if fallback is not None and pl.width > fallback[1].width + PAD_MARGIN * T.SITE_W:
+            break
+        modes = ((True,) if pads_required or pad_fails < PAD_TRIES else ()) + \
+            ((False,) if fallback is None and not pads_required else ())
+        if not modes:
+            break
+        for with_pads in modes:
+            t = time.perf_counter()
+            try:
+                rt = route(pl, time_limit, blame=False, ports=ports if with_pads else set())
+            except RoutingError:
+                tries.append(f"order {k} +{extra} sites ({pl.sites}){'' if with_pads else ' no pads'}: "
+                             f"{time.perf_counter() - t:.1f} s")
+                last_pl = pl
+                pad_fails += with_pads
+                continue
+            if with_pads:
+                return Result(draw(circ, pl, rt), pl, rt, round(time.perf_counter() - t0, 3), tries)
+            fallback = (rt, pl)
+    if fallback is not None:
+        rt, pl = fallback
+        return Result(draw(circ, pl, rt), pl, rt, round(time.perf_counter() - t0, 3), tries, pin_pads=False)
     if last_pl is not None:
         try:
-            route(last_pl, time_limit, ports=set(circ.signal_ports))                    # once more, to name the net
+            route(last_pl, time_limit)                    # once more, to name the net
         except RoutingError as e:
             raise RoutingError(f"{e} (tried {len(tries)} placements)") from None
     raise RoutingError(f"{circ.name}: no placement ({last})")

@@ -10,7 +10,6 @@ list true: a row whose figure is met, or whose measured value is stale, fails.
 from __future__ import annotations
 
 import argparse
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -57,12 +56,7 @@ def _case_result(name: str, cells_dir: Path) -> dict:
     root = build.CASES_BUILD if cases else paths.BUILD
     res = paths.cell_dir(name, root) / "result.json"
     if not res.is_file():
-        old = os.environ.get("KNIT_GEN")
-        os.environ["KNIT_GEN"] = "2" if cases else (old or "1")   # the test circuits are v2's
-        try:
-            build.build_all([name], build=root, cells_dir=cells_dir, array=False)
-        finally:
-            os.environ.pop("KNIT_GEN", None) if old is None else os.environ.__setitem__("KNIT_GEN", old)
+        build.build_all([name], build=root, cells_dir=cells_dir, array=False)
     return json.loads(res.read_text())
 
 
@@ -90,35 +84,33 @@ def _area(name: str, cells_dir: Path, goal_um2: float) -> Measure:
     return Measure(f"{a:.2f} um^2", a <= goal_um2)
 
 
+def _gen2_rows() -> dict[str, dict[str, str]]:
+    """The cell table of docs/reports/gen2.md (written by `knit-regs bench`), by cell."""
+    lines = [ln for ln in (paths.REPORTS / "gen2.md").read_text().splitlines() if ln.startswith("| ")]
+    head = [c.strip() for c in lines[0].strip("|").split("|")]
+    rows = [dict(zip(head, (c.strip() for c in ln.strip("|").split("|")))) for ln in lines[1:]]
+    return {r["cell"]: r for r in rows}
+
+
 def _pr_time(stem: str, limit_s: float) -> Measure:
     """Place-and-route time of generator v2 for a test circuit, as the solver-time report
     (docs/reports/gen2.md) states it: timings belong in reports, not in timed tests."""
-    import re
-    report = paths.REPORTS / "gen2.md"
-    m = re.search(rf"^\| knit_{stem}_1 \|(?:[^|]*\|){{3}}\s*([\d.]+)\s*\|", report.read_text(), re.M)
-    if not m:
-        raise KeyError(f"{report.name}: no P&R time of knit_{stem}_1")
-    s = float(m.group(1))
+    s = float(_gen2_rows()[f"knit_{stem}_1"]["P&R s"])
     return Measure(f"{s:g} s", s < limit_s)
 
 
-def _v2_short_pins() -> Measure:
-    """Signal pins of the library's logic cells, drawn by generator v2, that reach fewer
-    than two met1 track lines (goal: none; then v2 can draw the library)."""
-    from . import build, gen2
-    from .checks.pin_tracks import short_pins
-    from .schematic import xschem
-    from .schematic.netlist import parse
-    from .tech.pins import POWER_PINS
-    short = []
-    for s in build.specs():
-        if s.kind not in build.GENERATED:
-            continue
-        text = xschem.lvs_netlist(s.sch, paths.BUILD / "unmet" / s.name)
-        circ = parse(xschem.instantiate(text, dict(s.params), s.name), dict(s.params), s.sch)
-        lay = gen2.generate(circ).layout
-        short += [f"{s.name}/{p}" for p in short_pins(lay, [q for q in circ.ports if q not in POWER_PINS])]
-    return Measure(f"{len(short)} pins on one track", not short)
+def _wider_than_hd() -> Measure:
+    """Cells of docs/reports/gen2.md drawn wider than the sky130_fd_sc_hd cell of the same
+    function and devices."""
+    wide = [c for c, r in _gen2_rows().items() if r["hd sites"].isdigit() and r["sites"].isdigit()
+            and int(r["sites"]) > int(r["hd sites"])]
+    return Measure(f"{len(wide)} cells", not wide)
+
+
+def _without_pads() -> Measure:
+    """Cells of docs/reports/gen2.md drawn without a via1 pad on every signal pin."""
+    bare = [c for c, r in _gen2_rows().items() if r["pads"] == "no"]
+    return Measure(f"{len(bare)} cells", not bare)
 
 
 def _routes(case: str) -> Measure:
@@ -140,7 +132,8 @@ MEASURES: dict[str, Callable[[], Measure]] = {
     "case-dlat-p-en": lambda: _case_clean("dlat_p_en"),
     "width-buf1": lambda: _sites("knit_buf_1", paths.CELLS, 3),
     "width-inv2": lambda: _sites("knit_inv_2", paths.CELLS, 3),
-    "pin-tracks-v2": _v2_short_pins,
+    "width-vs-hd": _wider_than_hd,
+    "pin-pads": _without_pads,
     "area-wlatch-bit": lambda: _area("knit_wlatch_bit_1", paths.CASES, 6.0),
     "pr-time-latch": lambda: _pr_time("dlat_p", 30.0),
 }

@@ -107,9 +107,9 @@ library ("knit_regs__ff_n40C_1v95") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.001928;
-            rise_capacitance : 0.00193;
-            fall_capacitance : 0.001926;
+            capacitance : 0.001712;
+            rise_capacitance : 0.001713;
+            fall_capacitance : 0.00171;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -127,38 +127,38 @@ library ("knit_regs__ff_n40C_1v95") {
                 cell_rise (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.0431, 0.05658, 0.1017, 0.2569, 0.8015", \
-                        "0.05064, 0.06394, 0.109, 0.2645, 0.8092", \
-                        "0.06531, 0.07852, 0.1238, 0.2795, 0.8246", \
-                        "0.07318, 0.08755, 0.1321, 0.2891, 0.8327", \
-                        "0.01439, 0.03476, 0.08475, 0.2411, 0.7869");
+                    values("0.04549, 0.05906, 0.1044, 0.2598, 0.8045", \
+                        "0.05305, 0.06642, 0.1117, 0.2673, 0.8122", \
+                        "0.06796, 0.08115, 0.1266, 0.2824, 0.8276", \
+                        "0.07696, 0.09058, 0.1351, 0.2923, 0.8359", \
+                        "0.02035, 0.03969, 0.08873, 0.2448, 0.7907");
                 }
                 rise_transition (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.02219, 0.04002, 0.1036, 0.3277, 1.117", \
-                        "0.02225, 0.04011, 0.1036, 0.3277, 1.117", \
-                        "0.02377, 0.0408, 0.1041, 0.328, 1.117", \
-                        "0.03367, 0.04694, 0.105, 0.3293, 1.118", \
-                        "0.04863, 0.06289, 0.1133, 0.3297, 1.118");
+                    values("0.02523, 0.04308, 0.1066, 0.3308, 1.12", \
+                        "0.02524, 0.04317, 0.1067, 0.3308, 1.12", \
+                        "0.02679, 0.04388, 0.107, 0.331, 1.12", \
+                        "0.03637, 0.05029, 0.1084, 0.3325, 1.12", \
+                        "0.05318, 0.06665, 0.1165, 0.3334, 1.121");
                 }
                 cell_fall (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.05705, 0.06463, 0.08445, 0.1416, 0.336", \
-                        "0.06639, 0.07391, 0.09373, 0.1509, 0.3453", \
-                        "0.1027, 0.1106, 0.1308, 0.1879, 0.3822", \
-                        "0.1841, 0.1956, 0.2204, 0.2832, 0.4768", \
-                        "0.3695, 0.3845, 0.419, 0.4909, 0.688");
+                    values("0.05843, 0.06577, 0.08544, 0.1427, 0.3371", \
+                        "0.06797, 0.07526, 0.09492, 0.1522, 0.3466", \
+                        "0.1045, 0.112, 0.132, 0.1892, 0.3835", \
+                        "0.1874, 0.1979, 0.2224, 0.285, 0.4784", \
+                        "0.3751, 0.389, 0.4227, 0.494, 0.6908");
                 }
                 fall_transition (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.01423, 0.0203, 0.03977, 0.109, 0.3641", \
-                        "0.01428, 0.02055, 0.03991, 0.1091, 0.3641", \
-                        "0.01632, 0.02214, 0.04159, 0.1102, 0.3643", \
-                        "0.02954, 0.03356, 0.05155, 0.1186, 0.3662", \
-                        "0.04248, 0.05032, 0.07053, 0.1311, 0.3693");
+                    values("0.01559, 0.0216, 0.04106, 0.1104, 0.3655", \
+                        "0.01562, 0.02191, 0.04134, 0.1105, 0.3655", \
+                        "0.01776, 0.02312, 0.04288, 0.1115, 0.3657", \
+                        "0.03065, 0.03521, 0.0527, 0.1193, 0.3673", \
+                        "0.04423, 0.05203, 0.0725, 0.1316, 0.3708");
                 }
             }
             internal_power () {
@@ -166,27 +166,27 @@ library ("knit_regs__ff_n40C_1v95") {
                 rise_power (power_del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.004927, 0.005115, 0.00536, 0.00547, 0.005493", \
-                        "0.004561, 0.004702, 0.004938, 0.005116, 0.005165", \
-                        "0.004233, 0.004331, 0.004648, 0.004361, 0.004508", \
-                        "0.0049, 0.004865, 0.005034, 0.004733, 0.006333", \
-                        "0.008579, 0.008539, 0.00857, 0.008883, 0.008748");
+                    values("0.005899, 0.006103, 0.006381, 0.006528, 0.006571", \
+                        "0.005567, 0.005712, 0.006001, 0.006216, 0.006291", \
+                        "0.005274, 0.005381, 0.005713, 0.005449, 0.005624", \
+                        "0.005892, 0.005931, 0.006113, 0.005871, 0.007439", \
+                        "0.009597, 0.009606, 0.009631, 0.009966, 0.009877");
                 }
                 fall_power (power_del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.01275, 0.01288, 0.01303, 0.01309, 0.01313", \
-                        "0.01237, 0.01251, 0.01265, 0.01272, 0.01273", \
-                        "0.01218, 0.01229, 0.01249, 0.0126, 0.01267", \
-                        "0.01291, 0.01276, 0.013, 0.0132, 0.01319", \
-                        "0.01623, 0.01619, 0.01617, 0.01642, 0.01649");
+                    values("0.01285, 0.01298, 0.01315, 0.01323, 0.01328", \
+                        "0.01251, 0.01265, 0.01282, 0.01291, 0.01293", \
+                        "0.01231, 0.01244, 0.01265, 0.01279, 0.01289", \
+                        "0.013, 0.01288, 0.01318, 0.01339, 0.01341", \
+                        "0.01628, 0.01626, 0.0163, 0.01658, 0.01668");
                 }
             }
         }
     }
 
     cell ("knit_buf_2") {
-        area : 5.6304;
+        area : 4.692;
         cell_footprint : "knit_buf";
         cell_leakage_power : 0.01006;
         leakage_power () {
@@ -219,9 +219,9 @@ library ("knit_regs__ff_n40C_1v95") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.001947;
-            rise_capacitance : 0.001947;
-            fall_capacitance : 0.001947;
+            capacitance : 0.001783;
+            rise_capacitance : 0.001783;
+            fall_capacitance : 0.001783;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -239,38 +239,38 @@ library ("knit_regs__ff_n40C_1v95") {
                 cell_rise (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.04481, 0.05398, 0.0889, 0.2285, 0.8078", \
-                        "0.05275, 0.06187, 0.09661, 0.2364, 0.8158", \
-                        "0.07286, 0.08212, 0.1167, 0.2571, 0.8368", \
-                        "0.08924, 0.1015, 0.1373, 0.2772, 0.8587", \
-                        "0.04673, 0.06422, 0.1099, 0.2499, 0.8297");
+                    values("0.04436, 0.05351, 0.08837, 0.2279, 0.8072", \
+                        "0.05234, 0.06142, 0.09612, 0.2358, 0.8152", \
+                        "0.07238, 0.08162, 0.1161, 0.2565, 0.8362", \
+                        "0.08875, 0.101, 0.1367, 0.2766, 0.8578", \
+                        "0.04618, 0.0636, 0.1092, 0.2492, 0.8289");
                 }
                 rise_transition (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.01594, 0.02673, 0.07387, 0.2741, 1.113", \
-                        "0.01595, 0.02682, 0.07394, 0.2741, 1.113", \
-                        "0.01887, 0.02859, 0.07453, 0.2744, 1.114", \
-                        "0.0316, 0.04071, 0.07868, 0.2757, 1.114", \
-                        "0.04647, 0.05809, 0.0926, 0.2776, 1.115");
+                    values("0.01611, 0.02692, 0.07403, 0.2743, 1.114", \
+                        "0.01614, 0.02697, 0.07411, 0.2743, 1.114", \
+                        "0.01911, 0.02867, 0.07465, 0.2745, 1.114", \
+                        "0.03162, 0.04076, 0.07877, 0.2757, 1.114", \
+                        "0.04653, 0.05829, 0.09275, 0.2777, 1.115");
                 }
                 cell_fall (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.06963, 0.07681, 0.09655, 0.1524, 0.3599", \
-                        "0.07883, 0.08597, 0.1056, 0.1615, 0.3689", \
-                        "0.1163, 0.1235, 0.1431, 0.1991, 0.4065", \
-                        "0.213, 0.2215, 0.2463, 0.308, 0.5168", \
-                        "0.4198, 0.4319, 0.466, 0.5431, 0.7565");
+                    values("0.0686, 0.07574, 0.09539, 0.1512, 0.3586", \
+                        "0.07802, 0.08511, 0.1047, 0.1605, 0.3679", \
+                        "0.1156, 0.1227, 0.1423, 0.1982, 0.4055", \
+                        "0.2122, 0.2208, 0.2454, 0.3071, 0.5158", \
+                        "0.4192, 0.4312, 0.4654, 0.5422, 0.7554");
                 }
                 fall_transition (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.0157, 0.02047, 0.03605, 0.09634, 0.3647", \
-                        "0.01572, 0.02058, 0.0364, 0.09644, 0.3647", \
-                        "0.01644, 0.02124, 0.03714, 0.09741, 0.3648", \
-                        "0.02961, 0.03605, 0.04933, 0.1047, 0.3669", \
-                        "0.0463, 0.05244, 0.0725, 0.1278, 0.3722");
+                    values("0.01574, 0.02048, 0.03605, 0.09632, 0.3647", \
+                        "0.01576, 0.02055, 0.03639, 0.09642, 0.3647", \
+                        "0.01627, 0.02127, 0.03724, 0.09752, 0.3648", \
+                        "0.02976, 0.03573, 0.04935, 0.1045, 0.3669", \
+                        "0.04582, 0.05227, 0.07229, 0.1276, 0.372");
                 }
             }
             internal_power () {
@@ -278,27 +278,27 @@ library ("knit_regs__ff_n40C_1v95") {
                 rise_power (power_del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.008872, 0.00916, 0.009827, 0.01038, 0.01055", \
-                        "0.008639, 0.008889, 0.009464, 0.01009, 0.01033", \
-                        "0.008314, 0.008451, 0.008847, 0.009981, 0.01039", \
-                        "0.008626, 0.008718, 0.00887, 0.009827, 0.01087", \
-                        "0.01265, 0.01253, 0.01241, 0.01264, 0.01357");
+                    values("0.00944, 0.009718, 0.01037, 0.01089, 0.01105", \
+                        "0.009232, 0.009475, 0.01004, 0.01064, 0.01086", \
+                        "0.008936, 0.009074, 0.009451, 0.01056, 0.01095", \
+                        "0.009275, 0.009358, 0.009515, 0.01048, 0.01153", \
+                        "0.0133, 0.0132, 0.01307, 0.0133, 0.01421");
                 }
                 fall_power (power_del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.01706, 0.01729, 0.01783, 0.01814, 0.01827", \
-                        "0.01668, 0.01692, 0.01738, 0.01774, 0.01783", \
-                        "0.01646, 0.01661, 0.01705, 0.01743, 0.01761", \
-                        "0.01719, 0.01732, 0.01744, 0.0179, 0.01829", \
-                        "0.02126, 0.02087, 0.02047, 0.02074, 0.02103");
+                    values("0.01635, 0.01658, 0.01709, 0.01738, 0.0175", \
+                        "0.01603, 0.01625, 0.0167, 0.01704, 0.01712", \
+                        "0.01583, 0.01597, 0.01641, 0.01676, 0.01694", \
+                        "0.01656, 0.01669, 0.0168, 0.01726, 0.01761", \
+                        "0.0206, 0.02022, 0.01984, 0.0201, 0.02038");
                 }
             }
         }
     }
 
     cell ("knit_buf_4") {
-        area : 8.4456;
+        area : 6.5688;
         cell_footprint : "knit_buf";
         cell_leakage_power : 0.02012;
         leakage_power () {
@@ -331,9 +331,9 @@ library ("knit_regs__ff_n40C_1v95") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.003292;
-            rise_capacitance : 0.003292;
-            fall_capacitance : 0.003292;
+            capacitance : 0.003227;
+            rise_capacitance : 0.003226;
+            fall_capacitance : 0.003227;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -351,38 +351,38 @@ library ("knit_regs__ff_n40C_1v95") {
                 cell_rise (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.03913, 0.04501, 0.07145, 0.1951, 0.8033", \
-                        "0.0471, 0.05292, 0.07914, 0.2029, 0.8113", \
-                        "0.06504, 0.07106, 0.09708, 0.2213, 0.8301", \
-                        "0.07792, 0.08494, 0.1133, 0.2369, 0.8466", \
-                        "0.02659, 0.03846, 0.07643, 0.2015, 0.8101");
+                    values("0.03667, 0.04251, 0.06881, 0.1923, 0.8004", \
+                        "0.04462, 0.05038, 0.07645, 0.2, 0.8083", \
+                        "0.06156, 0.06756, 0.09345, 0.2172, 0.8258", \
+                        "0.07097, 0.0797, 0.1075, 0.2312, 0.8393", \
+                        "0.01661, 0.0286, 0.06682, 0.1919, 0.8009");
                 }
                 rise_transition (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.01391, 0.02066, 0.05554, 0.2323, 1.114", \
-                        "0.01395, 0.02072, 0.05565, 0.2323, 1.114", \
-                        "0.01722, 0.02273, 0.0563, 0.2325, 1.114", \
-                        "0.02979, 0.03582, 0.06205, 0.2331, 1.114", \
-                        "0.04418, 0.05117, 0.07809, 0.2364, 1.115");
+                    values("0.01291, 0.01967, 0.05462, 0.2314, 1.113", \
+                        "0.01299, 0.01972, 0.05462, 0.2315, 1.113", \
+                        "0.01608, 0.02196, 0.05533, 0.2318, 1.113", \
+                        "0.0299, 0.03434, 0.06091, 0.2321, 1.113", \
+                        "0.04114, 0.04947, 0.07636, 0.2351, 1.114");
                 }
                 cell_fall (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.06016, 0.06481, 0.08037, 0.1303, 0.348", \
-                        "0.06977, 0.0744, 0.08986, 0.1398, 0.3575", \
-                        "0.1072, 0.1118, 0.1274, 0.1772, 0.3948", \
-                        "0.198, 0.2035, 0.2239, 0.2805, 0.4996", \
-                        "0.3968, 0.4049, 0.4324, 0.5044, 0.7277");
+                    values("0.05644, 0.06104, 0.07621, 0.1254, 0.3429", \
+                        "0.0661, 0.07067, 0.08575, 0.1349, 0.3524", \
+                        "0.1033, 0.1079, 0.1232, 0.1722, 0.3896", \
+                        "0.1911, 0.1973, 0.2173, 0.2728, 0.4914", \
+                        "0.3853, 0.3934, 0.4213, 0.4918, 0.7148");
                 }
                 fall_transition (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.0138, 0.01681, 0.02857, 0.08195, 0.3645", \
-                        "0.01383, 0.01685, 0.02899, 0.08208, 0.3645", \
-                        "0.01538, 0.01806, 0.02938, 0.08358, 0.3648", \
-                        "0.02764, 0.03334, 0.0441, 0.09315, 0.3665", \
-                        "0.04438, 0.04873, 0.06399, 0.1123, 0.3702");
+                    values("0.01251, 0.01554, 0.0272, 0.08067, 0.3638", \
+                        "0.01253, 0.0156, 0.02766, 0.08075, 0.3638", \
+                        "0.01409, 0.01703, 0.02841, 0.0814, 0.3639", \
+                        "0.02809, 0.02931, 0.04125, 0.09072, 0.3652", \
+                        "0.04205, 0.04582, 0.06231, 0.1096, 0.3695");
                 }
             }
             internal_power () {
@@ -390,20 +390,20 @@ library ("knit_regs__ff_n40C_1v95") {
                 rise_power (power_del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.01655, 0.01701, 0.01831, 0.01959, 0.01996", \
-                        "0.01615, 0.0165, 0.01758, 0.01899, 0.01952", \
-                        "0.01567, 0.01584, 0.01647, 0.01798, 0.01901", \
-                        "0.01673, 0.01645, 0.01721, 0.01862, 0.02212", \
-                        "0.02468, 0.02458, 0.02432, 0.02482, 0.02662");
+                    values("0.015, 0.01546, 0.01669, 0.01781, 0.0181", \
+                        "0.01457, 0.0149, 0.01591, 0.01717, 0.01762", \
+                        "0.01415, 0.01426, 0.0149, 0.01576, 0.0167", \
+                        "0.01549, 0.01518, 0.01577, 0.01666, 0.01785", \
+                        "0.02341, 0.02308, 0.02311, 0.0235, 0.02476");
                 }
                 fall_power (power_del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.02976, 0.03009, 0.03117, 0.03193, 0.0322", \
-                        "0.02918, 0.02949, 0.03048, 0.03132, 0.03152", \
-                        "0.02877, 0.02908, 0.02984, 0.03078, 0.03126", \
-                        "0.03084, 0.03053, 0.03098, 0.03179, 0.03253", \
-                        "0.03897, 0.03826, 0.03727, 0.03751, 0.03835");
+                    values("0.02784, 0.02816, 0.0292, 0.02984, 0.03007", \
+                        "0.02728, 0.02761, 0.02854, 0.02925, 0.02942", \
+                        "0.02685, 0.02717, 0.02792, 0.02877, 0.02922", \
+                        "0.02926, 0.02873, 0.02908, 0.02987, 0.03043", \
+                        "0.0372, 0.03631, 0.03554, 0.03579, 0.03646");
                 }
             }
         }
@@ -654,7 +654,7 @@ library ("knit_regs__ff_n40C_1v95") {
         cell_leakage_power : 0.003353;
         leakage_power () {
             when : "!A";
-            value : 0.000002533;
+            value : 0.00000253;
         }
         leakage_power () {
             when : "A";
@@ -682,9 +682,9 @@ library ("knit_regs__ff_n40C_1v95") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.001601;
-            rise_capacitance : 0.001602;
-            fall_capacitance : 0.001599;
+            capacitance : 0.001597;
+            rise_capacitance : 0.001599;
+            fall_capacitance : 0.001596;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -702,38 +702,38 @@ library ("knit_regs__ff_n40C_1v95") {
                 cell_rise (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.02397, 0.03729, 0.08221, 0.2374, 0.7821", \
-                        "0.03414, 0.04704, 0.09191, 0.2476, 0.7927", \
-                        "0.06355, 0.08264, 0.1295, 0.2847, 0.8302", \
-                        "0.1258, 0.1615, 0.2452, 0.4191, 0.9635", \
-                        "0.287, 0.3447, 0.4931, 0.8122, 1.437");
+                    values("0.0244, 0.0377, 0.0826, 0.2378, 0.7824", \
+                        "0.03456, 0.04744, 0.09231, 0.248, 0.7931", \
+                        "0.06428, 0.08317, 0.1299, 0.2851, 0.8306", \
+                        "0.1272, 0.1625, 0.2458, 0.4195, 0.9639", \
+                        "0.2891, 0.3464, 0.4942, 0.8129, 1.437");
                 }
                 rise_transition (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.02134, 0.0394, 0.103, 0.3272, 1.117", \
-                        "0.0225, 0.03948, 0.1031, 0.3272, 1.117", \
-                        "0.03935, 0.05334, 0.1062, 0.3274, 1.117", \
-                        "0.07765, 0.1032, 0.1632, 0.343, 1.117", \
-                        "0.1536, 0.1976, 0.3119, 0.5437, 1.17");
+                    values("0.02193, 0.03998, 0.1036, 0.3278, 1.117", \
+                        "0.02302, 0.04004, 0.1037, 0.3278, 1.117", \
+                        "0.03986, 0.05376, 0.1068, 0.328, 1.117", \
+                        "0.0786, 0.1038, 0.1637, 0.3435, 1.118", \
+                        "0.1552, 0.1988, 0.3128, 0.5441, 1.17");
                 }
                 cell_fall (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.01109, 0.01572, 0.03154, 0.08676, 0.2811", \
-                        "0.01625, 0.02294, 0.03957, 0.09478, 0.2891", \
-                        "0.01905, 0.03182, 0.06144, 0.1234, 0.3173", \
-                        "0.002631, 0.02615, 0.08139, 0.1946, 0.4184", \
-                        "-0.1004, -0.05746, 0.04402, 0.2544, 0.6642");
+                    values("0.01124, 0.01586, 0.03167, 0.0869, 0.2812", \
+                        "0.0165, 0.02312, 0.03971, 0.09492, 0.2892", \
+                        "0.01953, 0.03217, 0.06166, 0.1236, 0.3175", \
+                        "0.003518, 0.02682, 0.0818, 0.1949, 0.4185", \
+                        "-0.09878, -0.05627, 0.04477, 0.2548, 0.6644");
                 }
                 fall_transition (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.0071, 0.01279, 0.03344, 0.1062, 0.3626", \
-                        "0.01222, 0.01698, 0.03454, 0.1063, 0.3626", \
-                        "0.0257, 0.03395, 0.05461, 0.1124, 0.3629", \
-                        "0.05697, 0.0731, 0.1083, 0.1854, 0.3847", \
-                        "0.1375, 0.1647, 0.2286, 0.3659, 0.6372");
+                    values("0.007272, 0.013, 0.03363, 0.1064, 0.3628", \
+                        "0.0124, 0.01713, 0.03472, 0.1065, 0.3628", \
+                        "0.02604, 0.03421, 0.05473, 0.1125, 0.3631", \
+                        "0.05735, 0.07348, 0.1085, 0.1856, 0.3848", \
+                        "0.1386, 0.1654, 0.229, 0.3662, 0.6374");
                 }
             }
             internal_power () {
@@ -741,20 +741,20 @@ library ("knit_regs__ff_n40C_1v95") {
                 rise_power (power_del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.005171, 0.005329, 0.005537, 0.005655, 0.005713", \
-                        "0.00497, 0.005067, 0.00528, 0.005528, 0.005641", \
-                        "0.005037, 0.005022, 0.005064, 0.005223, 0.005483", \
-                        "0.005786, 0.00565, 0.005465, 0.005204, 0.005253", \
-                        "0.009519, 0.008917, 0.00802, 0.006997, 0.006008");
+                    values("0.005224, 0.005379, 0.005584, 0.0057, 0.005758", \
+                        "0.00502, 0.005116, 0.005327, 0.005573, 0.005686", \
+                        "0.005084, 0.005068, 0.005111, 0.00527, 0.005528", \
+                        "0.005829, 0.005692, 0.00551, 0.00525, 0.0053", \
+                        "0.009539, 0.008949, 0.008061, 0.007041, 0.006053");
                 }
                 fall_power (power_del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("-0.0002553, -0.0001816, -0.0001228, -0.00009603, -0.00008529", \
-                        "-0.0005096, -0.0003952, -0.0002079, -0.0001234, -0.00009182", \
-                        "-0.0005915, -0.0005354, -0.0003625, -0.0002035, -0.0001163", \
-                        "0.000177, 0.00004464, -0.0001718, -0.0001701, -0.0001237", \
-                        "0.004303, 0.003697, 0.002543, 0.001291, 0.0005098");
+                    values("-0.0001427, -0.00007236, -0.00001495, 0.00001293, 0.00002376", \
+                        "-0.0003941, -0.0002836, -0.00009894, -0.00001523, 0.00001582", \
+                        "-0.0004828, -0.0004248, -0.0002519, -0.00009505, -0.000008134", \
+                        "0.0002767, 0.0001512, -0.00006338, -0.00006027, -0.00001524", \
+                        "0.00439, 0.003791, 0.002646, 0.001399, 0.0006186");
                 }
             }
         }
@@ -763,14 +763,14 @@ library ("knit_regs__ff_n40C_1v95") {
     cell ("knit_inv_2") {
         area : 3.7536;
         cell_footprint : "knit_inv";
-        cell_leakage_power : 0.006706;
+        cell_leakage_power : 157.8;
         leakage_power () {
             when : "!A";
-            value : 0.000005074;
+            value : 310.9;
         }
         leakage_power () {
             when : "A";
-            value : 0.01341;
+            value : 4.779;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -794,9 +794,9 @@ library ("knit_regs__ff_n40C_1v95") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.003382;
-            rise_capacitance : 0.003384;
-            fall_capacitance : 0.00338;
+            capacitance : 0.003195;
+            rise_capacitance : 0.003196;
+            fall_capacitance : 0.003194;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -814,38 +814,38 @@ library ("knit_regs__ff_n40C_1v95") {
                 cell_rise (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.01783, 0.02657, 0.06096, 0.2, 0.7791", \
-                        "0.0283, 0.0366, 0.07055, 0.2102, 0.7898", \
-                        "0.05218, 0.06768, 0.1084, 0.2472, 0.8272", \
-                        "0.1055, 0.1335, 0.2101, 0.3818, 0.9605", \
-                        "0.2556, 0.2989, 0.4288, 0.7494, 1.434");
+                    values("0.01905, 0.02772, 0.06203, 0.201, 0.7801", \
+                        "0.02956, 0.03774, 0.07163, 0.2112, 0.7908", \
+                        "0.05473, 0.06948, 0.1095, 0.2482, 0.8283", \
+                        "0.1101, 0.1368, 0.2122, 0.3829, 0.9615", \
+                        "0.2625, 0.3043, 0.4324, 0.7513, 1.435");
                 }
                 rise_transition (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.01333, 0.02475, 0.07259, 0.2729, 1.112", \
-                        "0.016, 0.02559, 0.07266, 0.273, 1.112", \
-                        "0.03093, 0.04247, 0.07932, 0.2732, 1.112", \
-                        "0.0604, 0.08223, 0.1373, 0.2954, 1.113", \
-                        "0.1316, 0.1628, 0.2631, 0.4979, 1.166");
+                    values("0.01502, 0.02645, 0.07427, 0.2746, 1.114", \
+                        "0.0173, 0.02713, 0.07431, 0.2746, 1.114", \
+                        "0.03325, 0.04377, 0.08069, 0.2749, 1.114", \
+                        "0.06569, 0.08514, 0.1393, 0.2968, 1.114", \
+                        "0.1371, 0.1671, 0.2663, 0.4994, 1.168");
                 }
                 cell_fall (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.008974, 0.01202, 0.02403, 0.07343, 0.28", \
-                        "0.01226, 0.01771, 0.03205, 0.08146, 0.288", \
-                        "0.01155, 0.02176, 0.04894, 0.1101, 0.3163", \
-                        "-0.01117, 0.00758, 0.05806, 0.1724, 0.4173", \
-                        "-0.1255, -0.09157, 0.001057, 0.2124, 0.6624");
+                    values("0.009431, 0.01244, 0.02444, 0.07384, 0.2804", \
+                        "0.01322, 0.0184, 0.03246, 0.08186, 0.2884", \
+                        "0.01333, 0.02314, 0.0497, 0.1105, 0.3167", \
+                        "-0.007535, 0.0102, 0.05951, 0.1732, 0.4177", \
+                        "-0.1195, -0.08701, 0.003751, 0.2138, 0.6631");
                 }
                 fall_transition (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.004797, 0.008072, 0.02355, 0.08859, 0.3612", \
-                        "0.009493, 0.01327, 0.0257, 0.08868, 0.3612", \
-                        "0.02074, 0.02741, 0.04594, 0.09746, 0.3615", \
-                        "0.04914, 0.06065, 0.09346, 0.1697, 0.3834", \
-                        "0.1225, 0.1435, 0.2016, 0.3381, 0.636");
+                    values("0.005205, 0.008615, 0.02409, 0.08915, 0.3617", \
+                        "0.01012, 0.01381, 0.0262, 0.08923, 0.3617", \
+                        "0.02188, 0.02832, 0.04638, 0.09797, 0.362", \
+                        "0.05179, 0.06261, 0.09423, 0.1702, 0.3839", \
+                        "0.1256, 0.146, 0.2031, 0.339, 0.6365");
                 }
             }
             internal_power () {
@@ -853,32 +853,32 @@ library ("knit_regs__ff_n40C_1v95") {
                 rise_power (power_del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.009255, 0.009599, 0.01021, 0.01053, 0.01068", \
-                        "0.009041, 0.009187, 0.009571, 0.01024, 0.01053", \
-                        "0.009282, 0.009266, 0.009295, 0.009589, 0.01021", \
-                        "0.01103, 0.01074, 0.01026, 0.009671, 0.009732", \
-                        "0.01914, 0.01795, 0.01589, 0.01349, 0.01123");
+                    values("0.008848, 0.009099, 0.009399, 0.008581, 0.003991", \
+                        "0.008573, 0.008647, 0.008749, 0.008262, 0.003819", \
+                        "0.008695, 0.008617, 0.00838, 0.007537, 0.003407", \
+                        "0.01005, 0.009753, 0.009021, 0.007305, 0.002623", \
+                        "0.01693, 0.01575, 0.01351, 0.01, 0.003021");
                 }
                 fall_power (power_del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("-0.002345, -0.002086, -0.001873, -0.001783, -0.001754", \
-                        "-0.002842, -0.002555, -0.002095, -0.00185, -0.00177", \
-                        "-0.002824, -0.002786, -0.002489, -0.002052, -0.001818", \
-                        "-0.0008729, -0.00132, -0.001858, -0.001956, -0.001838", \
-                        "0.007758, 0.006739, 0.004346, 0.001288, -0.0005806");
+                    values("-0.001249, -0.001035, -0.0008544, -0.0007882, -0.000832", \
+                        "-0.001752, -0.00149, -0.001073, -0.0008553, -0.0008484", \
+                        "-0.001769, -0.001742, -0.001451, -0.001052, -0.0008979", \
+                        "0.00005728, -0.0003407, -0.000842, -0.0009604, -0.0009203", \
+                        "0.008584, 0.007619, 0.005291, 0.002261, 0.0003245");
                 }
             }
         }
     }
 
     cell ("knit_inv_4") {
-        area : 5.6304;
+        area : 4.692;
         cell_footprint : "knit_inv";
         cell_leakage_power : 0.01341;
         leakage_power () {
             when : "!A";
-            value : 0.00001001;
+            value : 0.000009948;
         }
         leakage_power () {
             when : "A";
@@ -906,9 +906,9 @@ library ("knit_regs__ff_n40C_1v95") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.006394;
-            rise_capacitance : 0.006395;
-            fall_capacitance : 0.006392;
+            capacitance : 0.006044;
+            rise_capacitance : 0.006044;
+            fall_capacitance : 0.006045;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -926,38 +926,38 @@ library ("knit_regs__ff_n40C_1v95") {
                 cell_rise (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.01663, 0.02218, 0.04817, 0.1713, 0.7794", \
-                        "0.02695, 0.03246, 0.05775, 0.1814, 0.79", \
-                        "0.0496, 0.06043, 0.09528, 0.2183, 0.8274", \
-                        "0.1011, 0.12, 0.1853, 0.3532, 0.9607", \
-                        "0.2488, 0.2779, 0.3851, 0.6966, 1.434");
+                    values("0.01621, 0.02174, 0.04766, 0.1707, 0.7788", \
+                        "0.02646, 0.03206, 0.0573, 0.1808, 0.7894", \
+                        "0.04886, 0.05979, 0.09483, 0.2179, 0.8269", \
+                        "0.09998, 0.1191, 0.1847, 0.3527, 0.9602", \
+                        "0.2472, 0.2765, 0.3841, 0.696, 1.433");
                 }
                 rise_transition (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.01175, 0.0189, 0.0544, 0.2313, 1.112", \
-                        "0.01488, 0.02037, 0.05449, 0.2313, 1.112", \
-                        "0.02949, 0.03696, 0.06422, 0.2316, 1.113", \
-                        "0.05813, 0.0721, 0.1205, 0.2602, 1.113", \
-                        "0.1272, 0.1472, 0.2291, 0.4599, 1.166");
+                    values("0.01144, 0.01857, 0.05409, 0.231, 1.112", \
+                        "0.01468, 0.02017, 0.0542, 0.231, 1.112", \
+                        "0.02909, 0.03677, 0.06399, 0.2313, 1.112", \
+                        "0.05778, 0.07162, 0.1202, 0.26, 1.113", \
+                        "0.1263, 0.1463, 0.2285, 0.4596, 1.166");
                 }
                 cell_fall (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.008559, 0.0105, 0.01954, 0.06321, 0.2801", \
-                        "0.01135, 0.01515, 0.02743, 0.07123, 0.2881", \
-                        "0.00985, 0.01696, 0.04026, 0.09989, 0.3164", \
-                        "-0.01442, -0.001283, 0.0417, 0.1538, 0.4174", \
-                        "-0.1311, -0.1078, -0.029, 0.1775, 0.6625");
+                    values("0.008377, 0.01032, 0.01934, 0.063, 0.2799", \
+                        "0.01106, 0.01489, 0.02723, 0.07103, 0.2879", \
+                        "0.009371, 0.01657, 0.03998, 0.09969, 0.3161", \
+                        "-0.01519, -0.001884, 0.04129, 0.1535, 0.4172", \
+                        "-0.1324, -0.1088, -0.02967, 0.1772, 0.6623");
                 }
                 fall_transition (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.004339, 0.006295, 0.01763, 0.07506, 0.3613", \
-                        "0.008809, 0.01141, 0.02079, 0.07517, 0.3613", \
-                        "0.01972, 0.02414, 0.03972, 0.08634, 0.3615", \
-                        "0.04732, 0.05554, 0.08274, 0.1569, 0.3835", \
-                        "0.1189, 0.1329, 0.1828, 0.3152, 0.6361");
+                    values("0.004252, 0.006245, 0.01754, 0.07496, 0.3611", \
+                        "0.008742, 0.01136, 0.02075, 0.07506, 0.3612", \
+                        "0.01946, 0.02403, 0.03962, 0.08626, 0.3614", \
+                        "0.04699, 0.0554, 0.08254, 0.1567, 0.3834", \
+                        "0.1181, 0.1324, 0.1824, 0.315, 0.636");
                 }
             }
             internal_power () {
@@ -965,20 +965,20 @@ library ("knit_regs__ff_n40C_1v95") {
                 rise_power (power_del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.01806, 0.01854, 0.01985, 0.02071, 0.02105", \
-                        "0.01769, 0.01789, 0.01858, 0.02002, 0.02076", \
-                        "0.01822, 0.01818, 0.01818, 0.0187, 0.02009", \
-                        "0.02186, 0.02128, 0.02042, 0.01919, 0.01913", \
-                        "0.03841, 0.03662, 0.03249, 0.0272, 0.02212");
+                    values("0.01693, 0.01739, 0.01865, 0.01947, 0.01981", \
+                        "0.01658, 0.01677, 0.01744, 0.01881, 0.01952", \
+                        "0.01713, 0.01709, 0.01707, 0.01755, 0.01888", \
+                        "0.0208, 0.0202, 0.01933, 0.01807, 0.01797", \
+                        "0.03742, 0.0356, 0.03143, 0.02611, 0.021");
                 }
                 fall_power (power_del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("-0.004356, -0.003745, -0.003212, -0.002966, -0.002895", \
-                        "-0.005184, -0.004778, -0.003785, -0.003125, -0.002927", \
-                        "-0.005089, -0.005008, -0.004595, -0.003607, -0.003023", \
-                        "-0.0009676, -0.001721, -0.002909, -0.003418, -0.003067", \
-                        "0.01644, 0.015, 0.01068, 0.003812, -0.0005623");
+                    values("-0.003737, -0.003114, -0.002591, -0.002349, -0.002281", \
+                        "-0.004493, -0.004105, -0.003134, -0.002499, -0.002311", \
+                        "-0.004375, -0.004288, -0.00391, -0.002969, -0.002402", \
+                        "-0.0001875, -0.0009733, -0.002187, -0.002736, -0.002431", \
+                        "0.01724, 0.01579, 0.01144, 0.004532, 0.0001092");
                 }
             }
         }
@@ -1033,9 +1033,9 @@ library ("knit_regs__ff_n40C_1v95") {
     }
 
     cell ("knit_tie_1") {
-        area : 3.7536;
+        area : 2.8152;
         cell_footprint : "knit_tie";
-        cell_leakage_power : 0.00000001945;
+        cell_leakage_power : 0.00000001776;
         pg_pin ("VPWR") {
             pg_type : "primary_power";
             voltage_name : "VPWR";
@@ -1073,9 +1073,9 @@ library ("knit_regs__ff_n40C_1v95") {
     }
 
     cell ("knit_tie_2") {
-        area : 5.6304;
+        area : 4.692;
         cell_footprint : "knit_tie";
-        cell_leakage_power : 0.00000003214;
+        cell_leakage_power : 598.1;
         pg_pin ("VPWR") {
             pg_type : "primary_power";
             voltage_name : "VPWR";
@@ -1113,9 +1113,9 @@ library ("knit_regs__ff_n40C_1v95") {
     }
 
     cell ("knit_tie_4") {
-        area : 10.3224;
+        area : 8.4456;
         cell_footprint : "knit_tie";
-        cell_leakage_power : 0.0000001082;
+        cell_leakage_power : 74.46;
         pg_pin ("VPWR") {
             pg_type : "primary_power";
             voltage_name : "VPWR";

@@ -76,14 +76,14 @@ library ("knit_regs__ss_100C_1v60") {
     cell ("knit_buf_1") {
         area : 4.692;
         cell_footprint : "knit_buf";
-        cell_leakage_power : 0.006634;
+        cell_leakage_power : 0.006602;
         leakage_power () {
             when : "!A";
-            value : 0.006634;
+            value : 0.007922;
         }
         leakage_power () {
             when : "A";
-            value : 0.006634;
+            value : 0.005282;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -107,9 +107,9 @@ library ("knit_regs__ss_100C_1v60") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.001847;
-            rise_capacitance : 0.001849;
-            fall_capacitance : 0.001846;
+            capacitance : 0.001631;
+            rise_capacitance : 0.001633;
+            fall_capacitance : 0.001629;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -127,38 +127,38 @@ library ("knit_regs__ss_100C_1v60") {
                 cell_rise (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.1037, 0.1312, 0.2232, 0.5416, 1.661", \
-                        "0.114, 0.1414, 0.2335, 0.552, 1.671", \
-                        "0.1506, 0.1777, 0.2699, 0.5886, 1.708", \
-                        "0.2406, 0.2682, 0.3609, 0.6811, 1.802", \
-                        "0.3954, 0.4278, 0.522, 0.8427, 1.964");
+                    values("0.1082, 0.1359, 0.2283, 0.5471, 1.667", \
+                        "0.1186, 0.1462, 0.2387, 0.5575, 1.677", \
+                        "0.1552, 0.1825, 0.2751, 0.5941, 1.714", \
+                        "0.2455, 0.273, 0.3659, 0.6864, 1.808", \
+                        "0.4028, 0.4341, 0.528, 0.8487, 1.97");
                 }
                 rise_transition (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.05038, 0.08566, 0.212, 0.6585, 2.231", \
-                        "0.05039, 0.08571, 0.212, 0.6585, 2.231", \
-                        "0.05059, 0.08582, 0.2122, 0.6586, 2.231", \
-                        "0.05658, 0.08992, 0.2136, 0.6591, 2.231", \
-                        "0.07656, 0.103, 0.2177, 0.661, 2.232");
+                    values("0.05633, 0.0917, 0.2181, 0.6646, 2.237", \
+                        "0.05634, 0.09176, 0.2181, 0.6646, 2.237", \
+                        "0.05662, 0.0918, 0.2182, 0.6646, 2.237", \
+                        "0.06298, 0.09572, 0.2194, 0.6652, 2.237", \
+                        "0.08141, 0.1094, 0.2242, 0.6674, 2.238");
                 }
                 cell_fall (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.1382, 0.1548, 0.1999, 0.3364, 0.8072", \
-                        "0.1477, 0.1643, 0.2094, 0.3459, 0.8167", \
-                        "0.1878, 0.2043, 0.2495, 0.3859, 0.8567", \
-                        "0.3262, 0.3444, 0.3919, 0.5295, 1", \
-                        "0.6272, 0.6534, 0.7139, 0.8618, 1.336");
+                    values("0.1408, 0.1568, 0.2017, 0.3383, 0.8092", \
+                        "0.1508, 0.1668, 0.2117, 0.3482, 0.8192", \
+                        "0.1912, 0.2072, 0.2521, 0.3887, 0.8596", \
+                        "0.3304, 0.3477, 0.3946, 0.5322, 1.003", \
+                        "0.6348, 0.6598, 0.7186, 0.8657, 1.339");
                 }
                 fall_transition (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.03346, 0.04772, 0.095, 0.2669, 0.8933", \
-                        "0.03349, 0.04787, 0.09511, 0.267, 0.8933", \
-                        "0.03395, 0.04799, 0.09567, 0.2673, 0.8934", \
-                        "0.04305, 0.05384, 0.09941, 0.2691, 0.8935", \
-                        "0.06703, 0.08182, 0.1233, 0.282, 0.8972");
+                    values("0.03629, 0.05048, 0.09791, 0.2702, 0.8966", \
+                        "0.03629, 0.05058, 0.09803, 0.2702, 0.8966", \
+                        "0.03659, 0.05085, 0.09843, 0.2705, 0.8967", \
+                        "0.04428, 0.05711, 0.1017, 0.272, 0.8969", \
+                        "0.07153, 0.08467, 0.1261, 0.2851, 0.8999");
                 }
             }
             internal_power () {
@@ -166,36 +166,36 @@ library ("knit_regs__ss_100C_1v60") {
                 rise_power (power_del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.003906, 0.004007, 0.004112, 0.004146, 0.00415", \
-                        "0.003784, 0.003879, 0.003998, 0.004038, 0.004037", \
-                        "0.003493, 0.003571, 0.003681, 0.003746, 0.003766", \
-                        "0.003247, 0.003304, 0.003407, 0.003487, 0.003776", \
-                        "0.003316, 0.003348, 0.003433, 0.003547, 0.003729");
+                    values("0.004415, 0.004528, 0.004652, 0.004707, 0.004721", \
+                        "0.004309, 0.004415, 0.004553, 0.004614, 0.004625", \
+                        "0.004043, 0.004131, 0.004263, 0.004343, 0.004377", \
+                        "0.003812, 0.003882, 0.004, 0.004109, 0.004393", \
+                        "0.003894, 0.003928, 0.004024, 0.004158, 0.004361");
                 }
                 fall_power (power_del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.009053, 0.009139, 0.009234, 0.00927, 0.009292", \
-                        "0.008855, 0.008956, 0.009049, 0.009086, 0.00908", \
-                        "0.008622, 0.008707, 0.008803, 0.008824, 0.008851", \
-                        "0.008432, 0.008492, 0.008632, 0.008749, 0.008795", \
-                        "0.008524, 0.008569, 0.00867, 0.008816, 0.008902");
+                    values("0.009176, 0.009263, 0.009369, 0.009422, 0.00945", \
+                        "0.00901, 0.009111, 0.009214, 0.009267, 0.009272", \
+                        "0.008803, 0.008889, 0.008997, 0.009038, 0.009072", \
+                        "0.008612, 0.008671, 0.008829, 0.008962, 0.009024", \
+                        "0.00871, 0.008749, 0.008862, 0.009028, 0.00913");
                 }
             }
         }
     }
 
     cell ("knit_buf_2") {
-        area : 5.6304;
+        area : 4.692;
         cell_footprint : "knit_buf";
-        cell_leakage_power : 0.006115;
+        cell_leakage_power : 0.006051;
         leakage_power () {
             when : "!A";
-            value : 0.006381;
+            value : 0.006977;
         }
         leakage_power () {
             when : "A";
-            value : 0.005849;
+            value : 0.005124;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -219,9 +219,9 @@ library ("knit_regs__ss_100C_1v60") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.001866;
-            rise_capacitance : 0.001866;
-            fall_capacitance : 0.001866;
+            capacitance : 0.001701;
+            rise_capacitance : 0.001701;
+            fall_capacitance : 0.001701;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -239,38 +239,38 @@ library ("knit_regs__ss_100C_1v60") {
                 cell_rise (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.1078, 0.1273, 0.1992, 0.4853, 1.676", \
-                        "0.1183, 0.1378, 0.2096, 0.4959, 1.686", \
-                        "0.156, 0.1752, 0.2467, 0.5334, 1.724", \
-                        "0.2607, 0.2813, 0.3534, 0.6408, 1.832", \
-                        "0.4476, 0.4756, 0.555, 0.8424, 2.035");
+                    values("0.1067, 0.1261, 0.1978, 0.4838, 1.674", \
+                        "0.1172, 0.1366, 0.2083, 0.4944, 1.685", \
+                        "0.155, 0.1741, 0.2455, 0.5321, 1.723", \
+                        "0.2594, 0.2799, 0.3518, 0.6391, 1.831", \
+                        "0.4457, 0.4735, 0.5529, 0.84, 2.032");
                 }
                 rise_transition (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.03604, 0.05756, 0.1508, 0.5494, 2.221", \
-                        "0.03604, 0.0576, 0.1508, 0.5494, 2.221", \
-                        "0.03649, 0.05783, 0.1509, 0.5495, 2.221", \
-                        "0.0466, 0.06422, 0.1535, 0.55, 2.221", \
-                        "0.06994, 0.08768, 0.1644, 0.5529, 2.222");
+                    values("0.03651, 0.05805, 0.1513, 0.5499, 2.222", \
+                        "0.03652, 0.05809, 0.1513, 0.5499, 2.222", \
+                        "0.03697, 0.05833, 0.1514, 0.55, 2.222", \
+                        "0.04698, 0.06458, 0.1539, 0.5505, 2.222", \
+                        "0.07076, 0.08839, 0.1648, 0.5531, 2.222");
                 }
                 cell_fall (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.166, 0.1815, 0.2252, 0.3552, 0.8569", \
-                        "0.176, 0.1915, 0.2351, 0.3652, 0.8669", \
-                        "0.216, 0.2314, 0.275, 0.4049, 0.9065", \
-                        "0.3624, 0.3779, 0.4222, 0.5529, 1.054", \
-                        "0.7101, 0.7341, 0.7943, 0.9406, 1.446");
+                    values("0.1635, 0.1788, 0.2222, 0.352, 0.8536", \
+                        "0.1738, 0.1891, 0.2325, 0.3623, 0.8639", \
+                        "0.2142, 0.2294, 0.2728, 0.4024, 0.9039", \
+                        "0.3606, 0.3761, 0.4201, 0.5506, 1.052", \
+                        "0.7081, 0.7319, 0.7917, 0.9375, 1.442");
                 }
                 fall_transition (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.03425, 0.04463, 0.08174, 0.2312, 0.893", \
-                        "0.03425, 0.04467, 0.08188, 0.2312, 0.893", \
-                        "0.0345, 0.04489, 0.08211, 0.2316, 0.8931", \
-                        "0.04026, 0.04913, 0.0846, 0.2328, 0.8933", \
-                        "0.06996, 0.08162, 0.1155, 0.2515, 0.8961");
+                    values("0.03434, 0.04468, 0.0817, 0.2311, 0.8931", \
+                        "0.03435, 0.04472, 0.08184, 0.2312, 0.8931", \
+                        "0.03469, 0.04498, 0.0821, 0.2315, 0.8932", \
+                        "0.04045, 0.04992, 0.08473, 0.2326, 0.8933", \
+                        "0.06957, 0.08155, 0.1151, 0.2511, 0.8959");
                 }
             }
             internal_power () {
@@ -278,36 +278,36 @@ library ("knit_regs__ss_100C_1v60") {
                 rise_power (power_del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.006504, 0.006703, 0.00708, 0.007315, 0.007377", \
-                        "0.006422, 0.006612, 0.006988, 0.007241, 0.007297", \
-                        "0.0062, 0.006356, 0.006685, 0.007017, 0.007117", \
-                        "0.005872, 0.006032, 0.006232, 0.00648, 0.007014", \
-                        "0.005905, 0.00597, 0.006118, 0.006421, 0.006723");
+                    values("0.006834, 0.007028, 0.007388, 0.007604, 0.007661", \
+                        "0.006763, 0.006947, 0.007308, 0.007543, 0.007592", \
+                        "0.006559, 0.006709, 0.007026, 0.007341, 0.007432", \
+                        "0.006255, 0.006408, 0.006603, 0.006853, 0.00739", \
+                        "0.006299, 0.006369, 0.00651, 0.006808, 0.007107");
                 }
                 fall_power (power_del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.01164, 0.01184, 0.01223, 0.01244, 0.01251", \
-                        "0.01149, 0.01169, 0.01206, 0.01229, 0.01234", \
-                        "0.01126, 0.01145, 0.01181, 0.01202, 0.01211", \
-                        "0.01096, 0.01115, 0.01147, 0.01178, 0.01191", \
-                        "0.0111, 0.01118, 0.01137, 0.01173, 0.01199");
+                    values("0.0112, 0.0114, 0.01176, 0.01196, 0.01203", \
+                        "0.01108, 0.01127, 0.01162, 0.01184, 0.01188", \
+                        "0.01088, 0.01105, 0.01141, 0.0116, 0.01168", \
+                        "0.0106, 0.01077, 0.0111, 0.01139, 0.01151", \
+                        "0.01073, 0.01081, 0.011, 0.01135, 0.01161");
                 }
             }
         }
     }
 
     cell ("knit_buf_4") {
-        area : 8.4456;
+        area : 6.5688;
         cell_footprint : "knit_buf";
-        cell_leakage_power : 0.008395;
+        cell_leakage_power : 0.007703;
         leakage_power () {
             when : "!A";
-            value : 0.009279;
+            value : 0.008672;
         }
         leakage_power () {
             when : "A";
-            value : 0.00751;
+            value : 0.006734;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -331,9 +331,9 @@ library ("knit_regs__ss_100C_1v60") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.00313;
-            rise_capacitance : 0.00313;
-            fall_capacitance : 0.00313;
+            capacitance : 0.003065;
+            rise_capacitance : 0.003064;
+            fall_capacitance : 0.003065;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -351,38 +351,38 @@ library ("knit_regs__ss_100C_1v60") {
                 cell_rise (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.09246, 0.1049, 0.1594, 0.4127, 1.662", \
-                        "0.103, 0.1155, 0.1698, 0.4232, 1.673", \
-                        "0.1406, 0.1528, 0.2067, 0.4603, 1.711", \
-                        "0.2373, 0.2504, 0.3053, 0.5595, 1.811", \
-                        "0.4043, 0.4233, 0.4863, 0.7405, 1.992");
+                    values("0.08605, 0.09845, 0.1526, 0.4054, 1.655", \
+                        "0.0966, 0.109, 0.163, 0.416, 1.666", \
+                        "0.1341, 0.1462, 0.1998, 0.4529, 1.703", \
+                        "0.2269, 0.2407, 0.2953, 0.5494, 1.801", \
+                        "0.3856, 0.4051, 0.4684, 0.7224, 1.974");
                 }
                 rise_transition (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.03151, 0.04503, 0.1142, 0.4661, 2.221", \
-                        "0.03154, 0.04505, 0.1143, 0.4661, 2.221", \
-                        "0.03207, 0.04534, 0.1143, 0.4662, 2.221", \
-                        "0.04239, 0.05413, 0.1171, 0.4667, 2.221", \
-                        "0.06671, 0.07645, 0.1312, 0.4693, 2.222");
+                    values("0.02887, 0.04237, 0.1116, 0.4636, 2.219", \
+                        "0.02887, 0.04237, 0.1116, 0.4636, 2.219", \
+                        "0.02951, 0.04282, 0.1117, 0.4638, 2.219", \
+                        "0.04042, 0.05121, 0.1146, 0.4639, 2.219", \
+                        "0.06332, 0.07341, 0.128, 0.4667, 2.22");
                 }
                 cell_fall (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.14, 0.1498, 0.1837, 0.2993, 0.8259", \
-                        "0.1504, 0.1602, 0.194, 0.3097, 0.8362", \
-                        "0.1911, 0.2008, 0.2346, 0.3501, 0.8766", \
-                        "0.3343, 0.3444, 0.3797, 0.4964, 1.023", \
-                        "0.6565, 0.6725, 0.7225, 0.8559, 1.386");
+                    values("0.1308, 0.1405, 0.1737, 0.2881, 0.8143", \
+                        "0.1412, 0.1509, 0.184, 0.2984, 0.8246", \
+                        "0.1819, 0.1916, 0.2247, 0.339, 0.8651", \
+                        "0.3227, 0.3338, 0.3687, 0.4844, 1.01", \
+                        "0.6342, 0.6507, 0.7009, 0.8333, 1.363");
                 }
                 fall_transition (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.0296, 0.03609, 0.06401, 0.1964, 0.8928", \
-                        "0.02961, 0.03611, 0.06415, 0.1965, 0.8928", \
-                        "0.03007, 0.03652, 0.06433, 0.1969, 0.8928", \
-                        "0.03626, 0.04244, 0.06941, 0.1983, 0.8935", \
-                        "0.06698, 0.07482, 0.1004, 0.2173, 0.896");
+                    values("0.02668, 0.03319, 0.06101, 0.1937, 0.8908", \
+                        "0.0267, 0.03322, 0.06118, 0.1937, 0.8908", \
+                        "0.02711, 0.03358, 0.06136, 0.1942, 0.8909", \
+                        "0.03719, 0.0396, 0.06653, 0.1954, 0.8913", \
+                        "0.06221, 0.07024, 0.0963, 0.2129, 0.8942");
                 }
             }
             internal_power () {
@@ -390,20 +390,20 @@ library ("knit_regs__ss_100C_1v60") {
                 rise_power (power_del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.01203, 0.01234, 0.0131, 0.01365, 0.01378", \
-                        "0.01189, 0.01218, 0.01292, 0.01352, 0.01364", \
-                        "0.01144, 0.01167, 0.01226, 0.01295, 0.0132", \
-                        "0.011, 0.01107, 0.0115, 0.01232, 0.01359", \
-                        "0.01116, 0.0112, 0.01146, 0.01212, 0.01287");
+                    values("0.01085, 0.01115, 0.01186, 0.01232, 0.01242", \
+                        "0.01069, 0.01098, 0.01167, 0.01218, 0.01227", \
+                        "0.01024, 0.01045, 0.01101, 0.01158, 0.01179", \
+                        "0.009787, 0.009958, 0.01032, 0.01114, 0.01229", \
+                        "0.009981, 0.0101, 0.01031, 0.01091, 0.01166");
                 }
                 fall_power (power_del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.01998, 0.02027, 0.02105, 0.02155, 0.02171", \
-                        "0.01972, 0.02002, 0.02077, 0.0213, 0.02141", \
-                        "0.01933, 0.01963, 0.02033, 0.02086, 0.02104", \
-                        "0.01898, 0.01915, 0.01975, 0.0205, 0.02081", \
-                        "0.01928, 0.01927, 0.01961, 0.0204, 0.021");
+                    values("0.01867, 0.01896, 0.0197, 0.02011, 0.02025", \
+                        "0.01841, 0.01871, 0.01941, 0.01987, 0.01995", \
+                        "0.01809, 0.01832, 0.01897, 0.01945, 0.01958", \
+                        "0.0177, 0.01787, 0.01842, 0.01915, 0.01941", \
+                        "0.01795, 0.01808, 0.01835, 0.01907, 0.01961");
                 }
             }
         }
@@ -651,14 +651,14 @@ library ("knit_regs__ss_100C_1v60") {
     cell ("knit_inv_1") {
         area : 2.8152;
         cell_footprint : "knit_inv";
-        cell_leakage_power : 0.003317;
+        cell_leakage_power : 0.003279;
         leakage_power () {
             when : "!A";
-            value : 0.002698;
+            value : 0.002657;
         }
         leakage_power () {
             when : "A";
-            value : 0.003936;
+            value : 0.0039;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -682,9 +682,9 @@ library ("knit_regs__ss_100C_1v60") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.00152;
-            rise_capacitance : 0.001521;
-            fall_capacitance : 0.001518;
+            capacitance : 0.001516;
+            rise_capacitance : 0.001518;
+            fall_capacitance : 0.001515;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -702,38 +702,38 @@ library ("knit_regs__ss_100C_1v60") {
                 cell_rise (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.05146, 0.07802, 0.1691, 0.4872, 1.607", \
-                        "0.06157, 0.08843, 0.1803, 0.499, 1.619", \
-                        "0.1031, 0.1295, 0.2213, 0.5407, 1.661", \
-                        "0.208, 0.2585, 0.3705, 0.6894, 1.81", \
-                        "0.4172, 0.5278, 0.7698, 1.216, 2.337");
+                    values("0.05225, 0.07878, 0.1698, 0.4879, 1.607", \
+                        "0.06237, 0.08919, 0.181, 0.4998, 1.619", \
+                        "0.1039, 0.1302, 0.222, 0.5415, 1.662", \
+                        "0.2098, 0.2597, 0.3712, 0.6902, 1.811", \
+                        "0.4211, 0.5306, 0.7714, 1.217, 2.337");
                 }
                 rise_transition (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.04768, 0.08364, 0.2104, 0.6569, 2.229", \
-                        "0.04769, 0.08369, 0.2104, 0.6569, 2.229", \
-                        "0.0545, 0.08532, 0.2105, 0.6569, 2.229", \
-                        "0.1151, 0.1444, 0.2329, 0.6575, 2.23", \
-                        "0.2567, 0.3183, 0.4509, 0.7602, 2.23");
+                    values("0.04878, 0.08474, 0.2115, 0.6579, 2.231", \
+                        "0.04878, 0.08476, 0.2115, 0.658, 2.231", \
+                        "0.05544, 0.0863, 0.2116, 0.658, 2.231", \
+                        "0.1162, 0.1452, 0.2339, 0.6586, 2.231", \
+                        "0.259, 0.32, 0.4519, 0.7611, 2.231");
                 }
                 cell_fall (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.02488, 0.03591, 0.07405, 0.2078, 0.6784", \
-                        "0.03528, 0.04648, 0.0848, 0.2186, 0.6893", \
-                        "0.06438, 0.08172, 0.123, 0.2568, 0.7275", \
-                        "0.1153, 0.1518, 0.2332, 0.3922, 0.8622", \
-                        "0.1821, 0.2615, 0.435, 0.758, 1.338");
+                    values("0.02521, 0.03623, 0.07436, 0.2081, 0.6787", \
+                        "0.03561, 0.0468, 0.08511, 0.2189, 0.6896", \
+                        "0.06501, 0.08216, 0.1234, 0.2571, 0.7278", \
+                        "0.1165, 0.1528, 0.2337, 0.3925, 0.8625", \
+                        "0.1849, 0.2635, 0.4361, 0.7585, 1.338");
                 }
                 fall_transition (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.01896, 0.03327, 0.08386, 0.2621, 0.8901", \
-                        "0.0194, 0.03342, 0.08393, 0.2622, 0.8901", \
-                        "0.03594, 0.04668, 0.08763, 0.2623, 0.8902", \
-                        "0.08242, 0.1024, 0.1495, 0.2837, 0.8906", \
-                        "0.199, 0.2393, 0.3278, 0.5076, 0.9651");
+                    values("0.01937, 0.03371, 0.0843, 0.2626, 0.8906", \
+                        "0.0198, 0.03384, 0.08434, 0.2626, 0.8906", \
+                        "0.03631, 0.04696, 0.08801, 0.2627, 0.8907", \
+                        "0.08299, 0.1031, 0.1498, 0.284, 0.8911", \
+                        "0.2005, 0.2403, 0.3284, 0.508, 0.9655");
                 }
             }
             internal_power () {
@@ -741,20 +741,20 @@ library ("knit_regs__ss_100C_1v60") {
                 rise_power (power_del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.003883, 0.003931, 0.00398, 0.004, 0.004019", \
-                        "0.003723, 0.003808, 0.003914, 0.00398, 0.003995", \
-                        "0.003597, 0.003651, 0.003759, 0.003876, 0.003957", \
-                        "0.003581, 0.003599, 0.003637, 0.003725, 0.003864", \
-                        "0.003796, 0.003761, 0.003712, 0.003688, 0.003778");
+                    values("0.003911, 0.003958, 0.004006, 0.004026, 0.004043", \
+                        "0.003752, 0.003835, 0.00394, 0.004005, 0.004021", \
+                        "0.003625, 0.003678, 0.003786, 0.003902, 0.003982", \
+                        "0.003607, 0.003625, 0.003664, 0.003751, 0.00389", \
+                        "0.003821, 0.003786, 0.003738, 0.003714, 0.003803");
                 }
                 fall_power (power_del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.0001238, 0.0001545, 0.0001734, 0.0001808, 0.0001842", \
-                        "0.000007318, 0.000074, 0.0001399, 0.0001695, 0.0001797", \
-                        "-0.0001618, -0.00007848, 0.00004914, 0.0001322, 0.0001667", \
-                        "-0.0002561, -0.0002094, -0.00009904, 0.0000486, 0.0001361", \
-                        "-0.00002811, -0.00006807, -0.0001014, -0.00004538, 0.00007344");
+                    values("0.0001957, 0.0002247, 0.0002436, 0.0002517, 0.0002548", \
+                        "0.00008092, 0.0001454, 0.0002103, 0.0002394, 0.0002494", \
+                        "-0.00008716, -0.000005945, 0.00012, 0.0002023, 0.0002367", \
+                        "-0.0001838, -0.0001378, -0.00002749, 0.0001191, 0.0002063", \
+                        "0.0000416, 0.000002109, -0.00003037, 0.00002553, 0.0001439");
                 }
             }
         }
@@ -763,14 +763,14 @@ library ("knit_regs__ss_100C_1v60") {
     cell ("knit_inv_2") {
         area : 3.7536;
         cell_footprint : "knit_inv";
-        cell_leakage_power : 0.002798;
+        cell_leakage_power : 128.5;
         leakage_power () {
             when : "!A";
-            value : 0.001914;
+            value : 250.2;
         }
         leakage_power () {
             when : "A";
-            value : 0.003683;
+            value : 6.816;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -794,9 +794,9 @@ library ("knit_regs__ss_100C_1v60") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.003218;
-            rise_capacitance : 0.003218;
-            fall_capacitance : 0.003218;
+            capacitance : 0.003031;
+            rise_capacitance : 0.003031;
+            fall_capacitance : 0.003032;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -814,38 +814,38 @@ library ("knit_regs__ss_100C_1v60") {
                 cell_rise (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.03672, 0.05443, 0.1237, 0.4083, 1.598", \
-                        "0.04693, 0.06448, 0.1345, 0.4201, 1.61", \
-                        "0.08612, 0.1059, 0.1754, 0.4616, 1.653", \
-                        "0.1707, 0.2142, 0.3215, 0.6104, 1.802", \
-                        "0.336, 0.4303, 0.6649, 1.129, 2.328");
+                    values("0.03955, 0.05702, 0.1262, 0.4108, 1.601", \
+                        "0.04971, 0.06714, 0.137, 0.4225, 1.613", \
+                        "0.08975, 0.1086, 0.1779, 0.464, 1.655", \
+                        "0.1787, 0.2198, 0.3245, 0.6129, 1.805", \
+                        "0.3537, 0.443, 0.6715, 1.132, 2.331");
                 }
                 rise_transition (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.02869, 0.05144, 0.1467, 0.5458, 2.218", \
-                        "0.02868, 0.05147, 0.1467, 0.5458, 2.218", \
-                        "0.04146, 0.05744, 0.1468, 0.5458, 2.218", \
-                        "0.09351, 0.1185, 0.185, 0.5463, 2.218", \
-                        "0.2101, 0.2647, 0.3932, 0.6788, 2.218");
+                    values("0.03262, 0.05538, 0.1506, 0.5497, 2.221", \
+                        "0.03262, 0.05541, 0.1507, 0.5497, 2.221", \
+                        "0.04396, 0.06078, 0.1508, 0.5498, 2.222", \
+                        "0.09982, 0.1217, 0.1882, 0.5501, 2.222", \
+                        "0.2222, 0.273, 0.3976, 0.6816, 2.222");
                 }
                 cell_fall (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.01893, 0.02617, 0.05505, 0.1746, 0.675", \
-                        "0.02917, 0.03656, 0.06573, 0.1855, 0.6859", \
-                        "0.05189, 0.06656, 0.1039, 0.2236, 0.7241", \
-                        "0.08836, 0.1195, 0.1975, 0.3592, 0.8588", \
-                        "0.1232, 0.1915, 0.3597, 0.6946, 1.335");
+                    values("0.02024, 0.02739, 0.05622, 0.1758, 0.6762", \
+                        "0.03051, 0.03782, 0.06689, 0.1866, 0.6871", \
+                        "0.05496, 0.06872, 0.1051, 0.2248, 0.7252", \
+                        "0.09513, 0.1242, 0.2, 0.3604, 0.86", \
+                        "0.1378, 0.202, 0.3651, 0.6971, 1.336");
                 }
                 fall_transition (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.01133, 0.02039, 0.05842, 0.2178, 0.8854", \
-                        "0.01281, 0.02079, 0.05852, 0.2178, 0.8854", \
-                        "0.02832, 0.03703, 0.06526, 0.2181, 0.8855", \
-                        "0.06911, 0.08516, 0.1282, 0.2462, 0.8857", \
-                        "0.1685, 0.2042, 0.2891, 0.4703, 0.9613");
+                    values("0.01294, 0.02198, 0.06, 0.2193, 0.887", \
+                        "0.01412, 0.02227, 0.06013, 0.2194, 0.887", \
+                        "0.03014, 0.03837, 0.06671, 0.2198, 0.8871", \
+                        "0.07151, 0.0876, 0.1298, 0.2473, 0.8874", \
+                        "0.1748, 0.2085, 0.2914, 0.4716, 0.9626");
                 }
             }
             internal_power () {
@@ -853,36 +853,36 @@ library ("knit_regs__ss_100C_1v60") {
                 rise_power (power_del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.006719, 0.006906, 0.007107, 0.007157, 0.0072", \
-                        "0.006424, 0.006606, 0.006882, 0.007106, 0.00715", \
-                        "0.006234, 0.00633, 0.006581, 0.006868, 0.007072", \
-                        "0.006257, 0.006294, 0.006347, 0.00657, 0.006878", \
-                        "0.006795, 0.006714, 0.006584, 0.006511, 0.006696");
+                    values("0.006396, 0.0065, 0.006464, 0.005602, 0.001833", \
+                        "0.006075, 0.006188, 0.006227, 0.00553, 0.001765", \
+                        "0.005796, 0.005835, 0.005858, 0.005225, 0.001612", \
+                        "0.005553, 0.005533, 0.00537, 0.00468, 0.001167", \
+                        "0.005176, 0.005049, 0.004709, 0.003727, 0.00009696");
                 }
                 fall_power (power_del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("-0.001144, -0.001027, -0.0009417, -0.0009147, -0.0009064", \
-                        "-0.001453, -0.001259, -0.001036, -0.0009424, -0.0009157", \
-                        "-0.001767, -0.001602, -0.001276, -0.001031, -0.0009402", \
-                        "-0.001821, -0.001797, -0.001594, -0.001224, -0.001003", \
-                        "-0.001276, -0.001369, -0.001491, -0.001418, -0.001135");
+                    values("-0.0003222, -0.0002321, -0.0001662, -0.0001657, -0.0002615", \
+                        "-0.0006078, -0.0004489, -0.000258, -0.0001945, -0.0002719", \
+                        "-0.000939, -0.0007858, -0.0004922, -0.0002834, -0.0002989", \
+                        "-0.001018, -0.001002, -0.0008116, -0.0004785, -0.0003678", \
+                        "-0.0005367, -0.0006208, -0.0007402, -0.0006898, -0.0005207");
                 }
             }
         }
     }
 
     cell ("knit_inv_4") {
-        area : 5.6304;
+        area : 4.692;
         cell_footprint : "knit_inv";
-        cell_leakage_power : 0.005596;
+        cell_leakage_power : 0.005058;
         leakage_power () {
             when : "!A";
-            value : 0.003827;
+            value : 0.003249;
         }
         leakage_power () {
             when : "A";
-            value : 0.007365;
+            value : 0.006867;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -906,9 +906,9 @@ library ("knit_regs__ss_100C_1v60") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.006069;
-            rise_capacitance : 0.006069;
-            fall_capacitance : 0.006069;
+            capacitance : 0.005721;
+            rise_capacitance : 0.005721;
+            fall_capacitance : 0.005721;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -926,38 +926,38 @@ library ("knit_regs__ss_100C_1v60") {
                 cell_rise (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.03425, 0.04564, 0.09783, 0.3494, 1.599", \
-                        "0.04455, 0.05567, 0.1084, 0.3611, 1.611", \
-                        "0.0828, 0.09681, 0.1492, 0.4024, 1.653", \
-                        "0.1631, 0.1939, 0.288, 0.5512, 1.803", \
-                        "0.3202, 0.386, 0.592, 1.056, 2.329");
+                    values("0.03298, 0.04435, 0.09648, 0.348, 1.597", \
+                        "0.04339, 0.05447, 0.1071, 0.3597, 1.61", \
+                        "0.08123, 0.09549, 0.148, 0.4011, 1.652", \
+                        "0.1601, 0.1915, 0.2865, 0.55, 1.801", \
+                        "0.3143, 0.3815, 0.5893, 1.055, 2.328");
                 }
                 rise_transition (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.02555, 0.03976, 0.1105, 0.4628, 2.218", \
-                        "0.02556, 0.03976, 0.1105, 0.4628, 2.218", \
-                        "0.03968, 0.04869, 0.1106, 0.4629, 2.218", \
-                        "0.08981, 0.107, 0.1618, 0.4635, 2.218", \
-                        "0.2004, 0.2396, 0.3536, 0.6226, 2.218");
+                    values("0.02462, 0.03883, 0.1096, 0.4618, 2.217", \
+                        "0.02463, 0.03882, 0.1096, 0.4619, 2.217", \
+                        "0.03923, 0.04818, 0.1098, 0.462, 2.217", \
+                        "0.08877, 0.106, 0.1614, 0.4625, 2.217", \
+                        "0.1972, 0.2375, 0.3527, 0.6222, 2.217");
                 }
                 cell_fall (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.01794, 0.02257, 0.04422, 0.1499, 0.6752", \
-                        "0.02802, 0.03288, 0.05482, 0.1607, 0.6861", \
-                        "0.04944, 0.05975, 0.09217, 0.1988, 0.7243", \
-                        "0.08296, 0.1049, 0.1733, 0.3333, 0.859", \
-                        "0.1114, 0.1597, 0.3075, 0.6423, 1.335");
+                    values("0.01739, 0.02202, 0.04365, 0.1493, 0.6746", \
+                        "0.02741, 0.03234, 0.05426, 0.1601, 0.6855", \
+                        "0.04841, 0.05885, 0.09159, 0.1983, 0.7237", \
+                        "0.08093, 0.1033, 0.1723, 0.3327, 0.8584", \
+                        "0.1073, 0.1564, 0.3056, 0.6413, 1.334");
                 }
                 fall_transition (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.01008, 0.01574, 0.04396, 0.1846, 0.8855", \
-                        "0.01186, 0.01648, 0.044, 0.1846, 0.8856", \
-                        "0.02694, 0.03296, 0.05401, 0.185, 0.8857", \
-                        "0.06551, 0.0781, 0.1146, 0.219, 0.8859", \
-                        "0.1617, 0.1876, 0.2625, 0.4406, 0.9614");
+                    values("0.009692, 0.01537, 0.04358, 0.1843, 0.8852", \
+                        "0.01169, 0.01626, 0.04369, 0.1843, 0.8852", \
+                        "0.02651, 0.03264, 0.05388, 0.1846, 0.8853", \
+                        "0.06498, 0.07742, 0.1144, 0.2189, 0.8855", \
+                        "0.16, 0.1864, 0.262, 0.4404, 0.9612");
                 }
             }
             internal_power () {
@@ -965,20 +965,20 @@ library ("knit_regs__ss_100C_1v60") {
                 rise_power (power_del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.01313, 0.01344, 0.01395, 0.0141, 0.01419", \
-                        "0.01255, 0.01282, 0.01344, 0.01397, 0.01409", \
-                        "0.01221, 0.01233, 0.01278, 0.01345, 0.01393", \
-                        "0.01229, 0.01233, 0.01242, 0.01287, 0.01354", \
-                        "0.01339, 0.01327, 0.013, 0.01279, 0.01317");
+                    values("0.01225, 0.01256, 0.01305, 0.01319, 0.01328", \
+                        "0.0117, 0.01196, 0.01256, 0.01307, 0.01319", \
+                        "0.01138, 0.0115, 0.01193, 0.01256, 0.01303", \
+                        "0.01147, 0.01151, 0.01159, 0.01201, 0.01265", \
+                        "0.01259, 0.01246, 0.01218, 0.01196, 0.0123");
                 }
                 fall_power (power_del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("-0.001952, -0.001733, -0.001497, -0.00142, -0.0014", \
-                        "-0.002592, -0.002273, -0.001744, -0.001485, -0.001418", \
-                        "-0.003199, -0.002976, -0.00232, -0.001691, -0.001467", \
-                        "-0.003283, -0.003242, -0.002936, -0.002137, -0.001595", \
-                        "-0.002116, -0.002263, -0.002544, -0.002489, -0.001862");
+                    values("-0.001569, -0.001352, -0.00112, -0.001045, -0.001026", \
+                        "-0.002193, -0.001875, -0.001357, -0.001107, -0.001043", \
+                        "-0.002776, -0.002554, -0.001913, -0.001306, -0.00109", \
+                        "-0.002843, -0.002789, -0.002503, -0.001735, -0.001212", \
+                        "-0.00164, -0.001795, -0.002089, -0.002059, -0.001465");
                 }
             }
         }
@@ -1033,7 +1033,7 @@ library ("knit_regs__ss_100C_1v60") {
     }
 
     cell ("knit_tie_1") {
-        area : 3.7536;
+        area : 2.8152;
         cell_footprint : "knit_tie";
         cell_leakage_power : 0.0000000111;
         pg_pin ("VPWR") {
@@ -1073,9 +1073,9 @@ library ("knit_regs__ss_100C_1v60") {
     }
 
     cell ("knit_tie_2") {
-        area : 5.6304;
+        area : 4.692;
         cell_footprint : "knit_tie";
-        cell_leakage_power : 0.00000006592;
+        cell_leakage_power : 396.5;
         pg_pin ("VPWR") {
             pg_type : "primary_power";
             voltage_name : "VPWR";
@@ -1113,9 +1113,9 @@ library ("knit_regs__ss_100C_1v60") {
     }
 
     cell ("knit_tie_4") {
-        area : 10.3224;
+        area : 8.4456;
         cell_footprint : "knit_tie";
-        cell_leakage_power : 0.0000002665;
+        cell_leakage_power : 671.7;
         pg_pin ("VPWR") {
             pg_type : "primary_power";
             voltage_name : "VPWR";

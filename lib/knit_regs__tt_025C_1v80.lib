@@ -79,7 +79,7 @@ library ("knit_regs__tt_025C_1v80") {
         cell_leakage_power : 0.002611;
         leakage_power () {
             when : "!A";
-            value : 0.002611;
+            value : 0.002612;
         }
         leakage_power () {
             when : "A";
@@ -107,9 +107,9 @@ library ("knit_regs__tt_025C_1v80") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.001892;
-            rise_capacitance : 0.001894;
-            fall_capacitance : 0.00189;
+            capacitance : 0.001676;
+            rise_capacitance : 0.001678;
+            fall_capacitance : 0.001674;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -127,38 +127,38 @@ library ("knit_regs__tt_025C_1v80") {
                 cell_rise (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.06335, 0.08174, 0.1433, 0.3554, 1.101", \
-                        "0.07222, 0.09047, 0.1521, 0.3645, 1.11", \
-                        "0.0985, 0.1167, 0.1785, 0.3912, 1.137", \
-                        "0.1389, 0.1576, 0.2188, 0.4337, 1.177", \
-                        "0.159, 0.1831, 0.247, 0.4602, 1.207");
+                    values("0.06649, 0.085, 0.1468, 0.3592, 1.104", \
+                        "0.0754, 0.09378, 0.1557, 0.3683, 1.114", \
+                        "0.1017, 0.12, 0.182, 0.395, 1.141", \
+                        "0.1427, 0.1613, 0.2226, 0.4376, 1.182", \
+                        "0.1652, 0.1883, 0.2517, 0.4648, 1.212");
                 }
                 rise_transition (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.03186, 0.05579, 0.1413, 0.4429, 1.505", \
-                        "0.03188, 0.05587, 0.1413, 0.4429, 1.505", \
-                        "0.033, 0.05639, 0.1416, 0.443, 1.505", \
-                        "0.04226, 0.06086, 0.1429, 0.4438, 1.505", \
-                        "0.05872, 0.07473, 0.1475, 0.4453, 1.507");
+                    values("0.0359, 0.05989, 0.1454, 0.4471, 1.51", \
+                        "0.03592, 0.05994, 0.1454, 0.447, 1.51", \
+                        "0.03697, 0.06038, 0.1455, 0.4472, 1.51", \
+                        "0.04558, 0.06445, 0.1471, 0.4483, 1.51", \
+                        "0.0627, 0.0799, 0.1518, 0.4494, 1.511");
                 }
                 cell_fall (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.0844, 0.09499, 0.1231, 0.2059, 0.489", \
-                        "0.09379, 0.1043, 0.1325, 0.2152, 0.4983", \
-                        "0.1333, 0.1439, 0.1722, 0.2551, 0.5382", \
-                        "0.2421, 0.256, 0.2882, 0.375, 0.6579", \
-                        "0.4655, 0.4853, 0.5298, 0.6266, 0.9121");
+                    values("0.08617, 0.09643, 0.1244, 0.2072, 0.4903", \
+                        "0.09589, 0.1061, 0.134, 0.2168, 0.5", \
+                        "0.1356, 0.1458, 0.1739, 0.2569, 0.54", \
+                        "0.2456, 0.2586, 0.2905, 0.3769, 0.6598", \
+                        "0.4721, 0.4908, 0.5342, 0.6302, 0.9152");
                 }
                 fall_transition (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.02027, 0.02897, 0.05722, 0.1586, 0.5302", \
-                        "0.02031, 0.02918, 0.05739, 0.1586, 0.5302", \
-                        "0.02106, 0.0296, 0.05812, 0.159, 0.5303", \
-                        "0.03446, 0.0399, 0.06626, 0.1646, 0.5312", \
-                        "0.05201, 0.0626, 0.08848, 0.1792, 0.5355");
+                    values("0.02212, 0.03073, 0.05901, 0.1606, 0.5321", \
+                        "0.02216, 0.03095, 0.05923, 0.1606, 0.5321", \
+                        "0.02275, 0.03117, 0.06012, 0.1612, 0.5322", \
+                        "0.03642, 0.04303, 0.06805, 0.166, 0.5332", \
+                        "0.0542, 0.06458, 0.09091, 0.1811, 0.5373");
                 }
             }
             internal_power () {
@@ -166,27 +166,27 @@ library ("knit_regs__tt_025C_1v80") {
                 rise_power (power_del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.004563, 0.004712, 0.004891, 0.004959, 0.00497", \
-                        "0.004337, 0.004465, 0.004639, 0.004748, 0.004766", \
-                        "0.003943, 0.004041, 0.004161, 0.00466, 0.004738", \
-                        "0.003875, 0.003956, 0.004103, 0.004366, 0.004268", \
-                        "0.00485, 0.004884, 0.004946, 0.005191, 0.005139");
+                    values("0.005301, 0.005463, 0.005669, 0.005768, 0.005794", \
+                        "0.005098, 0.005242, 0.005433, 0.00557, 0.005607", \
+                        "0.004738, 0.004847, 0.004985, 0.005535, 0.005636", \
+                        "0.004676, 0.004775, 0.004936, 0.005204, 0.005186", \
+                        "0.005671, 0.005687, 0.005773, 0.006042, 0.006021");
                 }
                 fall_power (power_del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.01118, 0.01129, 0.01142, 0.01147, 0.0115", \
-                        "0.01085, 0.01097, 0.0111, 0.01115, 0.01115", \
-                        "0.01057, 0.01068, 0.01081, 0.01089, 0.01092", \
-                        "0.01064, 0.01061, 0.01081, 0.01096, 0.01118", \
-                        "0.01156, 0.01157, 0.01165, 0.01183, 0.01195");
+                    values("0.0113, 0.01141, 0.01155, 0.01162, 0.01166", \
+                        "0.01101, 0.01114, 0.01128, 0.01135, 0.01136", \
+                        "0.01076, 0.01087, 0.01101, 0.01112, 0.01116", \
+                        "0.01077, 0.01078, 0.01101, 0.01117, 0.01141", \
+                        "0.01174, 0.01173, 0.01183, 0.01204, 0.01218");
                 }
             }
         }
     }
 
     cell ("knit_buf_2") {
-        area : 5.6304;
+        area : 4.692;
         cell_footprint : "knit_buf";
         cell_leakage_power : 0.003915;
         leakage_power () {
@@ -219,9 +219,9 @@ library ("knit_regs__tt_025C_1v80") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.001911;
-            rise_capacitance : 0.001911;
-            fall_capacitance : 0.001911;
+            capacitance : 0.001746;
+            rise_capacitance : 0.001746;
+            fall_capacitance : 0.001746;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -239,38 +239,38 @@ library ("knit_regs__tt_025C_1v80") {
                 cell_rise (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.06563, 0.07837, 0.1262, 0.317, 1.109", \
-                        "0.07476, 0.08746, 0.1351, 0.3261, 1.119", \
-                        "0.1052, 0.1178, 0.1651, 0.3565, 1.149", \
-                        "0.1584, 0.1727, 0.2209, 0.4125, 1.207", \
-                        "0.2014, 0.2228, 0.2791, 0.47, 1.264");
+                    values("0.06496, 0.07765, 0.1254, 0.3161, 1.109", \
+                        "0.07415, 0.0868, 0.1344, 0.3252, 1.118", \
+                        "0.1045, 0.1171, 0.1643, 0.3557, 1.149", \
+                        "0.1576, 0.1717, 0.22, 0.4114, 1.206", \
+                        "0.2003, 0.2216, 0.2779, 0.4687, 1.262");
                 }
                 rise_transition (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.02271, 0.03725, 0.1005, 0.37, 1.5", \
-                        "0.02272, 0.03732, 0.1006, 0.37, 1.5", \
-                        "0.02416, 0.03823, 0.1007, 0.3702, 1.5", \
-                        "0.03621, 0.04729, 0.1038, 0.3714, 1.5", \
-                        "0.05628, 0.06834, 0.1153, 0.3725, 1.501");
+                    values("0.02297, 0.03754, 0.1008, 0.3703, 1.5", \
+                        "0.023, 0.03759, 0.1009, 0.3703, 1.5", \
+                        "0.0243, 0.03852, 0.1009, 0.3705, 1.5", \
+                        "0.03607, 0.04755, 0.1039, 0.3716, 1.5", \
+                        "0.05646, 0.06862, 0.1156, 0.3728, 1.501");
                 }
                 cell_fall (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.1023, 0.1123, 0.14, 0.22, 0.5219", \
-                        "0.1118, 0.1218, 0.1494, 0.2294, 0.5313", \
-                        "0.151, 0.1609, 0.1886, 0.2688, 0.5706", \
-                        "0.2747, 0.286, 0.3177, 0.4011, 0.7032", \
-                        "0.5323, 0.55, 0.5956, 0.6958, 1.003");
+                    values("0.1007, 0.1106, 0.1382, 0.2181, 0.5199", \
+                        "0.1106, 0.1204, 0.1479, 0.2278, 0.5297", \
+                        "0.15, 0.1598, 0.1874, 0.2675, 0.5692", \
+                        "0.2737, 0.2848, 0.3164, 0.3996, 0.7017", \
+                        "0.5313, 0.5489, 0.5942, 0.6941, 1.001");
                 }
                 fall_transition (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.02161, 0.02809, 0.05052, 0.1388, 0.5305", \
-                        "0.02162, 0.02816, 0.05079, 0.1388, 0.5305", \
-                        "0.02215, 0.02865, 0.05117, 0.1396, 0.5306", \
-                        "0.0324, 0.04069, 0.06031, 0.1445, 0.5312", \
-                        "0.05497, 0.06434, 0.08879, 0.1656, 0.5362");
+                    values("0.02166, 0.02811, 0.05051, 0.1387, 0.5305", \
+                        "0.02167, 0.02818, 0.05069, 0.1388, 0.5305", \
+                        "0.02196, 0.02857, 0.05104, 0.1394, 0.5307", \
+                        "0.03259, 0.04092, 0.06037, 0.1444, 0.5311", \
+                        "0.05478, 0.0643, 0.08859, 0.1651, 0.5357");
                 }
             }
             internal_power () {
@@ -278,27 +278,27 @@ library ("knit_regs__tt_025C_1v80") {
                 rise_power (power_del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.007879, 0.008136, 0.008678, 0.009072, 0.009185", \
-                        "0.007729, 0.007964, 0.008466, 0.008901, 0.009027", \
-                        "0.007354, 0.007523, 0.007864, 0.008238, 0.008482", \
-                        "0.007171, 0.007347, 0.007553, 0.008006, 0.007724", \
-                        "0.008147, 0.008216, 0.008288, 0.008573, 0.009283");
+                    values("0.008331, 0.008581, 0.009105, 0.009473, 0.009578", \
+                        "0.008199, 0.008429, 0.008912, 0.009325, 0.009443", \
+                        "0.00785, 0.008016, 0.008347, 0.008721, 0.008951", \
+                        "0.007685, 0.007863, 0.008067, 0.008485, 0.008208", \
+                        "0.008678, 0.008744, 0.008817, 0.009099, 0.009797");
                 }
                 fall_power (power_del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.01464, 0.01487, 0.01536, 0.01564, 0.01574", \
-                        "0.01435, 0.01459, 0.01503, 0.01534, 0.01541", \
-                        "0.01406, 0.01424, 0.01469, 0.01498, 0.0151", \
-                        "0.01404, 0.01424, 0.01445, 0.01495, 0.01525", \
-                        "0.01512, 0.01511, 0.01514, 0.01553, 0.01585");
+                    values("0.01406, 0.01429, 0.01475, 0.01501, 0.01511", \
+                        "0.01381, 0.01404, 0.01447, 0.01476, 0.01482", \
+                        "0.01356, 0.01374, 0.01417, 0.01444, 0.01455", \
+                        "0.01354, 0.01374, 0.01394, 0.01443, 0.01472", \
+                        "0.01462, 0.0146, 0.01464, 0.01503, 0.01534");
                 }
             }
         }
     }
 
     cell ("knit_buf_4") {
-        area : 8.4456;
+        area : 6.5688;
         cell_footprint : "knit_buf";
         cell_leakage_power : 0.007828;
         leakage_power () {
@@ -331,9 +331,9 @@ library ("knit_regs__tt_025C_1v80") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.00322;
-            rise_capacitance : 0.003219;
-            fall_capacitance : 0.00322;
+            capacitance : 0.003154;
+            rise_capacitance : 0.003154;
+            fall_capacitance : 0.003154;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -351,38 +351,38 @@ library ("knit_regs__tt_025C_1v80") {
                 cell_rise (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.05685, 0.06502, 0.1013, 0.2702, 1.102", \
-                        "0.06603, 0.07416, 0.1102, 0.2793, 1.111", \
-                        "0.09481, 0.1029, 0.1387, 0.3082, 1.141", \
-                        "0.1411, 0.1506, 0.1877, 0.3571, 1.191", \
-                        "0.1711, 0.1859, 0.2321, 0.4011, 1.235");
+                    values("0.05311, 0.06122, 0.09726, 0.2659, 1.098", \
+                        "0.06228, 0.07034, 0.1062, 0.275, 1.107", \
+                        "0.0902, 0.09835, 0.1339, 0.303, 1.135", \
+                        "0.1338, 0.1433, 0.1803, 0.3492, 1.182", \
+                        "0.1577, 0.1725, 0.2189, 0.3879, 1.221");
                 }
                 rise_transition (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.01984, 0.02896, 0.07585, 0.3137, 1.5", \
-                        "0.01985, 0.02897, 0.07592, 0.3137, 1.5", \
-                        "0.02137, 0.03033, 0.07616, 0.314, 1.5", \
-                        "0.0348, 0.03939, 0.07952, 0.315, 1.5", \
-                        "0.05208, 0.06096, 0.09409, 0.3167, 1.501");
+                    values("0.01829, 0.02742, 0.07437, 0.3123, 1.498", \
+                        "0.01832, 0.02743, 0.07439, 0.3123, 1.498", \
+                        "0.02027, 0.02892, 0.07466, 0.3123, 1.498", \
+                        "0.03225, 0.04036, 0.07915, 0.3132, 1.498", \
+                        "0.04861, 0.05697, 0.09241, 0.3149, 1.499");
                 }
                 cell_fall (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.08737, 0.09377, 0.1154, 0.1867, 0.5036", \
-                        "0.09733, 0.1037, 0.1253, 0.1966, 0.5134", \
-                        "0.1371, 0.1434, 0.165, 0.2366, 0.5534", \
-                        "0.2546, 0.2619, 0.2875, 0.3634, 0.6806", \
-                        "0.4962, 0.5079, 0.5456, 0.6386, 0.96");
+                    values("0.08181, 0.08815, 0.1093, 0.1797, 0.4963", \
+                        "0.0918, 0.09811, 0.1192, 0.1896, 0.5061", \
+                        "0.1316, 0.1379, 0.159, 0.2297, 0.5462", \
+                        "0.245, 0.2539, 0.2789, 0.3541, 0.671", \
+                        "0.4801, 0.4918, 0.5295, 0.6213, 0.9423");
                 }
                 fall_transition (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.0188, 0.02287, 0.03976, 0.1179, 0.5303", \
-                        "0.01883, 0.02289, 0.04008, 0.118, 0.5303", \
-                        "0.01938, 0.02324, 0.0403, 0.1187, 0.5305", \
-                        "0.0311, 0.03722, 0.05048, 0.1243, 0.5315", \
-                        "0.05327, 0.05898, 0.07764, 0.1453, 0.5352");
+                    values("0.017, 0.02107, 0.03787, 0.1162, 0.5292", \
+                        "0.01701, 0.0211, 0.03814, 0.1163, 0.5292", \
+                        "0.01761, 0.02149, 0.03843, 0.1169, 0.5293", \
+                        "0.0314, 0.03328, 0.0491, 0.1231, 0.5305", \
+                        "0.05029, 0.05483, 0.07519, 0.1416, 0.5336");
                 }
             }
             internal_power () {
@@ -390,20 +390,20 @@ library ("knit_regs__tt_025C_1v80") {
                 rise_power (power_del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.01464, 0.01504, 0.01611, 0.01703, 0.01727", \
-                        "0.01437, 0.01473, 0.0157, 0.01671, 0.01701", \
-                        "0.01373, 0.01394, 0.01467, 0.01584, 0.01645", \
-                        "0.01353, 0.0136, 0.01419, 0.0148, 0.01466", \
-                        "0.0158, 0.01574, 0.01589, 0.0165, 0.0176");
+                    values("0.01324, 0.01364, 0.01464, 0.01543, 0.01561", \
+                        "0.01296, 0.0133, 0.01421, 0.01512, 0.01535", \
+                        "0.01232, 0.01252, 0.01322, 0.01453, 0.01509", \
+                        "0.01238, 0.01228, 0.01289, 0.0135, 0.01325", \
+                        "0.01439, 0.01453, 0.01455, 0.01508, 0.01585");
                 }
                 fall_power (power_del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.02533, 0.02566, 0.02665, 0.0273, 0.02753", \
-                        "0.02486, 0.02521, 0.02611, 0.02682, 0.02698", \
-                        "0.02442, 0.0247, 0.02549, 0.02621, 0.02652", \
-                        "0.02441, 0.02447, 0.02524, 0.02615, 0.02705", \
-                        "0.02689, 0.02663, 0.02675, 0.02748, 0.02828");
+                    values("0.02368, 0.02402, 0.02495, 0.02551, 0.0257", \
+                        "0.02322, 0.02357, 0.02446, 0.02504, 0.02516", \
+                        "0.02279, 0.02305, 0.02381, 0.02445, 0.02473", \
+                        "0.02307, 0.02286, 0.02358, 0.02444, 0.0253", \
+                        "0.02537, 0.02519, 0.02522, 0.02588, 0.02661");
                 }
             }
         }
@@ -654,7 +654,7 @@ library ("knit_regs__tt_025C_1v80") {
         cell_leakage_power : 0.001306;
         leakage_power () {
             when : "!A";
-            value : 0.00005583;
+            value : 0.00005575;
         }
         leakage_power () {
             when : "A";
@@ -682,9 +682,9 @@ library ("knit_regs__tt_025C_1v80") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.001564;
-            rise_capacitance : 0.001566;
-            fall_capacitance : 0.001563;
+            capacitance : 0.001561;
+            rise_capacitance : 0.001562;
+            fall_capacitance : 0.001559;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -702,38 +702,38 @@ library ("knit_regs__tt_025C_1v80") {
                 cell_rise (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.03361, 0.05165, 0.1127, 0.3247, 1.07", \
-                        "0.04382, 0.06167, 0.1231, 0.3358, 1.081", \
-                        "0.08058, 0.1018, 0.1626, 0.3754, 1.122", \
-                        "0.1595, 0.2028, 0.2997, 0.5181, 1.264", \
-                        "0.3316, 0.4145, 0.6099, 0.9886, 1.768");
+                    values("0.03417, 0.05218, 0.1132, 0.3252, 1.07", \
+                        "0.04438, 0.0622, 0.1237, 0.3364, 1.082", \
+                        "0.08134, 0.1024, 0.1631, 0.3759, 1.122", \
+                        "0.1611, 0.204, 0.3003, 0.5186, 1.264", \
+                        "0.3346, 0.4168, 0.6113, 0.9893, 1.768");
                 }
                 rise_transition (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.03045, 0.05474, 0.1404, 0.442, 1.505", \
-                        "0.03045, 0.05477, 0.1404, 0.442, 1.505", \
-                        "0.04546, 0.06257, 0.1406, 0.4422, 1.505", \
-                        "0.09505, 0.1219, 0.1857, 0.4453, 1.505", \
-                        "0.1903, 0.2483, 0.3753, 0.6199, 1.517");
+                    values("0.03122, 0.05551, 0.1412, 0.4428, 1.505", \
+                        "0.03123, 0.05554, 0.1412, 0.4428, 1.505", \
+                        "0.04595, 0.06315, 0.1414, 0.4429, 1.505", \
+                        "0.09596, 0.1227, 0.1861, 0.446, 1.506", \
+                        "0.1924, 0.2499, 0.3761, 0.6204, 1.517");
                 }
                 cell_fall (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.0157, 0.0224, 0.04538, 0.1258, 0.4087", \
-                        "0.02414, 0.03159, 0.05467, 0.1352, 0.4181", \
-                        "0.03766, 0.05261, 0.08658, 0.1682, 0.4511", \
-                        "0.0467, 0.07658, 0.1441, 0.2771, 0.5678", \
-                        "0.005958, 0.06478, 0.1993, 0.4623, 0.946");
+                    values("0.0159, 0.02259, 0.04557, 0.126, 0.4089", \
+                        "0.02441, 0.03179, 0.05486, 0.1353, 0.4183", \
+                        "0.0382, 0.05301, 0.08682, 0.1684, 0.4513", \
+                        "0.04783, 0.07735, 0.1446, 0.2773, 0.568", \
+                        "0.008109, 0.06635, 0.2003, 0.4629, 0.9462");
                 }
                 fall_transition (del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.01072, 0.01918, 0.04923, 0.1551, 0.5282", \
-                        "0.014, 0.02093, 0.0494, 0.1551, 0.5282", \
-                        "0.0298, 0.03898, 0.06245, 0.156, 0.5284", \
-                        "0.0675, 0.08426, 0.1246, 0.211, 0.5316", \
-                        "0.1541, 0.189, 0.267, 0.4223, 0.7264");
+                    values("0.01098, 0.01946, 0.04949, 0.1554, 0.5284", \
+                        "0.0142, 0.02116, 0.04967, 0.1554, 0.5284", \
+                        "0.03007, 0.03921, 0.06266, 0.1563, 0.5286", \
+                        "0.06818, 0.08489, 0.125, 0.2112, 0.5319", \
+                        "0.1553, 0.1899, 0.2675, 0.4226, 0.7266");
                 }
             }
             internal_power () {
@@ -741,20 +741,20 @@ library ("knit_regs__tt_025C_1v80") {
                 rise_power (power_del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("0.004665, 0.004774, 0.004895, 0.004954, 0.004988", \
-                        "0.004447, 0.004553, 0.004734, 0.00489, 0.004943", \
-                        "0.004368, 0.0044, 0.004501, 0.004676, 0.004851", \
-                        "0.004546, 0.004525, 0.004476, 0.004486, 0.004664", \
-                        "0.005638, 0.00546, 0.005178, 0.004855, 0.004691");
+                    values("0.004706, 0.004812, 0.004931, 0.00499, 0.005024", \
+                        "0.004487, 0.004592, 0.004771, 0.004925, 0.004979", \
+                        "0.004405, 0.004438, 0.004538, 0.004712, 0.004887", \
+                        "0.00458, 0.004561, 0.004512, 0.004523, 0.004698", \
+                        "0.005667, 0.005492, 0.005212, 0.004891, 0.004727");
                 }
                 fall_power (power_del_5x5_0p5_77) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.001761, 0.006205, 0.02186, 0.077");
-                    values("-0.00003685, 0.0000194, 0.00005636, 0.00007149, 0.00007821", \
-                        "-0.000234, -0.0001163, -0.00001181, 0.00005005, 0.00007129", \
-                        "-0.0004155, -0.000321, -0.0001533, -0.00000123, 0.00005223", \
-                        "-0.0002967, -0.0003041, -0.0002693, -0.0001159, 0.000004226", \
-                        "0.0008976, 0.0006854, 0.0003482, 0.00008681, 0.00004075");
+                    values("0.00005695, 0.0001104, 0.0001467, 0.0001628, 0.0001693", \
+                        "-0.000138, -0.00002339, 0.00007922, 0.0001404, 0.0001612", \
+                        "-0.0003217, -0.0002274, -0.00006182, 0.00008935, 0.0001427", \
+                        "-0.0002099, -0.0002115, -0.0001776, -0.00002504, 0.00009492", \
+                        "0.0009803, 0.0007722, 0.0004381, 0.000178, 0.0001317");
                 }
             }
         }
@@ -763,14 +763,14 @@ library ("knit_regs__tt_025C_1v80") {
     cell ("knit_inv_2") {
         area : 3.7536;
         cell_footprint : "knit_inv";
-        cell_leakage_power : 0.002609;
+        cell_leakage_power : 137.5;
         leakage_power () {
             when : "!A";
-            value : 0.0001096;
+            value : 269.2;
         }
         leakage_power () {
             when : "A";
-            value : 0.005109;
+            value : 5.793;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -794,9 +794,9 @@ library ("knit_regs__tt_025C_1v80") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.003308;
-            rise_capacitance : 0.003308;
-            fall_capacitance : 0.003308;
+            capacitance : 0.00312;
+            rise_capacitance : 0.003119;
+            fall_capacitance : 0.003121;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -814,38 +814,38 @@ library ("knit_regs__tt_025C_1v80") {
                 cell_rise (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.02437, 0.03638, 0.08308, 0.2729, 1.065", \
-                        "0.03504, 0.0465, 0.09323, 0.2839, 1.077", \
-                        "0.06663, 0.08419, 0.1329, 0.3234, 1.117", \
-                        "0.1309, 0.1668, 0.2584, 0.4663, 1.259", \
-                        "0.2796, 0.345, 0.5258, 0.9148, 1.763");
+                    values("0.02617, 0.03805, 0.08462, 0.2744, 1.067", \
+                        "0.03673, 0.04816, 0.09481, 0.2855, 1.078", \
+                        "0.06963, 0.08637, 0.1345, 0.3249, 1.118", \
+                        "0.1372, 0.1715, 0.2609, 0.4679, 1.261", \
+                        "0.2908, 0.3537, 0.5309, 0.9172, 1.764");
                 }
                 rise_transition (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.01866, 0.03402, 0.09839, 0.368, 1.498", \
-                        "0.01925, 0.03407, 0.09842, 0.368, 1.498", \
-                        "0.03602, 0.04771, 0.1006, 0.3683, 1.498", \
-                        "0.0766, 0.09872, 0.1573, 0.3758, 1.498", \
-                        "0.1536, 0.2003, 0.3222, 0.5705, 1.51");
+                    values("0.02112, 0.03649, 0.1009, 0.3705, 1.5", \
+                        "0.02147, 0.03653, 0.1009, 0.3705, 1.5", \
+                        "0.03849, 0.04937, 0.1028, 0.3707, 1.5", \
+                        "0.07983, 0.1026, 0.1591, 0.3783, 1.5", \
+                        "0.1621, 0.207, 0.3259, 0.5723, 1.513");
                 }
                 cell_fall (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.01235, 0.01677, 0.0342, 0.1061, 0.4069", \
-                        "0.01928, 0.02543, 0.04345, 0.1155, 0.4163", \
-                        "0.02786, 0.0402, 0.07197, 0.1486, 0.4493", \
-                        "0.02698, 0.05187, 0.1153, 0.2509, 0.566", \
-                        "-0.03269, 0.01561, 0.1415, 0.4106, 0.9436");
+                    values("0.01308, 0.01744, 0.03485, 0.1068, 0.4076", \
+                        "0.02046, 0.02627, 0.0441, 0.1161, 0.4169", \
+                        "0.03026, 0.04195, 0.07295, 0.1492, 0.4499", \
+                        "0.03213, 0.0553, 0.1172, 0.2518, 0.5666", \
+                        "-0.02324, 0.02259, 0.1454, 0.4125, 0.9445");
                 }
                 fall_transition (del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.006554, 0.01192, 0.03446, 0.1291, 0.5257", \
-                        "0.01071, 0.01496, 0.03483, 0.1292, 0.5257", \
-                        "0.02395, 0.03115, 0.05194, 0.1315, 0.5259", \
-                        "0.05523, 0.06999, 0.1074, 0.1937, 0.5291", \
-                        "0.1314, 0.1604, 0.2338, 0.3915, 0.7248");
+                    values("0.007441, 0.01278, 0.03534, 0.13, 0.5266", \
+                        "0.01148, 0.0155, 0.03574, 0.1301, 0.5266", \
+                        "0.02492, 0.03232, 0.05258, 0.1324, 0.5268", \
+                        "0.05918, 0.07167, 0.1084, 0.1944, 0.53", \
+                        "0.1358, 0.164, 0.2358, 0.3926, 0.7254");
                 }
             }
             internal_power () {
@@ -853,32 +853,32 @@ library ("knit_regs__tt_025C_1v80") {
                 rise_power (power_del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("0.008171, 0.008471, 0.008886, 0.009048, 0.009133", \
-                        "0.007864, 0.008047, 0.008434, 0.008893, 0.00904", \
-                        "0.007801, 0.00784, 0.008045, 0.008416, 0.008849", \
-                        "0.008251, 0.008181, 0.00811, 0.008092, 0.00846", \
-                        "0.0107, 0.01032, 0.009683, 0.008943, 0.008505");
+                    values("0.007826, 0.008034, 0.00818, 0.007356, 0.003339", \
+                        "0.00747, 0.007586, 0.007719, 0.007181, 0.003226", \
+                        "0.007306, 0.007288, 0.007254, 0.006637, 0.002959", \
+                        "0.007471, 0.007338, 0.007041, 0.006043, 0.002301", \
+                        "0.008882, 0.008487, 0.00764, 0.005931, 0.001393");
                 }
                 fall_power (power_del_5x5_0p5_154) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002095, 0.008775, 0.03676, 0.154");
-                    values("-0.001758, -0.00155, -0.001396, -0.001342, -0.001325", \
-                        "-0.002182, -0.001929, -0.001588, -0.001396, -0.00134", \
-                        "-0.002457, -0.002315, -0.001924, -0.001514, -0.001375", \
-                        "-0.002041, -0.002134, -0.002104, -0.001783, -0.001476", \
-                        "0.0006128, 0.0002108, -0.0005737, -0.001282, -0.001412");
+                    values("-0.0007656, -0.0005961, -0.0004697, -0.0004415, -0.0005127", \
+                        "-0.001179, -0.0009644, -0.0006569, -0.0004953, -0.0005287", \
+                        "-0.001476, -0.001351, -0.0009873, -0.000615, -0.0005666", \
+                        "-0.001087, -0.001215, -0.001172, -0.0008806, -0.0006709", \
+                        "0.001448, 0.001072, 0.0003157, -0.0003983, -0.0006232");
                 }
             }
         }
     }
 
     cell ("knit_inv_4") {
-        area : 5.6304;
+        area : 4.692;
         cell_footprint : "knit_inv";
-        cell_leakage_power : 0.005219;
+        cell_leakage_power : 0.005218;
         leakage_power () {
             when : "!A";
-            value : 0.0002194;
+            value : 0.0002191;
         }
         leakage_power () {
             when : "A";
@@ -906,9 +906,9 @@ library ("knit_regs__tt_025C_1v80") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.006251;
-            rise_capacitance : 0.006255;
-            fall_capacitance : 0.006248;
+            capacitance : 0.005904;
+            rise_capacitance : 0.005907;
+            fall_capacitance : 0.0059;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -926,38 +926,38 @@ library ("knit_regs__tt_025C_1v80") {
                 cell_rise (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.0227, 0.03039, 0.0657, 0.2337, 1.065", \
-                        "0.0335, 0.0407, 0.07569, 0.2446, 1.077", \
-                        "0.06364, 0.07595, 0.1156, 0.2839, 1.117", \
-                        "0.1247, 0.1499, 0.2296, 0.4269, 1.259", \
-                        "0.2688, 0.3136, 0.4675, 0.8532, 1.763");
+                    values("0.022, 0.02966, 0.0649, 0.2328, 1.065", \
+                        "0.03286, 0.04004, 0.07497, 0.2438, 1.076", \
+                        "0.06254, 0.07505, 0.1149, 0.2832, 1.116", \
+                        "0.1228, 0.1483, 0.2286, 0.4263, 1.259", \
+                        "0.2657, 0.311, 0.4658, 0.8523, 1.762");
                 }
                 rise_transition (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.01652, 0.02613, 0.07392, 0.312, 1.498", \
-                        "0.01742, 0.02616, 0.07401, 0.312, 1.498", \
-                        "0.03409, 0.04228, 0.07847, 0.3121, 1.498", \
-                        "0.07283, 0.08858, 0.1383, 0.3244, 1.498", \
-                        "0.1458, 0.1779, 0.2842, 0.5297, 1.51");
+                    values("0.01599, 0.02561, 0.0734, 0.3114, 1.497", \
+                        "0.01703, 0.02563, 0.0735, 0.3115, 1.497", \
+                        "0.03353, 0.04206, 0.07804, 0.3115, 1.497", \
+                        "0.07128, 0.08802, 0.138, 0.324, 1.498", \
+                        "0.144, 0.1764, 0.2833, 0.5294, 1.51");
                 }
                 cell_fall (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.01174, 0.01458, 0.02768, 0.09123, 0.407", \
-                        "0.01826, 0.02258, 0.03689, 0.1006, 0.4164", \
-                        "0.02577, 0.03443, 0.06194, 0.1336, 0.4494", \
-                        "0.02278, 0.04001, 0.09516, 0.2289, 0.5661", \
-                        "-0.04067, -0.007253, 0.1015, 0.3676, 0.9437");
+                    values("0.01144, 0.01427, 0.02736, 0.0909, 0.4067", \
+                        "0.01783, 0.0222, 0.03659, 0.1003, 0.4161", \
+                        "0.02507, 0.03382, 0.06152, 0.1333, 0.4491", \
+                        "0.02153, 0.03902, 0.09453, 0.2285, 0.5658", \
+                        "-0.04306, -0.009115, 0.1004, 0.367, 0.9434");
                 }
                 fall_transition (del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.005779, 0.009151, 0.02589, 0.1094, 0.5258", \
-                        "0.01007, 0.01298, 0.027, 0.1095, 0.5258", \
-                        "0.02265, 0.02766, 0.04501, 0.1131, 0.526", \
-                        "0.0527, 0.06347, 0.09576, 0.1785, 0.5292", \
-                        "0.1263, 0.1468, 0.2104, 0.3656, 0.7249");
+                    values("0.005612, 0.008923, 0.0257, 0.1092, 0.5256", \
+                        "0.00986, 0.0129, 0.02683, 0.1093, 0.5256", \
+                        "0.02214, 0.0275, 0.04491, 0.113, 0.5258", \
+                        "0.05218, 0.06316, 0.09546, 0.1784, 0.529", \
+                        "0.1251, 0.1458, 0.2099, 0.3654, 0.7248");
                 }
             }
             internal_power () {
@@ -965,20 +965,20 @@ library ("knit_regs__tt_025C_1v80") {
                 rise_power (power_del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("0.01595, 0.0164, 0.01736, 0.01781, 0.018", \
-                        "0.01537, 0.01563, 0.01639, 0.01744, 0.01782", \
-                        "0.01528, 0.01534, 0.01566, 0.01643, 0.01743", \
-                        "0.01621, 0.01618, 0.01597, 0.01588, 0.01664", \
-                        "0.02125, 0.02067, 0.0194, 0.01775, 0.01672");
+                    values("0.01491, 0.01535, 0.01628, 0.01671, 0.01689", \
+                        "0.01437, 0.01462, 0.01535, 0.01635, 0.01672", \
+                        "0.0143, 0.01435, 0.01465, 0.01538, 0.01634", \
+                        "0.01524, 0.01521, 0.01499, 0.01487, 0.01558", \
+                        "0.02032, 0.01973, 0.01843, 0.01677, 0.0157");
                 }
                 fall_power (power_del_5x5_0p5_308) {
                     index_1("0.01, 0.035, 0.1225, 0.4287, 1.5");
                     index_2("0.0005, 0.002491, 0.01241, 0.06182, 0.308");
-                    values("-0.003098, -0.002738, -0.00232, -0.00217, -0.002128", \
-                        "-0.003962, -0.003567, -0.002817, -0.002297, -0.002158", \
-                        "-0.004467, -0.004249, -0.003579, -0.002571, -0.002229", \
-                        "-0.003597, -0.003635, -0.003766, -0.003126, -0.002432", \
-                        "0.00187, 0.001301, -0.0002336, -0.00195, -0.002311");
+                    values("-0.002573, -0.002221, -0.001816, -0.00167, -0.001629", \
+                        "-0.003413, -0.003027, -0.002296, -0.001793, -0.001658", \
+                        "-0.00389, -0.003672, -0.003027, -0.002055, -0.001724", \
+                        "-0.003003, -0.003022, -0.003181, -0.002579, -0.001919", \
+                        "0.002515, 0.001934, 0.0003744, -0.001369, -0.001773");
                 }
             }
         }
@@ -1033,9 +1033,9 @@ library ("knit_regs__tt_025C_1v80") {
     }
 
     cell ("knit_tie_1") {
-        area : 3.7536;
+        area : 2.8152;
         cell_footprint : "knit_tie";
-        cell_leakage_power : 0.00000002342;
+        cell_leakage_power : 0.00000003747;
         pg_pin ("VPWR") {
             pg_type : "primary_power";
             voltage_name : "VPWR";
@@ -1073,9 +1073,9 @@ library ("knit_regs__tt_025C_1v80") {
     }
 
     cell ("knit_tie_2") {
-        area : 5.6304;
+        area : 4.692;
         cell_footprint : "knit_tie";
-        cell_leakage_power : 0.00000003747;
+        cell_leakage_power : 517.6;
         pg_pin ("VPWR") {
             pg_type : "primary_power";
             voltage_name : "VPWR";
@@ -1113,9 +1113,9 @@ library ("knit_regs__tt_025C_1v80") {
     }
 
     cell ("knit_tie_4") {
-        area : 10.3224;
+        area : 8.4456;
         cell_footprint : "knit_tie";
-        cell_leakage_power : 0.0000001374;
+        cell_leakage_power : 848.1;
         pg_pin ("VPWR") {
             pg_type : "primary_power";
             voltage_name : "VPWR";

@@ -27,18 +27,20 @@ def _pins(macro: str) -> dict[str, dict[str, float | str]]:
     return out
 
 
-# Hand counts from the drawn geometry (build/cells/<cell>/build.tcl), in um:
+# Hand counts from the drawn geometry (build/cells/<cell>/layout.json, generator v2), in um:
 # knit_inv_1: one nfet W 0.42 and one pfet W 0.55, L 0.15 -> gate 0.97 * 0.15 = 0.1455.
-#   The output diffusion runs from the gate's right edge x 0.59 to the diffusion end x 1.10
-#   (0.51 um) in the n band (0.42 tall) and the p band (0.55 tall): 0.51 * 0.97 = 0.4947.
-# knit_inv_2: two fingers of each -> gate 2 * 0.1455 = 0.291.  The output diffusion is
-#   shared between the gates at x 0.44..0.59 and 0.98..1.13: 0.39 * 0.97 = 0.3783.
+#   The output diffusion runs from the gate's right edge x 0.745 to the diffusion end x 1.245
+#   (0.50 um) in the n band (0.42 tall) and the p band (0.55 tall): 0.50 * 0.97 = 0.485.
+# knit_inv_2: two fingers of each -> gate 2 * 0.1455 = 0.291.  The gates are staggered
+#   (split columns): the output n diffusion lies between the n gates at x 0.905 and 1.295
+#   (0.39 * 0.42), the p diffusion between the p gates at x 0.545 and 1.295 (0.75 * 0.55):
+#   0.1638 + 0.4125 = 0.5763.
 # knit_diode_2: n+ diffusion 0.64 x 0.42 = 0.2688 on DIODE.
 HAND = {
     ("knit_inv_1", "A", "ANTENNAGATEAREA"): 0.97 * 0.15,
-    ("knit_inv_1", "Y", "ANTENNADIFFAREA"): 0.51 * 0.97,
+    ("knit_inv_1", "Y", "ANTENNADIFFAREA"): 0.50 * 0.97,
     ("knit_inv_2", "A", "ANTENNAGATEAREA"): 2 * 0.97 * 0.15,
-    ("knit_inv_2", "Y", "ANTENNADIFFAREA"): 0.39 * 0.97,
+    ("knit_inv_2", "Y", "ANTENNADIFFAREA"): 0.39 * 0.42 + 0.75 * 0.55,
     ("knit_diode_2", "DIODE", "ANTENNADIFFAREA"): 0.64 * 0.42,
 }
 

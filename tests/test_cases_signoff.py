@@ -3,7 +3,6 @@ by generator v2, DRC-clean in Magic and the kit's KLayout deck placed between
 two tap cells, LVS-matched by netgen, and the set abuts cleanly."""
 from __future__ import annotations
 
-import os
 
 import pytest
 
@@ -21,17 +20,8 @@ def not_yet_clean() -> set[str]:
 
 @pytest.fixture(scope="module")
 def cases():
-    old = os.environ.get("KNIT_GEN")
-    os.environ["KNIT_GEN"] = "2"
-    try:
-        results, array = build.build_all(jobs=cores(), build=build.CASES_BUILD, array=True,
-                                         cells_dir=build.CASES,
-                                         array_name="knit_cases_array")
-    finally:
-        if old is None:
-            os.environ.pop("KNIT_GEN", None)
-        else:
-            os.environ["KNIT_GEN"] = old
+    results, array = build.build_all(jobs=cores(), build=build.CASES_BUILD, array=True,
+                                     cells_dir=build.CASES, array_name="knit_cases_array")
     return {r.name: r for r in results}, array
 
 

@@ -25,7 +25,8 @@ from knit_regs import build
 from knit_regs.checks import drc_klayout, lef_layout, lvs
 from knit_regs.checks import vectors as V
 from knit_regs.layout import magic
-from knit_regs.model import CellRecord, Port
+from knit_regs.model import CellRecord, Layout, Port
+from knit_regs.tech import layers as L
 from knit_regs.tech.corners import TYPICAL
 from knit_regs.tools import magic as magic_tool
 from knit_regs.views import verilog
@@ -86,14 +87,21 @@ def _rules(why: list[tuple[int, str]]) -> set[str]:
 
 
 # ------------------------------------------------------------------ 1. spacing below li.3
+def _li(cell: str, net: str) -> list:
+    lay = Layout.from_json((paths.cell_dir(cell) / "layout.json").read_text())
+    return [r for r in lay.rects if r.layer == L.LI and r.net == net]
+
+
 def test_li_spacing_cut_caught_by_magic_and_klayout(library, tmp_path):
-    """Widen the gate pad of knit_inv_1 (li1, x to 0.700 um) by 0.01 um towards
-    the output stripe Y (x from 0.870 um): 0.16 um apart, li.3 asks 0.17 um."""
+    """Widen knit_inv_1's li1 of the input A towards the output stripe Y until the two
+    are 0.16 um apart (li.3 asks 0.17 um), from the cell's layout.json."""
     cell = "knit_inv_1"
+    a, y = min(((a, y) for a in _li(cell, "A") for y in _li(cell, "Y")
+                if a.x1 <= y.x0 and a.y0 < y.y1 and y.y0 < a.y1), key=lambda p: p[1].x0 - p[0].x1)
     w = _copy_cell(cell, tmp_path / cell)
-    _edit_mag(w / f"{cell}.mag", "locali",
-              ["rect 120 169 140 203", "rect 17 153 140 169"],
-              ["rect 120 169 142 203", "rect 17 153 142 169"])
+    u = 5                                            # nm per .mag unit (magscale 1 2)
+    y0, y1 = max(a.y0, y.y0), min(a.y1, y.y1)
+    _edit_mag(w / f"{cell}.mag", "locali", [], [f"rect {a.x0 // u} {y0 // u} {(y.x0 - 160) // u} {y1 // u}"])
     res = _magic_check(cell, w)
     assert res.drc_count > 0, res.log[-2000:]
     li3 = [msg for _, msg in res.drc_why if "(li.3)" in msg]
@@ -120,12 +128,15 @@ def test_undamaged_copy_is_clean(library, tmp_path):
 
 # ------------------------------------------------------------------ 2. only contact of a node
 def test_gate_contact_removed_caught_by_lvs(library, tmp_path):
-    """knit_inv_1's gate has one poly contact (polycont); draw poly in its place:
-    the gate is cut from the input pin A."""
+    """Draw poly in place of knit_inv_1's gate contacts (polycont): the gate is cut
+    from the input pin A."""
     cell = "knit_inv_1"
     w = _copy_cell(cell, tmp_path / cell)
-    _edit_mag(w / f"{cell}.mag", "polycont", ["rect 86 169 120 203"], [])
-    _edit_mag(w / f"{cell}.mag", "poly", [], ["rect 86 169 120 203"])
+    mag = w / f"{cell}.mag"
+    contacts = mag.read_text().split("<< polycont >>\n")[1].split("<<")[0].splitlines()
+    assert contacts
+    _edit_mag(mag, "polycont", contacts, [])
+    _edit_mag(mag, "poly", [], contacts)
     _magic_check(cell, w)
     r = _lvs(cell, w)
     assert not r.match, r.detail
@@ -185,8 +196,14 @@ def test_inner_net_cut_caught_by_lvs(library, tmp_path):
     mag = w / f"{cell}.mag"
     text = mag.read_text()
     m1 = text.split("<< metal1 >>\n")[1].split("<<")[0].splitlines()
-    # everything on met1 between the rails (rails: y <= 37 or y >= 371 in .mag units)
-    trunk = [ln for ln in m1 if 37 <= int(ln.split()[2]) and int(ln.split()[4]) <= 371]
+    lay = Layout.from_json((paths.cell_dir(cell) / "layout.json").read_text())
+    mine = [r for r in lay.rects if r.layer == L.M1 and r.net == "n1"]
+    others = [r for r in lay.rects if r.layer == L.M1 and r.net != "n1"]
+
+    def hits(ln, rects):                         # .mag units are 5 nm (magscale 1 2)
+        x0, y0, x1, y1 = (5 * int(v) for v in ln.split()[1:5])
+        return any(x0 < r.x1 and r.x0 < x1 and y0 < r.y1 and r.y0 < y1 for r in rects)
+    trunk = [ln for ln in m1 if hits(ln, mine) and not hits(ln, others)]
     assert trunk and len(trunk) < len(m1), m1
     _edit_mag(mag, "metal1", trunk, [])
     _magic_check(cell, w)

@@ -127,11 +127,6 @@ def test_split_gate_columns_are_staggered():
     assert halves, "no half column for the split gate"
 
 
-def test_inv2_in_three_sites():
-    c = circuit("inv2", ["A", "Y"], [N("MN1", "Y", "A", "VGND", 840), P("MP1", "Y", "A", "VPWR", 1100)])
-    assert gen2.generate(c).layout.width == 3 * T.SITE_W
-
-
 def test_place_x_keeps_the_template_pitches():
     c = CIRCUITS["nand2"]
     fs = fingers(c)

@@ -19,7 +19,7 @@ from .. import paths
 from ..tech import kit
 from ..tech import template as T
 from ..tech.corners import TYPICAL
-from ..tools import openroad
+from ..tools import cores, openroad
 
 HERE = Path(__file__).resolve().parent
 FLOW_TCL = HERE / "flow.tcl"
@@ -132,6 +132,7 @@ def run(design: str, work: Path, lib: FlowLibrary | None = None, verilog: Path |
          "verilog": verilog or src / f"{design}.v", "sdc": src / f"{design}.sdc",
          "config": config or src / "config.tcl", "out": work}
     lines = [f"set ::knit({k}) {{{Path(p).resolve()}}}" for k, p in v.items()]
+    lines.append(f"set ::knit(threads) {cores()}")
     lines.append("set ::knit(lefs) [list " + " ".join(f"{{{Path(p).resolve()}}}" for p in lib.lefs) + "]")
     if lib.rcx_rules:
         lines.append(f"set ::knit(rcx_rules) {{{lib.rcx_rules}}}")

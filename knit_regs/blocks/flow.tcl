@@ -6,7 +6,7 @@
 # the site, taps, fillers, rails and straps (defaults below are the knit library's).
 # Writes into ::knit(out): <design>.def <design>.v (with power pins) <design>_logic.v <design>.odb drt.rpt
 # flow_summary.txt access_points.txt, and <design>.spef when ::knit(rcx_rules) is set.
-foreach {k v} {site knit_site rail_width 0.37 endcap_left "" endcap_right "" rcx_rules ""} {
+foreach {k v} {threads 1 site knit_site rail_width 0.37 endcap_left "" endcap_right "" rcx_rules ""} {
   if {![info exists ::knit($k)]} { set ::knit($k) $v }
 }
 source $::knit(config)
@@ -59,6 +59,7 @@ global_connect                     ;# the fillers and decaps placed just now
 check_placement -verbose
 
 set_routing_layers -signal met1-met4
+set_thread_count $::knit(threads)     ;# the detailed router's result does not depend on it
 global_route
 detailed_route -output_drc $O/drt.rpt -verbose 1
 set nviol [detailed_route_num_drvs]

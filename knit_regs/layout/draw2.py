@@ -67,8 +67,9 @@ def draw(circ: Circuit, pl: Placement2, rt: Routing2) -> Layout:
         shapes = pins.get(p)
         if not shapes:
             raise ValueError(f"{circ.name}: port {p} reaches no li1 shape in the layout")
-        big = max(shapes, key=lambda r: ((r.x1 - r.x0) * (r.y1 - r.y0), -r.x0, -r.y0))
-        lay.labels.append(Label(p, L.LI, big, circ.ports.index(p) + 1,
+        # on the pin's via1 pad where it has one (the LEF pin is what joins it on li1/met1)
+        big = rt.pin_pads.get(p) or max(shapes, key=lambda r: ((r.x1 - r.x0) * (r.y1 - r.y0), -r.x0, -r.y0))
+        lay.labels.append(Label(p, big.layer, big, circ.ports.index(p) + 1,
                                 cls.get(circ.directions.get(p, "B"), "inout"), "signal"))
     power_labels(lay, circ.ports)
     return lay

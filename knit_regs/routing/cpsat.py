@@ -73,6 +73,7 @@ class Routing2:
     rects: list[Rect]
     nets: list[str]
     pads: dict = field(default_factory=dict)     # group index -> chosen pad x
+    pin_pads: dict = field(default_factory=dict)  # pin -> its met1 via1 pad (Rect)
     seconds: float = 0.0
     status: str = ""
 
@@ -107,16 +108,61 @@ def _track_x(x: int, width: int) -> int | None:
     return min(lines, key=lambda t: (abs(t - x), t), default=None)
 
 
-def access_points(o: "Option", width: int) -> list[tuple[int, int]]:
-    """Where a router outside the cell may drop an mcon on a pin pad: the pad's
-    centre and the vertical track line it reaches, both on the g row, which is a
-    horizontal track line."""
-    s, y = o.shape, T.G2_M1_ROWS["g"]
-    xs = {o.x}
-    t = _track_x(o.x, width)
-    if t is not None and s.x0 <= t - CT_H and t + CT_H <= s.x1:
-        xs.add(t)
-    return sorted((x, y) for x in xs)
+def _square_gap(a: tuple, b: tuple) -> int:
+    """The gap of two rectangles as both DRC engines see it at a corner: the larger of
+    the x and y gaps (a square, not a circle, around each corner)."""
+    return max(b[0] - a[2], a[0] - b[2], b[1] - a[3], a[1] - b[3], 0)
+
+
+def _pads_clash(a: Rect, b: Rect) -> bool:
+    return _square_gap((a.x0, a.y0, a.x1, a.y1), (b.x0, b.y0, b.x1, b.y1)) < SPACING[L.M1]
+
+
+def pin_pad(net: str, cx: int, cy: int) -> Rect:
+    """A pin's met1 pad, where the block router lands via1, around a met1 grid node."""
+    hx, hy = T.G2_PIN_PAD_HALF
+    return Rect(L.M1, cx - hx, cy - hy, cx + hx, cy + hy, net)
+
+
+def pin_access(pl: Placement2, m, elems, allowed, use, ports) -> dict:
+    """Each signal pin gets one met1 pad on a met1 grid node of its net (rows n, g and c:
+    on row p the pad would come within met1.2 of the VPWR rail), with no other net's
+    met1 within met1.2 of it.  The routing's flow reaches the node (see ``route``), so
+    the pad is connected.  Returns pin -> [(literal, x, y, node)]."""
+    hx, hy = T.G2_PIN_PAD_HALF
+    lo = T.RAIL_M1_HALF + R.M1_2.value + hy
+    m1 = [(i, e) for i, e in enumerate(elems) if e.layer == L.M1]
+    access = defaultdict(list)
+    for j, e in enumerate(elems):
+        if e.kind != "node" or e.layer != L.M1 or e.nodes[0][2] not in ("n", "g", "c"):
+            continue
+        cx, cy = (e.rect[0] + e.rect[2]) // 2, (e.rect[1] + e.rect[3]) // 2
+        if not (lo <= cy <= T.HEIGHT - lo and cx - hx >= EDGE_MARGIN[L.M1]
+                and cx + hx <= pl.width - EDGE_MARGIN[L.M1]):
+            continue
+        pad = pin_pad("", cx, cy)
+        box = (pad.x0, pad.y0, pad.x1, pad.y1)
+        near = [i for i, x in m1 if _square_gap(x.rect, box) < SPACING[L.M1]]
+        for n in sorted(ports):
+            if n not in allowed[j]:
+                continue
+            f = m.NewBoolVar(f"pad_{n}_{cx}_{cy}")
+            m.AddImplication(f, use[(n, j)])
+            for i in near:
+                apart = _square_gap(elems[i].rect, box) > 0     # an own shape this close leaves a notch
+                for n2 in allowed[i]:
+                    if n2 != n or apart:
+                        m.AddImplication(f, use[(n2, i)].Not())
+            access[n].append((f, cx, cy, e.nodes[0]))
+    for n in sorted(ports):
+        if not access[n]:
+            raise RoutingError(f"{pl.cell}: pin {n} has no place for a met1 pad")
+        m.AddExactlyOne([a[0] for a in access[n]])
+    pads = [(n, a) for n in sorted(access) for a in access[n]]
+    for (na, fa), (nb, fb) in itertools.combinations(pads, 2):
+        if na != nb and _pads_clash(pin_pad(na, *fa[1:3]), pin_pad(nb, *fb[1:3])):
+            m.AddBoolOr([fa[0].Not(), fb[0].Not()])          # two pins' pads keep met1.2
+    return access
 
 
 def pad_choices(pl: Placement2, k: int) -> list[int]:
@@ -244,7 +290,7 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
     rail_nets = {n for n in by_net if n in SUPPLY_Y}
     for net in rail_nets:                         # a gate tied to a rail: the rail is a terminal
         by_net[net].insert(0, Terminal(net, [Option(None)]))
-    nets = sorted(n for n, ts in by_net.items() if len(ts) > 1)
+    nets = sorted(n for n, ts in by_net.items() if len(ts) > 1 or n in ports)   # a pin needs its pad
     if only is not None:
         nets = [n for n in nets if n in only]
     for n, ts in by_net.items():                  # pads of unrouted nets stay where placed
@@ -368,30 +414,7 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
         if not lits:
             raise RoutingError(f"{pl.cell}: pads of {ta.net} and {tb.net} too close")
         m.AddBoolOr(lits)
-    for t in terms:
-        if t.group is None or t.net not in ports:
-            continue
-        free = []
-        for o in t.options:
-            for cx, cy in access_points(o, pl.width):
-                land = (cx - M1_PAD_H, cy - M1_H, cx + M1_PAD_H, cy + M1_H)    # the L1M1 via's met1
-                ct = (cx - CT_H, cy - CT_H, cx + CT_H, cy + CT_H)
-                f = m.NewBoolVar(f"access_{t.net}_{cx}")
-                if o.sel is not ALWAYS:
-                    m.AddImplication(f, o.sel)
-                for i, e in enumerate(elems):
-                    if e.layer == L.M1:
-                        hit = _gap(e.rect, land)[0] < SPACING[L.M1]
-                    elif e.layer == L.MCON:
-                        hit = _gap(e.rect, ct)[0] < SPACING[L.MCON]
-                    else:
-                        continue
-                    if hit:
-                        for n2 in allowed[i]:
-                            if n2 != t.net:
-                                m.AddImplication(f, use[(n2, i)].Not())
-                free.append(f)
-        m.AddBoolOr(free)
+    access = pin_access(pl, m, elems, allowed, use, ports)
     # pairwise rules between grid elements
     bridges: dict[tuple, list[int]] = defaultdict(list)
     for i, e in enumerate(elems):
@@ -424,7 +447,7 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
     cost = []
     for n in nets:
         ts = by_net[n]
-        k = len(ts) - 1
+        k = len(ts) - 1 + (n in access)          # a pin's pad takes one unit: it is reached
         bal: dict = defaultdict(list)
         for i, e in enumerate(elems):
             if e.kind == "node" or (n, i) not in use:
@@ -438,7 +461,8 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
                 bal[u_].append((-1, f))
                 bal[v_].append((+1, f))
                 pair.append(f)
-            m.Add(sum(pair) >= use[(n, i)])          # no wire without flow: no dangling stubs
+            # no wire without flow: no dangling stubs, but for the mcon under a pin's pad
+            m.Add(sum(pair) >= use[(n, i)])
         for ti, t in enumerate(ts):
             tn = ("T", n, ti)
             for o in t.options:
@@ -455,9 +479,16 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
                         bal[v].append((sgn, f))
             if not bal[tn]:
                 raise RoutingError(f"{pl.cell}: cannot route net {n}: a terminal has no free grid node")
+        for lit, _, _, v in access.get(n, []):
+            f = m.NewIntVar(0, k, "")
+            m.Add(f <= k * lit)
+            bal[v].append((-1, f))
+            bal[("P", n)].append((+1, f))
         for v, lst in bal.items():
             net_in = sum(sgn * f for sgn, f in lst)
-            if v[0] == "T":
+            if v[0] == "P":
+                m.Add(net_in == 1)
+            elif v[0] == "T":
                 m.Add(net_in == (-k if v[2] == 0 else 1))
             else:
                 m.Add(net_in == 0)
@@ -500,11 +531,26 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
                     if o.shape is not None and (o.sel is ALWAYS or solver.Value(o.sel))]
     rects += [o.shape for t in terms if t.group is not None and t.net in ports for o in t.options
               if o.sel is ALWAYS or solver.Value(o.sel)]          # pin pads grown to a track line
+    pin_pads = {}
+    for net, free in sorted(access.items()):
+        cx, cy = next((x, y) for f, x, y, _ in free if solver.Value(f))
+        pin_pads[net] = pin_pad(net, cx, cy)
+        rects.append(pin_pads[net])
     rects += fill_notches(rects + shapes_drawn)
     rects += grow_small(pl, rects + shapes_drawn + fixed)
     rects += fill_notches(rects + shapes_drawn)          # a grown piece may face its own net
     rects += close_holes(rects + shapes_drawn)
-    return Routing2(_merge(rects), nets, pads, round(secs, 3), solver.StatusName(st))
+    return Routing2(_merge(rects), nets, pads, pin_pads, round(secs, 3), solver.StatusName(st))
+
+
+WIDTH = {L.LI: R.LI_1.value, L.M1: R.M1_1.value, L.MCON: 0}
+
+
+def _pinch(a: tuple, b: tuple, w: int) -> bool:
+    """Do two overlapping rectangles meet only in a corner narrower than w both ways?"""
+    ox = min(a[2], b[2]) - max(a[0], b[0])
+    oy = min(a[3], b[3]) - max(a[1], b[1])
+    return ox < w and oy < w
 
 
 def _gap_box(a: tuple, b: tuple) -> tuple:
@@ -620,6 +666,10 @@ def _against_shapes(e: Elem, n: str, shapes, elems, wires_at):
             continue
         if net != n:
             if lit is ALWAYS:
+                return None
+            out.append((lit, [], True))
+        elif over and _pinch(e.rect, r, WIDTH[layer]):
+            if lit is ALWAYS:                    # a corner overlap would be narrower than li.1/met1.1
                 return None
             out.append((lit, [], True))
         elif not over and d > 0:

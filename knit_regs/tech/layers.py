@@ -34,7 +34,7 @@ LAYERS: tuple[Layer, ...] = (
     Layer(NDIFF), Layer(PDIFF), Layer(PTAP), Layer(NTAP), Layer(NDIODE),
     Layer(POLY), Layer(NGATE), Layer(PGATE),
     Layer(NDC), Layer(PDC), Layer(PTAPC), Layer(NTAPC), Layer(NDIODEC), Layer(POLYC),
-    Layer(LI, "li1"), Layer(MCON), Layer(M1, "met1"),
+    Layer(LI, "li1"), Layer(MCON, "mcon"), Layer(M1, "met1"),
 )
 BY_NAME = {l.name: l for l in LAYERS}
 PAINT_ORDER = tuple(l.name for l in LAYERS)
@@ -42,6 +42,9 @@ LEF_LAYER = {l.name: l.lef for l in LAYERS if l.lef}
 
 # the routing layers a cell's pins and obstructions are drawn on, bottom up
 ROUTING = (LI, M1)
+# the cut layers a cell's LEF obstructs, so that a block router keeps mcon.2 from the
+# cell's own mcons when it drops one on a pin
+LEF_CUTS = (MCON,)
 
 # Magic writes these types into a .mag; the LEF layers each one carries
 # (contacts carry the metal above them), for the LEF-against-layout check

@@ -86,6 +86,12 @@ M1_5 = _r("met1.5", 60, "met1 enclosure of mcon in one direction")
 M1_6 = _r("met1.6", 83000, "met1 minimum area (nm^2)")
 M1_7 = _r("met1.7", 140000, "met1 minimum area of a hole (nm^2)")
 
+# --- via (met1 to met2), for the block router's access to pins ------------------
+# Magic's tech states these as derived values: via.1a with its via.4a met1 on both
+# sides, and the further met1 of via.5a along one direction
+VIA_M1 = _r("via.1a + 2 * via.4a", 260, "met1 around a via1, across")
+VIA_M1_DIR = _r("via.5a - via.4a", 30, "further met1 beyond a via1 in one direction")
+
 # --- latch-up -----------------------------------------------------------------
 LU_2 = _r("LU.2", 15000, "n-diffusion distance to a p-tap (maximum)")
 LU_3 = _r("LU.3", 15000, "p-diffusion distance to an n-tap (maximum)")

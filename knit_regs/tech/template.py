@@ -183,6 +183,11 @@ G2_M1_PITCH = 2 * G2_M1_HALF + R.M1_2.value                            # 370
 _TOP = HEIGHT - RAIL_M1_HALF - R.M1_2.value - G2_M1_HALF                # 1600: met1.2 below the VPWR rail
 _G = G2_PAD_LI_Y[0] + R.CT_1.value // 2                                 # 850: lowest mcon on a gate pad
 G2_M1_ROWS = {"n": M1_ROWS["n"], "g": _G, "c": _TOP - G2_M1_PITCH, "p": _TOP}   # 470, 850, 1230, 1600
+# a signal pin carries a met1 pad where the block router lands its via to met2:
+# via.1a with via.5a along x and via.4a along y, which also meets met1.6 on its own,
+# so that the router adds no patch that could come within met1.2 of the cell's met1
+G2_PIN_PAD_HALF = (R.VIA_M1.value // 2 + R.VIA_M1_DIR.value, R.VIA_M1.value // 2)  # 160, 130
+assert 4 * G2_PIN_PAD_HALF[0] * G2_PIN_PAD_HALF[1] >= R.M1_6.value
 G2_P_LI = (P_LI[0], G2_M1_ROWS["p"] + R.CT_1.value // 2)                # p stripes reach the top row
 assert G2_M1_ROWS["n"] - G2_M1_HALF >= RAIL_M1_HALF + R.M1_2.value
 assert all(b - a >= G2_M1_PITCH for a, b in zip(list(G2_M1_ROWS.values()), list(G2_M1_ROWS.values())[1:]))

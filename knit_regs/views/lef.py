@@ -23,15 +23,40 @@ def _rect(r) -> str:
     return f"        RECT {_um(r.x0)} {_um(r.y0)} {_um(r.x1)} {_um(r.y1)} ;"
 
 
-def _layers(rects) -> list[str]:
+def _layers(rects, layers=L.ROUTING) -> list[str]:
     out = []
-    for layer in L.ROUTING:
+    for layer in layers:
         rs = sorted({(r.x0, r.y0, r.x1, r.y1): r for r in rects if r.layer == layer}.values(),
                     key=lambda r: (r.x0, r.y0, r.x1, r.y1))
         if rs:
             out.append(f"      LAYER {L.LEF_LAYER[layer]} ;")
             out += [_rect(r) for r in rs]
     return out
+
+
+def _touch(a, b) -> bool:
+    return a.x0 <= b.x1 and b.x0 <= a.x1 and a.y0 <= b.y1 and b.y0 <= a.y1
+
+
+def pin_shapes(lay: Layout, pin: str) -> list:
+    """The pin's li1/met1 shapes joined to its label on li1 and met1 (through mcons).
+    Shapes of the net joined only through poly go to the obstructions: a router must
+    not take poly for a wire.  Power pins keep all their shapes."""
+    rects = [r for r in lay.rects if r.net == pin and r.layer in L.ROUTING + L.LEF_CUTS]
+    seed = [lb.rect for lb in lay.labels if lb.text == pin]
+    if pin in P.POWER_PINS or not seed:
+        return [r for r in rects if r.layer in L.ROUTING]
+    reach = [r for r in rects if r.layer == seed[0].layer and _touch(r, seed[0])]
+    todo = list(reach)
+    while todo:
+        a = todo.pop()
+        for b in rects:
+            if b in reach or not _touch(a, b):
+                continue
+            if a.layer == b.layer or L.MCON in (a.layer, b.layer):
+                reach.append(b)
+                todo.append(b)
+    return [r for r in reach if r.layer in L.ROUTING]
 
 
 def macro(lay: Layout, rec: CellRecord) -> str:
@@ -50,9 +75,11 @@ def macro(lay: Layout, rec: CellRecord) -> str:
             lines.append(f"      LAYER {P.WELL_LAYER[p]} ;")
             lines += [_rect(r) for r in well]
         else:
-            lines += _layers([r for r in lay.rects if r.net == p])
+            lines += _layers(pin_shapes(lay, p))
         lines += ["    END", f"  END {p}"]
-    obs = _layers([r for r in lay.rects if r.net not in pin_nets])
+    joined = {id(r) for p in pin_nets for r in pin_shapes(lay, p)}
+    obs = _layers([r for r in lay.rects if id(r) not in joined and r.net not in P.POWER_PINS])
+    obs += _layers(lay.rects, L.LEF_CUTS)
     if obs:
         lines += ["  OBS"] + obs + ["  END"]
     lines.append(f"END {name}")

@@ -4,6 +4,7 @@ K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
 knit_drives="X1: wn=0.42 wp=0.42"
+knit_kind="latch"
 }
 V {}
 S {}

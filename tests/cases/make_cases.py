@@ -80,11 +80,18 @@ CASES = {
                    ("MNc2", "n", "ML", "SLB", "m1"), ("MNc3", "n", "m1", "Q", "VGND")]),
 }
 INOUT = {"cam_nor": ["BL", "BLB"]}
+# the knit_kind of the library cell each circuit stands for (cells_m2/); the rest are logic
+KIND = {"mux2_tg": "mux", "mux4_tg": "mux", "tinv_en": "tristate", "rport_tinv1": "tristate",
+        "rport_tinv2": "tristate", "rport_tg1": "tristate", "rport_tg2": "tristate",
+        "dlat_p": "latch", "dlat_n": "latch", "dlat_p_en": "latch", "dlat_n_en": "latch",
+        "wlatch_bit": "latch", "cam_nor": "latch"}
 
 
-def sch(inputs: list[str], outputs: list[str], devices, inouts=()) -> str:
+def sch(inputs: list[str], outputs: list[str], devices, inouts=(), kind: str | None = None) -> str:
     out = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {type=subcircuit",
-           'format="@name @pinlist @symname"', 'template="name=x1"', DRIVES, "}", "V {}", "S {}", "E {}"]
+           'format="@name @pinlist @symname"', 'template="name=x1"', DRIVES]
+    out += [f'knit_kind="{kind}"'] if kind else []
+    out += ["}", "V {}", "S {}", "E {}"]
     y = -300
     for p in inputs:
         out.append(f"C {{devices/ipin.sym}} -400 {y} 0 0 {{name=p_{p} lab={p}}}")
@@ -110,5 +117,5 @@ def sch(inputs: list[str], outputs: list[str], devices, inouts=()) -> str:
 
 if __name__ == "__main__":
     for stem, (ins, outs, devs) in CASES.items():
-        (HERE / f"{stem}.sch").write_text(sch(ins, outs, devs, INOUT.get(stem, ())))
+        (HERE / f"{stem}.sch").write_text(sch(ins, outs, devs, INOUT.get(stem, ()), KIND.get(stem)))
         print(stem, len(devs), "devices")

@@ -87,10 +87,11 @@ same layout). Split gates (n and p gate on different nets) are staggered into tw
 half columns, each with its own upright pad (docs/template.md, "Split gates").
 It tries the best slot orders at the narrowest width first and widens a cell a
 site at a time; a cell it cannot route fails with the cell and the net named,
-and nothing is written. `knit-regs build --gen 1|2` picks the generator
-(environment `KNIT_GEN`). The library cells are still drawn by generator 1: v2's
-narrower cells are DRC/LVS clean, but their input pins reach one met1 track only and
-OpenROAD finds no access point for some in a block (`docs/unmet.md`, `pin-tracks-v2`).
+and nothing is written. v2 draws the library: every signal pin gets a met1 pad of
+via.1a with its via.4a/via.5a enclosures (it meets met1.6 alone), kept met1.2 and
+mcon.2 clear of other nets, so that a block router lands via1 on it without a patch;
+the cell LEF lists the mcons as obstructions. `knit-regs build --gen 1` draws with
+generator 1 for comparison.
 The test circuits are drawn by v2; `knit-regs build --cases` builds the generator test
 circuits of `tests/cases/*.sch` (TG muxes, latches, read ports, gates, ROM and
 CAM bits, written by `tests/cases/make_cases.py`). Figures not yet reached are

@@ -21,7 +21,8 @@ Writes `lib/knit_regs__<corner>.lib` for `tt_025C_1v80`, `ss_100C_1v60`, `ff_n40
   C_max = min(0.14 pF/um * Wp, 0.5 pF/um * Wn), Wp and Wn
   the pfet and nfet width on the output net in the extraction (so fixed per drive strength);
   the constants make knit_inv_1's rise transition at tt reach ~1.5 ns at C_max.
-- Internal energy (pJ): supply energy in the edge window - 1/2 C_load VDD^2 - leakage energy.
+- Internal energy (pJ): supply energy in the edge window - leakage energy, and for a rising
+  output also - C_load VDD^2 (the load's charge, which STA counts as switching power).
   Pin capacitance: input-source charge over one edge / VDD at slew 0.035 ns
   and the smallest load; `capacitance` = mean of rise and fall.
 - Every Liberty number has 4 significant digits, so regeneration is byte-reproducible.
@@ -30,30 +31,30 @@ Writes `lib/knit_regs__<corner>.lib` for `tt_025C_1v80`, `ss_100C_1v60`, `ff_n40
 
 | cell | transients | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---:|---:|---:|---:|
-| knit_buf_1 | 25 | 17.04 | 21.29 | 16.06 |
-| knit_buf_2 | 25 | 17.04 | 25.47 | 16.48 |
-| knit_buf_4 | 25 | 24.39 | 30.09 | 17.96 |
-| knit_decap_2 | 0 | 11.53 | 17.51 | 10.16 |
-| knit_decap_4 | 0 | 11.90 | 16.95 | 9.69 |
-| knit_decap_6 | 0 | 11.53 | 15.55 | 8.41 |
-| knit_decap_9 | 0 | 11.13 | 16.78 | 9.40 |
-| knit_diode_2 | 0 | 10.05 | 16.16 | 7.78 |
-| knit_fill_1 | 0 | 17.60 | 15.27 | 8.76 |
-| knit_fill_2 | 0 | 16.91 | 14.82 | 9.11 |
-| knit_fill_4 | 0 | 16.75 | 18.15 | 8.58 |
-| knit_inv_1 | 25 | 19.03 | 20.35 | 9.98 |
-| knit_inv_2 | 25 | 24.01 | 21.96 | 11.31 |
-| knit_inv_4 | 25 | 26.73 | 24.41 | 13.34 |
-| knit_tap_1 | 0 | 18.25 | 18.33 | 9.32 |
-| knit_tap_2 | 0 | 15.83 | 17.19 | 8.58 |
-| knit_tap_4 | 0 | 18.99 | 15.13 | 8.04 |
-| knit_tie_1 | 0 | 18.96 | 15.91 | 8.91 |
-| knit_tie_2 | 0 | 16.63 | 13.65 | 7.95 |
-| knit_tie_4 | 0 | 14.76 | 11.96 | 7.52 |
-| **sum** | | **339.1** | **366.9** | **207.3** |
+| knit_buf_1 | 25 | 10.91 | 12.00 | 11.44 |
+| knit_buf_2 | 25 | 12.63 | 11.44 | 12.19 |
+| knit_buf_4 | 25 | 14.42 | 14.29 | 15.79 |
+| knit_decap_2 | 0 | 6.59 | 8.07 | 8.00 |
+| knit_decap_4 | 0 | 8.32 | 7.85 | 7.51 |
+| knit_decap_6 | 0 | 7.44 | 7.66 | 7.29 |
+| knit_decap_9 | 0 | 7.89 | 8.17 | 7.43 |
+| knit_diode_2 | 0 | 7.10 | 7.86 | 8.06 |
+| knit_fill_1 | 0 | 7.76 | 7.08 | 8.48 |
+| knit_fill_2 | 0 | 8.22 | 7.80 | 8.39 |
+| knit_fill_4 | 0 | 8.09 | 8.14 | 8.45 |
+| knit_inv_1 | 25 | 9.96 | 9.05 | 10.20 |
+| knit_inv_2 | 25 | 11.72 | 10.91 | 11.41 |
+| knit_inv_4 | 25 | 11.09 | 13.37 | 13.07 |
+| knit_tap_1 | 0 | 7.46 | 7.01 | 7.21 |
+| knit_tap_2 | 0 | 8.76 | 8.12 | 8.11 |
+| knit_tap_4 | 0 | 9.12 | 7.73 | 7.59 |
+| knit_tie_1 | 0 | 7.37 | 8.60 | 8.26 |
+| knit_tie_2 | 0 | 8.22 | 8.47 | 8.07 |
+| knit_tie_4 | 0 | 7.74 | 7.61 | 7.92 |
+| **sum** | | **180.8** | **181.2** | **184.9** |
 
-Total: 913.3 s of ngspice over 60 runs;
-wall time 117.6 s on 8 processes.
+Total: 546.9 s of ngspice over 60 runs;
+wall time 71.4 s on 8 processes.
 
 ## Reproduce
 

@@ -88,8 +88,11 @@ def generate(circ: Circuit, time_limit: float = 4.0, min_sites: int = 1, pads_re
         rt, pl = fallback
         return Result(draw(circ, pl, rt), pl, rt, round(time.perf_counter() - t0, 3), tries, pin_pads=False)
     if last_pl is not None:
+        pads = ports if pads_required else set()
         try:
-            route(last_pl, time_limit)                    # once more, to name the net
+            route(last_pl, time_limit, ports=pads)       # once more, to name the net
         except RoutingError as e:
             raise RoutingError(f"{e} (tried {len(tries)} placements)") from None
+        raise RoutingError(f"{circ.name}: no placement routes with a via1 pad on every pin "
+                           f"(tried {len(tries)} placements)")
     raise RoutingError(f"{circ.name}: no placement ({last})")

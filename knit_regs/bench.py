@@ -4,7 +4,6 @@ too and write docs/reports/gen2.md (widths against sky130_fd_sc_hd, solver times
 pin access)."""
 from __future__ import annotations
 
-import json
 import re
 import time
 from pathlib import Path

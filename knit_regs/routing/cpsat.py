@@ -277,9 +277,9 @@ def build_grid(pl: Placement2, rail_nets: set[str]) -> list[Elem]:
 
 def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None,
           blame: bool = True, ports: frozenset | set = frozenset()) -> Routing2:
-    """Route ``pl``.  ``ports`` are the cell's signal pins: their pads reach a
-    vertical track line, and at least one mcon place on each pin pad stays free
-    of other nets' met1 and mcons (an access point for the block router)."""
+    """Route ``pl``.  ``ports`` are the cell's signal pins: their gate pads reach a
+    vertical track line, and each gets one met1 via1 pad that the routing reaches
+    (``pin_access``), an access point for the block router."""
     import time
     t0 = time.perf_counter()
     ports = frozenset(ports)
@@ -401,7 +401,7 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
 
     def gap_rect(ra, rb):
         return (layer, _gap_box(ra, rb))
-    # pin pads: no two pad shapes too close, and an access point on each pin pad
+    # gate pads of different nets keep li.3 (a pin's pad may grow to a track line)
     opts = [(t, o) for t in terms if t.group is not None for o in t.options]
     for (ta, oa), (tb, ob) in itertools.combinations(opts, 2):
         if ta is tb:
@@ -461,8 +461,7 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
                 bal[u_].append((-1, f))
                 bal[v_].append((+1, f))
                 pair.append(f)
-            # no wire without flow: no dangling stubs, but for the mcon under a pin's pad
-            m.Add(sum(pair) >= use[(n, i)])
+            m.Add(sum(pair) >= use[(n, i)])          # no wire without flow: no dangling stubs
         for ti, t in enumerate(ts):
             tn = ("T", n, ti)
             for o in t.options:

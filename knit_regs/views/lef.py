@@ -63,7 +63,7 @@ def macro(lay: Layout, rec: CellRecord) -> str:
     name = lay.name
     lines = [f"MACRO {name}", f"  CLASS {lay.lef_class} ;", "  ORIGIN 0.000 0.000 ;", f"  FOREIGN {name} ;",
              f"  SIZE {_um(lay.width)} BY {_um(T.HEIGHT)} ;", "  SYMMETRY X Y ;", f"  SITE {T.SITE_NAME} ;"]
-    pin_nets = set(rec.port_names)
+    shapes = {p: pin_shapes(lay, p) for p in rec.port_names}
     for port in rec.ports:
         p = port.name
         lines += [f"  PIN {p}", f"    DIRECTION {port.direction.upper()} ;", f"    USE {P.LEF_USE.get(p, 'SIGNAL')} ;"]
@@ -75,9 +75,9 @@ def macro(lay: Layout, rec: CellRecord) -> str:
             lines.append(f"      LAYER {P.WELL_LAYER[p]} ;")
             lines += [_rect(r) for r in well]
         else:
-            lines += _layers(pin_shapes(lay, p))
+            lines += _layers(shapes[p])
         lines += ["    END", f"  END {p}"]
-    joined = {id(r) for p in pin_nets for r in pin_shapes(lay, p)}
+    joined = {id(r) for rs in shapes.values() for r in rs}
     obs = _layers([r for r in lay.rects if id(r) not in joined and r.net not in P.POWER_PINS])
     obs += _layers(lay.rects, L.LEF_CUTS)
     if obs:

@@ -33,8 +33,10 @@ SPACING = {L.LI: R.LI_3.value, L.M1: R.M1_2.value, L.MCON: R.CT_2.value}
 EDGE_MARGIN = {L.LI: R.LI_3.value // 2, L.M1: R.M1_2.value // 2, L.MCON: 0}
 LI_H = R.LI_1.value // 2                                  # 85: li1 wires at minimum width
 CT_H = R.CT_1.value // 2                                  # 85
-M1_H = T.G2_M1_HALF                                       # 115: met1 wires cover an mcon with met1.4
-M1_PAD_H = T.G2_M1_PAD_HALF                               # 145: met1.5 along the row at every mcon
+M1_H = T.G2_M1_HALF                                       # 115: an mcon's met1 cap, met1.4 across the row
+M1_PAD_H = T.G2_M1_PAD_HALF                               # 145: and met1.5 along it
+M1_W = R.M1_1.value // 2                                  # 70: met1 wires at met1.1, thinner than the caps,
+                                                          # so a pin pad clears the next row's wires
 PAD_STEP = 40                                             # pad places closer than this add little but elements
 SPAN = T.G2_PAD_TO_PAD                                    # a net's wires stay this close to its terminals
 IMPROVE_TIME = 1.0                                        # deterministic seconds to shorten a found routing
@@ -46,7 +48,7 @@ ALWAYS = "always"                                          # the literal of a sh
 
 @dataclass(frozen=True)
 class Elem:
-    kind: str            # "node", "wire", "via"
+    kind: str            # "node", "wire", "via", "cap" (an mcon's met1)
     layer: str           # L.LI, L.M1, L.MCON
     nodes: tuple         # the grid nodes it touches: ((layer, col, row), ...)
     rect: tuple          # (x0, y0, x1, y1)
@@ -231,7 +233,8 @@ def build_grid(pl: Placement2, rail_nets: set[str]) -> list[Elem]:
         return r[0] >= m and r[2] <= W - m
 
     def node_rect(layer, x, y):
-        return (x - LI_H, y - LI_H, x + LI_H, y + LI_H) if layer == L.LI else (x - M1_PAD_H, y - M1_H, x + M1_PAD_H, y + M1_H)
+        h = LI_H if layer == L.LI else M1_W
+        return (x - h, y - h, x + h, y + h)
 
     for layer in (L.LI, L.M1):
         for ci, x in enumerate(cols):
@@ -243,7 +246,7 @@ def build_grid(pl: Placement2, rail_nets: set[str]) -> list[Elem]:
                     elems.append(Elem("node", layer, ((layer, ci, r),), rect))
     have = {e.nodes[0] for e in elems}
     for layer in (L.LI, L.M1):
-        h = LI_H if layer == L.LI else M1_H
+        h = LI_H if layer == L.LI else M1_W
         hv = h
         w = 3 if layer == L.LI else 2          # li1 is the resistive layer: dearer per nm
         for r in rows:
@@ -272,6 +275,8 @@ def build_grid(pl: Placement2, rail_nets: set[str]) -> list[Elem]:
             a, b = (L.LI, ci, r), (L.M1, ci, r)
             if a in have and b in have:
                 elems.append(Elem("via", L.MCON, (a, b), (x - CT_H, ys[r] - CT_H, x + CT_H, ys[r] + CT_H), 60))
+                # the mcon's met1 cap (met1.4/met1.5), drawn exactly when the mcon is
+                elems.append(Elem("cap", L.M1, (b,), (x - M1_PAD_H, ys[r] - M1_H, x + M1_PAD_H, ys[r] + M1_H)))
     return elems
 
 
@@ -380,9 +385,17 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
     # a node is drawn only under a wire or an mcon of its net
     incident = defaultdict(list)
     for i, e in enumerate(elems):
-        if e.kind != "node":
+        if e.kind in ("wire", "via"):
             for v in e.nodes:
                 incident[v].append(i)
+    # an mcon and its met1 cap are drawn together (the cap follows its via in elems)
+    for i, e in enumerate(elems):
+        if e.kind == "via":
+            for n in allowed[i]:
+                if (n, i + 1) in use:
+                    m.Add(use[(n, i)] == use[(n, i + 1)])
+                else:
+                    m.Add(use[(n, i)] == 0)
     for i, e in enumerate(elems):
         if e.kind == "node":
             for n in allowed[i]:
@@ -439,7 +452,8 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
                 others = [use[(k, j)] for k in allowed[j] if k != n]
                 if others:
                     m.Add(use[(n, i)] + sum(others) <= 1)
-                if n in allowed[j] and (layer == L.MCON or (not over and d > 0)):
+                caps = a.kind == b.kind == "cap"     # a notch between caps of one row: fill_notches closes it
+                if n in allowed[j] and not caps and (layer == L.MCON or (not over and d > 0)):
                     br = [] if layer == L.MCON else [use[(n, k)] for k in covering(gap_rect(a.rect, b.rect))
                                                      if (n, k) in use]
                     m.AddBoolOr([use[(n, i)].Not(), use[(n, j)].Not()] + br)
@@ -450,7 +464,7 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
         k = len(ts) - 1 + (n in access)          # a pin's pad takes one unit: it is reached
         bal: dict = defaultdict(list)
         for i, e in enumerate(elems):
-            if e.kind == "node" or (n, i) not in use:
+            if e.kind in ("node", "cap") or (n, i) not in use:
                 continue
             cost.append(e.cost * use[(n, i)])
             a, b = e.nodes

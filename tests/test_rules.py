@@ -128,6 +128,27 @@ def magic_cif_implant_enclosure() -> dict[str, frozenset[int]]:
     return {k: frozenset(v) for k, v in found.items()}
 
 
+@functools.lru_cache(maxsize=None)
+def magic_cif_npc_grow() -> dict[str, frozenset[int]]:
+    """The grows of `layer NPC pc` in the cifoutput section (first style): the npc Magic
+    writes around a poly licon (its first grow)."""
+    lines = _section(_magic_tech().read_text().splitlines(), "cifoutput")
+    grows: list[int] = []
+    inside = False
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "style" and grows:
+            break
+        if words[0] in ("templayer", "layer"):
+            inside = words[1:3] == ["NPC", "pc"]
+            continue
+        if inside and words[0] == "grow" and not grows:
+            grows.append(int(words[1]))
+    return {"NPC grow": frozenset(grows)}
+
+
 # --------------------------------------------------------------------------- klayout
 @functools.lru_cache(maxsize=None)
 def klayout_values() -> dict[str, frozenset[int]]:
@@ -167,6 +188,8 @@ def kit_values(rule: Rule) -> frozenset[int]:
         return klayout_values().get(rule.name, frozenset())
     if rule.source == "magic-device":
         return magic_device_values().get(rule.name, frozenset())
+    if rule.source == "magic-cif":
+        return magic_cif_npc_grow().get(rule.name, frozenset())
     raise AssertionError(f"unknown source {rule.source!r} for {rule.name}")
 
 

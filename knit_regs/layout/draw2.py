@@ -40,8 +40,10 @@ def draw(circ: Circuit, pl: Placement2, rt: Routing2) -> Layout:
     for k, gr in enumerate(pl.groups):
         xs = [pl.gates[i] for i in gr.slots]
         pad = rt.pads.get(k, gr.pad)
-        if len(xs) > 1:
-            lay.add(L.POLY, xs[0] - HG, T.G2_PAD_Y[0], xs[-1] + HG, T.G2_PAD_Y[1], gr.net)
+        if len(xs) > 1 or abs(pad - xs[0]) > T.G2_PAD_POLY_HALF - HG:
+            # the bar joins the gate lines and a pad that stands beyond them
+            x0, x1 = min(xs[0], pad), max(xs[-1], pad)
+            lay.add(L.POLY, x0 - HG, T.G2_PAD_Y[0], x1 + HG, T.G2_PAD_Y[1], gr.net)
         lay.add(L.POLY, pad - T.G2_PAD_POLY_HALF, T.G2_PAD_Y[0], pad + T.G2_PAD_POLY_HALF, T.G2_PAD_Y[1], gr.net)
         lay.add(L.POLYC, pad - HL, T.GATE_LICON_BOT, pad + HL, T.GATE_LICON_TOP, gr.net)
         r = lay.add(L.LI, pad - T.G2_PAD_LI_HALF, T.G2_PAD_LI_Y[0], pad + T.G2_PAD_LI_HALF, T.G2_PAD_LI_Y[1], gr.net)

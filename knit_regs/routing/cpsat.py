@@ -168,23 +168,30 @@ def pin_access(pl: Placement2, m, elems, allowed, use, ports) -> dict:
 
 
 def pad_choices(pl: Placement2, k: int) -> list[int]:
-    """Pad places of group k that keep poly.2 to the neighbouring groups' poly as placed."""
+    """Pad places of group k: over its gate lines, or beyond them on a poly bar in the
+    pad row (as far as G2_PAD_TO_LINE from the neighbouring groups' gate lines and
+    poly.2 from the cell edge).  Pads of neighbouring groups keep poly.2 to each
+    other's pad-row poly (``pad_poly``) by exclusions in ``route``."""
     gr = pl.groups[k]
-    lo = pl.gates[gr.slots[0]] - (T.G2_PAD_POLY_HALF - R.POLY_1A.value // 2)
-    hi = pl.gates[gr.slots[-1]] + (T.G2_PAD_POLY_HALF - R.POLY_1A.value // 2)
+    lo, hi = T.G2_PAD_EDGE, pl.width - T.G2_PAD_EDGE
     if k:
-        lo = max(lo, pl.groups[k - 1].x1 + R.POLY_2.value + T.G2_PAD_POLY_HALF)
-    else:
-        lo = max(lo, T.G2_POLY_EDGE + T.G2_PAD_POLY_HALF)
+        lo = max(lo, pl.gates[pl.groups[k - 1].slots[-1]] + T.G2_PAD_TO_LINE)
     if k + 1 < len(pl.groups):
-        hi = min(hi, pl.groups[k + 1].x0 - R.POLY_2.value - T.G2_PAD_POLY_HALF)
-    else:
-        hi = min(hi, pl.width - T.G2_POLY_EDGE - T.G2_PAD_POLY_HALF)
+        hi = min(hi, pl.gates[pl.groups[k + 1].slots[0]] - T.G2_PAD_TO_LINE)
     xs = [gr.pad]
-    for x in sorted({lo, hi} | {pl.gates[i] for i in gr.slots}):
+    inner = {pl.gates[i] for i in gr.slots}
+    for x in sorted({lo, hi} | inner | {lo + PAD_STEP * i for i in range(1, 3)} | {hi - PAD_STEP * i for i in range(1, 3)}):
         if lo <= x <= hi and all(abs(x - y) >= PAD_STEP for y in xs):
             xs.append(x)
     return sorted(xs)
+
+
+def pad_poly(pl: Placement2, k: int, x: int) -> tuple[int, int]:
+    """x extent of group k's poly in the pad row with its pad at x (gate lines, bar, pad)."""
+    gr = pl.groups[k]
+    half = R.POLY_1A.value // 2
+    return (min(x - T.G2_PAD_POLY_HALF, pl.gates[gr.slots[0]] - half),
+            max(x + T.G2_PAD_POLY_HALF, pl.gates[gr.slots[-1]] + half))
 
 
 def terminals(pl: Placement2, ports: frozenset = frozenset()) -> tuple[list[Terminal], list[Rect]]:
@@ -427,6 +434,17 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
         if not lits:
             raise RoutingError(f"{pl.cell}: pads of {ta.net} and {tb.net} too close")
         m.AddBoolOr(lits)
+    # neighbouring groups keep poly.2 in the pad row, whichever pads they take
+    by_group = {t.group: t for t in terms if t.group is not None}
+    for k in range(len(pl.groups) - 1):
+        for oa in by_group[k].options:
+            for ob in by_group[k + 1].options:
+                if pad_poly(pl, k + 1, ob.x)[0] - pad_poly(pl, k, oa.x)[1] >= R.POLY_2.value:
+                    continue
+                lits = [x.Not() for x in (oa.sel, ob.sel) if x is not ALWAYS]
+                if not lits:
+                    raise RoutingError(f"{pl.cell}: pads of {by_group[k].net} and {by_group[k + 1].net} too close")
+                m.AddBoolOr(lits)
     access = pin_access(pl, m, elems, allowed, use, ports)
     # pairwise rules between grid elements
     bridges: dict[tuple, list[int]] = defaultdict(list)
@@ -514,16 +532,22 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
     solver.parameters.max_deterministic_time = time_limit
     solver.parameters.stop_after_first_solution = True
     st = solver.Solve(m)
+    value = solver.Value
     if st == cp_model.FEASIBLE:
+        # every variable hinted with the found routing; if the improvement finds no
+        # solution in its time (it need not repair the hint), the found one stands
+        n_vars = len(m.Proto().variables)
+        first = [solver.Value(m.GetIntVarFromProtoIndex(i)) for i in range(n_vars)]
         m.ClearHints()
-        for var in use.values():
-            m.AddHint(var, solver.Value(var))
+        for i, v in enumerate(first):
+            m.AddHint(m.GetIntVarFromProtoIndex(i), v)
         solver.parameters.stop_after_first_solution = False
         solver.parameters.max_deterministic_time = IMPROVE_TIME
         st2 = solver.Solve(m)
-        if st2 not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-            raise RoutingError(f"{pl.cell}: the improvement lost the routing ({solver.StatusName(st2)})")
-        st = st2
+        if st2 in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+            st = st2
+        else:
+            value = lambda lit: (first[lit.Index()] if lit.Index() >= 0 else 1 - first[lit.Not().Index()])  # noqa: E731
     secs = time.perf_counter() - t0
     if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
         bad = _blame(pl, nets, time_limit, ports) if only is None and blame else ", ".join(nets)
@@ -531,7 +555,7 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
                            f"({solver.StatusName(st)} after {secs:.1f} s)")
     rects = []
     for (n, i), var in sorted(use.items(), key=lambda kv: (kv[0][1], kv[0][0])):
-        if solver.Value(var):
+        if value(var):
             e = elems[i]
             if e.kind == "node" and any(v[2] in ("r0", "r1") for v in e.nodes):
                 continue
@@ -539,14 +563,14 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
     pads = {}
     for t in terms:
         if t.group is not None:
-            pads[t.group] = next(o.x for o in t.options if o.sel is ALWAYS or solver.Value(o.sel))
+            pads[t.group] = next(o.x for o in t.options if o.sel is ALWAYS or value(o.sel))
     shapes_drawn = [o.shape for t in terms for o in t.options
-                    if o.shape is not None and (o.sel is ALWAYS or solver.Value(o.sel))]
+                    if o.shape is not None and (o.sel is ALWAYS or value(o.sel))]
     rects += [o.shape for t in terms if t.group is not None and t.net in ports for o in t.options
-              if o.sel is ALWAYS or solver.Value(o.sel)]          # pin pads grown to a track line
+              if o.sel is ALWAYS or value(o.sel)]          # pin pads grown to a track line
     pin_pads = {}
     for net, free in sorted(access.items()):
-        cx, cy = next((x, y) for f, x, y, _ in free if solver.Value(f))
+        cx, cy = next((x, y) for f, x, y, _ in free if value(f))
         pin_pads[net] = pin_pad(net, cx, cy)
         rects.append(pin_pads[net])
     rects += fill_notches(rects + shapes_drawn)
@@ -637,8 +661,8 @@ def grow_small(pl: Placement2, rects: list[Rect]) -> list[Rect]:
         need = -(-(MIN_AREA[layer] - area) // h // 5) * 5 + 5
         others = [o for o in rects if o.layer == layer and o.net != net]
         lo, hi = EDGE_MARGIN[layer], pl.width - EDGE_MARGIN[layer]
-        for x0, x1 in ((base.x0, base.x1 + need), (base.x0 - need, base.x1),
-                       (base.x0 - need // 2 - 5, base.x1 + need // 2 + 5)):
+        half = -(-need // 10) * 5                  # half the growth each way, on the grid
+        for x0, x1 in ((base.x0, base.x1 + need), (base.x0 - need, base.x1), (base.x0 - half, base.x1 + half)):
             cand = Rect(layer, x0, base.y0, x1, base.y1, net)
             if lo <= x0 and x1 <= hi and all(cand.spaced(o, SPACING[layer]) for o in others):
                 out.append(cand)

@@ -69,6 +69,8 @@ LICON_8A = _r("licon.8a", 80, "poly enclosure of poly licon in one direction")
 LICON_11_STDCELL = _r("licon.11", 50, "diffusion licon to standard-cell gate")
 LICON_14 = _r("licon.14", 190, "poly licon spacing to diffusion")
 LICON_9_PSD = _r("licon.9 + psdm.5a", 235, "poly licon spacing to p-diffusion")
+NPC_2 = _r("npc.2", 270, "npc spacing (npc of two cells does not merge)", "klayout")
+NPC_GROW = _r("NPC grow", 100, "npc that Magic writes around a poly licon", "magic-cif")
 
 # --- li1 --------------------------------------------------------------------
 LI_1 = _r("li.1", 170, "li1 width")

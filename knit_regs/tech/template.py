@@ -172,7 +172,11 @@ G2_CONTACT_TO_GATE = R.LICON_1.value // 2 + R.LICON_11_STDCELL.value + R.POLY_1A
 G2_DIFF_END = R.LICON_1.value // 2 + R.LICON_5A.value                  # 125: licon.5c holds across the finger
 G2_BREAK = 2 * G2_DIFF_END + R.DIFFTAP_3.value                          # 520: contact to contact over a break
 G2_DIFF_EDGE = -(-R.DIFFTAP_3.value // 10) * 5                          # 135: half diff/tap.3 to a neighbour, on the grid
-G2_POLY_EDGE = R.POLY_2.value // 2                                      # 105: poly to the cell edge
+# poly keeps a full poly.2 from the cell edge: a decap draws poly up to its own edge
+# (layout/decap.py); a pad's npc (Magic grows it around the licon) keeps half npc.2
+G2_POLY_EDGE = R.POLY_2.value                                           # 210: poly to the cell edge
+G2_PAD_EDGE = G2_POLY_EDGE + R.LICON_1.value // 2 + R.LICON_8.value    # 345: a pad's centre to the edge
+assert G2_PAD_EDGE >= -(-R.NPC_2.value // 10) * 5 + R.NPC_GROW.value + R.LICON_1.value // 2
 # four in-cell met1 rows instead of three: mcon pads stand wide (met1.5 along x), so
 # a row is 0.23 um tall and rows sit at 0.23 + met1.2 = 0.37 um; the top row lands on
 # p stripes that reach up to it, the second on the gate pads, the third has no li1 of

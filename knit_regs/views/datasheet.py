@@ -88,12 +88,23 @@ class ArcTable:
 
 
 def _arcs(cell: dict) -> list[tuple[str, str, dict, dict | None]]:
+    """The delay arcs (from, to, timing, internal power): timing groups with a cell_rise
+    table; a latch's setup/hold and pulse-width checks have none.  A latch's opening-edge
+    arc and a tri-state's enable/disable arcs (which share their pins) are named by a word
+    after the output pin."""
     out = []
     for pname, pin in cell["pins"].items():
         for t in pin["timing"]:
+            if "cell_rise" not in t:
+                continue
             ip = next((p for p in pin["internal_power"] if p["related_pin"] == t["related_pin"]), None)
-            out.append((t["related_pin"], pname, t, ip))
+            word = _ARC_WORD.get(t.get("timing_type") or "combinational", t.get("timing_type"))
+            out.append((t["related_pin"], f"{pname} {word}" if word else pname, t, ip))
     return out
+
+
+_ARC_WORD = {"combinational": "", "rising_edge": "edge", "falling_edge": "edge",
+             "three_state_enable": "enable", "three_state_disable": "disable"}
 
 
 def _slew_point(index_1: list[float]) -> int:

@@ -92,16 +92,30 @@ def _li(cell: str, net: str) -> list:
     return [r for r in lay.rects if r.layer == L.LI and r.net == net]
 
 
+def _li_cut(cell: str, net: str = "A") -> str:
+    """A li1 rect that widens ``net`` until it is 0.16 um from another net's li1 (li.3 asks
+    0.17 um), as a .mag line: towards the output stripe Y on its right where one faces it,
+    else down towards the nearest li1 of another net below it (generator v2 may reach Y
+    on met1 only, with no li1 of Y beside A)."""
+    u = 5                                            # nm per .mag unit (magscale 1 2)
+    right = [(y.x0 - a.x1, a, y) for a in _li(cell, net) for y in _li(cell, "Y")
+             if a.x1 <= y.x0 and a.y0 < y.y1 and y.y0 < a.y1]
+    if right:
+        _, a, y = min(right, key=lambda t: t[0])
+        return f"rect {a.x0 // u} {max(a.y0, y.y0) // u} {(y.x0 - 160) // u} {min(a.y1, y.y1) // u}"
+    lay = Layout.from_json((paths.cell_dir(cell) / "layout.json").read_text())
+    others = [r for r in lay.rects if r.layer == L.LI and r.net != net]
+    _, a, o = min(((a.y0 - o.y1, a, o) for a in _li(cell, net) for o in others
+                   if o.y1 <= a.y0 and a.x0 < o.x1 and o.x0 < a.x1), key=lambda t: t[0])
+    return f"rect {a.x0 // u} {(o.y1 + 160) // u} {a.x1 // u} {a.y1 // u}"
+
+
 def test_li_spacing_cut_caught_by_magic_and_klayout(library, tmp_path):
-    """Widen knit_inv_1's li1 of the input A towards the output stripe Y until the two
+    """Widen knit_inv_1's li1 of the input A towards another net's li1 until the two
     are 0.16 um apart (li.3 asks 0.17 um), from the cell's layout.json."""
     cell = "knit_inv_1"
-    a, y = min(((a, y) for a in _li(cell, "A") for y in _li(cell, "Y")
-                if a.x1 <= y.x0 and a.y0 < y.y1 and y.y0 < a.y1), key=lambda p: p[1].x0 - p[0].x1)
     w = _copy_cell(cell, tmp_path / cell)
-    u = 5                                            # nm per .mag unit (magscale 1 2)
-    y0, y1 = max(a.y0, y.y0), min(a.y1, y.y1)
-    _edit_mag(w / f"{cell}.mag", "locali", [], [f"rect {a.x0 // u} {y0 // u} {(y.x0 - 160) // u} {y1 // u}"])
+    _edit_mag(w / f"{cell}.mag", "locali", [], [_li_cut(cell)])
     res = _magic_check(cell, w)
     assert res.drc_count > 0, res.log[-2000:]
     li3 = [msg for _, msg in res.drc_why if "(li.3)" in msg]

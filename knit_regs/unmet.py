@@ -127,11 +127,18 @@ def _routes(case: str) -> Measure:
     return Measure("routes", True)
 
 
+def _staged() -> Measure:
+    """Milestone-2 schematics still staged in cells_m2/: generator v2 does not draw them
+    clean (docs/sequential.md names the error of each), so they are not library cells."""
+    n = len(list((paths.ROOT / "cells_m2").glob("*.sch")))
+    return Measure(f"{n} schematics", n == 0)
+
+
 MEASURES: dict[str, Callable[[], Measure]] = {
+    "m2-staged": _staged,
     "case-mux4-tg": lambda: _case_clean("mux4_tg"),
     "case-dlat-p-en": lambda: _case_clean("dlat_p_en"),
     "width-buf1": lambda: _sites("knit_buf_1", paths.CELLS, 3),
-    "width-inv2": lambda: _sites("knit_inv_2", paths.CELLS, 3),
     "width-vs-hd": _wider_than_hd,
     "pin-pads": _without_pads,
     "area-wlatch-bit": lambda: _area("knit_wlatch_bit_1", paths.CASES, 6.0),

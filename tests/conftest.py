@@ -2,9 +2,12 @@
 from __future__ import annotations
 
 
+import shutil
+
 import pytest
 
 from knit_regs import paths
+from knit_regs.characterize import cli as char_cli
 from knit_regs.tools import cores
 from knit_regs import build
 
@@ -16,6 +19,23 @@ def library():
     return {r.name: r for r in results}, array
 
 
+@pytest.fixture(scope="session")
+def characterized(library, tmp_path_factory):
+    """Every built cell's cell.json and extraction (from the `library` fixture's build/cells)
+    copied into a temp folder and characterized there at every corner; the Liberty of each
+    corner written beside them (test_liberty compares it with the committed lib/)."""
+    work = tmp_path_factory.mktemp("liberty")
+    cells = paths.cells_root(work)
+    for src in paths.built_cells():
+        name = src.name
+        (cells / name).mkdir(parents=True)
+        for f in ("cell.json", "result.json", f"{name}_pex.spice"):
+            shutil.copy(src / f, cells / name / f)
+    res, wall = char_cli.characterize_all(work, jobs=cores())
+    libs = dict(zip(res, char_cli.write_libs(res, work / "lib")))
+    return {"res": res, "libs": libs, "cells": cells, "work": work, "wall": wall}
+
+
 # ---------------------------------------------------------------- summary table
 # stage of the project's check that each test module belongs to, in flow order
 STAGES = {
@@ -25,7 +45,7 @@ STAGES = {
     "test_xor": "XOR vs kit", "test_vectors": "Verilog vs SPICE", "test_liberty": "Liberty, OpenSTA",
     "test_block": "block P&R + signoff", "test_datasheet": "datasheets", "test_damage": "damaged copies",
     "test_views": "views (LEF, Verilog)", "test_unmet": "unmet figures", "test_gen2": "generator v2", "test_cases_signoff": "generator test circuits",
-    "test_m2_prelayout": "M2 pre-layout (latch, tri-state, mux)", "test_regfile": "register file",
+    "test_m2": "M2 cells (latch, tri-state, mux)", "test_regfile": "register file",
     "test_post_route": "fill after routing", "test_antenna": "antenna views",
     "test_platform": "ORFS platform", "test_orfs": "ORFS flow + signoff",
 }

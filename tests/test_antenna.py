@@ -31,16 +31,15 @@ def _pins(macro: str) -> dict[str, dict[str, float | str]]:
 # knit_inv_1: one nfet W 0.42 and one pfet W 0.55, L 0.15 -> gate 0.97 * 0.15 = 0.1455.
 #   The output diffusion runs from the gate's right edge x 0.745 to the diffusion end x 1.245
 #   (0.50 um) in the n band (0.42 tall) and the p band (0.55 tall): 0.50 * 0.97 = 0.485.
-# knit_inv_2: two fingers of each -> gate 2 * 0.1455 = 0.291.  The gates are staggered
-#   (split columns): the output n diffusion lies between the n gates at x 0.905 and 1.295
-#   (0.39 * 0.42), the p diffusion between the p gates at x 0.545 and 1.295 (0.75 * 0.55):
-#   0.1638 + 0.4125 = 0.5763.
+# knit_inv_2: two fingers of each -> gate 2 * 0.1455 = 0.291.  The two gate columns (x 0.395-0.545
+#   and 0.835-0.985) share the output diffusion between them, 0.29 um wide, in the n band
+#   (0.42 tall) and the p band (0.55 tall): 0.29 * 0.97 = 0.2813.
 # knit_diode_2: n+ diffusion 0.64 x 0.42 = 0.2688 on DIODE.
 HAND = {
     ("knit_inv_1", "A", "ANTENNAGATEAREA"): 0.97 * 0.15,
     ("knit_inv_1", "Y", "ANTENNADIFFAREA"): 0.50 * 0.97,
     ("knit_inv_2", "A", "ANTENNAGATEAREA"): 2 * 0.97 * 0.15,
-    ("knit_inv_2", "Y", "ANTENNADIFFAREA"): 0.39 * 0.42 + 0.75 * 0.55,
+    ("knit_inv_2", "Y", "ANTENNADIFFAREA"): 0.29 * 0.97,
     ("knit_diode_2", "DIODE", "ANTENNADIFFAREA"): 0.64 * 0.42,
 }
 
@@ -64,7 +63,10 @@ def test_every_signal_pin_has_antenna_data():
             elif d["direction"] == "OUTPUT":
                 assert d.get("ANTENNADIFFAREA", 0) > 0, (m, pin)
                 seen += 1
-    assert seen == 18     # inv and buf: A and Y or X (12); tie: HI and LO (6); three drives each
+    # inv and buf: A and Y or X (12); tie: HI and LO (6); three drives each.  Milestone 2 (29):
+    # rdt1 A RWL RBL (3); wldrv A X in four drives (8); nand2, nor2, and2: A B and the output
+    # in two drives each (18)
+    assert seen == 18 + 29
 
 
 def test_from_spice_sums_terminals_and_diodes():

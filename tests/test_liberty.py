@@ -1,9 +1,8 @@
 """Liberty per corner (knit_regs.characterize): OpenSTA reads it, an independent
 re-simulation agrees with its tables, leakage is sane, regeneration is byte-identical.
 
-The session fixture `characterized` copies every built cell's cell.json and
-extraction (from the `library` fixture's build/cells) into a temp folder and
-characterizes all corners there, so build/ is never written.
+The session fixture `characterized` (conftest.py) characterizes every built cell at
+every corner in a temp folder, so build/ is never written.
 
 No skips: a missing ngspice, sta or kit raises, so the tests fail.
 """
@@ -31,20 +30,6 @@ from knit_regs.tools import ngspice
 TT = TYPICAL.name
 INNER = (2, 2)            # (slew index, load index) of the re-simulation point
 TOL = 0.10                # relative
-
-
-@pytest.fixture(scope="session")
-def characterized(library, tmp_path_factory):
-    work = tmp_path_factory.mktemp("liberty")
-    cells = paths.cells_root(work)
-    for src in paths.built_cells():
-        name = src.name
-        (cells / name).mkdir(parents=True)
-        for f in ("cell.json", "result.json", f"{name}_pex.spice"):
-            shutil.copy(src / f, cells / name / f)
-    res, wall = char_cli.characterize_all(work, jobs=cores())
-    libs = dict(zip(res, char_cli.write_libs(res, work / "lib")))
-    return {"res": res, "libs": libs, "cells": cells, "work": work, "wall": wall}
 
 
 # ------------------------------------------------------------------ (a) OpenSTA
@@ -236,17 +221,22 @@ def test_leakage_positive_and_finite(characterized):
 def test_logic_cells_have_finite_tables(characterized):
     """Transitions are positive; delays finite (a delay may be slightly negative at the slowest
     input and the smallest load: the output crosses 50 % before a slow input does, because the
-    switching threshold is off VDD/2), and never below -1/10 of the input slew."""
+    switching threshold is off VDD/2), and never below -1/10 of the input slew.  A
+    three_state_disable arc has delays only (the output goes to Z: no transition, no power
+    table, as in the kit's ebufn)."""
     for corner, cells in characterized["res"].items():
         for c in cells:
             for t in c["timing"]:
-                for k in ("rise_transition", "fall_transition"):
+                dis = t.get("timing_type") == "three_state_disable"
+                assert dis or all(k in t for k in ("rise_transition", "fall_transition", "rise_power", "fall_power")), \
+                    (corner, c["name"], t["from"], t["to"])
+                for k in () if dis else ("rise_transition", "fall_transition"):
                     flat = [v for row in t[k] for v in row]
                     assert all(math.isfinite(v) and v > 0 for v in flat), (corner, c["name"], k, t[k])
                 for k in ("cell_rise", "cell_fall"):
                     for slew, row in zip(t["index_1"], t[k]):
                         assert all(math.isfinite(v) and v > -0.1 * slew for v in row), (corner, c["name"], k, t[k])
-                for k in ("rise_power", "fall_power"):
+                for k in () if dis else ("rise_power", "fall_power"):
                     assert all(math.isfinite(v) for row in t[k] for v in row), (corner, c["name"], k)
 
 

@@ -13,8 +13,10 @@ RELEASE = sorted(s.name for s in build.specs())
 
 def test_release_set_is_complete():
     kinds = {n.rsplit("_", 1)[0] for n in RELEASE}
-    assert kinds == {"knit_inv", "knit_buf", "knit_tie", "knit_tap", "knit_fill", "knit_decap", "knit_diode"}
-    assert len(RELEASE) == 20
+    assert kinds == {"knit_inv", "knit_buf", "knit_tie", "knit_tap", "knit_fill", "knit_decap", "knit_diode",
+                     # Milestone 2 (docs/sequential.md; the rest is staged in cells_m2/)
+                     "knit_rdt1", "knit_wldrv", "knit_nand2", "knit_nor2", "knit_and2"}
+    assert len(RELEASE) == 31
 
 
 @pytest.mark.parametrize("cell", RELEASE)

@@ -1,6 +1,7 @@
 """Verilog model against ngspice on the extraction with parasitics, at tt and ss.
 
-Logic cells: every sampled output agrees.  Cells without logic (stated tests):
+Logic cells (and the mux): every sampled output agrees; latch and tri-state cells are
+checked by the benches of test_m2.  Cells without logic (stated tests):
 a decap shows at least 1 fF between the rails, and no cell leaks more than
 1 nA from VPWR at DC."""
 from __future__ import annotations
@@ -18,7 +19,9 @@ from knit_regs.tech.corners import TYPICAL
 from knit_regs.checks import vectors as V
 from knit_regs.views import cli as views
 
-CELLS = sorted(s.name for s in build.specs())
+# latch and tri-state cells: the benches of test_m2 (their state and Z need a sequence of
+# their own; test_m2 checks that every one of them is in a bench)
+CELLS = sorted(s.name for s in build.specs() if s.kind not in ("latch", "tristate"))
 
 
 @pytest.fixture(scope="module")

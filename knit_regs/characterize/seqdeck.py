@@ -274,7 +274,7 @@ def deck_text(cell: CellRecord, setup: dict, corner: Corner, lib: Path) -> tuple
                       "let ion = -999", "let tz = -999",
                       f"meas tran ion FIND i(Vh_{out}) AT={ns(T_PRE_NS)}",
                       "let thr = 0.1 * ion",
-                      f"meas tran tz TRIG v(in_{e}) VAL={_g(vd/2)} {edge}=1 TARG i(Vh_{out}) VAL=$&thr CROSS=1",
+                      f"meas tran tz TRIG v(in_{e}) VAL={_g(vd/2)} {edge}=1 TARG i(Vh_{out}) VAL=$&thr CROSS=LAST",
                       f"echo RESULT dis {ci} {si} {ov} $&tz $&ion", "destroy all"]
                 points.append({"tag": "dis", "case": ci, "slew": si, "ov": ov})
 

@@ -1,17 +1,17 @@
-"""Milestone-2 cells (cells_m2/) on their PRE-LAYOUT netlists: the same characterization,
-Liberty, Verilog and checks that will run on the extraction once generator v2 draws them
-(one argument: ``characterize(cell_dir, corner, view)``).
+"""Milestone-2 cells: latches, write-enable bit, read ports (tri-state and transmission
+gate), 4:1 mux, wordline drivers and decode gates.
 
-The session fixture makes a pre-layout folder per cell (the schematic's netlist and
-cell.json, build.prelayout) in a temp folder and characterizes every cell at the typical
-corner (the Liberty writer is the same at every corner, and the three corners are
-characterized, and checked by test_liberty, once the cells are drawn and move to cells/);
-nothing is written to build/ or lib/.  No skips: a missing tool raises.
+Library cells (schematics in cells/) are checked on Magic's extraction with parasitics
+(``<cell>_pex.spice`` of the ``library`` fixture's build) and the committed Liberty (lib/,
+three corners; test_liberty checks that it equals what the characterizer writes today).
+Cells whose schematics are still staged in cells_m2/ (generator v2 cannot draw them clean
+yet, docs/sequential.md) are checked on their PRE-LAYOUT netlists (build.prelayout) with a
+typical-corner Liberty characterized in a temp folder (``characterize(cell_dir, corner,
+view="sch")``).  Nothing is written to build/ or lib/.  No skips: a missing tool raises.
 """
 from __future__ import annotations
 
 import re
-import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -19,42 +19,70 @@ from pathlib import Path
 import pytest
 
 from knit_regs import paths
-from knit_regs.build import Spec, prelayout, specs
+from knit_regs.build import specs
 from knit_regs.characterize import cli as char_cli
-from knit_regs.checks import benches
+from knit_regs.checks import benches, lvs
 from knit_regs.checks import vectors as V
 from knit_regs.liberty import reader
 from knit_regs.model import CellRecord
 from knit_regs.schematic import behaviour, function, xschem
 from knit_regs.schematic.netlist import parse
 from knit_regs.tech import kit
-from knit_regs.tech.corners import TYPICAL
+from knit_regs.tech.corners import CORNERS, TYPICAL
 from knit_regs.tools import cores, iverilog, ngspice, which
 from knit_regs.views import cli as views
 
-M2 = paths.ROOT / "cells_m2"
+from test_damage import _copy_cell, _magic_check   # tests/ is on sys.path (rootdir conftest)
+
+STAGED = paths.ROOT / "cells_m2"
+# the Milestone-2 families (schematic stems), in cells/ or still staged in cells_m2/
+FAMILIES = {"dlatp", "dlatn", "dlatpe", "dlatne", "webit", "rdt1", "rdt2", "rdtg1", "rdtg2", "mux4",
+            "wldrv", "nand2", "nor2", "nand3", "and2"}
+LIB_SPECS = [s for s in specs() if s.sch.stem in FAMILIES]
+STAGED_SPECS = specs(cells_dir=STAGED) if STAGED.is_dir() else []
+IN_LIBRARY = {s.name for s in LIB_SPECS}
 TT = TYPICAL.name
 TOL = 0.10
 INNER = (2, 2)
-PRELAYOUT_CORNERS = (TYPICAL,)
+
+
+def corners_of(cells) -> list[str]:
+    """The corners at which every cell of ``cells`` has a Liberty: all three for library
+    cells, the typical one for staged (pre-layout) cells."""
+    return [c.name for c in CORNERS] if set(cells) <= IN_LIBRARY else [TT]
 
 
 @pytest.fixture(scope="session")
-def m2(tmp_path_factory):
+def m2(library, characterized, tmp_path_factory):
     work = tmp_path_factory.mktemp("m2")
-    dirs = char_cli.prelayout_dirs(M2, work / "cells")
-    res, wall = char_cli.characterize_all(corners=PRELAYOUT_CORNERS, dirs=dirs, jobs=cores(), view="sch")
-    libs = dict(zip(res, char_cli.write_libs(res, work / "lib")))
+    built = {d.name: d for d in paths.built_cells()}
+    missing = sorted(IN_LIBRARY - set(built))
+    assert not missing, f"library cells not built clean: {missing}"
+    dirs = {n: built[n] for n in sorted(IN_LIBRARY)}
+    nets = {n: d / f"{n}_pex.spice" for n, d in dirs.items()}
+    libs = {c.name: [paths.liberty(c.name)] for c in CORNERS}
+    res = {c: [x for x in cells if x["name"] in IN_LIBRARY] for c, cells in characterized["res"].items()}
+    vtext = views.verilog_library(list(dirs.values()), paths.liberty(TT).read_text())
+    if STAGED_SPECS:
+        sdirs = char_cli.prelayout_dirs(STAGED, work / "staged")
+        sres, _ = char_cli.characterize_all(corners=(TYPICAL,), dirs=sdirs, jobs=cores(), view="sch")
+        slib = char_cli.write_libs(sres, work / "staged_lib")[0]
+        # a library name of its own, so that OpenSTA reads it beside the committed one
+        slib.write_text(slib.read_text().replace(f'library ("{TYPICAL.lib_name}")',
+                                                 f'library ("{TYPICAL.lib_name}_staged")', 1))
+        libs[TT].append(slib)
+        res[TT] += sres[TT]
+        dirs.update({d.name: d for d in sdirs})
+        nets.update({d.name: d / f"{d.name}_sch.spice" for d in sdirs})
+        vtext += views.verilog_library(sdirs, slib.read_text())
     vlib = work / "m2.v"
-    vlib.write_text(views.verilog_library(dirs, libs[TT].read_text()))
-    nets = {d.name: d / f"{d.name}_sch.spice" for d in dirs}
-    return {"work": work, "dirs": {d.name: d for d in dirs}, "res": res, "libs": libs,
-            "vlib": vlib, "nets": nets, "wall": wall}
+    vlib.write_text(vtext)
+    return {"work": work, "dirs": dirs, "res": res, "libs": libs, "vlib": vlib, "nets": nets}
 
 
 # ------------------------------------------------------------------ function recognition (fast)
 def _record(name: str) -> CellRecord:
-    spec = next(s for s in specs(cells_dir=M2) if s.name == name)
+    spec = next(s for s in LIB_SPECS + STAGED_SPECS if s.name == name)
     text = xschem.instantiate(xschem.lvs_netlist(spec.sch, paths.BUILD / "m2_fast" / name),
                               dict(spec.params), name)
     from knit_regs.build import record
@@ -90,7 +118,7 @@ def test_tristate_and_mux_records():
 def test_milestone1_records_unchanged():
     """The behaviour analysis gives the Milestone-1 cells exactly the old switch-level record."""
     for s in specs():
-        if s.kind not in ("logic", "tie"):
+        if s.kind not in ("logic", "tie") or s.sch.stem in FAMILIES:
             continue
         text = xschem.instantiate(xschem.lvs_netlist(s.sch, paths.BUILD / "m2_fast" / s.name),
                                   dict(s.params), s.name)
@@ -115,9 +143,18 @@ def _sta(script: str, cwd: Path) -> str:
     return out
 
 
-@pytest.mark.parametrize("corner", [c.name for c in PRELAYOUT_CORNERS])
+def _read_libs(m2, corner: str) -> str:
+    return "".join(f"read_liberty {p}\n" for p in m2["libs"][corner])
+
+
+def _lib_name(cell: str, corner: str) -> str:
+    lib = next(c for c in CORNERS if c.name == corner).lib_name
+    return lib if cell in IN_LIBRARY else f"{lib}_staged"
+
+
+@pytest.mark.parametrize("corner", corners_of(["knit_dlatp_1"]))
 def test_opensta_reads_m2_liberty(m2, corner, tmp_path):
-    out = _sta(f"read_liberty {m2['libs'][corner]}\nreport_lib_cell knit_regs__{corner}/knit_dlatp_1\n",
+    out = _sta(_read_libs(m2, corner) + f"report_lib_cell {_lib_name('knit_dlatp_1', corner)}/knit_dlatp_1\n",
                tmp_path)
     assert "Latch En to Q" in out and "setup" in out and "hold" in out and "width" in out, out
 
@@ -133,11 +170,10 @@ endmodule
 """
 
 
-@pytest.mark.parametrize("corner", [c.name for c in PRELAYOUT_CORNERS])
+@pytest.mark.parametrize("corner", corners_of(["knit_dlatp_1", "knit_rdt1_1", "knit_mux4_1"]))
 def test_opensta_times_latch_tristate_mux(m2, corner, tmp_path):
     (tmp_path / "rf.v").write_text(PATH_V)
-    out = _sta(f"""read_liberty {m2['libs'][corner]}
-read_verilog rf.v
+    out = _sta(_read_libs(m2, corner) + f"""read_verilog rf.v
 link_design rf
 create_clock -name g -period 4 [get_ports g]
 set_input_delay 0.2 -clock g [get_ports {{d rwl s0 s1 a1 a2 a3}}]
@@ -175,7 +211,17 @@ def test_bench_vectors(m2, name, corner, tmp_path):
         assert any(v == "z" for row in expect for v in row.values()), name
 
 
-COMB = sorted(s.name for s in specs(cells_dir=M2) if s.kind in ("logic", "mux"))
+def test_benches_cover_every_latch_and_tristate_cell():
+    """Latch and tri-state cells are checked against their Verilog by the benches (a vector
+    sequence over all inputs would race the data against the closing edge, or sample a
+    floating output); test_vectors checks every other cell over all input combinations."""
+    used = {cell for b in BENCHES.values() for _, cell, _ in b.instances}
+    seq = {s.name for s in LIB_SPECS + STAGED_SPECS if s.kind in ("latch", "tristate")}
+    assert seq and seq <= used, sorted(seq - used)
+
+
+# logic cells still staged (library cells are in test_vectors, on the extraction)
+COMB = sorted(s.name for s in STAGED_SPECS if s.kind in ("logic", "mux"))
 
 
 @pytest.mark.parametrize("corner", list(V.CORNERS))
@@ -187,20 +233,43 @@ def test_combinational_vectors(m2, cell, corner, tmp_path):
     assert r.vectors > 0 and not r.mismatches, r.mismatches
 
 
-def test_damage_d_and_gate_swapped_is_caught(m2, tmp_path):
-    """D and GATE swapped in a copy of the schematic: the latch bench fails, naming the cell."""
-    cell = "knit_dlatp_1"
-    spec = next(s for s in specs(cells_dir=M2) if s.name == cell)
-    sch = tmp_path / spec.sch.name
+def _swap_d_gate_in_layout(cell: str, work: Path) -> Path:
+    """A library cell: D and GATE swapped in a copy of the layout's labels and extracted
+    again; netgen LVS against the schematic must find no match.  The damaged extraction."""
+    w = _copy_cell(cell, work / cell)
+    mag = w / f"{cell}.mag"
+    text = mag.read_text()
+    swapped = re.sub(r"^(flabel \S+ (?:-?\d+ ){4}0 FreeSans 0 0 0 0 )(D|GATE)$",
+                     lambda m: m.group(1) + {"D": "GATE", "GATE": "D"}[m.group(2)], text, flags=re.M)
+    assert swapped.count("\n") == text.count("\n") and swapped != text
+    mag.write_text(swapped)
+    _magic_check(cell, w)
+    lv = lvs.run(cell, w / f"{cell}_lvs.spice", w / f"{cell}_ref.spice", w / "lvs_damaged.txt")
+    assert not lv.match, lv.detail
+    return w / f"{cell}_pex.spice"
+
+
+def _swap_d_gate_in_schematic(cell: str, work: Path) -> Path:
+    """A staged cell: D and GATE swapped in a copy of the schematic.  The damaged netlist."""
+    spec = next(s for s in STAGED_SPECS if s.name == cell)
+    sch = work / spec.sch.name
     text = spec.sch.read_text()
     swapped = re.sub(r"(\{name=l_\S+ lab=)(D|GATE)\}", lambda m: m.group(1) + {"D": "GATE", "GATE": "D"}[m.group(2)] + "}",
                      text)
     assert swapped != text
     sch.write_text(swapped)
-    bad = tmp_path / "bad"
+    bad = work / "bad"
     ref = xschem.instantiate(xschem.lvs_netlist(sch, bad), dict(spec.params), cell)
     (bad / f"{cell}_sch.spice").write_text(ref)
-    nets = {**m2["nets"], cell: bad / f"{cell}_sch.spice"}
+    return bad / f"{cell}_sch.spice"
+
+
+def test_damage_d_and_gate_swapped_is_caught(m2, tmp_path):
+    """D and GATE swapped (in the layout's labels of a library cell, then LVS must fail too,
+    or in the schematic of a staged one): the latch bench fails, naming the cell."""
+    cell = "knit_dlatp_1"
+    swap = _swap_d_gate_in_layout if cell in IN_LIBRARY else _swap_d_gate_in_schematic
+    nets = {**m2["nets"], cell: swap(cell, tmp_path)}
     b = BENCHES[f"latch_{cell}"]
     r = V.check_bench(b, nets, m2["vlib"], TT, tmp_path / "run")
     report = f"{r.cell}: {r.mismatches}"
@@ -211,7 +280,7 @@ def test_damage_d_and_gate_swapped_is_caught(m2, tmp_path):
 
 # ------------------------------------------------------------------ independent re-simulation
 def _lib_cells(m2, corner=TT):
-    return reader.cells(m2["libs"][corner].read_text())
+    return {k: v for p in m2["libs"][corner] for k, v in reader.cells(p.read_text()).items()}
 
 
 def _deck_head(cell: str, netlist: Path, vdd: float) -> list[str]:
@@ -404,8 +473,7 @@ def test_power_matches_ngspice(m2, tmp_path):
     """OpenSTA report_power on a toggling chain against ngspice's supply energy (tt): within 10 %."""
     period, load_pf, vdd = 4.0, 0.02, 1.8
     (tmp_path / "chain.v").write_text(POWER_V)
-    out = _sta(f"""read_liberty {m2['libs'][TT]}
-read_verilog chain.v
+    out = _sta(_read_libs(m2, TT) + f"""read_verilog chain.v
 link_design chain
 create_clock -name clk -period {period} [get_ports clk]
 set_input_transition 0.05 [get_ports {{a en z}}]

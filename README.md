@@ -26,7 +26,7 @@ Liberty number 4 significant digits, so a rerun is byte-identical.
 
 | stage | folder | what |
 |---|---|---|
-| source | `cells/*.sch` | xschem schematics; drives in the `knit_drives` attribute of the K block, the family in `knit_family` when it is not the file's name, the kind (`logic`, `tie`, `decap`, `tap`, `fill`, `diode`) in `knit_kind` |
+| source | `cells/*.sch` (`cells_m2/*.sch`: staged, not built) | xschem schematics; drives in the `knit_drives` attribute of the K block, the family in `knit_family` when it is not the file's name, the kind (`logic`, `latch`, `tristate`, `mux`, `tie`, `decap`, `tap`, `fill`, `diode`) in `knit_kind`, a latch's clock pin in `knit_clock` when the recognition cannot tell |
 | rules, template | `knit_regs/tech/` | kit rule values (`rules.py`, each named by its rule ID and tested against the kit's files), the row template (`template.py`: frame, tracks, grid), the layer table (`layers.py`), the corners (`corners.py`), the power pins (`pins.py`), the kit's files (`kit.py`), the paper's height derivation (`derivation.py`) |
 | shared | `knit_regs/paths.py`, `knit_regs/model.py` | where every file lives and which cells are built; the geometry (`Rect`, `Label`, `Layout`) and the typed record of a built cell (`CellRecord`, its `cell.json`) that later stages read |
 | tools | `knit_regs/tools/` | the one place an external tool is started: a module per tool (magic, netgen with its verdict reader, klayout, ngspice, xschem, iverilog, openroad) |
@@ -58,6 +58,9 @@ Commands: `knit-regs template [--json]`, `knit-regs build [CELL ...] [-j N]`,
 | `knit_fill_N` | 1, 2, 4 | width in sites |
 | `knit_decap_N` | 2, 4, 6, 9 | width in sites; li1 only below the rails, so a flow may insert it after routing. X2 (`cells/decap_n.sch`) is one nfet with an end-cap-only gate; X4-X9 an nfet and a pfet. One site cannot hold a transistor (docs/template.md) |
 | `knit_diode_2` | 2 | width in sites; one `sky130_fd_pr__diode_pw2nd_05v5` (0.64 x 0.42 um) on `DIODE`, LEF class CORE ANTENNACELL |
+| `knit_rdt1_1` | 1 | 1-port tri-state read port: RBL = !A while RWL is high, Z otherwise (`three_state`, enable and disable arcs) |
+| `knit_wldrv_N` | 1, 2, 4, 8 | wordline driver, two inverters; N = drive of the output inverter as `knit_inv_N` |
+| `knit_nand2_N`, `knit_nor2_N`, `knit_and2_N` | 1, 2 | decode gates; N = drive of the output stage |
 
 Power pins use the kit's names: `VPWR`, `VGND`, `VPB` (nwell), `VNB` (p-substrate).
 The tap cell ties the wells to the rails, so it has `VPWR` and `VGND` only.
@@ -105,8 +108,9 @@ gives the goal, the value measured now and the command that measures it; `.ci/ru
 `tests/test_unmet.py` re-measures it, and `make release VERSION=x.y.z` refuses while it holds a row.
 Nothing in the tests is skipped or xfailed.
 
-The library has inverters, buffers and ties only: synthesis maps inversions and constants;
-anything else in a design must be instantiated from the cells.
+The Milestone-2 schematics that generator v2 cannot yet draw to the library's checks (the
+latches and the write-enable bit, the 2-port and TG read ports, the 4:1 mux, NAND3) are staged in
+`cells_m2/` and checked on their pre-layout netlists (docs/sequential.md); they are not in lib/.
 
 ## Documents
 

@@ -1,17 +1,71 @@
 # Latches, tri-state outputs and muxes: recognition, characterization, views, checks
 
-Status: the machinery runs on the **pre-layout** netlists of the Milestone-2 schematics in
-`cells_m2/` (staged outside `cells/` until generator v2 can draw them).  When the layouts
-arrive, the same code runs on the extraction: `measure.characterize(cell_dir, corner, view)`
-takes `view="pex"` (Magic's `<cell>_pex.spice`) or `view="sch"` (the schematic's
-`<cell>_sch.spice`, written by `build.prelayout`); `auto` takes the extraction when present.
+Status: generator v2 draws five of the Milestone-2 families to every check of the library (Magic DRC 0 and KLayout DRC 0
+between taps and in the abutment array, netgen LVS match); their schematics are in `cells/` and
+`make` builds, characterizes (on Magic's extraction with parasitics, three corners) and writes
+their LEF, Liberty, Verilog, CDL and datasheets like every Milestone-1 cell.  The other families
+stay in `cells_m2/` until the generator draws them clean; the same code runs on their
+**pre-layout** netlists: `measure.characterize(cell_dir, corner, view)` takes `view="pex"`
+(Magic's `<cell>_pex.spice`) or `view="sch"` (the schematic's `<cell>_sch.spice`, written by
+`build.prelayout`); `auto` takes the extraction when present.
 
 ```
-knit-regs characterize --schematics cells_m2 --lib-dir build/m2lib -j 8   # pre-layout Liberty
-python -m pytest -q tests/test_m2_prelayout.py
+make                                                                      # library cells
+knit-regs characterize --schematics cells_m2 --lib-dir build/m2lib -j 8   # staged: pre-layout Liberty
+python -m pytest -q tests/test_m2.py
 ```
 
-## Cells in cells_m2/
+## Library cells (cells/)
+
+Sites of 0.46 um on the 2.04 um row; delay at tt_025C_1v80, input slew 0.1225 ns, 5 fF load
+(the datasheet index's point).  knit_rdt1_1's enable (RWL->RBL, Z to 1 / Z to 0) at the
+smallest load: 0.1313 / 0.0555 ns; disable (0 to Z / 1 to Z): 0.0060 / 0.1230 ns.
+
+| cell | kind | sites | area um^2 | main arc | tt rise / fall ns |
+|---|---|---:|---:|---|---|
+| knit_rdt1_1 | tristate | 6 | 5.630 | A->RBL | 0.2862 / 0.1122 |
+| knit_wldrv_1 | logic | 4 | 3.754 | A->X | 0.1673 / 0.1702 |
+| knit_wldrv_2 | logic | 5 | 4.692 | A->X | 0.1385 / 0.1737 |
+| knit_wldrv_4 | logic | 7 | 6.569 | A->X | 0.1100 / 0.1467 |
+| knit_wldrv_8 | logic | 12 | 11.26 | A->X | 0.1277 / 0.1512 |
+| knit_nand2_1 | logic | 4 | 3.754 | A->Y | 0.1586 / 0.1087 |
+| knit_nand2_2 | logic | 7 | 6.569 | A->Y | 0.1173 / 0.0782 |
+| knit_nor2_1 | logic | 6 | 5.630 | A->Y | 0.1853 / 0.1016 |
+| knit_nor2_2 | logic | 9 | 8.446 | A->Y | 0.1306 / 0.0779 |
+| knit_and2_1 | logic | 6 | 5.630 | A->X | 0.2021 / 0.1817 |
+| knit_and2_2 | logic | 6 | 5.630 | A->X | 0.1746 / 0.1821 |
+
+The 1-port read port is drawn without met1 via1 pads on its pins (generator v2 prefers pads on
+latch, tri-state and mux cells and could not fit them: `(pins without via1 pads)` in the build
+line); its pins are li1 and each spans at least two met1 tracks (tests/test_pins.py).
+
+The latch and the write-enable bit were drawn clean (DRC 0 in both engines, LVS match) and
+characterized on the extraction, but fail the pin-access check: knit_dlatp_1's D and
+knit_webit_1's WBL span one met1 track only (y 0.85 um; tests/test_pins.py asks two), so they
+stay staged.  What they measured then (tt, same points as the table above; setup/hold at clock
+and data slew 0.1225 ns; pulse width at clock slew 0.01 / 0.1225 / 1.5 ns):
+
+| cell | sites | area um^2 | main arc | tt rise / fall ns | setup rise / fall ns | hold rise / fall ns | min pulse ns |
+|---|---:|---:|---|---|---|---|---|
+| knit_dlatp_1 | 11 | 10.32 | D->Q | 0.2319 / 0.3595 | 0.1664 / 0.1826 | -0.1655 / -0.1818 | 0.2271 / 0.2086 / 2.5 |
+| knit_webit_1 | 9 | 8.446 | WBL->Q | 0.2325 / 0.3076 | 0.1484 / 0.1365 | -0.1476 / -0.1356 | 0.1807 / 0.2047 / 2.5 |
+
+## Staged in cells_m2/ (generator v2 cannot draw them to the library's checks yet)
+
+| schematic | what stops it |
+|---|---|
+| dlatp | pin access: D spans one met1 track (drawn clean, LVS match, no via1 pads) |
+| webit | pin access: WBL spans one met1 track (drawn clean, LVS match, no via1 pads) |
+| dlatn | KLayout m1.7 (met1 enclosed area < 0.14 um^2) twice: two met1 holes of 0.34 x 0.23 and 0.44 x 0.23 um between wires; Magic DRC 0, LVS match |
+| dlatpe | RoutingError: net ip (56 placements tried) |
+| dlatne | RoutingError: net en (56 placements tried) |
+| rdt2 | RoutingError: net t0n (56 placements tried) |
+| rdtg1 | met1.6 (met1 area < 0.083 um^2) in both engines: a 0.475 x 0.14 um met1 wire |
+| rdtg2 | RoutingError: net RWL0 (56 placements tried) |
+| mux4 | RoutingError: net s0b (56 placements tried) |
+| nand3 | RoutingError with the via1 pads that logic cells require: X1 net sn2, X2 net Y (40 placements tried) |
+
+## The Milestone-2 schematics
 
 | schematic | kind | drives | what |
 |---|---|---|---|
@@ -75,17 +129,22 @@ Liberty: `latch ("IQ","IQN") { enable; data_in }`, `clock : true` on the clock p
 Verilog: `always @* if (enable) IQ = data_in;`, tri-state as `assign O = (cond) ? 1'bz : f;`,
 specify with edge paths, six-delay enable paths, `$setuphold` and `$width`.
 
-## Checks (tests/test_m2_prelayout.py)
+## Checks (tests/test_m2.py)
 
-Recognition of every family; OpenSTA reads the three corners with no warning and times a
-latch -> tri-state -> mux path; Verilog compiles with and without USE_POWER_PINS; benches in
+Library cells on their extraction with parasitics and the committed Liberty (three corners);
+staged cells on their pre-layout netlists and a typical-corner Liberty characterized in a temp
+folder.  Recognition of every family; OpenSTA reads the three corners with no warning and times a
+latch -> tri-state -> mux path (at tt only while the latch or the mux is staged); Verilog compiles with and without USE_POWER_PINS; benches in
 Icarus and ngspice at tt and ss (latch follows/holds, DE blocks a write, two 2-port read cells
 read two bits at once, two 1-port cells on one bitline with only the selected one driving and
-the bitline Z when none is); every combinational cell and the mux over all input combinations;
-an independent deck per cell (data arc, enable arc, and the setup value bracketed within
-+/-10 %); D and GATE swapped in a copy of the schematic fails the latch bench, naming the cell;
+the bitline Z when none is; every latch and tri-state cell is in a bench); every staged
+combinational cell and the mux over all input combinations (library logic cells: tests/test_vectors.py,
+on the extraction); an independent deck per cell (data arc, enable arc, and the setup value
+bracketed within +/-10 %); D and GATE swapped in a copy of knit_dlatp_1 (its schematic while
+staged; its layout labels, extracted again, once it is a library cell: then LVS must fail too)
+fails the latch bench, naming the cell;
 OpenSTA `report_power` on a toggling chain within 10 % of ngspice's supply energy.
 
 Not yet: setup/hold of DE against the clock (the enable latches' DE has pin capacitance but no
 constraint arcs), hidden power (D toggling while closed), the comparison with dlxtp_1/buf_4
-(needs the layouts), double-height drivers.
+(docs/reports/compare_hd.md), double-height drivers, the staged cells.

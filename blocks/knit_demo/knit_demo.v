@@ -5,11 +5,25 @@
 // knit_decap_2, which the filler placement prefers, so one of each is instantiated here to
 // have every cell in the block.
 // The antenna diode knit_diode_2 sits on input a[0].
-module knit_demo (a, y, hi, lo);
+// Milestone 2: two decode chains (nand2, nor2, and2, wordline drivers, each drive once) and
+// the tri-state read port knit_rdt1_1 driving the output rbl while rwl is high.
+module knit_demo (a, y, hi, lo, d, rwl, z, rbl);
   input  [3:0] a;
   output [3:0] y;
   output [2:0] hi;
   output [2:0] lo;
+  input  [3:0] d;
+  input  rwl;
+  output [1:0] z;
+  output rbl;
+  wire n0;
+  wire n1;
+  wire n2;
+  wire n3;
+  wire m0;
+  wire m1;
+  wire m2;
+  wire m3;
   wire c0_0;
   wire c0_1;
   wire c0_2;
@@ -78,4 +92,15 @@ module knit_demo (a, y, hi, lo);
   knit_fill_4 u_fill4 ();
   knit_fill_2 u_fill2 ();
   knit_diode_2 u_ant0 (.DIODE(a[0]));
+  knit_nand2_1 u_n0 (.A(d[0]), .B(d[1]), .Y(n0));
+  knit_nor2_1 u_n1 (.A(n0), .B(d[2]), .Y(n1));
+  knit_and2_1 u_n2 (.A(n1), .B(d[3]), .X(n2));
+  knit_wldrv_1 u_n3 (.A(n2), .X(n3));
+  knit_wldrv_2 u_n4 (.A(n3), .X(z[0]));
+  knit_nand2_2 u_m0 (.A(d[0]), .B(d[2]), .Y(m0));
+  knit_nor2_2 u_m1 (.A(m0), .B(d[3]), .Y(m1));
+  knit_and2_2 u_m2 (.A(m1), .B(d[1]), .X(m2));
+  knit_wldrv_4 u_m3 (.A(m2), .X(m3));
+  knit_wldrv_8 u_m4 (.A(m3), .X(z[1]));
+  knit_rdt1_1 u_rd (.A(d[1]), .RWL(rwl), .RBL(rbl));
 endmodule

@@ -138,6 +138,7 @@ MEASURES: dict[str, Callable[[], Measure]] = {
     "m2-staged": _staged,
     "case-mux4-tg": lambda: _case_clean("mux4_tg"),
     "case-dlat-p-en": lambda: _case_clean("dlat_p_en"),
+    "case-dlat-n-en": lambda: _case_clean("dlat_n_en"),
     "width-buf1": lambda: _sites("knit_buf_1", paths.CELLS, 3),
     "width-vs-hd": _wider_than_hd,
     "pin-pads": _without_pads,

@@ -11,6 +11,7 @@ No release is cut while a row is listed (`make release`).
 | `m2-staged` | Milestone-2 schematics generator v2 cannot draw to the library's checks, staged in cells_m2/ outside the library (dlatp, dlatn, dlatpe, dlatne, webit, rdt2, rdtg1, rdtg2, mux4, nand3; the error of each in docs/sequential.md) | 0 schematics | 10 schematics | `ls cells_m2/*.sch`; `git mv` one to cells/, then `knit-regs build knit_<name>_1` |
 | `case-mux4-tg` | generator v2 on the 4:1 TG mux (tests/cases/mux4_tg.sch): DRC 0 in both engines, LVS match | clean | RoutingError | `knit-regs build --cases knit_mux4_tg_1` |
 | `case-dlat-p-en` | generator v2 on the positive clocked-inverter latch with enable (tests/cases/dlat_p_en.sch) | clean | RoutingError | `knit-regs build --cases knit_dlat_p_en_1` |
+| `case-dlat-n-en` | generator v2 (thin-wire router) on the negative clocked-inverter latch with enable (tests/cases/dlat_n_en.sch) | clean | RoutingError | `knit-regs build --cases knit_dlat_n_en_1` |
 | `width-buf1` | width of knit_buf_1 (generator v2, with via1 pads on its pins) | <= 3 sites | 4 sites | `knit-regs build knit_buf_1` |
 | `width-vs-hd` | cells of docs/reports/gen2.md drawn wider than the sky130_fd_sc_hd cell of the same function and devices | 0 cells | 8 cells | `knit-regs bench` |
 | `pin-pads` | cells of docs/reports/gen2.md drawn without a met1 via1 pad on every signal pin (the generator could not fit the pads; their pins are li1, which a block router may fail to reach past the cell's met1) | 0 cells | 10 cells | `knit-regs bench` |

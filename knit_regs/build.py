@@ -255,6 +255,10 @@ def build_all(names=None, jobs: int = cores(), build: Path = BUILD, klayout: boo
     results: dict[str, CellResult] = {}
     with ProcessPoolExecutor(max_workers=jobs) as ex:
         stage1 = [ex.submit(build_cell, s, build, gen) for s in todo if s.name != context.TAP]
+        for i, f in enumerate(as_completed(stage1), 1):    # progress: generation is the long step
+            r = f.result()
+            print(f"  generated {i}/{len(stage1)}: {r.name} ({r.seconds.get('total', 0):.0f} s"
+                  f"{', ' + r.error[:60] if r.error else ''})", file=out, flush=True)
         built = [tap_res] + [f.result() for f in stage1] if tap_res else [f.result() for f in stage1]
         widths.update({r.name: r.width for r in built if not r.error})
         stage2 = [ex.submit(check_cell, r, widths, build, klayout) for r in built

@@ -109,8 +109,10 @@ def _measures(tag: str, kind: str, ins: dict[str, str], vdd: float) -> list[tupl
          (f"q_{tag}", f"INTEG i(Vdd_{tag}) FROM=0.5n TO=11n")]
     if kind == "latch":
         g = f"v(in_{tag}_{role['GATE']})"
-        m += [(f"grise_{tag}", f"TRIG {g} VAL={h} RISE=2 TARG {o} VAL={h} RISE=2"),
-              (f"gfall_{tag}", f"TRIG {g} VAL={h} RISE=3 TARG {o} VAL={h} FALL=2")]
+        # the gate starts high (no crossing): it opens at 16 ns (RISE=1, Q's second rise)
+        # and at 22 ns (RISE=2, Q's second fall)
+        m += [(f"grise_{tag}", f"TRIG {g} VAL={h} RISE=1 TARG {o} VAL={h} RISE=2"),
+              (f"gfall_{tag}", f"TRIG {g} VAL={h} RISE=2 TARG {o} VAL={h} FALL=2")]
     return m
 
 

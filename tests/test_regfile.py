@@ -37,3 +37,22 @@ def test_swapped_read_bits_are_caught(tmp_path):
             conn["Z"] = "RD1[1]" if conn["Z"] == "RD1[0]" else "RD1[0]"
     errors = _sim(nl, tmp_path)
     assert errors and all("RD1" in e for e in errors), errors[:5]
+
+
+def test_knit_netlist_uses_our_cells_only():
+    nl = regfile.regfile(regfile.KNIT)
+    cells = [c for c, _, _ in nl.insts]
+    assert all(c.startswith("knit_") for c in cells)
+    assert cells.count(regfile.KNIT.latch.cell) == 64
+    assert cells.count(regfile.KNIT.tbuf.cell) == 128
+    assert set(cells) == regfile.KNIT.cells()
+    assert len({n for _, n, _ in nl.insts}) == len(nl.insts)
+
+
+def test_decoders_refuse_roles_they_cannot_use():
+    import dataclasses
+    import pytest
+    with pytest.raises(ValueError):
+        regfile.regfile(dataclasses.replace(regfile.KNIT, decoder="nand3"))
+    with pytest.raises(ValueError):
+        regfile.regfile(dataclasses.replace(regfile.KNIT, data_inv=None))

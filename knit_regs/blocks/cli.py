@@ -3,6 +3,11 @@
 OpenROAD (flow.tcl) routes blocks/<design>/ on knit rows with our tap and
 filler/decap cells; signoff.py merges the routed DEF with the cell layouts into
 one GDS, runs Magic DRC, the kit's KLayout deck and netgen LVS.
+
+`knit-regs block rf8x8_1w2r` builds the register file (rf.py): netlist from the
+generator, route, sign-off, pin access, STA at tt and ss, gate-level simulation;
+`--library hd` the comparison block from sky130_fd_sc_hd, `--report` both and
+docs/reports/rf8x8.md with a KLayout picture of the routed block.
 """
 from __future__ import annotations
 
@@ -21,9 +26,30 @@ def add_arguments(p) -> None:
     p.add_argument("--no-klayout", action="store_true", help="skip the KLayout deck")
     p.add_argument("--route-only", action="store_true", help="stop after detailed routing")
     p.add_argument("--json", action="store_true", help="machine-readable summary")
+    p.add_argument("--library", choices=("knit", "hd"), default="knit",
+                   help="rf8x8_1w2r only: the cells it is built from (default: ours)")
+    p.add_argument("--report", action="store_true",
+                   help="rf8x8_1w2r only: build ours and hd's, write docs/reports/rf8x8.md and its picture")
+
+
+def _run_rf(args) -> int:
+    from . import rf, rf_report
+    work = (args.work or paths.BUILD / "blocks" / args.design).resolve()
+    if args.report:
+        res = {n: rf.build(n, work / n) for n in ("knit", "hd")}
+        out = rf_report.write(res["knit"], res["hd"])
+        print(f"wrote {out}")
+    else:
+        res = {args.library: rf.build(args.library, work / args.library)}
+    bad = [f"{n}: {f}" for n, r in res.items() for f in r.failures() if n == "knit"]
+    print("\n".join(bad) if bad else "", end="\n" if bad else "")
+    print("PASS" if not bad else "FAIL")
+    return 0 if not bad else 1
 
 
 def run(args) -> int:
+    if args.design == "rf8x8_1w2r":
+        return _run_rf(args)
     work = (args.work or paths.BUILD / "blocks" / args.design).resolve()
     fr = flow.run(args.design, work / "route", flow.knit_library(args.liberty))
     summary = {"design": args.design, "work": str(work), "drt_violations": fr.drt_violations,

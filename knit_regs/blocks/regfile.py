@@ -2,13 +2,21 @@
 structural Verilog netlist, for any library that names the cells of its roles;
 and the reference model and testbench that check it in simulation.
 
-Architecture (DFFRAM-style, latch storage):
-- each address bus is predecoded by inverters; a NAND3 per word and port gives
-  an active-low word select;
-- write: gate = NOR2(select_n, WE_n), buffered by a wordline driver, opens the
-  word's latches, which all take WD;
-- read: each port's active-low select, buffered, enables the word's tri-state
-  drivers onto the port's bit lines RD0/RD1 (one driver per bit and port).
+Architecture (DFFRAM-style, latch storage), in one of two decoders:
+- ``nand3`` (the hd block): each address bus is predecoded by inverters; a NAND3
+  per word and port gives an active-low word select; write gate =
+  NOR2(select_n, WE_n), buffered by a wordline driver, opens the word's latches,
+  which all take WD; each read port's active-low select, buffered, enables the
+  word's tri-state drivers onto the port's bit lines RD0/RD1.
+- ``predecode`` (our cells, NAND2 and NOR2 only): the two low address bits of each
+  port are predecoded by four NAND2 into active-low groups.  Read: a NOR2 of the
+  group and the complement of the high bit gives each word's active-high select.
+  Write: two NAND2 of the high bit's literal and WE give active-low half selects;
+  a NOR2 of group and half opens the word.  Each select is buffered by a wordline
+  driver; active-high read enables need no inverter.
+A read role that inverts (RBL = !A) gets the data written inverted: WD is buffered
+by an inverter per bit, so the read port gives back what was written.  A two-port
+read role (one cell per bit for both ports) replaces the two one-port drivers.
 The write strobe is WE: WA and WD must be stable while WE is high.
 """
 from __future__ import annotations
@@ -27,11 +35,22 @@ class CellSet:
     """The cells a library brings to the register file, by role."""
     name: str
     inv: Role          # (A, Y)
-    nand3: Role        # (A, B, C, Y)
+    nand3: Role | None   # (A, B, C, Y): the per-word decoder (decoder "nand3")
     nor2: Role         # (A, B, Y)
     wl_driver: Role    # (A, X): drives a word line (8 bit-cell loads)
     latch: Role        # (D, GATE, Q): transparent while GATE is high
-    tbuf: Role         # (A, TE_B, Z): drives Z while TE_B is low, Z otherwise
+    tbuf: Role | None  # (A, EN, Z): one read port of one bit, Z while EN is inactive
+    decoder: str = "nand3"            # "nand3" or "predecode" (see the module's text)
+    nand2: Role | None = None         # (A, B, Y): predecode (decoder "predecode")
+    tbuf2: Role | None = None         # (A, EN0, EN1, Z0, Z1): both read ports of one bit
+    read_enable_high: bool = False    # EN active high (ours) or low (hd's TE_B)
+    read_inverts: bool = False        # Z = !A while enabled
+    write_wl_driver: Role | None = None   # the write word line's driver, if not wl_driver
+    data_inv: Role | None = None      # (A, Y): WD buffer when the read inverts
+
+    def cells(self) -> set[str]:
+        return {r.cell for r in (self.inv, self.nand3, self.nor2, self.wl_driver, self.latch, self.tbuf,
+                                 self.nand2, self.tbuf2, self.write_wl_driver, self.data_inv) if r}
 
 
 HD = CellSet(
@@ -42,6 +61,26 @@ HD = CellSet(
     wl_driver=Role("sky130_fd_sc_hd__buf_4", ("A", "X")),
     latch=Role("sky130_fd_sc_hd__dlxtp_1", ("D", "GATE", "Q")),
     tbuf=Role("sky130_fd_sc_hd__ebufn_2", ("A", "TE_B", "Z")),
+)
+
+# Our Milestone-2 cells: webit storage, the one-port tri-state read port (RBL = !A while
+# RWL is high) twice per bit, wordline drivers, NAND2/NOR2 decode.  (The two-port
+# knit_rdt2 and knit_nand3 are not library cells yet: tbuf2=Role("knit_rdt2_1",
+# ("A", "RWL0", "RWL1", "RBL0", "RBL1")) takes the two-port cell when it is.)
+KNIT = CellSet(
+    "knit",
+    inv=Role("knit_inv_1", ("A", "Y")),
+    nand3=None,
+    nor2=Role("knit_nor2_1", ("A", "B", "Y")),
+    wl_driver=Role("knit_wldrv_4", ("A", "X")),
+    latch=Role("knit_webit_1", ("WBL", "WE", "Q")),
+    tbuf=Role("knit_rdt1_1", ("A", "RWL", "RBL")),
+    decoder="predecode",
+    nand2=Role("knit_nand2_1", ("A", "B", "Y")),
+    read_enable_high=True,
+    read_inverts=True,
+    write_wl_driver=Role("knit_wldrv_2", ("A", "X")),
+    data_inv=Role("knit_inv_2", ("A", "Y")),
 )
 
 
@@ -79,7 +118,7 @@ def _bits(n: int) -> int:
 def regfile(cs: CellSet, words: int = 8, bits: int = 8, module: str = "rf8x8_1w2r") -> Netlist:
     a = _bits(words)
     if a != 3 or words != 8:
-        raise ValueError(f"{module}: the NAND3 decoder needs 8 words (3 address bits), got {words}")
+        raise ValueError(f"{module}: the decoders need 8 words (3 address bits), got {words}")
     nl = Netlist(module, [("input", "WA", a), ("input", "WD", bits), ("input", "WE", 1),
                           ("input", "RA0", a), ("input", "RA1", a),
                           ("output", "RD0", bits), ("output", "RD1", bits)])
@@ -88,24 +127,69 @@ def regfile(cs: CellSet, words: int = 8, bits: int = 8, module: str = "rf8x8_1w2
         for k in range(a):
             nl.wire(f"{p}_an{k}")
             nl.add(cs.inv, f"{p}_inv{k}", f"{bus}[{k}]", f"{p}_an{k}")
-    nl.wire("we_n")
-    nl.add(cs.inv, "we_inv", "WE", "we_n")
+
+    def lit(p: str, w: int, k: int, true: bool = True) -> str:
+        """Address bit k of port p as word w needs it (true) or its complement."""
+        return f"{ports[p]}[{k}]" if bool((w >> k) & 1) == true else f"{p}_an{k}"
+
+    wdrv = cs.write_wl_driver or cs.wl_driver
+    if cs.decoder == "nand3":
+        if cs.read_enable_high or not cs.nand3:
+            raise ValueError(f"{cs.name}: the NAND3 decoder needs a NAND3 and gives active-low read selects")
+        nl.wire("we_n")
+        nl.add(cs.inv, "we_inv", "WE", "we_n")
+    elif cs.decoder == "predecode":
+        if not (cs.nand2 and cs.read_enable_high):
+            raise ValueError(f"{cs.name}: the predecoder needs a NAND2 and active-high read enables")
+        for p in ports:                                # groups of the two low bits, active low
+            for g in range(4):
+                nl.wire(f"{p}_pre_n{g}")
+                nl.add(cs.nand2, f"{p}_pre{g}", lit(p, g, 0), lit(p, g, 1), f"{p}_pre_n{g}")
+        for h in range(2):                             # write halves (bit 2 and WE), active low
+            nl.wire(f"w_half_n{h}")
+            nl.add(cs.nand2, f"w_half{h}", lit("w", 4 * h, 2), "WE", f"w_half_n{h}")
+    else:
+        raise ValueError(f"{cs.name}: unknown decoder {cs.decoder!r}")
+    wd = [f"WD[{b}]" for b in range(bits)]
+    if cs.read_inverts:                                # store !WD: the read port inverts it back
+        if not cs.data_inv:
+            raise ValueError(f"{cs.name}: an inverting read port needs a data inverter")
+        for b in range(bits):
+            nl.wire(f"wd_n{b}")
+            nl.add(cs.data_inv, f"wd_inv{b}", wd[b], f"wd_n{b}")
+        wd = [f"wd_n{b}" for b in range(bits)]
+
     for w in range(words):
-        for p, bus in ports.items():
-            lits = [f"{bus}[{k}]" if (w >> k) & 1 else f"{p}_an{k}" for k in range(a)]
-            nl.wire(f"{p}_sel_n{w}")
-            nl.add(cs.nand3, f"{p}_dec{w}", *lits, f"{p}_sel_n{w}")
-        nl.wire(f"wgate{w}", f"wwl{w}", f"r0_wl_n{w}", f"r1_wl_n{w}")
-        nl.add(cs.nor2, f"w_en{w}", f"w_sel_n{w}", "we_n", f"wgate{w}")
-        nl.add(cs.wl_driver, f"w_drv{w}", f"wgate{w}", f"wwl{w}")
-        for p in ("r0", "r1"):
-            nl.add(cs.wl_driver, f"{p}_drv{w}", f"{p}_sel_n{w}", f"{p}_wl_n{w}")
+        if cs.decoder == "nand3":
+            for p in ports:
+                nl.wire(f"{p}_sel_n{w}")
+                nl.add(cs.nand3, f"{p}_dec{w}", *(lit(p, w, k) for k in range(a)), f"{p}_sel_n{w}")
+            nl.wire(f"wgate{w}", f"wwl{w}", f"r0_wl_n{w}", f"r1_wl_n{w}")
+            nl.add(cs.nor2, f"w_en{w}", f"w_sel_n{w}", "we_n", f"wgate{w}")
+            nl.add(wdrv, f"w_drv{w}", f"wgate{w}", f"wwl{w}")
+            for p in ("r0", "r1"):
+                nl.add(cs.wl_driver, f"{p}_drv{w}", f"{p}_sel_n{w}", f"{p}_wl_n{w}")
+            rwl = {p: f"{p}_wl_n{w}" for p in ("r0", "r1")}
+        else:                                          # NOR2 of active-low parts: word select, active high
+            nl.wire(f"wgate{w}")
+            nl.add(cs.nor2, "w_dec%d" % w, f"w_pre_n{w & 3}", f"w_half_n{w >> 2}", f"wgate{w}")
+            for p in ("r0", "r1"):
+                nl.wire(f"{p}_sel{w}")
+                nl.add(cs.nor2, f"{p}_dec{w}", f"{p}_pre_n{w & 3}", lit(p, w, 2, true=False), f"{p}_sel{w}")
+            nl.wire(f"wwl{w}", f"r0_wl{w}", f"r1_wl{w}")
+            nl.add(wdrv, f"w_drv{w}", f"wgate{w}", f"wwl{w}")
+            for p in ("r0", "r1"):
+                nl.add(cs.wl_driver, f"{p}_drv{w}", f"{p}_sel{w}", f"{p}_wl{w}")
+            rwl = {p: f"{p}_wl{w}" for p in ("r0", "r1")}
         for b in range(bits):
             q = f"q{w}_{b}"
             nl.wire(q)
-            nl.add(cs.latch, f"bit{w}_{b}", f"WD[{b}]", f"wwl{w}", q)
-            for i, p in enumerate(("r0", "r1")):
-                nl.add(cs.tbuf, f"{p}_rd{w}_{b}", q, f"{p}_wl_n{w}", f"RD{i}[{b}]")
+            nl.add(cs.latch, f"bit{w}_{b}", wd[b], f"wwl{w}", q)
+            if cs.tbuf2:
+                nl.add(cs.tbuf2, f"rd{w}_{b}", q, rwl["r0"], rwl["r1"], f"RD0[{b}]", f"RD1[{b}]")
+            else:
+                for i, p in enumerate(("r0", "r1")):
+                    nl.add(cs.tbuf, f"{p}_rd{w}_{b}", q, rwl[p], f"RD{i}[{b}]")
     return nl
 
 

@@ -1,24 +1,27 @@
 """The register-file block rf8x8_1w2r from one library's cells: netlist,
 OpenROAD route, pin access, static timing at tt and ss, and gate-level
-simulation of the routed netlist against the reference model.
+simulation of the routed netlist against the reference model; for our cells
+also the sign-off of the merged GDS (Magic DRC, KLayout DRC, netgen LVS).
 
 The same OpenROAD script builds it from our cells and from sky130_fd_sc_hd's
 (the comparison); blocks/rf8x8_1w2r/config_<library>.tcl holds each floorplan.
 """
 from __future__ import annotations
 
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import Callable
 
 from .. import paths
 from ..tech import kit
 from ..tech.corners import SLOW, TYPICAL
 from ..tools import iverilog
-from . import flow, pins, regfile, sta
+from . import flow, pins, regfile, signoff, sta
 
 DESIGN = "rf8x8_1w2r"
 WORDS, BITS = 8, 8
-CELLSETS = {"hd": regfile.HD}
+CELLSETS = {"hd": regfile.HD, "knit": regfile.KNIT}
 
 
 @dataclass
@@ -29,35 +32,78 @@ class RfResult:
     timing: dict[str, sta.Timing] = field(default_factory=dict)
     sim_errors: list[str] = field(default_factory=list)
     instances_logic: int = 0
+    cell_um2: float = 0.0                  # area of the netlist's cells (no taps, fillers)
+    signoff: signoff.SignoffResult | None = None
+    seconds: dict[str, float] = field(default_factory=dict)
 
     @property
     def um2_per_bit(self) -> float:
         return self.route.core_um2 / (WORDS * BITS)
+
+    @property
+    def utilisation(self) -> float:
+        """Cell area of the netlist over the core area."""
+        return self.cell_um2 / self.route.core_um2
+
+    @property
+    def min_signal_access(self) -> int:
+        return min(self.pin_access.values())
+
+    def failures(self) -> list[str]:
+        """What makes the block fail (empty when it passes every check)."""
+        bad = []
+        if self.route.drt_violations:
+            bad.append(f"{self.route.drt_violations} detailed-route violations")
+        few = {k: n for k, n in self.pin_access.items() if n < pins.MIN_SIGNAL_APS}
+        if few:
+            bad.append(f"pins with < {pins.MIN_SIGNAL_APS} access points: {few}")
+        if self.sim_errors:
+            bad.append(f"{len(self.sim_errors)} simulation mismatches: {self.sim_errors[:3]}")
+        if self.signoff is not None and not self.signoff.ok:
+            so = self.signoff
+            bad.append(f"sign-off: Magic DRC {so.magic_drc}, KLayout DRC {so.klayout_drc}, LVS {so.lvs_detail}")
+        return bad
 
 
 def _flow_library(name: str, corner: str, rcx: bool = False) -> flow.FlowLibrary:
     return flow.hd_library(corner, rcx) if name == "hd" else flow.knit_library(paths.liberty(corner), rcx)
 
 
-def _sim_sources(name: str) -> tuple[list[Path], tuple[str, ...]]:
-    """Cell models for simulation: ours with specify delays from our tt Liberty; the kit's
-    functional models for hd."""
+def _sim_sources(name: str) -> tuple[list[Path], tuple[str, ...], bool]:
+    """Cell models for simulation: ours with the specify delays from our tt Liberty; the kit's
+    functional models (unit delay) for hd."""
     if name == "hd":
         v = kit.sky130a() / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
-        return [v / "primitives.v", v / "sky130_fd_sc_hd.v"], ("FUNCTIONAL", "UNIT_DELAY=#1")
-    return [paths.BUILD / "lib" / f"{paths.LIBRARY}.v"], ()
+        return [v / "primitives.v", v / "sky130_fd_sc_hd.v"], ("FUNCTIONAL", "UNIT_DELAY=#1"), False
+    return [paths.BUILD / "lib" / f"{paths.LIBRARY}.v"], (), True
 
 
 def simulate(name: str, logic_v: Path, work: Path) -> list[str]:
     """The routed netlist written and read through both ports; mismatches against the model."""
     work.mkdir(parents=True, exist_ok=True)
     (work / "tb.v").write_text(regfile.testbench(regfile.Netlist(DESIGN), WORDS, BITS))
-    models, defines = _sim_sources(name)
-    printed = iverilog.simulate([work / "tb.v", logic_v, *models], work, defines)
+    models, defines, specify = _sim_sources(name)
+    printed = iverilog.simulate([work / "tb.v", logic_v, *models], work, defines, specify=specify)
     return regfile.check_reads(printed, WORDS, BITS)
 
 
-def build(name: str, work: Path) -> RfResult:
+def _cell_areas(lefs: list[Path]) -> dict[str, float]:
+    """MACRO -> SIZE area (um^2) from LEF text."""
+    out, macro = {}, None
+    for lef in lefs:
+        for ln in lef.read_text().splitlines():
+            t = ln.split()
+            if t[:1] == ["MACRO"]:
+                macro = t[1]
+            elif t[:1] == ["SIZE"] and macro:
+                out[macro] = float(t[1]) * float(t[3])
+    return out
+
+
+def build(name: str, work: Path, sign: bool | None = None, log: Callable[[str], None] = print) -> RfResult:
+    """Route the block from library ``name`` and check it; ``sign`` (default: ours only) merges
+    the GDS and runs Magic DRC, KLayout DRC and LVS (our cell layouts are needed for it)."""
+    sign = name != "hd" if sign is None else sign
     cs = CELLSETS[name]
     work = work.resolve()
     work.mkdir(parents=True, exist_ok=True)
@@ -65,14 +111,36 @@ def build(name: str, work: Path) -> RfResult:
     src = work / f"{DESIGN}.v"
     src.write_text(nl.verilog())
     lib = _flow_library(name, TYPICAL.name, rcx=True)
-    fr = flow.run(DESIGN, work / "route", lib, verilog=src,
-                  config=flow.design_dir(DESIGN) / f"config_{name}.tcl")
-    res = RfResult(name, fr, instances_logic=len(nl.insts))
+    areas = _cell_areas(list(lib.lefs))
+    missing = sorted({c for c, _, _ in nl.insts} - set(areas))
+    if missing:
+        raise RuntimeError(f"{DESIGN} ({name}): cells not in the library's LEF: {missing}")
+    log(f"[{name}] netlist: {len(nl.insts)} cells; placing and routing (OpenROAD)")
+    fr = flow.run(DESIGN, work / "route", lib, verilog=src, config=flow.design_dir(DESIGN) / f"config_{name}.tcl")
+    res = RfResult(name, fr, instances_logic=len(nl.insts),
+                   cell_um2=sum(areas[c] for c, _, _ in nl.insts))
+    res.seconds["route"] = fr.seconds
+    log(f"[{name}] routed in {fr.seconds:.0f} s: DRT violations {fr.drt_violations}, core {fr.core_um2:.1f} um^2 "
+        f"({res.um2_per_bit:.2f} um^2/bit, utilisation {100 * res.utilisation:.1f} %), wire {fr.wirelength_um:.0f} um")
     masters = {cell for cell, _, _ in nl.insts}
     res.pin_access = pins.table(fr.access_points, [p.read_text() for p in lib.lefs], masters)
+    log(f"[{name}] pin access: minimum {res.min_signal_access} access points per signal pin")
+    if sign:
+        t = time.perf_counter()
+        log(f"[{name}] sign-off: merged GDS, Magic DRC, KLayout DRC, netgen LVS")
+        res.signoff = signoff.run(DESIGN, fr.def_file, fr.verilog, work / "signoff")
+        so = res.signoff
+        res.seconds["signoff"] = round(time.perf_counter() - t, 2)
+        log(f"[{name}] sign-off in {res.seconds['signoff']:.0f} s: Magic DRC {so.magic_drc}, "
+            f"KLayout DRC {so.klayout_drc}, LVS {so.lvs_detail}")
     logic_v = fr.work / f"{DESIGN}_logic.v"
+    t = time.perf_counter()
     for corner in (TYPICAL.name, SLOW.name):
-        res.timing[corner] = sta.timing(corner, _flow_library(name, corner).liberty, logic_v, DESIGN,
-                                        flow.design_dir(DESIGN) / f"{DESIGN}.sdc", fr.spef, work / "sta")
+        res.timing[corner] = tm = sta.timing(corner, _flow_library(name, corner).liberty, logic_v, DESIGN,
+                                             flow.design_dir(DESIGN) / f"{DESIGN}.sdc", fr.spef, work / "sta")
+        log(f"[{name}] STA {corner}: read {tm.read_ns:.3f} ns ({tm.read_path}), "
+            f"write {tm.write_ns:.3f} ns ({tm.write_path})")
     res.sim_errors = simulate(name, logic_v, work / "sim")
+    res.seconds["sta_sim"] = round(time.perf_counter() - t, 2)
+    log(f"[{name}] gate-level simulation of the routed netlist: {len(res.sim_errors)} mismatches")
     return res

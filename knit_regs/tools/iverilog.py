@@ -6,8 +6,10 @@ from pathlib import Path
 from . import run
 
 
-def simulate(sources: list[Path], work: Path, defines: tuple[str, ...] = ()) -> str:
+def simulate(sources: list[Path], work: Path, defines: tuple[str, ...] = (), specify: bool = False) -> str:
+    """``specify``: the models' specify blocks give the delays (iverilog -gspecify)."""
     work.mkdir(parents=True, exist_ok=True)
     exe = work / "sim.vvp"
-    run("iverilog", [*(f"-D{d}" for d in defines), "-o", exe, *sources], check=True)
+    run("iverilog", [*(["-gspecify"] if specify else []), *(f"-D{d}" for d in defines), "-o", exe, *sources],
+        check=True)
     return run("vvp", [exe], check=True).stdout

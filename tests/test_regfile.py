@@ -12,6 +12,12 @@ def _sim(nl: regfile.Netlist, tmp_path) -> list[str]:
     return rf.simulate("hd", src, tmp_path / "sim")
 
 
+def _sim_knit(nl: regfile.Netlist, tmp_path) -> list[str]:
+    src = tmp_path / "rf.v"
+    src.write_text(nl.verilog())
+    return rf.simulate("knit", src, tmp_path / "sim")
+
+
 def test_netlist_counts():
     nl = regfile.regfile(regfile.HD)
     cells = [c for c, _, _ in nl.insts]
@@ -56,3 +62,34 @@ def test_decoders_refuse_roles_they_cannot_use():
         regfile.regfile(dataclasses.replace(regfile.KNIT, decoder="nand3"))
     with pytest.raises(ValueError):
         regfile.regfile(dataclasses.replace(regfile.KNIT, data_inv=None))
+
+
+def test_knit_netlist_reads_back_every_word_with_our_models(library, tmp_path):
+    """Our cells' Verilog (specify delays from our tt Liberty) run the generated netlist."""
+    assert _sim_knit(regfile.regfile(regfile.KNIT), tmp_path) == []
+
+
+def test_knit_swapped_read_bits_are_caught(library, tmp_path):
+    nl = regfile.regfile(regfile.KNIT)
+    for cell, name, conn in nl.insts:
+        if name.startswith("r0_rd") and conn.get("RBL") in ("RD0[2]", "RD0[5]"):
+            conn["RBL"] = "RD0[5]" if conn["RBL"] == "RD0[2]" else "RD0[2]"
+    errors = _sim_knit(nl, tmp_path)
+    assert errors and all("RD0" in e for e in errors), errors[:5]
+
+
+def test_knit_netlist_times_read_and_write_paths_before_routing(library, tmp_path):
+    """OpenSTA with our Liberty at tt and ss finds the RA -> RD read path through the decoder,
+    a wordline driver and a tri-state read port, and the write path to a latch bit."""
+    from knit_regs import paths
+    from knit_regs.blocks import flow, sta
+    from knit_regs.tech.corners import SLOW, TYPICAL
+    src = tmp_path / "rf.v"
+    src.write_text(regfile.regfile(regfile.KNIT).verilog())
+    t = {c: sta.timing(c, paths.liberty(c), src, rf.DESIGN, flow.design_dir(rf.DESIGN) / f"{rf.DESIGN}.sdc",
+                       None, tmp_path / "sta") for c in (TYPICAL.name, SLOW.name)}
+    for c, tm in t.items():
+        assert tm.read_path.startswith("RA") and tm.read_path.split(" -> ")[1].startswith("RD"), (c, tm)
+        assert "bit" in tm.write_path, (c, tm)
+        assert 0 < tm.read_ns < 5 and 0 < tm.write_ns < 5, (c, tm)
+    assert t[SLOW.name].read_ns > t[TYPICAL.name].read_ns

@@ -69,20 +69,24 @@ def _flow_library(name: str, corner: str, rcx: bool = False) -> flow.FlowLibrary
     return flow.hd_library(corner, rcx) if name == "hd" else flow.knit_library(paths.liberty(corner), rcx)
 
 
-def _sim_sources(name: str) -> tuple[list[Path], tuple[str, ...], bool]:
-    """Cell models for simulation: ours with the specify delays from our tt Liberty; the kit's
-    functional models (unit delay) for hd."""
+def _sim_sources(name: str, work: Path) -> tuple[list[Path], tuple[str, ...], bool]:
+    """Cell models for simulation: ours with the specify delays from our tt Liberty (written
+    from the built cells into ``work``, as `knit-regs views` writes them); the kit's functional
+    models (unit delay) for hd."""
     if name == "hd":
         v = kit.sky130a() / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
         return [v / "primitives.v", v / "sky130_fd_sc_hd.v"], ("FUNCTIONAL", "UNIT_DELAY=#1"), False
-    return [paths.BUILD / "lib" / f"{paths.LIBRARY}.v"], (), True
+    from ..views.cli import verilog_library
+    models = work / f"{paths.LIBRARY}.v"
+    models.write_text(verilog_library(paths.require_built(), paths.liberty(TYPICAL.name).read_text()))
+    return [models], (), True
 
 
 def simulate(name: str, logic_v: Path, work: Path) -> list[str]:
     """The routed netlist written and read through both ports; mismatches against the model."""
     work.mkdir(parents=True, exist_ok=True)
     (work / "tb.v").write_text(regfile.testbench(regfile.Netlist(DESIGN), WORDS, BITS))
-    models, defines, specify = _sim_sources(name)
+    models, defines, specify = _sim_sources(name, work)
     printed = iverilog.simulate([work / "tb.v", logic_v, *models], work, defines, specify=specify)
     return regfile.check_reads(printed, WORDS, BITS)
 

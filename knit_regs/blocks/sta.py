@@ -1,5 +1,6 @@
 """Static timing of a routed block with OpenSTA: the logic netlist, the SPEF
-that OpenROAD's RC extraction wrote, and one Liberty per corner.
+that OpenROAD's RC extraction wrote (none: wires without parasitics, before routing),
+and one Liberty per corner.
 
 Two figures per corner: the worst read path (read address ports to read data
 ports) and the worst write path (write ports to a storage cell's enable or data
@@ -23,11 +24,11 @@ class Timing:
     write_path: str
 
 
-def _script(liberty: Path, verilog: Path, design: str, sdc: Path, spef: Path,
+def _script(liberty: Path, verilog: Path, design: str, sdc: Path, spef: Path | None,
             read: tuple[str, str], write: str) -> str:
     return "\n".join([
         f"read_liberty {{{liberty}}}", f"read_verilog {{{verilog}}}", f"link_design {design}",
-        f"read_sdc {{{sdc}}}", f"read_spef {{{spef}}}",
+        f"read_sdc {{{sdc}}}", *([f"read_spef {{{spef}}}"] if spef else []),
         'puts "KNIT_READ"',
         f"report_checks -path_delay max -from [get_ports {{{read[0]}}}] -to [get_ports {{{read[1]}}}] "
         "-format full -digits 4",
@@ -46,7 +47,7 @@ def _path(report: str) -> tuple[float, str]:
     return float(arrival.group(1)), f"{start.group(1)} -> {end.group(1)}"
 
 
-def timing(corner: str, liberty: Path, verilog: Path, design: str, sdc: Path, spef: Path, work: Path,
+def timing(corner: str, liberty: Path, verilog: Path, design: str, sdc: Path, spef: Path | None, work: Path,
            read=("RA0* RA1*", "RD0* RD1*"), write="WA* WD* WE") -> Timing:
     work.mkdir(parents=True, exist_ok=True)
     tcl = work / f"sta_{corner}.tcl"

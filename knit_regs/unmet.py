@@ -134,8 +134,32 @@ def _staged() -> Measure:
     return Measure(f"{n} schematics", n == 0)
 
 
+def _rf_vs_hd(figure: str, goal: float) -> Measure:
+    """A ratio ours/hd of the register file's comparison table (docs/reports/rf8x8.md, written by
+    `knit-regs block rf8x8_1w2r --report`): block flows belong in reports, not in re-run tests."""
+    from .blocks import rf_report
+    r = rf_report.read_ratio(figure)
+    return Measure(f"{r:.2f}x", r <= goal)
+
+
+def _rf_blocked_pins() -> Measure:
+    """Pins of our cells that OpenROAD's detailed router finds no access point for in
+    rf8x8_1w2r (DRT-0073: the router stops there); "none" once it gets past pin access."""
+    import tempfile
+
+    from .blocks import rf
+    with tempfile.TemporaryDirectory() as d:
+        try:
+            rf.route("knit", Path(d), log=lambda s: None)
+        except rf.PinAccessError as e:
+            return Measure(", ".join(f"{m}/{p}" for m, p in e.pins), False)
+    return Measure("none", True)
+
+
 MEASURES: dict[str, Callable[[], Measure]] = {
     "m2-staged": _staged,
+    "rf-knit-route": _rf_blocked_pins,
+    "rf-area-vs-hd": lambda: _rf_vs_hd("core um^2 per bit", 0.5),
     "case-mux4-tg": lambda: _case_clean("mux4_tg"),
     "case-dlat-p-en": lambda: _case_clean("dlat_p_en"),
     "width-buf1": lambda: _sites("knit_buf_1", paths.CELLS, 3),

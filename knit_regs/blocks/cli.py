@@ -36,11 +36,22 @@ def _run_rf(args) -> int:
     from . import rf, rf_report
     work = (args.work or paths.BUILD / "blocks" / args.design).resolve()
     if args.report:
-        res = {n: rf.build(n, work / n) for n in ("knit", "hd")}
-        out = rf_report.write(res["knit"], res["hd"])
-        print(f"wrote {out}")
-    else:
+        args.library = "knit"
+    try:
         res = {args.library: rf.build(args.library, work / args.library)}
+    except rf.PinAccessError as e:
+        if not (args.report and args.library == "knit"):
+            print(e)
+            print("FAIL")
+            return 1
+        res = {"knit": e}
+    if args.report:
+        hd = rf.build("hd", work / "hd")
+        print(f"wrote {rf_report.write(res['knit'], hd)}")
+    if isinstance(res.get("knit"), rf.PinAccessError):
+        print(res["knit"])
+        print("FAIL")
+        return 1
     bad = [f"{n}: {f}" for n, r in res.items() for f in r.failures() if n == "knit"]
     print("\n".join(bad) if bad else "", end="\n" if bad else "")
     print("PASS" if not bad else "FAIL")

@@ -8,6 +8,7 @@ The same OpenROAD script builds it from our cells and from sky130_fd_sc_hd's
 """
 from __future__ import annotations
 
+import re
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -22,6 +23,31 @@ from . import flow, pins, regfile, signoff, sta
 DESIGN = "rf8x8_1w2r"
 WORDS, BITS = 8, 8
 CELLSETS = {"hd": regfile.HD, "knit": regfile.KNIT}
+
+
+class PinAccessError(RuntimeError):
+    """OpenROAD's detailed router found no access point for some pins (DRT-0073) and stopped."""
+
+    def __init__(self, library: str, pins: list[tuple[str, str]], messages: list[str], core_um2: float,
+                 cell_um2: float, log: Path):
+        self.library, self.pins, self.messages, self.core_um2, self.cell_um2, self.log = \
+            library, pins, messages, core_um2, cell_um2, log
+        super().__init__(f"{DESIGN} ({library}): no access point for " +
+                         ", ".join(f"{m}/{p}" for m, p in pins) + f" (DRT-0073); see {log}")
+
+    @property
+    def um2_per_bit(self) -> float:
+        return self.core_um2 / (WORDS * BITS)
+
+
+def _pin_access_failure(library: str, log: Path, cell_um2: float) -> PinAccessError | None:
+    text = log.read_text() if log.is_file() else ""
+    msgs = re.findall(r"^\[ERROR DRT-0073\] .*$", text, re.M)
+    if not msgs:
+        return None
+    pins = sorted({(m, p) for p, m in re.findall(r"for \S+?/(\S+) \((\S+)\)", "\n".join(msgs))})
+    core = re.search(r"IFP-0102\] Core area:\s+([\d.]+)", text)
+    return PinAccessError(library, pins, msgs, float(core.group(1)) if core else float("nan"), cell_um2, log)
 
 
 @dataclass
@@ -104,10 +130,11 @@ def _cell_areas(lefs: list[Path]) -> dict[str, float]:
     return out
 
 
-def build(name: str, work: Path, sign: bool | None = None, log: Callable[[str], None] = print) -> RfResult:
-    """Route the block from library ``name`` and check it; ``sign`` (default: ours only) merges
-    the GDS and runs Magic DRC, KLayout DRC and LVS (our cell layouts are needed for it)."""
-    sign = name != "hd" if sign is None else sign
+def route(name: str, work: Path, log: Callable[[str], None] = print
+          ) -> tuple[regfile.Netlist, flow.FlowLibrary, flow.FlowResult, float]:
+    """Netlist, OpenROAD place and route (with RC extraction) of library ``name``: (netlist,
+    library, route result, cell area in um^2).  PinAccessError when the router finds no access
+    point for a pin."""
     cs = CELLSETS[name]
     work = work.resolve()
     work.mkdir(parents=True, exist_ok=True)
@@ -119,10 +146,24 @@ def build(name: str, work: Path, sign: bool | None = None, log: Callable[[str], 
     missing = sorted({c for c, _, _ in nl.insts} - set(areas))
     if missing:
         raise RuntimeError(f"{DESIGN} ({name}): cells not in the library's LEF: {missing}")
-    log(f"[{name}] netlist: {len(nl.insts)} cells; placing and routing (OpenROAD)")
-    fr = flow.run(DESIGN, work / "route", lib, verilog=src, config=flow.design_dir(DESIGN) / f"config_{name}.tcl")
-    res = RfResult(name, fr, instances_logic=len(nl.insts),
-                   cell_um2=sum(areas[c] for c, _, _ in nl.insts))
+    cell_um2 = sum(areas[c] for c, _, _ in nl.insts)
+    log(f"[{name}] netlist: {len(nl.insts)} cells, {cell_um2:.1f} um^2; placing and routing (OpenROAD)")
+    try:
+        fr = flow.run(DESIGN, work / "route", lib, verilog=src, config=flow.design_dir(DESIGN) / f"config_{name}.tcl")
+    except RuntimeError:
+        blocked = _pin_access_failure(name, work / "route" / "openroad.log", cell_um2)
+        if blocked:
+            raise blocked from None
+        raise
+    return nl, lib, fr, cell_um2
+
+
+def build(name: str, work: Path, sign: bool | None = None, log: Callable[[str], None] = print) -> RfResult:
+    """Route the block from library ``name`` and check it; ``sign`` (default: ours only) merges
+    the GDS and runs Magic DRC, KLayout DRC and LVS (our cell layouts are needed for it)."""
+    sign = name != "hd" if sign is None else sign
+    nl, lib, fr, cell_um2 = route(name, work, log)
+    res = RfResult(name, fr, instances_logic=len(nl.insts), cell_um2=cell_um2)
     res.seconds["route"] = fr.seconds
     log(f"[{name}] routed in {fr.seconds:.0f} s: DRT violations {fr.drt_violations}, core {fr.core_um2:.1f} um^2 "
         f"({res.um2_per_bit:.2f} um^2/bit, utilisation {100 * res.utilisation:.1f} %), wire {fr.wirelength_um:.0f} um")

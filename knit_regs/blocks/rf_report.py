@@ -13,7 +13,9 @@ from .. import paths
 from ..tech.corners import SLOW, TYPICAL
 from ..views.render import render_png
 from . import pins, regfile
-from .rf import BITS, DESIGN, WORDS, RfResult
+from .rf import BITS, DESIGN, WORDS, PinAccessError, RfResult
+
+NOT_ROUTED = "not routed"
 
 REPORT = paths.REPORTS / "rf8x8.md"
 PNG = paths.REPORTS / "rf8x8.png"
@@ -26,35 +28,52 @@ def _cells(cs: regfile.CellSet) -> str:
     return ", ".join(f"{c} x{k}" for c, k in sorted(n.items(), key=lambda x: -x[1]))
 
 
-def comparison_rows(knit: RfResult, hd: RfResult) -> list[tuple[str, str, str, str]]:
-    """(figure, ours, hd, ours/hd)."""
+def comparison_rows(knit: RfResult | PinAccessError, hd: RfResult) -> list[tuple[str, str, str, str]]:
+    """(figure, ours, hd, ours/hd).  Ours may have stopped at pin access (PinAccessError): then
+    its floorplan figures (core and cell area) are given and the routed ones are "not routed"."""
+    routed = isinstance(knit, RfResult)
+    core = knit.route.core_um2 if routed else knit.core_um2
+    nr = (NOT_ROUTED, "")
+
     def ratio(a: float, b: float) -> str:
         return f"{a / b:.2f}"
+
+    def row(fig: str, ours, theirs: str, r: str = "") -> tuple[str, str, str, str]:
+        return (fig, ours, theirs, r) if routed else (fig, NOT_ROUTED, theirs, "")
     rows = [
-        ("core area (um^2)", f"{knit.route.core_um2:.1f}", f"{hd.route.core_um2:.1f}",
-         ratio(knit.route.core_um2, hd.route.core_um2)),
-        ("core um^2 per bit", f"{knit.um2_per_bit:.2f}", f"{hd.um2_per_bit:.2f}", ratio(knit.um2_per_bit, hd.um2_per_bit)),
+        ("core area (um^2)" + ("" if routed else ", ours: floorplan"), f"{core:.1f}", f"{hd.route.core_um2:.1f}",
+         ratio(core, hd.route.core_um2)),
+        ("core um^2 per bit", f"{core / (WORDS * BITS):.2f}", f"{hd.um2_per_bit:.2f}",
+         ratio(core / (WORDS * BITS), hd.um2_per_bit)),
         ("cell area (um^2, logic cells)", f"{knit.cell_um2:.1f}", f"{hd.cell_um2:.1f}", ratio(knit.cell_um2, hd.cell_um2)),
-        ("utilisation (logic cells / core)", f"{100 * knit.utilisation:.1f} %", f"{100 * hd.utilisation:.1f} %", ""),
-        ("logic cells", str(knit.instances_logic), str(hd.instances_logic), ""),
-        ("instances with taps and fillers", str(knit.route.instances), str(hd.route.instances), ""),
-        ("detailed-route violations", str(knit.route.drt_violations), str(hd.route.drt_violations), ""),
-        ("pin access: fewest access points of a signal pin", str(knit.min_signal_access), str(hd.min_signal_access), ""),
-        ("pin access: signal pins with < 2 access points",
-         str(sum(n < pins.MIN_SIGNAL_APS for n in knit.pin_access.values())),
-         str(sum(n < pins.MIN_SIGNAL_APS for n in hd.pin_access.values())), ""),
+        ("utilisation (logic cells / core)", f"{100 * knit.cell_um2 / core:.1f} %", f"{100 * hd.utilisation:.1f} %", ""),
+        ("logic cells", str(len(regfile.regfile(regfile.KNIT).insts)), str(hd.instances_logic), ""),
     ]
+    if routed:
+        rows.append(("instances with taps and fillers", str(knit.route.instances), str(hd.route.instances), ""))
+    rows.append(("detailed-route violations",
+                 str(knit.route.drt_violations) if routed else "stopped: DRT-0073", str(hd.route.drt_violations), ""))
+    rows.append(("pin access: fewest access points of a signal pin",
+                 str(knit.min_signal_access) if routed else "0", str(hd.min_signal_access), ""))
+    rows.append(("pin access: signal pins with < 2 access points",
+                 str(sum(n < pins.MIN_SIGNAL_APS for n in knit.pin_access.values())) if routed else
+                 ", ".join(f"{m}/{p}" for m, p in knit.pins),
+                 str(sum(n < pins.MIN_SIGNAL_APS for n in hd.pin_access.values())), ""))
     for c in (TYPICAL.name, SLOW.name):
-        k, h = knit.timing[c], hd.timing[c]
-        rows.append((f"worst read path RA -> RD at {c} (ns)", f"{k.read_ns:.3f}", f"{h.read_ns:.3f}",
-                     ratio(k.read_ns, h.read_ns)))
+        h = hd.timing[c]
+        k = knit.timing[c].read_ns if routed else 0.0
+        rows.append(row(f"worst read path RA -> RD at {c} (ns)", f"{k:.3f}", f"{h.read_ns:.3f}",
+                        ratio(k, h.read_ns) if routed else ""))
     for c in (TYPICAL.name, SLOW.name):
-        k, h = knit.timing[c], hd.timing[c]
-        rows.append((f"write path (WA/WD/WE to a latch) at {c} (ns)", f"{k.write_ns:.3f}", f"{h.write_ns:.3f}",
-                     ratio(k.write_ns, h.write_ns)))
-    rows.append(("routed wirelength (um)", f"{knit.route.wirelength_um:.0f}", f"{hd.route.wirelength_um:.0f}",
-                 ratio(knit.route.wirelength_um, hd.route.wirelength_um)))
-    rows.append(("gate-level simulation mismatches", str(len(knit.sim_errors)), str(len(hd.sim_errors)), ""))
+        h = hd.timing[c]
+        k = knit.timing[c].write_ns if routed else 0.0
+        rows.append(row(f"write path (WA/WD/WE to a latch) at {c} (ns)", f"{k:.3f}", f"{h.write_ns:.3f}",
+                        ratio(k, h.write_ns) if routed else ""))
+    wl = knit.route.wirelength_um if routed else 0.0
+    rows.append(row("routed wirelength (um)", f"{wl:.0f}", f"{hd.route.wirelength_um:.0f}",
+                    ratio(wl, hd.route.wirelength_um) if routed else ""))
+    rows.append(row("gate-level simulation mismatches (routed netlist)",
+                    str(len(knit.sim_errors)) if routed else "", str(len(hd.sim_errors))))
     return rows
 
 
@@ -67,8 +86,9 @@ def read_ratio(figure: str, report: Path | None = None) -> float:
     raise KeyError(f"{(report or REPORT).name}: no row '{figure}' in the comparison table")
 
 
-def write(knit: RfResult, hd: RfResult, report: Path = REPORT, png: Path = PNG) -> Path:
-    so = knit.signoff
+def write(knit: RfResult | PinAccessError, hd: RfResult, report: Path = REPORT, png: Path = PNG) -> Path:
+    routed = isinstance(knit, RfResult)
+    so = knit.signoff if routed else None
     if so is not None and so.gds.is_file():
         render_png(so.gds, DESIGN, png, width_px=640)
     lines = [
@@ -86,24 +106,44 @@ def write(knit: RfResult, hd: RfResult, report: Path = REPORT, png: Path = PNG) 
         f"- ours (decoder `{regfile.KNIT.decoder}`): {_cells(regfile.KNIT)}",
         f"- hd (decoder `{regfile.HD.decoder}`): {_cells(regfile.HD)}",
         "",
-        "Ours: NAND2 predecode of the two low address bits, NOR2 word selects (active high),",
-        "wordline drivers; the write-enable latch bit `knit_webit_1` stores !WD (WD is inverted",
-        "once per bit) and two one-port tri-state read ports `knit_rdt1_1` per bit invert it back",
-        "onto RD0/RD1.",
+        "Ours: NAND2 predecode of the two low address bits (and of the high bit with WE for the",
+        "write), NOR2 word selects (active high), wordline drivers (X4 read, X2 write); the",
+        "write-enable latch bit `knit_webit_1` stores !WD (WD is inverted once per bit) and two",
+        "one-port tri-state read ports `knit_rdt1_1` per bit (RBL = !A while RWL is high) invert it",
+        "back onto RD0/RD1. hd: per-word NAND3 decode, NOR2 write gate, buf_4 wordline drivers,",
+        "dlxtp_1 storage, two ebufn_2 per bit.",
         "",
-        "## Comparison",
-        "",
-        "| figure | ours | hd | ours/hd |",
-        "|---|---:|---:|---:|",
     ]
+    if not routed:
+        lines += [
+            "## Our block does not route yet",
+            "",
+            f"OpenROAD's detailed router stops in pin access: no access point for "
+            f"{', '.join(f'`{m}/{p}`' for m, p in knit.pins)} (DRT-0073, {len(knit.messages)} messages, the first:",
+            f"`{knit.messages[0]}`). The pin is an li1 pad without a met1 via1 pad (docs/reports/gen2.md,",
+            "unmet row `pin-pads`) under the cell's own met1 of another net, so no mcon with its met1",
+            "landing fits on it.",
+            "The floorplan (core area at the configured utilisation) is measured; every routed figure",
+            "waits for that pin (docs/unmet.md, `rf-knit-route`). Before routing, our netlist reads back",
+            "every word with our Verilog models and is timed by OpenSTA with our Liberty",
+            "(tests/test_regfile.py).",
+            "",
+        ]
+    lines += ["## Comparison", "", "| figure | ours | hd | ours/hd |", "|---|---:|---:|---:|"]
     lines += [f"| {a} | {b} | {c} | {d} |" for a, b, c, d in comparison_rows(knit, hd)]
-    area = knit.um2_per_bit / hd.um2_per_bit
-    read = max(knit.timing[c].read_ns / hd.timing[c].read_ns for c in (TYPICAL.name, SLOW.name))
+    area = (knit.um2_per_bit if routed else knit.um2_per_bit) / hd.um2_per_bit
+    lines += ["",
+              f"Goals (issue 11): core um^2 per bit <= {GOAL_AREA}x hd's: {area:.2f}x "
+              f"({'met' if area <= GOAL_AREA else 'not met, docs/unmet.md'}); the logic cells alone take "
+              f"{knit.cell_um2 / (WORDS * BITS):.2f} um^2 per bit ({knit.cell_um2 / (WORDS * BITS) / hd.um2_per_bit:.2f}x "
+              "hd's core per bit)."]
+    if routed:
+        read = max(knit.timing[c].read_ns / hd.timing[c].read_ns for c in (TYPICAL.name, SLOW.name))
+        lines.append(f"Worst read path <= {GOAL_READ}x hd's: {read:.2f}x at the worse corner "
+                     f"({'met' if read <= GOAL_READ else 'not met, docs/unmet.md'}).")
+    else:
+        lines.append(f"Worst read path <= {GOAL_READ}x hd's: not measured (our block is not routed).")
     lines += [
-        "",
-        f"Goals (issue 11): core um^2 per bit <= {GOAL_AREA}x hd's: {area:.2f}x "
-        f"({'met' if area <= GOAL_AREA else 'not met, docs/unmet.md'}); worst read path <= {GOAL_READ}x hd's: "
-        f"{read:.2f}x at the worse corner ({'met' if read <= GOAL_READ else 'not met, docs/unmet.md'}).",
         "",
         "Timing: OpenSTA on the routed logic netlist with the SPEF of OpenROAD's RC extraction",
         "(`extract_parasitics`, the sky130hd platform's rules), inputs 0.1 ns slew, outputs 5 fF;",
@@ -112,9 +152,9 @@ def write(knit: RfResult, hd: RfResult, report: Path = REPORT, png: Path = PNG) 
         "",
     ]
     for c in (TYPICAL.name, SLOW.name):
-        k, h = knit.timing[c], hd.timing[c]
-        lines.append(f"- {c}: ours read `{k.read_path}`, write `{k.write_path}`; hd read `{h.read_path}`, "
-                     f"write `{h.write_path}`")
+        h = hd.timing[c]
+        ours = f"ours read `{knit.timing[c].read_path}`, write `{knit.timing[c].write_path}`; " if routed else ""
+        lines.append(f"- {c}: {ours}hd read `{h.read_path}`, write `{h.write_path}`")
     if so is not None:
         lines += ["", "## Sign-off of our block", "",
                   f"Merged GDS (routed DEF + our cell layouts): Magic DRC {so.magic_drc}, KLayout DRC "
@@ -125,11 +165,15 @@ def write(knit: RfResult, hd: RfResult, report: Path = REPORT, png: Path = PNG) 
                   f"{len(knit.sim_errors)} mismatches against the Python model."]
     lines += ["", "## Pin access", "",
               "Access points found by OpenROAD's detailed router (pin-access analysis) per master pin;",
-              f"a signal pin with fewer than {pins.MIN_SIGNAL_APS} fails.", "",
-              "| library | cell | pin | access points |", "|---|---|---|---:|"]
-    for name, r in (("ours", knit), ("hd", hd)):
-        lines += [f"| {name} | {m} | {p} | {n} |" for (m, p), n in r.pin_access.items()]
-    if png.is_file():
+              f"a signal pin with fewer than {pins.MIN_SIGNAL_APS} fails."]
+    if not routed:
+        lines += ["Ours: the router stops at the pins it cannot reach; those are listed with 0 (the other",
+                  "pins get their count once it routes)."]
+    lines += ["", "| library | cell | pin | access points |", "|---|---|---|---:|"]
+    ours = knit.pin_access if routed else {k: 0 for k in knit.pins}
+    for name, pa in (("ours", ours), ("hd", hd.pin_access)):
+        lines += [f"| {name} | {m} | {p} | {n} |" for (m, p), n in pa.items()]
+    if png.is_file() and routed:
         lines += ["", "## Routed block", "", f"![{DESIGN} routed, our cells]({png.name})",
                   "", "Rendered by KLayout from the merged GDS with the kit's layer colours."]
     report.write_text("\n".join(lines) + "\n")

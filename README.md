@@ -39,7 +39,7 @@ Liberty number 4 significant digits, so a rerun is byte-identical.
 | Liberty | `knit_regs/liberty/` | the Liberty writer and a reader |
 | views | `knit_regs/views/`, `lib/` | SITE LEF, tracks, cell LEF with antenna areas (`antenna.py`) and Liberty (committed in `lib/`); Verilog with specify, SPICE, CDL, datasheets (build/) |
 | platform | `platform/knit130/`, `knit_regs/views/platform.py` | the library as an OpenROAD-flow-scripts platform, written to `build/platform/knit130/` |
-| blocks | `knit_regs/blocks/`, `blocks/`, `designs/knit130/` | OpenROAD place and route of a demo block; a design through ORFS on the platform (`orfs.py`); merged-GDS DRC and LVS |
+| blocks | `knit_regs/blocks/`, `blocks/`, `designs/knit130/` | OpenROAD place and route of a demo block and of the register file `rf8x8_1w2r` (`regfile.py`, `rf.py`); a design through ORFS on the platform (`orfs.py`); merged-GDS DRC and LVS |
 
 Commands: `knit-regs template [--json]`, `knit-regs build [CELL ...] [-j N]`,
 `knit-regs characterize`, `knit-regs views`, `knit-regs datasheets`, `knit-regs block`,
@@ -65,6 +65,16 @@ Commands: `knit-regs template [--json]`, `knit-regs build [CELL ...] [-j N]`,
 Power pins use the kit's names: `VPWR`, `VGND`, `VPB` (nwell), `VNB` (p-substrate).
 The tap cell ties the wells to the rails, so it has `VPWR` and `VGND` only.
 Fill, decap, tap and diode cells carry no met1 outside the two rail bands (`tests/test_post_route.py`).
+
+## Register file rf8x8_1w2r
+
+`knit-regs block rf8x8_1w2r` writes the 8 x 8 latch register file (1 write, 2 asynchronous read
+ports) from our cells (`regfile.KNIT`: `knit_webit_1` storage, two `knit_rdt1_1` read ports per
+bit, NAND2/NOR2 decode, `knit_wldrv` word lines), places and routes it with the same OpenROAD script
+as the sky130_fd_sc_hd comparison block (`--library hd`), signs off the merged GDS, reports pin
+access, STA at tt and ss on the extracted parasitics and simulates the routed netlist against the
+Python model; `--report` writes `docs/reports/rf8x8.md`. Today the router stops at pin access
+(`knit_webit_1/WBL` has no access point, docs/unmet.md `rf-knit-route`).
 
 ## OpenROAD-flow-scripts platform
 

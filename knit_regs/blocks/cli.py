@@ -47,7 +47,8 @@ def _run_rf(args) -> int:
         res = {"knit": e}
     if args.report:
         hd = rf.build("hd", work / "hd")
-        print(f"wrote {rf_report.write(res['knit'], hd)}")
+        pre = rf_report.prelayout_timing(work / "prelayout")
+        print(f"wrote {rf_report.write(res['knit'], hd, prelayout=pre)}")
     if isinstance(res.get("knit"), rf.PinAccessError):
         print(res["knit"])
         print("FAIL")

@@ -69,7 +69,7 @@ HD = CellSet(
 # ("A", "RWL0", "RWL1", "RBL0", "RBL1")) takes the two-port cell when it is.)
 KNIT = CellSet(
     "knit",
-    inv=Role("knit_inv_1", ("A", "Y")),
+    inv=Role("knit_inv_2", ("A", "Y")),     # as wide as inv_1; the address complements fan out to 8
     nand3=None,
     nor2=Role("knit_nor2_1", ("A", "B", "Y")),
     wl_driver=Role("knit_wldrv_4", ("A", "X")),

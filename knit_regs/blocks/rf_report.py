@@ -12,7 +12,7 @@ from pathlib import Path
 from .. import paths
 from ..tech.corners import SLOW, TYPICAL
 from ..views.render import render_png
-from . import pins, regfile
+from . import flow, pins, regfile, sta
 from .rf import BITS, DESIGN, WORDS, PinAccessError, RfResult
 
 NOT_ROUTED = "not routed"
@@ -77,6 +77,21 @@ def comparison_rows(knit: RfResult | PinAccessError, hd: RfResult) -> list[tuple
     return rows
 
 
+def prelayout_timing(work: Path) -> dict[tuple[str, str], "sta.Timing"]:
+    """(library, corner) -> OpenSTA on the generated netlist without parasitics (before routing):
+    the same cells' delays for both libraries, whether or not a block routes."""
+    from .rf import _flow_library
+    out = {}
+    for name, cs in (("knit", regfile.KNIT), ("hd", regfile.HD)):
+        src = work / f"{name}_{DESIGN}.v"
+        src.parent.mkdir(parents=True, exist_ok=True)
+        src.write_text(regfile.regfile(cs, WORDS, BITS, DESIGN).verilog())
+        for c in (TYPICAL.name, SLOW.name):
+            out[(name, c)] = sta.timing(c, _flow_library(name, c).liberty, src, DESIGN,
+                                        flow.design_dir(DESIGN) / f"{DESIGN}.sdc", None, work / name)
+    return out
+
+
 def read_ratio(figure: str, report: Path | None = None) -> float:
     """The ours/hd column of a row of the comparison table of the committed report."""
     for ln in (report or REPORT).read_text().splitlines():
@@ -86,7 +101,8 @@ def read_ratio(figure: str, report: Path | None = None) -> float:
     raise KeyError(f"{(report or REPORT).name}: no row '{figure}' in the comparison table")
 
 
-def write(knit: RfResult | PinAccessError, hd: RfResult, report: Path = REPORT, png: Path = PNG) -> Path:
+def write(knit: RfResult | PinAccessError, hd: RfResult, report: Path = REPORT, png: Path = PNG,
+          prelayout: dict | None = None) -> Path:
     routed = isinstance(knit, RfResult)
     so = knit.signoff if routed else None
     if so is not None and so.gds.is_file():
@@ -142,7 +158,12 @@ def write(knit: RfResult | PinAccessError, hd: RfResult, report: Path = REPORT, 
         lines.append(f"Worst read path <= {GOAL_READ}x hd's: {read:.2f}x at the worse corner "
                      f"({'met' if read <= GOAL_READ else 'not met, docs/unmet.md'}).")
     else:
-        lines.append(f"Worst read path <= {GOAL_READ}x hd's: not measured (our block is not routed).")
+        pre = ""
+        if prelayout:
+            r = max(prelayout[("knit", c)].read_ns / prelayout[("hd", c)].read_ns for c in (TYPICAL.name, SLOW.name))
+            pre = f"; before routing {r:.2f}x at the worse corner (table below)"
+        lines.append(f"Worst read path <= {GOAL_READ}x hd's: not measured after routing (our block is not "
+                     f"routed){pre}.")
     lines += [
         "",
         "Timing: OpenSTA on the routed logic netlist with the SPEF of OpenROAD's RC extraction",
@@ -151,6 +172,15 @@ def write(knit: RfResult | PinAccessError, hd: RfResult, report: Path = REPORT, 
         "storage cell's data or gate pin.",
         "",
     ]
+    if prelayout:
+        lines += ["Before routing (the generated netlists, no wire parasitics, same SDC), for both libraries:", "",
+                  "| corner | read ours (ns) | read hd (ns) | ours/hd | write ours (ns) | write hd (ns) |",
+                  "|---|---:|---:|---:|---:|---:|"]
+        for c in (TYPICAL.name, SLOW.name):
+            k, h = prelayout[("knit", c)], prelayout[("hd", c)]
+            lines.append(f"| {c} | {k.read_ns:.3f} | {h.read_ns:.3f} | {k.read_ns / h.read_ns:.2f} | "
+                         f"{k.write_ns:.3f} | {h.write_ns:.3f} |")
+        lines.append("")
     for c in (TYPICAL.name, SLOW.name):
         h = hd.timing[c]
         ours = f"ours read `{knit.timing[c].read_path}`, write `{knit.timing[c].write_path}`; " if routed else ""

@@ -9,7 +9,7 @@ Written by `knit-regs block rf8x8_1w2r --report`.
 
 ## Cells
 
-- ours (decoder `predecode`): knit_rdt1_1 x128, knit_webit_1 x64, knit_nor2_1 x24, knit_wldrv_4 x16, knit_nand2_1 x14, knit_inv_1 x9, knit_inv_2 x8, knit_wldrv_2 x8
+- ours (decoder `predecode`): knit_rdt1_1 x128, knit_webit_1 x64, knit_nor2_1 x24, knit_inv_2 x17, knit_wldrv_4 x16, knit_nand2_1 x14, knit_wldrv_2 x8
 - hd (decoder `nand3`): sky130_fd_sc_hd__ebufn_2 x128, sky130_fd_sc_hd__dlxtp_1 x64, sky130_fd_sc_hd__nand3_1 x24, sky130_fd_sc_hd__buf_4 x24, sky130_fd_sc_hd__inv_1 x10, sky130_fd_sc_hd__nor2_1 x8
 
 Ours: NAND2 predecode of the two low address bits (and of the high bit with WE for the
@@ -22,7 +22,7 @@ dlxtp_1 storage, two ebufn_2 per bit.
 ## Our block does not route yet
 
 OpenROAD's detailed router stops in pin access: no access point for `knit_webit_1/WBL` (DRT-0073, 4 messages, the first:
-`[ERROR DRT-0073] No access point for bit0_1/WBL (knit_webit_1).`). The pin is an li1 pad without a met1 via1 pad (docs/reports/gen2.md,
+`[ERROR DRT-0073] No access point for bit0_0/WBL (knit_webit_1).`). The pin is an li1 pad without a met1 via1 pad (docs/reports/gen2.md,
 unmet row `pin-pads`) under the cell's own met1 of another net, so no mcon with its met1
 landing fits on it.
 The floorplan (core area at the configured utilisation) is measured; every routed figure
@@ -50,12 +50,19 @@ every word with our Verilog models and is timed by OpenSTA with our Liberty
 | gate-level simulation mismatches (routed netlist) | not routed | 0 |  |
 
 Goals (issue 11): core um^2 per bit <= 0.5x hd's: 0.58x (not met, docs/unmet.md); the logic cells alone take 25.62 um^2 per bit (0.49x hd's core per bit).
-Worst read path <= 1.2x hd's: not measured (our block is not routed).
+Worst read path <= 1.2x hd's: not measured after routing (our block is not routed); before routing 1.18x at the worse corner (table below).
 
 Timing: OpenSTA on the routed logic netlist with the SPEF of OpenROAD's RC extraction
 (`extract_parasitics`, the sky130hd platform's rules), inputs 0.1 ns slew, outputs 5 fF;
 read = the worst path from RA0/RA1 to RD0/RD1, write = the worst path from WA/WD/WE to a
 storage cell's data or gate pin.
+
+Before routing (the generated netlists, no wire parasitics, same SDC), for both libraries:
+
+| corner | read ours (ns) | read hd (ns) | ours/hd | write ours (ns) | write hd (ns) |
+|---|---:|---:|---:|---:|---:|
+| tt_025C_1v80 | 0.754 | 0.641 | 1.18 | 0.661 | 0.417 |
+| ss_100C_1v60 | 1.204 | 1.112 | 1.08 | 1.051 | 0.753 |
 
 - tt_025C_1v80: hd read `RA0[1] -> RD0[3]`, write `WA[1] -> bit1_0/GATE`
 - ss_100C_1v60: hd read `RA0[1] -> RD0[3]`, write `WA[1] -> bit1_0/GATE`

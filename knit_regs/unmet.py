@@ -144,13 +144,16 @@ def _rf_vs_hd(figure: str, goal: float) -> Measure:
 
 def _rf_blocked_pins() -> Measure:
     """Pins of our cells that OpenROAD's detailed router finds no access point for in
-    rf8x8_1w2r (DRT-0073: the router stops there); "none" once it gets past pin access."""
+    rf8x8_1w2r (DRT-0073: the router stops there); "none" once it gets past pin access.
+    Before that, the cells of the set that are no library cells yet (staged in cells_m2/)."""
     import tempfile
 
     from .blocks import rf
     with tempfile.TemporaryDirectory() as d:
         try:
             rf.route("knit", Path(d), log=lambda s: None)
+        except rf.MissingCells as e:
+            return Measure("not library cells: " + ", ".join(e.cells), False)
         except rf.PinAccessError as e:
             return Measure(", ".join(f"{m}/{p}" for m, p in e.pins), False)
     return Measure("none", True)

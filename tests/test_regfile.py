@@ -3,7 +3,12 @@ sky130_fd_sc_hd cells and simulated with the kit's models, reads back what was
 written through both ports; a damaged netlist is caught by the same check."""
 from __future__ import annotations
 
+import pytest
+
 from knit_regs.blocks import regfile, rf
+from knit_regs.tech.corners import SLOW, TYPICAL
+
+TT, SS = TYPICAL.name, SLOW.name
 
 
 def _sim(nl: regfile.Netlist, tmp_path) -> list[str]:
@@ -12,10 +17,41 @@ def _sim(nl: regfile.Netlist, tmp_path) -> list[str]:
     return rf.simulate("hd", src, tmp_path / "sim")
 
 
-def _sim_knit(nl: regfile.Netlist, tmp_path) -> list[str]:
+@pytest.fixture(scope="module")
+def knit_views(library, tmp_path_factory):
+    """Verilog models and Liberty (tt, ss) of the cells of regfile.KNIT: library cells from the
+    build and lib/; cells still staged in cells_m2/ (not drawn to the library's checks yet) from
+    their pre-layout netlists, characterized here (a Liberty library of its own name)."""
+    from knit_regs import paths
+    from knit_regs.characterize import cli as char_cli
+    from knit_regs.tech.corners import get
+    from knit_regs.tools import cores
+    from knit_regs.views.cli import verilog_library
+    work = tmp_path_factory.mktemp("knit_views")
+    built = {d.name: d for d in paths.built_cells()}
+    need = regfile.KNIT.cells()
+    staged = sorted(need - set(built))
+    libs = {c: [paths.liberty(c)] for c in (TT, SS)}
+    vtext = verilog_library([built[n] for n in sorted(need & set(built))], paths.liberty(TT).read_text())
+    if staged:
+        print(f"register file: {', '.join(staged)} staged, characterized pre-layout at {TT} and {SS}", flush=True)
+        sdirs = char_cli.prelayout_dirs(paths.ROOT / "cells_m2", work / "staged", names=staged)
+        assert sorted(d.name for d in sdirs) == staged, f"not in cells/ nor cells_m2/: {staged}"
+        sres, _ = char_cli.characterize_all(corners=(TT, SS), dirs=sdirs, jobs=min(cores(), 2), view="sch")
+        for c, f in zip(sres, char_cli.write_libs(sres, work / "staged_lib")):
+            name = get(c).lib_name
+            f.write_text(f.read_text().replace(f'library ("{name}")', f'library ("{name}_staged")', 1))
+            libs[c].append(f)
+        vtext += verilog_library(sdirs, libs[TT][1].read_text())
+    models = work / "knit_models.v"
+    models.write_text(vtext)
+    return {"models": [models], "libs": libs}
+
+
+def _sim_knit(nl: regfile.Netlist, views, tmp_path) -> list[str]:
     src = tmp_path / "rf.v"
     src.write_text(nl.verilog())
-    return rf.simulate("knit", src, tmp_path / "sim")
+    return rf.simulate("knit", src, tmp_path / "sim", models=views["models"])
 
 
 def test_netlist_counts():
@@ -57,39 +93,36 @@ def test_knit_netlist_uses_our_cells_only():
 
 def test_decoders_refuse_roles_they_cannot_use():
     import dataclasses
-    import pytest
     with pytest.raises(ValueError):
         regfile.regfile(dataclasses.replace(regfile.KNIT, decoder="nand3"))
     with pytest.raises(ValueError):
         regfile.regfile(dataclasses.replace(regfile.KNIT, data_inv=None))
 
 
-def test_knit_netlist_reads_back_every_word_with_our_models(library, tmp_path):
+def test_knit_netlist_reads_back_every_word_with_our_models(knit_views, tmp_path):
     """Our cells' Verilog (specify delays from our tt Liberty) run the generated netlist."""
-    assert _sim_knit(regfile.regfile(regfile.KNIT), tmp_path) == []
+    assert _sim_knit(regfile.regfile(regfile.KNIT), knit_views, tmp_path) == []
 
 
-def test_knit_swapped_read_bits_are_caught(library, tmp_path):
+def test_knit_swapped_read_bits_are_caught(knit_views, tmp_path):
     nl = regfile.regfile(regfile.KNIT)
     for cell, name, conn in nl.insts:
         if name.startswith("r0_rd") and conn.get("RBL") in ("RD0[2]", "RD0[5]"):
             conn["RBL"] = "RD0[5]" if conn["RBL"] == "RD0[2]" else "RD0[2]"
-    errors = _sim_knit(nl, tmp_path)
+    errors = _sim_knit(nl, knit_views, tmp_path)
     assert errors and all("RD0" in e for e in errors), errors[:5]
 
 
-def test_knit_netlist_times_read_and_write_paths_before_routing(library, tmp_path):
+def test_knit_netlist_times_read_and_write_paths_before_routing(knit_views, tmp_path):
     """OpenSTA with our Liberty at tt and ss finds the RA -> RD read path through the decoder,
     a wordline driver and a tri-state read port, and the write path to a latch bit."""
-    from knit_regs import paths
     from knit_regs.blocks import flow, sta
-    from knit_regs.tech.corners import SLOW, TYPICAL
     src = tmp_path / "rf.v"
     src.write_text(regfile.regfile(regfile.KNIT).verilog())
-    t = {c: sta.timing(c, paths.liberty(c), src, rf.DESIGN, flow.design_dir(rf.DESIGN) / f"{rf.DESIGN}.sdc",
-                       None, tmp_path / "sta") for c in (TYPICAL.name, SLOW.name)}
+    t = {c: sta.timing(c, knit_views["libs"][c], src, rf.DESIGN,
+                       flow.design_dir(rf.DESIGN) / f"{rf.DESIGN}.sdc", None, tmp_path / "sta") for c in (TT, SS)}
     for c, tm in t.items():
         assert tm.read_path.startswith("RA") and tm.read_path.split(" -> ")[1].startswith("RD"), (c, tm)
         assert "bit" in tm.write_path, (c, tm)
         assert 0 < tm.read_ns < 5 and 0 < tm.write_ns < 5, (c, tm)
-    assert t[SLOW.name].read_ns > t[TYPICAL.name].read_ns
+    assert t[SS].read_ns > t[TT].read_ns

@@ -39,6 +39,10 @@ def _run_rf(args) -> int:
         args.library = "knit"
     try:
         res = {args.library: rf.build(args.library, work / args.library)}
+    except rf.MissingCells as e:
+        print(e)
+        print("FAIL")
+        return 1
     except rf.PinAccessError as e:
         if not (args.report and args.library == "knit"):
             print(e)

@@ -25,6 +25,15 @@ WORDS, BITS = 8, 8
 CELLSETS = {"hd": regfile.HD, "knit": regfile.KNIT}
 
 
+class MissingCells(RuntimeError):
+    """Cells of the cell set that the library's LEF does not hold (e.g. still staged in cells_m2/)."""
+
+    def __init__(self, library: str, cells: list[str]):
+        self.library, self.cells = library, cells
+        super().__init__(f"{DESIGN} ({library}): cells not in the library's LEF: {', '.join(cells)}"
+                         " (a schematic still staged in cells_m2/ is no library cell)")
+
+
 class PinAccessError(RuntimeError):
     """OpenROAD's detailed router found no access point for some pins (DRT-0073) and stopped."""
 
@@ -108,11 +117,13 @@ def _sim_sources(name: str, work: Path) -> tuple[list[Path], tuple[str, ...], bo
     return [models], (), True
 
 
-def simulate(name: str, logic_v: Path, work: Path) -> list[str]:
-    """The routed netlist written and read through both ports; mismatches against the model."""
+def simulate(name: str, logic_v: Path, work: Path, models: list[Path] | None = None) -> list[str]:
+    """The routed netlist written and read through both ports; mismatches against the model.
+    ``models`` replaces our cells' models (ours only: e.g. with pre-layout models of staged cells)."""
     work.mkdir(parents=True, exist_ok=True)
     (work / "tb.v").write_text(regfile.testbench(regfile.Netlist(DESIGN), WORDS, BITS))
-    models, defines, specify = _sim_sources(name, work)
+    lib_models, defines, specify = _sim_sources(name, work) if models is None else ([], (), True)
+    models = lib_models if models is None else models
     printed = iverilog.simulate([work / "tb.v", logic_v, *models], work, defines, specify=specify)
     return regfile.check_reads(printed, WORDS, BITS)
 
@@ -145,7 +156,7 @@ def route(name: str, work: Path, log: Callable[[str], None] = print
     areas = _cell_areas(list(lib.lefs))
     missing = sorted({c for c, _, _ in nl.insts} - set(areas))
     if missing:
-        raise RuntimeError(f"{DESIGN} ({name}): cells not in the library's LEF: {missing}")
+        raise MissingCells(name, missing)
     cell_um2 = sum(areas[c] for c, _, _ in nl.insts)
     log(f"[{name}] netlist: {len(nl.insts)} cells, {cell_um2:.1f} um^2; placing and routing (OpenROAD)")
     try:

@@ -24,10 +24,11 @@ class Timing:
     write_path: str
 
 
-def _script(liberty: Path, verilog: Path, design: str, sdc: Path, spef: Path | None,
+def _script(liberty: Path | list[Path], verilog: Path, design: str, sdc: Path, spef: Path | None,
             read: tuple[str, str], write: str) -> str:
+    libs = liberty if isinstance(liberty, (list, tuple)) else [liberty]
     return "\n".join([
-        f"read_liberty {{{liberty}}}", f"read_verilog {{{verilog}}}", f"link_design {design}",
+        *(f"read_liberty {{{lib}}}" for lib in libs), f"read_verilog {{{verilog}}}", f"link_design {design}",
         f"read_sdc {{{sdc}}}", *([f"read_spef {{{spef}}}"] if spef else []),
         'puts "KNIT_READ"',
         f"report_checks -path_delay max -from [get_ports {{{read[0]}}}] -to [get_ports {{{read[1]}}}] "
@@ -47,7 +48,7 @@ def _path(report: str) -> tuple[float, str]:
     return float(arrival.group(1)), f"{start.group(1)} -> {end.group(1)}"
 
 
-def timing(corner: str, liberty: Path, verilog: Path, design: str, sdc: Path, spef: Path | None, work: Path,
+def timing(corner: str, liberty: Path | list[Path], verilog: Path, design: str, sdc: Path, spef: Path | None, work: Path,
            read=("RA0* RA1*", "RD0* RD1*"), write="WA* WD* WE") -> Timing:
     work.mkdir(parents=True, exist_ok=True)
     tcl = work / f"sta_{corner}.tcl"

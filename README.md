@@ -16,7 +16,8 @@ make           # build the library: cells + DRC/LVS, Liberty (3 corners), views,
 make test      # the whole check (pytest); .ci/run calls exactly this
 ```
 
-`make test` rebuilds everything it checks from source (about 7 minutes on 2 cores) and
+`make test` rebuilds everything it checks from source (34 minutes on 8 cores for 458 tests; the
+generator test circuits and the latch characterization take the most; not measured on 2 cores) and
 ends with a table of stages (cells, passed, failed, seconds), also written to
 `build/test_summary.md`. The committed `lib/knit_regs.lef` and `lib/knit_regs__*.lib` must
 equal what `make` regenerates: LEF coordinates have 3 decimals on the 5 nm grid, every

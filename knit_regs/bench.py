@@ -4,6 +4,7 @@ too and write docs/reports/gen2.md (widths against sky130_fd_sc_hd, solver times
 pin access)."""
 from __future__ import annotations
 
+import json
 import re
 import time
 from pathlib import Path
@@ -29,9 +30,26 @@ HD_SAME = {"knit_inv_1": "inv_1", "knit_inv_2": "inv_2", "knit_inv_4": "inv_4",
 def add_arguments(p) -> None:
     p.add_argument("-j", "--jobs", type=int, default=cores())
     p.add_argument("--report", type=Path, default=REPORT)
+    p.add_argument("--gen2-only", action="store_true",
+                   help="write docs/reports/gen2.md from the last library and --cases builds, building nothing")
+
+
+def _last_results(root: Path) -> list:
+    """The CellResults of the last build under ``root`` (its result.json files)."""
+    out = []
+    for f in sorted(paths.cells_root(root).glob("*/result.json")):
+        out.append(build.CellResult(**json.loads(f.read_text())))
+    if not out:
+        raise SystemExit(f"no build under {paths.cells_root(root)}: run `knit-regs build` (and --cases) first")
+    return out
 
 
 def run(args) -> int:
+    if args.gen2_only:
+        GEN2_REPORT.write_text(gen2_report(_last_results(paths.BUILD), paths.BUILD,
+                                           _last_results(build.CASES_BUILD), build.CASES_BUILD, None))
+        print(f"wrote {GEN2_REPORT.relative_to(paths.ROOT)} from the last builds")
+        return 0
     t0 = time.perf_counter()
     results, array = build.build_all(jobs=args.jobs, array=True)
     wall = time.perf_counter() - t0
@@ -62,10 +80,13 @@ def _pin_access(root: Path, name: str) -> str:
 def gen2_report(lib, lib_root: Path, cases, cases_root: Path, jobs: int) -> str:
     hd = hd_sites()
     lines = ["# Generator v2: widths, solver times, pin access", "",
-             f"Written by `knit-regs bench -j {jobs}` on a machine with {cores()} cores: the library "
+             (f"Written by `knit-regs bench -j {jobs}` on a machine with {cores()} cores" if jobs else
+              "Written by `knit-regs bench --gen2-only` from the last `knit-regs build` and "
+              "`knit-regs build --cases`") + ": the library "
              "(cells/) and the generator test circuits (tests/cases), each cell built, DRC-checked "
-             f"between two taps and LVS-matched.  P&R s is seconds.place_route of its result.json, with "
-             f"{jobs} cells building in parallel.  hd is the width of the sky130_fd_sc_hd cell of the same "
+             f"between two taps and LVS-matched.  P&R s is seconds.place_route of its result.json"
+             + (f", with {jobs} cells building in parallel" if jobs else " (as built: other cells and jobs "
+                "shared the machine)") + ".  hd is the width of the sky130_fd_sc_hd cell of the same "
              "function and devices.  Pads: every signal pin has a met1 pad for the block router's via1; "
              "tracks: met1 track lines each signal pin can be reached on.", "",
              "| cell | transistors | sites | hd sites | area um^2 | P&R s | pads | tracks per pin |",

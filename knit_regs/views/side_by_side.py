@@ -43,7 +43,8 @@ class Pair:
 
 
 KIT_PINS = {"buffer": ("A", "X"), "latch": ("D", "GATE", "Q")}
-PAIRS = (Pair("knit_buf_4", "sky130_fd_sc_hd__buf_4", "buffer", ("A", "X")),)
+PAIRS = (Pair("knit_buf_4", "sky130_fd_sc_hd__buf_4", "buffer", ("A", "X")),
+         Pair("knit_wldrv_4", "sky130_fd_sc_hd__buf_4", "buffer", ("A", "X")))
 
 
 def kit_dir() -> Path:

@@ -102,51 +102,45 @@ def magic_drc_values() -> dict[str, frozenset[int]]:
 
 
 @functools.lru_cache(maxsize=None)
-def magic_cif_implant_enclosure() -> dict[str, frozenset[int]]:
-    """Fallback for nsd.5a / psd.5a: the implant enclosure of diffusion as generated
-    in the cifoutput section (first style) by `bloat-or <active> * <N> ...` under
-    templayer baseNSDM (-> nsd.5a) and basePSDM (-> psd.5a)."""
-    lines = _section(_magic_tech().read_text().splitlines(), "cifoutput")
-    targets = {"baseNSDM": "nsd.5a", "basePSDM": "psd.5a"}
-    found: dict[str, set[int]] = {}
-    current = None
-    styles_seen = 0
-    for line in lines:
+def _cif_first_style() -> list[tuple[tuple[str, ...], list[str]]]:
+    """The operations of the first style of the cifoutput section, each with the
+    `templayer`/`layer` declaration (its words) it belongs to."""
+    out, decl, styles = [], (), 0
+    for line in _section(_magic_tech().read_text().splitlines(), "cifoutput"):
         words = line.split()
         if not words:
             continue
         if words[0] == "style":
-            styles_seen += 1
-            if styles_seen > 1:
+            styles += 1
+            if styles > 1:
                 break
-            continue
-        if words[0] in ("templayer", "layer"):
-            current = targets.get(words[1]) if words[0] == "templayer" else None
-            continue
-        if current and words[0] == "bloat-or" and len(words) >= 4 and words[2] == "*":
-            found.setdefault(current, set()).add(int(words[3]))
+        elif words[0] in ("templayer", "layer"):
+            decl = tuple(words)
+        else:
+            out.append((decl, words))
+    return out
+
+
+@functools.lru_cache(maxsize=None)
+def magic_cif_implant_enclosure() -> dict[str, frozenset[int]]:
+    """Fallback for nsd.5a / psd.5a: the implant enclosure of diffusion as generated
+    in the cifoutput section (first style) by `bloat-or <active> * <N> ...` under
+    templayer baseNSDM (-> nsd.5a) and basePSDM (-> psd.5a)."""
+    targets = {"baseNSDM": "nsd.5a", "basePSDM": "psd.5a"}
+    found: dict[str, set[int]] = {}
+    for decl, words in _cif_first_style():
+        rule = targets.get(decl[1]) if decl[:1] == ("templayer",) else None
+        if rule and words[0] == "bloat-or" and len(words) >= 4 and words[2] == "*":
+            found.setdefault(rule, set()).add(int(words[3]))
     return {k: frozenset(v) for k, v in found.items()}
 
 
 @functools.lru_cache(maxsize=None)
 def magic_cif_npc_grow() -> dict[str, frozenset[int]]:
-    """The grows of `layer NPC pc` in the cifoutput section (first style): the npc Magic
-    writes around a poly licon (its first grow)."""
-    lines = _section(_magic_tech().read_text().splitlines(), "cifoutput")
-    grows: list[int] = []
-    inside = False
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        if words[0] == "style" and grows:
-            break
-        if words[0] in ("templayer", "layer"):
-            inside = words[1:3] == ["NPC", "pc"]
-            continue
-        if inside and words[0] == "grow" and not grows:
-            grows.append(int(words[1]))
-    return {"NPC grow": frozenset(grows)}
+    """The npc Magic writes around a poly licon: the first `grow` of `layer NPC pc` in
+    the cifoutput section (first style)."""
+    grows = [int(w[1]) for decl, w in _cif_first_style() if decl[:3] == ("layer", "NPC", "pc") and w[0] == "grow"]
+    return {"NPC grow": frozenset(grows[:1])}
 
 
 # --------------------------------------------------------------------------- klayout

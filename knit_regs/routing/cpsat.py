@@ -40,6 +40,10 @@ M1_W = R.M1_1.value // 2                                  # 70: met1 wires at me
 PAD_STEP = 40                                             # pad places closer than this add little but elements
 SPAN = T.G2_PAD_TO_PAD                                    # a net's wires stay this close to its terminals
 IMPROVE_TIME = 1.0                                        # deterministic seconds to shorten a found routing
+# the search for a first routing may take this much deterministic time per 1000 variables
+# of the model (and at least the caller's time_limit): a 12-transistor latch with its pin
+# pads (7,500 variables) needs 6 to 12 s where a gate of 2,000 needs under 1 (issue 18)
+WORK_PER_KVAR = 2.0
 DEBUG: dict = {}
 ALWAYS = "always"                                          # the literal of a shape that is always drawn
 
@@ -288,7 +292,9 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
           blame: bool = True, ports: frozenset | set = frozenset()) -> Routing2:
     """Route ``pl``.  ``ports`` are the cell's signal pins: their gate pads reach a
     vertical track line, and each gets one met1 via1 pad that the routing reaches
-    (``pin_access``), an access point for the block router."""
+    (``pin_access``), an access point for the block router.  The search for a first
+    routing stops after ``time_limit`` deterministic seconds, or WORK_PER_KVAR per 1000
+    variables of the model if that is more."""
     import time
     t0 = time.perf_counter()
     ports = frozenset(ports)
@@ -528,7 +534,8 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
     solver.parameters.random_seed = 1
     # first a feasible routing (the search is deterministic on one worker), then a
     # short improvement of the wire length from it
-    solver.parameters.max_deterministic_time = time_limit
+    limit = max(time_limit, WORK_PER_KVAR * len(m.Proto().variables) / 1000)
+    solver.parameters.max_deterministic_time = limit
     solver.parameters.stop_after_first_solution = True
     st = solver.Solve(m)
     value = solver.Value
@@ -551,7 +558,7 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
     if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
         bad = _blame(pl, nets, time_limit, ports) if only is None and blame else ", ".join(nets)
         raise RoutingError(f"{pl.cell}: cannot route net {bad} on li1/met1 "
-                           f"({solver.StatusName(st)} after {secs:.1f} s)")
+                           f"({solver.StatusName(st)} after {secs:.1f} s, limit {limit:.1f})")
     chosen = {key for key, var in use.items() if value(var)}
     anchors = {(t.net, v) for t in terms for o in t.options if o.sel is ALWAYS or value(o.sel) for v in o.members}
     anchors |= {(n, v) for n, free in access.items() for f, _, _, att in free if value(f)

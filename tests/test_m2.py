@@ -246,6 +246,10 @@ def _swap_d_gate_in_layout(cell: str, work: Path) -> Path:
     _magic_check(cell, w)
     lv = lvs.run(cell, w / f"{cell}_lvs.spice", w / f"{cell}_ref.spice", w / "lvs_damaged.txt")
     assert not lv.match, lv.detail
+    # the devices still match; netgen names the cell and both pins
+    report = lv.report.read_text()
+    assert "failed pin matching" in lv.detail and f"Circuit 1: {cell} " in report, lv.detail
+    assert len(re.findall(r"^(?:D|GATE)\s+\|(?:GATE|D) \*\*Mismatch\*\*", report, re.M)) == 2, report[-3000:]
     return w / f"{cell}_pex.spice"
 
 

@@ -44,6 +44,11 @@ IMPROVE_TIME = 1.0                                        # deterministic second
 # of the model (and at least the caller's time_limit): a 12-transistor latch with its pin
 # pads (7,500 variables) needs 6 to 12 s where a gate of 2,000 needs under 1 (issue 18)
 WORK_PER_KVAR = 2.0
+# access points per signal pin: OpenROAD's detailed router asks at least this many of a pin
+# in every orientation and offset (tests/test_pin_access.py).  One is the pin's pad; the
+# others are free windows, points of the via1 grid where a pad would fit on met1 of the pin
+# (issue 18: a pin whose other met1 lay off the grid or beside another net had one point)
+ACCESS_POINTS = 2
 DEBUG: dict = {}
 ALWAYS = "always"                                          # the literal of a shape that is always drawn
 
@@ -130,15 +135,17 @@ def pin_pad(net: str, cx: int, cy: int) -> Rect:
     return Rect(L.M1, cx - hx, cy - hy, cx + hx, cy + hy, net)
 
 
-def pin_access(pl: Placement2, m, elems, allowed, use, ports) -> dict:
+def pin_access(pl: Placement2, m, elems, allowed, use, ports) -> tuple[dict, dict]:
     """Each signal pin gets one met1 pad centred on the block router's via1 grid (a site
     centre on a met1 track line, ``T.G2_PIN_PAD_Y``) that overlaps met1 of its net, with no
     other net's met1 within met1.2 of it.  The routing's flow reaches the pad through the
-    met1 it overlaps, so the pad is connected.  Returns pin -> [(literal, x, y, [(element,
-    its met1 node)])]."""
+    met1 it overlaps, so the pad is connected.  Besides its pad, a pin keeps free windows:
+    points of the grid where a pad would overlap its met1 with no other net's met1 or pad
+    within met1.2, ACCESS_POINTS of them with the pad's own.  Returns (pads, windows), each
+    pin -> [(literal, x, y, [(element, its met1 node)])]."""
     hx, hy = T.G2_PIN_PAD_HALF
     m1 = [(i, e) for i, e in enumerate(elems) if e.layer == L.M1]
-    access = defaultdict(list)
+    access, windows = defaultdict(list), defaultdict(list)
     for ty in sorted(set(T.G2_PIN_PAD_Y.values())):
         for tx in T.pin_pad_xs(pl.width):
             box = (tx - hx, ty - hy, tx + hx, ty + hy)
@@ -151,21 +158,32 @@ def pin_access(pl: Placement2, m, elems, allowed, use, ports) -> dict:
                 if not att:
                     continue
                 f = m.NewBoolVar(f"pad_{n}_{tx}_{ty}")
-                m.AddBoolOr([f.Not()] + [use[(n, j)] for j, _ in att])
-                for i in near:                   # an own shape this close but not joined leaves a notch
+                w = m.NewBoolVar(f"window_{n}_{tx}_{ty}")
+                m.AddImplication(f, w)
+                m.AddBoolOr([w.Not()] + [use[(n, j)] for j, _ in att])
+                for i in near:
                     for n2 in allowed[i]:
-                        if n2 != n or i not in joins:
+                        if n2 != n:
+                            m.AddImplication(w, use[(n2, i)].Not())
+                        elif i not in joins:     # an own shape this close but not joined leaves a notch
                             m.AddImplication(f, use[(n2, i)].Not())
                 access[n].append((f, tx, ty, att))
+                windows[n].append((w, tx, ty, att))
     for n in sorted(ports):
         if not access[n]:
             raise RoutingError(f"{pl.cell}: pin {n} has no place for a met1 pad")
         m.AddExactlyOne([a[0] for a in access[n]])
-    pads = [(n, a) for n in sorted(access) for a in access[n]]
-    for (na, fa), (nb, fb) in itertools.combinations(pads, 2):
+        if len(windows[n]) < ACCESS_POINTS:
+            raise RoutingError(f"{pl.cell}: pin {n} has {len(windows[n])} places for an access point "
+                               f"(it needs {ACCESS_POINTS})")
+        m.Add(sum(a[0] for a in windows[n]) == ACCESS_POINTS)
+    pads = [(n, a, b) for n in sorted(access) for a, b in zip(access[n], windows[n])]
+    for (na, fa, wa), (nb, fb, wb) in itertools.combinations(pads, 2):
         if na != nb and _pads_clash(pin_pad(na, *fa[1:3]), pin_pad(nb, *fb[1:3])):
             m.AddBoolOr([fa[0].Not(), fb[0].Not()])          # two pins' pads keep met1.2
-    return access
+            m.AddBoolOr([fa[0].Not(), wb[0].Not()])          # and a pad keeps another pin's window free
+            m.AddBoolOr([wa[0].Not(), fb[0].Not()])
+    return access, windows
 
 
 def pad_choices(pl: Placement2, k: int) -> list[int]:
@@ -448,7 +466,7 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
                 if not lits:
                     raise RoutingError(f"{pl.cell}: pads of {by_group[k].net} and {by_group[k + 1].net} too close")
                 m.AddBoolOr(lits)
-    access = pin_access(pl, m, elems, allowed, use, ports)
+    access, windows = pin_access(pl, m, elems, allowed, use, ports)
     # pairwise rules between grid elements
     bridges: dict[tuple, list[int]] = defaultdict(list)
     for i, e in enumerate(elems):
@@ -482,7 +500,9 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
     cost = []
     for n in nets:
         ts = by_net[n]
-        k = len(ts) - 1 + (n in access)          # a pin's pad takes one unit: it is reached
+        # a pin's pad and each of its windows take one unit: they are reached from the net's
+        # first terminal (a flow may circle on a lone wire, which no window may count on)
+        k = len(ts) - 1 + (1 + ACCESS_POINTS) * (n in access)
         bal: dict = defaultdict(list)
         for i, e in enumerate(elems):
             if e.kind in ("node", "cap") or (n, i) not in use:
@@ -513,17 +533,19 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
                         bal[v].append((sgn, f))
             if not bal[tn]:
                 raise RoutingError(f"{pl.cell}: cannot route net {n}: a terminal has no free grid node")
-        for lit, _, _, att in access.get(n, []):
+        sinks = {}
+        for kind, lit, tx, ty, att in [("P", *a) for a in access.get(n, [])] + [("W", *a) for a in windows.get(n, [])]:
+            sinks[(kind, n, tx, ty)] = lit
             for j, v in att:                      # into the pad from any met1 of the net it overlaps
                 f = m.NewIntVar(0, k, "")
                 m.Add(f <= k * lit)
                 m.Add(f <= k * use[(n, j)])
                 bal[v].append((-1, f))
-                bal[("P", n)].append((+1, f))
+                bal[(kind, n, tx, ty)].append((+1, f))
         for v, lst in bal.items():
             net_in = sum(sgn * f for sgn, f in lst)
-            if v[0] == "P":
-                m.Add(net_in == 1)
+            if v[0] in ("P", "W"):
+                m.Add(net_in == sinks[v])         # a chosen pad or window takes one unit
             elif v[0] == "T":
                 m.Add(net_in == (-k if v[2] == 0 else 1))
             else:
@@ -561,7 +583,7 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
                            f"({solver.StatusName(st)} after {secs:.1f} s, limit {limit:.1f})")
     chosen = {key for key, var in use.items() if value(var)}
     anchors = {(t.net, v) for t in terms for o in t.options if o.sel is ALWAYS or value(o.sel) for v in o.members}
-    anchors |= {(n, v) for n, free in access.items() for f, _, _, att in free if value(f)
+    anchors |= {(n, v) for n, free in list(access.items()) + list(windows.items()) for f, _, _, att in free if value(f)
                 for j, _ in att if (n, j) in chosen for v in elems[j].nodes}
     chosen = prune_stubs(elems, chosen, anchors)
     rects = []

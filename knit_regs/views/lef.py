@@ -1,7 +1,8 @@
 """LEF abstract of a cell, from the same geometry that Magic painted.
 
 Pins carry every li1 and met1 shape of their net (the router may land on any
-of them); the li1 and met1 of internal nets become OBS.  Numbers are printed
+of them); the li1 and met1 of internal nets become OBS.  A comment in each signal
+pin names its access layer (``access_layer``; docs/template.md, pin access).  Numbers are printed
 with three decimals (nm grid, 5 nm steps), rectangles sorted, so a regenerated
 LEF equals the committed one byte for byte.
 """
@@ -59,6 +60,12 @@ def pin_shapes(lay: Layout, pin: str) -> list:
     return [r for r in reach if r.layer in L.ROUTING]
 
 
+def access_layer(shapes: list) -> str:
+    """Where a block router lands on a signal pin: met1 (via1 from met2, on the pin's via1
+    pads) when the pin has met1, else li1 (an mcon from met1, as the kit's hd cells)."""
+    return "met1" if any(r.layer == L.M1 for r in shapes) else "li1"
+
+
 def macro(lay: Layout, rec: CellRecord) -> str:
     name = lay.name
     lines = [f"MACRO {name}", f"  CLASS {lay.lef_class} ;", "  ORIGIN 0.000 0.000 ;", f"  FOREIGN {name} ;",
@@ -69,6 +76,8 @@ def macro(lay: Layout, rec: CellRecord) -> str:
         lines += [f"  PIN {p}", f"    DIRECTION {port.direction.upper()} ;", f"    USE {P.LEF_USE.get(p, 'SIGNAL')} ;"]
         if p in P.RAILS:
             lines.append("    SHAPE ABUTMENT ;")
+        elif p not in P.WELL_LAYER:
+            lines.append(f"    # access: {access_layer(shapes[p])}")
         lines.append("    PORT")
         if p in P.WELL_LAYER:
             well = [lb.rect for lb in lay.labels if lb.text == p]

@@ -199,6 +199,22 @@ and knit_and2_1 after 50 iterations.  The pad now joins the met1 of its net that
 it overlaps (by met1.1 at least, so the union has no neck), and dead-end wires the
 solver left are pruned, since the router lands on them too.
 
+Pin access in the generator's model (issue 18).  Every signal pin of a library
+cell is on li1 and met1: li1 where the gate pad or the diffusion stripes are, met1
+where the router lands.  The LEF names the access layer in a comment of each pin
+(`# access: met1`; li1, an mcon from met1 as the kit's hd cells, for a pin without
+met1, which no library cell has).  The router's CP-SAT model (routing/cpsat.py,
+`pin_access`) decides, together with every wire: one pad per pin, and
+`ACCESS_POINTS` = 2 free windows per pin, the pad's own included.  A window is a
+point of the via1 grid (site centre, met1 track line) where a pad would overlap
+met1 of the pin by met1.1 with no other net's met1 or pad within met1.2: there
+OpenROAD's via1 fits in every orientation and offset, so each window is an access
+point.  A pin with one pad and no second window had one access point in R0 and MX
+(knit_rdt1_1's A once it was drawn in 6 sites); `knit-regs pin-access` measures
+what OpenROAD finds.  The search for a first routing may take 2 deterministic
+seconds per 1000 model variables (at least 4): the latches with their pads have
+7,500 variables and need 6 to 12 s.
+
 
 ## 2. The template
 

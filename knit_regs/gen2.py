@@ -37,7 +37,10 @@ class Result:
 
 def generate(circ: Circuit, time_limit: float = 4.0, min_sites: int = 1, pads_required: bool = False) -> Result:
     """Place and route ``circ``; ``min_sites`` widens cells whose width is their name (decaps).
-    ``pads_required``: fail rather than draw the pins without via1 pads."""
+    ``pads_required``: fail rather than draw the pins without via1 pads; the router then
+    searches as long as the model's size asks (cpsat.WORK_PER_KVAR), where a circuit that
+    may do without pads stops each search at ``time_limit`` (a test circuit of tests/cases:
+    it falls back to no pads rather than search the latches' pads for minutes)."""
     t0 = time.perf_counter()
     fs = fingers(circ)
     seqs = orders(circ, fs, keep=ORDERS)
@@ -74,7 +77,8 @@ def generate(circ: Circuit, time_limit: float = 4.0, min_sites: int = 1, pads_re
         for with_pads in modes:
             t = time.perf_counter()
             try:
-                rt = route(pl, time_limit, blame=False, ports=ports if with_pads else set())
+                rt = route(pl, time_limit, blame=False, ports=ports if with_pads else set(),
+                           scaled=pads_required)
             except RoutingError:
                 tries.append(f"order {k} +{extra} sites ({pl.sites}){'' if with_pads else ' no pads'}: "
                              f"{time.perf_counter() - t:.1f} s")
@@ -90,7 +94,7 @@ def generate(circ: Circuit, time_limit: float = 4.0, min_sites: int = 1, pads_re
     if last_pl is not None:
         pads = ports if pads_required else set()
         try:
-            route(last_pl, time_limit, ports=pads)       # once more, to name the net
+            route(last_pl, time_limit, ports=pads, scaled=pads_required)   # once more, to name the net
         except RoutingError as e:
             raise RoutingError(f"{e} (tried {len(tries)} placements)") from None
         raise RoutingError(f"{circ.name}: no placement routes with a via1 pad on every pin "

@@ -307,12 +307,12 @@ def build_grid(pl: Placement2, rail_nets: set[str]) -> list[Elem]:
 
 
 def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None,
-          blame: bool = True, ports: frozenset | set = frozenset()) -> Routing2:
+          blame: bool = True, ports: frozenset | set = frozenset(), scaled: bool = True) -> Routing2:
     """Route ``pl``.  ``ports`` are the cell's signal pins: their gate pads reach a
     vertical track line, and each gets one met1 via1 pad that the routing reaches
     (``pin_access``), an access point for the block router.  The search for a first
-    routing stops after ``time_limit`` deterministic seconds, or WORK_PER_KVAR per 1000
-    variables of the model if that is more."""
+    routing stops after ``time_limit`` deterministic seconds, or (``scaled``) WORK_PER_KVAR
+    per 1000 variables of the model if that is more."""
     import time
     t0 = time.perf_counter()
     ports = frozenset(ports)
@@ -556,7 +556,7 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
     solver.parameters.random_seed = 1
     # first a feasible routing (the search is deterministic on one worker), then a
     # short improvement of the wire length from it
-    limit = max(time_limit, WORK_PER_KVAR * len(m.Proto().variables) / 1000)
+    limit = max(time_limit, WORK_PER_KVAR * len(m.Proto().variables) / 1000 if scaled else 0)
     solver.parameters.max_deterministic_time = limit
     solver.parameters.stop_after_first_solution = True
     st = solver.Solve(m)
@@ -578,7 +578,7 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
             value = lambda lit: (first[lit.Index()] if lit.Index() >= 0 else 1 - first[lit.Not().Index()])  # noqa: E731
     secs = time.perf_counter() - t0
     if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-        bad = _blame(pl, nets, time_limit, ports) if only is None and blame else ", ".join(nets)
+        bad = _blame(pl, nets, time_limit, ports, scaled) if only is None and blame else ", ".join(nets)
         raise RoutingError(f"{pl.cell}: cannot route net {bad} on li1/met1 "
                            f"({solver.StatusName(st)} after {secs:.1f} s, limit {limit:.1f})")
     chosen = {key for key, var in use.items() if value(var)}
@@ -776,7 +776,8 @@ def _against_shapes(e: Elem, n: str, shapes, elems, wires_at):
     return out
 
 
-def _blame(pl: Placement2, nets: list[str], time_limit: float, ports: frozenset = frozenset()) -> str:
+def _blame(pl: Placement2, nets: list[str], time_limit: float, ports: frozenset = frozenset(),
+           scaled: bool = True) -> str:
     """The first net (widest first) whose addition makes the routing infeasible."""
     terms, _ = terminals(pl, ports)
     xs = defaultdict(list)
@@ -786,7 +787,7 @@ def _blame(pl: Placement2, nets: list[str], time_limit: float, ports: frozenset 
     done: list[str] = []
     for n in order:
         try:
-            route(pl, time_limit, done + [n], blame=False, ports=ports)
+            route(pl, time_limit, done + [n], blame=False, ports=ports, scaled=scaled)
         except RoutingError:
             return n
         done.append(n)

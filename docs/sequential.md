@@ -1,6 +1,6 @@
 # Latches, tri-state outputs and muxes: recognition, characterization, views, checks
 
-Status: generator v2 draws five of the Milestone-2 families to every check of the library (Magic DRC 0 and KLayout DRC 0
+Status: generator v2 draws nine of the Milestone-2 families to every check of the library (Magic DRC 0 and KLayout DRC 0
 between taps and in the abutment array, netgen LVS match); their schematics are in `cells/` and
 `make` builds, characterizes (on Magic's extraction with parasitics, three corners) and writes
 their LEF, Liberty, Verilog, CDL and datasheets like every Milestone-1 cell.  The other families
@@ -52,18 +52,26 @@ and data slew 0.1225 ns; pulse width at clock slew 0.01 / 0.1225 / 1.5 ns):
 
 ## Staged in cells_m2/ (generator v2 cannot draw them to the library's checks yet)
 
+What stopped each when it was last built, before issue 18 (the router's search limit then
+was a flat 4 deterministic seconds a placement, and pins had no access windows); they have
+not been built again since:
+
 | schematic | what stops it |
 |---|---|
-| dlatp | pin access: D spans one met1 track (drawn clean, LVS match, no via1 pads) |
-| webit | pin access: WBL spans one met1 track (drawn clean, LVS match, no via1 pads) |
-| dlatn | KLayout m1.7 (met1 enclosed area < 0.14 um^2) twice: two met1 holes of 0.34 x 0.23 and 0.44 x 0.23 um between wires; Magic DRC 0, LVS match |
 | dlatpe | RoutingError: net ip (56 placements tried) |
 | dlatne | RoutingError: net en (56 placements tried) |
 | rdt2 | RoutingError: net t0n (56 placements tried) |
-| rdtg1 | met1.6 (met1 area < 0.083 um^2) in both engines: a 0.475 x 0.14 um met1 wire |
 | rdtg2 | RoutingError: net RWL0 (56 placements tried) |
 | mux4 | RoutingError: net s0b (56 placements tried) |
 | nand3 | RoutingError with the via1 pads that logic cells require: X1 net sn2, X2 net Y (40 placements tried) |
+
+Issue 18 moved dlatp, dlatn, webit and rdtg1 into cells/.  What had stopped them: dlatp's D
+and webit's WBL reached one met1 track; dlatn had two met1 holes below m1.7; rdtg1 a met1
+wire below met1.6.  With the pads the library requires, the router's first search now
+stops at 2 deterministic seconds per 1000 model variables instead of a flat 4 s (the
+latches' models have 7,500): all four route with their pads and access windows
+(docs/template.md, pin access), and the holes and the small wire are gone with the
+routings that stood them.
 
 ## The Milestone-2 schematics
 

@@ -8,7 +8,7 @@ No release is cut while a row is listed (`make release`).
 
 | id | figure | goal | measured | command |
 |---|---|---|---|---|
-| `m2-staged` | Milestone-2 schematics generator v2 cannot draw to the library's checks, staged in cells_m2/ outside the library (dlatp, dlatn, dlatpe, dlatne, webit, rdt2, rdtg1, rdtg2, mux4, nand3; the error of each in docs/sequential.md) | 0 schematics | 10 schematics | `ls cells_m2/*.sch`; `git mv` one to cells/, then `knit-regs build knit_<name>_1` |
+| `m2-staged` | Milestone-2 schematics generator v2 cannot draw to the library's checks, staged in cells_m2/ outside the library (dlatpe, dlatne, rdt2, rdtg2, mux4, nand3; the error of each in docs/sequential.md) | 0 schematics | 6 schematics | `ls cells_m2/*.sch`; `git mv` one to cells/, then `knit-regs build knit_<name>_1` |
 | `rf-knit-route` | cells of the register file's set not in the library yet (staged in cells_m2/), then signal pins of our cells that OpenROAD's detailed router finds no access point for in the register file rf8x8_1w2r (DRT-0073, the router stops; the block's route, sign-off, STA and gate-level simulation wait for them) | none | not library cells: knit_webit_1 | `knit-regs block rf8x8_1w2r` |
 | `rf-area-vs-hd` | core um^2 per bit of rf8x8_1w2r, ours over the sky130_fd_sc_hd block, as docs/reports/rf8x8.md gives it (ours from the floorplan until it routes) | <= 0.5x | 0.58x | `knit-regs block rf8x8_1w2r --report` |
 | `case-mux4-tg` | generator v2 on the 4:1 TG mux (tests/cases/mux4_tg.sch): DRC 0 in both engines, LVS match | clean | RoutingError | `knit-regs build --cases knit_mux4_tg_1` |

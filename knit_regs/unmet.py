@@ -171,6 +171,18 @@ def _pin_access_below_goal() -> Measure:
     return Measure(f"{n} pin{'' if n == 1 else 's'}", n == 0)
 
 
+def _latch_vs_hd() -> Measure:
+    """knit_dlatp_1 over the kit's sky130_fd_sc_hd__dlxtp_1: area ratio and D->Q ratio (the mean
+    of rise and fall at each cell's FO4 over tt and ss), both cells extracted by Magic and
+    simulated now in one ngspice deck per corner (views/side_by_side.py), not read from its report."""
+    import tempfile
+
+    from .views import side_by_side as sbs
+    with tempfile.TemporaryDirectory() as d:
+        g = sbs.latch_goal(sbs.run(Path(d), pairs=(sbs.LATCH,)), sbs.LATCH)
+    return Measure(f"area {g.area:.2f}x, D->Q {g.dq:.2f}x", g.met)
+
+
 @functools.cache
 def _dense_routed(u: float):
     """knit_dense placed and routed now at utilisation ``u`` (once a process: two rows read it)."""
@@ -218,6 +230,7 @@ MEASURES: dict[str, Callable[[], Measure]] = {
     "pin-access-3": _pin_access_below_goal,
     "dense-utilisation": _dense_utilisation,
     "dense-every-cell": _dense_cells_unused,
+    "m2-cmp-latch": _latch_vs_hd,
 }
 
 

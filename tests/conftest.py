@@ -43,7 +43,7 @@ STAGES = {
     "test_template": "template", "test_euler": "placement", "test_placer_router": "placement/routing",
     "test_schematic_errors": "schematic errors", "test_pins": "pin access",
     "test_pin_access": "pin access (OpenROAD)", "test_signoff": "build, DRC, LVS",
-    "test_xor": "XOR vs kit", "test_vectors": "Verilog vs SPICE", "test_liberty": "Liberty, OpenSTA",
+    "test_xor": "XOR vs kit", "test_compare_hd": "extracted vs kit (deck)", "test_vectors": "Verilog vs SPICE", "test_liberty": "Liberty, OpenSTA",
     "test_block": "block P&R + signoff", "test_datasheet": "datasheets", "test_damage": "damaged copies",
     "test_dense": "dense block P&R + signoff",
     "test_views": "views (LEF, Verilog)", "test_unmet": "unmet figures", "test_gen2": "generator v2", "test_cases_signoff": "generator test circuits",

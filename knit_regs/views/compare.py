@@ -4,7 +4,8 @@ stated point, read from both libraries' Liberty tables (bilinear interpolation).
 The point: input slew 0.1 ns; load = fan-out of 4 copies of the same cell, using
 each library's own input capacitance of that cell (so each is measured at its
 own FO4).  Energy is the cell's internal energy per output cycle (rise + fall
-internal_power table values), in pJ.  Writes docs/reports/compare_hd.md.
+internal_power table values), in pJ.  Writes docs/reports/compare_hd.md, with the
+extracted side-by-side section of side_by_side.py (buffers and the D latch) after it.
 """
 from __future__ import annotations
 
@@ -65,7 +66,7 @@ def rows() -> list[tuple]:
 
 
 def report() -> str:
-    lines = ["# knit INV/BUF beside sky130_fd_sc_hd", "",
+    lines = ["# knit cells beside sky130_fd_sc_hd", "",
              f"Input slew {SLEW_NS} ns; load = 4 x the cell's own input capacitance (FO4) in each library; "
              "delay = mean of cell_rise and cell_fall; energy = rise_power + fall_power (pJ per output cycle), "
              "all bilinearly interpolated in each library's Liberty tables. Regenerate: "

@@ -144,5 +144,5 @@ latches and the write-enable bit, the 2-port and TG read ports, the 4:1 mux, NAN
 - `docs/template.md`: the row-height derivation and every template value with its reason.
 - `docs/reports/inwe.md`: the inverse-narrow-width check (ngspice).
 - `docs/reports/bench.md`, `docs/reports/characterization.md`: build, check and characterization times.
-- `docs/reports/compare_hd.md`: INV/BUF against sky130_fd_sc_hd at one stated point.
+- `docs/reports/compare_hd.md`: INV/BUF against sky130_fd_sc_hd at one stated point (Liberty), and buf_4 and the D latch against the kit's cells, both extracted and simulated by one deck.
 - `docs/references/`: the reference papers, copied by `make references`.

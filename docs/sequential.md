@@ -153,6 +153,12 @@ staged; its layout labels, extracted again, once it is a library cell: then LVS 
 fails the latch bench, naming the cell;
 OpenSTA `report_power` on a toggling chain within 10 % of ngspice's supply energy.
 
+knit_dlatp_1 beside the kit's sky130_fd_sc_hd__dlxtp_1 (and the buffers beside buf_4), both
+extracted by Magic and simulated by the same ngspice deck at tt and ss, each at its own FO4
+and at 10 fF: area, D->Q, G->Q, setup (bisected in the deck) and energy per D cycle
+(docs/reports/compare_hd.md, knit_regs/views/side_by_side.py; tests/test_compare_hd.py
+holds the deck's kit values to the kit's Liberty).  Its goal, area <= 0.67x with D->Q
+<= 1.2x, is unmet on area (docs/unmet.md, `m2-cmp-latch`).
+
 Not yet: setup/hold of DE against the clock (the enable latches' DE has pin capacitance but no
-constraint arcs), hidden power (D toggling while closed), the comparison with dlxtp_1/buf_4
-(docs/reports/compare_hd.md), double-height drivers, the staged cells.
+constraint arcs), hidden power (D toggling while closed), double-height drivers, the staged cells.

@@ -1,5 +1,6 @@
 """Dense block tier: blocks/knit_dense (behavioural RTL synthesized by Yosys onto our
-cells) placed and routed by OpenROAD at 70 % utilisation (80 %: docs/unmet.md), with
+cells: gates, the D latches, the write-enable bit and the transmission-gate read port)
+placed and routed by OpenROAD at 70 % utilisation (80 %: docs/unmet.md), with
 repair_design's buffers and sizing.  It must route without detailed-route violations,
 be clean in Magic DRC and the kit's KLayout deck, match the routed Verilog in netgen
 LVS, and its routed netlist must simulate like the RTL."""
@@ -9,7 +10,7 @@ import pytest
 
 from knit_regs.blocks import dense, flow
 
-LOGIC_MIN = 10          # instances of each of inv, nand2, nor2, and2 at least
+LOGIC_MIN = 10          # instances of each of inv, nand2, nor2, and2 at least, and of each storage cell
 
 
 @pytest.fixture(scope="module")
@@ -51,3 +52,12 @@ def test_synthesized_cells_each_used_many_times(block):
     assert used and all(n > 1 for n in used.values()), used
     fams = {f: sum(n for m, n in used.items() if m.startswith(f + "_")) for f in dense.GATE_FAMILIES}
     assert all(n >= LOGIC_MIN for n in fams.values()), fams
+
+
+def test_storage_cells_each_used_many_times(block):
+    """The positive and negative D latch, the write-enable bit and the TG read port, each chosen
+    by synthesis from the behavioural RTL (operand, result and memory latches, the read bus)."""
+    synthesized = {m: block.synth_cells.get(m, 0) for m in dense.STORAGE_CELLS}
+    routed = {m: block.cells.get(m, 0) for m in dense.STORAGE_CELLS}
+    assert all(n >= LOGIC_MIN for n in routed.values()), routed
+    assert routed == synthesized, (synthesized, routed)

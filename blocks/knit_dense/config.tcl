@@ -1,13 +1,16 @@
 # knit_dense block configuration, read by knit_regs/blocks/flow.tcl.  The netlist is
 # synthesized from knit_dense.v (knit_regs/blocks/synth.py); knit_regs/blocks/dense.py sets
-# ::knit(utilization) and ::knit(place_density) per run before sourcing this file.
+# ::knit(utilization) per run before sourcing this file.
 set ::knit(design)       knit_dense
 source [file join [file dirname [info script]] .. knit_cells.tcl]
 # percent of the core that initialize_floorplan sizes for the synthesized cells alone;
 # taps, row ends and repair_design's buffers come on top
 if {![info exists ::knit(utilization)]} { set ::knit(utilization) 60 }
-# global placement spreads to this density: above the cells with taps and row ends
-if {![info exists ::knit(place_density)]} { set ::knit(place_density) 0.8 }
+# global placement spreads the cells uniformly over the core (OpenROAD's -density uniform:
+# the lowest target density it accepts, just above the cells with taps and row ends).  With
+# the latches and the memory in the block, a target 0.1 above the total left the detailed
+# router 13 violations after its 20 iterations at 70 % (uniform: none after 13)
+if {![info exists ::knit(place_density)]} { set ::knit(place_density) uniform }
 set ::knit(aspect_ratio) 1
 # bottom top left right: whole rows (2.04 um) and sites (0.46 um), so that the core's
 # lower left corner is not snapped inwards, which would raise the utilisation

@@ -6,6 +6,11 @@ against the RTL.
 blocks/knit_dense/ holds the RTL, the SDC and config.tcl; each run writes a small
 config into its work folder that sets ::knit(utilization) and sources that one.
 
+The block is sequential: latches (positive-level operand latches, negative-level result
+latches, a 4 x 8 memory of write-enable bits) and a tri-state read bus, which synthesis
+maps to knit_dlatp_1, knit_dlatn_1, knit_webit_1 and knit_rdtg1_1 (``LATCH_DONT_USE``,
+synth.py); the testbench changes data or a latch enable in a step, never both.
+
 The utilisation a run is asked for counts the synthesized cells with the taps and
 row ends flow.tcl adds (what global placement must fit): initialize_floorplan's
 utilisation counts the synthesized cells only, and at 80 % of those the taps and
@@ -44,13 +49,26 @@ PHYSICAL = ("knit_tap_", "knit_fill_", "knit_decap_", "knit_diode_")
 # the cells the issue's decoder showed the violations at; each must appear many times
 GATE_FAMILIES = ("knit_inv", "knit_nand2", "knit_nor2", "knit_and2")
 
+# the latch and tri-state cells the RTL's latches and read bus map to (synth.py); each must
+# appear many times too
+STORAGE_CELLS = ("knit_dlatp_1", "knit_dlatn_1", "knit_webit_1", "knit_rdtg1_1")
+# synth.py's latch mapping per module of the RTL: knit_dlatp_1 and knit_webit_1 are both a
+# positive latch, so the memory's words must not take the D latch and the operand latches
+# must not take the write-enable bit (whose output is its unbuffered storage node)
+LATCH_DONT_USE = {"knit_dense_mem": ("knit_dlatp_1",), DESIGN: ("knit_webit_1",)}
+
 # ports in the order of the testbench's buses (name, width)
-INPUTS = (("en", 1), ("addr", 5), ("a", 8), ("b", 8))
-OUTPUTS = (("dec", 32), ("eq", 1), ("lt", 1), ("gt", 1), ("za", 1), ("zb", 1))
+INPUTS = (("en", 1), ("addr", 5), ("le", 1), ("a", 8), ("b", 8),
+          ("we", 1), ("waddr", 2), ("wdata", 8), ("raddr", 2))
+OUTPUTS = (("dec", 32), ("eq", 1), ("lt", 1), ("gt", 1), ("za", 1), ("zb", 1), ("rdata", 8), ("hit", 1))
+WORDS = 4                  # the latch memory's words (knit_dense_mem)
 SIM_SEED = 20250611
-SIM_RANDOM = 4096          # fixed-seed random vectors after the exhaustive decoder walk
+SIM_RANDOM = 4096          # fixed-seed random steps of the mixed walk (one input class a step)
+SIM_PAIRS = 1024           # fixed-seed random operand pairs through the latch pipeline (3 steps each)
 SIM_STEP_NS = 10           # well past the longest specify path of the netlist
 SIM_CORNERS = (0, 1, 127, 128, 254, 255)   # operand values whose every pair is driven
+# words written to every word of the memory: all 0, all 1, both checkerboards, a walking one
+SIM_PATTERNS = (0x00, 0xFF, 0x55, 0xAA, *(1 << k for k in range(8)))
 
 
 @dataclass
@@ -123,11 +141,11 @@ def logic_utilisation_for(cell_um2: float, total: float, areas: dict[str, float]
 
 
 def run_config(work: Path, floorplan: float, total: float) -> Path:
-    """A config that sets initialize_floorplan's utilisation (percent) and a global placement
-    density above the total, then sources the design's own."""
+    """A config that sets initialize_floorplan's utilisation (percent), then sources the
+    design's own.  ``total`` (cells, taps and row ends over the core) is what global placement
+    fills; config.tcl has it spread the cells uniformly (``place_density``)."""
     cfg = work / "config.tcl"
     cfg.write_text(f"set ::knit(utilization) {100 * floorplan:.2f}\n"
-                   f"set ::knit(place_density) {min(0.95, total + 0.1):.2f}\n"
                    f"source {{{(flow.design_dir(DESIGN) / 'config.tcl').resolve()}}}\n")
     return cfg
 
@@ -256,9 +274,21 @@ def _bus(ports, prefix: str = "") -> list[tuple[str, int, int]]:
     return out
 
 
-def testbench(seed: int = SIM_SEED, n_random: int = SIM_RANDOM, step: int = SIM_STEP_NS) -> str:
+def testbench(seed: int = SIM_SEED, n_random: int = SIM_RANDOM, n_pairs: int = SIM_PAIRS,
+              step: int = SIM_STEP_NS) -> str:
     """The routed netlist (module knit_dense) beside the RTL (knit_dense_rtl) on the same inputs;
-    prints every mismatch (up to 10) and the counts."""
+    prints every mismatch (up to 10) and the counts.
+
+    The block holds latches, so the testbench drives it in steps of one input class: in a step
+    either data inputs change (en, addr, a, b, wdata, raddr) or one latch enable does (le, we,
+    or waddr, which selects the word that we opens and so changes only while we is low); never
+    both, so that the netlist and the RTL see no race.  After each step both outputs are
+    compared with !==, and an x or z in either counts as a mismatch (a floating read bus, a
+    latch never written).  An initialisation writes every word and passes the operands, uncompared.
+    Then: the decoder walk, every pair of the operand corners through the latch pipeline, a
+    write/read sequence of every pattern to every word (a write while we is high follows wdata,
+    reads of all words, with le high the result latches hold), random operand pairs, and a
+    fixed-seed random walk that toggles le and we between data steps."""
     width = sum(w for _, w in OUTPUTS)
     conns = ", ".join(f".{n}({n})" for n, _ in INPUTS)
 
@@ -267,33 +297,73 @@ def testbench(seed: int = SIM_SEED, n_random: int = SIM_RANDOM, step: int = SIM_
         return f"  {module} {name} ({conns}, {outs});"
 
     corners = " ".join(f"{v}" for v in SIM_CORNERS)
+    shown = " ".join(f"{n}=%{'b' if w == 1 else 'h'}" for n, w in INPUTS)
+    data = "{en, addr} = $random(seed); wdata = $random(seed); raddr = $random(seed);"
     return "\n".join([
         "`timescale 1ns / 1ps", "module tb;",
         *(f"  reg [{w - 1}:0] {n};" for n, w in INPUTS),
         f"  wire [{width - 1}:0] got, want;",
         inst(DESIGN, "dut", "got"), inst(f"{DESIGN}_rtl", "ref", "want"),
-        f"  integer seed, i, j, vectors, mismatches;",
+        "  integer seed, i, j, k, w, r, vectors, mismatches, checking;",
+        "  reg [7:0] p;",
         f"  integer corner [0:{len(SIM_CORNERS) - 1}];",
-        "  task check;", "    begin", f"      #{step};", "      vectors = vectors + 1;",
-        "      if (got !== want) begin",   # !== so that an x or z from the netlist counts
-        "        mismatches = mismatches + 1;",
-        '        if (mismatches <= 10) $display("MISMATCH en=%b addr=%0d a=%0d b=%0d got=%b want=%b",'
-        " en, addr, a, b, got, want);",
-        "      end", "    end", "  endtask",
+        f"  reg [7:0] pattern [0:{len(SIM_PATTERNS) - 1}];",
+        "  task check;", "    begin", f"      #{step};",
+        "      if (checking) begin",
+        "        vectors = vectors + 1;",
+        # !== so that an x or z from the netlist counts; ^ of a vector with an x or z bit is x
+        "        if (got !== want || ^got === 1'bx || ^want === 1'bx) begin",
+        "          mismatches = mismatches + 1;",
+        f'          if (mismatches <= 10) $display("MISMATCH at %0d {shown} got=%h want=%h",',
+        f"            vectors, {', '.join(n for n, _ in INPUTS)}, got, want);",
+        "        end", "      end", "    end", "  endtask",
+        "  // one operand pair through the latch pipeline: taken while le is high, shown while low",
+        "  task operands(input [7:0] va, input [7:0] vb);",
+        "    begin le = 1; check; a = va; b = vb; check; le = 0; check; end", "  endtask",
+        "  // one write: the word is chosen while we is low, follows wdata while we is high, holds after",
+        "  task write(input [1:0] word, input [7:0] v);",
+        "    begin waddr = word; wdata = v; check; we = 1; check; wdata = ~v; check; wdata = v; check;",
+        "      we = 0; check; wdata = $random(seed); check; end", "  endtask",
         "  initial begin",
-        f"    seed = {seed}; vectors = 0; mismatches = 0;",
+        f"    seed = {seed}; vectors = 0; mismatches = 0; checking = 0;",
         *(f"    corner[{k}] = {v};" for k, v in enumerate(SIM_CORNERS)),
-        "    // every decoder address, enable off and on",
+        *(f"    pattern[{k}] = 8'h{v:02x};" for k, v in enumerate(SIM_PATTERNS)),
+        "    // initialisation (uncompared): every word written, the operands taken",
+        "    en = 0; addr = 0; le = 1; a = 0; b = 0; we = 0; waddr = 0; wdata = 0; raddr = 0; check;",
+        f"    for (w = 0; w < {WORDS}; w = w + 1) write(w, 8'h11 * w);",
+        "    le = 0; check;",
+        "    checking = 1;",
+        "    // every decoder address, enable off and on; the operand latches closed, reads change",
         "    for (i = 0; i < 64; i = i + 1) begin",
-        "      {en, addr} = i; a = $random(seed); b = $random(seed); check;", "    end",
-        f"    // operand pairs at the ends of the range ({corners})",
-        f"    for (i = 0; i < {len(SIM_CORNERS) ** 2}; i = i + 1) begin",
-        f"      j = i / {len(SIM_CORNERS)};",
-        f"      {{en, addr}} = $random(seed); a = corner[j]; b = corner[i % {len(SIM_CORNERS)}]; check;",
-        "    end",
-        "    // fixed-seed random vectors, every eighth with equal operands",
+        "      {en, addr} = i; a = $random(seed); b = $random(seed); raddr = i; check;", "    end",
+        f"    // operand pairs at the ends of the range ({corners}) through the latches",
+        f"    for (i = 0; i < {len(SIM_CORNERS) ** 2}; i = i + 1)",
+        f"      operands(corner[i / {len(SIM_CORNERS)}], corner[i % {len(SIM_CORNERS)}]);",
+        "    // every pattern to every word, then reads of every word with le low (the result",
+        "    // latches follow; the operands equal the pattern, so hit shows the written word)",
+        "    // and with le high (they hold)",
+        f"    for (w = 0; w < {WORDS}; w = w + 1)",
+        f"      for (k = 0; k < {len(SIM_PATTERNS)}; k = k + 1) begin",
+        "        p = pattern[k]; write(w, p); operands(p, ~p);",
+        f"        for (r = 0; r < {WORDS}; r = r + 1) begin raddr = r; check; end",
+        "        le = 1; check;",
+        f"        for (r = {WORDS - 1}; r >= 0; r = r - 1) begin raddr = r; check; end",
+        "        le = 0; check;",
+        "      end",
+        "    // fixed-seed random operand pairs, every eighth equal, other inputs random",
+        f"    for (i = 0; i < {n_pairs}; i = i + 1) begin",
+        "      le = 1; check;",
+        f"      {data} a = $random(seed); b = (i % 8 == 0) ? a : $random(seed); check;",
+        "      le = 0; check;", "    end",
+        "    // fixed-seed random walk: a latch enable or the write address (only while we is low)",
+        "    // changes, or the data inputs do (every eighth time with equal operands)",
         f"    for (i = 0; i < {n_random}; i = i + 1) begin",
-        "      {en, addr} = $random(seed); a = $random(seed); b = (i % 8 == 0) ? a : $random(seed); check;",
+        "      r = $random(seed) & 7;",
+        "      if (r == 0) le = ~le;",
+        "      else if (r == 1) we = ~we;",
+        "      else if (r == 2 && !we) waddr = $random(seed);",
+        f"      else begin {data} a = $random(seed); b = (r == 3) ? a : $random(seed); end",
+        "      check;",
         "    end",
         '    $display("KNIT_SIM vectors %0d mismatches %0d", vectors, mismatches);',
         "    $finish;", "  end", "endmodule", ""])
@@ -359,7 +429,8 @@ def route(utilization: float, work: Path, log: Callable[[str], None] = print
     work = work.resolve()
     work.mkdir(parents=True, exist_ok=True)
     res = DenseResult(utilization, work)
-    sy = synth.run([flow.design_dir(DESIGN) / f"{DESIGN}.v"], DESIGN, work / "synth")
+    sy = synth.run([flow.design_dir(DESIGN) / f"{DESIGN}.v"], DESIGN, work / "synth",
+                   latch_dont_use=LATCH_DONT_USE)
     res.synth_cells, res.seconds["synth"] = sy.cells, sy.seconds
     log(f"[{DESIGN} {utilization:.0%}] synthesized: {sy.instances} cells {sy.cells} ({sy.seconds:.1f} s)")
 

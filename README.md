@@ -18,7 +18,7 @@ make test      # the whole check (pytest); .ci/run calls exactly this
 
 `make test` rebuilds everything it checks from source (36 minutes on 8 cores shared with other
 runs for 484 tests; the generator test circuits and the latch characterization take the most; the
-dense block's flow takes 2 min 20 s on 2 cores; the whole check not measured on 2 cores) and
+dense block's flow at 70 % takes 6 min 15 s on 2 cores; the whole check not measured on 2 cores) and
 ends with a table of stages (cells, passed, failed, seconds), also written to
 `build/test_summary.md`. The committed `lib/knit_regs.lef` and `lib/knit_regs__*.lib` must
 equal what `make` regenerates: LEF coordinates have 3 decimals on the 5 nm grid, every
@@ -73,11 +73,16 @@ Fill, decap, tap and diode cells carry no met1 outside the two rail bands (`test
 ## Dense block knit_dense
 
 `knit-regs block knit_dense [--utilization 0.7]` synthesizes `blocks/knit_dense/knit_dense.v` (a
-5-to-32 decoder with enable, an 8-bit magnitude comparator and two zero flags) with Yosys onto our
-tt Liberty (no logic cell excluded), places it with OpenROAD at the utilisation asked (cells, taps
-and row ends over the core), lets `repair_design` buffer and size it, routes it, signs off the
-merged GDS (Magic DRC, the kit's KLayout deck, netgen LVS) and simulates the routed netlist
-against the RTL in Icarus.  `tests/test_dense.py` runs it at 70 %; 80 % is a row of
+5-to-32 decoder with enable, an 8-bit magnitude comparator and two zero flags behind a two-phase
+latch pipeline on `le`: positive-level operand latches, negative-level result latches; and a
+4 x 8 latch memory read through a tri-state bus) with Yosys onto our tt Liberty (no logic cell
+excluded; `synth.py`: `tribuf` and `knit_tbuf_map.v` put the read bus on `knit_rdtg1_1`, and
+`dfflibmap` runs per module so that the memory's latches become `knit_webit_1` and the others
+`knit_dlatp_1`/`knit_dlatn_1`), places it with OpenROAD at the utilisation asked (cells, taps
+and row ends over the core; global placement spreads them uniformly), lets `repair_design`
+buffer and size it, routes it, signs off the merged GDS (Magic DRC, the kit's KLayout deck,
+netgen LVS) and simulates the routed netlist against the RTL in Icarus (a step changes data or a
+latch enable, never both).  `tests/test_dense.py` runs it at 70 %; 80 % is a row of
 `docs/unmet.md` until it routes clean.  Pin pads stand on the router's via1 grid (site
 centre, met1 track line; docs/template.md): pads off that grid left the detailed router
 met1 jogs between the cells' own wires, and the decoder never routed clean.

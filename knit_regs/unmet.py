@@ -160,17 +160,6 @@ def _rf_blocked_pins() -> Measure:
     return Measure("none", True)
 
 
-def _pin_access_below_goal() -> Measure:
-    """Signal pins of the library cells (lib/knit_regs.lef) with fewer access points than
-    OpenROAD's own goal in some orientation or offset: the check run now, not its report."""
-    import tempfile
-
-    from .blocks import pin_access
-    with tempfile.TemporaryDirectory() as d:
-        n = len(pin_access.measure(paths.CELL_LEF, Path(d)).below(pin_access.GOAL_APS))
-    return Measure(f"{n} pin{'' if n == 1 else 's'}", n == 0)
-
-
 def _latch_vs_hd() -> Measure:
     """knit_dlatp_1 over the kit's sky130_fd_sc_hd__dlxtp_1: area ratio and D->Q ratio (the mean
     of rise and fall at each cell's FO4 over tt and ss), both cells extracted by Magic and
@@ -227,7 +216,6 @@ MEASURES: dict[str, Callable[[], Measure]] = {
     "pin-pads": _without_pads,
     "area-wlatch-bit": lambda: _area("knit_wlatch_bit_1", paths.CASES, 6.0),
     "pr-time-latch": lambda: _pr_time("dlat_p", 30.0),
-    "pin-access-3": _pin_access_below_goal,
     "dense-utilisation": _dense_utilisation,
     "dense-every-cell": _dense_cells_unused,
     "m2-cmp-latch": _latch_vs_hd,

@@ -63,6 +63,9 @@ offset, into `docs/reports/pin_access.md`),
 | `knit_decap_N` | 2, 4, 6, 9 | width in sites; li1 only below the rails, so a flow may insert it after routing. X2 (`cells/decap_n.sch`) is one nfet with an end-cap-only gate; X4-X9 an nfet and a pfet. One site cannot hold a transistor (docs/template.md) |
 | `knit_diode_2` | 2 | width in sites; one `sky130_fd_pr__diode_pw2nd_05v5` (0.64 x 0.42 um) on `DIODE`, LEF class CORE ANTENNACELL |
 | `knit_rdt1_1` | 1 | 1-port tri-state read port: RBL = !A while RWL is high, Z otherwise (`three_state`, enable and disable arcs) |
+| `knit_rdtg1_1` | 1 | 1-port transmission-gate read port: RBL = A while RWL is high, Z otherwise (`three_state`) |
+| `knit_dlatp_1`, `knit_dlatn_1` | 1 | D latch, transparent while GATE is high (dlatp) or GATE_N low (dlatn); Liberty `latch` group, setup, hold, minimum pulse width |
+| `knit_webit_1` | 1 | write-enable bit: WBL written while WE is high; Q is the storage node (no output buffer) |
 | `knit_wldrv_N` | 1, 2, 4, 8 | wordline driver, two inverters; N = drive of the output inverter as `knit_inv_N` |
 | `knit_nand2_N`, `knit_nor2_N`, `knit_and2_N` | 1, 2 | decode gates; N = drive of the output stage |
 
@@ -141,8 +144,9 @@ gives the goal, the value measured now and the command that measures it; `.ci/ru
 Nothing in the tests is skipped or xfailed.
 
 The Milestone-2 schematics that generator v2 cannot yet draw to the library's checks (the
-latches and the write-enable bit, the 2-port and TG read ports, the 4:1 mux, NAND3) are staged in
-`cells_m2/` and checked on their pre-layout netlists (docs/sequential.md); they are not in lib/.
+latches with enable, the 2-port read ports, the 4:1 mux, NAND3) are staged in `cells_m2/` and
+checked on their pre-layout netlists (docs/sequential.md); they are not in lib/.  The D latches,
+the write-enable bit and the TG read port are library cells since issue 18.
 
 ## Documents
 

@@ -19,36 +19,37 @@ python -m pytest -q tests/test_m2.py
 
 Sites of 0.46 um on the 2.04 um row; delay at tt_025C_1v80, input slew 0.1225 ns, 5 fF load
 (the datasheet index's point).  knit_rdt1_1's enable (RWL->RBL, Z to 1 / Z to 0) at the
-smallest load: 0.1313 / 0.0555 ns; disable (0 to Z / 1 to Z): 0.0060 / 0.1230 ns.
+smallest load: 0.1262 / 0.0549 ns; disable (0 to Z / 1 to Z): 0.0052 / 0.1124 ns.
 
 | cell | kind | sites | area um^2 | main arc | tt rise / fall ns |
 |---|---|---:|---:|---|---|
-| knit_rdt1_1 | tristate | 6 | 5.630 | A->RBL | 0.2862 / 0.1122 |
-| knit_wldrv_1 | logic | 4 | 3.754 | A->X | 0.1673 / 0.1702 |
-| knit_wldrv_2 | logic | 5 | 4.692 | A->X | 0.1385 / 0.1737 |
-| knit_wldrv_4 | logic | 7 | 6.569 | A->X | 0.1100 / 0.1467 |
-| knit_wldrv_8 | logic | 12 | 11.26 | A->X | 0.1277 / 0.1512 |
-| knit_nand2_1 | logic | 4 | 3.754 | A->Y | 0.1586 / 0.1087 |
-| knit_nand2_2 | logic | 7 | 6.569 | A->Y | 0.1173 / 0.0782 |
-| knit_nor2_1 | logic | 6 | 5.630 | A->Y | 0.1853 / 0.1016 |
-| knit_nor2_2 | logic | 9 | 8.446 | A->Y | 0.1306 / 0.0779 |
-| knit_and2_1 | logic | 6 | 5.630 | A->X | 0.2021 / 0.1817 |
-| knit_and2_2 | logic | 6 | 5.630 | A->X | 0.1746 / 0.1821 |
+| knit_rdt1_1 | tristate | 6 | 5.630 | A->RBL | 0.2858 / 0.1121 |
+| knit_wldrv_1 | logic | 4 | 3.754 | A->X | 0.1634 / 0.1665 |
+| knit_wldrv_2 | logic | 5 | 4.692 | A->X | 0.1379 / 0.1720 |
+| knit_wldrv_4 | logic | 7 | 6.569 | A->X | 0.1088 / 0.1447 |
+| knit_wldrv_8 | logic | 12 | 11.26 | A->X | 0.1288 / 0.1527 |
+| knit_nand2_1 | logic | 4 | 3.754 | A->Y | 0.1600 / 0.1098 |
+| knit_nand2_2 | logic | 7 | 6.569 | A->Y | 0.1149 / 0.0765 |
+| knit_nor2_1 | logic | 6 | 5.630 | A->Y | 0.1744 / 0.0967 |
+| knit_nor2_2 | logic | 9 | 8.446 | A->Y | 0.1297 / 0.0775 |
+| knit_and2_1 | logic | 5 | 4.692 | A->X | 0.1911 / 0.1696 |
+| knit_and2_2 | logic | 6 | 5.630 | A->X | 0.1725 / 0.1764 |
 
-The 1-port read port is drawn without met1 via1 pads on its pins (generator v2 prefers pads on
-latch, tri-state and mux cells and could not fit them: `(pins without via1 pads)` in the build
-line); its pins are li1 and each spans at least two met1 tracks (tests/test_pins.py).
+Every library cell now has its via1 pads and two access windows per signal pin
+(docs/template.md, pin access), and `knit-regs pin-access` finds at least 3 OpenROAD access
+points on every signal pin in every orientation and offset (docs/reports/pin_access.md).
+knit_rdt1_1 is 6 sites (it was 7) and knit_nand2_2 7 (it was 6) since the windows.
 
-The latch and the write-enable bit were drawn clean (DRC 0 in both engines, LVS match) and
-characterized on the extraction, but fail the pin-access check: knit_dlatp_1's D and
-knit_webit_1's WBL span one met1 track only (y 0.85 um; tests/test_pins.py asks two), so they
-stay staged.  What they measured then (tt, same points as the table above; setup/hold at clock
-and data slew 0.1225 ns; pulse width at clock slew 0.01 / 0.1225 / 1.5 ns):
+The four cells issue 18 brought in (tt_025C_1v80; delays at input slew 0.1225 ns and 5 fF as
+above; setup and hold at the middle point of their tables, clock and data slew 0.1225 ns;
+pulse width at clock slew 0.01 ns; the TG port's enable and disable at the same point):
 
-| cell | sites | area um^2 | main arc | tt rise / fall ns | setup rise / fall ns | hold rise / fall ns | min pulse ns |
-|---|---:|---:|---|---|---|---|---|
-| knit_dlatp_1 | 11 | 10.32 | D->Q | 0.2319 / 0.3595 | 0.1664 / 0.1826 | -0.1655 / -0.1818 | 0.2271 / 0.2086 / 2.5 |
-| knit_webit_1 | 9 | 8.446 | WBL->Q | 0.2325 / 0.3076 | 0.1484 / 0.1365 | -0.1476 / -0.1356 | 0.1807 / 0.2047 / 2.5 |
+| cell | kind | sites | area um^2 | main arc | tt rise / fall ns | setup rise / fall ns | hold rise / fall ns | min pulse ns |
+|---|---|---:|---:|---|---|---|---|---|
+| knit_dlatp_1 | latch | 11 | 10.32 | D->Q | 0.2280 / 0.3525 | 0.1647 / 0.1843 | -0.1638 / -0.1835 | 0.2047 |
+| knit_dlatn_1 | latch | 11 | 10.32 | D->Q | 0.2341 / 0.3566 | 0.0895 / 0.3262 | -0.0886 / -0.3253 | 0.2222 |
+| knit_webit_1 | latch | 10 | 9.384 | WBL->Q | 0.2363 / 0.3167 | 0.1510 / 0.1476 | -0.1501 / -0.1467 | 0.2047 |
+| knit_rdtg1_1 | tristate | 7 | 6.569 | A->RBL | 0.0748 / 0.0675 | enable 0.1071 / 0.0788 | disable 0.0006 / 0.0914 | - |
 
 ## Staged in cells_m2/ (generator v2 cannot draw them to the library's checks yet)
 
@@ -70,8 +71,7 @@ and webit's WBL reached one met1 track; dlatn had two met1 holes below m1.7; rdt
 wire below met1.6.  With the pads the library requires, the router's first search now
 stops at 2 deterministic seconds per 1000 model variables instead of a flat 4 s (the
 latches' models have 7,500): all four route with their pads and access windows
-(docs/template.md, pin access), and the holes and the small wire are gone with the
-routings that stood them.
+(docs/template.md, pin access), clean in both engines.
 
 ## The Milestone-2 schematics
 

@@ -144,9 +144,11 @@ def _rf_vs_hd(figure: str, goal: float) -> Measure:
 
 
 def _rf_blocked_pins() -> Measure:
-    """Pins of our cells that OpenROAD's detailed router finds no access point for in
-    rf8x8_1w2r (DRT-0073: the router stops there); "none" once it gets past pin access.
-    Before that, the cells of the set that are no library cells yet (staged in cells_m2/)."""
+    """Where OpenROAD stops on rf8x8_1w2r from our cells: the cells of the set that are no
+    library cells yet (staged in cells_m2/); else an error of the flow before routing (its
+    message ID, e.g. DPL-0036 when detailed placement finds no room); else the pins the
+    detailed router finds no access point for (DRT-0073); "none" once it routes."""
+    import re
     import tempfile
 
     from .blocks import rf
@@ -157,6 +159,11 @@ def _rf_blocked_pins() -> Measure:
             return Measure("not library cells: " + ", ".join(e.cells), False)
         except rf.PinAccessError as e:
             return Measure(", ".join(f"{m}/{p}" for m, p in e.pins), False)
+        except RuntimeError as e:
+            ids = re.findall(r"ERROR ([A-Z]+-\d+)", str(e))
+            if not ids:
+                raise
+            return Measure(f"flow stops: {ids[0]}", False)
     return Measure("none", True)
 
 

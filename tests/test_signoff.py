@@ -15,8 +15,9 @@ def test_release_set_is_complete():
     kinds = {n.rsplit("_", 1)[0] for n in RELEASE}
     assert kinds == {"knit_inv", "knit_buf", "knit_tie", "knit_tap", "knit_fill", "knit_decap", "knit_diode",
                      # Milestone 2 (docs/sequential.md; the rest is staged in cells_m2/)
-                     "knit_rdt1", "knit_wldrv", "knit_nand2", "knit_nor2", "knit_and2"}
-    assert len(RELEASE) == 31
+                     "knit_rdt1", "knit_wldrv", "knit_nand2", "knit_nor2", "knit_and2",
+                     "knit_dlatp", "knit_dlatn", "knit_webit", "knit_rdtg1"}
+    assert len(RELEASE) == 35
 
 
 @pytest.mark.parametrize("cell", RELEASE)

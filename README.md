@@ -97,9 +97,9 @@ ports) from our cells (`regfile.KNIT`: `knit_webit_1` storage, two `knit_rdt1_1`
 bit, NAND2/NOR2 decode, `knit_wldrv` word lines), places and routes it with the same OpenROAD script
 as the sky130_fd_sc_hd comparison block (`--library hd`), signs off the merged GDS, reports pin
 access, STA at tt and ss on the extracted parasitics and simulates the routed netlist against the
-Python model; `--report` writes `docs/reports/rf8x8.md`. Today it stops before routing:
-`knit_webit_1` is staged in cells_m2/, because the router finds no access point for its WBL
-(DRT-0073; docs/unmet.md `rf-knit-route`).
+Python model; `--report` writes `docs/reports/rf8x8.md`. Today it stops before routing: every
+cell of its set is a library cell since issue 18, but detailed placement finds no room at the
+floorplan's 80 % (DPL-0036; docs/unmet.md `rf-knit-route`, issue 21).
 
 ## OpenROAD-flow-scripts platform
 

@@ -58,15 +58,18 @@ def test_every_signal_pin_has_antenna_data():
             if pin in ("VPWR", "VGND", "VPB", "VNB"):
                 assert not any(k.startswith("ANTENNA") for k in d), (m, pin)
             elif d["direction"] == "INPUT" and m != "knit_diode_2":
-                assert d.get("ANTENNAGATEAREA", 0) > 0, (m, pin)
+                # an input drives gates, or diffusion where it passes through a transmission
+                # gate (knit_rdtg1_1's A)
+                assert d.get("ANTENNAGATEAREA", 0) > 0 or (m, pin) == ("knit_rdtg1_1", "A"), (m, pin)
+                assert d.get("ANTENNAGATEAREA", 0) > 0 or d.get("ANTENNADIFFAREA", 0) > 0, (m, pin)
                 seen += 1
             elif d["direction"] == "OUTPUT":
                 assert d.get("ANTENNADIFFAREA", 0) > 0, (m, pin)
                 seen += 1
     # inv and buf: A and Y or X (12); tie: HI and LO (6); three drives each.  Milestone 2 (29):
     # rdt1 A RWL RBL (3); wldrv A X in four drives (8); nand2, nor2, and2: A B and the output
-    # in two drives each (18)
-    assert seen == 18 + 29
+    # in two drives each (18); dlatp, dlatn, webit, rdtg1: their three signal pins each (12)
+    assert seen == 18 + 41
 
 
 def test_from_spice_sums_terminals_and_diodes():

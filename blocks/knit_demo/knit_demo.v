@@ -7,7 +7,10 @@
 // The antenna diode knit_diode_2 sits on input a[0].
 // Milestone 2: two decode chains (nand2, nor2, and2, wordline drivers, each drive once) and
 // the tri-state read port knit_rdt1_1 driving the output rbl while rwl is high.
-module knit_demo (a, y, hi, lo, d, rwl, z, rbl);
+// Issue 18: d[0] and d[1] through the D latches (open while g is high, and while g is low),
+// d[2] written into the write-enable bit while g is high, read out by the transmission-gate
+// read port knit_rdtg1_1 onto rbg while rwl is high.
+module knit_demo (a, y, hi, lo, d, rwl, z, rbl, g, q, rbg);
   input  [3:0] a;
   output [3:0] y;
   output [2:0] hi;
@@ -16,6 +19,10 @@ module knit_demo (a, y, hi, lo, d, rwl, z, rbl);
   input  rwl;
   output [1:0] z;
   output rbl;
+  input  g;
+  output [1:0] q;
+  output rbg;
+  wire wq;
   wire n0;
   wire n1;
   wire n2;
@@ -103,4 +110,8 @@ module knit_demo (a, y, hi, lo, d, rwl, z, rbl);
   knit_wldrv_4 u_m3 (.A(m2), .X(m3));
   knit_wldrv_8 u_m4 (.A(m3), .X(z[1]));
   knit_rdt1_1 u_rd (.A(d[1]), .RWL(rwl), .RBL(rbl));
+  knit_dlatp_1 u_lp (.D(d[0]), .GATE(g), .Q(q[0]));
+  knit_dlatn_1 u_ln (.D(d[1]), .GATE_N(g), .Q(q[1]));
+  knit_webit_1 u_wb (.WBL(d[2]), .WE(g), .Q(wq));
+  knit_rdtg1_1 u_rg (.A(wq), .RWL(rwl), .RBL(rbg));
 endmodule

@@ -12,10 +12,14 @@ the one ``.control`` block:
   output rises, from a held 0 or from Z that floated at 0), closes again, the data pin
   goes back in the second window and the enable opens again (edge 2: output falls).
   5 x 5 points (enable slew x load), as the data arcs.
-* **disable arcs** (``three_state_disable``): the output is held at VDD/2 by a voltage
-  source through 1 ohm, so the enabled driver sources (output 1) or sinks (output 0) a
-  current; the delay is from the disabling edge (50 %) to the moment that current has
-  fallen to 10 % of its value before the edge.  The driver is then off whatever the load,
+* **disable arcs** (``three_state_disable``): the output is held at the opposite rail by
+  a voltage source through 1 ohm (at 0 when the driver gives 1, at VDD when it gives 0), as
+  another driver of the bus would hold it, so the enabled driver sources (output 1) or sinks
+  (output 0) a current; the delay is from the disabling edge (50 %) to the moment that
+  current has fallen to 10 % of its value before the edge.  With the output at the opposite
+  rail each device that still conducts has its source on a rail and turns off last: held at
+  VDD/2 instead, a transmission gate's devices see a source at VDD/2 and turn off before
+  the enable reaches 50 %, a negative delay at slow slews.  The driver is then off whatever the load,
   so the delay does not depend on the load (as in the kit's ebufn tables); cell_fall is
   1 -> Z, cell_rise 0 -> Z; transitions are written as scalar 0, as the kit does.
 * **setup and hold** of every written data pin against the closing edge of the clock, by
@@ -54,7 +58,7 @@ BISECT_TMAX_NS = 0.005       # the decision near the capture point needs ps step
 SETTLE_NS = 3.0             # pass/fail is read this long after the closing edge
 MPW_SETTLE_NS = 1.5
 LEAK_SETTLE_NS = 1000.0
-R_HOLD_ON, R_HOLD_OFF = 1.0, 1e15   # ohm: output held at VDD/2 (disable) or not
+R_HOLD_ON, R_HOLD_OFF = 1.0, 1e15   # ohm: output held at the opposite rail (disable) or not
 
 
 def ns(x: float) -> str:
@@ -125,9 +129,9 @@ def deck_text(cell: CellRecord, setup: dict, corner: Corner, lib: Path) -> tuple
          f".lib {lib} {corner.section}",
          f".temp {_g(corner.temp_c)}",
          f".include {setup['pex'].resolve()}",
-         f".param vdd={_g(vdd)} vh={_g(vdd / 2)}",
+         f".param vdd={_g(vdd)}",
          ".param " + " ".join([f"v0_{p}=0 v1_{p}=0 td_{p}=0.1n tr_{p}=0.1n pw_{p}=1n per_{p}=1"
-                               for p in ins] + [f"cl_{o}=1f" for o in outs] + [f"rh_{o}={_g(R_HOLD_OFF)}" for o in tri]),
+                               for p in ins] + [f"cl_{o}=1f" for o in outs] + [f"rh_{o}={_g(R_HOLD_OFF)} vh_{o}=0" for o in tri]),
          "Vdd vdd 0 {vdd}"]
     net = {p: "vdd" if P.LOGIC[p] else "0" for p in P.POWER_PINS}
     for p in ins:
@@ -137,7 +141,7 @@ def deck_text(cell: CellRecord, setup: dict, corner: Corner, lib: Path) -> tuple
         net[o] = f"out_{o}"
         L.append(f"C{o} out_{o} 0 {{cl_{o}}}")
     for o in tri:
-        L += [f"Rh_{o} out_{o} hold_{o} {{rh_{o}}}", f"Vh_{o} hold_{o} 0 {{vh}}"]
+        L += [f"Rh_{o} out_{o} hold_{o} {{rh_{o}}}", f"Vh_{o} hold_{o} 0 {{vh_{o}}}"]
     L.append(f"Xdut {' '.join(net.get(p, p) for p in setup['ports'])} {setup['sub']}")
     L += [".control", "set noaskquit", "option numdgt=8"]
 
@@ -157,8 +161,9 @@ def deck_text(cell: CellRecord, setup: dict, corner: Corner, lib: Path) -> tuple
     def loads(load_out=None, load=None):
         return {f"cl_{o}": _g((load if o == load_out else C_MIN_PF) * 1e-12) for o in outs}
 
-    def holds(on=None):
-        return {f"rh_{o}": _g(R_HOLD_ON if o == on else R_HOLD_OFF) for o in tri}
+    def holds(on=None, at=0.0):
+        kv = {f"rh_{o}": _g(R_HOLD_ON if o == on else R_HOLD_OFF) for o in tri}
+        return kv | ({f"vh_{on}": _g(at)} if on else {})
 
     points: list[dict] = []
     vd = vdd
@@ -257,7 +262,7 @@ def deck_text(cell: CellRecord, setup: dict, corner: Corner, lib: Path) -> tuple
                 L += _measured(m, f"open {ci} {si} {li}")
                 points.append({"tag": "open", "case": ci, "slew": si, "load": li, "window": (o1, o2)})
 
-    # ---- disable arcs (current through the VDD/2 hold source falls to 10 %)
+    # ---- disable arcs (current through the opposite-rail hold source falls to 10 %)
     for ci, case in enumerate(disable_cases(cell)):
         out, e, d = case["to"], case["from"], case["data"]
         act, inact = case["active"], 1 - case["active"]
@@ -267,7 +272,7 @@ def deck_text(cell: CellRecord, setup: dict, corner: Corner, lib: Path) -> tuple
                 kv = static({**case["fixed"], d: case["level"][ov]}, skip=(e,))
                 kv.update({f"v0_{e}": _g(act * vd), f"v1_{e}": _g(inact * vd), f"td_{e}": ns(T_PRE_NS),
                            f"tr_{e}": ns(tr), f"pw_{e}": ns(10), f"per_{e}": "1"})
-                params(**kv, **loads(out, C_MIN_PF), **holds(out))
+                params(**kv, **loads(out, C_MIN_PF), **holds(out, (1 - ov) * vd))
                 stop = T_PRE_NS + tr + 1.0
                 edge = "RISE" if inact == 1 else "FALL"
                 L += ["reset", f"tran {ns(min(max(slew / 20, 0.0005), 0.02))} {ns(stop)} 0 {ns(0.01)}",

@@ -105,8 +105,11 @@ unchanged (tested).  Expressions are two-level minimized (Quine-McCluskey, `logi
   the output is held (latch) or floats (tri-state) at 0, the data moves while closed, the
   enable opens; the second period gives the falling output.  50 % delays, 20-80 % transitions,
   5x5 (enable slew x load).
-- `three_state_disable`: the output is held at VDD/2 through 1 ohm; delay from the disabling
-  edge (50 %) to the driver current falling to 10 % of its value before the edge.  Load
+- `three_state_disable`: the output is held at the opposite rail through 1 ohm (at 0 while the
+  driver gives 1, at VDD while it gives 0), as another driver of the bus holds it; delay from the
+  disabling edge (50 %) to the driver current falling to 10 % of its value before the edge.  Held
+  at VDD/2, the transmission gate of knit_rdtg1_1 (source of each device at VDD/2) turned off
+  before the enable reached 50 %: -0.17 ns at 1.5 ns slew at ss.  Load
   independent (the kit's ebufn tables are too); cell_rise = 0->Z, cell_fall = 1->Z, transitions
   scalar 0 as in the kit.
 - Setup and hold, by bisection inside ngspice (`while` loop, `alterparam`, `reset`, `tran`,

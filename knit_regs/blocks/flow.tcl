@@ -3,13 +3,15 @@
 #   ::knit(tech_lef) ::knit(lefs) ::knit(liberty) ::knit(tracks) ::knit(verilog) ::knit(sdc)
 #   ::knit(config) ::knit(out)
 # Optional: ::knit(repair_design) 1 buffers and sizes after global placement (default off);
-#   ::knit(drt_end_iter) bounds the detailed router's iterations (default: its own).
+#   ::knit(drt_end_iter) bounds the detailed router's iterations (default: its own);
+#   ::knit(grt_adjustment) {layers fraction ...} capacity the global router leaves unused per
+#   layer range, ::knit(grt_congestion_iterations) its rip-up rounds (defaults: none, its own).
 # The design's config.tcl sets the floorplan (die/core area, or utilization and core margin),
 # the site, taps, fillers, rails and straps (defaults below are the knit library's).
 # Writes into ::knit(out): <design>.def <design>.v (with power pins) <design>_logic.v <design>.odb drt.rpt
 # flow_summary.txt access_points.txt, and <design>.spef when ::knit(rcx_rules) is set.
 foreach {k v} {threads 1 site knit_site rail_width 0.37 endcap_left "" endcap_right "" rcx_rules ""
-               repair_design 0 drt_end_iter ""} {
+               repair_design 0 drt_end_iter "" grt_adjustment "" grt_congestion_iterations ""} {
   if {![info exists ::knit($k)]} { set ::knit($k) $v }
 }
 source $::knit(config)
@@ -71,7 +73,9 @@ check_placement -verbose
 
 set_routing_layers -signal met1-met4
 set_thread_count $::knit(threads)     ;# the detailed router's result does not depend on it
-global_route
+foreach {layers f} $::knit(grt_adjustment) { set_global_routing_layer_adjustment $layers $f }
+global_route {*}[expr {$::knit(grt_congestion_iterations) eq "" ? {} :
+                       [list -congestion_iterations $::knit(grt_congestion_iterations)]}]
 # ::knit(drt_end_iter): the detailed router's iterations by count (its own default when
 # empty), so that a block which does not converge ends in a bounded, repeatable run
 set drt_iter [expr {$::knit(drt_end_iter) eq "" ? {} : [list -droute_end_iter $::knit(drt_end_iter)]}]

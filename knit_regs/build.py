@@ -73,6 +73,7 @@ class CellResult:
     pin_pads: bool | None = None        # generator v2: every signal pin has a via1 pad
     error: str = ""
     seconds: dict = field(default_factory=dict)
+    solver_work: float | None = None    # generator v2: CP-SAT deterministic seconds, all tries
 
     def line(self) -> str:
         if self.error:
@@ -179,6 +180,7 @@ def _build(spec: Spec, work: Path, res: CellResult, gen: str = DEFAULT_GENERATOR
         res.breaks = g2.placement.breaks
         res.pin_pads = g2.pin_pads
         res.seconds["place_route"] = g2.seconds
+        res.solver_work = g2.work
     elif spec.kind in GENERATED:
         pl = place(circ)
         lay = draw(circ, pl, route(pl))

@@ -33,6 +33,7 @@ class Result:
     seconds: float
     tries: list[str] = field(default_factory=list)
     pin_pads: bool = True          # every signal pin has its via1 pad
+    work: float = 0.0              # CP-SAT deterministic seconds of every routing tried
 
 
 def generate(circ: Circuit, time_limit: float = 4.0, min_sites: int = 1, pads_required: bool = False) -> Result:
@@ -66,7 +67,7 @@ def generate(circ: Circuit, time_limit: float = 4.0, min_sites: int = 1, pads_re
     # PAD_MARGIN of its narrowest routing without them (or within PAD_TRIES tries)
     # is drawn without (its pins are li1 only: Result.pin_pads)
     ports = set(circ.signal_ports)
-    fallback, pad_fails = None, 0
+    fallback, pad_fails, work = None, 0, 0.0
     for _, extra, k, pl in sorted(cands, key=lambda c: c[:3]):
         if fallback is not None and pl.width > fallback[1].width + PAD_MARGIN * T.SITE_W:
             break
@@ -79,18 +80,22 @@ def generate(circ: Circuit, time_limit: float = 4.0, min_sites: int = 1, pads_re
             try:
                 rt = route(pl, time_limit, blame=False, ports=ports if with_pads else set(),
                            scaled=pads_required)
-            except RoutingError:
+            except RoutingError as e:
+                work += e.work
                 tries.append(f"order {k} +{extra} sites ({pl.sites}){'' if with_pads else ' no pads'}: "
                              f"{time.perf_counter() - t:.1f} s")
                 last_pl = pl
                 pad_fails += with_pads
                 continue
+            work += rt.work
             if with_pads:
-                return Result(draw(circ, pl, rt), pl, rt, round(time.perf_counter() - t0, 3), tries)
+                return Result(draw(circ, pl, rt), pl, rt, round(time.perf_counter() - t0, 3), tries,
+                              work=round(work, 3))
             fallback = (rt, pl)
     if fallback is not None:
         rt, pl = fallback
-        return Result(draw(circ, pl, rt), pl, rt, round(time.perf_counter() - t0, 3), tries, pin_pads=False)
+        return Result(draw(circ, pl, rt), pl, rt, round(time.perf_counter() - t0, 3), tries, pin_pads=False,
+                      work=round(work, 3))
     if last_pl is not None:
         pads = ports if pads_required else set()
         try:

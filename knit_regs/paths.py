@@ -21,6 +21,8 @@ PLATFORMS = ROOT / "platform"          # committed sources of the ORFS platform(
 DESIGNS = ROOT / "designs"             # ORFS designs, one folder per platform
 CASES = ROOT / "tests" / "cases"
 UNMET = DOCS / "unmet.md"
+# the customer's deliverables by id (beside the repository, as ../shared/seeds/)
+BRIEF = ROOT.parent / "shared" / "brief.md"
 
 LIBRARY = "knit_regs"                  # library name: LEF, Liberty, Verilog files
 CELL_LEF = LIB / f"{LIBRARY}.lef"

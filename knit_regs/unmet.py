@@ -17,6 +17,7 @@ from pathlib import Path
 from typing import Callable
 
 from . import paths
+from .tech import template as T
 
 COLUMNS = ("id", "figure", "goal", "measured", "command")
 
@@ -48,15 +49,16 @@ def rows(path: Path | None = None) -> list[Row]:
 
 
 # ---------------------------------------------------------------- measurements
-def _case_result(name: str, cells_dir: Path) -> dict:
-    """result.json of a cell from the last build, building it first if there is none."""
+def _case_result(name: str, cells_dir: Path, need: str = "") -> dict:
+    """result.json of a cell from the last build, building it first if there is none (or if
+    it lacks the key ``need``: a build older than that figure)."""
     import json
 
     from . import build
     cases = cells_dir == paths.CASES
     root = build.CASES_BUILD if cases else paths.BUILD
     res = paths.cell_dir(name, root) / "result.json"
-    if not res.is_file():
+    if not res.is_file() or (need and need not in json.loads(res.read_text())):
         build.build_all([name], build=root, cells_dir=cells_dir, array=False)
     return json.loads(res.read_text())
 
@@ -85,32 +87,40 @@ def _area(name: str, cells_dir: Path, goal_um2: float) -> Measure:
     return Measure(f"{a:.2f} um^2", a <= goal_um2)
 
 
-def _gen2_rows() -> dict[str, dict[str, str]]:
-    """The cell table of docs/reports/gen2.md (written by `knit-regs bench`), by cell."""
-    lines = [ln for ln in (paths.REPORTS / "gen2.md").read_text().splitlines() if ln.startswith("| ")]
-    head = [c.strip() for c in lines[0].strip("|").split("|")]
-    rows = [dict(zip(head, (c.strip() for c in ln.strip("|").split("|")))) for ln in lines[1:]]
-    return {r["cell"]: r for r in rows}
+@functools.cache
+def _gen2_results() -> tuple[dict, ...]:
+    """result.json of every cell generator v2 draws, the library's (cells/) and the test
+    circuits' (tests/cases), from the last builds; a cell with no current result is built now."""
+    from . import build
+    out = []
+    for cells_dir in (paths.CELLS, paths.CASES):
+        for spec in build.specs(cells_dir=cells_dir):
+            if spec.kind in build.GENERATED:
+                out.append(_case_result(spec.name, cells_dir))
+    return tuple(out)
 
 
-def _pr_time(stem: str, limit_s: float) -> Measure:
-    """Place-and-route time of generator v2 for a test circuit, as the solver-time report
-    (docs/reports/gen2.md) states it: timings belong in reports, not in timed tests."""
-    s = float(_gen2_rows()[f"knit_{stem}_1"]["P&R s"])
-    return Measure(f"{s:g} s", s < limit_s)
+def _solver_work(stem: str, limit: float) -> Measure:
+    """CP-SAT deterministic seconds generator v2 spends on a test circuit, every placement it
+    tries included: a count of the solver's work, the same on every machine (wall seconds
+    are `knit-regs bench`'s)."""
+    w = _case_result(f"knit_{stem}_1", paths.CASES, need="solver_work")["solver_work"]
+    return Measure(f"{w:.1f}", w < limit)
 
 
 def _wider_than_hd() -> Measure:
-    """Cells of docs/reports/gen2.md drawn wider than the sky130_fd_sc_hd cell of the same
+    """Cells generator v2 draws (built now) wider than the sky130_fd_sc_hd cell of the same
     function and devices."""
-    wide = [c for c, r in _gen2_rows().items() if r["hd sites"].isdigit() and r["sites"].isdigit()
-            and int(r["sites"]) > int(r["hd sites"])]
+    from .bench import HD_SAME, hd_sites
+    hd = hd_sites()
+    wide = {r["name"] for r in _gen2_results() if r["ok"] and r["name"] in HD_SAME
+            and r["width"] // T.SITE_W > hd[HD_SAME[r["name"]]]}     # a test circuit may share a cell's name
     return Measure(f"{len(wide)} cells", not wide)
 
 
 def _without_pads() -> Measure:
-    """Cells of docs/reports/gen2.md drawn without a via1 pad on every signal pin."""
-    bare = [c for c, r in _gen2_rows().items() if r["pads"] == "no"]
+    """Cells generator v2 draws (built now) without a via1 pad on every signal pin."""
+    bare = {r["name"] for r in _gen2_results() if r["ok"] and r["pin_pads"] is False}
     return Measure(f"{len(bare)} cells", not bare)
 
 
@@ -135,11 +145,14 @@ def _staged() -> Measure:
     return Measure(f"{n} schematics", n == 0)
 
 
-def _rf_vs_hd(figure: str, goal: float) -> Measure:
-    """A ratio ours/hd of the register file's comparison table (docs/reports/rf8x8.md, written by
-    `knit-regs block rf8x8_1w2r --report`): block flows belong in reports, not in re-run tests."""
-    from .blocks import rf_report
-    r = rf_report.read_ratio(figure)
+def _rf_area_vs_hd(goal: float) -> Measure:
+    """Core um^2 per bit of rf8x8_1w2r, ours over hd's, both as the flow floorplans them now
+    (the same words and bits, each library's config at its utilisation)."""
+    import tempfile
+
+    from .blocks import rf
+    with tempfile.TemporaryDirectory() as d:
+        r = rf.floorplan_um2("knit", Path(d) / "knit") / rf.floorplan_um2("hd", Path(d) / "hd")
     return Measure(f"{r:.2f}x", r <= goal)
 
 
@@ -211,10 +224,90 @@ def _dense_cells_unused() -> Measure:
     return Measure(f"{len(few)} cells", not few)
 
 
+# ---------------------------------------------------------------- the brief
+# Each item of ../shared/brief.md is either built, with the checks (tests, as pytest names
+# them) that show it built, or listed as a row brief-<id> with its measurement below.
+BRIEF_CHECKS: dict[str, tuple[str, ...]] = {
+    "m1-derivation": ("tests/test_template.py::test_template_json_numbers",
+                      "tests/test_openroad_site.py::test_openroad_floorplan_rows_and_tracks"),
+    "m1-inwe": ("tests/test_inwe.py::test_sweep_gives_finite_vth_everywhere",),
+    "m1-cells": ("tests/test_signoff.py::test_cell_clean", "tests/test_signoff.py::test_abutment_array",
+                 "tests/test_signoff.py::test_release_set_is_complete"),
+    "m2-dlat": ("tests/test_m2.py::test_latch_records", "tests/test_m2.py::test_bench_vectors",
+                "tests/test_signoff.py::test_release_set_is_complete"),
+    "m2-webit": ("tests/test_m2.py::test_latch_records", "tests/test_m2.py::test_bench_vectors",
+                 "tests/test_signoff.py::test_release_set_is_complete"),
+    "m2-wldrv": ("tests/test_signoff.py::test_release_set_is_complete", "tests/test_vectors.py::test_cell_vectors"),
+    "m2-euler": ("tests/test_euler.py::test_random_slots_match_brute_force",
+                 "tests/test_pins.py::test_signal_pins_have_two_access_points"),
+    "m2-cmp-drv": ("tests/test_compare_hd.py::test_kit_cells_agree_with_the_kits_liberty",),
+    "f-latch-swap": ("tests/test_m2.py::test_damage_d_and_gate_swapped_is_caught",),
+    "f-generic": ("tests/test_damage.py::test_li_spacing_cut_caught_by_magic_and_klayout",
+                  "tests/test_damage.py::test_gate_contact_removed_caught_by_lvs",
+                  "tests/test_damage.py::test_swapped_pins_caught_by_lvs_and_vectors",
+                  "tests/test_damage.py::test_inner_net_cut_caught_by_lvs",
+                  "tests/test_damage.py::test_lef_pin_moved_off_its_shape",
+                  "tests/test_damage.py::test_liberty_delay_halved_caught_by_resimulation"),
+}
+
+
+def brief_ids(path: Path | None = None) -> list[str]:
+    """The ids of the brief's item tables (first column, e.g. m2-dlat)."""
+    import re
+    src = path or paths.BRIEF
+    if not src.is_file():
+        raise FileNotFoundError(f"{src}: the brief is not there (../shared/brief.md beside the repository)")
+    return re.findall(r"^\| ([a-z0-9]+(?:-[a-z0-9]+)+) \|", src.read_text(), re.M)
+
+
+def _check_exists(check: str) -> bool:
+    """Is ``tests/<file>.py::<test>`` a test function of the repository?"""
+    import re
+    f, _, name = check.partition("::")
+    src = paths.ROOT / f
+    return src.is_file() and re.search(rf"^def {re.escape(name)}\(", src.read_text(), re.M) is not None
+
+
+def brief_problems(unmet: Path | None = None, brief: Path | None = None) -> list[str]:
+    """What keeps the list from being whole: an id of the brief with neither a row nor a
+    check, a built item still listed, a named check that does not exist."""
+    listed = {r.id for r in rows(unmet)}
+    out = []
+    for i in brief_ids(brief):
+        row = f"brief-{i}" in listed
+        if i in BRIEF_CHECKS and row:
+            out.append(f"{i}: built (checked by {', '.join(BRIEF_CHECKS[i])}) and still listed as brief-{i}")
+        elif not row and i not in BRIEF_CHECKS:
+            out.append(f"{i}: no row brief-{i} and no check that shows it built")
+        out += [f"{i}: check {c} does not exist" for c in BRIEF_CHECKS.get(i, ()) if not _check_exists(c)]
+    return out
+
+
+def _library_cells(*stems: str) -> Measure:
+    """Which of the schematics ``stems`` are library cells (cells/): the others are staged in
+    cells_m2/ or not drawn yet.  A library cell is built and signed off by every CI run."""
+    staged = [s for s in stems if not (paths.CELLS / f"{s}.sch").is_file()]
+    where = lambda s: "cells_m2/" if (paths.ROOT / "cells_m2" / f"{s}.sch").is_file() else "nowhere"  # noqa: E731
+    return Measure("; ".join(f"{s} in {where(s)}" for s in staged) or "all in cells/", not staged)
+
+
+def _started(globs: tuple[str, ...], what: str) -> Measure:
+    """Not started while no file of ``globs`` (relative to the repository) exists."""
+    found = sorted(str(f.relative_to(paths.ROOT)) for g in globs for f in paths.ROOT.glob(g))
+    return Measure(f"{what}: {', '.join(found)}" if found else f"not started (no {' or '.join(globs)})", False)
+
+
+def _lowest_vdd() -> Measure:
+    """The lowest supply the library is characterised at (knit_regs/tech/corners.py)."""
+    from .tech.corners import CORNERS
+    v = min(c.vdd for c in CORNERS)
+    return Measure(f"lowest corner {v:.2f} V", v < 1.0)
+
+
 MEASURES: dict[str, Callable[[], Measure]] = {
     "m2-staged": _staged,
-    "rf-knit-route": _rf_blocked_pins,
-    "rf-area-vs-hd": lambda: _rf_vs_hd("core um^2 per bit", 0.5),
+    "brief-m2-rf-block": _rf_blocked_pins,
+    "rf-area-vs-hd": lambda: _rf_area_vs_hd(0.5),
     "case-mux4-tg": lambda: _case_clean("mux4_tg"),
     "case-dlat-p-en": lambda: _case_clean("dlat_p_en"),
     "case-dlat-n-en": lambda: _case_clean("dlat_n_en"),
@@ -222,10 +315,24 @@ MEASURES: dict[str, Callable[[], Measure]] = {
     "width-vs-hd": _wider_than_hd,
     "pin-pads": _without_pads,
     "area-wlatch-bit": lambda: _area("knit_wlatch_bit_1", paths.CASES, 6.0),
-    "pr-time-latch": lambda: _pr_time("dlat_p", 30.0),
+    "work-latch": lambda: _solver_work("dlat_p", 30.0),
     "dense-utilisation": _dense_utilisation,
     "dense-every-cell": _dense_cells_unused,
-    "m2-cmp-latch": _latch_vs_hd,
+    "brief-m2-cmp-latch": _latch_vs_hd,
+    "brief-m2-dlat-en": lambda: _library_cells("dlatpe", "dlatne"),
+    "brief-m2-rport-tg": lambda: _library_cells("rdtg1", "rdtg2"),
+    "brief-m2-rport-tri": lambda: _library_cells("rdt1", "rdt2"),
+    "brief-m2-mux4": lambda: _library_cells("mux4"),
+    "brief-m3-rom-bit": lambda: _started(("cells/rom*.sch",), "drawn"),
+    "brief-m3-precharge": lambda: _started(("cells/pre*.sch",), "drawn"),
+    "brief-m3-cam-bit": lambda: _started(("cells/cam*.sch",), "drawn"),
+    "brief-m3-ml": lambda: _started(("cells/ml*.sch",), "drawn"),
+    "brief-m3-rom-block": lambda: _started(("blocks/rom*/",), "begun"),
+    "brief-m3-cam-block": lambda: _started(("blocks/cam*/",), "begun"),
+    "brief-f-rom-contact": lambda: _started(("cells/rom*.sch",), "ROM cells drawn, the fault not made"),
+    "brief-f-cam-cut": lambda: _started(("cells/cam*.sch",), "CAM cells drawn, the fault not made"),
+    "brief-r-lowv": _lowest_vdd,
+    "brief-r-6port": lambda: _started(("blocks/rf*6*/",), "begun"),
 }
 
 
@@ -237,15 +344,20 @@ def measure(row_id: str) -> Measure:
 
 # ---------------------------------------------------------------- command line
 def add_arguments(p: argparse.ArgumentParser) -> None:
-    p.add_argument("--measure", action="store_true", help="re-measure every row")
+    p.add_argument("--measure", nargs="*", metavar="ID", default=None,
+                   help="re-measure the rows ID (every row when none is given)")
     p.add_argument("--check-empty", action="store_true", help="fail while the list holds a row (release gate)")
 
 
 def run(args: argparse.Namespace) -> int:
     listed = rows()
     print(paths.UNMET.read_text(), end="")
-    if args.measure:
-        for r in listed:
+    if args.measure is not None:
+        unknown = sorted(set(args.measure) - {r.id for r in listed})
+        if unknown:
+            print(f"docs/{paths.UNMET.name} has no row {', '.join(unknown)}", file=sys.stderr)
+            return 2
+        for r in (r for r in listed if not args.measure or r.id in args.measure):
             m = measure(r.id)
             print(f"{r.id}: measured now {m.value} ({'MET: remove the row' if m.met else 'not met'})")
     if args.check_empty and listed:

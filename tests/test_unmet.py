@@ -29,13 +29,45 @@ def test_every_measurement_has_its_row():
     assert set(unmet.MEASURES) == {r.id for r in ROWS}
 
 
+def test_every_brief_item_is_listed_or_checked():
+    assert not unmet.brief_problems(), "\n".join(unmet.brief_problems())
+
+
+def _copy_without(tmp_path, row_id: str):
+    out = tmp_path / "unmet.md"
+    out.write_text("".join(ln for ln in paths.UNMET.read_text().splitlines(keepends=True)
+                           if not ln.startswith(f"| `{row_id}`")))
+    return out
+
+
+def test_a_brief_item_without_its_row_is_caught(tmp_path):
+    """A copy of the list with one brief row removed is incomplete."""
+    row = next(r.id for r in ROWS if r.id.startswith("brief-"))
+    probs = unmet.brief_problems(_copy_without(tmp_path, row))
+    assert probs == [f"{row[len('brief-'):]}: no row {row} and no check that shows it built"]
+
+
+def test_a_built_item_still_listed_is_caught(tmp_path):
+    """A copy of the list that still lists a built item (one with its checks) is wrong."""
+    built = next(iter(unmet.BRIEF_CHECKS))
+    out = _copy_without(tmp_path, "")
+    out.write_text(out.read_text() + f"| `brief-{built}` | x | x | x | x |\n")
+    assert any(p.startswith(f"{built}: built") and "still listed" in p for p in unmet.brief_problems(out))
+
+
+def test_a_check_that_does_not_exist_is_caught(monkeypatch):
+    built = next(iter(unmet.BRIEF_CHECKS))
+    monkeypatch.setitem(unmet.BRIEF_CHECKS, built, ("tests/test_unmet.py::test_that_was_never_written",))
+    assert unmet.brief_problems() == [f"{built}: check tests/test_unmet.py::test_that_was_never_written does not exist"]
+
+
 def test_release_gate_refuses_while_rows_are_listed(tmp_path, monkeypatch, capsys):
     import argparse
-    assert unmet.run(argparse.Namespace(measure=False, check_empty=True)) == (1 if ROWS else 0)
+    assert unmet.run(argparse.Namespace(measure=None, check_empty=True)) == (1 if ROWS else 0)
     empty = tmp_path / "unmet.md"
     empty.write_text("| " + " | ".join(unmet.COLUMNS) + " |\n|---|---|---|---|---|\n")
     monkeypatch.setattr(paths, "UNMET", empty)
-    assert unmet.run(argparse.Namespace(measure=False, check_empty=True)) == 0
+    assert unmet.run(argparse.Namespace(measure=None, check_empty=True)) == 0
 
 
 def test_no_test_is_skipped_or_xfailed():

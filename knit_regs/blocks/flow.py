@@ -117,9 +117,30 @@ def run(design: str, work: Path, lib: FlowLibrary | None = None, verilog: Path |
     """Route ``design`` with ``lib`` (default: ours at tt); ``verilog`` and ``config`` default
     to <design>.v and config.tcl of the design folder."""
     t = time.perf_counter()
+    work = work.resolve()
+    text = _openroad(design, work, lib, verilog, config, design_path, timeout)
+    m = re.search(r"KNIT_DRT_VIOLATIONS (\d+)", text)
+    if not m:
+        raise RuntimeError(f"OpenROAD flow ended before routing: {text[-400:]}")
+    summ = dict(ln.split(None, 1) for ln in (work / "flow_summary.txt").read_text().splitlines())
+    return FlowResult(design, work, int(m.group(1)), int(summ["INSTANCES"]),
+                      round(time.perf_counter() - t, 2), work / "openroad.log", float(summ["CORE_UM2"]),
+                      _routed_wirelength(text))
+
+
+def floorplan_um2(design: str, work: Path, lib: FlowLibrary | None = None, verilog: Path | None = None,
+                  config: Path | None = None) -> float:
+    """Core area (um^2) of ``design`` as the flow floorplans it (the flow stops there)."""
+    text = _openroad(design, work.resolve(), lib, verilog, config, None, 300, stop_after="floorplan")
+    return float(re.findall(r"^KNIT_CORE_UM2 (\S+)", text, re.M)[-1])
+
+
+def _openroad(design: str, work: Path, lib: FlowLibrary | None, verilog: Path | None, config: Path | None,
+              design_path: Path | None, timeout: int, stop_after: str = "") -> str:
+    """Run flow.tcl on ``design`` in ``work``: the log's text; RuntimeError naming the last
+    errors when OpenROAD fails."""
     lib = lib or knit_library()
     src = design_path or design_dir(design)
-    work = work.resolve()
     work.mkdir(parents=True, exist_ok=True)
     if not lib.liberty.is_file():
         raise kit.ToolError(f"no Liberty at {lib.liberty}")
@@ -133,6 +154,7 @@ def run(design: str, work: Path, lib: FlowLibrary | None = None, verilog: Path |
          "config": config or src / "config.tcl", "out": work}
     lines = [f"set ::knit({k}) {{{Path(p).resolve()}}}" for k, p in v.items()]
     lines.append(f"set ::knit(threads) {cores()}")
+    lines.append(f"set ::knit(stop_after) {{{stop_after}}}")
     lines.append("set ::knit(lefs) [list " + " ".join(f"{{{Path(p).resolve()}}}" for p in lib.lefs) + "]")
     if lib.rcx_rules:
         lines.append(f"set ::knit(rcx_rules) {{{lib.rcx_rules}}}")
@@ -140,11 +162,7 @@ def run(design: str, work: Path, lib: FlowLibrary | None = None, verilog: Path |
     log = work / "openroad.log"
     p = openroad.run(tcl, work, log, timeout)
     text = log.read_text()
-    m = re.search(r"KNIT_DRT_VIOLATIONS (\d+)", text)
-    if p.returncode or not m:
+    if p.returncode:
         errs = [ln for ln in text.splitlines() if "ERROR" in ln or ln.startswith("Error")]
         raise RuntimeError(f"OpenROAD flow failed (rc={p.returncode}): {' | '.join(errs[-5:]) or text[-400:]}")
-    summ = dict(ln.split(None, 1) for ln in (work / "flow_summary.txt").read_text().splitlines())
-    return FlowResult(design, work, int(m.group(1)), int(summ["INSTANCES"]),
-                      round(time.perf_counter() - t, 2), log, float(summ["CORE_UM2"]),
-                      _routed_wirelength(text))
+    return text

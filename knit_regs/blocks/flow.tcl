@@ -5,13 +5,15 @@
 # Optional: ::knit(repair_design) 1 buffers and sizes after global placement (default off);
 #   ::knit(drt_end_iter) bounds the detailed router's iterations (default: its own);
 #   ::knit(grt_adjustment) {layers fraction ...} capacity the global router leaves unused per
-#   layer range, ::knit(grt_congestion_iterations) its rip-up rounds (defaults: none, its own).
+#   layer range, ::knit(grt_congestion_iterations) its rip-up rounds (defaults: none, its own);
+#   ::knit(stop_after) floorplan: stop once the core is floorplanned (its area is in the log).
 # The design's config.tcl sets the floorplan (die/core area, or utilization and core margin),
 # the site, taps, fillers, rails and straps (defaults below are the knit library's).
 # Writes into ::knit(out): <design>.def <design>.v (with power pins) <design>_logic.v <design>.odb drt.rpt
 # flow_summary.txt access_points.txt, and <design>.spef when ::knit(rcx_rules) is set.
 foreach {k v} {threads 1 site knit_site rail_width 0.37 endcap_left "" endcap_right "" rcx_rules ""
-               repair_design 0 drt_end_iter "" grt_adjustment "" grt_congestion_iterations ""} {
+               repair_design 0 drt_end_iter "" grt_adjustment "" grt_congestion_iterations ""
+               stop_after ""} {
   if {![info exists ::knit($k)]} { set ::knit($k) $v }
 }
 source $::knit(config)
@@ -32,6 +34,10 @@ if {[info exists ::knit(utilization)]} {
   initialize_floorplan -site $::knit(site) -die_area $::knit(die_area) -core_area $::knit(core_area)
 }
 source $::knit(tracks)
+# the core as floorplanned, in the log whatever a later step does
+set fp [ord::get_db_block]
+puts "KNIT_CORE_UM2 [expr {[[$fp getCoreArea] dx] * [[$fp getCoreArea] dy] / double([$fp getDbUnitsPerMicron])**2}]"
+if {$::knit(stop_after) eq "floorplan"} { return }
 
 # well taps: tap cells at both row ends (endcaps) where the library has them, then a
 # checkerboard of taps inside

@@ -169,6 +169,18 @@ def route(name: str, work: Path, log: Callable[[str], None] = print
     return nl, lib, fr, cell_um2
 
 
+def floorplan_um2(name: str, work: Path) -> float:
+    """Core area (um^2) of the register file from library ``name`` as the flow floorplans it
+    (its config's utilisation of the cells' area): known before the block routes."""
+    nl = regfile.regfile(CELLSETS[name], WORDS, BITS, DESIGN)
+    work = work.resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    src = work / f"{DESIGN}.v"
+    src.write_text(nl.verilog())
+    return flow.floorplan_um2(DESIGN, work / "floorplan", _flow_library(name, TYPICAL.name), verilog=src,
+                              config=flow.design_dir(DESIGN) / f"config_{name}.tcl")
+
+
 def build(name: str, work: Path, sign: bool | None = None, log: Callable[[str], None] = print) -> RfResult:
     """Route the block from library ``name`` and check it; ``sign`` (default: ours only) merges
     the GDS and runs Magic DRC, KLayout DRC and LVS (our cell layouts are needed for it)."""

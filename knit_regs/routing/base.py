@@ -21,7 +21,12 @@ from ..tech import template as T
 
 
 class RoutingError(RuntimeError):
-    """A net could not be routed; the message names the cell and the nets."""
+    """A net could not be routed; the message names the cell and the nets.  ``work``: the
+    solver's deterministic seconds spent before it gave up (0 when no search ran)."""
+
+    def __init__(self, msg: str, work: float = 0.0):
+        super().__init__(msg)
+        self.work = work
 
 
 @dataclass(frozen=True)

@@ -87,6 +87,7 @@ class Routing2:
     pin_pads: dict = field(default_factory=dict)  # pin -> its met1 via1 pad (Rect)
     seconds: float = 0.0
     status: str = ""
+    work: float = 0.0     # CP-SAT deterministic seconds of the searches (the same on every machine)
 
 
 def _gap(a: tuple, b: tuple) -> tuple[float, bool]:
@@ -560,6 +561,7 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
     solver.parameters.max_deterministic_time = limit
     solver.parameters.stop_after_first_solution = True
     st = solver.Solve(m)
+    work = solver.ResponseProto().deterministic_time
     value = solver.Value
     if st == cp_model.FEASIBLE:
         # every variable hinted with the found routing; if the improvement finds no
@@ -572,6 +574,7 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
         solver.parameters.stop_after_first_solution = False
         solver.parameters.max_deterministic_time = IMPROVE_TIME
         st2 = solver.Solve(m)
+        work += solver.ResponseProto().deterministic_time
         if st2 in (cp_model.OPTIMAL, cp_model.FEASIBLE):
             st = st2
         else:
@@ -580,7 +583,7 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
     if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
         bad = _blame(pl, nets, time_limit, ports, scaled) if only is None and blame else ", ".join(nets)
         raise RoutingError(f"{pl.cell}: cannot route net {bad} on li1/met1 "
-                           f"({solver.StatusName(st)} after {secs:.1f} s, limit {limit:.1f})")
+                           f"({solver.StatusName(st)} after {secs:.1f} s, limit {limit:.1f})", work)
     chosen = {key for key, var in use.items() if value(var)}
     anchors = {(t.net, v) for t in terms for o in t.options if o.sel is ALWAYS or value(o.sel) for v in o.members}
     anchors |= {(n, v) for n, free in list(access.items()) + list(windows.items()) for f, _, _, att in free if value(f)
@@ -609,7 +612,7 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
     rects += grow_small(pl, rects + shapes_drawn + fixed)
     rects += fill_notches(rects + shapes_drawn)          # a grown piece may face its own net
     rects += close_holes(rects + shapes_drawn)
-    return Routing2(_merge(rects), nets, pads, pin_pads, round(secs, 3), solver.StatusName(st))
+    return Routing2(_merge(rects), nets, pads, pin_pads, round(secs, 3), solver.StatusName(st), round(work, 3))
 
 
 def prune_stubs(elems: list[Elem], chosen: set, anchors: set) -> set:

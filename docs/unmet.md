@@ -6,19 +6,38 @@ names the figure, the goal, the value measured now and the command that measures
 figure has been met (remove its row) or its measured value has changed (update it).
 No release is cut while a row is listed (`make release`).
 
+Every item of the brief (../shared/brief.md, by id) is either a row `brief-<id>` here, with
+what exists of it now, or built: `BRIEF_CHECKS` in knit_regs/unmet.py names the tests that show
+it built.  tests/test_unmet.py fails on an id with neither, on a built item still listed, and on
+a named test that does not exist.
+
 | id | figure | goal | measured | command |
 |---|---|---|---|---|
 | `m2-staged` | Milestone-2 schematics generator v2 cannot draw to the library's checks, staged in cells_m2/ outside the library (dlatpe, dlatne, rdt2, rdtg2, mux4, nand3; the error of each in docs/sequential.md) | 0 schematics | 6 schematics | `ls cells_m2/*.sch`; `git mv` one to cells/, then `knit-regs build knit_<name>_1` |
-| `rf-knit-route` | where OpenROAD stops on the register file rf8x8_1w2r from our cells: cells of its set not in the library yet (staged in cells_m2/), then an error of the flow before routing (its message ID), then signal pins the detailed router finds no access point for (DRT-0073); the block's route, sign-off, STA and gate-level simulation wait for it (issue 21) | none | flow stops: DPL-0036 | `knit-regs block rf8x8_1w2r` |
-| `rf-area-vs-hd` | core um^2 per bit of rf8x8_1w2r, ours over the sky130_fd_sc_hd block, as docs/reports/rf8x8.md gives it (ours from the floorplan until it routes) | <= 0.5x | 0.58x | `knit-regs block rf8x8_1w2r --report` |
+| `brief-m2-rf-block` | the 8x8 latch register file (brief m2-rf-block): where OpenROAD stops on the register file rf8x8_1w2r from our cells: cells of its set not in the library yet (staged in cells_m2/), then an error of the flow before routing (its message ID), then signal pins the detailed router finds no access point for (DRT-0073); the block's route, sign-off, STA and gate-level simulation wait for it (issue 21) | none | flow stops: DPL-0036 | `knit-regs block rf8x8_1w2r` |
+| `rf-area-vs-hd` | core um^2 per bit of rf8x8_1w2r, ours over the sky130_fd_sc_hd block, both as the flow floorplans them now (each library's config at its utilisation) | <= 0.5x | 0.59x | `knit-regs unmet --measure rf-area-vs-hd` |
 | `case-mux4-tg` | generator v2 on the 4:1 TG mux (tests/cases/mux4_tg.sch): DRC 0 in both engines, LVS match | clean | RoutingError | `knit-regs build --cases knit_mux4_tg_1` |
 | `case-dlat-p-en` | generator v2 on the positive clocked-inverter latch with enable (tests/cases/dlat_p_en.sch) | clean | RoutingError | `knit-regs build --cases knit_dlat_p_en_1` |
 | `case-dlat-n-en` | generator v2 (thin-wire router) on the negative clocked-inverter latch with enable (tests/cases/dlat_n_en.sch) | clean | RoutingError | `knit-regs build --cases knit_dlat_n_en_1` |
 | `width-buf1` | width of knit_buf_1 (generator v2, with via1 pads on its pins) | <= 3 sites | 4 sites | `knit-regs build knit_buf_1` |
-| `width-vs-hd` | cells of docs/reports/gen2.md drawn wider than the sky130_fd_sc_hd cell of the same function and devices | 0 cells | 5 cells | `knit-regs bench` |
-| `pin-pads` | cells of docs/reports/gen2.md drawn without a met1 via1 pad on every signal pin (the generator could not fit the pads; their pins are li1, which a block router may fail to reach past the cell's met1) | 0 cells | 9 cells | `knit-regs bench` |
+| `width-vs-hd` | cells generator v2 draws (library cells and test circuits, as built now) wider than the sky130_fd_sc_hd cell of the same function and devices | 0 cells | 6 cells | `knit-regs build`, `knit-regs build --cases`, then `knit-regs unmet --measure width-vs-hd` |
+| `pin-pads` | cells generator v2 draws (library cells and test circuits, as built now) without a met1 via1 pad on every signal pin (the generator could not fit the pads; their pins are li1, which a block router may fail to reach past the cell's met1) | 0 cells | 9 cells | `knit-regs build --cases`, then `knit-regs unmet --measure pin-pads` |
 | `area-wlatch-bit` | area of the write-enable latch bit (knit_wlatch_bit_1) | <= 6 um^2 | 7.51 um^2 | `knit-regs build --cases knit_wlatch_bit_1` |
-| `pr-time-latch` | generator v2 place-and-route time of the 12-transistor D latch (knit_dlat_p_1), as docs/reports/gen2.md reports it (as `make test` built it: 8 cells in parallel on a shared machine) | < 30 s on one core | 209.2 s | `knit-regs bench`, then the P&R s column of docs/reports/gen2.md |
+| `work-latch` | CP-SAT deterministic seconds generator v2 spends placing and routing the 12-transistor D latch test circuit (knit_dlat_p_1), every placement it tries included: the same count on every machine (wall seconds are `knit-regs bench`'s) | < 30 | 69.7 | `knit-regs build --cases knit_dlat_p_1` (solver_work of its result.json) |
 | `dense-utilisation` | highest utilisation (synthesized cells, taps and row ends over the core) at which the dense synthesized block knit_dense routes with no detailed-route violation within 20 router iterations (blocks/knit_dense/config.tcl); tests/test_dense.py signs it off at 70 % | 80 % | 70 % | `knit-regs block knit_dense` |
 | `dense-every-cell` | library cells with a function (a Liberty function on an output) that the routed knit_dense at 70 % uses fewer than 10 times: Yosys and repair_design choose its cells (today the X1 gates, the two D latches, the write-enable bit, the TG read port and a few buffers), nothing is excluded | 0 cells | 15 cells | `knit-regs block knit_dense` |
-| `m2-cmp-latch` | the D latch knit_dlatp_1 over the kit's sky130_fd_sc_hd__dlxtp_1, both extracted by Magic and simulated in one ngspice deck per corner (docs/reports/compare_hd.md): area ratio, and D->Q ratio of the mean of rise and fall at each cell's own FO4 over tt and ss | area <= 0.67x (10.06 um^2) with D->Q <= 1.2x | area 0.69x, D->Q 0.91x | `python -m knit_regs.views.compare` |
+| `brief-m2-cmp-latch` | the D latch knit_dlatp_1 over the kit's sky130_fd_sc_hd__dlxtp_1, both extracted by Magic and simulated in one ngspice deck per corner (docs/reports/compare_hd.md): area ratio, and D->Q ratio of the mean of rise and fall at each cell's own FO4 over tt and ss | area <= 0.67x (10.06 um^2) with D->Q <= 1.2x | area 0.69x, D->Q 0.91x | `python -m knit_regs.views.compare` |
+| `brief-m2-dlat-en` | the positive and negative D latches with an enable (brief m2-dlat-en) as library cells in cells/, built and signed off by CI | both in cells/ | dlatpe in cells_m2/; dlatne in cells_m2/ | `ls cells/dlatpe.sch cells/dlatne.sch` |
+| `brief-m2-rport-tg` | the transmission-gate read ports, 1 and 2 ports (brief m2-rport-tg), as library cells | both in cells/ | rdtg2 in cells_m2/ | `ls cells/rdtg1.sch cells/rdtg2.sch` |
+| `brief-m2-rport-tri` | the tri-state read ports, 1 and 2 ports (brief m2-rport-tri), as library cells | both in cells/ | rdt2 in cells_m2/ | `ls cells/rdt1.sch cells/rdt2.sch` |
+| `brief-m2-mux4` | the 4:1 read mux (brief m2-mux4) as a library cell | in cells/ | mux4 in cells_m2/ | `ls cells/mux4.sch` |
+| `brief-m3-rom-bit` | ROM bit cells programmed by a single diffusion contact (brief m3-rom-bit) | built and checked | not started (no cells/rom*.sch) | `ls cells/rom*.sch` |
+| `brief-m3-precharge` | the precharged bitline cell with a keeper and its keeper-strength and noise-margin tests (brief m3-precharge) | built and checked | not started (no cells/pre*.sch) | `ls cells/pre*.sch` |
+| `brief-m3-cam-bit` | the NOR-type CAM bit with XOR compare (brief m3-cam-bit) | built and checked | not started (no cells/cam*.sch) | `ls cells/cam*.sch` |
+| `brief-m3-ml` | the match-line precharge and sense cell (brief m3-ml) | built and checked | not started (no cells/ml*.sch) | `ls cells/ml*.sch` |
+| `brief-m3-rom-block` | the 16x8 ROM holding a code image the project writes (brief m3-rom-block) | routed, signed off, read back | not started (no blocks/rom*/) | `ls -d blocks/rom*/` |
+| `brief-m3-cam-block` | the 4-entry CAM, match outputs checked by ngspice against Python vectors (brief m3-cam-block) | routed, signed off, checked | not started (no blocks/cam*/) | `ls -d blocks/cam*/` |
+| `brief-f-rom-contact` | the fault: the contact of a programmed ROM bit removed in a copy, caught (brief f-rom-contact) | caught by a check | not started (no cells/rom*.sch) | `ls cells/rom*.sch` |
+| `brief-f-cam-cut` | the fault: the compare node of a CAM bit cut in a copy, caught (brief f-cam-cut) | caught by a check | not started (no cells/cam*.sch) | `ls cells/cam*.sch` |
+| `brief-r-lowv` | the low-supply option: the library characterised near the paper's near-threshold point (brief r-lowv); the lowest supply of knit_regs/tech/corners.py | below 1.0 V | lowest corner 1.60 V | `knit-regs unmet --measure brief-r-lowv` |
+| `brief-r-6port` | a 6-port register-file variant (brief r-6port) | routed, signed off | not started (no blocks/rf*6*/) | `ls -d blocks/rf*6*/` |

@@ -92,15 +92,6 @@ def prelayout_timing(work: Path) -> dict[tuple[str, str], "sta.Timing"]:
     return out
 
 
-def read_ratio(figure: str, report: Path | None = None) -> float:
-    """The ours/hd column of a row of the comparison table of the committed report."""
-    for ln in (report or REPORT).read_text().splitlines():
-        c = [x.strip() for x in ln.strip().strip("|").split("|")]
-        if ln.startswith("|") and len(c) == 4 and c[0] == figure:
-            return float(c[3])
-    raise KeyError(f"{(report or REPORT).name}: no row '{figure}' in the comparison table")
-
-
 def write(knit: RfResult | PinAccessError, hd: RfResult, report: Path = REPORT, png: Path = PNG,
           prelayout: dict | None = None) -> Path:
     routed = isinstance(knit, RfResult)
@@ -140,7 +131,7 @@ def write(knit: RfResult | PinAccessError, hd: RfResult, report: Path = REPORT, 
             "unmet row `pin-pads`) under the cell's own met1 of another net, so no mcon with its met1",
             "landing fits on it.",
             "The floorplan (core area at the configured utilisation) is measured; every routed figure",
-            "waits for that pin (docs/unmet.md, `rf-knit-route`). Before routing, our netlist reads back",
+            "waits for that pin (docs/unmet.md, `brief-m2-rf-block`). Before routing, our netlist reads back",
             "every word with our Verilog models and is timed by OpenSTA with our Liberty",
             "(tests/test_regfile.py).",
             "",

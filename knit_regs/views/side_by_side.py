@@ -60,7 +60,7 @@ SETUP_CLOSE_NS = {"sr": 30.0, "sf": 40.0}     # the gate's closing edges (D risi
 SETUP_TD_NS = {"sr": 27.0, "sf": 36.0}        # the D and Q crossings measured start after these
 SETUP_STOP_NS = 44.0
 SETUP_TMAX_NS = 0.005        # the capture decision needs ps steps (as characterize/seqdeck.py)
-# the goal of issue m2-cmp-latch: ours over the kit's
+# the goal of brief item m2-cmp-latch: ours over the kit's
 LATCH_GOAL = {"area": 0.67, "dq": 1.2}
 
 
@@ -338,7 +338,7 @@ class Goal:
 
 
 def latch_goal(rows: list[Row], pair: Pair = LATCH) -> Goal:
-    """The goal of issue m2-cmp-latch from the rows of a run (tt and ss): area ratio and D->Q
+    """The goal of brief item m2-cmp-latch from the rows of a run (tt and ss): area ratio and D->Q
     ratio, each ours over the kit's; the D->Q of a cell is the mean of its rise and fall delays
     at its own FO4 at both corners, and the ratio is ours over the kit's of that mean."""
     def of(cell: str) -> list[Row]:
@@ -387,14 +387,14 @@ def report(rows: list[Row]) -> str:
     latches = [pr for pr in dict.fromkeys(p for p in PAIRS if p.kind == "latch")
                if any(r.cell == pr.ours for r in rows)]
     if latches:
-        lines += ["", "Goal of the latch (issue m2-cmp-latch): area <= "
+        lines += ["", "Goal of the latch (brief item m2-cmp-latch): area <= "
                   f"{LATCH_GOAL['area']:g}x and D->Q <= {LATCH_GOAL['dq']:g}x the kit's; D->Q of a cell = "
                   "the mean of its D->Q rise and fall at its FO4 over tt and ss, ratio ours over the kit's.", "",
                   "| ours | kit | area ratio | D->Q ratio | goal |", "|---|---|---:|---:|---|"]
         for pr in latches:
             g = latch_goal(rows, pr)
             lines.append(f"| {pr.ours} | {pr.kit} | {g.area:.2f}x | {g.dq:.2f}x | "
-                         f"{'met' if g.met else 'not met (docs/unmet.md: m2-cmp-latch)'} |")
+                         f"{'met' if g.met else 'not met (docs/unmet.md: brief-m2-cmp-latch)'} |")
     return "\n".join(lines) + "\n"
 
 

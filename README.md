@@ -99,7 +99,7 @@ as the sky130_fd_sc_hd comparison block (`--library hd`), signs off the merged G
 access, STA at tt and ss on the extracted parasitics and simulates the routed netlist against the
 Python model; `--report` writes `docs/reports/rf8x8.md`. Today it stops before routing: every
 cell of its set is a library cell since issue 18, but detailed placement finds no room at the
-floorplan's 80 % (DPL-0036; docs/unmet.md `rf-knit-route`, issue 21).
+floorplan's 80 % (DPL-0036; docs/unmet.md `brief-m2-rf-block`, issue 21).
 
 ## OpenROAD-flow-scripts platform
 

@@ -161,7 +161,7 @@ extracted by Magic and simulated by the same ngspice deck at tt and ss, each at 
 and at 10 fF: area, D->Q, G->Q, setup (bisected in the deck) and energy per D cycle
 (docs/reports/compare_hd.md, knit_regs/views/side_by_side.py; tests/test_compare_hd.py
 holds the deck's kit values to the kit's Liberty).  Its goal, area <= 0.67x with D->Q
-<= 1.2x, is unmet on area (docs/unmet.md, `m2-cmp-latch`).
+<= 1.2x, is unmet on area (docs/unmet.md, `brief-m2-cmp-latch`).
 
 Not yet: setup/hold of DE against the clock (the enable latches' DE has pin capacitance but no
 constraint arcs), hidden power (D toggling while closed), double-height drivers, the staged cells.

@@ -60,8 +60,8 @@ Both cells extracted by Magic (devices and parasitic C), simulated in one ngspic
 | ss_100C_1v60 | sky130_fd_sc_hd__dlxtp_1 | 15.014 | FO4 | 6.63 | 0.6115 | 0.4451 | 0.5802 | 0.5307 | 0.3418 | 0.0884 | 58.56 |
 | ss_100C_1v60 | sky130_fd_sc_hd__dlxtp_1 | 15.014 | fixed | 10.00 | 0.6467 | 0.4639 | 0.6153 | 0.5496 | 0.3425 | 0.0884 | 67.33 |
 
-Goal of the latch (issue m2-cmp-latch): area <= 0.67x and D->Q <= 1.2x the kit's; D->Q of a cell = the mean of its D->Q rise and fall at its FO4 over tt and ss, ratio ours over the kit's.
+Goal of the latch (brief item m2-cmp-latch): area <= 0.67x and D->Q <= 1.2x the kit's; D->Q of a cell = the mean of its D->Q rise and fall at its FO4 over tt and ss, ratio ours over the kit's.
 
 | ours | kit | area ratio | D->Q ratio | goal |
 |---|---|---:|---:|---|
-| knit_dlatp_1 | sky130_fd_sc_hd__dlxtp_1 | 0.69x | 0.91x | not met (docs/unmet.md: m2-cmp-latch) |
+| knit_dlatp_1 | sky130_fd_sc_hd__dlxtp_1 | 0.69x | 0.91x | not met (docs/unmet.md: brief-m2-cmp-latch) |

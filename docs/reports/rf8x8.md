@@ -25,14 +25,14 @@ Measured with `knit_webit_1` built (DRC and LVS clean, characterized at tt and s
 `cells_m2/webit.sch` by the library's generator in a work tree; the Milestone-2 branch has since
 staged it in cells_m2/ for this same pin-access failure (docs/sequential.md), so from a fresh
 clone `knit-regs block rf8x8_1w2r` stops one step earlier: `knit_webit_1` is not in lib/
-(docs/unmet.md `rf-knit-route`). tests/test_regfile.py then takes its views pre-layout.
+(docs/unmet.md `brief-m2-rf-block`). tests/test_regfile.py then takes its views pre-layout.
 
 OpenROAD's detailed router stops in pin access: no access point for `knit_webit_1/WBL` (DRT-0073, 4 messages, the first:
 `[ERROR DRT-0073] No access point for bit0_0/WBL (knit_webit_1).`). The pin is an li1 pad without a met1 via1 pad (docs/reports/gen2.md,
 unmet row `pin-pads`) under the cell's own met1 of another net, so no mcon with its met1
 landing fits on it.
 The floorplan (core area at the configured utilisation) is measured; every routed figure
-waits for that pin (docs/unmet.md, `rf-knit-route`). Before routing, our netlist reads back
+waits for that pin (docs/unmet.md, `brief-m2-rf-block`). Before routing, our netlist reads back
 every word with our Verilog models and is timed by OpenSTA with our Liberty
 (tests/test_regfile.py).
 

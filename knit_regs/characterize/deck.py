@@ -155,10 +155,11 @@ def netlist(cell_dir: Path, name: str, view: str = "auto") -> Path:
     return cands[view]
 
 
-def _diode_units(pex: Path) -> Path:
+def diode_units(pex: Path, out: Path | None = None) -> Path:
     """Magic writes a diode's area in pm^2 and perim in pm (as the kit's LVS netlists
     do); the kit's models run with `.option scale=1u`, so for simulation they become
-    um^2 and um, in a copy beside the extraction.  Netlists without diodes are used as is."""
+    um^2 and um, in a copy (``out``, else beside the extraction).  Netlists without
+    diodes are used as is."""
     text = pex.read_text()
     if "diode_" not in text:
         return pex
@@ -167,7 +168,8 @@ def _diode_units(pex: Path) -> Path:
         k, v = m.group(1), float(m.group(2))
         return f"{k}={_g(v / (1e12 if k == 'area' else 1e6))}"
     lines = [re.sub(r"\b(area|perim)=(\S+)", fix, ln) if "diode_" in ln else ln for ln in text.splitlines()]
-    out = pex.with_name(pex.stem + "_sim.spice")
+    out = out or pex.with_name(pex.stem + "_sim.spice")
+    out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines) + "\n")
     return out
 
@@ -179,7 +181,7 @@ def arcless(cell: CellRecord) -> list[str]:
 
 
 def _setup(cell: CellRecord, cell_dir: Path, corner: Corner, view: str = "auto") -> dict:
-    pex = _diode_units(netlist(cell_dir, cell.name, view))
+    pex = diode_units(netlist(cell_dir, cell.name, view))
     sub, ports, devs = read_pex(pex)
     loads = {}
     for o in cell.outputs:

@@ -3,7 +3,9 @@ running the cell's model and to ngspice running Magic's extraction with
 parasitics; every sampled output must agree.
 
 Cells without logic get a stated electrical test instead: a decap's
-capacitance and leakage, a filler's leakage, a tap's rail-to-rail leakage.
+capacitance and leakage, a filler's leakage, a tap's rail-to-rail leakage, the
+antenna diode's reverse leakage and forward conduction at DC.  Every cell's DC
+leakage from VPWR (and VPB) at each of its input states is held to one bound.
 """
 from __future__ import annotations
 
@@ -12,6 +14,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..characterize.deck import diode_units
 from ..model import CellRecord
 from ..tech import kit
 from ..tech import pins as P
@@ -23,6 +26,26 @@ SLEW_NS = 0.1
 LOAD_F = 5e-15
 HIGH, LOW = 0.8, 0.2     # a sampled output is 1 above HIGH * VDD, 0 below LOW * VDD, else x
 CORNERS = tuple(c.name for c in VECTOR_CORNERS)
+
+# The library's stated bound (tests/test_vectors.py): no cell draws more than this from
+# its supply at DC, whatever its input state, at any corner; a cell above it is a defect
+# to report, not a reason to raise it.
+LEAK_MAX_NA = 1.0
+LEAK_GMIN = 1e-18        # S: ngspice's default gmin (1e-12 S per junction, ~2 pA at 1.8 V)
+                         # would be as large as the leakage itself
+# a latch's held state, written by a transient: its floating stack nodes settle at leakage
+# currents (knit_dlatp_1 at tt: after 1 us one transparent state still drew 4.3 or 25.8 pA
+# by its history, after 1 ms 4.29 and 4.31 pA); the mean over the last tenth
+LATCH_SETTLE_NS = 1e6
+
+# The antenna diode (n+ in the p-well, cathode on its pin, anode VNB = VGND) at DC.
+# Reverse: the pin at VDD and at 0 leaks no more than any cell may (the net's driver
+# supplies it).  Forward: the pin 0.3 V below VGND, the rail the diode clamps to, must
+# conduct; the kit's model of this 0.27 um^2 junction gives ~9 pA at tt and nA at ss
+# (100 C), while a pin without the junction draws only gmin's 3e-19 A.
+DIODE_LEAK_MAX_A = LEAK_MAX_NA * 1e-9
+DIODE_FORWARD_V = 0.3
+DIODE_FORWARD_MIN_A = 1e-12
 
 
 @dataclass
@@ -150,6 +173,113 @@ def check_supply_only(info: CellRecord, pex: Path, corner: Corner | str, work: P
     # i(VPWR) flows into the source's + node: charging current is negative; 1 V/ns -> C = |I| * 1e-9
     res.values = {"cap_fF": -vals.get("cap_F", float("nan")) * 1e-9 * 1e15,
                   "leak_nA": -vals.get("leak_A", float("nan")) * 1e9}
+    return res
+
+
+def _deck_head(title: str, net: Path, corner: Corner) -> list[str]:
+    return [f"* {title} at {corner.name}", f".lib {kit.spice_lib()} {corner.section}",
+            f".include {net.resolve()}", f".temp {corner.temp_c:g}", *_supplies(corner)]
+
+
+def _values(log: str) -> dict[str, float]:
+    """VALUE lines of a deck; -999 (a measure that failed) is left out."""
+    vals = {k: float(v) for k, v in re.findall(r"VALUE (\S+) ([-+0-9.eE]+)", log)}
+    return {k: v for k, v in vals.items() if v != -999}
+
+
+def check_diode(info: CellRecord, pex: Path, corner: Corner | str, work: Path) -> VectorResult:
+    """The antenna diode at DC (one ``op`` per pin level, gmin lowered): reverse current
+    with the pin at VDD and at 0, forward current with the pin DIODE_FORWARD_V below
+    VGND.  values in A, positive in the direction named; mismatches name a bound crossed."""
+    corner = get_corner(corner)
+    (pin,) = info.inputs
+    # Magic's diode units (pm^2, pm) would simulate a junction of 1e12 times its area
+    net = diode_units(pex, work / f"{pex.stem}_sim.spice")
+    levels = {"reverse_vdd_A": corner.vdd, "reverse_0_A": 0.0, "forward_A": -DIODE_FORWARD_V}
+    lines = [*_deck_head(f"diode test for {info.name}", net, corner), f"V{pin} {pin} 0 0",
+             f"Xdut {' '.join(info.port_names)} {info.name}",
+             ".control", "set noaskquit", f"option gmin={LEAK_GMIN:g}"]
+    for name, v in levels.items():
+        lines += [f"alter V{pin} dc = {v:g}", "op", "let ip = -999", f"let ip = i(V{pin})",
+                  f'echo "VALUE {name} $&ip"']
+    log = ngspice("\n".join(lines + ["quit", ".endc", ".end"]) + "\n", work, f"diode_{corner.name}")
+    got = _values(log)
+    # i(V) is the current into the source's + node: a reverse current flows out of it
+    # into the pin, a forward one back in
+    res = VectorResult(info.name, corner.name, len(got))
+    res.values = {k: (-got[k] if k.startswith("reverse") else got[k]) for k in levels if k in got}
+    res.mismatches = diode_bounds(res.values, list(levels))
+    return res
+
+
+def diode_bounds(values: dict[str, float], names: list[str]) -> list[tuple]:
+    """The stated bounds the diode's measured currents cross (a value missing crosses)."""
+    bad = [(k, "missing") for k in names if k not in values]
+    bad += [(k, v, f"|I| > {DIODE_LEAK_MAX_A:g} A") for k, v in values.items()
+            if k.startswith("reverse") and not abs(v) <= DIODE_LEAK_MAX_A]
+    if "forward_A" in values and not values["forward_A"] >= DIODE_FORWARD_MIN_A:
+        bad.append(("forward_A", values["forward_A"], f"< {DIODE_FORWARD_MIN_A:g} A"))
+    return bad
+
+
+def leakage_states(info: CellRecord) -> list[tuple[str, dict[str, int], dict[str, int]]]:
+    """(tag, first levels, held levels) of every input state; a latch's state once with each
+    stored value, written first with its clock (and side enables) open."""
+    out = []
+    for vals in itertools.product((0, 1), repeat=len(info.inputs)):
+        st = dict(zip(info.inputs, vals))
+        tag = "".join(map(str, vals)) or "-"
+        lat = info.latch
+        if lat is None:
+            out.append((tag, st, st))
+            continue
+        for q in (0, 1):
+            first = {**st, lat.clock: lat.clock_active, **lat.side, **dict.fromkeys(lat.data_pins, q)}
+            out.append((f"{tag}/q{q}", first, st))
+    return out
+
+
+def _state_run(info: CellRecord, tag: str, first: dict, held: dict, vdd: float) -> list[str]:
+    """One state: its levels as parameters, then an ``op`` (a cell without storage) or a
+    transient that writes the stored value and holds the state (a latch: an ``op`` of a
+    holding latch could sit at its metastable point)."""
+    lines = [f"alterparam v0_{p} = {first[p] * vdd:g}" for p in info.inputs]
+    lines += [f"alterparam v1_{p} = {held[p] * vdd:g}" for p in info.inputs]
+    lines += ["reset", f"option gmin={LEAK_GMIN:g}", "let il = -999"]
+    if info.latch is None:
+        lines += ["op", "let il = i(VPWR) + i(VPB)"]
+    else:
+        # gear: trapezoidal integration rings on the supply current
+        end = LATCH_SETTLE_NS
+        lines += ["option method=gear", f"tran 5p {end:g}n 0 {end / 100:g}n",
+                  *(f"meas tran i{s} AVG i({s}) FROM={0.9 * end:g}n TO={end:g}n"
+                    for s in (P.VPWR, P.VPB)),
+                  f"let il = i{P.VPWR} + i{P.VPB}"]
+    return lines + [f'echo "VALUE {tag} $&il"', "destroy all"]
+
+
+def check_leakage(info: CellRecord, pex: Path, corner: Corner | str, work: Path) -> VectorResult:
+    """DC current drawn from VPWR and VPB at every input state (a latch: with each stored
+    value); values in nA per state tag, ``leak_nA`` the largest magnitude.  A state
+    without a value, or one above LEAK_MAX_NA, is a mismatch."""
+    corner = get_corner(corner)
+    net = diode_units(pex, work / f"{pex.stem}_sim.spice")
+    lines = [*_deck_head(f"leakage of {info.name}", net, corner)]
+    lines += [f".param v0_{p}=0 v1_{p}=0" for p in info.inputs]
+    lines += [f"V{p} {p} 0 PWL(0 {{v0_{p}}} 1n {{v0_{p}}} 1.05n {{v1_{p}}})" for p in info.inputs]
+    lines += [f"Xdut {' '.join(info.port_names)} {info.name}", ".control", "set noaskquit"]
+    states = leakage_states(info)
+    for tag, first, held in states:
+        lines += _state_run(info, tag, first, held, corner.vdd)
+    log = ngspice("\n".join(lines + ["quit", ".endc", ".end"]) + "\n", work, f"leakage_{corner.name}")
+    got = _values(log)
+    res = VectorResult(info.name, corner.name, len(got))
+    # i(V) is the current into the source's + node: drawn from the supply it is negative
+    res.values = {t: -got[t] * 1e9 for t, _, _ in states if t in got}
+    res.mismatches = [(t, "missing") for t, _, _ in states if t not in got]
+    res.mismatches += [(t, v, f"|I| > {LEAK_MAX_NA} nA") for t, v in res.values.items()
+                       if not abs(v) <= LEAK_MAX_NA]
+    res.values["leak_nA"] = max((abs(v) for v in res.values.values()), default=float("nan"))
     return res
 
 

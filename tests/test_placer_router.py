@@ -1,4 +1,5 @@
 """Placement and routing of hand-built circuits (fast tier: no Magic, netgen or KLayout)."""
+import re
 from collections import defaultdict
 
 import pytest
@@ -88,25 +89,60 @@ def test_wide_nfet_folds_into_four_fingers():
     assert [f.w for f in ps] == [550] * 4
 
 
-@pytest.mark.parametrize("kind,w", [("n", 450), ("n", 850), ("n", 1000), ("n", 1100), ("n", 1260),
-                                    ("p", 600), ("p", 1000), ("p", 1300), ("p", 1650)])
-def test_folded_fingers_are_legal_and_sum_to_width(kind, w, tmp_path):
-    """A width the schematic check accepts must fold into legal fingers of the same total
-    (at least diff/tap.2 each, at most the row's finger width); one that cannot must be refused."""
+# The finger rules: each finger at least diff/tap.2 (0.36 um) and at least the device's
+# model minimum (0.42 um, n and p), at most the row's finger width (T.N_W_MAX 0.42 um,
+# T.P_W_MAX 0.555 um), on the 5 nm grid.  So an nfet folds only as k x 0.42 um; a pfet
+# folds into k fingers when k x 0.42 <= W <= k x 0.555 um.
+def _finger_min(kind: str) -> int:
+    model = R.NFET_WMIN if kind == "n" else R.PFET_HVT_WMIN
+    return max(R.DIFFTAP_2_STDCELL.value, model.value)
+
+
+def _foldable(kind: str, w: int) -> bool:
+    wmax = T.N_W_MAX if kind == "n" else T.P_W_MAX
+    lo = _finger_min(kind)
+    return w % 5 == 0 and any(k * lo <= w <= k * wmax for k in range(1, w // lo + 1))
+
+
+ACCEPTED = [("n", 420), ("n", 840), ("n", 1260), ("n", 1680),
+            ("p", 420), ("p", 555), ("p", 840), ("p", 1000), ("p", 1110), ("p", 1260), ("p", 1300),
+            ("p", 1650), ("p", 1665)]
+REFUSED = [("n", 400), ("p", 415),                       # below the model minimum
+           ("n", 450), ("n", 850), ("n", 1000), ("n", 1100), ("n", 1265),   # not k x 0.42
+           ("p", 560), ("p", 600), ("p", 835),           # between 1 x 0.555 and 2 x 0.42
+           ("p", 1115), ("p", 1255)]                     # between 2 x 0.555 and 3 x 0.42
+
+
+def test_width_table_follows_the_rules():
+    """The two lists above are what the finger rules say (a rule change must revisit them)."""
+    assert all(_foldable(k, w) for k, w in ACCEPTED), [(k, w) for k, w in ACCEPTED if not _foldable(k, w)]
+    assert not any(_foldable(k, w) for k, w in REFUSED), [(k, w) for k, w in REFUSED if _foldable(k, w)]
+
+
+def _one_device(kind: str, w: int, tmp_path):
     model = "sky130_fd_pr__nfet_01v8" if kind == "n" else "sky130_fd_pr__pfet_01v8_hvt"
     bulk, rail = ("VNB", "VGND") if kind == "n" else ("VPB", "VPWR")
     text = (f".subckt odd A Y VPWR VGND VPB VNB\n"
             f"XM1 Y A {rail} {bulk} {model} L=0.15 W={w / 1000} nf=1 m=1\n.ends\n")
-    try:
-        c = netlist.parse(text, {}, tmp_path / "odd.sch")
-    except netlist.SchematicError:
-        return                                   # refused with a message: fine
-    fs = fingers(c)
+    return netlist.parse(text, {}, tmp_path / "odd.sch")
+
+
+@pytest.mark.parametrize("kind,w", ACCEPTED)
+def test_folded_fingers_are_legal_and_sum_to_width(kind, w, tmp_path):
+    """A width the rules allow is accepted and folds into legal fingers of the same total."""
+    fs = fingers(_one_device(kind, w, tmp_path))
     wmax = T.N_W_MAX if kind == "n" else T.P_W_MAX
-    assert all(f.w <= wmax for f in fs)
-    assert all(f.w >= R.DIFFTAP_2_STDCELL.value for f in fs), \
-        f"W={w} accepted but folded into fingers {[f.w for f in fs]} below diff/tap.2"
+    assert all(_finger_min(kind) <= f.w <= wmax for f in fs), f"W={w}: fingers {[f.w for f in fs]}"
+    assert all(f.w % 5 == 0 for f in fs), [f.w for f in fs]
     assert sum(f.w for f in fs) == w, f"W={w}: fingers {[f.w for f in fs]}"
+    assert len(fs) == -(-w // wmax), f"W={w}: {len(fs)} fingers, not the fewest"
+
+
+@pytest.mark.parametrize("kind,w", REFUSED)
+def test_unfoldable_widths_are_refused(kind, w, tmp_path):
+    """A width no legal folding gives is refused by the schematic check, naming the width."""
+    with pytest.raises(netlist.SchematicError, match=re.escape(f"W={w / 1000} ")):
+        _one_device(kind, w, tmp_path)
 
 
 def test_nand2_has_no_break():

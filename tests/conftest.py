@@ -39,14 +39,14 @@ def characterized(library, tmp_path_factory):
 # ---------------------------------------------------------------- summary table
 # stage of the project's check that each test module belongs to, in flow order
 STAGES = {
-    "test_rules": "rules vs kit", "test_inwe": "INWE sweep", "test_openroad_site": "site + tracks",
+    "test_kit": "kit lookup", "test_rules": "rules vs kit", "test_inwe": "INWE sweep", "test_openroad_site": "site + tracks",
     "test_template": "template", "test_euler": "placement", "test_placer_router": "placement/routing",
     "test_schematic_errors": "schematic errors", "test_pins": "pin access",
     "test_pin_access": "pin access (OpenROAD)", "test_signoff": "build, DRC, LVS",
     "test_xor": "XOR vs kit", "test_compare_hd": "extracted vs kit (deck)", "test_vectors": "Verilog vs SPICE", "test_liberty": "Liberty, OpenSTA",
     "test_block": "block P&R + signoff", "test_datasheet": "datasheets", "test_damage": "damaged copies",
     "test_dense": "dense block P&R + signoff",
-    "test_views": "views (LEF, Verilog)", "test_unmet": "unmet figures", "test_gen2": "generator v2", "test_cases_signoff": "generator test circuits",
+    "test_views": "views (LEF, Verilog)", "test_unmet": "unmet figures", "test_bench_report": "bench report", "test_gen2": "generator v2", "test_cases_signoff": "generator test circuits",
     "test_m2": "M2 cells (latch, tri-state, mux)", "test_regfile": "register file",
     "test_post_route": "fill after routing", "test_antenna": "antenna views",
     "test_platform": "ORFS platform", "test_orfs": "ORFS flow + signoff",

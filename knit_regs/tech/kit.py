@@ -11,15 +11,28 @@ class ToolError(RuntimeError):
     """A tool or kit file that the flow needs is missing."""
 
 
+KIT = "sky130A"
+
+
 def pdk_root() -> Path:
+    """$PDK_ROOT, which must hold the kit: Magic would exit silently without it, so the
+    error names the folder looked in and what it holds instead."""
     root = os.environ.get("PDK_ROOT")
-    if not root or not (Path(root) / "sky130A").is_dir():
-        raise ToolError("PDK_ROOT is not set or has no sky130A (Magic would exit silently without it)")
+    if not root:
+        raise ToolError(f"PDK_ROOT is not set (the folder that holds {KIT})")
+    if not (Path(root) / KIT).is_dir():
+        raise ToolError(f"PDK_ROOT={root} has no {KIT} (it holds: {_kits(Path(root))})")
     return Path(root)
 
 
+def _kits(root: Path) -> str:
+    if not root.is_dir():
+        return "nothing, not a folder"
+    return ", ".join(sorted(p.name for p in root.iterdir() if p.is_dir())) or "no folder"
+
+
 def sky130a() -> Path:
-    return pdk_root() / "sky130A"
+    return pdk_root() / KIT
 
 
 def magicrc() -> Path:

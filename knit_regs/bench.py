@@ -54,7 +54,9 @@ def run(args) -> int:
     results, array = build.build_all(jobs=args.jobs, array=True)
     wall = time.perf_counter() - t0
     char, char_wall = char_cli.characterize_all(paths.BUILD, jobs=args.jobs)
-    args.report.write_text(report(results, array, wall, args.jobs) + char_report(char, char_wall))
+    names = [s.name for s in build.specs()]
+    args.report.write_text(report(results, array, wall, args.jobs, names)
+                           + char_report(char, char_wall, names))
     print(f"wrote {args.report.relative_to(paths.ROOT)} (wall {wall:.1f} s on {args.jobs} cores)")
     cases, _ = build.build_all(jobs=args.jobs, build=build.CASES_BUILD, cells_dir=build.CASES, array=False)
     GEN2_REPORT.write_text(gen2_report(results, paths.BUILD, cases, build.CASES_BUILD, args.jobs))
@@ -106,21 +108,30 @@ def gen2_report(lib, lib_root: Path, cases, cases_root: Path, jobs: int) -> str:
     return "\n".join(lines) + "\n"
 
 
-def char_report(char: dict, wall: float) -> str:
+def _every_cell(names, measured) -> list[str]:
+    """Every library cell, and any other cell measured: a cell that failed to build or to
+    characterize keeps its row (marked), so the report never silently lists fewer."""
+    return sorted(set(names) | set(measured))
+
+
+def char_report(char: dict, wall: float, library: list[str]) -> str:
     """ngspice seconds per cell per corner (one process each), and in total."""
     corners = list(char)
-    names = sorted({d["name"] for cells in char.values() for d in cells})
     sec = {(d["name"], c): d["seconds"] for c, cells in char.items() for d in cells}
+    names = _every_cell(library, {n for n, _ in sec})
+    done = [n for n in names if all((n, c) in sec for c in corners)]
     lines = ["## Characterization (ngspice)", "",
              "Seconds of the one ngspice process per cell and corner (about 4 s of each is loading the models).",
              "", "| cell | " + " | ".join(corners) + " |", "|---|" + "---:|" * len(corners)]
-    lines += [f"| {n} | " + " | ".join(f"{sec[(n, c)]:.1f}" for c in corners) + " |" for n in names]
-    lines += ["| **sum** | " + " | ".join(f"{sum(sec[(n, c)] for n in names):.1f}" for c in corners) + " |", "",
+    lines += [f"| {n} | " + " | ".join(f"{sec[(n, c)]:.1f}" if (n, c) in sec else "not characterized"
+                                       for c in corners) + " |" for n in names]
+    lines += ["| **sum** | " + " | ".join(f"{sum(sec.get((n, c), 0.0) for n in names):.1f}" for c in corners)
+              + " |", "", f"{len(done)} of the {len(names)} cells characterized at every corner.", "",
               f"**All corners of the set characterized: {wall:.1f} s wall clock.** Target: under 600 s on 2 cores.", ""]
     return "\n".join(lines)
 
 
-def report(results, array, wall: float, jobs: int) -> str:
+def report(results, array, wall: float, jobs: int, library: list[str]) -> str:
     cols = ("generate", "magic", "lvs", "in_place")
     lines = ["# Build and check times", "",
              f"`knit-regs bench -j {jobs}` on a machine with {cores()} cores, {jobs} worker processes.",
@@ -130,7 +141,12 @@ def report(results, array, wall: float, jobs: int) -> str:
              "| cell | " + " | ".join(cols) + " | total | result |",
              "|---|" + "---:|" * (len(cols) + 1) + "---|"]
     sums = dict.fromkeys(cols, 0.0)
-    for r in results:
+    by_name = {r.name: r for r in results}
+    for name in _every_cell(library, by_name):
+        r = by_name.get(name)
+        if r is None:
+            lines.append(f"| {name} | " + " | ".join("-" for _ in cols) + " | - | not built |")
+            continue
         vals = [r.seconds.get(c, 0.0) for c in cols]
         for c, v in zip(cols, vals):
             sums[c] += v
@@ -138,7 +154,9 @@ def report(results, array, wall: float, jobs: int) -> str:
                      + f" | {sum(vals):.2f} | {'clean' if r.ok else 'FAIL'} |")
     lines.append("| **sum of steps** | " + " | ".join(f"{sums[c]:.1f}" for c in cols)
                  + f" | {sum(sums.values()):.1f} | |")
-    lines += ["", f"Abutment array ({len(results)} cells, every ordered pair): "
+    clean = sum(1 for r in results if r.ok)
+    lines += ["", f"{clean} of the {len(_every_cell(library, by_name))} cells clean.", "",
+              f"Abutment array ({clean} cells, every ordered pair): "
               f"{array.seconds:.1f} s, Magic DRC {array.magic_drc}, KLayout DRC {array.klayout_drc}." if array else "",
               "", f"**Whole set built and checked: {wall:.1f} s wall clock.** Target: under 180 s on 2 cores.", ""]
     return "\n".join(lines)

@@ -35,9 +35,13 @@ smallest load: 0.1262 / 0.0549 ns; disable (0 to Z / 1 to Z): 0.0052 / 0.1124 ns
 | knit_and2_1 | logic | 5 | 4.692 | A->X | 0.1911 / 0.1696 |
 | knit_and2_2 | logic | 6 | 5.630 | A->X | 0.1725 / 0.1764 |
 
-Every library cell now has its via1 pads and two access windows per signal pin
-(docs/template.md, pin access), and `knit-regs pin-access` finds at least 3 OpenROAD access
-points on every signal pin in every orientation and offset (docs/reports/pin_access.md).
+Every signal pin of every library cell drawn by the generator (the cells above and below,
+the inverters, buffers and tie cells) has a met1 via1 pad and two access windows
+(docs/template.md, pin access; `# access: met1` in lib/knit_regs.lef), knit_rdt1_1's A, RWL
+and RBL included.  The one signal pin without met1 is the antenna diode's DIODE
+(knit_diode_2, `# access: li1`: an li1 stripe, layout/diode.py).  `knit-regs pin-access`
+finds at least 3 OpenROAD access points on every signal pin in every orientation and offset
+(docs/reports/pin_access.md).
 knit_rdt1_1 is 6 sites (it was 7) and knit_nand2_2 7 (it was 6) since the windows.
 
 The four cells issue 18 brought in (tt_025C_1v80; delays at input slew 0.1225 ns and 5 fF as

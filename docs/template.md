@@ -199,11 +199,12 @@ and knit_and2_1 after 50 iterations.  The pad now joins the met1 of its net that
 it overlaps (by met1.1 at least, so the union has no neck), and dead-end wires the
 solver left are pruned, since the router lands on them too.
 
-Pin access in the generator's model (issue 18).  Every signal pin of a library
-cell is on li1 and met1: li1 where the gate pad or the diffusion stripes are, met1
-where the router lands.  The LEF names the access layer in a comment of each pin
-(`# access: met1`; li1, an mcon from met1 as the kit's hd cells, for a pin without
-met1, which no library cell has).  The router's CP-SAT model (routing/cpsat.py,
+Pin access in the generator's model (issue 18).  Every signal pin of a cell the
+generator draws is on li1 and met1: li1 where the gate pad or the diffusion stripes
+are, met1 where the router lands.  The LEF names the access layer in a comment of
+each pin (`# access: met1`; li1, an mcon from met1 as the kit's hd cells, for a pin
+without met1: in the library only the antenna diode's DIODE, an li1 stripe drawn by
+layout/diode.py).  The router's CP-SAT model (routing/cpsat.py,
 `pin_access`) decides, together with every wire: one pad per pin, and
 `ACCESS_POINTS` = 2 free windows per pin, the pad's own included.  A window is a
 point of the via1 grid (site centre, met1 track line) where a pad would overlap

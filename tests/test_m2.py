@@ -6,8 +6,9 @@ Library cells (schematics in cells/) are checked on Magic's extraction with para
 three corners; test_liberty checks that it equals what the characterizer writes today).
 Cells whose schematics are still staged in cells_m2/ (generator v2 cannot draw them clean
 yet, docs/sequential.md) are checked on their PRE-LAYOUT netlists (build.prelayout) with a
-typical-corner Liberty characterized in a temp folder (``characterize(cell_dir, corner,
-view="sch")``).  Nothing is written to build/ or lib/.  No skips: a missing tool raises.
+Liberty of every corner characterized in a temp folder (``characterize(cell_dir, corner,
+view="sch")``), so that every OpenSTA check runs at all three corners.  Nothing is written
+to build/ or lib/.  No skips: a missing tool raises.
 """
 from __future__ import annotations
 
@@ -28,7 +29,7 @@ from knit_regs.model import CellRecord
 from knit_regs.schematic import behaviour, function, xschem
 from knit_regs.schematic.netlist import parse
 from knit_regs.tech import kit
-from knit_regs.tech.corners import CORNERS, TYPICAL
+from knit_regs.tech.corners import CORNERS, TYPICAL, get as get_corner
 from knit_regs.tools import cores, iverilog, ngspice, which
 from knit_regs.views import cli as views
 
@@ -46,10 +47,15 @@ TOL = 0.10
 INNER = (2, 2)
 
 
-def corners_of(cells) -> list[str]:
-    """The corners at which every cell of ``cells`` has a Liberty: all three for library
-    cells, the typical one for staged (pre-layout) cells."""
-    return [c.name for c in CORNERS] if set(cells) <= IN_LIBRARY else [TT]
+CORNER_NAMES = [c.name for c in CORNERS]
+
+
+def _staged_library(lib, corner) -> None:
+    """A library name of its own, so that OpenSTA reads it beside the committed one."""
+    text = lib.read_text()
+    named = text.replace(f'library ("{corner.lib_name}")', f'library ("{corner.lib_name}_staged")', 1)
+    assert named != text, f"{lib}: no library ({corner.lib_name})"
+    lib.write_text(named)
 
 
 @pytest.fixture(scope="session")
@@ -65,16 +71,16 @@ def m2(library, characterized, tmp_path_factory):
     vtext = views.verilog_library(list(dirs.values()), paths.liberty(TT).read_text())
     if STAGED_SPECS:
         sdirs = char_cli.prelayout_dirs(STAGED, work / "staged")
-        sres, _ = char_cli.characterize_all(corners=(TYPICAL,), dirs=sdirs, jobs=cores(), view="sch")
-        slib = char_cli.write_libs(sres, work / "staged_lib")[0]
-        # a library name of its own, so that OpenSTA reads it beside the committed one
-        slib.write_text(slib.read_text().replace(f'library ("{TYPICAL.lib_name}")',
-                                                 f'library ("{TYPICAL.lib_name}_staged")', 1))
-        libs[TT].append(slib)
-        res[TT] += sres[TT]
+        sres, _ = char_cli.characterize_all(corners=CORNERS, dirs=sdirs, jobs=cores(), view="sch")
+        char_cli.write_libs(sres, work / "staged_lib")
+        for c in CORNERS:
+            slib = paths.liberty(c.name, work / "staged_lib")
+            _staged_library(slib, c)
+            libs[c.name].append(slib)
+            res[c.name] += sres[c.name]
         dirs.update({d.name: d for d in sdirs})
         nets.update({d.name: d / f"{d.name}_sch.spice" for d in sdirs})
-        vtext += views.verilog_library(sdirs, slib.read_text())
+        vtext += views.verilog_library(sdirs, libs[TT][-1].read_text())
     vlib = work / "m2.v"
     vlib.write_text(vtext)
     return {"work": work, "dirs": dirs, "res": res, "libs": libs, "vlib": vlib, "nets": nets}
@@ -152,7 +158,7 @@ def _lib_name(cell: str, corner: str) -> str:
     return lib if cell in IN_LIBRARY else f"{lib}_staged"
 
 
-@pytest.mark.parametrize("corner", corners_of(["knit_dlatp_1"]))
+@pytest.mark.parametrize("corner", CORNER_NAMES)
 def test_opensta_reads_m2_liberty(m2, corner, tmp_path):
     out = _sta(_read_libs(m2, corner) + f"report_lib_cell {_lib_name('knit_dlatp_1', corner)}/knit_dlatp_1\n",
                tmp_path)
@@ -170,7 +176,7 @@ endmodule
 """
 
 
-@pytest.mark.parametrize("corner", corners_of(["knit_dlatp_1", "knit_rdt1_1", "knit_mux4_1"]))
+@pytest.mark.parametrize("corner", CORNER_NAMES)
 def test_opensta_times_latch_tristate_mux(m2, corner, tmp_path):
     (tmp_path / "rf.v").write_text(PATH_V)
     out = _sta(_read_libs(m2, corner) + f"""read_verilog rf.v
@@ -473,11 +479,14 @@ endmodule
 """
 
 
-def test_power_matches_ngspice(m2, tmp_path):
-    """OpenSTA report_power on a toggling chain against ngspice's supply energy (tt): within 10 %."""
-    period, load_pf, vdd = 4.0, 0.02, 1.8
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+def test_power_matches_ngspice(m2, corner, tmp_path):
+    """OpenSTA report_power on a toggling chain against ngspice's supply energy at the
+    same corner: within 10 %."""
+    c = get_corner(corner)
+    period, load_pf, vdd = 4.0, 0.02, c.vdd
     (tmp_path / "chain.v").write_text(POWER_V)
-    out = _sta(_read_libs(m2, TT) + f"""read_verilog chain.v
+    out = _sta(_read_libs(m2, corner) + f"""read_verilog chain.v
 link_design chain
 create_clock -name clk -period {period} [get_ports clk]
 set_input_transition 0.05 [get_ports {{a en z}}]
@@ -492,8 +501,8 @@ report_power -digits 6
     sta_w = float(m.group(4))
     nets = {"u1": ("knit_wldrv_1", {"A": "a", "X": "n1"}), "u2": ("knit_nand2_1", {"A": "n1", "B": "en", "Y": "n2"}),
             "u3": ("knit_nor2_1", {"A": "n2", "B": "z", "Y": "n3"}), "u4": ("knit_wldrv_4", {"A": "n3", "X": "y"})}
-    L = ["* power chain", f".lib {kit.spice_lib()} tt", ".temp 25",
-         *(f".include {m2['nets'][c]}" for c in sorted({c for c, _ in nets.values()})),
+    L = [f"* power chain at {corner}", f".lib {kit.spice_lib()} {c.section}", f".temp {c.temp_c:g}",
+         *(f".include {m2['nets'][cell]}" for cell in sorted({cell for cell, _ in nets.values()})),
          f"Vdd vdd 0 {vdd}", f"Ven en 0 {vdd}", "Vz z 0 0",
          f"Va a 0 PULSE(0 {vdd} 1n {0.05 / 0.6}n {0.05 / 0.6}n {period / 2 - 0.05 / 0.6}n {period}n)",
          f"Cy y 0 {load_pf}p"]
@@ -505,7 +514,7 @@ report_power -digits 6
     q = _run(L, tmp_path / "spice", ["q"])["q"]
     spice_w = -q * vdd / (n * period * 1e-9)
     err = abs(sta_w - spice_w) / spice_w
-    print(f"report_power {sta_w:.4e} W, ngspice {spice_w:.4e} W ({err:+.1%})")
+    print(f"{corner}: report_power {sta_w:.4e} W, ngspice {spice_w:.4e} W ({err:+.1%})")
     assert err <= TOL, (sta_w, spice_w, out)
 
 

@@ -147,9 +147,10 @@ specify with edge paths, six-delay enable paths, `$setuphold` and `$width`.
 ## Checks (tests/test_m2.py)
 
 Library cells on their extraction with parasitics and the committed Liberty (three corners);
-staged cells on their pre-layout netlists and a typical-corner Liberty characterized in a temp
-folder.  Recognition of every family; OpenSTA reads the three corners with no warning and times a
-latch -> tri-state -> mux path (at tt only while the latch or the mux is staged); Verilog compiles with and without USE_POWER_PINS; benches in
+staged cells on their pre-layout netlists and a Liberty of each of the three corners
+characterized in a temp folder.  Recognition of every family; OpenSTA reads the three corners
+with no warning and times a latch -> tri-state -> mux path at each of them (the mux still
+staged); Verilog compiles with and without USE_POWER_PINS; benches in
 Icarus and ngspice at tt and ss (latch follows/holds, DE blocks a write, two 2-port read cells
 read two bits at once, two 1-port cells on one bitline with only the selected one driving and
 the bitline Z when none is; every latch and tri-state cell is in a bench); every staged
@@ -158,7 +159,8 @@ on the extraction); an independent deck per cell (data arc, enable arc, and the 
 bracketed within +/-10 %); D and GATE swapped in a copy of knit_dlatp_1 (its schematic while
 staged; its layout labels, extracted again, once it is a library cell: then LVS must fail too)
 fails the latch bench, naming the cell;
-OpenSTA `report_power` on a toggling chain within 10 % of ngspice's supply energy.
+OpenSTA `report_power` on a toggling chain within 10 % of ngspice's supply energy at each
+corner.
 
 knit_dlatp_1 beside the kit's sky130_fd_sc_hd__dlxtp_1 (and the buffers beside buf_4), both
 extracted by Magic and simulated by the same ngspice deck at tt and ss, each at its own FO4

@@ -35,9 +35,13 @@ smallest load: 0.1262 / 0.0549 ns; disable (0 to Z / 1 to Z): 0.0052 / 0.1124 ns
 | knit_and2_1 | logic | 5 | 4.692 | A->X | 0.1911 / 0.1696 |
 | knit_and2_2 | logic | 6 | 5.630 | A->X | 0.1725 / 0.1764 |
 
-Every library cell now has its via1 pads and two access windows per signal pin
-(docs/template.md, pin access), and `knit-regs pin-access` finds at least 3 OpenROAD access
-points on every signal pin in every orientation and offset (docs/reports/pin_access.md).
+Every signal pin of every library cell drawn by the generator (the cells above and below,
+the inverters, buffers and tie cells) has a met1 via1 pad and two access windows
+(docs/template.md, pin access; `# access: met1` in lib/knit_regs.lef), knit_rdt1_1's A, RWL
+and RBL included.  The one signal pin without met1 is the antenna diode's DIODE
+(knit_diode_2, `# access: li1`: an li1 stripe, layout/diode.py).  `knit-regs pin-access`
+finds at least 3 OpenROAD access points on every signal pin in every orientation and offset
+(docs/reports/pin_access.md).
 knit_rdt1_1 is 6 sites (it was 7) and knit_nand2_2 7 (it was 6) since the windows.
 
 The four cells issue 18 brought in (tt_025C_1v80; delays at input slew 0.1225 ns and 5 fF as
@@ -143,9 +147,10 @@ specify with edge paths, six-delay enable paths, `$setuphold` and `$width`.
 ## Checks (tests/test_m2.py)
 
 Library cells on their extraction with parasitics and the committed Liberty (three corners);
-staged cells on their pre-layout netlists and a typical-corner Liberty characterized in a temp
-folder.  Recognition of every family; OpenSTA reads the three corners with no warning and times a
-latch -> tri-state -> mux path (at tt only while the latch or the mux is staged); Verilog compiles with and without USE_POWER_PINS; benches in
+staged cells on their pre-layout netlists and a Liberty of each of the three corners
+characterized in a temp folder.  Recognition of every family; OpenSTA reads the three corners
+with no warning and times a latch -> tri-state -> mux path at each of them (the mux still
+staged); Verilog compiles with and without USE_POWER_PINS; benches in
 Icarus and ngspice at tt and ss (latch follows/holds, DE blocks a write, two 2-port read cells
 read two bits at once, two 1-port cells on one bitline with only the selected one driving and
 the bitline Z when none is; every latch and tri-state cell is in a bench); every staged
@@ -154,7 +159,8 @@ on the extraction); an independent deck per cell (data arc, enable arc, and the 
 bracketed within +/-10 %); D and GATE swapped in a copy of knit_dlatp_1 (its schematic while
 staged; its layout labels, extracted again, once it is a library cell: then LVS must fail too)
 fails the latch bench, naming the cell;
-OpenSTA `report_power` on a toggling chain within 10 % of ngspice's supply energy.
+OpenSTA `report_power` on a toggling chain within 10 % of ngspice's supply energy at each
+corner.
 
 knit_dlatp_1 beside the kit's sky130_fd_sc_hd__dlxtp_1 (and the buffers beside buf_4), both
 extracted by Magic and simulated by the same ngspice deck at tt and ss, each at its own FO4

@@ -188,16 +188,6 @@ def _dense_routed(u: float):
     return fr
 
 
-def _dense_utilisation() -> Measure:
-    """The highest utilisation of knit_dense (80 %, else 70 %) that routes with no detailed-route
-    violation within its bounded iterations (blocks/knit_dense/config.tcl): routed now."""
-    from .blocks import dense
-    for u in sorted(dense.UTILISATIONS, reverse=True):
-        if _dense_routed(u).drt_violations == 0:
-            return Measure(f"{u:.0%}".replace("%", " %"), u >= max(dense.UTILISATIONS))
-    return Measure(f"below {min(dense.UTILISATIONS):.0%}".replace("%", " %"), False)
-
-
 DENSE_MANY = 10     # "many times": as tests/test_dense.py asks of inv, nand2, nor2 and and2
 
 
@@ -223,7 +213,6 @@ MEASURES: dict[str, Callable[[], Measure]] = {
     "pin-pads": _without_pads,
     "area-wlatch-bit": lambda: _area("knit_wlatch_bit_1", paths.CASES, 6.0),
     "pr-time-latch": lambda: _pr_time("dlat_p", 30.0),
-    "dense-utilisation": _dense_utilisation,
     "dense-every-cell": _dense_cells_unused,
     "m2-cmp-latch": _latch_vs_hd,
 }

@@ -1,7 +1,7 @@
 """Dense block tier: blocks/knit_dense (behavioural RTL synthesized by Yosys onto our
 cells: gates, the D latches, the write-enable bit and the transmission-gate read port)
-placed and routed by OpenROAD at 70 % utilisation (80 %: docs/unmet.md), with
-repair_design's buffers and sizing.  It must route without detailed-route violations,
+placed and routed by OpenROAD at 70 % and at 80 % utilisation, with repair_design's
+buffers and sizing.  It must route without detailed-route violations,
 be clean in Magic DRC and the kit's KLayout deck, match the routed Verilog in netgen
 LVS, and its routed netlist must simulate like the RTL."""
 from __future__ import annotations
@@ -13,11 +13,12 @@ from knit_regs.blocks import dense, flow
 LOGIC_MIN = 10          # instances of each of inv, nand2, nor2, and2 at least, and of each storage cell
 
 
-@pytest.fixture(scope="module")
-def block(library, tmp_path_factory):
-    """At 70 %; the 80 % run is the row `dense-utilisation` of docs/unmet.md until it routes clean."""
+@pytest.fixture(scope="module", params=dense.UTILISATIONS, ids=lambda u: f"u{round(100 * u)}")
+def block(library, tmp_path_factory, request):
+    """The block routed and signed off at each utilisation of dense.UTILISATIONS."""
     assert flow.LIBERTY.is_file(), f"{flow.LIBERTY} missing: run `knit-regs characterize`"
-    res = dense.build(dense.ROUTES_CLEAN, tmp_path_factory.mktemp(f"dense_u{round(100 * dense.ROUTES_CLEAN)}"))
+    u = request.param
+    res = dense.build(u, tmp_path_factory.mktemp(f"dense_u{round(100 * u)}"))
     print(dense.report(res))
     return res
 

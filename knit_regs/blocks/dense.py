@@ -36,7 +36,7 @@ from .rf import _cell_areas, _sim_sources
 
 DESIGN = "knit_dense"
 UTILISATIONS = (0.70, 0.80)       # synthesized cells, taps and row ends over the core
-ROUTES_CLEAN = 0.70               # the one tests/test_dense.py signs off; 0.80 is a row of docs/unmet.md
+ROUTES_CLEAN = 0.70               # where docs/unmet.md counts the cells used (tests/test_dense.py signs off both)
 # the taps config.tcl asks for: row ends and one inner tap a TAP_PITCH, checkerboard (every
 # other row), so 2 * TAP_PITCH apart in one row
 ROW_ENDS = ("knit_tap_2", "knit_tap_4")

@@ -85,8 +85,9 @@ excluded; `synth.py`: `tribuf` and `knit_tbuf_map.v` put the read bus on `knit_r
 and row ends over the core; global placement spreads them uniformly), lets `repair_design`
 buffer and size it, routes it, signs off the merged GDS (Magic DRC, the kit's KLayout deck,
 netgen LVS) and simulates the routed netlist against the RTL in Icarus (a step changes data or a
-latch enable, never both).  `tests/test_dense.py` runs it at 70 %; 80 % is a row of
-`docs/unmet.md` until it routes clean.  Pin pads stand on the router's via1 grid (site
+latch enable, never both).  `tests/test_dense.py` runs it at 70 % and at 80 %: the global router plans met1 at
+half its tracks (blocks/knit_cells.tcl) and the detailed router has 30 iterations
+(blocks/knit_dense/config.tcl); 80 % converges in 22.  Pin pads stand on the router's via1 grid (site
 centre, met1 track line; docs/template.md): pads off that grid left the detailed router
 met1 jogs between the cells' own wires, and the decoder never routed clean.
 

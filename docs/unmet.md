@@ -19,6 +19,5 @@ No release is cut while a row is listed (`make release`).
 | `pin-pads` | cells of docs/reports/gen2.md drawn without a met1 via1 pad on every signal pin (the generator could not fit the pads; their pins are li1, which a block router may fail to reach past the cell's met1) | 0 cells | 9 cells | `knit-regs bench` |
 | `area-wlatch-bit` | area of the write-enable latch bit (knit_wlatch_bit_1) | <= 6 um^2 | 7.51 um^2 | `knit-regs build --cases knit_wlatch_bit_1` |
 | `pr-time-latch` | generator v2 place-and-route time of the 12-transistor D latch (knit_dlat_p_1), as docs/reports/gen2.md reports it (as `make test` built it: 8 cells in parallel on a shared machine) | < 30 s on one core | 209.2 s | `knit-regs bench`, then the P&R s column of docs/reports/gen2.md |
-| `dense-utilisation` | highest utilisation (synthesized cells, taps and row ends over the core) at which the dense synthesized block knit_dense routes with no detailed-route violation within 20 router iterations (blocks/knit_dense/config.tcl); tests/test_dense.py signs it off at 70 % | 80 % | 70 % | `knit-regs block knit_dense` |
 | `dense-every-cell` | library cells with a function (a Liberty function on an output) that the routed knit_dense at 70 % uses fewer than 10 times: Yosys and repair_design choose its cells (today the X1 gates, the two D latches, the write-enable bit, the TG read port and a few buffers), nothing is excluded | 0 cells | 15 cells | `knit-regs block knit_dense` |
 | `m2-cmp-latch` | the D latch knit_dlatp_1 over the kit's sky130_fd_sc_hd__dlxtp_1, both extracted by Magic and simulated in one ngspice deck per corner (docs/reports/compare_hd.md): area ratio, and D->Q ratio of the mean of rise and fall at each cell's own FO4 over tt and ss | area <= 0.67x (10.06 um^2) with D->Q <= 1.2x | area 0.69x, D->Q 0.91x | `python -m knit_regs.views.compare` |

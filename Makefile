@@ -3,21 +3,25 @@ PY      ?= python3
 JOBS    ?= $(shell nproc)
 SEEDS   ?= ../shared/seeds
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
+INSTALLED := build/.installed
 
-.PHONY: all setup test references techfiles bench block platform orfs unmet release clean
+.PHONY: all test references techfiles bench block platform orfs unmet release clean
 
 # build + check every cell, characterize three corners, write the views and the ORFS platform
-all:
+all: $(INSTALLED)
 	$(PY) -m knit_regs.cli build -j $(JOBS)
 	$(PY) -m knit_regs.cli characterize -j $(JOBS)
 	$(PY) -m knit_regs.cli views
 	$(PY) -m knit_regs.cli platform
 	$(PY) -m knit_regs.cli datasheets
 
-setup:
-	$(PY) -m pip install -e '.[test]'
+# the Python package and its dependencies (pyproject.toml), again whenever pyproject.toml changes
+$(INSTALLED): pyproject.toml
+	$(PY) -m pip install -q -e '.[test]'
+	@mkdir -p $(@D) && touch $@
 
-test:
+test: $(INSTALLED)
 	$(PY) -m pytest -q
 
 # Reference documents are copied, never retyped.
@@ -25,24 +29,24 @@ references:
 	mkdir -p docs/references
 	cp $(SEEDS)/INDEX.md $(SEEDS)/*.txt docs/references/
 
-techfiles:
+techfiles: $(INSTALLED)
 	$(PY) -m knit_regs.cli techfiles
 
-bench:
+bench: $(INSTALLED)
 	$(PY) -m knit_regs.cli bench -j $(JOBS)
 
-block:
+block: $(INSTALLED)
 	$(PY) -m knit_regs.cli block
 
-platform:
+platform: $(INSTALLED)
 	$(PY) -m knit_regs.cli platform
 
 # a design of designs/knit130/ through OpenROAD-flow-scripts on the platform, then sign-off
 DESIGN ?= knit_lines
-orfs: platform
+orfs: $(INSTALLED) platform
 	$(PY) -m knit_regs.cli orfs $(DESIGN)
 
-unmet:
+unmet: $(INSTALLED)
 	$(PY) -m knit_regs.cli unmet --measure
 
 # A release (version bump and tag) is cut only while docs/unmet.md lists no figure.

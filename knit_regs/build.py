@@ -155,41 +155,50 @@ def finish(res: CellResult, work: Path, klayout: bool = True) -> CellResult:
     return res
 
 
-def _build(spec: Spec, work: Path, res: CellResult, gen: str = DEFAULT_GENERATOR) -> None:
-    n = spec.name
-    t0 = time.perf_counter()
+def netlist(spec: Spec, work: Path) -> Circuit:
+    """The schematic's netlist at this drive (``<cell>_ref.spice`` in ``work``), parsed."""
     text = xschem.lvs_netlist(spec.sch, work)
-    ref = xschem.instantiate(text, dict(spec.params), n)
-    (work / f"{n}_ref.spice").write_text(ref)
-    circ = parse(ref, dict(spec.params), spec.sch,
+    ref = xschem.instantiate(text, dict(spec.params), spec.name)
+    (work / f"{spec.name}_ref.spice").write_text(ref)
+    return parse(ref, dict(spec.params), spec.sch,
                  required_ports=special.REQUIRED_PORTS.get(spec.kind, P.POWER_PINS),
                  row_budget=spec.kind != "decap")      # layout/decap.py checks its devices itself
-    res.devices = len(circ.devices)
+
+
+def layout(spec: Spec, circ: Circuit, gen: str = DEFAULT_GENERATOR) -> tuple[Layout, int, "gen2.Result | None"]:
+    """The cell's layout, its diffusion breaks and generator v2's result (None when another
+    drawer made it)."""
     if spec.kind == "decap":
         # li1 only below the rails, so that a flow may insert it after routing
-        lay = decap.draw(circ, int(spec.drive.lstrip("Xx")))
-    elif spec.kind == "diode":
-        lay = diode.draw(circ, int(spec.drive.lstrip("Xx")))
-    elif spec.kind in GENERATED and gen == "2":
+        return decap.draw(circ, int(spec.drive.lstrip("Xx"))), 0, None
+    if spec.kind == "diode":
+        return diode.draw(circ, int(spec.drive.lstrip("Xx"))), 0, None
+    if spec.kind in GENERATED and gen == "2":
         # cells of the M1 row (inv, buf, tie, decode gates) and every library cell always get
         # their pins' via1 pads: a block router needs them (issue 17); a test circuit of
         # tests/cases of another kind may be drawn without
         library_cell = spec.sch.resolve().parent == CELLS.resolve()
         g2 = gen2.generate(circ, pads_required=spec.kind in PADS_REQUIRED or library_cell)
-        lay = g2.layout
-        res.breaks = g2.placement.breaks
+        return g2.layout, g2.placement.breaks, g2
+    if spec.kind in GENERATED:
+        pl = place(circ)
+        return draw(circ, pl, route(pl)), pl.breaks, None
+    if spec.kind in special.KINDS:
+        return special.draw_special(spec.kind, circ, int(spec.drive.lstrip("Xx"))), 0, None
+    raise SchematicError(f"{spec.sch}: unknown knit_kind '{spec.kind}' "
+                         f"(one of {', '.join(GENERATED + special.KINDS + ('decap', 'diode'))})")
+
+
+def _build(spec: Spec, work: Path, res: CellResult, gen: str = DEFAULT_GENERATOR) -> None:
+    n = spec.name
+    t0 = time.perf_counter()
+    circ = netlist(spec, work)
+    res.devices = len(circ.devices)
+    lay, res.breaks, g2 = layout(spec, circ, gen)
+    if g2 is not None:
         res.pin_pads = g2.pin_pads
         res.seconds["place_route"] = g2.seconds
         res.solver_work = g2.work
-    elif spec.kind in GENERATED:
-        pl = place(circ)
-        lay = draw(circ, pl, route(pl))
-        res.breaks = pl.breaks
-    elif spec.kind in special.KINDS:
-        lay = special.draw_special(spec.kind, circ, int(spec.drive.lstrip("Xx")))
-    else:
-        raise SchematicError(f"{spec.sch}: unknown knit_kind '{spec.kind}' "
-                             f"(one of {', '.join(GENERATED + special.KINDS + ('decap', 'diode'))})")
     res.width, res.height = lay.width, lay.height
     record(spec, circ, lay).write(work)
     (work / "layout.json").write_text(lay.to_json())

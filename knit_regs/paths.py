@@ -30,6 +30,12 @@ SITE_LEF = LIB / "knit_site.lef"
 TRACKS_TCL = LIB / "knit_tracks.tcl"
 
 
+def rel(p: Path) -> str:
+    """A path as the repository names it (reports say build/x, never a machine's folder)."""
+    p = Path(p).resolve()
+    return str(p.relative_to(ROOT)) if p.is_relative_to(ROOT) else str(p)
+
+
 def cells_root(build: Path = BUILD) -> Path:
     return build / "cells"
 

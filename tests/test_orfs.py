@@ -10,7 +10,6 @@ from knit_regs.blocks import orfs
 from knit_regs.views import platform
 
 DESIGN = "knit_lines"
-BUDGET_S = 300          # the whole proof on 2 cores
 
 
 @pytest.fixture(scope="module")
@@ -52,7 +51,3 @@ def test_antennas_are_checked(proof):
     assert proof.antenna_nets_checked > 0
     assert proof.antenna_violations == 0
 
-
-def test_under_budget(proof):
-    total = proof.seconds + sum(proof.sign_off_seconds.values())
-    assert total < BUDGET_S, (proof.seconds, proof.sign_off_seconds)

@@ -89,3 +89,21 @@ def test_two_schematics_of_one_cell_name_are_refused(tmp_path):
     with pytest.raises(SchematicError) as e:
         specs(cells_dir=tmp_path)
     assert "knit_decap_2" in str(e.value) and "decap_m.sch" in str(e.value)
+
+
+@pytest.mark.parametrize("home", ["empty", "missing"])
+def test_netlists_whatever_the_users_home(home, tmp_path, monkeypatch):
+    """xschem writes no netlist and says nothing when HOME is not writable, and runs starting
+    together race to create $HOME/.xschem: each run has its own HOME in its run folder, so
+    eight netlists at once work with HOME an empty folder or one that does not exist."""
+    from concurrent.futures import ThreadPoolExecutor
+    user_home = tmp_path / "home"
+    if home == "empty":
+        user_home.mkdir()
+    monkeypatch.setenv("HOME", str(user_home))
+    sch = paths.CELLS / "inv.sch"
+    with ThreadPoolExecutor(8) as ex:
+        texts = list(ex.map(lambda i: xschem.lvs_netlist(sch, tmp_path / f"run{i}"), range(8)))
+    assert all(".subckt inv" in t.lower() for t in texts)
+    assert len(set(texts)) == 1
+    assert not (user_home / ".xschem").exists()

@@ -20,6 +20,7 @@ from .tools import cores
 
 REPORT = paths.REPORTS / "bench.md"
 GEN2_REPORT = paths.REPORTS / "gen2.md"
+CI_REPORT = paths.REPORTS / "ci.md"
 # our cell -> the sky130_fd_sc_hd cell of the same function and devices (transistors and fingers)
 HD_SAME = {"knit_inv_1": "inv_1", "knit_inv_2": "inv_2", "knit_inv_4": "inv_4",
            "knit_buf_1": "buf_1", "knit_buf_2": "buf_2", "knit_buf_4": "buf_4",
@@ -32,6 +33,9 @@ def add_arguments(p) -> None:
     p.add_argument("--report", type=Path, default=REPORT)
     p.add_argument("--gen2-only", action="store_true",
                    help="write docs/reports/gen2.md from the last library and --cases builds, building nothing")
+    p.add_argument("--ci", nargs="+", type=Path, metavar="SUMMARY",
+                   help="write docs/reports/ci.md from the stage tables (build/test_summary.md) of whole "
+                        "checks, e.g. one pinned to 2 cores and one on 8, building nothing")
 
 
 def _last_results(root: Path) -> list:
@@ -44,7 +48,47 @@ def _last_results(root: Path) -> list:
     return out
 
 
+def _summary(path: Path) -> tuple[int, dict[str, tuple[str, str]]]:
+    """Cores and {stage: (passed, seconds)} of a check's stage table (tests/conftest.py)."""
+    text = path.read_text()
+    m = re.search(r"^(\d+) cores\.", text, re.M)
+    if not m:
+        raise SystemExit(f"{path}: not a stage table of the whole check (no 'N cores.' line)")
+    rows = {}
+    for ln in text.splitlines():
+        c = [x.strip() for x in ln.strip().strip("|").split("|")]
+        if ln.startswith("|") and len(c) == 5 and c[0] not in ("stage", "---") and not c[0].startswith("-"):
+            rows[c[0].strip("*")] = (c[2] or "-", c[4])
+    return int(m.group(1)), rows
+
+
+def ci_report(summaries: list[Path]) -> str:
+    """The stage tables of whole checks side by side: passed tests and seconds per stage."""
+    runs = [_summary(p) for p in summaries]
+    stages = list(dict.fromkeys(s for _, rows in runs for s in rows))
+    head = "| stage | " + " | ".join(f"passed ({n} cores) | s ({n} cores)" for n, _ in runs) + " |"
+    lines = [head, "|---|" + "---:|---:|" * len(runs)]
+    for st in stages:
+        cells = [rows.get(st, ("-", "-")) for _, rows in runs]
+        lines.append(f"| {st} | " + " | ".join(f"{p} | {sec}" for p, sec in cells) + " |")
+    return f"""# The whole check: seconds per stage
+
+Written by `knit-regs bench --ci` from the stage tables that `make test` prints and writes to
+build/test_summary.md (tests/conftest.py), one per run: a clean clone, `.ci/run` with HOME set
+to an empty folder, pinned to the cores named (`taskset`).  A stage's seconds are the sum of its
+tests' times, the fixtures they start included (the library build is counted in the first stage
+that needs it); the background stages run beside the foreground, so they are not in the total;
+the wall clock is the whole check's.
+
+{chr(10).join(lines)}
+"""
+
+
 def run(args) -> int:
+    if args.ci:
+        CI_REPORT.write_text(ci_report(args.ci))
+        print(f"wrote {CI_REPORT.relative_to(paths.ROOT)}")
+        return 0
     if args.gen2_only:
         GEN2_REPORT.write_text(gen2_report(_last_results(paths.BUILD), paths.BUILD,
                                            _last_results(build.CASES_BUILD), build.CASES_BUILD, None))

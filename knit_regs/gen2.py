@@ -36,6 +36,13 @@ class Result:
     work: float = 0.0              # CP-SAT deterministic seconds of every routing tried
 
 
+def generate_all(circuits: dict[str, Circuit], jobs: int) -> dict[str, Result]:
+    """``generate`` of every circuit, on ``jobs`` processes; by name."""
+    from concurrent.futures import ProcessPoolExecutor
+    with ProcessPoolExecutor(max_workers=jobs) as ex:
+        return dict(zip(circuits, ex.map(generate, circuits.values())))
+
+
 def generate(circ: Circuit, time_limit: float = 4.0, min_sites: int = 1, pads_required: bool = False) -> Result:
     """Place and route ``circ``; ``min_sites`` widens cells whose width is their name (decaps).
     ``pads_required``: fail rather than draw the pins without via1 pads; the router then

@@ -124,20 +124,6 @@ def _without_pads() -> Measure:
     return Measure(f"{len(bare)} cells", not bare)
 
 
-def _routes(case: str) -> Measure:
-    """Does the default generator place and route the circuit tests/cases/<case>.spice?"""
-    from . import gen2
-    from .routing import RoutingError
-    from .schematic.netlist import parse
-    src = paths.CASES / f"{case}.spice"
-    circ = parse(src.read_text(), {}, src)
-    try:
-        gen2.generate(circ)
-    except RoutingError:
-        return Measure("RoutingError", False)
-    return Measure("routes", True)
-
-
 def _staged() -> Measure:
     """Milestone-2 schematics still staged in cells_m2/: generator v2 does not draw them
     clean (docs/sequential.md names the error of each), so they are not library cells."""
@@ -192,15 +178,6 @@ def _latch_vs_hd() -> Measure:
     return Measure(f"area {g.area:.2f}x, D->Q {g.dq:.2f}x", g.met)
 
 
-@functools.cache
-def _dense_routed(u: float):
-    """knit_dense placed and routed now at utilisation ``u`` (once a process: two rows read it)."""
-    from .blocks import dense
-    _, fr = dense.route(u, paths.BUILD / "blocks" / dense.DESIGN / "unmet" / f"u{round(100 * u)}",
-                        log=lambda m: None)
-    return fr
-
-
 DENSE_MANY = 10     # "many times": as tests/test_dense.py asks of inv, nand2, nor2 and and2
 
 
@@ -208,7 +185,7 @@ def _dense_cells_unused() -> Measure:
     """Library cells with a function that the routed knit_dense (70 %) uses fewer than
     DENSE_MANY times: synthesis and repair_design choose the cells, nothing is excluded."""
     from .blocks import dense, synth
-    fr = _dense_routed(dense.ROUTES_CLEAN)
+    _, fr = dense.routed(dense.ROUTES_CLEAN)
     used = synth.cell_counts((fr.work / f"{dense.DESIGN}_logic.v").read_text())
     few = sorted(c for c in dense.functional_cells() if used.get(c, 0) < DENSE_MANY)
     return Measure(f"{len(few)} cells", not few)

@@ -1,13 +1,16 @@
-"""Shared fixtures: the sign-off tier builds the whole library once per session."""
+"""Shared fixtures: the sign-off tier builds the whole library once per session, and the
+long stages that need nothing the session builds run beside it, in the background."""
 from __future__ import annotations
 
 
 import shutil
+import time
 
 import pytest
 
 from knit_regs import paths
 from knit_regs.characterize import cli as char_cli
+from knit_regs.tools import background as bg
 from knit_regs.tools import cores
 from knit_regs import build
 
@@ -36,6 +39,36 @@ def characterized(library, tmp_path_factory):
     return {"res": res, "libs": libs, "cells": cells, "work": work, "wall": wall}
 
 
+# ---------------------------------------------------------------- stages in the background
+# A test module may declare BACKGROUND = {name: (function, args, kwargs)}: a long stage that
+# needs nothing the session builds (the test circuits' build, the staged cells'
+# characterization).  Once the session's tests are chosen, each such stage starts in its own
+# niced process and run folder (build/background/<name>, knit_regs/tools/background.py), so it
+# fills the cores the foreground leaves idle; the module's fixture takes its result with
+# background(name).  A stage of a module with no test chosen does not start.
+_JOBS: dict[str, bg.Job] = {}
+
+
+@pytest.hookimpl(trylast=True)          # after -k and -m have deselected
+def pytest_collection_modifyitems(session, config, items):
+    for mod in sorted({it.module for it in items if getattr(it, "module", None)}, key=lambda m: m.__name__):
+        for name, (func, args, kwargs) in getattr(mod, "BACKGROUND", {}).items():
+            if name not in _JOBS:
+                _JOBS[name] = bg.Job(func, *args, work=paths.BUILD / "background" / name, **kwargs)
+
+
+def pytest_sessionfinish(session):
+    for job in _JOBS.values():
+        job.stop()
+
+
+@pytest.fixture(scope="session")
+def background():
+    """``background(name)``: the result of the stage ``name`` a test module declared in its
+    BACKGROUND, waiting for it if it is still running."""
+    return lambda name: _JOBS[name].result()
+
+
 # ---------------------------------------------------------------- summary table
 # stage of the project's check that each test module belongs to, in flow order
 STAGES = {
@@ -52,6 +85,7 @@ STAGES = {
     "test_platform": "ORFS platform", "test_orfs": "ORFS flow + signoff",
 }
 _rows: dict[str, dict] = {}
+_STARTED = time.time()
 
 
 def pytest_runtest_logreport(report):
@@ -73,6 +107,11 @@ def pytest_terminal_summary(terminalreporter):
                      f"{r['seconds']:.1f} |")
     tot = {k: sum(r[k] for r in _rows.values()) for k in ("pass", "fail", "seconds")}
     lines.append(f"| **total** | | {tot['pass']} | {tot['fail']} | {tot['seconds']:.1f} |")
+    for name, job in _JOBS.items():         # beside the foreground, so not in the total
+        secs = job.seconds
+        lines.append(f"| background: {name} | | | | {'-' if secs is None else f'{secs:.1f}'} |")
+    lines.append(f"| **wall clock** | | | | {time.time() - _STARTED:.1f} |")
+    lines.append(f"\n{cores()} cores.")
     text = "\n".join(lines)
     terminalreporter.write_sep("=", "knit-regs check summary (seconds include fixtures such as the library build)")
     terminalreporter.write_line(text)

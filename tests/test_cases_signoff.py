@@ -18,10 +18,14 @@ def not_yet_clean() -> set[str]:
             if r.id.startswith("case-")}
 
 
+# built, checked and abutted in the background from the session's start (tests/conftest.py)
+BACKGROUND = {"cases": (build.build_all, (), dict(jobs=cores(), build=build.CASES_BUILD, array=True,
+                                                  cells_dir=build.CASES, array_name="knit_cases_array"))}
+
+
 @pytest.fixture(scope="module")
-def cases():
-    results, array = build.build_all(jobs=cores(), build=build.CASES_BUILD, array=True,
-                                     cells_dir=build.CASES, array_name="knit_cases_array")
+def cases(background):
+    results, array = background("cases")
     return {r.name: r for r in results}, array
 
 

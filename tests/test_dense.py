@@ -14,11 +14,11 @@ LOGIC_MIN = 10          # instances of each of inv, nand2, nor2, and2 at least, 
 
 
 @pytest.fixture(scope="module", params=dense.UTILISATIONS, ids=lambda u: f"u{round(100 * u)}")
-def block(library, tmp_path_factory, request):
-    """The block routed and signed off at each utilisation of dense.UTILISATIONS."""
+def block(library, request):
+    """The block routed and signed off at each utilisation of dense.UTILISATIONS (the routing
+    is the run's one routing at that utilisation: docs/unmet.md counts its cells too)."""
     assert flow.LIBERTY.is_file(), f"{flow.LIBERTY} missing: run `knit-regs characterize`"
-    u = request.param
-    res = dense.build(u, tmp_path_factory.mktemp(f"dense_u{round(100 * u)}"))
+    res = dense.sign_off(*dense.routed(request.param))
     print(dense.report(res))
     return res
 

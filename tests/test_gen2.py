@@ -9,31 +9,27 @@ import itertools
 
 import pytest
 
-from knit_regs import gen2
+from knit_regs import gen2, paths
 from knit_regs.placement import rows
 from knit_regs.placement.placer import fingers
 from knit_regs.routing import cpsat
 from knit_regs.model import Rect
-from knit_regs.schematic.netlist import Circuit, Device
+from knit_regs.schematic.netlist import Circuit, Device, parse
 from knit_regs.tech import rules as R
 from knit_regs.tech import template as T
+from knit_regs.tools import cores
 
 from test_placer_router import CIRCUITS as _BASE, N, P, PWR, circuit
 
 CIRCUITS = dict(_BASE)
 CIRCUITS.update({
-    "mux2_tg": circuit("mux2_tg", ["A0", "A1", "S", "Y"], [
-        N("MNI", "SB", "S", "VGND"), P("MPI", "SB", "S", "VPWR"),
-        N("MN0", "Y", "SB", "A0"), P("MP0", "Y", "S", "A0"),
-        N("MN1", "Y", "S", "A1"), P("MP1", "Y", "SB", "A1")]),
     "tinv": circuit("tinv", ["A", "EN", "ENB", "Y"], [
         N("MN1", "n1", "A", "VGND"), N("MN2", "Y", "EN", "n1"),
         P("MP1", "p1", "A", "VPWR"), P("MP2", "Y", "ENB", "p1")]),
-    "tinv_en_inv": circuit("tinv_en_inv", ["A", "EN", "Y"], [
-        N("MNI", "ENB", "EN", "VGND"), P("MPI", "ENB", "EN", "VPWR"),
-        N("MN1", "n1", "A", "VGND"), N("MN2", "Y", "EN", "n1"),
-        P("MP1", "p1", "A", "VPWR"), P("MP2", "Y", "ENB", "p1")]),
 })
+# the two netlists the first router could not route (tests/cases/*.spice, once rows of docs/unmet.md)
+CIRCUITS.update({c: parse((paths.CASES / f"{c}.spice").read_text(), {}, paths.CASES / f"{c}.spice")
+                 for c in ("mux2_tg", "tinv_en_inv")})
 
 SPACE = {"li": R.LI_3.value, "m1": R.M1_2.value, "mcon": R.CT_2.value}
 MARGIN = {"li": R.LI_3.value // 2, "m1": R.M1_2.value // 2, "mcon": 0}
@@ -53,18 +49,18 @@ def touch(a: Rect, b: Rect) -> bool:
     return a.x0 <= b.x1 and b.x0 <= a.x1 and a.y0 <= b.y1 and b.y0 <= a.y1
 
 
-_CACHE: dict = {}
+# every circuit generated once, in the background from the session's start (tests/conftest.py)
+BACKGROUND = {"gen2_circuits": (gen2.generate_all, (CIRCUITS,), {"jobs": cores()})}
 
 
-def result(name: str):
-    if name not in _CACHE:
-        _CACHE[name] = gen2.generate(CIRCUITS[name])
-    return _CACHE[name]
+@pytest.fixture(scope="module")
+def results(background):
+    return background("gen2_circuits")
 
 
 @pytest.fixture(scope="module", params=sorted(CIRCUITS))
-def generated(request):
-    return request.param, result(request.param)
+def generated(results, request):
+    return request.param, results[request.param]
 
 
 def test_generates(generated):
@@ -138,23 +134,24 @@ def test_dead_end_stubs_are_pruned():
     assert cpsat.prune_stubs(elems, chosen, anchors={("X", a), ("X", e)}) == chosen - {("X", 2), ("X", 6)}
 
 
-def test_deterministic():
-    """The same input gives the same layout, rectangle for rectangle."""
-    a = result("tinv").layout
+def test_deterministic(results):
+    """The same input gives the same layout, rectangle for rectangle (here and in the
+    background process that generated the circuits first)."""
+    a = results["tinv"].layout
     b = gen2.generate(CIRCUITS["tinv"]).layout
     assert a.width == b.width and a.rects == b.rects and [l.rect for l in a.labels] == [l.rect for l in b.labels]
 
 
 @pytest.mark.parametrize("name", ["mux2_tg", "tinv_en_inv"])
-def test_former_router_failures_route(name):
-    """The two circuits the first router could not route (its strict xfails)."""
-    res = result(name)
-    assert res.routing.nets
+def test_former_router_failures_route(results, name):
+    """The two netlists the first router could not route (its strict xfails, then rows of
+    docs/unmet.md), as tests/cases/<name>.spice gives them."""
+    assert results[name].routing.nets
 
 
-def test_split_gate_columns_are_staggered():
+def test_split_gate_columns_are_staggered(results):
     """A tri-state inverter's EN (n only) and ENB (p only) gates get separate columns and pads."""
-    pl = result("tinv").placement
+    pl = results["tinv"].placement
     by_net = {g.net: g for g in pl.groups}
     assert abs(by_net["EN"].pad - by_net["ENB"].pad) >= T.G2_PAD_TO_PAD
     halves = [s for s in pl.slots if (s.n is None) != (s.p is None)]
@@ -187,9 +184,3 @@ def test_single_device_rom_bit():
     res = gen2.generate(c)
     assert res.layout.width == 3 * T.SITE_W
 
-
-@pytest.mark.parametrize("case", ["mux2_tg", "tinv_en_inv"])
-def test_spice_cases_route(case):
-    """The two netlists that were rows of docs/unmet.md (tests/cases/*.spice) route under v2."""
-    from knit_regs import unmet
-    assert unmet._routes(case).met

@@ -58,8 +58,14 @@ def _staged_library(lib, corner) -> None:
     lib.write_text(named)
 
 
+# the staged cells characterized pre-layout at every corner, in the background from the
+# session's start (tests/conftest.py): they need nothing the session builds
+BACKGROUND = {"m2_staged": (char_cli.characterize_schematics, (STAGED, paths.BUILD / "m2_staged"),
+                            {"corners": CORNERS, "jobs": cores()})} if STAGED_SPECS else {}
+
+
 @pytest.fixture(scope="session")
-def m2(library, characterized, tmp_path_factory):
+def m2(library, characterized, background, tmp_path_factory):
     work = tmp_path_factory.mktemp("m2")
     built = {d.name: d for d in paths.built_cells()}
     missing = sorted(IN_LIBRARY - set(built))
@@ -70,8 +76,7 @@ def m2(library, characterized, tmp_path_factory):
     res = {c: [x for x in cells if x["name"] in IN_LIBRARY] for c, cells in characterized["res"].items()}
     vtext = views.verilog_library(list(dirs.values()), paths.liberty(TT).read_text())
     if STAGED_SPECS:
-        sdirs = char_cli.prelayout_dirs(STAGED, work / "staged")
-        sres, _ = char_cli.characterize_all(corners=CORNERS, dirs=sdirs, jobs=cores(), view="sch")
+        sdirs, sres = background("m2_staged")
         char_cli.write_libs(sres, work / "staged_lib")
         for c in CORNERS:
             slib = paths.liberty(c.name, work / "staged_lib")

@@ -22,6 +22,7 @@ maps each violation of drt.rpt to the master and pin it sits at.
 """
 from __future__ import annotations
 
+import functools
 import re
 import time
 from collections import Counter
@@ -29,6 +30,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
+from .. import paths
 from ..tech import template as T
 from ..tools import iverilog
 from . import flow, signoff, synth
@@ -441,12 +443,23 @@ def route(utilization: float, work: Path, log: Callable[[str], None] = print
     return res, fr
 
 
+@functools.cache
+def routed(utilization: float) -> tuple[DenseResult, flow.FlowResult]:
+    """knit_dense routed at ``utilization`` in build/blocks/knit_dense/u<NN>, once a process:
+    tests/test_dense.py signs off this routing and docs/unmet.md counts its cells from it."""
+    return route(utilization, paths.BUILD / "blocks" / DESIGN / f"u{round(100 * utilization)}", log=lambda m: None)
+
+
 def build(utilization: float, work: Path, klayout: bool = True,
           log: Callable[[str], None] = print) -> DenseResult:
     """Synthesize, route at ``utilization`` (0..1), sign off and simulate knit_dense in ``work``."""
-    res, fr = route(utilization, work, log)
-    work = res.work
+    return sign_off(*route(utilization, work, log), klayout=klayout, log=log)
 
+
+def sign_off(res: DenseResult, fr: flow.FlowResult, klayout: bool = True,
+             log: Callable[[str], None] = print) -> DenseResult:
+    """Sign off (Magic and KLayout DRC, LVS) and simulate a routed knit_dense in its folder."""
+    utilization, work = res.utilization, res.work
     so = signoff.run(DESIGN, fr.def_file, fr.verilog, work / "signoff", klayout=klayout)
     res.signoff = so
     res.seconds.update({f"signoff_{k}": v for k, v in so.seconds.items()})

@@ -40,6 +40,15 @@ def prelayout_dirs(schematics: Path, out: Path, names=None) -> list[Path]:
     return [prelayout(s, out / s.name) for s in todo]
 
 
+def characterize_schematics(schematics: Path, out: Path, corners=CORNERS, jobs: int = cores()
+                             ) -> tuple[list[Path], dict[str, list[dict]]]:
+    """The pre-layout folders of every cell drawn in ``schematics`` (under ``out``) and their
+    characterization at ``corners`` on the schematic's netlist."""
+    dirs = prelayout_dirs(schematics, out)
+    res, _ = characterize_all(corners=corners, dirs=dirs, jobs=jobs, view="sch")
+    return dirs, res
+
+
 def characterize_all(build: Path = paths.BUILD, corners=CORNERS, jobs: int = cores(),
                      names=None, out=sys.stdout, dirs: list[Path] | None = None,
                      view: str = "auto") -> tuple[dict[str, list[dict]], float]:

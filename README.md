@@ -7,22 +7,32 @@ written in batch, and checks by Magic DRC, the kit's KLayout deck and netgen LVS
 
 ## Set-up (fresh machine of kind `chip`)
 
-The EDA tools (Magic, netgen, KLayout, xschem, ngspice, OpenROAD) and the kit at
-`$PDK_ROOT` (default `/opt/pdk`) are already on the machine.
+Two commands; each installs what it needs first (`pip install -e '.[test]'`, again whenever
+pyproject.toml changes):
 
 ```
-make setup     # pip install -e '.[test]'  (Python deps: matplotlib, numpy, pytest)
 make           # build the library: cells + DRC/LVS, Liberty (3 corners), views, ORFS platform, datasheets
 make test      # the whole check (pytest); .ci/run calls exactly this
 ```
 
-`make test` rebuilds everything it checks from source (36 minutes on 8 cores shared with other
-runs for 484 tests; the generator test circuits and the latch characterization take the most; the
-dense block's flow at 70 % takes 6 min 15 s on 2 cores; the whole check not measured on 2 cores) and
-ends with a table of stages (cells, passed, failed, seconds), also written to
-`build/test_summary.md`. The committed `lib/knit_regs.lef` and `lib/knit_regs__*.lib` must
-equal what `make` regenerates: LEF coordinates have 3 decimals on the 5 nm grid, every
-Liberty number 4 significant digits, so a rerun is byte-identical.
+Python dependencies (pyproject.toml): matplotlib, numpy, ortools (pinned to one version: the
+layouts follow the solver's search, so the committed LEF regenerates byte for byte only with
+it), and pytest for the tests.  The EDA tools the tests start (make, magic, netgen, klayout,
+xschem, ngspice, openroad, sta, yosys, iverilog, vvp) are already on the machine; `.ci/run`
+checks each of them and names the one that is missing.  The kit is at `$PDK_ROOT` (default
+`/opt/pdk`), OpenROAD-flow-scripts at `$FLOW_HOME` (default `/opt/orfs/flow`).  No Debian
+package is needed beyond those tools.
+
+`make test` rebuilds everything it checks from source and ends with a table of stages (cells,
+passed, failed, seconds, the stages that ran in the background beside them, and the wall
+clock), also written to `build/test_summary.md`; docs/reports/ci.md keeps that table for a
+run pinned to 2 cores and for one on 8.  The long stages that need nothing the session builds
+(the generator test circuits, the staged cells' characterization, the generator-v2 circuits)
+start in the background, each in its own niced process and run folder, and fill the cores the
+foreground leaves idle.  `make` leaves `git status` clean: the committed `lib/knit_regs.lef`
+and `lib/knit_regs__*.lib` equal what it regenerates (LEF coordinates have 3 decimals on the
+5 nm grid, every Liberty number 4 significant digits), and run times go to build/, never into
+a committed file.
 
 ## The flow, by folder
 
@@ -153,6 +163,6 @@ the write-enable bit and the TG read port are library cells since issue 18.
 
 - `docs/template.md`: the row-height derivation and every template value with its reason.
 - `docs/reports/inwe.md`: the inverse-narrow-width check (ngspice).
-- `docs/reports/bench.md`, `docs/reports/characterization.md`: build, check and characterization times.
+- `docs/reports/bench.md`: build, check and characterization times (`knit-regs bench`); `docs/reports/characterization.md`: the characterization method; `docs/reports/ci.md`: the whole check's stage table on 2 and on 8 cores.
 - `docs/reports/compare_hd.md`: INV/BUF against sky130_fd_sc_hd at one stated point (Liberty), and buf_4 and the D latch against the kit's cells, both extracted and simulated by one deck.
 - `docs/references/`: the reference papers, copied by `make references`.

@@ -169,12 +169,10 @@ def _rf_blocked_pins() -> Measure:
 def _latch_vs_hd() -> Measure:
     """knit_dlatp_1 over the kit's sky130_fd_sc_hd__dlxtp_1: area ratio and D->Q ratio (the mean
     of rise and fall at each cell's FO4 over tt and ss), both cells extracted by Magic and
-    simulated now in one ngspice deck per corner (views/side_by_side.py), not read from its report."""
-    import tempfile
-
+    simulated now in one ngspice deck per corner (views/side_by_side.py, the run of every pair
+    that docs/reports/compare_hd.md is written from, once a process), not read from its report."""
     from .views import side_by_side as sbs
-    with tempfile.TemporaryDirectory() as d:
-        g = sbs.latch_goal(sbs.run(Path(d), pairs=(sbs.LATCH,)), sbs.LATCH)
+    g = sbs.latch_goal(sbs.rows_now(), sbs.LATCH)
     return Measure(f"area {g.area:.2f}x, D->Q {g.dq:.2f}x", g.met)
 
 

@@ -23,12 +23,12 @@ LATCHES = [p for p in sbs.PAIRS if p.kind == "latch"]
 
 
 @pytest.fixture(scope="module")
-def rows(tmp_path_factory):
+def rows():
     missing = sorted({p.ours for p in sbs.PAIRS
                       if not (paths.cell_dir(p.ours) / f"{p.ours}_pex.spice").is_file()})
     if missing:
         build.build_all(missing, array=False)
-    return sbs.run(tmp_path_factory.mktemp("side_by_side"))
+    return sbs.rows_now()
 
 
 def _kit_lib(corner: str) -> dict:

@@ -184,3 +184,22 @@ def test_single_device_rom_bit():
     res = gen2.generate(c)
     assert res.layout.width == 3 * T.SITE_W
 
+
+
+def _ring(x0: int, y0: int, x1: int, y1: int, w: int = 140) -> list[Rect]:
+    """A met1 ring of net n around the hole (x0, y0)-(x1, y1)."""
+    return [Rect("m1", x0 - w, y0 - w, x1 + w, y0, "n"), Rect("m1", x0 - w, y1, x1 + w, y1 + w, "n"),
+            Rect("m1", x0 - w, y0, x0, y1, "n"), Rect("m1", x1, y0, x1 + w, y1, "n")]
+
+
+def test_each_hole_below_m1_7_is_filled_by_its_own_area():
+    """m1.7 (hole area >= 0.14 um^2): one polygon with two holes, 5 nm-steps either side of the
+    limit; only the small one is filled, whatever the other's area."""
+    limit = R.M1_7.value
+    small = _ring(0, 0, 200, limit // 200 - 5)                 # 0.139 um^2: filled
+    big = _ring(1000, 0, 1200, limit // 200 + 5)               # 0.141 um^2: kept
+    bar = [Rect("m1", 0, -140, 1200, 0, "n")]                  # joins the two rings into one polygon
+    fill = cpsat.close_holes(small + big + bar)
+    assert fill and all(r.x0 >= 0 and r.x1 <= 200 for r in fill)
+    assert sum((r.x1 - r.x0) * (r.y1 - r.y0) for r in fill) == 200 * (limit // 200 - 5)
+    assert not cpsat.close_holes(_ring(0, 0, 200, limit // 200 + 5))

@@ -551,19 +551,20 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
                 m.Add(net_in == (-k if v[2] == 0 else 1))
             else:
                 m.Add(net_in == 0)
-    m.Minimize(sum(cost))
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = 1
     solver.parameters.random_seed = 1
-    # first a feasible routing (the search is deterministic on one worker), then a
-    # short improvement of the wire length from it
+    # first any routing, with no objective: the search is deterministic on one worker and
+    # spends its work on feasibility alone (with the wire length as objective it worked the
+    # bound too, and ran out of time on placements it routes or refutes in a fraction of it);
+    # then a short improvement of the wire length from the routing found
     limit = max(time_limit, WORK_PER_KVAR * len(m.Proto().variables) / 1000 if scaled else 0)
     solver.parameters.max_deterministic_time = limit
     solver.parameters.stop_after_first_solution = True
     st = solver.Solve(m)
     work = solver.ResponseProto().deterministic_time
     value = solver.Value
-    if st == cp_model.FEASIBLE:
+    if st in (cp_model.OPTIMAL, cp_model.FEASIBLE):
         # every variable hinted with the found routing; if the improvement finds no
         # solution in its time (it need not repair the hint), the found one stands
         n_vars = len(m.Proto().variables)
@@ -571,6 +572,7 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
         m.ClearHints()
         for i, v in enumerate(first):
             m.AddHint(m.GetIntVarFromProtoIndex(i), v)
+        m.Minimize(sum(cost))
         solver.parameters.stop_after_first_solution = False
         solver.parameters.max_deterministic_time = IMPROVE_TIME
         st2 = solver.Solve(m)
@@ -680,28 +682,39 @@ def _cells(poly: list[Rect]):
 
 
 def close_holes(rects: list[Rect]) -> list[Rect]:
-    """Fill holes of a polygon that are smaller than the layer's hole-area rule.
-    A hole that small cannot hold a shape of another net with its spacing, so
-    the fill touches nothing else."""
+    """Fill holes of a polygon that are smaller than the layer's hole-area rule, each hole by
+    its own area (a polygon may enclose several).  A hole that small cannot hold a shape of
+    another net with its spacing, so the fill touches nothing else."""
     out = []
     for poly in _polygons([r for r in rects if r.layer in HOLE_AREA]):
         xs, ys, cov = _cells(poly)
         nx, ny = len(xs) - 1, len(ys) - 1
-        seen = set()
-        stack = [(i, j) for i in range(nx) for j in range(ny) if (i in (0, nx - 1) or j in (0, ny - 1))
-                 and not cov[i][j]]
-        seen.update(stack)
+        free = {(i, j) for i in range(nx) for j in range(ny) if not cov[i][j]}
+        outside = {(i, j) for i, j in free if i in (0, nx - 1) or j in (0, ny - 1)}
+        for hole in _components(free, outside):
+            area = sum((xs[i + 1] - xs[i]) * (ys[j + 1] - ys[j]) for i, j in hole)
+            if area < HOLE_AREA[poly[0].layer]:
+                out += [Rect(poly[0].layer, xs[i], ys[j], xs[i + 1], ys[j + 1], poly[0].net) for i, j in sorted(hole)]
+    return out
+
+
+def _components(free: set, outside: set) -> list[set]:
+    """The 4-connected groups of the ``free`` grid cells that do not reach ``outside``."""
+    groups, seen = [], set()
+    for start in sorted(free):
+        if start in seen:
+            continue
+        group, stack = {start}, [start]
         while stack:
             i, j = stack.pop()
-            for a, b in ((i + 1, j), (i - 1, j), (i, j + 1), (i, j - 1)):
-                if 0 <= a < nx and 0 <= b < ny and not cov[a][b] and (a, b) not in seen:
-                    seen.add((a, b))
-                    stack.append((a, b))
-        holes = [(i, j) for i in range(nx) for j in range(ny) if not cov[i][j] and (i, j) not in seen]
-        area = sum((xs[i + 1] - xs[i]) * (ys[j + 1] - ys[j]) for i, j in holes)
-        if holes and area < HOLE_AREA[poly[0].layer]:
-            out += [Rect(poly[0].layer, xs[i], ys[j], xs[i + 1], ys[j + 1], poly[0].net) for i, j in holes]
-    return out
+            for nb in ((i + 1, j), (i - 1, j), (i, j + 1), (i, j - 1)):
+                if nb in free and nb not in group:
+                    group.add(nb)
+                    stack.append(nb)
+        seen |= group
+        if not group & outside:
+            groups.append(group)
+    return groups
 
 
 def grow_small(pl: Placement2, rects: list[Rect]) -> list[Rect]:

@@ -83,5 +83,5 @@ def report() -> str:
 
 if __name__ == "__main__":
     from . import side_by_side
-    REPORT.write_text(report() + "\n" + side_by_side.report(side_by_side.run(paths.BUILD / "side_by_side")))
+    REPORT.write_text(report() + "\n" + side_by_side.report(side_by_side.rows_now()))
     print(REPORT.read_text())

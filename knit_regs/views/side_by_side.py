@@ -36,6 +36,7 @@ separation parameter), inside the deck's one ngspice run (a ``while`` loop of
 """
 from __future__ import annotations
 
+import functools
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -219,6 +220,13 @@ def _setup_values(vals: dict, load: str, tag: str, what: str) -> dict[str, float
             raise RuntimeError(f"{what}: {key} outside the bracket {SETUP_BRACKET_NS} ns (ends {lo:g}, {hi:g})")
         out[key] = hi
     return out
+
+
+@functools.cache
+def rows_now() -> list[Row]:
+    """``run`` of every pair at tt and ss in build/side_by_side, once a process: the report
+    (views/compare.py), its test and the latch row of docs/unmet.md read the same run."""
+    return run(paths.BUILD / "side_by_side")
 
 
 def run(work: Path, corners: tuple[Corner, ...] = (TYPICAL, SLOW), pairs=PAIRS) -> list[Row]:

@@ -21,7 +21,7 @@ def test_sweep_gives_finite_vth_everywhere(tmp_path):
     assert not bad, f"no Vth for {bad}"
     assert (tmp_path / "inwe.sp").is_file() and (tmp_path / "inwe.log").is_file()
     deck = (tmp_path / "inwe.sp").read_text()
-    assert deck.count(".lib ") == 1 and str(kit.spice_lib()) in deck
+    assert deck.count(".lib ") == 1 and str(kit.section_lib("tt")) in deck
 
 
 def test_missing_ngspice_is_an_error(tmp_path, monkeypatch):

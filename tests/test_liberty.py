@@ -127,7 +127,7 @@ def _resim(cell_dir: Path, arc: dict, inputs: list[str], slew: float, load: floa
     side = dict(zip([p for p in inputs if p != arc["from"]], arc["when"][0] if arc["when"] else []))
     nets = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", arc["from"]: "in", arc["to"]: "out"}
     lines = [f"* independent re-simulation {name} {arc['from']}->{arc['to']}",
-             f".lib {kit.spice_lib()} tt", ".temp 25",
+             f".lib {kit.section_lib('tt')} tt", ".temp 25",
              f".include {pex.resolve()}",
              f"Vdd vdd 0 {vdd}",
              f"Vin in 0 PWL(0 0 {t0}n 0 {t0 + ramp}n {vdd} {t1}n {vdd} {t1 + ramp}n 0)",

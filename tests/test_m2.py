@@ -299,7 +299,7 @@ def _lib_cells(m2, corner=TT):
 
 
 def _deck_head(cell: str, netlist: Path, vdd: float) -> list[str]:
-    return [f"* independent check {cell}", f".lib {kit.spice_lib()} tt", ".temp 25",
+    return [f"* independent check {cell}", f".lib {kit.section_lib('tt')} tt", ".temp 25",
             f".include {netlist}", f"Vdd vdd 0 {vdd}"]
 
 
@@ -506,7 +506,7 @@ report_power -digits 6
     sta_w = float(m.group(4))
     nets = {"u1": ("knit_wldrv_1", {"A": "a", "X": "n1"}), "u2": ("knit_nand2_1", {"A": "n1", "B": "en", "Y": "n2"}),
             "u3": ("knit_nor2_1", {"A": "n2", "B": "z", "Y": "n3"}), "u4": ("knit_wldrv_4", {"A": "n3", "X": "y"})}
-    L = [f"* power chain at {corner}", f".lib {kit.spice_lib()} {c.section}", f".temp {c.temp_c:g}",
+    L = [f"* power chain at {corner}", f".lib {kit.section_lib(c.section)} {c.section}", f".temp {c.temp_c:g}",
          *(f".include {m2['nets'][cell]}" for cell in sorted({cell for cell, _ in nets.values()})),
          f"Vdd vdd 0 {vdd}", f"Ven en 0 {vdd}", "Vz z 0 0",
          f"Va a 0 PULSE(0 {vdd} 1n {0.05 / 0.6}n {0.05 / 0.6}n {period / 2 - 0.05 / 0.6}n {period}n)",

@@ -137,9 +137,7 @@ def sweep(out_dir) -> list[dict]:
     not found).  Raises kit.ToolError when ngspice or the kit's model library is missing.
     """
     which("ngspice")
-    lib = kit.spice_lib()
-    if not lib.is_file():
-        raise kit.ToolError(f"the kit's combined model library is missing: {lib}")
+    lib = kit.section_lib("tt")                 # raises if the kit's library is missing
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
     deck = out / "inwe.sp"

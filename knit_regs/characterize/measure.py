@@ -89,9 +89,7 @@ def characterize(cell_dir: Path, corner, view: str = "auto") -> dict:
     corner = get_corner(corner)
     cell_dir = Path(cell_dir)
     cell = CellRecord.read(cell_dir)
-    lib = kit.spice_lib()
-    if not lib.is_file():
-        raise kit.ToolError(f"the kit's combined model library is missing: {lib}")
+    lib = kit.section_lib(corner.section)       # raises if the kit's library is missing
     which("ngspice")             # fail early, naming the tool, if it is missing
     setup = _setup(cell, cell_dir, corner, view)
     work = cell_dir / "char" / corner.name

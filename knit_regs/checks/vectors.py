@@ -96,7 +96,7 @@ def _supplies(c: Corner) -> list[str]:
 def spice_deck(info: CellRecord, pex: Path, vecs, corner: Corner) -> str:
     temp, vdd = corner.temp_c, corner.vdd
     ins, outs = info.inputs, info.outputs
-    lines = [f"* vectors for {info.name} at {corner.name}", f".lib {kit.spice_lib()} {corner.section}",
+    lines = [f"* vectors for {info.name} at {corner.name}", f".lib {kit.section_lib(corner.section)} {corner.section}",
              f".include {pex.resolve()}", f".temp {temp:g}", *_supplies(corner),
              f"Xdut {' '.join(info.port_names)} {info.name}"]
     for i, name in enumerate(ins):
@@ -158,7 +158,7 @@ def check_supply_only(info: CellRecord, pex: Path, corner: Corner | str, work: P
     temp, vdd = corner.temp_c, corner.vdd
     conn = " ".join(P.WELL_OF.get(p, p) for p in info.port_names)
     deck = "\n".join([
-        f"* supply test for {info.name} at {corner.name}", f".lib {kit.spice_lib()} {corner.section}",
+        f"* supply test for {info.name} at {corner.name}", f".lib {kit.section_lib(corner.section)} {corner.section}",
         f".include {pex.resolve()}", f".temp {temp:g}",
         f"VPWR VPWR 0 PWL(0 0 {vdd}n {vdd} 3n {vdd})", "VGND VGND 0 0",
         f"Xdut {conn} {info.name}",
@@ -177,7 +177,7 @@ def check_supply_only(info: CellRecord, pex: Path, corner: Corner | str, work: P
 
 
 def _deck_head(title: str, net: Path, corner: Corner) -> list[str]:
-    return [f"* {title} at {corner.name}", f".lib {kit.spice_lib()} {corner.section}",
+    return [f"* {title} at {corner.name}", f".lib {kit.section_lib(corner.section)} {corner.section}",
             f".include {net.resolve()}", f".temp {corner.temp_c:g}", *_supplies(corner)]
 
 
@@ -348,7 +348,7 @@ def _subckt_ports(netlist: Path) -> list[str]:
 
 def bench_deck(bench: Bench, netlists: dict[str, Path], corner: Corner) -> str:
     vdd = corner.vdd
-    lines = [f"* bench {bench.name} at {corner.name}", f".lib {kit.spice_lib()} {corner.section}",
+    lines = [f"* bench {bench.name} at {corner.name}", f".lib {kit.section_lib(corner.section)} {corner.section}",
              *(f".include {p.resolve()}" for p in sorted(set(netlists.values()))),
              f".temp {corner.temp_c:g}", *_supplies(corner)]
     for inst, cell, conn in bench.instances:

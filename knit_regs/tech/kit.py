@@ -4,7 +4,10 @@ The tools themselves are started from knit_regs/tools/."""
 from __future__ import annotations
 
 import os
+import re
 from pathlib import Path
+
+from .. import paths
 
 
 class ToolError(RuntimeError):
@@ -58,6 +61,30 @@ def xschemrc() -> Path:
 def spice_lib() -> Path:
     """The combined (continuous) model library: loads several times faster."""
     return sky130a() / "libs.tech/combined/sky130.lib.spice"
+
+
+def section_lib(section: str) -> Path:
+    """One section (tt, ss, ff, ...) of the kit's combined model library, copied line for line
+    into build/models/ with its includes made absolute, for a deck's ``.lib <file> <section>``.
+    ngspice reads the includes of every section of a .lib file before it keeps one: about 5 s
+    a process for the combined library, against a quarter of a second for the same section
+    alone, which holds the same models, so a deck gives the same numbers either way."""
+    src = spice_lib()
+    if not src.is_file():
+        raise ToolError(f"the kit's combined model library is missing: {src}")
+    m = re.search(rf"^\.lib {re.escape(section)}\s*\n.*?^\.endl {re.escape(section)}[ \t]*$", src.read_text(),
+                  re.M | re.S)
+    if not m:
+        raise ToolError(f"{src}: no section '{section}'")
+    text = re.sub(r"^(\.include\s+)(\S+)", lambda k: f"{k.group(1)}{src.parent / k.group(2)}", m.group(0),
+                  flags=re.M) + "\n"
+    out = paths.BUILD / "models" / f"sky130_{section}.lib.spice"
+    if not out.is_file() or out.read_text() != text:      # runs in parallel write it at once
+        out.parent.mkdir(parents=True, exist_ok=True)
+        tmp = out.with_name(f"{out.name}.{os.getpid()}")
+        tmp.write_text(text)
+        os.replace(tmp, out)
+    return out
 
 
 def tech_lef() -> Path:

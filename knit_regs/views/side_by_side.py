@@ -250,7 +250,7 @@ def run(work: Path, corners: tuple[Corner, ...] = (TYPICAL, SLOW), pairs=PAIRS) 
         latches = [(tag, ins) for tag, _, kind, ins, _, _ in info if kind == "latch"]
         # the setup separations start at the bracket's passing end (the delay transients stop before)
         seps = [f"{e}_{tag}={SETUP_BRACKET_NS[1] * 1e-9:g}" for tag, _ in latches for e in SETUP_CLOSE_NS]
-        deck = [f"* side by side at {c.name}", f".lib {kit.spice_lib()} {c.section}", f".temp {c.temp_c:g}",
+        deck = [f"* side by side at {c.name}", f".lib {kit.section_lib(c.section)} {c.section}", f".temp {c.temp_c:g}",
                 ".param " + " ".join([f"cl_{t}=1f" for t, *_ in info] + seps), *duts, ".control", "set noaskquit"]
         for load in ("FO4", "fixed"):
             for tag, _, _, _, _, fo4 in info:

@@ -44,17 +44,24 @@ def characterized(library, tmp_path_factory):
 # needs nothing the session builds (the test circuits' build, the staged cells'
 # characterization).  Once the session's tests are chosen, each such stage starts in its own
 # niced process and run folder (build/background/<name>, knit_regs/tools/background.py), so it
-# fills the cores the foreground leaves idle; the module's fixture takes its result with
-# background(name).  A stage of a module with no test chosen does not start.
+# fills the cores the foreground leaves idle, and the modules that declare one run last, so
+# that the foreground never waits for a stage while it has other work; the module's fixture
+# takes the result with background(name).  A stage of a module with no test chosen does not
+# start.
 _JOBS: dict[str, bg.Job] = {}
+
+
+def _declares(item) -> bool:
+    return bool(getattr(getattr(item, "module", None), "BACKGROUND", None))
 
 
 @pytest.hookimpl(trylast=True)          # after -k and -m have deselected
 def pytest_collection_modifyitems(session, config, items):
-    for mod in sorted({it.module for it in items if getattr(it, "module", None)}, key=lambda m: m.__name__):
-        for name, (func, args, kwargs) in getattr(mod, "BACKGROUND", {}).items():
+    for mod in sorted({it.module for it in items if _declares(it)}, key=lambda m: m.__name__):
+        for name, (func, args, kwargs) in mod.BACKGROUND.items():
             if name not in _JOBS:
                 _JOBS[name] = bg.Job(func, *args, work=paths.BUILD / "background" / name, **kwargs)
+    items[:] = [it for it in items if not _declares(it)] + [it for it in items if _declares(it)]
 
 
 def pytest_sessionfinish(session):

@@ -8,7 +8,15 @@ import pytest
 
 from knit_regs import paths, unmet
 
+from test_cases_signoff import BACKGROUND   # noqa: F401  the same stage: rows read its builds
+
 ROWS = unmet.rows()
+
+
+@pytest.fixture(scope="module")
+def builds(library, background):
+    """The library and the test circuits as this run builds them, which the rows measure."""
+    background("cases")
 
 
 def test_list_has_the_columns_and_ids_are_unique():
@@ -19,7 +27,7 @@ def test_list_has_the_columns_and_ids_are_unique():
 
 
 @pytest.mark.parametrize("row", ROWS, ids=[r.id for r in ROWS])
-def test_row_is_still_unmet_and_its_value_current(row):
+def test_row_is_still_unmet_and_its_value_current(builds, row):
     m = unmet.measure(row.id)
     assert not m.met, f"{row.id}: the figure is met now ({m.value}): remove the row from {paths.UNMET.name}"
     assert m.value == row.measured, f"{row.id}: measured now {m.value!r}, the list says {row.measured!r}"

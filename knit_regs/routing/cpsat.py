@@ -551,20 +551,19 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
                 m.Add(net_in == (-k if v[2] == 0 else 1))
             else:
                 m.Add(net_in == 0)
+    m.Minimize(sum(cost))
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = 1
     solver.parameters.random_seed = 1
-    # first any routing, with no objective: the search is deterministic on one worker and
-    # spends its work on feasibility alone (with the wire length as objective it worked the
-    # bound too, and ran out of time on placements it routes or refutes in a fraction of it);
-    # then a short improvement of the wire length from the routing found
+    # first a feasible routing (the search is deterministic on one worker), then a
+    # short improvement of the wire length from it
     limit = max(time_limit, WORK_PER_KVAR * len(m.Proto().variables) / 1000 if scaled else 0)
     solver.parameters.max_deterministic_time = limit
     solver.parameters.stop_after_first_solution = True
     st = solver.Solve(m)
     work = solver.ResponseProto().deterministic_time
     value = solver.Value
-    if st in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+    if st == cp_model.FEASIBLE:
         # every variable hinted with the found routing; if the improvement finds no
         # solution in its time (it need not repair the hint), the found one stands
         n_vars = len(m.Proto().variables)
@@ -572,7 +571,6 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
         m.ClearHints()
         for i, v in enumerate(first):
             m.AddHint(m.GetIntVarFromProtoIndex(i), v)
-        m.Minimize(sum(cost))
         solver.parameters.stop_after_first_solution = False
         solver.parameters.max_deterministic_time = IMPROVE_TIME
         st2 = solver.Solve(m)
@@ -691,10 +689,11 @@ def close_holes(rects: list[Rect]) -> list[Rect]:
         nx, ny = len(xs) - 1, len(ys) - 1
         free = {(i, j) for i in range(nx) for j in range(ny) if not cov[i][j]}
         outside = {(i, j) for i, j in free if i in (0, nx - 1) or j in (0, ny - 1)}
+        small = set()
         for hole in _components(free, outside):
-            area = sum((xs[i + 1] - xs[i]) * (ys[j + 1] - ys[j]) for i, j in hole)
-            if area < HOLE_AREA[poly[0].layer]:
-                out += [Rect(poly[0].layer, xs[i], ys[j], xs[i + 1], ys[j + 1], poly[0].net) for i, j in sorted(hole)]
+            if sum((xs[i + 1] - xs[i]) * (ys[j + 1] - ys[j]) for i, j in hole) < HOLE_AREA[poly[0].layer]:
+                small |= hole
+        out += [Rect(poly[0].layer, xs[i], ys[j], xs[i + 1], ys[j + 1], poly[0].net) for i, j in sorted(small)]
     return out
 
 

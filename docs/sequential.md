@@ -43,8 +43,6 @@ and RBL included.  The one signal pin without met1 is the antenna diode's DIODE
 finds at least 3 OpenROAD access points on every signal pin in every orientation and offset
 (docs/reports/pin_access.md).
 knit_rdt1_1 is 6 sites (it was 7) and knit_nand2_2 7 (it was 6) since the windows.
-Since issue 20 (the router's first search has no objective) knit_nand2_2 and knit_rdtg1_1 are
-6 sites each; the delays in these tables were measured before that change (lib/ has today's).
 
 The four cells issue 18 brought in (tt_025C_1v80; delays at input slew 0.1225 ns and 5 fF as
 above; setup and hold at the middle point of their tables, clock and data slew 0.1225 ns;

@@ -89,7 +89,7 @@ STAGES = {
     "test_views": "views (LEF, Verilog)", "test_unmet": "unmet figures", "test_bench_report": "bench report", "test_gen2": "generator v2", "test_cases_signoff": "generator test circuits",
     "test_m2": "M2 cells (latch, tri-state, mux)", "test_regfile": "register file",
     "test_post_route": "fill after routing", "test_antenna": "antenna views",
-    "test_platform": "ORFS platform", "test_orfs": "ORFS flow + signoff",
+    "test_platform": "ORFS platform", "test_orfs": "ORFS flow + signoff", "test_background": "background stages",
 }
 _rows: dict[str, dict] = {}
 _STARTED = time.time()

@@ -28,6 +28,17 @@ def cores() -> int:
     return len(os.sched_getaffinity(0)) or 1
 
 
+# A niced process (a background stage, tools/background.py) waits for the cores the foreground
+# leaves it, so its tools' timeouts stretch by this factor: a timeout guards against a hung
+# tool, never judges a result, and must not fire on a run that is only waiting its turn.
+NICED_PATIENCE = 20
+
+
+def patience() -> float:
+    """How much longer than asked a tool may run in this process (NICED_PATIENCE when niced)."""
+    return NICED_PATIENCE if os.nice(0) > 0 else 1.0
+
+
 def run(tool: str, args: list[str], *, cwd: Path | None = None, timeout: float = 600,
         log: Path | None = None, env: dict[str, str] | None = None,
         check: bool = False) -> subprocess.CompletedProcess:
@@ -35,7 +46,7 @@ def run(tool: str, args: list[str], *, cwd: Path | None = None, timeout: float =
     stderr; ``check`` raises a RuntimeError naming the tool and its last words."""
     full_env = dict(os.environ, **(env or {}))
     p = subprocess.run([which(tool), *map(str, args)], cwd=cwd, capture_output=True, text=True,
-                       timeout=timeout, env=full_env)
+                       timeout=timeout * patience(), env=full_env)
     if log is not None:
         Path(log).write_text(p.stdout + (p.stderr and "\n--- stderr ---\n" + p.stderr))
     if check and p.returncode != 0:

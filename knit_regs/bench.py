@@ -49,7 +49,7 @@ def _last_results(root: Path) -> list:
 
 
 def _summary(path: Path) -> tuple[int, dict[str, tuple[str, str]]]:
-    """Cores and {stage: (passed, seconds)} of a check's stage table (tests/conftest.py)."""
+    """Cores and {stage: (passed, failed, seconds)} of a check's stage table (tests/conftest.py)."""
     text = path.read_text()
     m = re.search(r"^(\d+) cores\.", text, re.M)
     if not m:
@@ -58,19 +58,19 @@ def _summary(path: Path) -> tuple[int, dict[str, tuple[str, str]]]:
     for ln in text.splitlines():
         c = [x.strip() for x in ln.strip().strip("|").split("|")]
         if ln.startswith("|") and len(c) == 5 and c[0] not in ("stage", "---") and not c[0].startswith("-"):
-            rows[c[0].strip("*")] = (c[2] or "-", c[4])
+            rows[c[0].strip("*")] = (c[2] or "-", c[3] or "-", c[4])
     return int(m.group(1)), rows
 
 
 def ci_report(summaries: list[Path]) -> str:
-    """The stage tables of whole checks side by side: passed tests and seconds per stage."""
+    """The stage tables of whole checks side by side: passed and failed tests and seconds per stage."""
     runs = [_summary(p) for p in summaries]
     stages = list(dict.fromkeys(s for _, rows in runs for s in rows))
-    head = "| stage | " + " | ".join(f"passed ({n} cores) | s ({n} cores)" for n, _ in runs) + " |"
-    lines = [head, "|---|" + "---:|---:|" * len(runs)]
+    head = "| stage | " + " | ".join(f"passed ({n} cores) | failed ({n} cores) | s ({n} cores)" for n, _ in runs) + " |"
+    lines = [head, "|---|" + "---:|---:|---:|" * len(runs)]
     for st in stages:
-        cells = [rows.get(st, ("-", "-")) for _, rows in runs]
-        lines.append(f"| {st} | " + " | ".join(f"{p} | {sec}" for p, sec in cells) + " |")
+        cells = [rows.get(st, ("-", "-", "-")) for _, rows in runs]
+        lines.append(f"| {st} | " + " | ".join(" | ".join(c) for c in cells) + " |")
     return f"""# The whole check: seconds per stage
 
 Written by `knit-regs bench --ci` from the stage tables that `make test` prints and writes to

@@ -46,10 +46,11 @@ def test_ci_report_puts_the_runs_side_by_side(tmp_path):
     two = _table(tmp_path, "two.md", [("kit lookup", 1, 1.0), ("block P&R + signoff", 2, 29.0)], 2)
     eight = _table(tmp_path, "eight.md", [("kit lookup", 1, 0.5), ("block P&R + signoff", 2, 9.0)], 8)
     text = bench.ci_report([two, eight])
-    assert "| stage | passed (2 cores) | s (2 cores) | passed (8 cores) | s (8 cores) |" in text
-    assert "| block P&R + signoff | 2 | 29.0 | 2 | 9.0 |" in text
-    assert "| background: cases | - | 12.5 | - | 12.5 |" in text
-    assert "| wall clock | - | 41.0 | - | 41.0 |" in text
+    assert ("| stage | passed (2 cores) | failed (2 cores) | s (2 cores) | passed (8 cores) | failed (8 cores) "
+            "| s (8 cores) |") in text
+    assert "| block P&R + signoff | 2 | 0 | 29.0 | 2 | 0 | 9.0 |" in text
+    assert "| background: cases | - | - | 12.5 | - | - | 12.5 |" in text
+    assert "| wall clock | - | - | 41.0 | - | - | 41.0 |" in text
 
 
 def test_ci_report_refuses_a_file_that_is_no_stage_table(tmp_path):

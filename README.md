@@ -23,10 +23,11 @@ checks each of them and names the one that is missing.  The kit is at `$PDK_ROOT
 `/opt/pdk`), OpenROAD-flow-scripts at `$FLOW_HOME` (default `/opt/orfs/flow`).  No Debian
 package is needed beyond those tools.
 
-`make test` rebuilds everything it checks from source and ends with a table of stages (cells,
+`make test` rebuilds everything it checks from source (694 tests: 38 min on 6 cores, 89 min on 2
+cores; docs/reports/ci.md) and ends with a table of stages (cells,
 passed, failed, seconds, the stages that ran in the background beside them, and the wall
 clock), also written to `build/test_summary.md`; docs/reports/ci.md keeps that table for a
-run pinned to 2 cores and for one on 8.  The long stages that need nothing the session builds
+run pinned to 2 cores and for one on 6 (`knit-regs bench --ci`).  The long stages that need nothing the session builds
 (the generator test circuits, the staged cells' characterization, the generator-v2 circuits)
 start in the background, each in its own niced process and run folder, and fill the cores the
 foreground leaves idle.  `make` leaves `git status` clean: the committed `lib/knit_regs.lef`

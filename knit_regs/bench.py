@@ -21,6 +21,7 @@ from .tools import cores
 REPORT = paths.REPORTS / "bench.md"
 GEN2_REPORT = paths.REPORTS / "gen2.md"
 CI_REPORT = paths.REPORTS / "ci.md"
+GENERATOR_REPORT = paths.REPORTS / "generator.md"
 # our cell -> the sky130_fd_sc_hd cell of the same function and devices (transistors and fingers)
 HD_SAME = {"knit_inv_1": "inv_1", "knit_inv_2": "inv_2", "knit_inv_4": "inv_4",
            "knit_buf_1": "buf_1", "knit_buf_2": "buf_2", "knit_buf_4": "buf_4",
@@ -33,6 +34,9 @@ def add_arguments(p) -> None:
     p.add_argument("--report", type=Path, default=REPORT)
     p.add_argument("--gen2-only", action="store_true",
                    help="write docs/reports/gen2.md from the last library and --cases builds, building nothing")
+    p.add_argument("--generator", action="store_true",
+                   help="write docs/reports/generator.md: generator v2's wall and CP-SAT deterministic seconds "
+                        "per cell (library and test circuits), one cell after another in this one process")
     p.add_argument("--ci", nargs="+", type=Path, metavar="SUMMARY",
                    help="write docs/reports/ci.md from the stage tables (build/test_summary.md) of whole "
                         "checks, e.g. one pinned to 2 cores and one on 8, building nothing")
@@ -89,6 +93,10 @@ def run(args) -> int:
         CI_REPORT.write_text(ci_report(args.ci))
         print(f"wrote {CI_REPORT.relative_to(paths.ROOT)}")
         return 0
+    if args.generator:
+        GENERATOR_REPORT.write_text(generator_report(generator_times()))
+        print(f"wrote {GENERATOR_REPORT.relative_to(paths.ROOT)}")
+        return 0
     if args.gen2_only:
         GEN2_REPORT.write_text(gen2_report(_last_results(paths.BUILD), paths.BUILD,
                                            _last_results(build.CASES_BUILD), build.CASES_BUILD, None))
@@ -106,6 +114,49 @@ def run(args) -> int:
     GEN2_REPORT.write_text(gen2_report(results, paths.BUILD, cases, build.CASES_BUILD, args.jobs))
     print(f"wrote {GEN2_REPORT.relative_to(paths.ROOT)}")
     return 0 if all(r.ok for r in results) and array and array.ok else 1
+
+
+def generator_times() -> list[dict]:
+    """Generator v2 on every cell it draws (library cells, then test circuits), one after another
+    in this process: netlist, placement and routing, no checks.  Per cell: transistors, sites,
+    wall seconds of ``gen2.generate``, its CP-SAT deterministic seconds and the routings tried."""
+    import tempfile
+
+    from . import gen2
+    out = []
+    for cells_dir, where in ((paths.CELLS, "library"), (paths.CASES, "test circuit")):
+        for spec in build.specs(cells_dir=cells_dir):
+            if spec.kind not in build.GENERATED:
+                continue
+            with tempfile.TemporaryDirectory() as work:
+                circ = build.netlist(spec, Path(work))
+            row = {"name": spec.name, "where": where, "devices": len(circ.devices)}
+            t = time.perf_counter()
+            try:
+                res = gen2.generate(circ, pads_required=spec.kind in build.PADS_REQUIRED or where == "library")
+            except gen2.RoutingError as e:
+                row.update(sites=None, work=e.work)
+            else:
+                row.update(sites=res.placement.sites, work=res.work, tries=len(res.tries))
+            row["seconds"] = time.perf_counter() - t
+            out.append(row)
+            print(f"  {spec.name}: {row['seconds']:.1f} s, {row['work']:.1f} det s", flush=True)
+    return out
+
+
+def generator_report(rows: list[dict]) -> str:
+    lines = ["# Generator v2: seconds per cell", "",
+             f"Written by `knit-regs bench --generator` on {cores()} core(s): every cell generator v2 draws, "
+             "one after another in one process (netlist, placement, routing; no checks), CP-SAT on one "
+             "worker.  s: wall seconds of the generator; det s: CP-SAT deterministic seconds of every "
+             "routing tried, the same on every machine; searches: the CP-SAT searches run (the routings that "
+             "failed, the last search for short wires and any shortening included).", "",
+             "| cell | where | transistors | sites | s | det s | searches |", "|---|---|---:|---:|---:|---:|---:|"]
+    for r in sorted(rows, key=lambda r: (r["where"] != "library", r["devices"], r["name"])):
+        lines.append(f"| {r['name']} | {r['where']} | {r['devices']} | {r['sites'] or 'RoutingError'} | "
+                     f"{r['seconds']:.1f} | {r['work']:.1f} | {r.get('tries', '-')} |")
+    lines += ["", f"Sum: {sum(r['seconds'] for r in rows):.1f} s, {sum(r['work'] for r in rows):.1f} det s.", ""]
+    return "\n".join(lines)
 
 
 def hd_sites() -> dict[str, int]:
@@ -130,24 +181,28 @@ def gen2_report(lib, lib_root: Path, cases, cases_root: Path, jobs: int) -> str:
               "Written by `knit-regs bench --gen2-only` from the last `knit-regs build` and "
               "`knit-regs build --cases`") + ": the library "
              "(cells/) and the generator test circuits (tests/cases), each cell built, DRC-checked "
-             f"between two taps and LVS-matched.  P&R s is seconds.place_route of its result.json"
+             f"between two taps and LVS-matched.  P&R s is seconds.place_route of its result.json, the "
+             "wall seconds of one process (CP-SAT on one worker)"
              + (f", with {jobs} cells building in parallel" if jobs else " (as built: other cells and jobs "
-                "shared the machine)") + ".  hd is the width of the sky130_fd_sc_hd cell of the same "
+                "shared the machine)") + "; det s is solver_work, the CP-SAT deterministic seconds of every "
+             "placement the generator routed for the cell, the same on every machine.  hd is the width of "
+             "the sky130_fd_sc_hd cell of the same "
              "function and devices.  Pads: every signal pin has a met1 pad for the block router's via1; "
              "tracks: met1 track lines each signal pin can be reached on.", "",
-             "| cell | transistors | sites | hd sites | area um^2 | P&R s | pads | tracks per pin |",
-             "|---|---:|---:|---:|---:|---:|---|---|"]
+             "| cell | transistors | sites | hd sites | area um^2 | P&R s | det s | pads | tracks per pin |",
+             "|---|---:|---:|---:|---:|---:|---:|---|---|"]
     for root, results in ((lib_root, lib), (cases_root, cases)):
         for r in sorted(results, key=lambda r: (r.devices, r.name)):
             if r.pin_pads is None and not r.error:
                 continue                        # not drawn by v2 (taps, fills, decaps, diode)
             if not r.ok:
                 lines.append(f"| {r.name} | {r.devices or '-'} | - | {hd.get(HD_SAME.get(r.name), '-')} "
-                             f"| - | - | - | {r.error.split(':')[0] or 'not clean'} |")
+                             f"| - | - | - | - | {r.error.split(':')[0] or 'not clean'} |")
                 continue
             lines.append(f"| {r.name} | {r.devices} | {r.width // T.SITE_W} | "
                          f"{hd.get(HD_SAME.get(r.name), '-')} | {r.width * r.height / 1e6:.2f} | "
-                         f"{r.seconds.get('place_route', 0):.1f} | {'yes' if r.pin_pads else 'no'} | "
+                         f"{r.seconds.get('place_route', 0):.1f} | {r.solver_work or 0:.1f} | "
+                         f"{'yes' if r.pin_pads else 'no'} | "
                          f"{_pin_access(root, r.name)} |")
     return "\n".join(lines) + "\n"
 

@@ -122,6 +122,8 @@ def build_cell(spec: Spec, build: Path = BUILD, gen: str = DEFAULT_GENERATOR) ->
         _build(spec, work, res, gen)
     except Exception as e:  # the cell fails, the build goes on
         res.error = f"{type(e).__name__}: {e}"
+        if isinstance(e, gen2.RoutingError):
+            res.solver_work = round(e.work, 3)       # the search that found no routing
         (work / "error.txt").write_text(traceback.format_exc())
     res.seconds["total"] = round(time.perf_counter() - t, 2)
     return res

@@ -108,6 +108,16 @@ def _solver_work(stem: str, limit: float) -> Measure:
     return Measure(f"{w:.1f}", w < limit)
 
 
+def _most_work(fewest: int, most: int, limit: float) -> Measure:
+    """The most CP-SAT deterministic seconds generator v2 spends on one cell of ``fewest`` to
+    ``most`` transistors (library cells and test circuits, as built now, every placement tried),
+    and that cell."""
+    work = [(r["solver_work"], r["name"]) for r in _gen2_results()
+            if fewest <= r["devices"] <= most and r.get("solver_work") is not None]
+    w, name = max(work)
+    return Measure(f"{w:.1f} ({name})", w <= limit)
+
+
 def _wider_than_hd() -> Measure:
     """Cells generator v2 draws (built now) wider than the sky130_fd_sc_hd cell of the same
     function and devices."""
@@ -146,7 +156,8 @@ def _rf_blocked_pins() -> Measure:
     """Where OpenROAD stops on rf8x8_1w2r from our cells: the cells of the set that are no
     library cells yet (staged in cells_m2/); else an error of the flow before routing (its
     message ID, e.g. DPL-0036 when detailed placement finds no room); else the pins the
-    detailed router finds no access point for (DRT-0073); "none" once it routes."""
+    detailed router finds no access point for (DRT-0073); once the flow runs through routing
+    (its violations not counted), what the brief item still lacks: the block's sign-off, STA and gate-level simulation (issue 21)."""
     import re
     import tempfile
 
@@ -163,7 +174,7 @@ def _rf_blocked_pins() -> Measure:
             if not ids:
                 raise
             return Measure(f"flow stops: {ids[0]}", False)
-    return Measure("none", True)
+    return Measure("flow runs through routing; sign-off, STA and simulation not built", False)
 
 
 def _latch_vs_hd() -> Measure:
@@ -177,6 +188,24 @@ def _latch_vs_hd() -> Measure:
 
 
 DENSE_MANY = 10     # "many times": as tests/test_dense.py asks of inv, nand2, nor2 and and2
+
+
+def _dense_utilisation() -> Measure:
+    """The highest utilisation of dense.UTILISATIONS at which knit_dense routes with no
+    detailed-route violation within its bounded iterations (blocks/knit_dense/config.tcl),
+    routed now (the run's one routing at each); a global routing that ends in congestion
+    (GRT-0116) does not route.  Any other failure of the flow is raised."""
+    from .blocks import dense
+    for u in sorted(dense.UTILISATIONS, reverse=True):
+        try:
+            _, fr = dense.routed(u)
+        except RuntimeError as e:
+            if "GRT-0116" not in str(e):
+                raise
+            continue
+        if fr.drt_violations == 0:
+            return Measure(f"{u:.0%}".replace("%", " %"), u >= max(dense.UTILISATIONS))
+    return Measure(f"below {min(dense.UTILISATIONS):.0%}".replace("%", " %"), False)
 
 
 def _dense_cells_unused() -> Measure:
@@ -281,6 +310,8 @@ MEASURES: dict[str, Callable[[], Measure]] = {
     "pin-pads": _without_pads,
     "area-wlatch-bit": lambda: _area("knit_wlatch_bit_1", paths.CASES, 6.0),
     "work-latch": lambda: _solver_work("dlat_p", 30.0),
+    "work-cells-2-6": lambda: _most_work(2, 6, 20.0),
+    "dense-utilisation": _dense_utilisation,
     "dense-every-cell": _dense_cells_unused,
     "brief-m2-cmp-latch": _latch_vs_hd,
     "brief-m2-dlat-en": lambda: _library_cells("dlatpe", "dlatne"),

@@ -50,7 +50,9 @@ def touch(a: Rect, b: Rect) -> bool:
 
 
 # every circuit generated once, in the background from the session's start (tests/conftest.py)
-BACKGROUND = {"gen2_circuits": (gen2.generate_all, (CIRCUITS,), {"jobs": cores()})}
+# the logic gates with their pads required, as build.py generates every logic cell
+LOGIC = tuple(n for n in ("inv", "inv_x4", "buf", "nand2", "nor2") if n in CIRCUITS)
+BACKGROUND = {"gen2_circuits": (gen2.generate_all, (CIRCUITS,), {"jobs": cores(), "pads_required": LOGIC})}
 
 
 @pytest.fixture(scope="module")
@@ -103,7 +105,8 @@ def test_every_mcon_sits_on_li1_and_met1_of_its_net(generated):
 def test_pin_pads_on_the_block_routers_via1_grid(generated):
     """Each pin pad is centred where OpenROAD lands via1 on its grid (issue 17): x on a met2
     track, y on a met1 track line, from the kit's pitches and the site; a pad off the met2
-    grid left the router a met1 jog between the cell's wires.  Logic cells have every pad."""
+    grid left the router a met1 jog between the cell's wires.  Logic cells (generated with their
+    pads required, as build.py generates them) have every pad."""
     name, res = generated
     m2_off, m2_pitch = T.KIT_TRACKS["met2"]["x"]
     m1_off, m1_pitch = T.TRACKS_MET1["y"]
@@ -203,3 +206,120 @@ def test_each_hole_below_m1_7_is_filled_by_its_own_area():
     assert fill and all(r.x0 >= 0 and r.x1 <= 200 for r in fill)
     assert sum((r.x1 - r.x0) * (r.y1 - r.y0) for r in fill) == 200 * (limit // 200 - 5)
     assert not cpsat.close_holes(_ring(0, 0, 200, limit // 200 + 5))
+
+
+def _near_pairs_by_every_pair(elems, ids, spacing):
+    """The reference the sweep replaced: every pair compared (O(n^2))."""
+    out = []
+    for i, j in itertools.combinations(ids, 2):
+        d, over = cpsat._gap(elems[i].rect, elems[j].rect)
+        if d < spacing and not set(elems[i].nodes) & set(elems[j].nodes):
+            out.append((i, j, d, over))
+    return out
+
+
+@pytest.mark.parametrize("name", ["nand2", "tinv", "mux2_tg"])
+def test_rule_table_by_sweep_equals_every_pair(name):
+    """The pairwise rule table that the x-sorted sweep builds is the one comparing every pair
+    gives, pair for pair and in the same order (so the model is the same), on each layer."""
+    c = CIRCUITS[name]
+    fs = fingers(c)
+    pl = rows.place_x(c, rows.orders(c, fs)[0], fs, extra_sites=1)
+    elems = cpsat.build_grid(pl, {"VGND", "VPWR"})
+    for layer in ("li", "m1", "mcon"):
+        ids = [i for i, e in enumerate(elems) if e.layer == layer]
+        swept = cpsat.near_pairs(elems, ids, SPACE[layer])
+        assert swept and swept == _near_pairs_by_every_pair(elems, ids, SPACE[layer]), layer
+
+
+def _renamed(pl: rows.Placement2, names: dict) -> rows.Placement2:
+    import copy
+    out = copy.deepcopy(pl)
+    out.contacts = [rows.Contact(c.kind, names.get(c.net, c.net), c.x) for c in pl.contacts]
+    for g in out.groups:
+        g.net = names.get(g.net, g.net)
+    return out
+
+
+def test_placements_alike_up_to_net_names_are_routed_once():
+    """Two placements that differ only by the names of two pins (A and B of a NAND swapped)
+    are one routing problem; a pin renamed to an internal net, or one contact moved by 5 nm,
+    is another."""
+    c = CIRCUITS["nand2"]
+    fs = fingers(c)
+    pl = rows.place_x(c, rows.orders(c, fs)[0], fs)
+    ports = {"A", "B", "Y"}
+    form = gen2.routing_form(pl, ports)
+    assert gen2.routing_form(_renamed(pl, {"A": "B", "B": "A"}), ports) == form
+    assert gen2.routing_form(_renamed(pl, {"A": "x"}), ports) != form
+    moved = _renamed(pl, {})
+    moved.contacts[1] = rows.Contact(moved.contacts[1].kind, moved.contacts[1].net, moved.contacts[1].x + 5)
+    assert gen2.routing_form(moved, ports) != form
+
+
+def _fake_router(monkeypatch, routes) -> list:
+    """gen2.route replaced: a placement routes where ``routes(placement, ports)``; the calls
+    are recorded as (sites, order form, pads, short)."""
+    calls = []
+
+    def fake(pl, *args, ports=(), hint=None, short=False, **kw):
+        calls.append((pl.sites, pl.contacts[0].net, bool(ports), short))
+        if not routes(pl, ports):
+            raise cpsat.RoutingError(f"{pl.cell}: cannot route net x", 1.0)
+        return cpsat.Routing2([], [], work=1.0, wire=10 if short else 20, width=pl.width)
+    monkeypatch.setattr(gen2, "route", fake)
+    monkeypatch.setattr(gen2, "improve", lambda rt: rt)
+    monkeypatch.setattr(gen2, "draw", lambda circ, pl, rt: None)
+    return calls
+
+
+def test_a_placement_renamed_is_routed_once_per_width(monkeypatch):
+    """Of the placements of one width, each routing form is routed once: a copy with two
+    pins' names swapped is not routed again."""
+    c = CIRCUITS["nand2"]
+    fs = fingers(c)
+    pl = rows.place_x(c, rows.orders(c, fs)[0], fs)
+    ports = {"A", "B", "Y"}
+    twin = _renamed(pl, {"A": "B", "B": "A"})
+    cands = [(0, 0, pl, gen2.routing_form(pl, ports)), (1, 0, twin, gen2.routing_form(twin, ports))]
+    calls = _fake_router(monkeypatch, lambda p, pads: False)
+    assert gen2._Search(c, 4.0, True).at(cands, ports, None) is None
+    assert len(calls) == 1
+
+
+@pytest.mark.parametrize("routes_from", [0, 1, 2])
+def test_width_search_goes_down_from_a_routing_and_stops_at_the_first_failure(monkeypatch, routes_from):
+    """The search routes one site above the narrowest placement first; from a width that
+    routes it goes down one width at a time and stops at the first that does not (no
+    narrower width is tried after it); from one that does not, it goes up until one routes.
+    The routing kept is searched once more at that width with short wires."""
+    c = CIRCUITS["nand2"]
+    narrowest = min(gen2.placements(c)) // T.SITE_W
+    calls = _fake_router(monkeypatch, lambda p, pads: p.sites >= narrowest + routes_from)
+    res = gen2.generate(c, pads_required=True)
+    assert res.placement.sites == narrowest + routes_from
+    widths = [s for s, _, _, short in calls if not short]
+    first_fail = widths.index(min(widths)) if routes_from == 0 else None
+    if routes_from <= 1:               # down from narrowest + 1
+        assert widths[0] == narrowest + 1
+        assert all(a >= b for a, b in zip(widths, widths[1:]))
+        assert min(widths) == max(narrowest, narrowest + routes_from - 1)
+    else:                              # up from narrowest + 1 to the first that routes, no lower
+        assert widths == sorted(widths) and widths[-1] == narrowest + routes_from
+        assert min(widths) == narrowest + 1
+    assert first_fail is None or widths[first_fail:] == [narrowest] * (len(widths) - first_fail)
+    assert [s for s, _, _, short in calls if short] == [narrowest + routes_from]
+
+
+def test_shortening_keeps_the_routing_or_shortens_it():
+    """cpsat.improve returns the routing it was given or one with a shorter wire cost, the same
+    on a second run (large neighbourhood search on one worker is deterministic)."""
+    c = CIRCUITS["nand2"]
+    by_width = gen2.placements(c)
+    pl = by_width[min(by_width) + T.SITE_W][0][2]
+    found = cpsat.route(pl, 4.0, blame=False, ports=set(c.signal_ports))
+    wire = found.wire
+    first = cpsat.improve(found, 1.0)
+    again = cpsat.improve(cpsat.route(pl, 4.0, blame=False, ports=set(c.signal_ports)), 1.0)
+    assert first.wire <= wire
+    assert (first.wire, first.rects) == (again.wire, again.rects)

@@ -87,3 +87,40 @@ def test_no_test_is_skipped_or_xfailed():
             if any(w in ln for w in words):
                 bad.append(f"{f.name}:{i}: {ln.strip()}")
     assert not bad, "skip/xfail in the tests:\n" + "\n".join(bad)
+
+
+@pytest.mark.parametrize("works", [(3.0, 31.5), (31.5, 3.0)], ids=["slow-last", "slow-first"])
+def test_most_work_is_the_greatest_in_its_range(monkeypatch, works):
+    """The row work-cells-2-6 takes the greatest solver work of the cells in its transistor
+    range, whichever comes first; a cell outside the range or without a figure is not counted."""
+    cells = [{"name": f"knit_c{i}_1", "devices": 4, "solver_work": w} for i, w in enumerate(works)]
+    cells += [{"name": "knit_big_1", "devices": 16, "solver_work": 99.0},
+              {"name": "knit_tap_1", "devices": 0, "solver_work": None}]
+    monkeypatch.setattr(unmet, "_gen2_results", lambda: tuple(cells))
+    slow = f"knit_c{works.index(31.5)}_1"
+    assert unmet._most_work(2, 6, 20.0) == unmet.Measure(f"31.5 ({slow})", False)
+    assert unmet._most_work(2, 6, 31.5) == unmet.Measure(f"31.5 ({slow})", True)
+    assert unmet._most_work(2, 6, 31.4) == unmet.Measure(f"31.5 ({slow})", False)
+
+
+@pytest.mark.parametrize("order", [(0.70, 0.80), (0.80, 0.70)], ids=["low-first", "high-first"])
+@pytest.mark.parametrize("clean, value, met", [({0.70, 0.80}, "80 %", True), ({0.70}, "70 %", False),
+                                               ({0.80}, "80 %", True), (set(), "below 70 %", False)])
+def test_dense_utilisation_is_the_highest_that_routes_clean(monkeypatch, order, clean, value, met):
+    """The row dense-utilisation takes the highest utilisation that routes with no violation,
+    in whichever order dense.UTILISATIONS lists them; one violation, or a global routing that
+    ends in congestion, is not clean; another failure of the flow is raised."""
+    from types import SimpleNamespace
+
+    from knit_regs.blocks import dense
+
+    def routed(u):
+        if u not in clean and u == 0.80:
+            raise RuntimeError("OpenROAD flow failed (rc=1): [ERROR GRT-0116] Global routing finished with congestion")
+        return None, SimpleNamespace(drt_violations=0 if u in clean else 1)
+    monkeypatch.setattr(dense, "UTILISATIONS", order)
+    monkeypatch.setattr(dense, "routed", routed)
+    assert unmet._dense_utilisation() == unmet.Measure(value, met)
+    monkeypatch.setattr(dense, "routed", lambda u: (_ for _ in ()).throw(RuntimeError("no openroad")))
+    with pytest.raises(RuntimeError, match="no openroad"):
+        unmet._dense_utilisation()

@@ -18,8 +18,9 @@ set ::knit(core_margin)  {4.08 4.08 4.6 4.6}
 # repair_design after global placement: buffers and sizing from the SDC's limits
 set ::knit(repair_design) 1
 # the detailed router's iterations, by count: a run that has not converged by then reports
-# its violations (70 % converges in about 12 and 80 % in 22, with the global router's layer
-# adjustments of knit_cells.tcl; the router's own bound is 64)
+# its violations (70 % converges in about 12, with the global router's layer adjustments of
+# knit_cells.tcl; 80 % converged in 22 before issue 36's narrower cells, and now does not:
+# docs/unmet.md, dense-utilisation; the router's own bound is 64)
 set ::knit(drt_end_iter) 30
 # well taps: every 14 um inside (TAP_PITCH, docs/template.md; LU.2/LU.3), the wider taps
 # at the row ends (as knit_demo)

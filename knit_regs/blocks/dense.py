@@ -38,7 +38,10 @@ from .rf import _cell_areas, _sim_sources
 
 DESIGN = "knit_dense"
 UTILISATIONS = (0.70, 0.80)       # synthesized cells, taps and row ends over the core
-ROUTES_CLEAN = 0.70               # where docs/unmet.md counts the cells used (tests/test_dense.py signs off both)
+# signed off by tests/test_dense.py, where docs/unmet.md counts the cells used; the row
+# dense-utilisation routes the higher one (80 % has detailed-route violations since the
+# narrower knit_webit_1 and knit_rdtg1_1 of issue 36)
+ROUTES_CLEAN = 0.70
 # the taps config.tcl asks for: row ends and one inner tap a TAP_PITCH, checkerboard (every
 # other row), so 2 * TAP_PITCH apart in one row
 ROW_ENDS = ("knit_tap_2", "knit_tap_4")

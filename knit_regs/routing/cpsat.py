@@ -39,7 +39,13 @@ M1_W = R.M1_1.value // 2                                  # 70: met1 wires at me
                                                           # so a pin pad clears the next row's wires
 PAD_STEP = 40                                             # pad places closer than this add little but elements
 SPAN = T.G2_PAD_TO_PAD                                    # a net's wires stay this close to its terminals
-IMPROVE_TIME = 1.0                                        # deterministic seconds to shorten a found routing
+# deterministic seconds to shorten the routing kept: this many per 1000 model variables, within
+# these bounds (a feasible routing draws more met1 over the cell than a short one, and met1 in a
+# cell takes tracks from the block router: the dense block's global routing at 80 % ran into
+# congestion with the routings unshortened)
+IMPROVE_PER_KVAR = 0.5
+SHORT_POLISH = 1.0                                        # deterministic seconds, route(short=True)
+IMPROVE_TIME = (1.0, 4.0)
 # the search for a first routing may take this much deterministic time per 1000 variables
 # of the model (and at least the caller's time_limit): a 12-transistor latch with its pin
 # pads (7,500 variables) needs 6 to 12 s where a gate of 2,000 needs under 1 (issue 18)
@@ -88,6 +94,31 @@ class Routing2:
     seconds: float = 0.0
     status: str = ""
     work: float = 0.0     # CP-SAT deterministic seconds of the searches (the same on every machine)
+    wire: int = 0         # the wire cost of the routing (the elements' costs: length, li1 dearer)
+    width: int = 0        # of the placement routed
+    used: list = field(default_factory=list)   # (net, element key): a hint for another placement
+    values: list = field(default_factory=list, repr=False)   # the model's solution
+    model: object = field(default=None, repr=False, compare=False)   # the _Solved it came from
+
+
+def near_pairs(elems: list[Elem], ids: list[int], spacing: int) -> list[tuple[int, int, float, bool]]:
+    """The pairs (i, j, gap, overlap) of elements ``ids`` (ascending) closer than ``spacing``
+    that share no grid node, in the order of itertools.combinations(ids, 2), so that the
+    model's constraints come in the same order.  A sweep over the elements sorted by left
+    edge meets only the pairs whose x extents come within ``spacing``: O(n log n + pairs)
+    where comparing every pair was O(n^2)."""
+    order = sorted(ids, key=lambda i: elems[i].rect[0])
+    out = []
+    for k, i in enumerate(order):
+        right = elems[i].rect[2] + spacing
+        for j in order[k + 1:]:
+            if elems[j].rect[0] >= right:
+                break
+            a, b = (i, j) if i < j else (j, i)
+            d, over = _gap(elems[a].rect, elems[b].rect)
+            if d < spacing and not set(elems[a].nodes) & set(elems[b].nodes):
+                out.append((a, b, d, over))
+    return sorted(out)
 
 
 def _gap(a: tuple, b: tuple) -> tuple[float, bool]:
@@ -308,12 +339,15 @@ def build_grid(pl: Placement2, rail_nets: set[str]) -> list[Elem]:
 
 
 def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None,
-          blame: bool = True, ports: frozenset | set = frozenset(), scaled: bool = True) -> Routing2:
+          blame: bool = True, ports: frozenset | set = frozenset(), scaled: bool = True,
+          hint: "Routing2 | None" = None, short: bool = False) -> Routing2:
     """Route ``pl``.  ``ports`` are the cell's signal pins: their gate pads reach a
     vertical track line, and each gets one met1 via1 pad that the routing reaches
     (``pin_access``), an access point for the block router.  The search for a first
     routing stops after ``time_limit`` deterministic seconds, or (``scaled``) WORK_PER_KVAR
-    per 1000 variables of the model if that is more."""
+    per 1000 variables of the model if that is more.  ``hint``: a routing of another
+    placement of the cell, to start the search from (``_add_hint``).  ``short``: the wire
+    length is the search's objective (the first routing found, polished, is kept)."""
     import time
     t0 = time.perf_counter()
     ports = frozenset(ports)
@@ -481,13 +515,8 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
             by_layer[e.layer].append(i)
     for layer, ids in by_layer.items():
         s = SPACING[layer]
-        for i, j in itertools.combinations(ids, 2):
+        for i, j, d, over in near_pairs(elems, ids, s):
             a, b = elems[i], elems[j]
-            if set(a.nodes) & set(b.nodes):
-                continue
-            d, over = _gap(a.rect, b.rect)
-            if d >= s:
-                continue
             for n in allowed[i]:
                 others = [use[(k, j)] for k in allowed[j] if k != n]
                 if others:
@@ -551,68 +580,161 @@ def route(pl: Placement2, time_limit: float = 4.0, only: list[str] | None = None
                 m.Add(net_in == (-k if v[2] == 0 else 1))
             else:
                 m.Add(net_in == 0)
-    m.Minimize(sum(cost))
-    solver = cp_model.CpSolver()
-    solver.parameters.num_workers = 1
-    solver.parameters.random_seed = 1
-    # first a feasible routing (the search is deterministic on one worker), then a
-    # short improvement of the wire length from it
+    if hint is not None:
+        _add_hint(m, use, elems, cols, pl.width, hint)
+    # any routing, with no objective: the search spends its work on feasibility alone (with
+    # the wire length as objective it also worked the bound, and ran out of its limit on
+    # placements that route without it: issue 36).  ``short``: the wire length is the
+    # objective, the first routing found is kept and polished (the router's search before
+    # issue 36, step for step, so that a cell routed so keeps its layout)
     limit = max(time_limit, WORK_PER_KVAR * len(m.Proto().variables) / 1000 if scaled else 0)
-    solver.parameters.max_deterministic_time = limit
-    solver.parameters.stop_after_first_solution = True
+    solver = _solver(limit)
+    if short:
+        m.Minimize(sum(cost))
+        solver.parameters.stop_after_first_solution = True
     st = solver.Solve(m)
     work = solver.ResponseProto().deterministic_time
-    value = solver.Value
-    if st == cp_model.FEASIBLE:
-        # every variable hinted with the found routing; if the improvement finds no
-        # solution in its time (it need not repair the hint), the found one stands
-        n_vars = len(m.Proto().variables)
-        first = [solver.Value(m.GetIntVarFromProtoIndex(i)) for i in range(n_vars)]
-        m.ClearHints()
-        for i, v in enumerate(first):
-            m.AddHint(m.GetIntVarFromProtoIndex(i), v)
-        solver.parameters.stop_after_first_solution = False
-        solver.parameters.max_deterministic_time = IMPROVE_TIME
-        st2 = solver.Solve(m)
-        work += solver.ResponseProto().deterministic_time
-        if st2 in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-            st = st2
-        else:
-            value = lambda lit: (first[lit.Index()] if lit.Index() >= 0 else 1 - first[lit.Not().Index()])  # noqa: E731
     secs = time.perf_counter() - t0
     if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
         bad = _blame(pl, nets, time_limit, ports, scaled) if only is None and blame else ", ".join(nets)
         raise RoutingError(f"{pl.cell}: cannot route net {bad} on li1/met1 "
                            f"({solver.StatusName(st)} after {secs:.1f} s, limit {limit:.1f})", work)
-    chosen = {key for key, var in use.items() if value(var)}
-    anchors = {(t.net, v) for t in terms for o in t.options if o.sel is ALWAYS or value(o.sel) for v in o.members}
-    anchors |= {(n, v) for n, free in list(access.items()) + list(windows.items()) for f, _, _, att in free if value(f)
-                for j, _ in att if (n, j) in chosen for v in elems[j].nodes}
-    chosen = prune_stubs(elems, chosen, anchors)
-    rects = []
-    for (n, i) in sorted(chosen, key=lambda k: (k[1], k[0])):
-        e = elems[i]
-        if e.kind == "node" and any(v[2] in ("r0", "r1") for v in e.nodes):
-            continue
-        rects.append(Rect(e.layer, *e.rect, n))
-    pads = {}
-    for t in terms:
-        if t.group is not None:
-            pads[t.group] = next(o.x for o in t.options if o.sel is ALWAYS or value(o.sel))
-    shapes_drawn = [o.shape for t in terms for o in t.options
-                    if o.shape is not None and (o.sel is ALWAYS or value(o.sel))]
-    rects += [o.shape for t in terms if t.group is not None and t.net in ports for o in t.options
-              if o.sel is ALWAYS or value(o.sel)]          # pin pads grown to a track line
-    pin_pads = {}
-    for net, free in sorted(access.items()):
-        cx, cy = next((x, y) for f, x, y, _ in free if value(f))
-        pin_pads[net] = pin_pad(net, cx, cy)
-        rects.append(pin_pads[net])
-    rects += fill_notches(rects + shapes_drawn)
-    rects += grow_small(pl, rects + shapes_drawn + fixed)
-    rects += fill_notches(rects + shapes_drawn)          # a grown piece may face its own net
-    rects += close_holes(rects + shapes_drawn)
-    return Routing2(_merge(rects), nets, pads, pin_pads, round(secs, 3), solver.StatusName(st), round(work, 3))
+    values = [solver.Value(m.GetIntVarFromProtoIndex(i)) for i in range(len(m.Proto().variables))]
+    if short and st == cp_model.FEASIBLE:
+        # the default search from the routing found (every variable hinted) for SHORT_POLISH
+        # deterministic seconds; if it finds nothing, the routing found stands
+        m.ClearHints()
+        for i, v in enumerate(values):
+            m.AddHint(m.GetIntVarFromProtoIndex(i), v)
+        solver.parameters.stop_after_first_solution = False
+        solver.parameters.max_deterministic_time = SHORT_POLISH
+        polished = solver.Solve(m)
+        if polished in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+            st = polished
+            values = [solver.Value(m.GetIntVarFromProtoIndex(i)) for i in range(len(values))]
+        work += solver.ResponseProto().deterministic_time
+        secs = time.perf_counter() - t0
+    model = _Solved(pl, m, cost, use, elems, terms, fixed, access, windows, nets, ports, cols)
+    try:
+        return model.routing(values, solver.StatusName(st), work, secs)
+    except RoutingError as e:         # a piece that cannot be drawn: the search's work was spent all the same
+        raise RoutingError(str(e), work) from None
+
+
+@dataclass
+class _Solved:
+    """A routing model with a solution: the routing it draws, and the wire length shortened
+    from it (``improve``), which the generator asks only of the routing it keeps."""
+    pl: Placement2
+    m: cp_model.CpModel
+    cost: list
+    use: dict
+    elems: list
+    terms: list
+    fixed: list
+    access: dict
+    windows: dict
+    nets: list
+    ports: frozenset
+    cols: list
+
+    def routing(self, values: list[int], status: str, work: float, secs: float) -> "Routing2":
+        def value(lit) -> int:
+            return values[lit.Index()] if lit.Index() >= 0 else 1 - values[lit.Not().Index()]
+        pl, elems, terms, ports = self.pl, self.elems, self.terms, self.ports
+        chosen = {key for key, var in self.use.items() if value(var)}
+        wire = sum(elems[i].cost for _, i in chosen)
+        anchors = {(t.net, v) for t in terms for o in t.options if o.sel is ALWAYS or value(o.sel) for v in o.members}
+        anchors |= {(n, v) for n, free in list(self.access.items()) + list(self.windows.items())
+                    for f, _, _, att in free if value(f) for j, _ in att if (n, j) in chosen for v in elems[j].nodes}
+        chosen = prune_stubs(elems, chosen, anchors)
+        rects = []
+        for (n, i) in sorted(chosen, key=lambda k: (k[1], k[0])):
+            e = elems[i]
+            if e.kind == "node" and any(v[2] in ("r0", "r1") for v in e.nodes):
+                continue
+            rects.append(Rect(e.layer, *e.rect, n))
+        pads = {}
+        for t in terms:
+            if t.group is not None:
+                pads[t.group] = next(o.x for o in t.options if o.sel is ALWAYS or value(o.sel))
+        shapes_drawn = [o.shape for t in terms for o in t.options
+                        if o.shape is not None and (o.sel is ALWAYS or value(o.sel))]
+        rects += [o.shape for t in terms if t.group is not None and t.net in ports for o in t.options
+                  if o.sel is ALWAYS or value(o.sel)]          # pin pads grown to a track line
+        pin_pads = {}
+        for net, free in sorted(self.access.items()):
+            cx, cy = next((x, y) for f, x, y, _ in free if value(f))
+            pin_pads[net] = pin_pad(net, cx, cy)
+            rects.append(pin_pads[net])
+        rects += fill_notches(rects + shapes_drawn)
+        rects += grow_small(pl, rects + shapes_drawn + self.fixed)
+        rects += fill_notches(rects + shapes_drawn)          # a grown piece may face its own net
+        rects += close_holes(rects + shapes_drawn)
+        used = sorted((n, _key(elems[i], self.cols)) for n, i in chosen)
+        return Routing2(_merge(rects), self.nets, pads, pin_pads, round(secs, 3), status, round(work, 3),
+                        wire, pl.width, used, values, self)
+
+    def improve(self, rt: "Routing2", seconds: float) -> "Routing2":
+        """``rt`` with its wire length shortened in ``seconds`` deterministic seconds by large
+        neighbourhood search from it (every variable hinted with it); if the search finds
+        nothing shorter, ``rt`` stands."""
+        import time
+        t0 = time.perf_counter()
+        m = self.m
+        m.ClearHints()
+        for i, v in enumerate(rt.values):
+            m.AddHint(m.GetIntVarFromProtoIndex(i), v)
+        m.Minimize(sum(self.cost))
+        solver = _solver(seconds)
+        # neighbourhoods of the routing, re-solved one after another on the one worker (still
+        # deterministic): in 3 deterministic seconds this took knit_dlatp_1's wire cost from
+        # 12679 to 8515, where the default search from the hint reached 12619 in 4
+        solver.parameters.interleave_search = True
+        solver.parameters.use_lns_only = True
+        st = solver.Solve(m)
+        work = rt.work + solver.ResponseProto().deterministic_time
+        if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE) or solver.ObjectiveValue() >= rt.wire:
+            rt.work = round(work, 3)
+            return rt
+        values = [solver.Value(m.GetIntVarFromProtoIndex(i)) for i in range(len(rt.values))]
+        return self.routing(values, solver.StatusName(st), work, rt.seconds + time.perf_counter() - t0)
+
+
+def _solver(limit: float) -> cp_model.CpSolver:
+    """One worker, a fixed seed and a limit in deterministic seconds: the same model gives the
+    same result on every machine."""
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    solver.parameters.random_seed = 1
+    solver.parameters.max_deterministic_time = limit
+    return solver
+
+
+def improve(rt: "Routing2", seconds: float = 0.0) -> "Routing2":
+    """The routing ``rt`` with its wire length shortened (``_Solved.improve``), in IMPROVE_PER_KVAR
+    deterministic seconds per 1000 variables of its model (within IMPROVE_TIME) unless told."""
+    lo, hi = IMPROVE_TIME
+    return rt.model.improve(rt, seconds or min(hi, max(lo, IMPROVE_PER_KVAR * len(rt.values) / 1000)))
+
+
+def _key(e: Elem, cols: list[int]) -> tuple:
+    """An element by its kind, layer and nodes in nm (column x, row): what a routing of
+    another placement of the cell can be compared with."""
+    return (e.kind, e.layer, tuple((v[0], cols[v[1]], v[2]) for v in e.nodes))
+
+
+def _add_hint(m: cp_model.CpModel, use: dict, elems: list[Elem], cols: list[int], width: int,
+              hint: "Routing2") -> None:
+    """Hint the routing ``hint`` of another placement of the cell (a wider one): each of its
+    elements moves to the nearest column at x scaled by the widths; every other element is
+    hinted unused.  A hint only orders the search: a wrong one costs time, never a result."""
+    def col(x: int) -> int:
+        return cols[min(range(len(cols)), key=lambda c: (abs(cols[c] - x * width / hint.width), c))]
+    moved = {(n, (kind, layer, tuple((v[0], col(v[1]), v[2]) for v in nodes)))
+             for n, (kind, layer, nodes) in hint.used}
+    for (n, i), var in sorted(use.items()):
+        m.AddHint(var, (n, _key(elems[i], cols)) in moved)
 
 
 def prune_stubs(elems: list[Elem], chosen: set, anchors: set) -> set:

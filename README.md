@@ -59,7 +59,7 @@ Commands: `knit-regs template [--json]`, `knit-regs build [CELL ...] [-j N]`,
 `knit-regs pin-access [--report]` (OpenROAD's access points of every cell pin in every orientation and
 offset, into `docs/reports/pin_access.md`),
 `knit-regs platform`, `knit-regs orfs [DESIGN]`,
-`knit-regs techfiles`, `knit-regs inwe`, `knit-regs bench` (times into `docs/reports/bench.md`),
+`knit-regs techfiles`, `knit-regs inwe`, `knit-regs bench` (times into `docs/reports/bench.md`; `--generator`: the generator alone, into `docs/reports/generator.md`),
 `knit-regs unmet [--measure]` (the list of figures not yet met).
 
 ## The release set
@@ -96,9 +96,10 @@ excluded; `synth.py`: `tribuf` and `knit_tbuf_map.v` put the read bus on `knit_r
 and row ends over the core; global placement spreads them uniformly), lets `repair_design`
 buffer and size it, routes it, signs off the merged GDS (Magic DRC, the kit's KLayout deck,
 netgen LVS) and simulates the routed netlist against the RTL in Icarus (a step changes data or a
-latch enable, never both).  `tests/test_dense.py` runs it at 70 % and at 80 %: the global router plans met1 at
+latch enable, never both).  `tests/test_dense.py` signs it off at 70 %: the global router plans met1 at
 half its tracks (blocks/knit_cells.tcl) and the detailed router has 30 iterations
-(blocks/knit_dense/config.tcl); 80 % converges in 22.  Pin pads stand on the router's via1 grid (site
+(blocks/knit_dense/config.tcl).  80 % converged in 22 until issue 36 narrowed knit_webit_1 and
+knit_rdtg1_1; it is the row `dense-utilisation` of docs/unmet.md now.  Pin pads stand on the router's via1 grid (site
 centre, met1 track line; docs/template.md): pads off that grid left the detailed router
 met1 jogs between the cells' own wires, and the decoder never routed clean.
 
@@ -109,9 +110,10 @@ ports) from our cells (`regfile.KNIT`: `knit_webit_1` storage, two `knit_rdt1_1`
 bit, NAND2/NOR2 decode, `knit_wldrv` word lines), places and routes it with the same OpenROAD script
 as the sky130_fd_sc_hd comparison block (`--library hd`), signs off the merged GDS, reports pin
 access, STA at tt and ss on the extracted parasitics and simulates the routed netlist against the
-Python model; `--report` writes `docs/reports/rf8x8.md`. Today it stops before routing: every
-cell of its set is a library cell since issue 18, but detailed placement finds no room at the
-floorplan's 80 % (DPL-0036; docs/unmet.md `brief-m2-rf-block`, issue 21).
+Python model; `--report` writes `docs/reports/rf8x8.md`. Every cell of its set is a library cell
+since issue 18; detailed placement found no room at the floorplan's 80 % (DPL-0036) until issue 36
+made knit_webit_1 one site narrower; the flow now runs to the end of detailed routing (its
+violations not counted yet).  Its sign-off, STA and simulation are issue 21's (docs/unmet.md `brief-m2-rf-block`).
 
 ## OpenROAD-flow-scripts platform
 
@@ -135,9 +137,16 @@ Magic DRC, the kit's KLayout deck, netgen LVS and `check_antennas`; `tests/test_
 (one worker, fixed seed, deterministic time limits: the same schematic gives the
 same layout). Split gates (n and p gate on different nets) are staggered into two
 half columns, each with its own upright pad (docs/template.md, "Split gates").
-It tries the best slot orders at the narrowest width first and widens a cell a
-site at a time; a cell it cannot route fails with the cell and the net named,
-and nothing is written. v2 draws the library: every signal pin gets a met1 pad of
+It searches the width downward from a placement that routes: it routes a placement
+one site wider than the narrowest first (wider, a site at a time, until one routes),
+then each narrower width with the last routing as the solver's hint, and stops at the
+first width none of whose placements routes.  Placements that differ only by the names
+of their nets are routed once.  The searches of the width search have no objective; the
+placement kept is routed once more with the wire length as objective (the router's search
+before issue 36, so a cell whose placement did not change keeps its layout), or, where that
+finds nothing in its limit, the routing found is shortened by large neighbourhood search on
+the one worker (`cpsat.improve`).  A cell it cannot route fails with the cell and the net
+named, and nothing is written. v2 draws the library: every signal pin gets a met1 pad of
 via.1a with its via.4a/via.5a enclosures (it meets met1.6 alone), kept met1.2 and
 mcon.2 clear of other nets, so that a block router lands via1 on it without a patch;
 the cell LEF lists the mcons as obstructions. `knit-regs build --gen 1` draws with
@@ -145,7 +154,7 @@ generator 1 for comparison.
 The test circuits are drawn by v2; `knit-regs build --cases` builds the generator test
 circuits of `tests/cases/*.sch` (TG muxes, latches, read ports, gates, ROM and
 CAM bits, written by `tests/cases/make_cases.py`). Figures not yet reached are
-rows of `docs/unmet.md`; solver times are in `docs/reports/gen2.md`.
+rows of `docs/unmet.md`; solver times are in `docs/reports/gen2.md` and `docs/reports/generator.md`.
 
 ## Unmet figures
 
@@ -164,6 +173,7 @@ the write-enable bit and the TG read port are library cells since issue 18.
 
 - `docs/template.md`: the row-height derivation and every template value with its reason.
 - `docs/reports/inwe.md`: the inverse-narrow-width check (ngspice).
+- `docs/reports/generator.md`: generator v2's wall and CP-SAT deterministic seconds per cell, one cell after another on one core (`knit-regs bench --generator`); `docs/reports/make.md`: `make` on a fresh clone pinned to 2 cores.
 - `docs/reports/bench.md`: build, check and characterization times (`knit-regs bench`); `docs/reports/characterization.md`: the characterization method; `docs/reports/ci.md`: the whole check's stage table on 2 and on 8 cores.
 - `docs/reports/compare_hd.md`: INV/BUF against sky130_fd_sc_hd at one stated point (Liberty), and buf_4 and the D latch against the kit's cells, both extracted and simulated by one deck.
 - `docs/references/`: the reference papers, copied by `make references`.

@@ -18,19 +18,21 @@ python -m pytest -q tests/test_m2.py
 ## Library cells (cells/)
 
 Sites of 0.46 um on the 2.04 um row; delay at tt_025C_1v80, input slew 0.1225 ns, 5 fF load
-(the datasheet index's point).  knit_rdt1_1's enable (RWL->RBL, Z to 1 / Z to 0) at the
-smallest load: 0.1262 / 0.0549 ns; disable (0 to Z / 1 to Z): 0.0052 / 0.1124 ns.
+(the datasheet index's point; the rows of knit_rdt1_1, knit_nand2_2, knit_nor2_1 and the four
+cells below are from build/datasheets/index.md and lib/ as `make` wrote them for issue 36).
+knit_rdt1_1's enable (RWL->RBL, Z to 1 / Z to 0) at that point: 0.2500 / 0.1062 ns; disable
+(0 to Z / 1 to Z): 0.0081 / 0.1156 ns.
 
 | cell | kind | sites | area um^2 | main arc | tt rise / fall ns |
 |---|---|---:|---:|---|---|
-| knit_rdt1_1 | tristate | 6 | 5.630 | A->RBL | 0.2858 / 0.1121 |
+| knit_rdt1_1 | tristate | 6 | 5.630 | A->RBL | 0.2811 / 0.1104 |
 | knit_wldrv_1 | logic | 4 | 3.754 | A->X | 0.1634 / 0.1665 |
 | knit_wldrv_2 | logic | 5 | 4.692 | A->X | 0.1379 / 0.1720 |
 | knit_wldrv_4 | logic | 7 | 6.569 | A->X | 0.1088 / 0.1447 |
 | knit_wldrv_8 | logic | 12 | 11.26 | A->X | 0.1288 / 0.1527 |
 | knit_nand2_1 | logic | 4 | 3.754 | A->Y | 0.1600 / 0.1098 |
-| knit_nand2_2 | logic | 7 | 6.569 | A->Y | 0.1149 / 0.0765 |
-| knit_nor2_1 | logic | 6 | 5.630 | A->Y | 0.1744 / 0.0967 |
+| knit_nand2_2 | logic | 6 | 5.630 | A->Y | 0.1133 / 0.0755 |
+| knit_nor2_1 | logic | 6 | 5.630 | A->Y | 0.1815 / 0.0999 |
 | knit_nor2_2 | logic | 9 | 8.446 | A->Y | 0.1297 / 0.0775 |
 | knit_and2_1 | logic | 5 | 4.692 | A->X | 0.1911 / 0.1696 |
 | knit_and2_2 | logic | 6 | 5.630 | A->X | 0.1725 / 0.1764 |
@@ -43,6 +45,8 @@ and RBL included.  The one signal pin without met1 is the antenna diode's DIODE
 finds at least 3 OpenROAD access points on every signal pin in every orientation and offset
 (docs/reports/pin_access.md).
 knit_rdt1_1 is 6 sites (it was 7) and knit_nand2_2 7 (it was 6) since the windows.
+Since issue 36 (the width searched downward from a routing) knit_nand2_2 and knit_rdtg1_1 are 6
+sites and knit_webit_1 9 (they were 7, 7 and 10).
 
 The four cells issue 18 brought in (tt_025C_1v80; delays at input slew 0.1225 ns and 5 fF as
 above; setup and hold at the middle point of their tables, clock and data slew 0.1225 ns;
@@ -50,10 +54,10 @@ pulse width at clock slew 0.01 ns; the TG port's enable and disable at the same 
 
 | cell | kind | sites | area um^2 | main arc | tt rise / fall ns | setup rise / fall ns | hold rise / fall ns | min pulse ns |
 |---|---|---:|---:|---|---|---|---|---|
-| knit_dlatp_1 | latch | 11 | 10.32 | D->Q | 0.2280 / 0.3525 | 0.1647 / 0.1843 | -0.1638 / -0.1835 | 0.2047 |
-| knit_dlatn_1 | latch | 11 | 10.32 | D->Q | 0.2341 / 0.3566 | 0.0895 / 0.3262 | -0.0886 / -0.3253 | 0.2222 |
-| knit_webit_1 | latch | 10 | 9.384 | WBL->Q | 0.2363 / 0.3167 | 0.1510 / 0.1476 | -0.1501 / -0.1467 | 0.2047 |
-| knit_rdtg1_1 | tristate | 7 | 6.569 | A->RBL | 0.0748 / 0.0675 | enable 0.1071 / 0.0788 | disable 0.0006 / 0.0914 | - |
+| knit_dlatp_1 | latch | 11 | 10.32 | D->Q | 0.2327 / 0.3622 | 0.1647 / 0.1843 | -0.1638 / -0.1835 | 0.2217 |
+| knit_dlatn_1 | latch | 11 | 10.32 | D->Q | 0.2331 / 0.3595 | 0.0929 / 0.3304 | -0.0920 / -0.3296 | 0.2305 |
+| knit_webit_1 | latch | 9 | 8.446 | WBL->Q | 0.2309 / 0.3034 | 0.1476 / 0.1356 | -0.1467 / -0.1348 | 0.1798 |
+| knit_rdtg1_1 | tristate | 6 | 5.630 | A->RBL | 0.0726 / 0.0659 | enable 0.1066 / 0.0768 | disable 0.0714 / 0.0758 | - |
 
 ## Staged in cells_m2/ (generator v2 cannot draw them to the library's checks yet)
 

@@ -14,16 +14,18 @@ a named test that does not exist.
 | id | figure | goal | measured | command |
 |---|---|---|---|---|
 | `m2-staged` | Milestone-2 schematics generator v2 cannot draw to the library's checks, staged in cells_m2/ outside the library (dlatpe, dlatne, rdt2, rdtg2, mux4, nand3; the error of each in docs/sequential.md) | 0 schematics | 6 schematics | `ls cells_m2/*.sch`; `git mv` one to cells/, then `knit-regs build knit_<name>_1` |
-| `brief-m2-rf-block` | the 8x8 latch register file (brief m2-rf-block): where OpenROAD stops on the register file rf8x8_1w2r from our cells: cells of its set not in the library yet (staged in cells_m2/), then an error of the flow before routing (its message ID), then signal pins the detailed router finds no access point for (DRT-0073); the block's route, sign-off, STA and gate-level simulation wait for it (issue 21) | none | flow stops: DPL-0036 | `knit-regs block rf8x8_1w2r` |
-| `rf-area-vs-hd` | core um^2 per bit of rf8x8_1w2r, ours over the sky130_fd_sc_hd block, both as the flow floorplans them now (each library's config at its utilisation) | <= 0.5x | 0.59x | `knit-regs unmet --measure rf-area-vs-hd` |
+| `brief-m2-rf-block` | the 8x8 latch register file (brief m2-rf-block): where OpenROAD stops on the register file rf8x8_1w2r from our cells: cells of its set not in the library yet (staged in cells_m2/), then an error of the flow before routing (its message ID), then signal pins the detailed router finds no access point for (DRT-0073); once the flow runs to the end of routing (since issue 36; its violations not counted), the block's sign-off, STA and gate-level simulation, not built yet (issue 21) | routed, signed off, timed, simulated | flow runs through routing; sign-off, STA and simulation not built | `knit-regs block rf8x8_1w2r` |
+| `rf-area-vs-hd` | core um^2 per bit of rf8x8_1w2r, ours over the sky130_fd_sc_hd block, both as the flow floorplans them now (each library's config at its utilisation) | <= 0.5x | 0.58x | `knit-regs unmet --measure rf-area-vs-hd` |
 | `case-mux4-tg` | generator v2 on the 4:1 TG mux (tests/cases/mux4_tg.sch): DRC 0 in both engines, LVS match | clean | RoutingError | `knit-regs build --cases knit_mux4_tg_1` |
 | `case-dlat-p-en` | generator v2 on the positive clocked-inverter latch with enable (tests/cases/dlat_p_en.sch) | clean | RoutingError | `knit-regs build --cases knit_dlat_p_en_1` |
 | `case-dlat-n-en` | generator v2 (thin-wire router) on the negative clocked-inverter latch with enable (tests/cases/dlat_n_en.sch) | clean | RoutingError | `knit-regs build --cases knit_dlat_n_en_1` |
 | `width-buf1` | width of knit_buf_1 (generator v2, with via1 pads on its pins) | <= 3 sites | 4 sites | `knit-regs build knit_buf_1` |
 | `width-vs-hd` | cells generator v2 draws (library cells and test circuits, as built now) wider than the sky130_fd_sc_hd cell of the same function and devices | 0 cells | 6 cells | `knit-regs build`, `knit-regs build --cases`, then `knit-regs unmet --measure width-vs-hd` |
-| `pin-pads` | cells generator v2 draws (library cells and test circuits, as built now) without a met1 via1 pad on every signal pin (the generator could not fit the pads; their pins are li1, which a block router may fail to reach past the cell's met1) | 0 cells | 9 cells | `knit-regs build --cases`, then `knit-regs unmet --measure pin-pads` |
+| `pin-pads` | cells generator v2 draws (library cells and test circuits, as built now) without a met1 via1 pad on every signal pin (a test circuit has its pads only where they fit at its narrowest width without them, gen2.PAD_MARGIN: knit_rport_tinv1_1 is 4 sites without them since issue 36, 5 with them before; their pins are li1, which a block router may fail to reach past the cell's met1) | 0 cells | 10 cells | `knit-regs build --cases`, then `knit-regs unmet --measure pin-pads` |
 | `area-wlatch-bit` | area of the write-enable latch bit (knit_wlatch_bit_1) | <= 6 um^2 | 7.51 um^2 | `knit-regs build --cases knit_wlatch_bit_1` |
-| `work-latch` | CP-SAT deterministic seconds generator v2 spends placing and routing the 12-transistor D latch test circuit (knit_dlat_p_1), every placement it tries included: the same count on every machine (wall seconds are `knit-regs bench`'s) | < 30 | 69.7 | `knit-regs build --cases knit_dlat_p_1` (solver_work of its result.json) |
+| `work-latch` | CP-SAT deterministic seconds generator v2 spends placing and routing the 12-transistor D latch test circuit (knit_dlat_p_1), every placement it tries included: the same count on every machine (wall seconds are `knit-regs bench`'s) | < 30 | 40.6 | `knit-regs build --cases knit_dlat_p_1` (solver_work of its result.json) |
+| `work-cells-2-6` | CP-SAT deterministic seconds generator v2 spends on its slowest 2-6 transistor cell (library cells and test circuits, as built now, every placement tried), and that cell: issue 36 set 20 s a cell on one core; `knit-regs bench` reports the wall seconds beside these (docs/reports/gen2.md), which run above them on this machine | <= 20 | 68.0 (knit_mux2_tg_1) | `knit-regs build`, `knit-regs build --cases`, then `knit-regs unmet --measure work-cells-2-6` |
+| `dense-utilisation` | highest utilisation (synthesized cells, taps and row ends over the core) at which the dense synthesized block knit_dense routes with no detailed-route violation within 30 router iterations (blocks/knit_dense/config.tcl); tests/test_dense.py signs it off at 70 %. 80 % routed clean until issue 36 made knit_webit_1 (32 instances) and knit_rdtg1_1 (32) one site narrower each; the core shrank with them and the routing at 80 % ends with detailed-route violations or global congestion (GRT-0116) | 80 % | 70 % | `knit-regs block knit_dense` |
 | `dense-every-cell` | library cells with a function (a Liberty function on an output) that the routed knit_dense at 70 % uses fewer than 10 times: Yosys and repair_design choose its cells (today the X1 gates, the two D latches, the write-enable bit, the TG read port and a few buffers), nothing is excluded | 0 cells | 15 cells | `knit-regs block knit_dense` |
 | `brief-m2-cmp-latch` | the D latch knit_dlatp_1 over the kit's sky130_fd_sc_hd__dlxtp_1, both extracted by Magic and simulated in one ngspice deck per corner (docs/reports/compare_hd.md): area ratio, and D->Q ratio of the mean of rise and fall at each cell's own FO4 over tt and ss | area <= 0.67x (10.06 um^2) with D->Q <= 1.2x | area 0.69x, D->Q 0.91x | `python -m knit_regs.views.compare` |
 | `brief-m2-dlat-en` | the positive and negative D latches with an enable (brief m2-dlat-en) as library cells in cells/, built and signed off by CI | both in cells/ | dlatpe in cells_m2/; dlatne in cells_m2/ | `ls cells/dlatpe.sch cells/dlatne.sch` |

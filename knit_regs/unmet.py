@@ -118,6 +118,21 @@ def _most_work(fewest: int, most: int, limit: float) -> Measure:
     return Measure(f"{w:.1f} ({name})", w <= limit)
 
 
+def early_delays() -> list[tuple]:
+    """(corner, cell, related pin, pin, table) of every delay of the committed Liberty below
+    -liberty.reader.EARLY_SLEW_FRACTION times its input slew."""
+    from .liberty import reader
+    from .tech.corners import CORNERS
+    return [(c.name, *e[:4]) for c in CORNERS for e in reader.early_delays(paths.liberty(c.name).read_text())]
+
+
+def _early_delays() -> Measure:
+    early = early_delays()
+    return Measure(f"{len(early)} " + ("entry" if len(early) == 1 else "entries")
+                   + "".join(f" ({cell} {rel}->{pin} {kind} at {corner})" for corner, cell, rel, pin, kind in early),
+                   not early)
+
+
 def _wider_than_hd() -> Measure:
     """Cells generator v2 draws (built now) wider than the sky130_fd_sc_hd cell of the same
     function and devices."""
@@ -311,6 +326,7 @@ MEASURES: dict[str, Callable[[], Measure]] = {
     "area-wlatch-bit": lambda: _area("knit_wlatch_bit_1", paths.CASES, 6.0),
     "work-latch": lambda: _solver_work("dlat_p", 30.0),
     "work-cells-2-6": lambda: _most_work(2, 6, 20.0),
+    "early-delays": _early_delays,
     "dense-utilisation": _dense_utilisation,
     "dense-every-cell": _dense_cells_unused,
     "brief-m2-cmp-latch": _latch_vs_hd,

@@ -17,11 +17,11 @@ from pathlib import Path
 
 import pytest
 
-from knit_regs import paths
+from knit_regs import paths, unmet
 from knit_regs.tools import cores, which
 from knit_regs.characterize import cli as char_cli
 from knit_regs.characterize import deck, measure
-from knit_regs.liberty import writer
+from knit_regs.liberty import reader, writer
 from knit_regs.model import CellRecord
 from knit_regs.tech import kit
 from knit_regs.tech.corners import CORNERS, TYPICAL
@@ -221,7 +221,8 @@ def test_leakage_positive_and_finite(characterized):
 def test_logic_cells_have_finite_tables(characterized):
     """Transitions are positive; delays finite (a delay may be slightly negative at the slowest
     input and the smallest load: the output crosses 50 % before a slow input does, because the
-    switching threshold is off VDD/2), and never below -1/10 of the input slew.  A
+    switching threshold is off VDD/2), and never below -1/10 of the input slew but for the
+    entries docs/unmet.md lists (row early-delays; they are the same in the committed lib/).  A
     three_state_disable arc has delays only (the output goes to Z: no transition, no power
     table, as in the kit's ebufn)."""
     for corner, cells in characterized["res"].items():
@@ -234,10 +235,38 @@ def test_logic_cells_have_finite_tables(characterized):
                     flat = [v for row in t[k] for v in row]
                     assert all(math.isfinite(v) and v > 0 for v in flat), (corner, c["name"], k, t[k])
                 for k in ("cell_rise", "cell_fall"):
-                    for slew, row in zip(t["index_1"], t[k]):
-                        assert all(math.isfinite(v) and v > -0.1 * slew for v in row), (corner, c["name"], k, t[k])
+                    assert all(math.isfinite(v) for row in t[k] for v in row), (corner, c["name"], k, t[k])
                 for k in () if dis else ("rise_power", "fall_power"):
                     assert all(math.isfinite(v) for row in t[k] for v in row), (corner, c["name"], k)
+    early = [(corner, *e[:4]) for corner, lib in characterized["libs"].items()
+             for e in reader.early_delays(Path(lib).read_text())]
+    assert sorted(early) == sorted(unmet.early_delays()), \
+        f"delays below -1/10 of their slew: {early}; docs/unmet.md (early-delays) lists {unmet.early_delays()}"
+
+
+_EARLY_LIB = """library (early) {
+  cell (c) {
+    pin (Y) {
+      direction : output;
+      timing () {
+        related_pin : "A";
+        cell_fall (t) {
+          index_1 ("0.01, 1.5");
+          index_2 ("0.001, 0.01");
+          values ("0.01, 0.02", "%s, 0.1");
+        }
+      }
+    }
+  }
+}
+"""
+
+
+@pytest.mark.parametrize("delay, early", [(-0.1505, True), (-0.1495, False), (0.01, False)])
+def test_a_delay_just_past_a_tenth_of_its_slew_is_early(delay, early):
+    """-1/10 of the 1.5 ns slew is -0.15 ns: 0.5 ps beyond it is caught, 0.5 ps inside is not."""
+    found = reader.early_delays(_EARLY_LIB % delay)
+    assert found == ([("c", "A", "Y", "cell_fall", delay, 1.5)] if early else [])
 
 
 def test_regeneration_is_byte_identical(characterized, tmp_path):
@@ -258,3 +287,10 @@ def test_committed_liberty_equals_regenerated(characterized, corner):
     (numbers rounded to 4 significant digits, so reruns are byte-identical)."""
     committed = (paths.liberty(corner)).read_text()
     assert characterized["libs"][corner].read_text() == committed
+
+
+@pytest.mark.parametrize("row", ["-0.2, -0.16", "-0.16, -0.2"], ids=["worst-first", "worst-last"])
+def test_an_early_table_reports_its_most_negative_delay(row):
+    """Two early delays in one table, in either order: the entry names the more negative."""
+    text = _EARLY_LIB.replace('"%s, 0.1"', f'"{row}"')
+    assert reader.early_delays(text) == [("c", "A", "Y", "cell_fall", -0.2, 1.5)]

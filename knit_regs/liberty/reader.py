@@ -174,3 +174,27 @@ def units(text: str) -> dict[str, str]:
     if isinstance(cl, list):
         u["capacitive_load_unit"] = " ".join(cl)
     return u
+
+
+# a delay may be negative (the output crosses 50 % before a slow input does, the switching
+# threshold being off VDD/2) down to this fraction of its input slew (tests/test_liberty.py)
+EARLY_SLEW_FRACTION = 0.1
+
+
+def early_delays(text: str) -> list[tuple[str, str, str, str, float, float]]:
+    """Every cell_rise/cell_fall entry of a Liberty text below -EARLY_SLEW_FRACTION times its
+    input slew: (cell, related pin, pin, table, delay, slew), the most negative of each table."""
+    out = []
+    for name, c in sorted(cells(text).items()):
+        for pin, p in sorted(c["pins"].items()):
+            for t in p["timing"]:
+                for kind in ("cell_rise", "cell_fall"):
+                    tb = t.get(kind)
+                    if tb is None:
+                        continue
+                    bad = [(v, slew) for slew, row in zip(tb.index_1, tb.values) for v in row
+                           if v <= -EARLY_SLEW_FRACTION * slew]
+                    if bad:
+                        v, slew = min(bad)
+                        out.append((name, t["related_pin"], pin, kind, v, slew))
+    return out

@@ -25,6 +25,7 @@ a named test that does not exist.
 | `area-wlatch-bit` | area of the write-enable latch bit (knit_wlatch_bit_1) | <= 6 um^2 | 7.51 um^2 | `knit-regs build --cases knit_wlatch_bit_1` |
 | `work-latch` | CP-SAT deterministic seconds generator v2 spends placing and routing the 12-transistor D latch test circuit (knit_dlat_p_1), every placement it tries included: the same count on every machine (wall seconds are `knit-regs bench`'s) | < 30 | 40.6 | `knit-regs build --cases knit_dlat_p_1` (solver_work of its result.json) |
 | `work-cells-2-6` | CP-SAT deterministic seconds generator v2 spends on its slowest 2-6 transistor cell (library cells and test circuits, as built now, every placement tried), and that cell: issue 36 set 20 s a cell on one core; `knit-regs bench` reports the wall seconds beside these (docs/reports/gen2.md), which run above them on this machine | <= 20 | 68.0 (knit_mux2_tg_1) | `knit-regs build`, `knit-regs build --cases`, then `knit-regs unmet --measure work-cells-2-6` |
+| `early-delays` | Liberty delays (cell_rise, cell_fall) of the committed lib/ more negative than -1/10 of their input slew (tests/test_liberty.py holds every other entry to it): a delay may be negative where the output crosses 50 % before a slow input does, and this bound catches an edge measured from the wrong side. knit_rdtg1_1's enable (RWL->RBL, Z to 0) at ff_n40C_1v95, 1.5 ns enable slew and the smallest load is -0.1602 ns since issue 36 made the cell one site narrower (it was -0.1473 ns; the bound is -0.15 ns) | 0 entries | 1 entry (knit_rdtg1_1 RWL->RBL cell_fall at ff_n40C_1v95) | `knit-regs characterize`, then `knit-regs unmet --measure early-delays` |
 | `dense-utilisation` | highest utilisation (synthesized cells, taps and row ends over the core) at which the dense synthesized block knit_dense routes with no detailed-route violation within 30 router iterations (blocks/knit_dense/config.tcl); tests/test_dense.py signs it off at 70 %. 80 % routed clean until issue 36 made knit_webit_1 (32 instances) and knit_rdtg1_1 (32) one site narrower each; the core shrank with them and the routing at 80 % ends with detailed-route violations or global congestion (GRT-0116) | 80 % | 70 % | `knit-regs block knit_dense` |
 | `dense-every-cell` | library cells with a function (a Liberty function on an output) that the routed knit_dense at 70 % uses fewer than 10 times: Yosys and repair_design choose its cells (today the X1 gates, the two D latches, the write-enable bit, the TG read port and a few buffers), nothing is excluded | 0 cells | 15 cells | `knit-regs block knit_dense` |
 | `brief-m2-cmp-latch` | the D latch knit_dlatp_1 over the kit's sky130_fd_sc_hd__dlxtp_1, both extracted by Magic and simulated in one ngspice deck per corner (docs/reports/compare_hd.md): area ratio, and D->Q ratio of the mean of rise and fall at each cell's own FO4 over tt and ss | area <= 0.67x (10.06 um^2) with D->Q <= 1.2x | area 0.69x, D->Q 0.91x | `python -m knit_regs.views.compare` |

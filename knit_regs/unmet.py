@@ -169,27 +169,25 @@ def _rf_area_vs_hd(goal: float) -> Measure:
 
 def _rf_blocked_pins() -> Measure:
     """Where OpenROAD stops on rf8x8_1w2r from our cells: the cells of the set that are no
-    library cells yet (staged in cells_m2/); else an error of the flow before routing (its
-    message ID, e.g. DPL-0036 when detailed placement finds no room); else the pins the
-    detailed router finds no access point for (DRT-0073); once the flow runs through routing
-    (its violations not counted), what the brief item still lacks: the block's sign-off, STA and gate-level simulation (issue 21)."""
+    library cells yet (staged in cells_m2/); else an error of the flow up to detailed placement
+    (its message ID, e.g. DPL-0036 when detailed placement finds no room); once it is placed,
+    what the brief item still lacks, from its routing on (issue 21; the routing is not run
+    here: on 2 cores it took longer than the flow's 1200 s guard)."""
     import re
     import tempfile
 
     from .blocks import rf
     with tempfile.TemporaryDirectory() as d:
         try:
-            rf.route("knit", Path(d), log=lambda s: None)
+            rf.place("knit", Path(d))
         except rf.MissingCells as e:
             return Measure("not library cells: " + ", ".join(e.cells), False)
-        except rf.PinAccessError as e:
-            return Measure(", ".join(f"{m}/{p}" for m, p in e.pins), False)
         except RuntimeError as e:
             ids = re.findall(r"ERROR ([A-Z]+-\d+)", str(e))
             if not ids:
                 raise
             return Measure(f"flow stops: {ids[0]}", False)
-    return Measure("flow runs through routing; sign-off, STA and simulation not built", False)
+    return Measure("placed; routing, sign-off, STA and simulation not built", False)
 
 
 def _latch_vs_hd() -> Measure:

@@ -128,6 +128,15 @@ def run(design: str, work: Path, lib: FlowLibrary | None = None, verilog: Path |
                       _routed_wirelength(text))
 
 
+def place(design: str, work: Path, lib: FlowLibrary | None = None, verilog: Path | None = None,
+          config: Path | None = None) -> None:
+    """Place ``design`` (floorplan, global and detailed placement, fillers) and stop before
+    routing; RuntimeError naming the errors when a step fails."""
+    text = _openroad(design, work.resolve(), lib, verilog, config, None, 1200, stop_after="place")
+    if not re.search(r"^KNIT_PLACED$", text, re.M):
+        raise RuntimeError(f"OpenROAD flow ended before its cells were placed: {text[-400:]}")
+
+
 def floorplan_um2(design: str, work: Path, lib: FlowLibrary | None = None, verilog: Path | None = None,
                   config: Path | None = None) -> float:
     """Core area (um^2) of ``design`` as the flow floorplans it (the flow stops there)."""

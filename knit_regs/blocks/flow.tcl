@@ -6,7 +6,8 @@
 #   ::knit(drt_end_iter) bounds the detailed router's iterations (default: its own);
 #   ::knit(grt_adjustment) {layers fraction ...} capacity the global router leaves unused per
 #   layer range, ::knit(grt_congestion_iterations) its rip-up rounds (defaults: none, its own);
-#   ::knit(stop_after) floorplan: stop once the core is floorplanned (its area is in the log).
+#   ::knit(stop_after) floorplan: stop once the core is floorplanned (its area is in the log);
+#   place: stop once the cells are placed and legal (KNIT_PLACED in the log), before routing.
 # The design's config.tcl sets the floorplan (die/core area, or utilization and core margin),
 # the site, taps, fillers, rails and straps (defaults below are the knit library's).
 # Writes into ::knit(out): <design>.def <design>.v (with power pins) <design>_logic.v <design>.odb drt.rpt
@@ -76,6 +77,7 @@ check_placement -verbose
 filler_placement $::knit(fill_cells)
 global_connect                     ;# the fillers and decaps placed just now
 check_placement -verbose
+if {$::knit(stop_after) eq "place"} { puts "KNIT_PLACED"; return }
 
 set_routing_layers -signal met1-met4
 set_thread_count $::knit(threads)     ;# the detailed router's result does not depend on it

@@ -169,6 +169,21 @@ def route(name: str, work: Path, log: Callable[[str], None] = print
     return nl, lib, fr, cell_um2
 
 
+def place(name: str, work: Path) -> None:
+    """The register file from library ``name`` placed by the flow, stopping before routing
+    (MissingCells when a cell of its set is no library cell; RuntimeError when a step fails)."""
+    nl = regfile.regfile(CELLSETS[name], WORDS, BITS, DESIGN)
+    work = work.resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    src = work / f"{DESIGN}.v"
+    src.write_text(nl.verilog())
+    lib = _flow_library(name, TYPICAL.name)
+    missing = sorted({c for c, _, _ in nl.insts} - set(_cell_areas(list(lib.lefs))))
+    if missing:
+        raise MissingCells(name, missing)
+    flow.place(DESIGN, work / "place", lib, verilog=src, config=flow.design_dir(DESIGN) / f"config_{name}.tcl")
+
+
 def floorplan_um2(name: str, work: Path) -> float:
     """Core area (um^2) of the register file from library ``name`` as the flow floorplans it
     (its config's utilisation of the cells' area): known before the block routes."""

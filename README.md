@@ -112,8 +112,8 @@ as the sky130_fd_sc_hd comparison block (`--library hd`), signs off the merged G
 access, STA at tt and ss on the extracted parasitics and simulates the routed netlist against the
 Python model; `--report` writes `docs/reports/rf8x8.md`. Every cell of its set is a library cell
 since issue 18; detailed placement found no room at the floorplan's 80 % (DPL-0036) until issue 36
-made knit_webit_1 one site narrower; the flow now runs to the end of detailed routing (its
-violations not counted yet).  Its sign-off, STA and simulation are issue 21's (docs/unmet.md `brief-m2-rf-block`).
+made knit_webit_1 one site narrower; it is placed now, and its routing (which ran longer than the
+flow's 1200 s guard on 2 cores), sign-off, STA and simulation are issue 21's (docs/unmet.md `brief-m2-rf-block`).
 
 ## OpenROAD-flow-scripts platform
 

@@ -48,3 +48,9 @@ Written by `knit-regs bench --generator` on 1 core(s): every cell generator v2 d
 | knit_dlat_n_en_1 | test circuit | 18 | RoutingError | 400.1 | 122.9 | - |
 
 Sum: 2458.9 s, 1049.5 det s.
+
+The run: `taskset -c 1 knit-regs bench --generator` on the generator of c0b0f1c (issue 36), beside
+other jobs on the machine's other seven cores (a library build and characterization, the same loop
+on the code before issue 36 on core 0, tests and a block's routing): the wall seconds carry that
+load, and ran 1.1 (knit_mux2_tg_1) to 5.1 (knit_buf_2) times the det seconds.  The det seconds are the figure to compare across
+machines and runs.

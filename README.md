@@ -23,8 +23,9 @@ checks each of them and names the one that is missing.  The kit is at `$PDK_ROOT
 `/opt/pdk`), OpenROAD-flow-scripts at `$FLOW_HOME` (default `/opt/orfs/flow`).  No Debian
 package is needed beyond those tools.
 
-`make test` rebuilds everything it checks from source (694 tests: 38 min on 6 cores, 89 min on 2
-cores; docs/reports/ci.md) and ends with a table of stages (cells,
+`make test` rebuilds everything it checks from source (717 tests: 42 min on 6 cores at ba1d901,
+77 min on 2 cores at c0b0f1c, 20 of them a block routing's timeout that a9c49c5 removed;
+docs/reports/ci.md) and ends with a table of stages (cells,
 passed, failed, seconds, the stages that ran in the background beside them, and the wall
 clock), also written to `build/test_summary.md`; docs/reports/ci.md keeps that table for a
 run pinned to 2 cores and for one on 6 (`knit-regs bench --ci`).  The long stages that need nothing the session builds

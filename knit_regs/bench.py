@@ -117,14 +117,15 @@ def run(args) -> int:
 
 
 def generator_times() -> list[dict]:
-    """Generator v2 on every cell it draws (library cells, then test circuits), one after another
-    in this process: netlist, placement and routing, no checks.  Per cell: transistors, sites,
-    wall seconds of ``gen2.generate``, its CP-SAT deterministic seconds and the routings tried."""
+    """Generator v2 on every cell it draws (library cells, test circuits, the staged schematics of
+    cells_m2/), one after another in this process: netlist, placement and routing, no checks.
+    Per cell: transistors, sites, wall seconds of ``gen2.generate``, its CP-SAT deterministic
+    seconds, the routings tried, how the kept one was found and its met1 share."""
     import tempfile
 
     from . import gen2
     out = []
-    for cells_dir, where in ((paths.CELLS, "library"), (paths.CASES, "test circuit")):
+    for cells_dir, where in ((paths.CELLS, "library"), (paths.CASES, "test circuit"), (paths.STAGED, "staged")):
         for spec in build.specs(cells_dir=cells_dir):
             if spec.kind not in build.GENERATED:
                 continue
@@ -133,29 +134,56 @@ def generator_times() -> list[dict]:
             row = {"name": spec.name, "where": where, "devices": len(circ.devices)}
             t = time.perf_counter()
             try:
-                res = gen2.generate(circ, pads_required=spec.kind in build.PADS_REQUIRED or where == "library")
+                res = gen2.generate(circ, pads_required=spec.kind in build.PADS_REQUIRED or where != "test circuit")
             except gen2.RoutingError as e:
                 row.update(sites=None, work=e.work)
             else:
-                row.update(sites=res.placement.sites, work=res.work, tries=len(res.tries))
+                row.update(sites=res.placement.sites, work=res.work, tries=len(res.tries),
+                           found=res.routing.status, met1=met1_share(res.layout))
             row["seconds"] = time.perf_counter() - t
             out.append(row)
             print(f"  {spec.name}: {row['seconds']:.1f} s, {row['work']:.1f} det s", flush=True)
     return out
 
 
+def met1_share(lay: Layout) -> float:
+    """The share of the met1 between the rails that the cell's own met1 covers (pins, pads and
+    wires: what a block router cannot use), by the union of the rectangles."""
+    lo, hi = T.RAIL_M1_HALF, T.HEIGHT - T.RAIL_M1_HALF
+    rects = [(r.x0, max(r.y0, lo), r.x1, min(r.y1, hi)) for r in lay.rects
+             if r.layer == "m1" and min(r.y1, hi) > max(r.y0, lo)]
+    xs = sorted({v for r in rects for v in (r[0], r[2])})
+    area = 0
+    for a, b in zip(xs, xs[1:]):
+        spans = sorted((r[1], r[3]) for r in rects if r[0] <= a and b <= r[2])
+        covered, top = 0, lo
+        for y0, y1 in spans:
+            if y1 > top:
+                covered += y1 - max(y0, top)
+                top = y1
+        area += (b - a) * covered
+    return area / (lay.width * (hi - lo))
+
+
 def generator_report(rows: list[dict]) -> str:
     lines = ["# Generator v2: seconds per cell", "",
              f"Written by `knit-regs bench --generator` on {cores()} core(s): every cell generator v2 draws, "
-             "one after another in one process (netlist, placement, routing; no checks), CP-SAT on one "
-             "worker.  s: wall seconds of the generator; det s: CP-SAT deterministic seconds of every "
-             "routing tried, the same on every machine; searches: the CP-SAT searches run (the routings that "
-             "failed, the last search for short wires and any shortening included).", "",
-             "| cell | where | transistors | sites | s | det s | searches |", "|---|---|---:|---:|---:|---:|---:|"]
-    for r in sorted(rows, key=lambda r: (r["where"] != "library", r["devices"], r["name"])):
+             "one after another in one process (netlist, placement, routing; no checks).  s: wall seconds "
+             "of the generator; det s: CP-SAT deterministic seconds of every routing tried (CP-SAT runs "
+             "only to complete what the maze router left, on one worker), the same on every machine; "
+             "routings: the placements routed; found by: maze (the maze router alone) or the CP-SAT "
+             "status of the completion that finished the routing kept; met1: the share of the met1 "
+             "between the rails that the cell's own met1 covers (pins, pads and wires), which a block "
+             "router cannot use.", "",
+             "| cell | where | transistors | sites | s | det s | routings | found by | met1 |",
+             "|---|---|---:|---:|---:|---:|---:|---|---:|"]
+    for r in sorted(rows, key=lambda r: (r["where"] != "library", r["where"], r["devices"], r["name"])):
+        met1 = f"{100 * r['met1']:.0f} %" if r.get("met1") is not None else "-"
         lines.append(f"| {r['name']} | {r['where']} | {r['devices']} | {r['sites'] or 'RoutingError'} | "
-                     f"{r['seconds']:.1f} | {r['work']:.1f} | {r.get('tries', '-')} |")
-    lines += ["", f"Sum: {sum(r['seconds'] for r in rows):.1f} s, {sum(r['work'] for r in rows):.1f} det s.", ""]
+                     f"{r['seconds']:.1f} | {r['work']:.1f} | {r.get('tries', '-')} | {r.get('found', '-')} | {met1} |")
+    lib = [r for r in rows if r["where"] == "library"]
+    lines += ["", f"Sum: {sum(r['seconds'] for r in rows):.1f} s, {sum(r['work'] for r in rows):.1f} det s; "
+              f"the library alone: {sum(r['seconds'] for r in lib):.1f} s, {sum(r['work'] for r in lib):.1f} det s.", ""]
     return "\n".join(lines)
 
 

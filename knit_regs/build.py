@@ -24,7 +24,7 @@ from .layout import decap, diode
 from .layout import magic
 from .layout.draw import draw
 from .model import CellRecord, Layout, Port
-from .paths import BUILD, CASES, CELLS, cell_dir
+from .paths import BUILD, CASES, CELLS, STAGED, cell_dir
 from .placement.placer import place
 from .routing import route
 from .schematic import behaviour, function, xschem
@@ -34,6 +34,7 @@ from .tools import cores
 from .tools import magic as magic_tool
 
 CASES_BUILD = BUILD / "cases"          # where `build --cases` puts the test circuits
+STAGED_BUILD = BUILD / "staged"        # and `build --staged` the schematics staged in cells_m2/
 
 # cell kinds (the schematic's knit_kind) drawn by the placer and router; the
 # others are drawn by layout/cells.py
@@ -176,10 +177,10 @@ def layout(spec: Spec, circ: Circuit, gen: str = DEFAULT_GENERATOR) -> tuple[Lay
     if spec.kind == "diode":
         return diode.draw(circ, int(spec.drive.lstrip("Xx"))), 0, None
     if spec.kind in GENERATED and gen == "2":
-        # cells of the M1 row (inv, buf, tie, decode gates) and every library cell always get
-        # their pins' via1 pads: a block router needs them (issue 17); a test circuit of
-        # tests/cases of another kind may be drawn without
-        library_cell = spec.sch.resolve().parent == CELLS.resolve()
+        # cells of the M1 row (inv, buf, tie, decode gates) and every library cell (and every
+        # cell staged for the library) always get their pins' via1 pads: a block router needs
+        # them (issue 17); a test circuit of tests/cases of another kind may be drawn without
+        library_cell = spec.sch.resolve().parent in (CELLS.resolve(), STAGED.resolve())
         g2 = gen2.generate(circ, pads_required=spec.kind in PADS_REQUIRED or library_cell)
         return g2.layout, g2.placement.breaks, g2
     if spec.kind in GENERATED:
@@ -302,15 +303,19 @@ def add_arguments(p) -> None:
     p.add_argument("-j", "--jobs", type=int, default=cores())
     p.add_argument("--no-klayout", action="store_true", help="skip the KLayout deck (faster iteration)")
     p.add_argument("--cases", action="store_true", help="build the generator test circuits of tests/cases")
+    p.add_argument("--staged", action="store_true", help="build the schematics staged for the library in cells_m2/")
     p.add_argument("--gen", choices=GENERATORS, default=DEFAULT_GENERATOR,
                    help=f"in-cell generator of logic cells (default: {DEFAULT_GENERATOR})")
 
 
 def run(args) -> int:
-    # the test circuits build apart (build/cases), so that no view ever takes them for library cells
-    res, arr = build_all(args.cells or None, args.jobs, build=CASES_BUILD if args.cases else BUILD,
-                         klayout=not args.no_klayout, cells_dir=CASES if args.cases else CELLS,
-                         array_name="knit_cases_array" if args.cases else "knit_array", gen=args.gen)
+    # the test circuits and the staged schematics build apart (build/cases, build/staged), so
+    # that no view ever takes them for library cells
+    where, cells_dir, array = ((CASES_BUILD, CASES, "knit_cases_array") if args.cases else
+                               (STAGED_BUILD, STAGED, "knit_staged_array") if args.staged else
+                               (BUILD, CELLS, "knit_array"))
+    res, arr = build_all(args.cells or None, args.jobs, build=where, klayout=not args.no_klayout,
+                         cells_dir=cells_dir, array_name=array, gen=args.gen)
     bad = [r for r in res if not r.ok]
     print(f"{len(res) - len(bad)}/{len(res)} cells clean", flush=True)
     return 1 if bad or (arr and not arr.ok) else 0

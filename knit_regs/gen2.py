@@ -1,13 +1,13 @@
 """Generator v2: slot order (Euler trails over both rows), exact x by CP-SAT,
-li1/met1 routing by CP-SAT, geometry on the row template.
+li1/met1 routing by a maze router with CP-SAT to complete (routing/cpsat.py), geometry on
+the row template.
 
-``generate`` searches the width downward from a placement that routes: it routes a
-wide placement first, then each narrower width with the last routing as a hint, and
-stops at the first width none of whose placements routes (issue 36: routing the
-narrowest placements first spent 93-94 % of the time on placements that never
-route).  Placements that differ only by a renaming of their nets are one routing
-problem and are routed once.  Every step is deterministic.  A cell that cannot be
-routed raises RoutingError naming the cell and the net, and nothing is drawn.
+``generate`` routes the placements from the narrowest width up and keeps the first that
+routes: the maze router answers in a fraction of a second where a CP-SAT search of the
+whole cell took seconds to minutes (issue 37), so the narrowest widths are tried first
+again.  Placements that differ only by a renaming of their nets are one routing problem
+and are routed once.  Every step is deterministic.  A cell that cannot be routed raises
+RoutingError naming the cell and the nets, and nothing is drawn.
 """
 from __future__ import annotations
 
@@ -19,15 +19,13 @@ from .model import Layout
 from .layout.draw2 import draw
 from .placement.placer import fingers
 from .placement.rows import Placement2, PlacementError, orders, place_x
-from .routing.cpsat import SUPPLY_Y, Routing2, RoutingError, improve, route
+from .routing.cpsat import SUPPLY_Y, MazeLeft, Routing2, RoutingError, Unroutable, exact, route
 from .schematic.netlist import Circuit
 from .tech import template as T
 
-MAX_EXTRA_SITES = 4    # a cell may be this many sites wider than its narrowest placement
-START_EXTRA = 1        # the width search starts this many sites above the narrowest placement
+MAX_EXTRA_SITES = 6    # a cell may be this many sites wider than its narrowest placement
 ORDERS = 8
-PAD_MARGIN = 0         # sites a test circuit may widen for its pads: none, so that it is never
-                       # wider than its narrowest routing
+EXACT_PLACEMENTS = 3   # placements of one width searched whole by CP-SAT, while each is proven not to route
 
 
 @dataclass
@@ -46,7 +44,7 @@ def generate_all(circuits: dict[str, Circuit], jobs: int, pads_required: tuple =
     ``pads_required`` must have their pins' pads (as build.py asks of every logic cell)."""
     from concurrent.futures import ProcessPoolExecutor
     with ProcessPoolExecutor(max_workers=jobs) as ex:
-        return dict(zip(circuits, ex.map(generate, circuits.values(), itertools.repeat(4.0), itertools.repeat(1),
+        return dict(zip(circuits, ex.map(generate, circuits.values(), itertools.repeat(2.0), itertools.repeat(1),
                                          [n in pads_required for n in circuits])))
 
 
@@ -94,127 +92,108 @@ def routing_form(pl: Placement2, ports: set[str]) -> tuple:
 
 
 class _Search:
-    """The routings tried for one cell: their work and a line each."""
+    """The routings tried for one cell: their work, a line each, and per width (and with or
+    without pads) the placement whose maze routing came closest, for ``exact``."""
 
-    def __init__(self, circ: Circuit, time_limit: float, scaled: bool):
-        self.circ, self.time_limit, self.scaled = circ, time_limit, scaled
+    def __init__(self, time_limit: float):
+        self.time_limit = time_limit
         self.tries: list[str] = []
         self.work = 0.0
-        self.last: Placement2 | None = None
+        self.error: RoutingError | None = None
+        self.closest: dict[tuple[int, bool], list] = {}
 
-    def at(self, cands: list, ports: set, hint: tuple | None) -> tuple[Routing2, Placement2, int] | None:
-        """The first placement of one width that routes, as (routing, placement, order); the
-        order of ``hint`` (another width's) first, its routing the search's hint.  A placement
+    def at(self, cands: list, ports: set) -> tuple[Routing2, Placement2] | None:
+        """The first placement of one width that routes, as (routing, placement).  A placement
         that is one tried before up to a renaming of the nets (knit_rdtg1_1's orders that swap
         A and RBL) is the same routing problem and is left out."""
-        first = [c for c in cands if hint is not None and c[0] == hint[2]]
         forms = set()
-        for k, extra, pl, form in first + [c for c in cands if c not in first]:
+        for k, extra, pl, form in cands:
             if form in forms:
                 continue
             forms.add(form)
             t = time.perf_counter()
+            line = f"order {k} +{extra} sites ({pl.sites}){'' if ports else ' no pads'}"
             try:
-                rt = route(pl, self.time_limit, blame=False, ports=ports, scaled=self.scaled,
-                           hint=hint[0] if hint else None)
+                rt = route(pl, self.time_limit, ports=ports)
             except RoutingError as e:
-                self.work += e.work
-                self.last = pl
-                self.tries.append(f"order {k} +{extra} sites ({pl.sites}){'' if ports else ' no pads'}: "
-                                  f"{time.perf_counter() - t:.1f} s, {e.work:.1f} det s, failed")
+                self._failed(line, t, e)
+                if isinstance(e, MazeLeft):
+                    self.closest.setdefault((pl.width, bool(ports)), []).append(((len(e.nets), k), line, pl, e))
                 continue
-            self.work += rt.work
-            self.tries.append(f"order {k} +{extra} sites ({pl.sites}){'' if ports else ' no pads'}: "
-                              f"{time.perf_counter() - t:.1f} s, {rt.work:.1f} det s, routed")
-            return rt, pl, k
+            return self._routed(line, t, rt), pl
         return None
 
-    def kept(self, found: tuple, ports: set) -> Routing2:
-        """The routing kept for the placement the width search ``found``: that placement routed
-        once more with the wire length as the search's objective (route(short=True), the
-        router's search before issue 36: a cell whose placement is what it was keeps its
-        layout, and the block router the met1 it left free).  Where that finds nothing within
-        its limit, the width search's routing shortened (improve)."""
-        rt, pl, k = found
-        t = time.perf_counter()
-        try:
-            short = route(pl, self.time_limit, blame=False, ports=ports, scaled=self.scaled, short=True)
-        except RoutingError as e:
-            self.work += e.work
-            self.tries.append(f"order {k} ({pl.sites} sites), short wires: {time.perf_counter() - t:.1f} s, "
-                              f"{e.work:.1f} det s, none found")
-        else:
-            self.work += short.work
-            self.tries.append(f"order {k} ({pl.sites} sites), short wires: {time.perf_counter() - t:.1f} s, "
-                              f"{short.work:.1f} det s")
-            return short
-        done = rt.work
-        rt = improve(rt)
-        self.work += rt.work - done
-        self.tries.append(f"the routing found, shortened: {rt.work - done:.1f} det s")
+    def exact(self, width: int, ports: set) -> tuple[Routing2, Placement2] | None:
+        """The placements of ``width`` whose maze routings came closest (fewest nets breaking a
+        rule first), each routed by a search of the whole cell (cpsat.exact) while the one
+        before was proven not to route, EXACT_PLACEMENTS at most: (routing, placement) or None.
+        A search that ran out of its limit ends the width: the next would likely too."""
+        for _, line, pl, left in sorted(self.closest.pop((width, bool(ports)), []), key=lambda c: c[0])[:EXACT_PLACEMENTS]:
+            t = time.perf_counter()
+            try:
+                rt = exact(left, self.time_limit)
+            except RoutingError as e:
+                self._failed(f"{line}, every net", t, e)
+                if not isinstance(e, Unroutable):
+                    return None
+                continue
+            return self._routed(f"{line}, every net", t, rt), pl
+        return None
+
+    def _failed(self, line: str, t: float, e: RoutingError) -> None:
+        self.work += e.work
+        self.error = e
+        self.tries.append(f"{line}: {time.perf_counter() - t:.2f} s, {e.work:.2f} det s, failed")
+
+    def _routed(self, line: str, t: float, rt: Routing2) -> Routing2:
+        self.work += rt.work
+        self.tries.append(f"{line}: {time.perf_counter() - t:.2f} s, {rt.work:.2f} det s, "
+                          f"routed ({rt.status}, {rt.maze} maze rounds)")
         return rt
 
-    def narrowest(self, by_width: dict, ports: set, start: int, top: int,
-                  hint: tuple | None = None) -> tuple[Routing2, Placement2, int] | None:
-        """Route the widest width up to ``start`` (or the next wider ones up to ``top`` until one
-        routes; ``hint`` for the first); from a width that routed at ``start`` or below, each
-        narrower width with the last routing as hint, down to the first width that does not
-        route.  (routing, placement, order) of the narrowest, or None."""
-        widths = [w for w in by_width if w <= top]
-        below = [w for w in widths if w <= start]
-        up = ([below[-1]] if below else []) + [w for w in widths if w > start]
-        found = None
-        for w in up:
-            found = self.at(by_width[w], ports, hint)
-            if found is not None:
-                break
-        if found is None:
+    def width(self, how, arg, ports: set, pads_required: bool) -> tuple | None:
+        """(routing, placement, with pads) at one width by ``how(arg, ports)`` (``at`` the width's
+        placements, ``exact`` the width).  Pads not required (a test circuit), the width is
+        routed without them first, a routing with pads being one without them too; where that
+        routes, the maze tries the pads at the same width."""
+        if pads_required or not ports:
+            done = how(arg, ports)
+            return None if done is None else (*done, True)
+        bare = how(arg, set())
+        if bare is None:
             return None
-        if found[1].width <= start:
-            for w in reversed([w for w in widths if w < found[1].width]):
-                narrower = self.at(by_width[w], ports, found)
-                if narrower is None:
-                    break
-                found = narrower
-        return found
+        padded = self.at(arg, ports) if how == self.at else None
+        return (*padded, True) if padded is not None else (*bare, False)
 
 
-def generate(circ: Circuit, time_limit: float = 4.0, min_sites: int = 1, pads_required: bool = False) -> Result:
-    """Place and route ``circ``; ``min_sites`` widens cells whose width is their name (decaps).
-    Every signal pin gets a met1 pad where a block router lands via1 (routing/cpsat.py,
-    pin_access).  ``pads_required``: fail rather than draw the pins without; the router then
-    searches as long as the model's size asks (cpsat.WORK_PER_KVAR).  A circuit that may do
-    without pads (a test circuit of tests/cases) stops each search at ``time_limit``: its
-    narrowest width is searched without pads, and it has its pads only where they fit in
-    PAD_MARGIN sites more."""
+def generate(circ: Circuit, time_limit: float = 2.0, min_sites: int = 1, pads_required: bool = False) -> Result:
+    """Place and route ``circ``.  The maze router tries the placements from the narrowest width
+    up, and the first width at which one routes stands; then each narrower width in turn
+    (while one routes) gets one search of the whole cell by CP-SAT (cpsat.exact), on the
+    placement whose maze routing came closest.  Where the maze routes no width, that search
+    goes down from the widest the same way: a cell that routes nowhere costs one search, not
+    one a width.  ``min_sites`` widens cells whose width is their name
+    (decaps).  Every signal pin gets a met1 pad where a block router lands via1
+    (routing/grid.py, pad_sites).  ``pads_required``: fail rather than draw the pins without;
+    a circuit that may do without pads (a test circuit of tests/cases) is routed without them
+    first at each width, and drawn with them where the maze also routes them at that width
+    (never wider for its pads)."""
     t0 = time.perf_counter()
     by_width = placements(circ, min_sites)
     ports = set(circ.signal_ports)
-    search = _Search(circ, time_limit, pads_required)
-    narrowest = min(by_width)
-    start, top = narrowest + START_EXTRA * T.SITE_W, narrowest + MAX_EXTRA_SITES * T.SITE_W
-    padded = True
-    if pads_required:
-        done = search.narrowest(by_width, ports, start, top)
-    else:
-        # a routing with pads is one without them too: where none routes without, none
-        # routes with; so the width without pads first, then the pads within PAD_MARGIN
-        done = bare = search.narrowest(by_width, set(), start, top)
-        if bare is not None:
-            w = bare[1].width
-            done = search.narrowest({k: v for k, v in by_width.items() if k >= w}, ports,
-                                    w + PAD_MARGIN * T.SITE_W, w + PAD_MARGIN * T.SITE_W, bare) or bare
-            padded = done is not bare
-    if done is not None:
-        pl = done[1]
-        rt = search.kept(done, ports if padded else set())
-        rt.model, rt.values = None, []          # the solver's model stays in this process
-        return Result(draw(circ, pl, rt), pl, rt, round(time.perf_counter() - t0, 3), search.tries,
-                      pin_pads=padded, work=round(search.work, 3))
-    pads = ports if pads_required else set()
-    try:
-        route(search.last, time_limit, ports=pads, scaled=pads_required)   # once more, to name the net
-    except RoutingError as e:
-        raise RoutingError(f"{e} (tried {len(search.tries)} placements)", search.work) from None
-    raise RoutingError(f"{circ.name}: no placement routes with a via1 pad on every pin "
-                       f"(tried {len(search.tries)} placements)", search.work)
+    search = _Search(time_limit)
+    found = None
+    for cands in by_width.values():
+        found = search.width(search.at, cands, ports, pads_required)
+        if found is not None:
+            break
+    for w in reversed([w for w in by_width if found is None or w < found[1].width]):
+        closer = search.width(search.exact, w, ports, pads_required)
+        if closer is None:
+            break
+        found = closer
+    if found is None:
+        raise RoutingError(f"{search.error} (tried {len(search.tries)} placements)", search.work)
+    rt, pl, padded = found
+    return Result(draw(circ, pl, rt), pl, rt, round(time.perf_counter() - t0, 3), search.tries,
+                  pin_pads=padded, work=round(search.work, 3))

@@ -12,6 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"                 # xschem schematics, one per cell family
+STAGED = ROOT / "cells_m2"             # schematics staged for the library, not yet in it
 BUILD = ROOT / "build"                 # everything `make` writes and git ignores
 LIB = ROOT / "lib"                     # committed LEF, Liberty, site and tracks
 DOCS = ROOT / "docs"

@@ -55,17 +55,16 @@ def _case_result(name: str, cells_dir: Path, need: str = "") -> dict:
     import json
 
     from . import build
-    cases = cells_dir == paths.CASES
-    root = build.CASES_BUILD if cases else paths.BUILD
+    root = {paths.CASES: build.CASES_BUILD, paths.STAGED: build.STAGED_BUILD}.get(cells_dir, paths.BUILD)
     res = paths.cell_dir(name, root) / "result.json"
     if not res.is_file() or (need and need not in json.loads(res.read_text())):
         build.build_all([name], build=root, cells_dir=cells_dir, array=False)
     return json.loads(res.read_text())
 
 
-def _case_clean(stem: str) -> Measure:
-    """Does the generator draw tests/cases/<stem>.sch clean (DRC in both engines, LVS)?"""
-    r = _case_result(f"knit_{stem}_1", paths.CASES)
+def _case_clean(stem: str, cells_dir: Path = paths.CASES) -> Measure:
+    """Does the generator draw <cells_dir>/<stem>.sch clean (DRC in both engines, LVS)?"""
+    r = _case_result(f"knit_{stem}_1", cells_dir)
     if r.get("ok"):
         return Measure("clean", True)
     return Measure("RoutingError" if "RoutingError" in r.get("error", "") else "not clean", False)
@@ -100,22 +99,53 @@ def _gen2_results() -> tuple[dict, ...]:
     return tuple(out)
 
 
-def _solver_work(stem: str, limit: float) -> Measure:
-    """CP-SAT deterministic seconds generator v2 spends on a test circuit, every placement it
-    tries included: a count of the solver's work, the same on every machine (wall seconds
-    are `knit-regs bench`'s)."""
-    w = _case_result(f"knit_{stem}_1", paths.CASES, need="solver_work")["solver_work"]
-    return Measure(f"{w:.1f}", w < limit)
+def generator_rows() -> list[dict]:
+    """The table of docs/reports/generator.md (`knit-regs bench --generator`, one core): per cell
+    where it is from, its transistors, sites (None for a RoutingError) and wall seconds.  Wall
+    seconds are the machine's, so the rows that judge them read the committed report of a
+    named run, not a timing of this one."""
+    text = (paths.REPORTS / "generator.md").read_text()
+    out = []
+    for ln in text.splitlines():
+        c = [x.strip() for x in ln.strip().strip("|").split("|")]
+        if not ln.startswith("| knit_"):
+            continue
+        if len(c) < 6:
+            raise ValueError(f"generator.md: a row without its columns: {ln}")
+        out.append({"name": c[0], "where": c[1], "devices": int(c[2]),
+                    "sites": None if c[3] == "RoutingError" else int(c[3]), "seconds": float(c[4])})
+    if not out:
+        raise ValueError("generator.md: no cell rows")
+    return out
 
 
-def _most_work(fewest: int, most: int, limit: float) -> Measure:
-    """The most CP-SAT deterministic seconds generator v2 spends on one cell of ``fewest`` to
-    ``most`` transistors (library cells and test circuits, as built now, every placement tried),
-    and that cell."""
-    work = [(r["solver_work"], r["name"]) for r in _gen2_results()
-            if fewest <= r["devices"] <= most and r.get("solver_work") is not None]
-    w, name = max(work)
-    return Measure(f"{w:.1f} ({name})", w <= limit)
+def _slowest(fewest: int, most: int, limit: float) -> Measure:
+    """The most wall seconds generator v2 spent on one cell of ``fewest`` to ``most`` transistors
+    (library cells, test circuits and staged schematics) in the committed bench report, and that
+    cell; a cell that does not route is named instead."""
+    rows = [r for r in generator_rows() if fewest <= r["devices"] <= most]
+    failed = sorted(r["name"] for r in rows if r["sites"] is None)
+    if failed:
+        return Measure(f"RoutingError ({', '.join(failed)})", False)
+    worst = max(rows, key=lambda r: (r["seconds"], r["name"]))
+    return Measure(f"{worst['seconds']:.1f} s ({worst['name']})", worst["seconds"] <= limit)
+
+
+def _library_seconds(limit: float) -> Measure:
+    """Wall seconds generator v2 spent on the whole library, one cell after another on one core,
+    in the committed bench report."""
+    total = sum(r["seconds"] for r in generator_rows() if r["where"] == "library")
+    return Measure(f"{total:.0f} s", total <= limit)
+
+
+def _make_seconds(limit: float) -> Measure:
+    """Seconds of `make` on a fresh clone pinned to 2 cores, from docs/reports/make.md (the run it
+    names)."""
+    import re
+    m = re.search(r"^\| `make`, from the clone[^|]*\| (\d+) \|", (paths.REPORTS / "make.md").read_text(), re.M)
+    if not m:
+        raise ValueError("make.md: no row for `make` from the clone")
+    return Measure(f"{int(m.group(1))} s", int(m.group(1)) <= limit)
 
 
 def early_delays() -> list[tuple]:
@@ -143,6 +173,35 @@ def _wider_than_hd() -> Measure:
     return Measure(f"{len(wide)} cells", not wide)
 
 
+# sites of every cell generator v2 drew at c0b0f1c, before issue 37 replaced its router
+# (docs/reports/generator.md of that commit); the cells that did not route then are not listed
+SITES_BEFORE_MAZE = {
+    "knit_inv_1": 3, "knit_inv_2": 3, "knit_inv_4": 5, "knit_tie_1": 3, "knit_tie_2": 5, "knit_tie_4": 9,
+    "knit_buf_1": 4, "knit_buf_2": 5, "knit_buf_4": 7, "knit_nand2_1": 4, "knit_nand2_2": 6, "knit_nor2_1": 6,
+    "knit_nor2_2": 9, "knit_rdtg1_1": 6, "knit_wldrv_1": 4, "knit_wldrv_2": 5, "knit_wldrv_4": 7,
+    "knit_wldrv_8": 12, "knit_and2_1": 5, "knit_and2_2": 6, "knit_rdt1_1": 6, "knit_webit_1": 9,
+    "knit_dlatn_1": 11, "knit_dlatp_1": 11,
+}
+CASE_SITES_BEFORE_MAZE = {
+    "knit_rom_bit_1": 3, "knit_rport_tg1_1": 3, "knit_nand2_1": 4, "knit_nor2_1": 3, "knit_rport_tg2_1": 5,
+    "knit_rport_tinv1_1": 4, "knit_and2_1": 5, "knit_mux2_tg_1": 7, "knit_nand3_1": 5, "knit_tinv_en_1": 6,
+    "knit_rport_tinv2_1": 7, "knit_wlatch_bit_1": 8, "knit_cam_nor_1": 9, "knit_dlat_n_1": 9, "knit_dlat_p_1": 9,
+}
+
+
+def _wider_than_before() -> Measure:
+    """Cells generator v2 draws (built now) wider than it drew them before issue 37, or no longer
+    drawn clean, each with its sites now and then."""
+    worse = []
+    for cells_dir, before in ((paths.CELLS, SITES_BEFORE_MAZE), (paths.CASES, CASE_SITES_BEFORE_MAZE)):
+        for name, sites in before.items():
+            r = _case_result(name, cells_dir)
+            now = r["width"] // T.SITE_W if r.get("ok") else None
+            if now is None or now > sites:
+                worse.append(f"{name} {now or 'not clean'} sites, {sites} before")
+    return Measure(f"{len(worse)} cells" + (f" ({'; '.join(worse)})" if worse else ""), not worse)
+
+
 def _without_pads() -> Measure:
     """Cells generator v2 draws (built now) without a via1 pad on every signal pin."""
     bare = {r["name"] for r in _gen2_results() if r["ok"] and r["pin_pads"] is False}
@@ -152,7 +211,7 @@ def _without_pads() -> Measure:
 def _staged() -> Measure:
     """Milestone-2 schematics still staged in cells_m2/: generator v2 does not draw them
     clean (docs/sequential.md names the error of each), so they are not library cells."""
-    n = len(list((paths.ROOT / "cells_m2").glob("*.sch")))
+    n = len(list((paths.STAGED).glob("*.sch")))
     return Measure(f"{n} schematics", n == 0)
 
 
@@ -294,7 +353,7 @@ def _library_cells(*stems: str) -> Measure:
     """Which of the schematics ``stems`` are library cells (cells/): the others are staged in
     cells_m2/ or not drawn yet.  A library cell is built and signed off by every CI run."""
     staged = [s for s in stems if not (paths.CELLS / f"{s}.sch").is_file()]
-    where = lambda s: "cells_m2/" if (paths.ROOT / "cells_m2" / f"{s}.sch").is_file() else "nowhere"  # noqa: E731
+    where = lambda s: "cells_m2/" if (paths.STAGED / f"{s}.sch").is_file() else "nowhere"  # noqa: E731
     return Measure("; ".join(f"{s} in {where(s)}" for s in staged) or "all in cells/", not staged)
 
 
@@ -316,14 +375,20 @@ MEASURES: dict[str, Callable[[], Measure]] = {
     "brief-m2-rf-block": _rf_blocked_pins,
     "rf-area-vs-hd": lambda: _rf_area_vs_hd(0.5),
     "case-mux4-tg": lambda: _case_clean("mux4_tg"),
-    "case-dlat-p-en": lambda: _case_clean("dlat_p_en"),
-    "case-dlat-n-en": lambda: _case_clean("dlat_n_en"),
+    "staged-dlatne": lambda: _case_clean("dlatne", paths.STAGED),
+    "staged-mux4": lambda: _case_clean("mux4", paths.STAGED),
+    "staged-rdt2": lambda: _case_clean("rdt2", paths.STAGED),
+    "staged-rdtg2": lambda: _case_clean("rdtg2", paths.STAGED),
     "width-buf1": lambda: _sites("knit_buf_1", paths.CELLS, 3),
     "width-vs-hd": _wider_than_hd,
+    "width-vs-before": _wider_than_before,
     "pin-pads": _without_pads,
     "area-wlatch-bit": lambda: _area("knit_wlatch_bit_1", paths.CASES, 6.0),
-    "work-latch": lambda: _solver_work("dlat_p", 30.0),
-    "work-cells-2-6": lambda: _most_work(2, 6, 20.0),
+    "gen-seconds-2-6": lambda: _slowest(2, 6, 2.0),
+    "gen-seconds-12-14": lambda: _slowest(12, 14, 15.0),
+    "gen-seconds-16-20": lambda: _slowest(16, 20, 60.0),
+    "gen-seconds-library": lambda: _library_seconds(180.0),
+    "make-2-cores": lambda: _make_seconds(300),
     "early-delays": _early_delays,
     "dense-utilisation": _dense_utilisation,
     "dense-every-cell": _dense_cells_unused,

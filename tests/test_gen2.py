@@ -12,7 +12,7 @@ import pytest
 from knit_regs import gen2, paths
 from knit_regs.placement import rows
 from knit_regs.placement.placer import fingers
-from knit_regs.routing import cpsat
+from knit_regs.routing import cpsat, grid, solution
 from knit_regs.model import Rect
 from knit_regs.schematic.netlist import Circuit, Device, parse
 from knit_regs.tech import rules as R
@@ -127,14 +127,14 @@ def test_dead_end_stubs_are_pruned():
         return ("m1", c, r)
 
     def wire(a, b):
-        return cpsat.Elem("wire", "m1", (a, b), (0, 0, 1, 1))
+        return grid.Elem("wire", "m1", (a, b), (0, 0, 1, 1))
     a, b, c, d, e = node(0, "g"), node(1, "g"), node(2, "g"), node(1, "c"), node(1, "p")
-    elems = [cpsat.Elem("node", "m1", (v,), (0, 0, 1, 1)) for v in (a, b, c, d, e)]
+    elems = [grid.Elem("node", "m1", (v,), (0, 0, 1, 1)) for v in (a, b, c, d, e)]
     elems += [wire(a, b), wire(b, c), wire(b, d), wire(d, e)]
     chosen = {("X", i) for i in range(len(elems))}
-    kept = cpsat.prune_stubs(elems, chosen, anchors={("X", a), ("X", c)})
+    kept = solution.prune_stubs(elems, chosen, anchors={("X", a), ("X", c)})
     assert {elems[i].nodes for _, i in kept} == {(a,), (b,), (c,), (a, b), (b, c)}
-    assert cpsat.prune_stubs(elems, chosen, anchors={("X", a), ("X", e)}) == chosen - {("X", 2), ("X", 6)}
+    assert solution.prune_stubs(elems, chosen, anchors={("X", a), ("X", e)}) == chosen - {("X", 2), ("X", 6)}
 
 
 def test_deterministic(results):
@@ -202,17 +202,17 @@ def test_each_hole_below_m1_7_is_filled_by_its_own_area():
     small = _ring(0, 0, 200, limit // 200 - 5)                 # 0.139 um^2: filled
     big = _ring(1000, 0, 1200, limit // 200 + 5)               # 0.141 um^2: kept
     bar = [Rect("m1", 0, -140, 1200, 0, "n")]                  # joins the two rings into one polygon
-    fill = cpsat.close_holes(small + big + bar)
+    fill = solution.close_holes(small + big + bar)
     assert fill and all(r.x0 >= 0 and r.x1 <= 200 for r in fill)
     assert sum((r.x1 - r.x0) * (r.y1 - r.y0) for r in fill) == 200 * (limit // 200 - 5)
-    assert not cpsat.close_holes(_ring(0, 0, 200, limit // 200 + 5))
+    assert not solution.close_holes(_ring(0, 0, 200, limit // 200 + 5))
 
 
 def _near_pairs_by_every_pair(elems, ids, spacing):
     """The reference the sweep replaced: every pair compared (O(n^2))."""
     out = []
     for i, j in itertools.combinations(ids, 2):
-        d, over = cpsat._gap(elems[i].rect, elems[j].rect)
+        d, over = grid.gap(elems[i].rect, elems[j].rect)
         if d < spacing and not set(elems[i].nodes) & set(elems[j].nodes):
             out.append((i, j, d, over))
     return out
@@ -225,10 +225,10 @@ def test_rule_table_by_sweep_equals_every_pair(name):
     c = CIRCUITS[name]
     fs = fingers(c)
     pl = rows.place_x(c, rows.orders(c, fs)[0], fs, extra_sites=1)
-    elems = cpsat.build_grid(pl, {"VGND", "VPWR"})
+    elems = grid.build_grid(pl, {"VGND", "VPWR"})
     for layer in ("li", "m1", "mcon"):
         ids = [i for i, e in enumerate(elems) if e.layer == layer]
-        swept = cpsat.near_pairs(elems, ids, SPACE[layer])
+        swept = grid.near_pairs(elems, ids, SPACE[layer])
         assert swept and swept == _near_pairs_by_every_pair(elems, ids, SPACE[layer]), layer
 
 
@@ -259,16 +259,15 @@ def test_placements_alike_up_to_net_names_are_routed_once():
 
 def _fake_router(monkeypatch, routes) -> list:
     """gen2.route replaced: a placement routes where ``routes(placement, ports)``; the calls
-    are recorded as (sites, order form, pads, short)."""
+    are recorded as (sites, first contact's net, pads)."""
     calls = []
 
-    def fake(pl, *args, ports=(), hint=None, short=False, **kw):
-        calls.append((pl.sites, pl.contacts[0].net, bool(ports), short))
+    def fake(pl, time_limit, ports=()):
+        calls.append((pl.sites, pl.contacts[0].net, bool(ports)))
         if not routes(pl, ports):
             raise cpsat.RoutingError(f"{pl.cell}: cannot route net x", 1.0)
-        return cpsat.Routing2([], [], work=1.0, wire=10 if short else 20, width=pl.width)
+        return solution.Routing2([], [], work=1.0, width=pl.width)
     monkeypatch.setattr(gen2, "route", fake)
-    monkeypatch.setattr(gen2, "improve", lambda rt: rt)
     monkeypatch.setattr(gen2, "draw", lambda circ, pl, rt: None)
     return calls
 
@@ -283,43 +282,30 @@ def test_a_placement_renamed_is_routed_once_per_width(monkeypatch):
     twin = _renamed(pl, {"A": "B", "B": "A"})
     cands = [(0, 0, pl, gen2.routing_form(pl, ports)), (1, 0, twin, gen2.routing_form(twin, ports))]
     calls = _fake_router(monkeypatch, lambda p, pads: False)
-    assert gen2._Search(c, 4.0, True).at(cands, ports, None) is None
+    assert gen2._Search(2.0).at(cands, ports) is None
     assert len(calls) == 1
 
 
 @pytest.mark.parametrize("routes_from", [0, 1, 2])
-def test_width_search_goes_down_from_a_routing_and_stops_at_the_first_failure(monkeypatch, routes_from):
-    """The search routes one site above the narrowest placement first; from a width that
-    routes it goes down one width at a time and stops at the first that does not (no
-    narrower width is tried after it); from one that does not, it goes up until one routes.
-    The routing kept is searched once more at that width with short wires."""
+def test_width_search_goes_up_from_the_narrowest_and_stops_at_the_first_that_routes(monkeypatch, routes_from):
+    """The widths are routed from the narrowest placement up; the first width at which a
+    placement routes is kept, and no wider one is tried.  Pads are required here, so every
+    routing asks for them."""
     c = CIRCUITS["nand2"]
     narrowest = min(gen2.placements(c)) // T.SITE_W
     calls = _fake_router(monkeypatch, lambda p, pads: p.sites >= narrowest + routes_from)
     res = gen2.generate(c, pads_required=True)
     assert res.placement.sites == narrowest + routes_from
-    widths = [s for s, _, _, short in calls if not short]
-    first_fail = widths.index(min(widths)) if routes_from == 0 else None
-    if routes_from <= 1:               # down from narrowest + 1
-        assert widths[0] == narrowest + 1
-        assert all(a >= b for a, b in zip(widths, widths[1:]))
-        assert min(widths) == max(narrowest, narrowest + routes_from - 1)
-    else:                              # up from narrowest + 1 to the first that routes, no lower
-        assert widths == sorted(widths) and widths[-1] == narrowest + routes_from
-        assert min(widths) == narrowest + 1
-    assert first_fail is None or widths[first_fail:] == [narrowest] * (len(widths) - first_fail)
-    assert [s for s, _, _, short in calls if short] == [narrowest + routes_from]
+    widths = [s for s, _, _ in calls]
+    assert widths == sorted(widths) and widths[0] == narrowest and widths[-1] == narrowest + routes_from
+    assert all(pads for _, _, pads in calls)
 
 
-def test_shortening_keeps_the_routing_or_shortens_it():
-    """cpsat.improve returns the routing it was given or one with a shorter wire cost, the same
-    on a second run (large neighbourhood search on one worker is deterministic)."""
+def test_a_test_circuit_without_room_for_pads_is_drawn_without_at_its_width(monkeypatch):
+    """A circuit that may do without pads (a test circuit) routes without them at a width where
+    no placement routes with them, and is never drawn wider for its pads."""
     c = CIRCUITS["nand2"]
-    by_width = gen2.placements(c)
-    pl = by_width[min(by_width) + T.SITE_W][0][2]
-    found = cpsat.route(pl, 4.0, blame=False, ports=set(c.signal_ports))
-    wire = found.wire
-    first = cpsat.improve(found, 1.0)
-    again = cpsat.improve(cpsat.route(pl, 4.0, blame=False, ports=set(c.signal_ports)), 1.0)
-    assert first.wire <= wire
-    assert (first.wire, first.rects) == (again.wire, again.rects)
+    narrowest = min(gen2.placements(c)) // T.SITE_W
+    _fake_router(monkeypatch, lambda p, pads: not pads or p.sites >= narrowest + 2)
+    res = gen2.generate(c)
+    assert res.placement.sites == narrowest and not res.pin_pads

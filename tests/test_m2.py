@@ -35,7 +35,7 @@ from knit_regs.views import cli as views
 
 from test_damage import _copy_cell, _magic_check   # tests/ is on sys.path (rootdir conftest)
 
-STAGED = paths.ROOT / "cells_m2"
+STAGED = paths.STAGED
 # the Milestone-2 families (schematic stems), in cells/ or still staged in cells_m2/
 FAMILIES = {"dlatp", "dlatn", "dlatpe", "dlatne", "webit", "rdt1", "rdt2", "rdtg1", "rdtg2", "mux4",
             "wldrv", "nand2", "nor2", "nand3", "and2"}

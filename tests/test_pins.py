@@ -12,7 +12,7 @@ from knit_regs.model import CellRecord, Layout
 from knit_regs.tech.pins import POWER_PINS
 from knit_regs.checks.pin_tracks import MIN_TRACKS, access_windows, pin_tracks
 from knit_regs.model import Rect
-from knit_regs.routing.cpsat import ACCESS_POINTS
+from knit_regs.routing.grid import ACCESS_POINTS
 from knit_regs.tech import layers as L
 from knit_regs.tech import rules as R
 from knit_regs.tech import template as T

@@ -35,7 +35,7 @@ def knit_views(library, tmp_path_factory):
     vtext = verilog_library([built[n] for n in sorted(need & set(built))], paths.liberty(TT).read_text())
     if staged:
         print(f"register file: {', '.join(staged)} staged, characterized pre-layout at {TT} and {SS}", flush=True)
-        sdirs = char_cli.prelayout_dirs(paths.ROOT / "cells_m2", work / "staged", names=staged)
+        sdirs = char_cli.prelayout_dirs(paths.STAGED, work / "staged", names=staged)
         assert sorted(d.name for d in sdirs) == staged, f"not in cells/ nor cells_m2/: {staged}"
         sres, _ = char_cli.characterize_all(corners=(TT, SS), dirs=sdirs, jobs=min(cores(), 2), view="sch")
         for c, f in zip(sres, char_cli.write_libs(sres, work / "staged_lib")):

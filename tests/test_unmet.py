@@ -15,8 +15,10 @@ ROWS = unmet.rows()
 
 @pytest.fixture(scope="module")
 def builds(library, background):
-    """The library and the test circuits as this run builds them, which the rows measure."""
+    """The library, the test circuits and the staged schematics as this run builds them, which
+    the rows measure."""
     background("cases")
+    background("staged")
 
 
 def test_list_has_the_columns_and_ids_are_unique():
@@ -89,18 +91,45 @@ def test_no_test_is_skipped_or_xfailed():
     assert not bad, "skip/xfail in the tests:\n" + "\n".join(bad)
 
 
-@pytest.mark.parametrize("works", [(3.0, 31.5), (31.5, 3.0)], ids=["slow-last", "slow-first"])
-def test_most_work_is_the_greatest_in_its_range(monkeypatch, works):
-    """The row work-cells-2-6 takes the greatest solver work of the cells in its transistor
-    range, whichever comes first; a cell outside the range or without a figure is not counted."""
-    cells = [{"name": f"knit_c{i}_1", "devices": 4, "solver_work": w} for i, w in enumerate(works)]
-    cells += [{"name": "knit_big_1", "devices": 16, "solver_work": 99.0},
-              {"name": "knit_tap_1", "devices": 0, "solver_work": None}]
-    monkeypatch.setattr(unmet, "_gen2_results", lambda: tuple(cells))
-    slow = f"knit_c{works.index(31.5)}_1"
-    assert unmet._most_work(2, 6, 20.0) == unmet.Measure(f"31.5 ({slow})", False)
-    assert unmet._most_work(2, 6, 31.5) == unmet.Measure(f"31.5 ({slow})", True)
-    assert unmet._most_work(2, 6, 31.4) == unmet.Measure(f"31.5 ({slow})", False)
+def _report(tmp_path, monkeypatch, rows: list[tuple]) -> None:
+    """A copy of docs/reports/generator.md with these (name, where, transistors, sites, s) rows."""
+    lines = ["# Generator v2: seconds per cell", "", "| cell | where | transistors | sites | s | det s |",
+             "|---|---|---:|---:|---:|---:|"]
+    lines += [f"| {n} | {w} | {d} | {s} | {t} | 0.0 |" for n, w, d, s, t in rows]
+    (tmp_path / "generator.md").write_text("\n".join(lines) + "\n")
+    monkeypatch.setattr(paths, "REPORTS", tmp_path)
+
+
+@pytest.mark.parametrize("times", [(1.5, 2.1), (2.1, 1.5)], ids=["slow-last", "slow-first"])
+def test_slowest_is_the_greatest_in_its_range(tmp_path, monkeypatch, times):
+    """The rows gen-seconds-* take the greatest wall seconds of the cells in their transistor
+    range, whichever comes first, and judge it against the goal just past and at its limit; a
+    cell outside the range is not counted."""
+    rows = [(f"knit_c{i}_1", "library", 4, 3, t) for i, t in enumerate(times)]
+    _report(tmp_path, monkeypatch, rows + [("knit_big_1", "library", 16, 12, 99.0)])
+    slow = f"knit_c{times.index(2.1)}_1"
+    assert unmet._slowest(2, 6, 2.0) == unmet.Measure(f"2.1 s ({slow})", False)
+    assert unmet._slowest(2, 6, 2.1) == unmet.Measure(f"2.1 s ({slow})", True)
+    assert unmet._library_seconds(102.6) == unmet.Measure("103 s", True)
+    assert unmet._library_seconds(102.5) == unmet.Measure("103 s", False)
+
+
+def test_a_cell_that_does_not_route_is_named_not_timed(tmp_path, monkeypatch):
+    _report(tmp_path, monkeypatch, [("knit_a_1", "staged", 16, "RoutingError", 1.0),
+                                    ("knit_b_1", "test circuit", 18, 11, 5.0)])
+    assert unmet._slowest(16, 18, 60.0) == unmet.Measure("RoutingError (knit_a_1)", False)
+
+
+def test_a_garbled_or_missing_report_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(paths, "REPORTS", tmp_path)
+    with pytest.raises(FileNotFoundError):
+        unmet.generator_rows()
+    (tmp_path / "generator.md").write_text("| knit_a_1 | library |\n")
+    with pytest.raises(ValueError):
+        unmet.generator_rows()
+    (tmp_path / "make.md").write_text("| `make` | 12 |\n")
+    with pytest.raises(ValueError):
+        unmet._make_seconds(300)
 
 
 @pytest.mark.parametrize("order", [(0.70, 0.80), (0.80, 0.70)], ids=["low-first", "high-first"])

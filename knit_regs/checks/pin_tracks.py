@@ -8,7 +8,7 @@ An access window (issue 18) is a point of the block router's via1 grid (a site
 centre on a met1 track line) where a via1 pad (``T.G2_PIN_PAD_HALF``) overlaps the
 pin's met1 by met1.1 one way, with every other net's met1 at least met1.2 away:
 OpenROAD's via1 lands there in every orientation.  The generator's model keeps
-``routing.cpsat.ACCESS_POINTS`` of them per pin; this counts them on the drawn layout.
+``routing.grid.ACCESS_POINTS`` of them per pin; this counts them on the drawn layout.
 """
 from __future__ import annotations
 

@@ -46,7 +46,7 @@ a committed file.
 | tools | `knit_regs/tools/` | the one place an external tool is started: a module per tool (magic, netgen with its verdict reader, klayout, ngspice, xschem, iverilog, openroad) |
 | schematic | `knit_regs/schematic/` | xschem netlisting, netlist -> transistor graph, input errors, the switch-level function |
 | placement | `knit_regs/placement/` | finger folding, Euler-path ordering over the N and P diffusion graphs; generator v2 (`rows.py`): the order search also pairs fingers and staggers split gates, exact x by CP-SAT |
-| routing | `knit_regs/routing/` | `base.py`: the `Router` interface over one `RoutingProblem`; `rows.py`: li1 stripes and pads, met1 trunks on three rows; generator v2 (`cpsat.py`): li1/met1 grid router solved by CP-SAT, design rules as pairwise exclusions, one flow per net |
+| routing | `knit_regs/routing/` | `base.py`: the `Router` interface over one `RoutingProblem`; `rows.py`: li1 stripes and pads, met1 trunks on three rows; generator v2: `grid.py` the li1/met1 grid and its design rules as tables of element pairs, `maze.py` a negotiated-congestion (PathFinder) maze router over it, `solution.py` the rule check of a routing and its rectangles, `cpsat.py` the router's entry: the maze, then CP-SAT (one flow per net) on what it leaves |
 | layout | `knit_regs/layout/` | geometry on the template, Magic Tcl writer, tap and fill cells |
 | checks | `knit_regs/checks/` | KLayout deck, netgen LVS, in-place and abutment-array DRC, Verilog against SPICE, LEF against layout, XOR against the kit |
 | characterization | `knit_regs/characterize/` | the ngspice deck (`deck.py`) and its run and measures (`measure.py`), one process per cell and corner; the INWE sweep |
@@ -134,19 +134,18 @@ Magic DRC, the kit's KLayout deck, netgen LVS and `check_antennas`; `tests/test_
 
 ## Generator v2
 
-`knit_regs/gen2.py` places and routes logic and tie cells with OR-Tools CP-SAT
-(one worker, fixed seed, deterministic time limits: the same schematic gives the
-same layout). Split gates (n and p gate on different nets) are staggered into two
-half columns, each with its own upright pad (docs/template.md, "Split gates").
-It searches the width downward from a placement that routes: it routes a placement
-one site wider than the narrowest first (wider, a site at a time, until one routes),
-then each narrower width with the last routing as the solver's hint, and stops at the
-first width none of whose placements routes.  Placements that differ only by the names
-of their nets are routed once.  The searches of the width search have no objective; the
-placement kept is routed once more with the wire length as objective (the router's search
-before issue 36, so a cell whose placement did not change keeps its layout), or, where that
-finds nothing in its limit, the routing found is shortened by large neighbourhood search on
-the one worker (`cpsat.improve`).  A cell it cannot route fails with the cell and the net
+`knit_regs/gen2.py` places the cells with OR-Tools CP-SAT and routes them with a
+maze router of its own, CP-SAT completing what the maze leaves (one worker, fixed seed,
+limits by count and deterministic time: the same schematic gives the same layout).
+Split gates (n and p gate on different nets) are staggered into two half columns, each
+with its own upright pad (docs/template.md, "Split gates").  The maze router
+(`routing/maze.py`, PathFinder: every net routed, then the nets that share routed again
+with the shared elements dearer, until none share) routes the placements from the
+narrowest width up, and the first width at which one routes stands; where at most two nets
+still break a rule, CP-SAT routes those nets and their neighbours with the others fixed.
+Each width below it then gets a search of the whole cell by CP-SAT from the placement
+whose maze routing came closest (`cpsat.exact`), while one routes.  Placements that differ
+only by the names of their nets are routed once (issue 36).  A cell it cannot route fails with the cell and the net
 named, and nothing is written. v2 draws the library: every signal pin gets a met1 pad of
 via.1a with its via.4a/via.5a enclosures (it meets met1.6 alone), kept met1.2 and
 mcon.2 clear of other nets, so that a block router lands via1 on it without a patch;
@@ -165,16 +164,18 @@ gives the goal, the value measured now and the command that measures it; `.ci/ru
 `tests/test_unmet.py` re-measures it, and `make release VERSION=x.y.z` refuses while it holds a row.
 Nothing in the tests is skipped or xfailed.
 
-The Milestone-2 schematics that generator v2 cannot yet draw to the library's checks (the
-latches with enable, the 2-port read ports, the 4:1 mux, NAND3) are staged in `cells_m2/` and
-checked on their pre-layout netlists (docs/sequential.md); they are not in lib/.  The D latches,
+The Milestone-2 schematics not yet in the library (the latches with enable, the 2-port read
+ports, the 4:1 mux, NAND3) are staged in `cells_m2/`: `knit-regs build --staged` draws them
+with their pins' pads as library cells (the whole check builds them; those that do not come
+out clean are rows `staged-*` of docs/unmet.md), and they are checked on their pre-layout
+netlists (docs/sequential.md); they are not in lib/.  The D latches,
 the write-enable bit and the TG read port are library cells since issue 18.
 
 ## Documents
 
 - `docs/template.md`: the row-height derivation and every template value with its reason.
 - `docs/reports/inwe.md`: the inverse-narrow-width check (ngspice).
-- `docs/reports/generator.md`: generator v2's wall and CP-SAT deterministic seconds per cell, one cell after another on one core (`knit-regs bench --generator`); `docs/reports/make.md`: `make` on a fresh clone pinned to 2 cores.
+- `docs/reports/generator.md`: generator v2's wall and CP-SAT deterministic seconds per cell, how the routing kept was found and the met1 share of each cell, one cell after another on one core (`knit-regs bench --generator`); `docs/reports/make.md`: `make` on a fresh clone pinned to 2 cores.
 - `docs/reports/bench.md`: build, check and characterization times (`knit-regs bench`); `docs/reports/characterization.md`: the characterization method; `docs/reports/ci.md`: the whole check's stage table on 2 and on 8 cores.
 - `docs/reports/compare_hd.md`: INV/BUF against sky130_fd_sc_hd at one stated point (Liberty), and buf_4 and the D latch against the kit's cells, both extracted and simulated by one deck.
 - `docs/references/`: the reference papers, copied by `make references`.

@@ -59,20 +59,23 @@ pulse width at clock slew 0.01 ns; the TG port's enable and disable at the same 
 | knit_webit_1 | latch | 9 | 8.446 | WBL->Q | 0.2309 / 0.3034 | 0.1476 / 0.1356 | -0.1467 / -0.1348 | 0.1798 |
 | knit_rdtg1_1 | tristate | 6 | 5.630 | A->RBL | 0.0726 / 0.0659 | enable 0.1066 / 0.0768 | disable 0.0714 / 0.0758 | - |
 
-## Staged in cells_m2/ (generator v2 cannot draw them to the library's checks yet)
+## Staged in cells_m2/ (not in the library yet)
 
-What stopped each when it was last built, before issue 18 (the router's search limit then
-was a flat 4 deterministic seconds a placement, and pins had no access windows); they have
-not been built again since:
+`knit-regs build --staged` draws them with a via1 pad on every pin, as library cells, and the
+whole check builds them (tests/test_cases_signoff.py).  With issue 37's router (a maze router,
+CP-SAT completing what it leaves), at the commit of issue 37:
 
-| schematic | what stops it |
-|---|---|
-| dlatpe | RoutingError: net ip (56 placements tried) |
-| dlatne | RoutingError: net en (56 placements tried) |
-| rdt2 | RoutingError: net t0n (56 placements tried) |
-| rdtg2 | RoutingError: net RWL0 (56 placements tried) |
-| mux4 | RoutingError: net s0b (56 placements tried) |
-| nand3 | RoutingError with the via1 pads that logic cells require: X1 net sn2, X2 net Y (40 placements tried) |
+| schematic | transistors | generator v2 |
+|---|---:|---|
+| nand3 | 6 | clean: knit_nand3_1 10 sites, knit_nand3_2 11 |
+| rdtg2 | 8 | RoutingError (57 placements; CP-SAT on every net of the closest: UNKNOWN at its 20 deterministic-second limit) |
+| rdt2 | 12 | RoutingError (57 placements; the same, UNKNOWN at 20) |
+| dlatpe | 18 | clean: 18 sites |
+| dlatne | 20 | RoutingError (59 placements; CP-SAT on every net of the closest: INFEASIBLE) |
+| mux4 | 20 | RoutingError (59 placements; the same, INFEASIBLE) |
+
+The rows `staged-*` of docs/unmet.md list the four that are not clean; joining the library is
+issue 27.  Before issue 18 each ended in a RoutingError after 56 placements (nand3 after 40).
 
 Issue 18 moved dlatp, dlatn, webit and rdtg1 into cells/.  What had stopped them: dlatp's D
 and webit's WBL reached one met1 track; dlatn had two met1 holes below m1.7; rdtg1 a met1

@@ -204,17 +204,31 @@ generator draws is on li1 and met1: li1 where the gate pad or the diffusion stri
 are, met1 where the router lands.  The LEF names the access layer in a comment of
 each pin (`# access: met1`; li1, an mcon from met1 as the kit's hd cells, for a pin
 without met1: in the library only the antenna diode's DIODE, an li1 stripe drawn by
-layout/diode.py).  The router's CP-SAT model (routing/cpsat.py,
-`pin_access`) decides, together with every wire: one pad per pin, and
+layout/diode.py).  The router's rules (routing/grid.py, `pad_sites`; the maze's
+`_pin` and the CP-SAT model's `_pins` keep them, routing/solution.py checks them)
+give one pad per pin, and
 `ACCESS_POINTS` = 2 free windows per pin, the pad's own included.  A window is a
 point of the via1 grid (site centre, met1 track line) where a pad would overlap
 met1 of the pin by met1.1 with no other net's met1 or pad within met1.2: there
 OpenROAD's via1 fits in every orientation and offset, so each window is an access
 point.  A pin with one pad and no second window had one access point in R0 and MX
 (knit_rdt1_1's A once it was drawn in 6 sites); `knit-regs pin-access` measures
-what OpenROAD finds.  The search for a first routing may take 2 deterministic
-seconds per 1000 model variables (at least 4): the latches with their pads have
-7,500 variables and need 6 to 12 s.
+what OpenROAD finds.
+
+The router (issue 37).  A negotiated-congestion maze router (routing/maze.py,
+PathFinder) routes every net over the grid's li1 and met1 elements, dearer the more
+other nets use an element or one within spacing of it, and dearer for good where
+nets kept sharing; met1 costs 2.5 times li1 per nm and an mcon as 750 nm of li1
+(grid.py, COST_PER_NM, MCON_COST), since every met1 shape in a cell takes a track
+from the block router.  The grid has a column at every contact, gate and pad place
+and on every vertical met1 track line half a pitch clear of them, so a wider cell
+has more room.  The maze's routing stands when routing/solution.py's `violations`
+finds no rule broken; where at most two nets still break one, CP-SAT routes those
+nets and their neighbours with the others fixed (cpsat.complete).  The generator
+takes the narrowest width at which the maze routes a placement, then searches the
+width below it with CP-SAT on every net (cpsat.exact, 2 deterministic seconds per
+1000 model variables within 2 to 20), from the placement whose maze routing came
+closest.
 
 
 ## 2. The template

@@ -13,19 +13,25 @@ a named test that does not exist.
 
 | id | figure | goal | measured | command |
 |---|---|---|---|---|
-| `m2-staged` | Milestone-2 schematics generator v2 cannot draw to the library's checks, staged in cells_m2/ outside the library (dlatpe, dlatne, rdt2, rdtg2, mux4, nand3; the error of each in docs/sequential.md) | 0 schematics | 6 schematics | `ls cells_m2/*.sch`; `git mv` one to cells/, then `knit-regs build knit_<name>_1` |
+| `m2-staged` | Milestone-2 schematics staged in cells_m2/ outside the library (dlatpe, dlatne, rdt2, rdtg2, mux4, nand3): the whole check builds them as library cells (tests/test_cases_signoff.py; those not clean are rows `staged-*`); joining the library is issue 27 | 0 schematics | 6 schematics | `ls cells_m2/*.sch`; `git mv` one to cells/, then `knit-regs build knit_<name>_1` |
 | `brief-m2-rf-block` | the 8x8 latch register file (brief m2-rf-block): where OpenROAD stops on the register file rf8x8_1w2r from our cells: cells of its set not in the library yet (staged in cells_m2/), then an error of the flow up to detailed placement (its message ID); once it is placed (since issue 36), its routing, sign-off, STA and gate-level simulation, not built yet (issue 21; the measurement stops before routing, which took longer than the flow's 1200 s guard on 2 cores) | routed, signed off, timed, simulated | placed; routing, sign-off, STA and simulation not built | `knit-regs block rf8x8_1w2r` |
 | `rf-area-vs-hd` | core um^2 per bit of rf8x8_1w2r, ours over the sky130_fd_sc_hd block, both as the flow floorplans them now (each library's config at its utilisation) | <= 0.5x | 0.58x | `knit-regs unmet --measure rf-area-vs-hd` |
 | `case-mux4-tg` | generator v2 on the 4:1 TG mux (tests/cases/mux4_tg.sch): DRC 0 in both engines, LVS match | clean | RoutingError | `knit-regs build --cases knit_mux4_tg_1` |
-| `case-dlat-p-en` | generator v2 on the positive clocked-inverter latch with enable (tests/cases/dlat_p_en.sch) | clean | RoutingError | `knit-regs build --cases knit_dlat_p_en_1` |
-| `case-dlat-n-en` | generator v2 (thin-wire router) on the negative clocked-inverter latch with enable (tests/cases/dlat_n_en.sch) | clean | RoutingError | `knit-regs build --cases knit_dlat_n_en_1` |
+| `staged-dlatne` | generator v2 on the negative latch with enable (20 transistors), staged in cells_m2/dlatne.sch, with a via1 pad on every pin as a library cell: DRC 0 in both engines, LVS match | clean | RoutingError | `knit-regs build --staged knit_dlatne_1` |
+| `staged-mux4` | generator v2 on the 4:1 read mux (20 transistors), staged in cells_m2/mux4.sch, with a via1 pad on every pin as a library cell: DRC 0 in both engines, LVS match | clean | RoutingError | `knit-regs build --staged knit_mux4_1` |
+| `staged-rdt2` | generator v2 on the 2-port tri-state read port (12 transistors), staged in cells_m2/rdt2.sch, with a via1 pad on every pin as a library cell: DRC 0 in both engines, LVS match | clean | RoutingError | `knit-regs build --staged knit_rdt2_1` |
+| `staged-rdtg2` | generator v2 on the 2-port transmission-gate read port (8 transistors), staged in cells_m2/rdtg2.sch, with a via1 pad on every pin as a library cell: DRC 0 in both engines, LVS match | clean | RoutingError | `knit-regs build --staged knit_rdtg2_1` |
 | `width-buf1` | width of knit_buf_1 (generator v2, with via1 pads on its pins) | <= 3 sites | 4 sites | `knit-regs build knit_buf_1` |
 | `width-vs-hd` | cells generator v2 draws (library cells and test circuits, as built now) wider than the sky130_fd_sc_hd cell of the same function and devices | 0 cells | 6 cells | `knit-regs build`, `knit-regs build --cases`, then `knit-regs unmet --measure width-vs-hd` |
-| `pin-pads` | cells generator v2 draws (library cells and test circuits, as built now) without a met1 via1 pad on every signal pin (a test circuit has its pads only where they fit at its narrowest width without them, gen2.PAD_MARGIN: knit_rport_tinv1_1 is 4 sites without them since issue 36, 5 with them before; their pins are li1, which a block router may fail to reach past the cell's met1) | 0 cells | 10 cells | `knit-regs build --cases`, then `knit-regs unmet --measure pin-pads` |
+| `width-vs-before` | cells generator v2 draws (library cells and test circuits, as built now) wider than at c0b0f1c, before issue 37 replaced its router (unmet.SITES_BEFORE_MAZE), or no longer clean: the maze routes no placement of the 12-transistor latch test circuit knit_dlat_n_1 at 9 sites, and the search of the whole cell by CP-SAT finds no routing of the three placements there whose maze routings came closest (issue 36's search routed another) | 0 cells | 1 cells (knit_dlat_n_1 10 sites, 9 before) | `knit-regs build`, `knit-regs build --cases`, then `knit-regs unmet --measure width-vs-before` |
+| `pin-pads` | cells generator v2 draws (library cells and test circuits, as built now) without a met1 via1 pad on every signal pin (a test circuit is routed without pads first at each width and has its pads only where the maze also routes them at that width; their pins are li1, which a block router may fail to reach past the cell's met1) | 0 cells | 8 cells | `knit-regs build --cases`, then `knit-regs unmet --measure pin-pads` |
 | `area-wlatch-bit` | area of the write-enable latch bit (knit_wlatch_bit_1) | <= 6 um^2 | 7.51 um^2 | `knit-regs build --cases knit_wlatch_bit_1` |
-| `work-latch` | CP-SAT deterministic seconds generator v2 spends placing and routing the 12-transistor D latch test circuit (knit_dlat_p_1), every placement it tries included: the same count on every machine (wall seconds are `knit-regs bench`'s) | < 30 | 40.6 | `knit-regs build --cases knit_dlat_p_1` (solver_work of its result.json) |
-| `work-cells-2-6` | CP-SAT deterministic seconds generator v2 spends on its slowest 2-6 transistor cell (library cells and test circuits, as built now, every placement tried), and that cell: issue 36 set 20 s a cell on one core; `knit-regs bench` reports the wall seconds beside these (docs/reports/gen2.md), which run above them on this machine | <= 20 | 68.0 (knit_mux2_tg_1) | `knit-regs build`, `knit-regs build --cases`, then `knit-regs unmet --measure work-cells-2-6` |
-| `early-delays` | Liberty delays (cell_rise, cell_fall) of the committed lib/ more negative than -1/10 of their input slew (tests/test_liberty.py holds every other entry to it): a delay may be negative where the output crosses 50 % before a slow input does, and this bound catches an edge measured from the wrong side. knit_rdtg1_1's enable (RWL->RBL, Z to 0) at ff_n40C_1v95, 1.5 ns enable slew and the smallest load is -0.1602 ns since issue 36 made the cell one site narrower (it was -0.1473 ns; the bound is -0.15 ns) | 0 entries | 1 entry (knit_rdtg1_1 RWL->RBL cell_fall at ff_n40C_1v95) | `knit-regs characterize`, then `knit-regs unmet --measure early-delays` |
+| `gen-seconds-2-6` | wall seconds generator v2 spends on its slowest 2-6 transistor cell (library cells, test circuits and staged schematics, every placement tried), one cell after another on one core, from docs/reports/generator.md (the run it names), and that cell (issue 37) | <= 2 s | TBD | `knit-regs bench --generator`, then `knit-regs unmet --measure gen-seconds-2-6` |
+| `gen-seconds-12-14` | wall seconds generator v2 spends on its slowest 12-14 transistor cell (the latches and the write-enable bit), as gen-seconds-2-6 | <= 15 s | TBD | `knit-regs bench --generator`, then `knit-regs unmet --measure gen-seconds-12-14` |
+| `gen-seconds-16-20` | the 16-20 transistor cells (the latches with enable and the 4:1 muxes of tests/cases and cells_m2/): each routes, in at most 60 s, as gen-seconds-2-6; a cell that does not route is named | <= 60 s | TBD | `knit-regs bench --generator`, then `knit-regs unmet --measure gen-seconds-16-20` |
+| `gen-seconds-library` | wall seconds generator v2 spends on the whole library, one cell after another on one core, from docs/reports/generator.md | <= 180 s | TBD | `knit-regs bench --generator`, then `knit-regs unmet --measure gen-seconds-library` |
+| `make-2-cores` | seconds of `make` on a fresh clone pinned to 2 cores, from docs/reports/make.md (the run it names) | <= 300 s | TBD | `git clone`, then `taskset -c 0,1 make`; `knit-regs unmet --measure make-2-cores` |
+| `early-delays` | Liberty delays (cell_rise, cell_fall) of the committed lib/ more negative than -1/10 of their input slew (tests/test_liberty.py holds every other entry to it): a delay may be negative where the output crosses 50 % before a slow input does, and this bound catches an edge measured from the wrong side. knit_rdtg1_1's enable (RWL->RBL, Z to 0) at ff_n40C_1v95, 1.5 ns enable slew and the smallest load is -0.1585 ns with the layout of issue 37's router (-0.1602 ns after issue 36 made the cell one site narrower, -0.1473 ns before; the bound is -0.15 ns) | 0 entries | 1 entry (knit_rdtg1_1 RWL->RBL cell_fall at ff_n40C_1v95) | `knit-regs characterize`, then `knit-regs unmet --measure early-delays` |
 | `dense-utilisation` | highest utilisation (synthesized cells, taps and row ends over the core) at which the dense synthesized block knit_dense routes with no detailed-route violation within 30 router iterations (blocks/knit_dense/config.tcl); tests/test_dense.py signs it off at 70 %. 80 % routed clean until issue 36 made knit_webit_1 (32 instances) and knit_rdtg1_1 (32) one site narrower each; the core shrank with them and the routing at 80 % ends with detailed-route violations or global congestion (GRT-0116) | 80 % | 70 % | `knit-regs block knit_dense` |
 | `dense-every-cell` | library cells with a function (a Liberty function on an output) that the routed knit_dense at 70 % uses fewer than 10 times: Yosys and repair_design choose its cells (today the X1 gates, the two D latches, the write-enable bit, the TG read port and a few buffers), nothing is excluded | 0 cells | 15 cells | `knit-regs block knit_dense` |
 | `brief-m2-cmp-latch` | the D latch knit_dlatp_1 over the kit's sky130_fd_sc_hd__dlxtp_1, both extracted by Magic and simulated in one ngspice deck per corner (docs/reports/compare_hd.md): area ratio, and D->Q ratio of the mean of rise and fall at each cell's own FO4 over tt and ss | area <= 0.67x (10.06 um^2) with D->Q <= 1.2x | area 0.69x, D->Q 0.91x | `python -m knit_regs.views.compare` |

@@ -26,11 +26,11 @@ a named test that does not exist.
 | `width-vs-before` | cells generator v2 draws (library cells and test circuits, as built now) wider than at c0b0f1c, before issue 37 replaced its router (unmet.SITES_BEFORE_MAZE), or no longer clean: the maze routes no placement of the 12-transistor latch test circuit knit_dlat_n_1 at 9 sites, and the search of the whole cell by CP-SAT finds no routing of the three placements there whose maze routings came closest (issue 36's search routed another) | 0 cells | 1 cells (knit_dlat_n_1 10 sites, 9 before) | `knit-regs build`, `knit-regs build --cases`, then `knit-regs unmet --measure width-vs-before` |
 | `pin-pads` | cells generator v2 draws (library cells and test circuits, as built now) without a met1 via1 pad on every signal pin (a test circuit is routed without pads first at each width and has its pads only where the maze also routes them at that width; their pins are li1, which a block router may fail to reach past the cell's met1) | 0 cells | 8 cells | `knit-regs build --cases`, then `knit-regs unmet --measure pin-pads` |
 | `area-wlatch-bit` | area of the write-enable latch bit (knit_wlatch_bit_1) | <= 6 um^2 | 7.51 um^2 | `knit-regs build --cases knit_wlatch_bit_1` |
-| `gen-seconds-2-6` | wall seconds generator v2 spends on its slowest 2-6 transistor cell (library cells, test circuits and staged schematics, every placement tried), one cell after another on one core, from docs/reports/generator.md (the run it names), and that cell (issue 37) | <= 2 s | TBD | `knit-regs bench --generator`, then `knit-regs unmet --measure gen-seconds-2-6` |
-| `gen-seconds-12-14` | wall seconds generator v2 spends on its slowest 12-14 transistor cell (the latches and the write-enable bit), as gen-seconds-2-6 | <= 15 s | TBD | `knit-regs bench --generator`, then `knit-regs unmet --measure gen-seconds-12-14` |
-| `gen-seconds-16-20` | the 16-20 transistor cells (the latches with enable and the 4:1 muxes of tests/cases and cells_m2/): each routes, in at most 60 s, as gen-seconds-2-6; a cell that does not route is named | <= 60 s | TBD | `knit-regs bench --generator`, then `knit-regs unmet --measure gen-seconds-16-20` |
-| `gen-seconds-library` | wall seconds generator v2 spends on the whole library, one cell after another on one core, from docs/reports/generator.md | <= 180 s | TBD | `knit-regs bench --generator`, then `knit-regs unmet --measure gen-seconds-library` |
-| `make-2-cores` | seconds of `make` on a fresh clone pinned to 2 cores, from docs/reports/make.md (the run it names) | <= 300 s | TBD | `git clone`, then `taskset -c 0,1 make`; `knit-regs unmet --measure make-2-cores` |
+| `gen-seconds-2-6` | wall seconds generator v2 spends on its slowest 2-6 transistor cell (library cells, test circuits and staged schematics, every placement tried), one cell after another on one core, from docs/reports/generator.md (the run it names), and that cell (issue 37) | <= 2 s | 119.8 s (knit_nand3_1) | `knit-regs bench --generator`, then `knit-regs unmet --measure gen-seconds-2-6` |
+| `gen-seconds-12-14` | wall seconds generator v2 spends on its slowest 12-14 transistor cell (the latches and the write-enable bit), as gen-seconds-2-6 | <= 15 s | RoutingError (knit_rdt2_1) | `knit-regs bench --generator`, then `knit-regs unmet --measure gen-seconds-12-14` |
+| `gen-seconds-16-20` | the 16-20 transistor cells (the latches with enable and the 4:1 muxes of tests/cases and cells_m2/): each routes, in at most 60 s, as gen-seconds-2-6; a cell that does not route is named | <= 60 s | RoutingError (knit_dlatne_1, knit_mux4_1, knit_mux4_tg_1) | `knit-regs bench --generator`, then `knit-regs unmet --measure gen-seconds-16-20` |
+| `gen-seconds-library` | wall seconds generator v2 spends on the whole library, one cell after another on one core, from docs/reports/generator.md | <= 180 s | 326 s | `knit-regs bench --generator`, then `knit-regs unmet --measure gen-seconds-library` |
+| `make-2-cores` | seconds of `make` on a fresh clone pinned to 2 cores, from docs/reports/make.md (the run it names) | <= 300 s | 1157 s | `git clone`, then `taskset -c 0,1 make`; `knit-regs unmet --measure make-2-cores` |
 | `early-delays` | Liberty delays (cell_rise, cell_fall) of the committed lib/ more negative than -1/10 of their input slew (tests/test_liberty.py holds every other entry to it): a delay may be negative where the output crosses 50 % before a slow input does, and this bound catches an edge measured from the wrong side. knit_rdtg1_1's enable (RWL->RBL, Z to 0) at ff_n40C_1v95, 1.5 ns enable slew and the smallest load is -0.1585 ns with the layout of issue 37's router (-0.1602 ns after issue 36 made the cell one site narrower, -0.1473 ns before; the bound is -0.15 ns) | 0 entries | 1 entry (knit_rdtg1_1 RWL->RBL cell_fall at ff_n40C_1v95) | `knit-regs characterize`, then `knit-regs unmet --measure early-delays` |
 | `dense-utilisation` | highest utilisation (synthesized cells, taps and row ends over the core) at which the dense synthesized block knit_dense routes with no detailed-route violation within 30 router iterations (blocks/knit_dense/config.tcl); tests/test_dense.py signs it off at 70 %. 80 % routed clean until issue 36 made knit_webit_1 (32 instances) and knit_rdtg1_1 (32) one site narrower each; the core shrank with them and the routing at 80 % ends with detailed-route violations or global congestion (GRT-0116) | 80 % | 70 % | `knit-regs block knit_dense` |
 | `dense-every-cell` | library cells with a function (a Liberty function on an output) that the routed knit_dense at 70 % uses fewer than 10 times: Yosys and repair_design choose its cells (today the X1 gates, the two D latches, the write-enable bit, the TG read port and a few buffers), nothing is excluded | 0 cells | 15 cells | `knit-regs block knit_dense` |

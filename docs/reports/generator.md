@@ -1,56 +1,67 @@
 # Generator v2: seconds per cell
 
-Written by `knit-regs bench --generator` on 1 core(s): every cell generator v2 draws, one after another in one process (netlist, placement, routing; no checks), CP-SAT on one worker.  s: wall seconds of the generator; det s: CP-SAT deterministic seconds of every routing tried, the same on every machine; searches: the CP-SAT searches run (the routings that failed, the last search for short wires and any shortening included).
+Written by `knit-regs bench --generator` on 1 core(s): every cell generator v2 draws, one after another in one process (netlist, placement, routing; no checks).  s: wall seconds of the generator; det s: CP-SAT deterministic seconds of every routing tried (CP-SAT runs only to complete what the maze router left, on one worker), the same on every machine; routings: the placements routed; found by: maze (the maze router alone) or the CP-SAT status of the completion that finished the routing kept; met1: the share of the met1 between the rails that the cell's own met1 covers (pins, pads and wires), which a block router cannot use.
 
-| cell | where | transistors | sites | s | det s | searches |
-|---|---|---:|---:|---:|---:|---:|
-| knit_inv_1 | library | 2 | 3 | 2.8 | 1.3 | 3 |
-| knit_inv_2 | library | 2 | 3 | 4.1 | 2.4 | 3 |
-| knit_inv_4 | library | 2 | 5 | 5.5 | 2.5 | 3 |
-| knit_tie_1 | library | 2 | 3 | 4.0 | 2.2 | 3 |
-| knit_tie_2 | library | 2 | 5 | 10.1 | 5.2 | 3 |
-| knit_tie_4 | library | 2 | 9 | 14.9 | 7.2 | 3 |
-| knit_buf_1 | library | 4 | 4 | 9.0 | 2.6 | 4 |
-| knit_buf_2 | library | 4 | 5 | 12.8 | 2.5 | 4 |
-| knit_buf_4 | library | 4 | 7 | 11.0 | 2.2 | 3 |
-| knit_nand2_1 | library | 4 | 4 | 14.1 | 8.0 | 6 |
-| knit_nand2_2 | library | 4 | 6 | 52.9 | 28.6 | 11 |
-| knit_nor2_1 | library | 4 | 6 | 118.4 | 36.0 | 11 |
-| knit_nor2_2 | library | 4 | 9 | 28.8 | 10.0 | 3 |
-| knit_rdtg1_1 | library | 4 | 6 | 76.5 | 48.3 | 9 |
-| knit_wldrv_1 | library | 4 | 4 | 5.3 | 2.6 | 4 |
-| knit_wldrv_2 | library | 4 | 5 | 5.9 | 2.5 | 4 |
-| knit_wldrv_4 | library | 4 | 7 | 6.1 | 2.2 | 3 |
-| knit_wldrv_8 | library | 4 | 12 | 8.7 | 2.9 | 3 |
-| knit_and2_1 | library | 6 | 5 | 19.5 | 5.5 | 5 |
-| knit_and2_2 | library | 6 | 6 | 31.0 | 9.6 | 7 |
-| knit_rdt1_1 | library | 6 | 6 | 92.9 | 45.4 | 12 |
-| knit_webit_1 | library | 12 | 9 | 80.1 | 35.9 | 4 |
-| knit_dlatn_1 | library | 14 | 11 | 88.3 | 33.5 | 4 |
-| knit_dlatp_1 | library | 14 | 11 | 62.4 | 21.9 | 3 |
-| knit_rom_bit_1 | test circuit | 1 | 3 | 5.3 | 1.5 | 3 |
-| knit_rport_tg1_1 | test circuit | 2 | 3 | 5.2 | 1.4 | 7 |
-| knit_nand2_1 | test circuit | 4 | 4 | 15.1 | 8.0 | 6 |
-| knit_nor2_1 | test circuit | 4 | 3 | 9.5 | 3.7 | 4 |
-| knit_rport_tg2_1 | test circuit | 4 | 5 | 10.3 | 2.3 | 9 |
-| knit_rport_tinv1_1 | test circuit | 4 | 4 | 17.0 | 8.7 | 8 |
-| knit_and2_1 | test circuit | 6 | 5 | 10.3 | 5.5 | 5 |
-| knit_mux2_tg_1 | test circuit | 6 | 7 | 75.0 | 68.0 | 19 |
-| knit_nand3_1 | test circuit | 6 | 5 | 52.6 | 23.1 | 7 |
-| knit_tinv_en_1 | test circuit | 6 | 6 | 54.3 | 41.3 | 18 |
-| knit_rport_tinv2_1 | test circuit | 8 | 7 | 25.5 | 16.5 | 7 |
-| knit_wlatch_bit_1 | test circuit | 8 | 8 | 87.9 | 68.9 | 25 |
-| knit_cam_nor_1 | test circuit | 10 | 9 | 27.1 | 7.2 | 5 |
-| knit_dlat_n_1 | test circuit | 12 | 9 | 102.4 | 38.8 | 11 |
-| knit_dlat_p_1 | test circuit | 12 | 9 | 138.4 | 40.6 | 11 |
-| knit_dlat_p_en_1 | test circuit | 16 | RoutingError | 284.4 | 139.8 | - |
-| knit_mux4_tg_1 | test circuit | 16 | RoutingError | 373.5 | 130.3 | - |
-| knit_dlat_n_en_1 | test circuit | 18 | RoutingError | 400.1 | 122.9 | - |
+| cell | where | transistors | sites | s | det s | routings | found by | met1 |
+|---|---|---:|---:|---:|---:|---:|---|---:|
+| knit_inv_1 | library | 2 | 3 | 0.2 | 0.0 | 1 | maze | 14 % |
+| knit_inv_2 | library | 2 | 3 | 0.4 | 0.0 | 1 | maze | 14 % |
+| knit_inv_4 | library | 2 | 5 | 0.7 | 0.0 | 1 | maze | 16 % |
+| knit_tie_1 | library | 2 | 3 | 0.6 | 0.0 | 1 | maze | 24 % |
+| knit_tie_2 | library | 2 | 5 | 0.6 | 0.0 | 1 | maze | 13 % |
+| knit_tie_4 | library | 2 | 9 | 1.0 | 0.0 | 1 | maze | 9 % |
+| knit_buf_1 | library | 4 | 4 | 5.3 | 0.3 | 8 | maze | 26 % |
+| knit_buf_2 | library | 4 | 5 | 4.6 | 0.3 | 5 | maze | 19 % |
+| knit_buf_4 | library | 4 | 7 | 3.9 | 0.0 | 1 | maze | 19 % |
+| knit_nand2_1 | library | 4 | 4 | 6.3 | 1.9 | 8 | maze | 22 % |
+| knit_nand2_2 | library | 4 | 6 | 14.7 | 4.4 | 12 | maze | 29 % |
+| knit_nor2_1 | library | 4 | 6 | 25.9 | 7.4 | 12 | maze | 27 % |
+| knit_nor2_2 | library | 4 | 9 | 2.1 | 0.0 | 1 | maze | 23 % |
+| knit_rdtg1_1 | library | 4 | 6 | 46.6 | 16.2 | 17 | OPTIMAL | 32 % |
+| knit_wldrv_1 | library | 4 | 4 | 3.0 | 0.3 | 8 | maze | 26 % |
+| knit_wldrv_2 | library | 4 | 5 | 2.6 | 0.3 | 5 | maze | 19 % |
+| knit_wldrv_4 | library | 4 | 7 | 2.2 | 0.0 | 1 | maze | 19 % |
+| knit_wldrv_8 | library | 4 | 12 | 4.4 | 0.0 | 1 | maze | 9 % |
+| knit_and2_1 | library | 6 | 5 | 5.1 | 0.2 | 7 | OPTIMAL | 33 % |
+| knit_and2_2 | library | 6 | 6 | 19.2 | 3.8 | 15 | OPTIMAL | 31 % |
+| knit_rdt1_1 | library | 6 | 6 | 17.1 | 7.0 | 12 | maze | 29 % |
+| knit_webit_1 | library | 12 | 9 | 38.9 | 6.8 | 10 | OPTIMAL | 31 % |
+| knit_dlatn_1 | library | 14 | 11 | 78.9 | 10.6 | 11 | OPTIMAL | 33 % |
+| knit_dlatp_1 | library | 14 | 11 | 41.6 | 5.8 | 10 | OPTIMAL | 32 % |
+| knit_nand3_1 | staged | 6 | 10 | 119.8 | 20.0 | 30 | maze | 28 % |
+| knit_nand3_2 | staged | 6 | 11 | 59.5 | 13.5 | 24 | OPTIMAL | 35 % |
+| knit_rdtg2_1 | staged | 8 | RoutingError | 173.0 | 20.3 | - | - | - |
+| knit_rdt2_1 | staged | 12 | RoutingError | 216.8 | 20.0 | - | - | - |
+| knit_dlatpe_1 | staged | 18 | 18 | 337.6 | 62.3 | 59 | OPTIMAL | 33 % |
+| knit_dlatne_1 | staged | 20 | RoutingError | 248.8 | 33.3 | - | - | - |
+| knit_mux4_1 | staged | 20 | RoutingError | 335.9 | 38.0 | - | - | - |
+| knit_rom_bit_1 | test circuit | 1 | 3 | 0.1 | 0.0 | 1 | maze | 13 % |
+| knit_rport_tg1_1 | test circuit | 2 | 3 | 1.6 | 0.0 | 5 | maze | 23 % |
+| knit_nand2_1 | test circuit | 4 | 4 | 6.7 | 1.9 | 8 | maze | 22 % |
+| knit_nor2_1 | test circuit | 4 | 3 | 1.1 | 0.1 | 2 | OPTIMAL | 27 % |
+| knit_rport_tg2_1 | test circuit | 4 | 5 | 2.9 | 0.0 | 7 | maze | 20 % |
+| knit_rport_tinv1_1 | test circuit | 4 | 4 | 2.2 | 0.0 | 6 | maze | 13 % |
+| knit_and2_1 | test circuit | 6 | 5 | 3.3 | 0.2 | 7 | OPTIMAL | 33 % |
+| knit_mux2_tg_1 | test circuit | 6 | 7 | 30.3 | 10.7 | 22 | OPTIMAL | 23 % |
+| knit_nand3_1 | test circuit | 6 | 5 | 8.8 | 2.3 | 9 | maze | 24 % |
+| knit_tinv_en_1 | test circuit | 6 | 6 | 9.7 | 1.9 | 15 | maze | 23 % |
+| knit_rport_tinv2_1 | test circuit | 8 | 7 | 6.0 | 0.0 | 5 | maze | 10 % |
+| knit_wlatch_bit_1 | test circuit | 8 | 8 | 21.0 | 5.9 | 30 | OPTIMAL | 26 % |
+| knit_cam_nor_1 | test circuit | 10 | 9 | 19.6 | 2.0 | 9 | OPTIMAL | 29 % |
+| knit_dlat_n_1 | test circuit | 12 | 10 | 36.9 | 10.9 | 13 | maze | 24 % |
+| knit_dlat_p_1 | test circuit | 12 | 9 | 16.7 | 1.4 | 11 | OPTIMAL | 31 % |
+| knit_dlat_p_en_1 | test circuit | 16 | 15 | 252.3 | 46.8 | 63 | OPTIMAL | 31 % |
+| knit_mux4_tg_1 | test circuit | 16 | RoutingError | 208.7 | 28.3 | - | - | - |
+| knit_dlat_n_en_1 | test circuit | 18 | 14 | 103.1 | 21.5 | 37 | OPTIMAL | 34 % |
 
-Sum: 2458.9 s, 1049.5 det s.
+Sum: 2548.4 s, 406.5 det s; the library alone: 326.1 s, 65.4 det s.
+The run: `taskset -c 7 knit-regs bench --generator` on the generator of 95f8af3 (issue 37), beside
+other jobs on the machine's other seven cores (the library's `make` on cores 0-6, then the test
+circuits' and staged schematics' builds, then a fresh clone's `make` on cores 0 and 1): the wall
+seconds carry that load.  Most of each cell's seconds go to placements that do not route: the maze
+router's rounds on each (the narrow widths below the one that routes), and the search of the whole
+cell by CP-SAT one width below it (`cpsat.exact`, which takes the det seconds).
 
-The run: `taskset -c 1 knit-regs bench --generator` on the generator of c0b0f1c (issue 36), beside
-other jobs on the machine's other seven cores (a library build and characterization, the same loop
-on the code before issue 36 on core 0, tests and a block's routing): the wall seconds carry that
-load, and ran 1.1 (knit_mux2_tg_1) to 5.1 (knit_buf_2) times the det seconds.  The det seconds are the figure to compare across
-machines and runs.
+Before issue 37 (c0b0f1c's run of this command, on another core of the same machine): the library
+765.1 s and 321.0 det s, every cell 2458.9 s and 1049.5 det s; the three 16-18 transistor test
+circuits ended in RoutingError, and the staged schematics were not in the run.

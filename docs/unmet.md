@@ -34,7 +34,7 @@ a named test that does not exist.
 | `early-delays` | Liberty delays (cell_rise, cell_fall) of the committed lib/ more negative than -1/10 of their input slew (tests/test_liberty.py holds every other entry to it): a delay may be negative where the output crosses 50 % before a slow input does, and this bound catches an edge measured from the wrong side. knit_rdtg1_1's enable (RWL->RBL, Z to 0) at ff_n40C_1v95, 1.5 ns enable slew and the smallest load is -0.1585 ns with the layout of issue 37's router (-0.1602 ns after issue 36 made the cell one site narrower, -0.1473 ns before; the bound is -0.15 ns) | 0 entries | 1 entry (knit_rdtg1_1 RWL->RBL cell_fall at ff_n40C_1v95) | `knit-regs characterize`, then `knit-regs unmet --measure early-delays` |
 | `dense-utilisation` | highest utilisation (synthesized cells, taps and row ends over the core) at which the dense synthesized block knit_dense routes with no detailed-route violation within 30 router iterations (blocks/knit_dense/config.tcl); tests/test_dense.py signs it off at 70 %. 80 % routed clean until issue 36 made knit_webit_1 (32 instances) and knit_rdtg1_1 (32) one site narrower each; the core shrank with them and the routing at 80 % ends with detailed-route violations or global congestion (GRT-0116) | 80 % | 70 % | `knit-regs block knit_dense` |
 | `dense-every-cell` | library cells with a function (a Liberty function on an output) that the routed knit_dense at 70 % uses fewer than 10 times: Yosys and repair_design choose its cells (today the X1 gates, the two D latches, the write-enable bit, the TG read port and a few buffers), nothing is excluded | 0 cells | 15 cells | `knit-regs block knit_dense` |
-| `brief-m2-cmp-latch` | the D latch knit_dlatp_1 over the kit's sky130_fd_sc_hd__dlxtp_1, both extracted by Magic and simulated in one ngspice deck per corner (docs/reports/compare_hd.md): area ratio, and D->Q ratio of the mean of rise and fall at each cell's own FO4 over tt and ss | area <= 0.67x (10.06 um^2) with D->Q <= 1.2x | area 0.69x, D->Q 0.91x | `python -m knit_regs.views.compare` |
+| `brief-m2-cmp-latch` | the D latch knit_dlatp_1 over the kit's sky130_fd_sc_hd__dlxtp_1, both extracted by Magic and simulated in one ngspice deck per corner (docs/reports/compare_hd.md): area ratio, and D->Q ratio of the mean of rise and fall at each cell's own FO4 over tt and ss | area <= 0.67x (10.06 um^2) with D->Q <= 1.2x | area 0.69x, D->Q 0.93x | `python -m knit_regs.views.compare` |
 | `brief-m2-dlat-en` | the positive and negative D latches with an enable (brief m2-dlat-en) as library cells in cells/, built and signed off by CI | both in cells/ | dlatpe in cells_m2/; dlatne in cells_m2/ | `ls cells/dlatpe.sch cells/dlatne.sch` |
 | `brief-m2-rport-tg` | the transmission-gate read ports, 1 and 2 ports (brief m2-rport-tg), as library cells | both in cells/ | rdtg2 in cells_m2/ | `ls cells/rdtg1.sch cells/rdtg2.sch` |
 | `brief-m2-rport-tri` | the tri-state read ports, 1 and 2 ports (brief m2-rport-tri), as library cells | both in cells/ | rdt2 in cells_m2/ | `ls cells/rdt1.sch cells/rdt2.sch` |

@@ -223,9 +223,10 @@ def test_inner_net_cut_caught_by_lvs(library, tmp_path):
     _magic_check(cell, w)
     r = _lvs(cell, w)
     assert not r.match, r.detail
-    assert "Netlists do not match" in r.detail, r.detail
     report = r.report.read_text()
-    # n1 of the schematic has no counterpart: the layout has its two halves
+    # the netlists differ (netgen may go on to pin matching, whose failure is then its last
+    # line), and n1 of the schematic has no counterpart: the layout has its two halves
+    assert "Netlists do not match" in report, report[-3000:]
     assert re.search(r"Net: n1\s*$", report, re.M) and "(no matching net)" in report, report[-3000:]
     print("LVS:", r.detail)
 

@@ -14,7 +14,7 @@ a named test that does not exist.
 | id | figure | goal | measured | command |
 |---|---|---|---|---|
 | `m2-staged` | Milestone-2 schematics staged in cells_m2/ outside the library (dlatpe, dlatne, rdt2, rdtg2, mux4, nand3): the whole check builds them as library cells (tests/test_cases_signoff.py; those not clean are rows `staged-*`); joining the library is issue 27 | 0 schematics | 6 schematics | `ls cells_m2/*.sch`; `git mv` one to cells/, then `knit-regs build knit_<name>_1` |
-| `brief-m2-rf-block` | the 8x8 latch register file (brief m2-rf-block): where OpenROAD stops on the register file rf8x8_1w2r from our cells: cells of its set not in the library yet (staged in cells_m2/), then an error of the flow up to detailed placement (its message ID); once it is placed (since issue 36), its routing, sign-off, STA and gate-level simulation, not built yet (issue 21; the measurement stops before routing, which took longer than the flow's 1200 s guard on 2 cores) | routed, signed off, timed, simulated | placed; routing, sign-off, STA and simulation not built | `knit-regs block rf8x8_1w2r` |
+| `brief-m2-rf-block` | the 8x8 latch register file (brief m2-rf-block): where OpenROAD stops on the register file rf8x8_1w2r from our cells: cells of its set not in the library yet (staged in cells_m2/), then an error of the flow up to detailed placement (its message ID); once it is placed, its routing, sign-off, STA and gate-level simulation, not built yet (issue 21; the measurement stops before routing, which took longer than the flow's 1200 s guard on 2 cores). It placed from issue 36 until issue 37's layouts: detailed placement now finds no room (DPL-0036) | routed, signed off, timed, simulated | flow stops: DPL-0036 | `knit-regs block rf8x8_1w2r` |
 | `rf-area-vs-hd` | core um^2 per bit of rf8x8_1w2r, ours over the sky130_fd_sc_hd block, both as the flow floorplans them now (each library's config at its utilisation) | <= 0.5x | 0.58x | `knit-regs unmet --measure rf-area-vs-hd` |
 | `case-mux4-tg` | generator v2 on the 4:1 TG mux (tests/cases/mux4_tg.sch): DRC 0 in both engines, LVS match | clean | RoutingError | `knit-regs build --cases knit_mux4_tg_1` |
 | `staged-dlatne` | generator v2 on the negative latch with enable (20 transistors), staged in cells_m2/dlatne.sch, with a via1 pad on every pin as a library cell: DRC 0 in both engines, LVS match | clean | RoutingError | `knit-regs build --staged knit_dlatne_1` |

@@ -23,9 +23,8 @@ checks each of them and names the one that is missing.  The kit is at `$PDK_ROOT
 `/opt/pdk`), OpenROAD-flow-scripts at `$FLOW_HOME` (default `/opt/orfs/flow`).  No Debian
 package is needed beyond those tools.
 
-`make test` rebuilds everything it checks from source (717 tests: 42 min on 6 cores at ba1d901,
-77 min on 2 cores at c0b0f1c, 20 of them a block routing's timeout that a9c49c5 removed;
-docs/reports/ci.md) and ends with a table of stages (cells,
+`make test` rebuilds everything it checks from source (749 tests: 52 min on 6 cores at a7022fc,
+109 min on 2 cores at af4cd07, with 5 failures that a7022fc fixed; docs/reports/ci.md) and ends with a table of stages (cells,
 passed, failed, seconds, the stages that ran in the background beside them, and the wall
 clock), also written to `build/test_summary.md`; docs/reports/ci.md keeps that table for a
 run pinned to 2 cores and for one on 6 (`knit-regs bench --ci`).  The long stages that need nothing the session builds

@@ -1,4 +1,5 @@
-"""Damaged copies that must be caught (issue 5).
+"""Damaged copies that must be caught (issue 5): every damage here is a deliberate test bug,
+made in a copy, never in the product.
 
 Each test damages a copy of a built view (in tmp_path, never build/ or lib/)
 and asserts that the check meant for that damage fails and names the rule or

@@ -1,4 +1,7 @@
-"""Milestone-2 cells: latches, write-enable bit, read ports (tri-state and transmission
+"""Deliberate test bugs: the damaged copies made here (a cell's views changed in a temp
+folder) are planted faults that a check must catch, never a change to the product.
+
+Milestone-2 cells: latches, write-enable bit, read ports (tri-state and transmission
 gate), 4:1 mux, wordline drivers and decode gates.
 
 Library cells (schematics in cells/) are checked on Magic's extraction with parasitics

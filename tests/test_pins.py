@@ -1,4 +1,7 @@
-"""Every signal pin of every built logic cell spans at least two met1 routing tracks:
+"""Deliberate test bugs: the damaged layouts made here (copies in memory or a temp folder)
+are planted faults that the check must catch, never a change to the product.
+
+Every signal pin of every built logic cell spans at least two met1 routing tracks:
 track lines (either direction) along which an mcon fits wholly on the pin's li1 or met1
 (knit_regs/checks/pin_tracks.py); and has ACCESS_POINTS access windows, via1 grid points
 where a pad fits on its met1 with met1.2 to every other net (issue 18)."""
